@@ -1,0 +1,116 @@
+"""ngspice runs for the command benches: corner, init file, batch run, printed values."""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ngspice prints these on a run it could not finish
+FAILURE_PATTERNS = [
+    r"^\s*Error\b",
+    r"\berror:",
+    r"simulation\(s\) aborted",
+    r"Timestep too small",
+    r"singular matrix",
+    r"no such vector",
+    r"measure .* failed",
+    r"Could not find",
+    r"unknown subckt",
+    r"not found",
+]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that signoff hands over, read from the SIGNOFF_* environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                   "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.directory = Path(environ["SIGNOFF_DIR"])
+        self.name = environ["SIGNOFF_CORNER"]
+        self.vdd = float(environ["SIGNOFF_VDD"])
+        self.temp = float(environ["SIGNOFF_TEMP"])
+        self.seed = environ.get("SIGNOFF_SEED", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError("missing %s" % path)
+
+    def includes(self):
+        """Deck lines that load the corner's models and the listed cells."""
+        return '.include "%s"\n.include "%s"\n' % (self.header, self.netlist)
+
+
+def write_spiceinit(directory):
+    # ngspice reads .spiceinit from its working folder; the header loads no OSDI models
+    lines = ["set num_threads=1"]
+    for model in ("psp103.osdi", "r3_cmc.osdi"):
+        path = OSDI / model
+        if not path.is_file():
+            raise SimulationError("missing OSDI model %s" % path)
+        lines.append("osdi '%s'" % path)
+    Path(directory, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, directory, timeout=3600):
+    """Run one deck in batch mode; return (log text, CPU seconds). Raise on any failure."""
+    directory = Path(directory)
+    write_spiceinit(directory)
+    deck = Path(deck)
+    log = directory / (deck.stem + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError("%s: ngspice timed out after %d s" % (deck.name, timeout)) from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(result.stdout)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (deck.name, result.returncode, log))
+    for pattern in FAILURE_PATTERNS:
+        match = re.search(pattern, result.stdout, re.IGNORECASE | re.MULTILINE)
+        if match:
+            start = result.stdout.rfind("\n", 0, match.start()) + 1
+            end = result.stdout.find("\n", match.end())
+            line = result.stdout[start:end if end >= 0 else None]
+            raise SimulationError("%s: %s (see %s)" % (deck.name, line.strip(), log))
+    return result.stdout, cpu
+
+
+def printed(log, names):
+    """Values that the deck printed as 'name = number' (meas or print); every name must be there."""
+    values = {}
+    for name in names:
+        match = re.search(r"^\s*%s\s*=\s*([-+0-9.eE]+)" % re.escape(name), log, re.MULTILINE)
+        if not match:
+            raise SimulationError("deck printed no value for %s" % name)
+        values[name] = float(match.group(1))
+    return values
+
+
+def read_table(path, columns):
+    """A wrdata file: columns of time and values, as a list of numpy arrays."""
+    import numpy
+
+    data = numpy.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationError("%s: expected %d wrdata columns, found %s" % (path, 2 * columns, data.shape))
+    return [data[:, 0]] + [data[:, 2 * index + 1] for index in range(columns)]
