@@ -59,7 +59,7 @@ class Corner:
 def write_spiceinit(directory):
     # ngspice reads .spiceinit from its working folder; the header loads no OSDI models
     lines = ["set num_threads=1"]
-    for model in ("psp103.osdi", "r3_cmc.osdi"):
+    for model in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         path = OSDI / model
         if not path.is_file():
             raise SimulationError("missing OSDI model %s" % path)
