@@ -124,7 +124,7 @@ def deck(corner, folder, pu_code):
         strobe_source("dqs_t", "dqs_t", stop, False),
         strobe_source("dqs_c", "dqs_c", stop, True),
         "",
-        "xpath dqs_t dqs_c en vdd vdd vdd vdd vdd %s ck_p ck_n vdd_strobe vddq vss strobe_path"
+        "xpath dqs_t dqs_c en vdd vdd %s ck_p ck_n vdd_strobe vddq vss strobe_path"
         % code_nets(pu_code, 6),
         "",
         "* eight samplers on the strobe tree",

@@ -1,8 +1,8 @@
 * rx_dq: one DQ receiver with termination, Vref DAC and sampler
-.subckt rx_dq pad ck_p ck_n odt_en4 odt_en3 odt_en2 odt_en1 odt_en0 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vref_code6 vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 q_rise q_fall vref vdd vddq vss
+.subckt rx_dq pad ck_p ck_n odt_en odt_long pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vref_code6 vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 q_rise q_fall vref vdd vddq vss
 
 * termination and pad
-XTERM pad core odt_en4 odt_en3 odt_en2 odt_en1 odt_en0 pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vdd vddq vss rx_term
+XTERM pad core odt_en odt_long pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vdd vddq vss rx_term
 
 * reference
 XDAC vref_code6 vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 vref vddq vss vref_dac

@@ -1,11 +1,11 @@
 * strobe_path: DQS pads, ODT, CML receiver and buffer to the sampler clocks
-.subckt strobe_path dqs_t dqs_c en odt_en4 odt_en3 odt_en2 odt_en1 odt_en0
+.subckt strobe_path dqs_t dqs_c en odt_en odt_long
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 ck_p ck_n vdd vddq vss
 
 * pads and termination
-Xterm_t dqs_t core_t odt_en4 odt_en3 odt_en2 odt_en1 odt_en0
+Xterm_t dqs_t core_t odt_en odt_long
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vdd vddq vss rx_term
-Xterm_c dqs_c core_c odt_en4 odt_en3 odt_en2 odt_en1 odt_en0
+Xterm_c dqs_c core_c odt_en odt_long
 + pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 vdd vddq vss rx_term
 
 * pad to receiver, 50 um Metal3 1 um wide (wire estimate)

@@ -15,12 +15,10 @@ Cwire_ck400b ck400b vss 8f ; wire estimate, 40 um to both first-stage muxes
 Cwire_ck800 ck800 vss 4f ; wire estimate, 20 um
 Cwire_ck800b ck800b vss 4f ; wire estimate, 20 um
 
-* predrivers
-Xpre0 data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 leg0_pu_g5 leg0_pu_g4 leg0_pu_g3 leg0_pu_g2 leg0_pu_g1 leg0_pu_g0 leg0_pd_g5 leg0_pd_g4 leg0_pd_g3 leg0_pd_g2 leg0_pd_g1 leg0_pd_g0 vdd vss predriver
-Xpre1 data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 leg1_pu_g5 leg1_pu_g4 leg1_pu_g3 leg1_pu_g2 leg1_pu_g1 leg1_pu_g0 leg1_pd_g5 leg1_pd_g4 leg1_pd_g3 leg1_pd_g2 leg1_pd_g1 leg1_pd_g0 vdd vss predriver
-Xpre2 data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 leg2_pu_g5 leg2_pu_g4 leg2_pu_g3 leg2_pu_g2 leg2_pu_g1 leg2_pu_g0 leg2_pd_g5 leg2_pd_g4 leg2_pd_g3 leg2_pd_g2 leg2_pd_g1 leg2_pd_g0 vdd vss predriver
-Xpre3 data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 leg3_pu_g5 leg3_pu_g4 leg3_pu_g3 leg3_pu_g2 leg3_pu_g1 leg3_pu_g0 leg3_pd_g5 leg3_pd_g4 leg3_pd_g3 leg3_pd_g2 leg3_pd_g1 leg3_pd_g0 vdd vss predriver
-Xpre4 data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 leg4_pu_g5 leg4_pu_g4 leg4_pu_g3 leg4_pu_g2 leg4_pu_g1 leg4_pu_g0 leg4_pd_g5 leg4_pd_g4 leg4_pd_g3 leg4_pd_g2 leg4_pd_g1 leg4_pd_g0 vdd vss predriver
+* predrivers and legs
+* The five legs share data, enable and codes, so one instance with m=5 is exactly
+* five parallel pairs and keeps the lane's device count down.
+Xpre data en pu_code5 pu_code4 pu_code3 pu_code2 pu_code1 pu_code0 pd_code5 pd_code4 pd_code3 pd_code2 pd_code1 pd_code0 legs_pu_g5 legs_pu_g4 legs_pu_g3 legs_pu_g2 legs_pu_g1 legs_pu_g0 legs_pd_g5 legs_pd_g4 legs_pd_g3 legs_pd_g2 legs_pd_g1 legs_pd_g0 vdd vss predriver m=5
 
 * control wire estimates
 Cwire_en en vss 20f ; wire estimate, 100 um along the five predrivers
@@ -37,74 +35,21 @@ Cwire_pd_code2 pd_code2 vss 20f ; wire estimate, 100 um along the five predriver
 Cwire_pd_code1 pd_code1 vss 20f ; wire estimate, 100 um along the five predrivers
 Cwire_pd_code0 pd_code0 vss 20f ; wire estimate, 100 um along the five predrivers
 
-* legs
-Xleg0 pad leg0_pu_g5 leg0_pu_g4 leg0_pu_g3 leg0_pu_g2 leg0_pu_g1 leg0_pu_g0 leg0_pd_g5 leg0_pd_g4 leg0_pd_g3 leg0_pd_g2 leg0_pd_g1 leg0_pd_g0 vddq vss drv_leg
-Xleg1 pad leg1_pu_g5 leg1_pu_g4 leg1_pu_g3 leg1_pu_g2 leg1_pu_g1 leg1_pu_g0 leg1_pd_g5 leg1_pd_g4 leg1_pd_g3 leg1_pd_g2 leg1_pd_g1 leg1_pd_g0 vddq vss drv_leg
-Xleg2 pad leg2_pu_g5 leg2_pu_g4 leg2_pu_g3 leg2_pu_g2 leg2_pu_g1 leg2_pu_g0 leg2_pd_g5 leg2_pd_g4 leg2_pd_g3 leg2_pd_g2 leg2_pd_g1 leg2_pd_g0 vddq vss drv_leg
-Xleg3 pad leg3_pu_g5 leg3_pu_g4 leg3_pu_g3 leg3_pu_g2 leg3_pu_g1 leg3_pu_g0 leg3_pd_g5 leg3_pd_g4 leg3_pd_g3 leg3_pd_g2 leg3_pd_g1 leg3_pd_g0 vddq vss drv_leg
-Xleg4 pad leg4_pu_g5 leg4_pu_g4 leg4_pu_g3 leg4_pu_g2 leg4_pu_g1 leg4_pu_g0 leg4_pd_g5 leg4_pd_g4 leg4_pd_g3 leg4_pd_g2 leg4_pd_g1 leg4_pd_g0 vddq vss drv_leg
+Xleg pad legs_pu_g5 legs_pu_g4 legs_pu_g3 legs_pu_g2 legs_pu_g1 legs_pu_g0 legs_pd_g5 legs_pd_g4 legs_pd_g3 legs_pd_g2 legs_pd_g1 legs_pd_g0 vddq vss drv_leg m=5
 
 * gate wire estimates
-Cwire_leg0_pu_g5 leg0_pu_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pu_g4 leg0_pu_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pu_g3 leg0_pu_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pu_g2 leg0_pu_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pu_g1 leg0_pu_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pu_g0 leg0_pu_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g5 leg0_pd_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g4 leg0_pd_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g3 leg0_pd_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g2 leg0_pd_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g1 leg0_pd_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg0_pd_g0 leg0_pd_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g5 leg1_pu_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g4 leg1_pu_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g3 leg1_pu_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g2 leg1_pu_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g1 leg1_pu_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pu_g0 leg1_pu_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g5 leg1_pd_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g4 leg1_pd_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g3 leg1_pd_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g2 leg1_pd_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g1 leg1_pd_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg1_pd_g0 leg1_pd_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g5 leg2_pu_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g4 leg2_pu_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g3 leg2_pu_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g2 leg2_pu_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g1 leg2_pu_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pu_g0 leg2_pu_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g5 leg2_pd_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g4 leg2_pd_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g3 leg2_pd_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g2 leg2_pd_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g1 leg2_pd_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg2_pd_g0 leg2_pd_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g5 leg3_pu_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g4 leg3_pu_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g3 leg3_pu_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g2 leg3_pu_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g1 leg3_pu_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pu_g0 leg3_pu_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g5 leg3_pd_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g4 leg3_pd_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g3 leg3_pd_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g2 leg3_pd_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g1 leg3_pd_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg3_pd_g0 leg3_pd_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g5 leg4_pu_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g4 leg4_pu_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g3 leg4_pu_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g2 leg4_pu_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g1 leg4_pu_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pu_g0 leg4_pu_g0 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g5 leg4_pd_g5 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g4 leg4_pd_g4 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g3 leg4_pd_g3 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g2 leg4_pd_g2 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g1 leg4_pd_g1 vss 4f ; wire estimate, 20 um
-Cwire_leg4_pd_g0 leg4_pd_g0 vss 4f ; wire estimate, 20 um
+Cwire_legs_pu_g5 legs_pu_g5 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pu_g4 legs_pu_g4 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pu_g3 legs_pu_g3 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pu_g2 legs_pu_g2 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pu_g1 legs_pu_g1 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pu_g0 legs_pu_g0 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g5 legs_pd_g5 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g4 legs_pd_g4 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g3 legs_pd_g3 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g2 legs_pd_g2 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g1 legs_pd_g1 vss 20f ; wire estimate, five 20 um gate routes
+Cwire_legs_pd_g0 legs_pd_g0 vss 20f ; wire estimate, five 20 um gate routes
 
 * pad
 Xesd pad pad vddq vss pad_esd

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Transistor lane: one DQ and the DQS pair through the package channel."""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ngspice, plots, tx_stimulus, legs, vref as vref_bench  # noqa: E402
+from model import bits as bitstream, channel, eye as eyes  # noqa: E402
+
+UI = 625e-12
+PERIOD = 2 * UI
+WORDS = 18
+SKIP_BITS = 16
+NEIGHBOUR_STATES = (0x35, 0x4B)
+
+# Typical pad-to-slicer-clock delay of the strobe path, from `make strobe CORNER=tt`.
+# The launch offset is fixed at design time; it is not remeasured at each corner.
+STROBE_DELAY_TT = 166.7e-12
+LAUNCH_OFFSET = PERIOD / 4 - STROBE_DELAY_TT
+
+SETTINGS = {
+    "long": {"length_mm": channel.LONG_MM, "odt_legs": 5},
+    "short": {"length_mm": channel.SHORT_MM, "odt_legs": 1},
+}
+
+PARENTS = ["tx_dq", "rx_term", "rx_dq", "strobe_path"]
+PROBES = "v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall)"
+
+
+def code_nets(value, width):
+    return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
+
+
+def odt_nets(legs_on):
+    """odt_en (leg 0) and odt_long (legs 1 to 4)."""
+    return {5: "vdd vdd", 1: "vdd vss"}[legs_on]
+
+
+def includes(corner):
+    lines = [corner.includes(), '.include "%s"\n' % ngspice.STDCELLS]
+    for parent in PARENTS:
+        lines.append('.include "%s"\n' % (ngspice.ROOT / "circuits" / (parent + ".spice")))
+    return "".join(lines)
+
+
+def supplies(corner):
+    return ("vdd_supply vdd 0 {vdd}\n"
+            "vddq_supply vddq 0 {vdd}\n"
+            "vss_tie vss 0 0\n")
+
+
+def levels(corner, folder, setting, codes):
+    """DC levels at the slicer input with the line held low and high, at this corner's codes."""
+    length = SETTINGS[setting]["length_mm"]
+    legs_on = SETTINGS[setting]["odt_legs"]
+    text = ["* lane DC levels", includes(corner), supplies(corner),
+            channel.ladder_subckt("line_dc", 1, length),
+            "vdata data 0 0",
+            ]
+    # five legs share data and codes, so one pair with m=5 stands for them exactly
+    text.append("xpre data vdd %s %s pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 "
+                "pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0 vdd vss predriver m=5"
+                % (code_nets(codes["pu_code"], 6), code_nets(codes["pd_code"], 6)))
+    text.append("xleg near pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 "
+                "pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0 vddq vss drv_leg m=5")
+    text += [
+        "xpad_tx near near vddq vss pad_esd",
+        "xline near far 0 line_dc",
+        "xterm far core %s %s vdd vddq vss rx_term" % (odt_nets(legs_on), code_nets(codes["pu_code"], 6)),
+        ".control",
+        "alter vdata dc=0",
+        "op",
+        "let low_level = v(core)",
+        "print low_level",
+        "alter vdata dc=%g" % corner.vdd,
+        "op",
+        "let high_level = v(core)",
+        "print high_level",
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder, "levels.sp")
+    deck.write_text("\n".join(text) + "\n")
+    log, _ = ngspice.run(deck, folder)
+    values = ngspice.printed(log, ["low_level", "high_level"])
+    return values["low_level"], values["high_level"]
+
+
+def bench_driver(name, bits, t_bit0, near, far, edge=80e-12):
+    """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, 48 ohm ODT at the far end."""
+    points = [(0.0, bits[0])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            start = t_bit0 + index * UI - edge / 2
+            points += [(start, bits[index - 1]), (start + edge, bits[index])]
+    pwl = " ".join("%.4e {%d*vdd}" % (when, level) for when, level in points)
+    return "\n".join([
+        "v%s %s_src 0 pwl(%s)" % (name, name, pwl),
+        "r%s_drv %s_src %s 48" % (name, name, near),
+        "c%s_near %s 0 200f" % (name, near),
+        "r%s_odt %s vddq 48" % (name, far),
+        "c%s_far %s 0 200f" % (name, far),
+    ])
+
+
+def load_samplers(count):
+    """The other samplers of the byte on the strobe tree, as their clock input capacitance.
+
+    Eight real samplers load the tree in the strobe bench, which times the path. Here the
+    other seven lanes' slicers only load it, so their measured ck_p and ck_n capacitance
+    (about 7 fF each, sampler AC run at 800 MHz) stands in to keep the lane's CPU time down.
+    """
+    return "\n".join([
+        "* clock inputs of the other %d samplers" % count,
+        "cload_p ck_p vss %df" % (7 * count),
+        "cload_n ck_n vss %df" % (7 * count),
+    ])
+
+
+def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay):
+    length = SETTINGS[setting]["length_mm"]
+    legs_on = SETTINGS[setting]["odt_legs"]
+
+    tx_nodes = {key: "dq_" + key for key in ("d0", "d1", "d2", "d3", "ck400", "ck400b", "ck800", "ck800b")}
+    dq_drive, t_bit0 = tx_stimulus.serializer_drive("sdq", list(data), tx_nodes)
+    strobe_true = [1 - (index % 2) for index in range(len(data))]
+    strobe_comp = [index % 2 for index in range(len(data))]
+    dqs_t_nodes = {key: "dqst_" + key for key in tx_nodes}
+    dqs_c_nodes = {key: "dqsc_" + key for key in tx_nodes}
+    dqs_t_drive, _ = tx_stimulus.serializer_drive("sdqst", strobe_true, dqs_t_nodes, start=LAUNCH_OFFSET)
+    dqs_c_drive, _ = tx_stimulus.serializer_drive("sdqsc", strobe_comp, dqs_c_nodes, start=LAUNCH_OFFSET)
+
+    # last strobe edge, its slicer decision and the read-out point must fit
+    stop = t_bit0 + len(data) * UI + delay + LAUNCH_OFFSET + 2 * PERIOD
+
+    def tx(name, nodes, pad):
+        return ("x%s %s %s %s %s %s %s %s %s vdd %s %s %s vdd vddq vss tx_dq"
+                % (name, nodes["d0"], nodes["d1"], nodes["d2"], nodes["d3"], nodes["ck400"],
+                   nodes["ck400b"], nodes["ck800"], nodes["ck800b"],
+                   code_nets(codes["pu_code"], 6), code_nets(codes["pd_code"], 6), pad))
+
+    text = [
+        "* virefbyte lane, %s setting, corner %s" % (setting, corner.name),
+        includes(corner),
+        supplies(corner),
+        channel.ladder_subckt("line_dq", 3, length),
+        channel.ladder_subckt("line_dqs", 2, length),
+        "",
+        "* data and strobe launch",
+        dq_drive, dqs_t_drive, dqs_c_drive,
+        tx("tx_dq", tx_nodes, "dq_near"),
+        tx("tx_dqs_t", dqs_t_nodes, "dqs_t_near"),
+        tx("tx_dqs_c", dqs_c_nodes, "dqs_c_near"),
+        "",
+        "* neighbours",
+        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far"),
+        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far"),
+        "",
+        "* channels",
+        "xline_dq left_near dq_near right_near left_far dq_far right_far 0 line_dq",
+        "xline_dqs dqs_t_near dqs_c_near dqs_t_far dqs_c_far 0 line_dqs",
+        "",
+        "* receive",
+        "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref vdd vddq vss rx_dq"
+        % (odt_nets(legs_on), code_nets(codes["pu_code"], 6), code_nets(vref_code, 7)),
+        "xstrobe dqs_t_far dqs_c_far vdd %s %s ck_p ck_n vdd vddq vss strobe_path"
+        % (odt_nets(legs_on), code_nets(codes["pu_code"], 6)),
+        load_samplers(7),
+        "",
+        ".control",
+        "save %s" % PROBES,
+        "tran 20p %.4e" % stop,
+        "wrdata lane.dat %s" % PROBES,
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder, "lane.sp")
+    deck.write_text("\n".join(text) + "\n")
+    return deck, t_bit0
+
+
+def line_delay(length_mm):
+    """Phase delay of the line at the strobe frequency."""
+    frequency = 1 / PERIOD
+    gamma = numpy.ravel(channel.propagation(numpy.array([frequency])))[0]
+    return float(numpy.imag(gamma)) / (2 * numpy.pi * frequency) * length_mm
+
+
+def strobe_edges(time_axis, clock, vdd, direction):
+    return bitstream.crossings(time_axis, clock, vdd / 2, direction)
+
+
+def decode(time_axis, clock, q, vdd, direction, first_strobe, parity, count):
+    """Bits the slicer decided: q just before the next edge of its own clock, by the strobe bit that fired it."""
+    edges = strobe_edges(time_axis, clock, vdd, direction)
+    edges = edges[edges + PERIOD - 60e-12 < time_axis[-1]]
+    indices = numpy.rint((edges - first_strobe) / UI).astype(int)
+    keep = (indices >= 0) & (indices < count) & (indices % 2 == parity)
+    edges, indices = edges[keep], indices[keep]
+    values = bitstream.sample(time_axis, q, edges + PERIOD - 60e-12, 0.3 * vdd, 0.7 * vdd)
+    return edges, indices, values
+
+
+def main():
+    started = time.process_time()
+    corner = ngspice.Corner()
+    folder = corner.directory
+    setting = os.environ.get("LANE_CHANNEL", "long")
+    if setting not in SETTINGS:
+        raise SystemExit("LANE_CHANNEL must be long or short, not %r" % setting)
+    print("setting = %s" % setting)
+
+    # codes at this corner: leg sweep and Vref sweep stand in for ZQ and training
+    sweep = legs.leg_sweep(corner, folder)
+    codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
+    low, high = levels(corner, folder, setting, codes)
+    dac = vref_bench.levels(corner, folder)
+    centre = (low + high) / 2
+    vref_code = int(numpy.argmin(numpy.abs(numpy.asarray(dac) - centre)))
+    print("pd_code = %d" % codes["pd_code"])
+    print("pu_code = %d" % codes["pu_code"])
+    print("vref_code = %d" % vref_code)
+    print("level_low_v = %.4f" % low)
+    print("level_high_v = %.4f" % high)
+    print("vref_v = %.4f" % dac[vref_code])
+    print("note: codes from a leg sweep and a Vref DAC sweep at this corner; ZQ and Vref training logic not built")
+
+    # stimulus
+    data = bitstream.prbs7(16 * WORDS)
+    neighbours = [bitstream.prbs7(len(data), state) for state in NEIGHBOUR_STATES]
+    delay = line_delay(SETTINGS[setting]["length_mm"])
+    deck, t_bit0 = lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay)
+    print("launch_offset_ps = %.1f" % (LAUNCH_OFFSET * 1e12))
+
+    _, cpu = ngspice.run(deck, folder, timeout=3000)
+    time_axis, slicer_in, vref_node, q_rise, q_fall, clk_rise, clk_fall = ngspice.read_table(
+        Path(folder, "lane.dat"), 6)
+
+    # eye at the slicer input
+    arrival = t_bit0 + delay
+    opening = eyes.eye(time_axis, slicer_in, data[SKIP_BITS:], UI, arrival + SKIP_BITS * UI, vref_node)
+    eye_centre0 = opening.centre - SKIP_BITS * UI
+    plots.eye_plot(Path(folder, "eye.png"), time_axis, slicer_in, vref_node,
+                   eye_centre0 - UI / 2 + SKIP_BITS * UI, UI, len(data) - SKIP_BITS,
+                   "lane eye at the slicer input, %s setting, %s, schematic" % (setting, corner.name))
+
+    # bits decided by each slicer
+    first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
+    results = {}
+    offsets = {}
+    for name, clock, q, direction, parity in (("rise", clk_rise, q_rise, "rise", 0),
+                                              ("fall", clk_fall, q_fall, "rise", 1)):
+        edges, indices, values = decode(time_axis, clock, q, corner.vdd, direction, first_strobe,
+                                        parity, len(data))
+        keep = indices >= SKIP_BITS
+        results[name] = bitstream.compare(data[indices[keep]], values[keep])
+        offsets[name] = eyes.summary(eyes.sampling_offsets(edges[keep], indices[keep], eye_centre0, UI))
+
+    compared = results["rise"]["compared"] + results["fall"]["compared"]
+    errors = results["rise"]["errors"] + results["fall"]["errors"]
+    print("bits_sent = %d" % len(data))
+    print("bits_compared = %d" % compared)
+    print("errors = %d" % errors)
+    print("errors_rise = %d" % results["rise"]["errors"])
+    print("errors_fall = %d" % results["fall"]["errors"])
+    print("eye_height_mv = %.1f" % (opening.height * 1e3))
+    print("eye_width_ui = %.3f" % opening.width_ui)
+    for name in ("rise", "fall"):
+        print("sample_%s_offset_ps = %.1f" % (name, offsets[name]["mean"] * 1e12))
+        print("sample_%s_worst_ps = %.1f" % (name, offsets[name]["worst"] * 1e12))
+    print("bits_simulated = %d" % len(data))
+    print("cpu_s = %.1f" % cpu)
+    print("bench_cpu_s = %.1f" % (time.process_time() - started + cpu))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print("lane failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
