@@ -11,13 +11,17 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# ngspice prints these on a run it could not finish
+# ngspice prints these on a run it could not finish. A "Warning: singular matrix" on a
+# first Newton attempt is not among them: ngspice goes on to gmin or source stepping, and
+# only a failed stepping ("... stepping failed", "aborted") voids the run.
 FAILURE_PATTERNS = [
     r"^\s*Error\b",
     r"\berror:",
     r"simulation\(s\) aborted",
     r"Timestep too small",
-    r"singular matrix",
+    r"source stepping failed",
+    r"no convergence",
+    r"^(?!.*Warning).*singular matrix",
     r"no such vector",
     r"measure .* failed",
     r"Could not find",

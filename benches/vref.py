@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Vref DAC levels: a DC sweep over every code at the signoff corner."""
+"""Vref DAC levels: an operating point for every code at the signoff corner."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,25 +13,32 @@ CODES = 128
 BITS = 7
 
 
+def code_levels(code, vdd):
+    """Voltage on each code pin for one code, keyed by bit number."""
+    if not 0 <= code < CODES:
+        raise ValueError("code %d outside 0..%d" % (code, CODES - 1))
+    return {bit: vdd if (code >> bit) & 1 else 0.0 for bit in range(BITS)}
+
+
 def deck_text(corner):
+    # Code pins are plain supply ties, as in the lane. Each code gets its own operating
+    # point after the ties are altered, so no behavioural source is needed.
     lines = [
         "* vref_dac code sweep, corner %s" % corner.name,
         corner.includes(),
         "vvddq vddq 0 %g" % corner.vdd,
-        "vcode code 0 0",
-        "xdac %s vref vddq 0 vref_dac" % " ".join("code%d" % bit for bit in reversed(range(BITS))),
     ]
+    for bit in reversed(range(BITS)):
+        lines.append("vcode%d code%d 0 0" % (bit, bit))
+    lines.append("xdac %s vref vddq 0 vref_dac" % " ".join("code%d" % bit for bit in reversed(range(BITS))))
 
-    # Code bits are bench ties at vdd or 0, picked from the swept code value. One DC
-    # sweep starts each code from the last solution, where a fresh operating point per
-    # code needs gmin stepping and takes about 3 s.
-    for bit in range(BITS):
-        lines.append("bcode%d code%d 0 v = %g * (floor((v(code) + 0.5) / %d) - 2 * floor((v(code) + 0.5) / %d))"
-                     % (bit, bit, corner.vdd, 2 ** bit, 2 ** (bit + 1)))
-    lines += ["", ".control", "dc vcode 0 %d 1" % (CODES - 1), "let supply = -i(vvddq)"]
+    lines += ["", ".control"]
     for code in range(CODES):
-        lines.append("let level_%03d = v(vref)[%d]" % (code, code))
-        lines.append("let supply_%03d = supply[%d]" % (code, code))
+        for bit, level in sorted(code_levels(code, corner.vdd).items(), reverse=True):
+            lines.append("alter vcode%d dc = %g" % (bit, level))
+        lines.append("op")
+        lines.append("let level_%03d = v(vref)" % code)
+        lines.append("let supply_%03d = -i(vvddq)" % code)
         lines.append("print level_%03d supply_%03d" % (code, code))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -54,7 +62,10 @@ def levels(corner, folder):
 
 def figures(levels, supplies):
     if len(levels) != CODES or len(supplies) != CODES:
-        raise ngspice.SimulationError("expected %d codes, got %d" % (CODES, len(levels)))
+        raise ngspice.SimulationError("expected %d codes, got %d levels and %d currents"
+                                      % (CODES, len(levels), len(supplies)))
+    if not all(math.isfinite(value) for value in list(levels) + list(supplies)):
+        raise ngspice.SimulationError("sweep returned a value that is not a number")
     steps = [high - low for low, high in zip(levels, levels[1:])]
     return {
         "low_v": levels[0],

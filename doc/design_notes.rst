@@ -1,0 +1,130 @@
+Design notes
+============
+
+Each entry is a design failure met while building the byte slice, with its cause and the fix. The
+run that showed it is named so it can be repeated.
+
+Channel
+-------
+
+**The cross-section could not give 3.3 ohm/mm.** Holding 50 ohm, 6.5 ps/mm and 0.24 dB/mm at
+800 MHz exact, the solved copper thickness gives a DC resistance of 3.66 ohm/mm. The conductor's
+internal inductance (about 38 pH/mm) adds to the 325 pH/mm external inductance, and skin effect adds
+only about 0.2 % to the resistance at 800 MHz, so the DC term has to carry the loss. The long line
+is therefore 91 ohm at DC and the short one 18 ohm, against 82 and 16 ohm in the plan. At tt the
+long setting's far-pad low is 0.89 V and its centre 1.05 V. Run: ``tests/test_channel.py``.
+
+**The first skin fit missed DC resistance by 5 % at 5 GHz.** Its corners were at 3 and 15 GHz, but
+the skin corner of a 1.8 um conductor is near 7 GHz, so the 3 GHz branch fitted to nothing. Moving
+the branch corners to 10 and 40 GHz brought the fit within 0.35 % over 10 MHz to 5 GHz.
+
+**Two dielectric branches left tan delta between 0.006 and 0.025.** Two Debye terms cannot stay
+flat over nearly three decades. A third branch (corners 10 MHz, 200 MHz and 3 GHz) holds it between
+0.016 and 0.022, at the cost of one node per line and section.
+
+**A plain microstrip needs a permittivity of about 6.3 for 6.5 ps/mm.** That is too high for an
+organic build-up film, so the trace is taken as covered by a thin film (effective permittivity
+3.80) and only the inductance is checked against the geometry.
+
+Measurement
+-----------
+
+**A doubled UI did not close the synthetic eye.** PRBS7 read at every other bit is PRBS7 again,
+so the eye measured with twice the UI found an open eye one UI away. The test now checks that the
+eye moves by one UI and halves in width. The same property means a checker fed every other bit
+would still see a valid PRBS7, so the lane compares against the bit each strobe edge launched,
+never against a best alignment.
+
+Driver leg and predriver
+------------------------
+
+**A leg with about 70 % rppd was too nonlinear.** At ss the pull-down read 7.6 % low at a 0.2 V pad
+and the pull-up 6.4 % high at a 0.25 V pad, and at ff code 32 the step was 3.1 %. That left too
+little room for calibration error once the impedance is defined over the pad levels of both
+settings, not only at VDDQ/2. The rppd share was raised to about 80 % and the MOS widths by 1.4
+times. Every corner now stays within -2.9 % and +2.3 % of 240 ohm over those levels (leg sweep and
+linearity decks of ``benches/legs.py``).
+
+**The first predriver broke break-before-make by 93 ps.** A 0.6 um NOR2 NMOS made one stage 94 ps
+slow. The NOR and NAND stages were resized and the final inverters skewed, so the PMOS finger turns
+on late and off early.
+
+**Small fingers switched 30 to 47 ps apart from large ones.** Single-finger small devices carry
+about three times the junction capacitance per micron. The predriver now uses 1 um fingers and
+enlarges the gate stages of fingers 1 to 4.
+
+**A leg sweep with 128 predriver and leg pairs in one operating point ran over 10 minutes.** Gmin
+stepping on about 20,000 PSP devices was the cause. The sweep now measures one finger at a time
+with the pad held at VDDQ/2 and adds the finger currents per code, which takes about 10 s.
+
+Serializer
+----------
+
+**The first mux missed 120 ps clock-to-q.** With a P to N ratio of 1.5 and small stages it took 131
+to 158 ps into 80 fF, because PMOS current per micron is about half of NMOS here. Ratio 2 and a
+two-stage mux (stacked select into one inverter) give 82 to 104 ps inside ``tx_dq`` at tt. A third,
+tapered stage was tried and was slower, since each stage costs about one fanout-of-four delay.
+
+**The first stimulus timing counted only the mux delay.** The bench's standard-cell clock buffer
+adds about 100 ps driving two mux clock pins, so the 800 MHz clock now lags each 400 MHz edge by
+half a UI plus 100 ps, and the clock-to-pad constant (375 ps) is measured with the real predriver
+and legs.
+
+Strobe path
+-----------
+
+**The replica bias lost regulation.** With a 2u/1u PMOS mirror the OTA's mirror node sat at
+0.38 V, its input pair went into triode, and the replica low level ended 72 mV off target. A
+8u/0.5u mirror and a 4u/1u pair hold it within 3 to 9 mV over the corners.
+
+**vbn stayed at 0.19 V when disabled.** With the swing divider switched at the bottom, the target
+node floated to vdd and the mirror fed vbn backwards. The divider is now switched at the top.
+
+**The bias settled too slowly at ss.** A 40 uA OTA tail into 0.9 pF was still 8 mV off after
+38 ns. An 80 uA tail and 0.6 pF settle within about 30 ns at ss.
+
+**The whole strobe path moved +25 % at ss.** The two CML stages move only +8.5 % and -6.9 %, but
+the sampler's CML-to-CMOS converter was built from mirror-loaded amplifiers and inverters and
+moved +39 % and -22 %, so the pad-to-clock delay was 166.7 ps at tt, 208.6 ps at ss and 141.6 ps at
+ff (``make strobe``). The converter is being rebuilt around an rppd-loaded stage.
+
+Sampler and Vref DAC
+--------------------
+
+**A NAND SR latch driven through its upper NMOS stuck.** Each slicer gave the same answer at
++10 mV and -10 mV, because the NAND's input load depended on the latch state. The slicer outputs
+now drive the NMOS next to vss.
+
+**The first slicer sizing had 17 mV sigma of offset.** Short latch devices were the cause. A
+10u/0.25 input pair and L = 0.3 um latch devices brought it to about 10 mV sigma at tt (16 slicers,
+fixed seed). Longer devices gave no better sigma and 570 ps clock-to-q.
+
+**After upsizing the latch, 10 mV inputs failed at ss.** The 1 um reset PMOS could not finish
+precharge in half a period. 2 um reset devices fixed it.
+
+**Single-type switches in the DAC tree made every DC point fall into gmin stepping.** The sweep
+did not finish in 10 minutes. Full transmission gates were restored.
+
+**The lean predriver's break-before-make depends on the code.** With every finger on (code 63)
+the shared foot and head are slower, so the gap is 32 to 42 ps at tt and up to 57 ps at ss, above
+the 30 ps budget. At the calibrated codes it is 16 to 25 ps at tt, up to 36 ps at ss and down to
+8 ps at ff. A wider shared foot and head would reduce the code dependence; it has not been tried.
+The predriver's energy rose from 0.47 to 0.68 pJ a bit for five copies, because the shared data
+nodes switch every finger's data device whatever the code.
+
+Lane
+----
+
+**The first transistor lane would have run for hours.** Three causes stacked up. The transient
+was started with a 2 ps print step, which ngspice also takes as the largest internal step. PSP
+costs about 10 us per device and Newton iteration here, and the lane held about 5,800 devices, of
+which the five predrivers of each pad (134 devices each), the ODT predrivers and the DAC's switch
+tree were most. Gear integration also took 40 % more time points than the trapezoidal rule on the
+same deck. A 6 ns cut of the first deck took 500 CPU seconds.
+
+The fixes: a 20 ps print step, the trapezoidal rule, a 62-device predriver, and parallel legs
+written as one instance with ``m=5`` in ``tx_dq`` and ``m=4`` in ``rx_term``. Five legs that share
+data, enable and codes are exactly five parallel pairs, so this changes nothing electrically. For
+``rx_term`` it fixes the ODT control to the two cases the settings use: leg 0 on its own enable and
+legs 1 to 4 on one long-setting enable. The seven other samplers on the strobe tree load it in the
+lane as their measured clock input capacitance, while the strobe bench keeps eight real samplers.

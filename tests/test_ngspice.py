@@ -1,0 +1,52 @@
+"""Failure detection and value reading of the ngspice runner."""
+
+import re
+
+import pytest
+
+from benches import ngspice
+
+
+def fails(text):
+    return any(re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
+               for pattern in ngspice.FAILURE_PATTERNS)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tpd  :  failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "tran simulation(s) aborted",
+    "Warning: source stepping failed",
+    "Error on line 12 : unknown subckt: xdut a b foo",
+    "singular matrix: check node net1",
+])
+def test_failures_are_caught(line):
+    assert fails("Circuit: deck\n%s\nNo. of Data Rows : 10\n" % line)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node n.xdac.xrs4.nr1#i1",
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "tpd                 =  2.258921e-11 targ=  3.258921e-11 trig=  1.000000e-11",
+])
+def test_recovered_runs_pass(line):
+    assert not fails("Circuit: deck\n%s\nNo. of Data Rows : 10\n" % line)
+
+
+def test_printed_reads_each_name():
+    log = "low_level = 8.911e-01\nhigh_level = 1.2e+00\ntpd = -2.5e-11 targ=1e-9\n"
+    values = ngspice.printed(log, ["high_level", "low_level", "tpd"])
+    assert values == {"high_level": 1.2, "low_level": 0.8911, "tpd": -2.5e-11}
+
+
+def test_printed_fails_on_a_missing_or_garbled_value():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("low_level = 0.89\n", ["low_level", "high_level"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.printed("low_level = nan\n", ["low_level"])
+
+
+def test_corner_needs_signoff_environment(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice")})
