@@ -86,7 +86,19 @@ node floated to vdd and the mirror fed vbn backwards. The divider is now switche
 **The whole strobe path moved +25 % at ss.** The two CML stages move only +8.5 % and -6.9 %, but
 the sampler's CML-to-CMOS converter was built from mirror-loaded amplifiers and inverters and
 moved +39 % and -22 %, so the pad-to-clock delay was 166.7 ps at tt, 208.6 ps at ss and 141.6 ps at
-ff (``make strobe``). The converter is being rebuilt around an rppd-loaded stage.
+ff (``make strobe``). Three rebuilds were tried and none is in the design yet:
+
+* An rppd-loaded CML stage AC-coupled into self-biased inverters was slower than the old stage
+  (123 to 180 ps at tt). The CML output swings only about 0.4 V, so each inverter took about
+  60 ps, and the coupling capacitors needed nanoseconds to settle after the strobe started.
+* The old amplifiers with a tail biased by an rppd and a diode still moved +26 % and -17 %,
+  because that current, (vdd - Vgs)/R, itself falls at ss.
+* A constant-gm tail bias (gm set by 1/R) with a cross-coupled PMOS to balance the edges brought
+  the path within +14 % and -8 % and the duty within 2 %, but the fall slicer then gave wrong
+  outputs at ss and ff in a +-10 mV check, for a cause not yet found, so it was not taken.
+
+The lane passes at every corner with the old stage, with the sampling instant about 100 ps late
+at ss. The +-15 % target stays open.
 
 Sampler and Vref DAC
 --------------------
