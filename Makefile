@@ -4,7 +4,7 @@ CHANNEL ?= long
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
-.PHONY: test lane strobe vref signoff figures clean
+.PHONY: test lane strobe vref legs signoff figures clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,9 +18,13 @@ strobe:
 vref:
 	signoff sim $(CONFIG) vref --corner $(CORNER)
 
+legs:
+	signoff sim $(CONFIG) legs --corner $(CORNER)
+
 signoff:
 	signoff run $(CONFIG)
 
+# doc/figures/eye_tt_long.png is the eye.png that `make lane CORNER=tt` leaves in its run folder
 figures:
 	$(PYTHON) -m model.channel --plot doc/figures/channel_loss.png
 

@@ -97,8 +97,13 @@ ff (``make strobe``). Three rebuilds were tried and none is in the design yet:
   the path within +14 % and -8 % and the duty within 2 %, but the fall slicer then gave wrong
   outputs at ss and ff in a +-10 mV check, for a cause not yet found, so it was not taken.
 
-The lane passes at every corner with the old stage, with the sampling instant about 100 ps late
-at ss. The +-15 % target stays open.
+The lane passes at every corner with the old stage, with the sampling instant 50 ps late at ss
+and 27 ps early at ff. The +-15 % target stays open.
+
+**Provisional lane runs picked up a sampler that was being edited.** Lanes started while the
+converter was being reworked sampled about 45 ps later than the committed design, because each
+run takes the circuit files as they are when it starts. Those runs are not quoted anywhere; every
+lane figure in the README comes from one ``signoff run`` of the committed tree.
 
 Sampler and Vref DAC
 --------------------
