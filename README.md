@@ -37,7 +37,7 @@ on the same circuits. `make lane CORNER=ss` and the like repeat a single bench a
 | eye width at the slicer input | 0.946 UI | 0.906 UI | 0.949 UI | 0.55 UI or more, extracted slicers | schematic (`lane`) |
 | sampling instant after the eye centre, `q_rise` / `q_fall` | +3.0 / +2.8 ps | +49.5 / +49.4 ps | -26.5 / -26.5 ps | | schematic (`lane`) |
 | far-pad low / high level, Vref code and level | 0.891 / 1.200 V, 107, 1.043 V | 0.851 / 1.140 V, 108, 0.997 V | 0.940 / 1.260 V, 108, 1.103 V | | schematic (`lane`) |
-| lane CPU time | 1485 s | 1372 s | 1654 s | | `lane` |
+| lane CPU time (varies a few % with machine load) | 1485 s | 1372 s | 1654 s | | `lane` |
 | strobe path, pad to slicer clock, both edges | 175.2 ps | 219.7 ps (+25 %) | 148.2 ps (-15 %) | plan: +-15 % | schematic (`make strobe`) |
 | `clk_rise` high time | 54.9 % | 56.0 % | 53.8 % | plan: 50 +- 2 % | schematic (`make strobe`) |
 | CML strobe swing, strobe path current | 399 mV, 2.33 mA | 356 mV, 1.97 mA | 430 mV, 2.74 mA | | schematic (`make strobe`) |
