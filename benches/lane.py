@@ -33,10 +33,6 @@ PARENTS = ["tx_dq", "rx_term", "rx_dq", "strobe_path"]
 PROBES = "v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall)"
 
 
-def code_nets(value, width):
-    return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
-
-
 def odt_nets(legs_on):
     """odt_en (leg 0) and odt_long (legs 1 to 4)."""
     return {5: "vdd vdd", 1: "vdd vss"}[legs_on]
@@ -66,13 +62,13 @@ def levels(corner, folder, setting, codes):
     # five legs share data and codes, so one pair with m=5 stands for them exactly
     text.append("xpre data vdd %s %s pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 "
                 "pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0 vdd vss predriver m=5"
-                % (code_nets(codes["pu_code"], 6), code_nets(codes["pd_code"], 6)))
+                % (ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6)))
     text.append("xleg near pu_g5 pu_g4 pu_g3 pu_g2 pu_g1 pu_g0 "
                 "pd_g5 pd_g4 pd_g3 pd_g2 pd_g1 pd_g0 vddq vss drv_leg m=5")
     text += [
         "xpad_tx near near vddq vss pad_esd",
         "xline near far 0 line_dc",
-        "xterm far core %s %s vdd vddq vss rx_term" % (odt_nets(legs_on), code_nets(codes["pu_code"], 6)),
+        "xterm far core %s %s vdd vddq vss rx_term" % (odt_nets(legs_on), ngspice.code_nets(codes["pu_code"], 6)),
         ".control",
         "alter vdata dc=0",
         "op",
@@ -143,7 +139,7 @@ def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay
         return ("x%s %s %s %s %s %s %s %s %s vdd %s %s %s vdd vddq vss tx_dq"
                 % (name, nodes["d0"], nodes["d1"], nodes["d2"], nodes["d3"], nodes["ck400"],
                    nodes["ck400b"], nodes["ck800"], nodes["ck800b"],
-                   code_nets(codes["pu_code"], 6), code_nets(codes["pd_code"], 6), pad))
+                   ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6), pad))
 
     text = [
         "* virefbyte lane, %s setting, corner %s" % (setting, corner.name),
@@ -168,9 +164,9 @@ def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay
         "",
         "* receive",
         "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref vdd vddq vss rx_dq"
-        % (odt_nets(legs_on), code_nets(codes["pu_code"], 6), code_nets(vref_code, 7)),
+        % (odt_nets(legs_on), ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(vref_code, 7)),
         "xstrobe dqs_t_far dqs_c_far vdd %s %s ck_p ck_n vdd vddq vss strobe_path"
-        % (odt_nets(legs_on), code_nets(codes["pu_code"], 6)),
+        % (odt_nets(legs_on), ngspice.code_nets(codes["pu_code"], 6)),
         load_samplers(7),
         "",
         "* KLU takes about 40 % less time than the default solver on this deck, at the same steps",

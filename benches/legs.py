@@ -33,7 +33,7 @@ PULLDOWN_LEVELS = {
 
 def bits(code):
     """Code bits MSB first, as supply net names."""
-    return " ".join("vdd" if code >> k & 1 else "vss" for k in range(BITS - 1, -1, -1))
+    return ngspice.code_nets(code, BITS)
 
 
 def leg_pair(name, code, pulldown, pad):

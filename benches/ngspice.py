@@ -60,6 +60,13 @@ class Corner:
         return '.include "%s"\n.include "%s"\n' % (self.header, self.netlist)
 
 
+def code_nets(value, width):
+    """A static code as tie nets, MSB first."""
+    if not 0 <= value < 1 << width:
+        raise ValueError("code %d does not fit %d bits" % (value, width))
+    return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
+
+
 def write_spiceinit(directory):
     # ngspice reads .spiceinit from its working folder; the header loads no OSDI models
     lines = ["set num_threads=1"]

@@ -23,12 +23,8 @@ VREF_LEVEL = 1.0
 PARENTS = ["rx_term", "strobe_path"]
 
 
-def code_nets(value, width):
-    return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
-
-
 def strobe_source(name, node, stop, inverted):
-    """POD bench driver: 0 to vddq steps with 80 ps ramps behind 48 ohm plus the long line's 82 ohm."""
+    """POD bench driver: 0 to vddq steps with 80 ps ramps behind 130 ohm, near a 48 ohm driver plus the long line's 91 ohm."""
     level = [1, 0] if inverted else [0, 1]
     points = ["0 {%d*vdd}" % level[0]]
     half = PERIOD / 2
@@ -125,7 +121,7 @@ def deck(corner, folder, pu_code):
         strobe_source("dqs_c", "dqs_c", stop, True),
         "",
         "xpath dqs_t dqs_c en vdd vdd %s ck_p ck_n vdd_strobe vddq vss strobe_path"
-        % code_nets(pu_code, 6),
+        % ngspice.code_nets(pu_code, 6),
         "",
         "* eight samplers on the strobe tree",
         samplers(),

@@ -50,3 +50,12 @@ def test_printed_fails_on_a_missing_or_garbled_value():
 def test_corner_needs_signoff_environment(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         ngspice.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice")})
+
+
+def test_code_nets_are_msb_first():
+    assert ngspice.code_nets(38, 6) == "vdd vss vss vdd vdd vss"
+    assert ngspice.code_nets(1, 7) == "vss vss vss vss vss vss vdd"
+    with pytest.raises(ValueError):
+        ngspice.code_nets(64, 6)
+    with pytest.raises(ValueError):
+        ngspice.code_nets(-1, 6)
