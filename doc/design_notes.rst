@@ -122,6 +122,25 @@ precharge in half a period. 2 um reset devices fixed it.
 **Single-type switches in the DAC tree made every DC point fall into gmin stepping.** The sweep
 did not finish in 10 minutes. Full transmission gates were restored.
 
+**The tap DAC cost a tenth of the lane's CPU time.** Its 536 devices are static in the lane but
+are evaluated at every time step. It was replaced by a 7-bit R-2R ladder on rppd with inverter
+leg drivers and a 4R pull-up to VDDQ, so the span is 20 % to 100 % of VDDQ with 29 MOS devices.
+
+**The first R-2R ladder drew five times its current budget.** It was sized from the 30 uA at
+code 0, but an R-2R ladder also drives current from high legs into low legs, so the worst code
+drew 147 uA. R = 40 kohm brings the worst code to 29 uA at tt (``make vref``).
+
+**The MSB step of the R-2R ladder came out short, then long.** Drivers in series with legs of
+exactly 2R left the code 63 to 64 step up to 3 mV short, and shorter legs overshot to 8.6 mV at
+ff, because P and N driver resistance track differently over corners. A dummy NMOS in the
+termination, doubled drivers and 309.7 um legs hold the largest step at 7.1 to 7.9 mV.
+
+**Slicer kickback moved vref by 7.8 mV peak to peak on 2 pF.** The decap was raised to about
+4 pF, which holds it to 3.9 mV at tt.
+
+**The first vref bench took almost 8 minutes.** Each of 128 separate operating points fell into
+gmin stepping. Altering the code ties between operating points in one run takes a few seconds.
+
 **The lean predriver's break-before-make depends on the code.** With every finger on (code 63)
 the shared foot and head are slower, so the gap is 32 to 42 ps at tt and up to 57 ps at ss, above
 the 30 ps budget. At the calibrated codes it is 16 to 25 ps at tt, up to 36 ps at ss and down to
