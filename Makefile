@@ -1,16 +1,17 @@
 # virefbyte: benches, tests and sign-off
 CORNER ?= tt
 CHANNEL ?= long
+SETTING ?= $(CHANNEL)
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
-.PHONY: test lane strobe vref legs signoff figures clean
+.PHONY: test lane strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 lane:
-	LANE_CHANNEL=$(CHANNEL) signoff sim $(CONFIG) lane --corner $(CORNER)
+	LANE_CHANNEL=$(CHANNEL) LANE_SETTING=$(SETTING) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 strobe:
 	signoff sim $(CONFIG) strobe --corner $(CORNER)
@@ -20,6 +21,34 @@ vref:
 
 legs:
 	signoff sim $(CONFIG) legs --corner $(CORNER)
+
+zq:
+	signoff sim $(CONFIG) zq --corner $(CORNER)
+
+zq_comp:
+	signoff sim $(CONFIG) zq_comp --corner $(CORNER)
+
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER)
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+pda:
+	PDA_CHANNEL=$(CHANNEL) PDA_SETTING=$(SETTING) signoff sim $(CONFIG) model --corner $(CORNER)
+
+train:
+	signoff sim $(CONFIG) logic --corner tt
+
+reset:
+	signoff sim $(CONFIG) reset --corner tt
+
+lint:
+	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
+	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl"
+
+crossings:
+	$(PYTHON) benches/crossings.py
 
 signoff:
 	signoff run $(CONFIG)
