@@ -45,7 +45,7 @@ reset:
 
 lint:
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
-	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl"
+	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
 
 crossings:
 	$(PYTHON) benches/crossings.py

@@ -3,15 +3,14 @@
 
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngspice, plots, tx_stimulus, legs, vref as vref_bench  # noqa: E402
-from model import bits as bitstream, channel, eye as eyes  # noqa: E402
+from benches import blocks, icarus, ngspice, plots, tx_stimulus, zq_comp  # noqa: E402
+from model import bits as bitstream, channel, eye as eyes, lane_model, zq_loop  # noqa: E402
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -24,9 +23,10 @@ NEIGHBOUR_STATES = (0x35, 0x4B)
 STROBE_DELAY_TT = 175.2e-12
 LAUNCH_OFFSET = PERIOD / 4 - STROBE_DELAY_TT
 
+CHANNELS = {"long": channel.LONG_MM, "short": channel.SHORT_MM}
 SETTINGS = {
-    "long": {"length_mm": channel.LONG_MM, "odt_legs": 5},
-    "short": {"length_mm": channel.SHORT_MM, "odt_legs": 1},
+    "long": {"odt_legs": 5, "odt_ohm": 48},
+    "short": {"odt_legs": 1, "odt_ohm": 240},
 }
 
 PARENTS = ["tx_dq", "rx_term", "rx_dq", "strobe_path"]
@@ -51,9 +51,9 @@ def supplies(corner):
             "vss_tie vss 0 0\n")
 
 
-def levels(corner, folder, setting, codes):
+def levels(corner, folder, channel_name, setting, codes):
     """DC levels at the slicer input with the line held low and high, at this corner's codes."""
-    length = SETTINGS[setting]["length_mm"]
+    length = CHANNELS[channel_name]
     legs_on = SETTINGS[setting]["odt_legs"]
     text = ["* lane DC levels", includes(corner), supplies(corner),
             channel.ladder_subckt("line_dc", 1, length),
@@ -88,8 +88,8 @@ def levels(corner, folder, setting, codes):
     return values["low_level"], values["high_level"]
 
 
-def bench_driver(name, bits, t_bit0, near, far, edge=80e-12):
-    """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, 48 ohm ODT at the far end."""
+def bench_driver(name, bits, t_bit0, near, far, odt_ohm, edge=80e-12):
+    """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, the setting's ODT at the far end."""
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
@@ -100,7 +100,7 @@ def bench_driver(name, bits, t_bit0, near, far, edge=80e-12):
         "v%s %s_src 0 pwl(%s)" % (name, name, pwl),
         "r%s_drv %s_src %s 48" % (name, name, near),
         "c%s_near %s 0 200f" % (name, near),
-        "r%s_odt %s vddq 48" % (name, far),
+        "r%s_odt %s vddq %g" % (name, far, odt_ohm),
         "c%s_far %s 0 200f" % (name, far),
     ])
 
@@ -119,8 +119,9 @@ def load_samplers(count):
     ])
 
 
-def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay):
-    length = SETTINGS[setting]["length_mm"]
+def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay):
+    length = CHANNELS[channel_name]
+    odt_ohm = SETTINGS[setting]["odt_ohm"]
     legs_on = SETTINGS[setting]["odt_legs"]
 
     tx_nodes = {key: "dq_" + key for key in ("d0", "d1", "d2", "d3", "ck400", "ck400b", "ck800", "ck800b")}
@@ -142,7 +143,7 @@ def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay
                    ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6), pad))
 
     text = [
-        "* virefbyte lane, %s setting, corner %s" % (setting, corner.name),
+        "* virefbyte lane, %s channel, %s setting, corner %s" % (channel_name, setting, corner.name),
         includes(corner),
         supplies(corner),
         channel.ladder_subckt("line_dq", 3, length),
@@ -155,8 +156,8 @@ def lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay
         tx("tx_dqs_c", dqs_c_nodes, "dqs_c_near"),
         "",
         "* neighbours",
-        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far"),
-        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far"),
+        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far", odt_ohm),
+        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far", odt_ohm),
         "",
         "* channels",
         "xline_dq left_near dq_near right_near left_far dq_far right_far 0 line_dq",
@@ -205,38 +206,92 @@ def decode(time_axis, clock, q, vdd, direction, first_strobe, parity, count):
     return edges, indices, values
 
 
+def logic_codes(corner, folder):
+    """ZQ on the logic, around the comparator's nominal trip point: a chooser for blocks.measure.
+
+    Returns the chooser and a dict that it fills with the comparator tables, so the
+    training run that follows searches the same ones.
+    """
+    tables = {}
+
+    def choose(sweep):
+        comparator = zq_comp.measure(corner, Path(folder, "zq_comp"))
+        trip = comparator["trip_v"] - comparator["vmid"]
+        tables["trip_v"] = trip
+        tables["polarity"] = comparator["polarity"]
+        tables["pd"] = zq_loop.pulldown_compare(sweep["pd_table"], corner.vdd, trip, comparator["polarity"])
+        tables["pu"] = zq_loop.pullup_compare(sweep["pu_table"], sweep["pd_table"], corner.vdd, trip,
+                                              comparator["polarity"])
+        found = icarus.run_zq(Path(folder, "zq_logic"), tables["pd"], tables["pu"])
+        if found["zq_error"] or not found["zq_done"]:
+            raise ngspice.SimulationError("zq_cal ended in zq_error at pd %d, pu %d"
+                                          % (found["pd_code"], found["pu_code"]))
+        return {"pd_code": found["pd_code"], "pu_code": found["pu_code"]}
+
+    return choose, tables
+
+
+def error_pct(model_value, transistor_value):
+    if not transistor_value > 0:
+        raise ValueError("the transistor figure %r is not positive" % (transistor_value,))
+    return abs(model_value - transistor_value) / transistor_value * 100
+
+
 def main():
-    started = time.process_time()
     corner = ngspice.Corner()
     folder = corner.directory
-    setting = os.environ.get("LANE_CHANNEL", "long")
+    channel_name = os.environ.get("LANE_CHANNEL", "long")
+    setting = os.environ.get("LANE_SETTING", channel_name)
+    if channel_name not in CHANNELS:
+        raise SystemExit("LANE_CHANNEL must be long or short, not %r" % channel_name)
     if setting not in SETTINGS:
-        raise SystemExit("LANE_CHANNEL must be long or short, not %r" % setting)
-    print("channel_mm = %d" % SETTINGS[setting]["length_mm"])
+        raise SystemExit("LANE_SETTING must be long or short, not %r" % setting)
+    print("channel_mm = %d" % CHANNELS[channel_name])
     print("odt_legs = %d" % SETTINGS[setting]["odt_legs"])
-
-    # codes at this corner: leg sweep and Vref sweep stand in for ZQ and training
-    sweep = legs.leg_sweep(corner, folder)
-    codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
-    low, high = levels(corner, folder, setting, codes)
-    dac = vref_bench.levels(corner, folder)
-    centre = (low + high) / 2
-    vref_code = int(numpy.argmin(numpy.abs(numpy.asarray(dac) - centre)))
-    print("pd_code = %d" % codes["pd_code"])
-    print("pu_code = %d" % codes["pu_code"])
-    print("vref_code = %d" % vref_code)
-    print("level_low_v = %.4f" % low)
-    print("level_high_v = %.4f" % high)
-    print("vref_v = %.4f" % dac[vref_code])
-    print("note: codes from a leg sweep and a Vref DAC sweep at this corner; ZQ and Vref training logic not built")
 
     # stimulus
     data = bitstream.prbs7(16 * WORDS)
     neighbours = [bitstream.prbs7(len(data), state) for state in NEIGHBOUR_STATES]
-    delay = line_delay(SETTINGS[setting]["length_mm"])
-    deck, t_bit0 = lane_deck(corner, folder, setting, codes, vref_code, data, neighbours, delay)
-    print("launch_offset_ps = %.1f" % (LAUNCH_OFFSET * 1e12))
 
+    # blocks at this corner, with the codes zq_cal finds on the model
+    choose, tables = logic_codes(corner, folder)
+    results = blocks.measure(corner, Path(folder, "blocks"), setting, choose)
+    codes = {"pd_code": results["pd_code"], "pu_code": results["pu_code"]}
+
+    # Vref training on the model lane
+    word_errors = lane_model.vref_word_errors(results, data, neighbours, LAUNCH_OFFSET, setting, channel_name)
+    training = icarus.run_training(Path(folder, "training"), tables["pd"], tables["pu"], word_errors, setting)
+    if training["zq_error"] or training["train_error"]:
+        raise ngspice.SimulationError("bring-up ended with zq_error %d, train_error %d"
+                                      % (training["zq_error"], training["train_error"]))
+    if (training["pd_code"], training["pu_code"]) != (codes["pd_code"], codes["pu_code"]):
+        raise ngspice.SimulationError("bring-up found codes %d/%d, ZQ alone %d/%d"
+                                      % (training["pd_code"], training["pu_code"],
+                                         codes["pd_code"], codes["pu_code"]))
+    vref_code = training["vref_code"]
+    vref_level = results["vref_levels_v"][vref_code]
+    passing = [code for code, count in enumerate(word_errors) if count == 0]
+    low, high = levels(corner, folder, channel_name, setting, codes)
+    print("zq_trip_mv = %.2f" % (tables["trip_v"] * 1e3))
+    print("pd_code = %d" % codes["pd_code"])
+    print("pu_code = %d" % codes["pu_code"])
+    print("vref_code = %d" % vref_code)
+    print("vref_v = %.4f" % vref_level)
+    print("vref_passing_codes = %d" % len(passing))
+    print("level_low_v = %.4f" % low)
+    print("level_high_v = %.4f" % high)
+    print("note: codes from byte_ctrl in Icarus, ZQ on the comparator model at the measured trip point, "
+          "Vref trained on the model lane")
+
+    # the launch offset is fixed; the strobe path measured here shows when it goes stale
+    print("launch_offset_ps = %.1f" % (LAUNCH_OFFSET * 1e12))
+    print("strobe_delay_assumed_ps = %.1f" % (STROBE_DELAY_TT * 1e12))
+    print("strobe_delay_ps = %.1f" % (results["strobe"]["delay_rise_s"] * 1e12))
+    print("strobe_delay_fall_ps = %.1f" % (results["strobe"]["delay_fall_s"] * 1e12))
+
+    # transistor lane at those codes
+    delay = line_delay(CHANNELS[channel_name])
+    deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay)
     _, cpu = ngspice.run(deck, folder, timeout=3000)
     time_axis, slicer_in, vref_node, q_rise, q_fall, clk_rise, clk_fall = ngspice.read_table(
         Path(folder, "lane.dat"), 6)
@@ -248,42 +303,60 @@ def main():
 
     # bits decided by each slicer
     first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
-    results = {}
+    decided = {}
     offsets = {}
     for name, clock, q, direction, parity in (("rise", clk_rise, q_rise, "rise", 0),
                                               ("fall", clk_fall, q_fall, "rise", 1)):
         edges, indices, values = decode(time_axis, clock, q, corner.vdd, direction, first_strobe,
                                         parity, len(data))
         keep = indices >= SKIP_BITS
-        results[name] = bitstream.compare(data[indices[keep]], values[keep])
+        decided[name] = bitstream.compare(data[indices[keep]], values[keep])
         offsets[name] = eyes.summary(eyes.sampling_offsets(edges[keep], indices[keep], eye_centre0, UI))
+
+    # the model lane on the same bits and codes
+    model_time, model_voltage, model_arrival = lane_model.lane(results, data, neighbours, setting=setting,
+                                                               channel_name=channel_name)
+    model_opening = eyes.eye(model_time, model_voltage, data[SKIP_BITS:], UI,
+                             model_arrival + SKIP_BITS * UI, vref_level)
+    quiet = [[0] * len(data), [0] * len(data)]
+    quiet_time, quiet_voltage, quiet_arrival = lane_model.lane(results, data, quiet, setting=setting,
+                                                               channel_name=channel_name)
+    quiet_opening = eyes.eye(quiet_time, quiet_voltage, data[SKIP_BITS:], UI,
+                             quiet_arrival + SKIP_BITS * UI, vref_level)
 
     plots.eye_plot(Path(folder, "eye.png"), time_axis, slicer_in, vref_node,
                    opening.centre - UI / 2, UI, len(data) - SKIP_BITS,
-                   "lane eye at the slicer input, %s setting, %s, schematic" % (setting, corner.name),
+                   "lane eye at the slicer input, %s channel, %s setting, %s, schematic"
+                   % (channel_name, setting, corner.name),
                    [("q_rise sampling, mean", UI / 2 + offsets["rise"]["mean"]),
                     ("q_fall sampling, mean", UI / 2 + offsets["fall"]["mean"])])
 
-    compared = results["rise"]["compared"] + results["fall"]["compared"]
-    errors = results["rise"]["errors"] + results["fall"]["errors"]
+    compared = decided["rise"]["compared"] + decided["fall"]["compared"]
+    errors = decided["rise"]["errors"] + decided["fall"]["errors"]
     print("bits_sent = %d" % len(data))
     print("bits_compared = %d" % compared)
     print("errors = %d" % errors)
-    print("errors_rise = %d" % results["rise"]["errors"])
-    print("errors_fall = %d" % results["fall"]["errors"])
+    print("errors_rise = %d" % decided["rise"]["errors"])
+    print("errors_fall = %d" % decided["fall"]["errors"])
     print("eye_height_mv = %.1f" % (opening.height * 1e3))
     print("eye_width_ui = %.3f" % opening.width_ui)
     for name in ("rise", "fall"):
         print("sample_%s_offset_ps = %.1f" % (name, offsets[name]["mean"] * 1e12))
         print("sample_%s_worst_ps = %.1f" % (name, offsets[name]["worst"] * 1e12))
+    print("model_eye_height_mv = %.1f" % (model_opening.height * 1e3))
+    print("model_eye_width_ui = %.3f" % model_opening.width_ui)
+    print("model_eye_height_error_pct = %.2f" % error_pct(model_opening.height, opening.height))
+    print("model_eye_width_error_pct = %.2f" % error_pct(model_opening.width_ui, opening.width_ui))
+    print("model_quiet_eye_height_mv = %.1f" % (quiet_opening.height * 1e3))
+    print("model_xtalk_eye_cost_pct = %.2f" % ((1 - model_opening.height / quiet_opening.height) * 100))
     print("bits_simulated = %d" % len(data))
     print("cpu_s = %.1f" % cpu)
-    print("bench_cpu_s = %.1f" % (time.process_time() - started + cpu))
+    print("bench_cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError) as error:
+    except (ngspice.SimulationError, icarus.IcarusError, ValueError) as error:
         print("lane failed: %s" % error, file=sys.stderr)
         sys.exit(1)

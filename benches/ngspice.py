@@ -60,6 +60,13 @@ class Corner:
         return '.include "%s"\n.include "%s"\n' % (self.header, self.netlist)
 
 
+def cpu_seconds():
+    """CPU time of this process and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def code_nets(value, width):
     """A static code as tie nets, MSB first."""
     if not 0 <= value < 1 << width:

@@ -142,16 +142,8 @@ def spread(values):
     return max(values) - min(values)
 
 
-def main():
-    started = time.process_time()
-    corner = ngspice.Corner()
-    folder = corner.directory
-
-    # ODT code at this corner, from the leg sweep that stands in for ZQ
-    sweep = legs.leg_sweep(corner, folder)
-    pu_code = sweep["pu_code"]
-    print("pu_code = %d" % pu_code)
-
+def measure(corner, folder, pu_code):
+    """Strobe path figures at this corner: delays, duty and skew (ps or %), means and spreads over the periods."""
     log, cpu = ngspice.run(deck(corner, folder, pu_code), folder, timeout=3000)
 
     names = []
@@ -170,19 +162,44 @@ def main():
     duty = [100 * high / period for high, period in zip(series("high"), series("period"))]
     strobe_duty = [100 * high / PERIOD for high in series("strobe_high", 1)]
     skew = [late - early for late, early in zip(fall, rise)]
-    for name, figures in (("delay_rise_ps", rise), ("delay_fall_ps", fall), ("duty_pct", duty),
-                          ("strobe_duty_pct", strobe_duty), ("edge_skew_ps", skew),
-                          ("receiver_ps", series("receiver")), ("buffer_ps", series("buffer")),
-                          ("clock_ps", series("clock"))):
-        print("%s = %.2f" % (name, sum(figures) / len(figures)))
-        print("%s_spread = %.2f" % (name, spread(figures)))
-    print("period_ps = %.2f" % (sum(series("period")) / MEASURED))
-    print("swing_mv = %.1f" % ((values["ck_high"] - values["ck_low"]) * 1e3))
-    print("ck_high_v = %.4f" % values["ck_high"])
-    print("current_ma = %.3f" % (-values["path_current"] * 1e3))
-    print("periods_measured = %d" % MEASURED)
-    print("cpu_s = %.1f" % cpu)
-    print("bench_cpu_s = %.1f" % (time.process_time() - started + cpu))
+    figures = {}
+    for name, values_of in (("delay_rise_ps", rise), ("delay_fall_ps", fall), ("duty_pct", duty),
+                            ("strobe_duty_pct", strobe_duty), ("edge_skew_ps", skew),
+                            ("receiver_ps", series("receiver")), ("buffer_ps", series("buffer")),
+                            ("clock_ps", series("clock"))):
+        figures[name] = sum(values_of) / len(values_of)
+        figures[name + "_spread"] = spread(values_of)
+    figures["period_ps"] = sum(series("period")) / MEASURED
+    figures["swing_mv"] = (values["ck_high"] - values["ck_low"]) * 1e3
+    figures["ck_high_v"] = values["ck_high"]
+    figures["current_ma"] = -values["path_current"] * 1e3
+    figures["periods_measured"] = MEASURED
+    figures["cpu_s"] = cpu
+    return figures
+
+
+def main():
+    started = time.process_time()
+    corner = ngspice.Corner()
+    folder = corner.directory
+
+    # ODT code at this corner, from the leg sweep that stands in for ZQ
+    sweep = legs.leg_sweep(corner, folder)
+    pu_code = sweep["pu_code"]
+    print("pu_code = %d" % pu_code)
+
+    figures = measure(corner, folder, pu_code)
+    for name in ("delay_rise_ps", "delay_fall_ps", "duty_pct", "strobe_duty_pct", "edge_skew_ps",
+                 "receiver_ps", "buffer_ps", "clock_ps"):
+        print("%s = %.2f" % (name, figures[name]))
+        print("%s_spread = %.2f" % (name, figures[name + "_spread"]))
+    print("period_ps = %.2f" % figures["period_ps"])
+    print("swing_mv = %.1f" % figures["swing_mv"])
+    print("ck_high_v = %.4f" % figures["ck_high_v"])
+    print("current_ma = %.3f" % figures["current_ma"])
+    print("periods_measured = %d" % figures["periods_measured"])
+    print("cpu_s = %.1f" % figures["cpu_s"])
+    print("bench_cpu_s = %.1f" % (time.process_time() - started + figures["cpu_s"]))
 
 
 if __name__ == "__main__":

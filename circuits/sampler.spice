@@ -25,61 +25,72 @@ Cwire_ckr clk_rise vss 4f ; wire estimate, 20 um clock route to the slicer
 Cwire_ckf clk_fall vss 4f ; wire estimate, 20 um clock route to the slicer
 
 * rise slicer
-XMSR0 sa_tail_r clk_rise vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.87p as=1.875p pd=7.16u ps=11.5u ; tail sets the decision time
-XMSR1 sa_xp_r in sa_tail_r vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; large W*L for offset, about 4 mV sigma from this pair
+XMSR0 sa_tail_r clk_rise vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; narrow tail slows the inner nodes, so the input pair gains more before the latch and kicks the pad less
+XMSR1 sa_xp_r in sa_tail_r vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; large W*L for offset, about 3.5 mV sigma from this pair
 XMSR2 sa_xn_r vref sa_tail_r vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; matches the input device
-XMSR3 sa_on_r sa_op_r sa_xp_r vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; latch NMOS, long for matching
-XMSR4 sa_op_r sa_on_r sa_xn_r vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; matches MSR3
-XMSR5 sa_on_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; latch PMOS, long for matching
-XMSR6 sa_op_r sa_on_r vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; matches MSR5
+XMSR3 sa_on_r sa_op_r sa_xp_r vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; latch NMOS, input-referred about one to one, so W*L sets most of the sigma
+XMSR4 sa_op_r sa_on_r sa_xn_r vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; matches MSR3
+XMSR5 sa_on_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; latch PMOS, about 0.15 input-referred, kept short for regeneration
+XMSR6 sa_op_r sa_on_r vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; matches MSR5
 XMSR7 sa_on_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
 XMSR8 sa_op_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
 XMSR9 sa_xp_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; precharges the inner node against memory
 XMSRA sa_xn_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; precharges the inner node against memory
 
-* rise SR latch
-* The slicer outputs drive the NMOS next to vss, whose gate load does not change with
-* the latch state, to avoid a state-dependent offset.
-XMLR1NA sr_mid_lr1 sa_on_r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; equal load on both slicer outputs
-XMLR1NB sr_q_r sr_qb_r sr_mid_lr1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; series pair, 1.5 times the inverter NMOS
-XMLR1PA sr_q_r sa_on_r vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLR1PB sr_q_r sr_qb_r vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLR2NA sr_mid_lr2 sa_op_r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; equal load on both slicer outputs
-XMLR2NB sr_qb_r sr_q_r sr_mid_lr2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; series pair, 1.5 times the inverter NMOS
-XMLR2PA sr_qb_r sa_op_r vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLR2PB sr_qb_r sr_q_r vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
+* rise output latch
+* Inverters are the only load on the slicer outputs, so the load does not depend on the
+* latch state. Each latch node is driven both ways by the first decision to arrive,
+* which keeps the losing output's slow recovery out of the clock-to-q.
+XMIR1N sa_dn_r sa_on_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; small, light load on the slicer output
+XMIR1P sa_dn_r sa_on_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; wide PMOS for an early trip, while the losing output's dip leaves it below the driver threshold
+XMIR2N sa_dp_r sa_op_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR1N
+XMIR2P sa_dp_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIR1P
+XMIR3N sa_sn_r sa_dn_r vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; fast falling edge for the latch pull-up
+XMIR3P sa_sn_r sa_dn_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; only restores during reset
+XMIR4N sa_sp_r sa_dp_r vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIR3N
+XMIR4P sa_sp_r sa_dp_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR3P
+XMLR1N sr_qb_r sa_dn_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; set pull-down
+XMLR1P sr_q_r sa_sn_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; set pull-up
+XMLR2N sr_q_r sa_dp_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset pull-down
+XMLR2P sr_qb_r sa_sp_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; reset pull-up
+XMKR1N sr_qb_r sr_q_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper, weak so the drivers never fight it for long
+XMKR1P sr_qb_r sr_q_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
+XMKR2N sr_q_r sr_qb_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
+XMKR2P sr_q_r sr_qb_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
 XMORN q_rise sr_qb_r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; output buffer for about 10 fF of wire and flop
 XMORP q_rise sr_qb_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; PMOS wider for equal edges
-XMDRN sr_dummy_r sr_q_r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; dummy keeps the latch loads equal
-XMDRP sr_dummy_r sr_q_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; PMOS wider for equal edges
 
 * fall slicer
-XMSF0 sa_tail_f clk_fall vss vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=0.87p as=1.875p pd=7.16u ps=11.5u ; tail sets the decision time
-XMSF1 sa_xp_f in sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; large W*L for offset, about 4 mV sigma from this pair
-XMSF2 sa_xn_f vref sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; matches the input device
-XMSF3 sa_on_f sa_op_f sa_xp_f vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; latch NMOS, long for matching
-XMSF4 sa_op_f sa_on_f sa_xn_f vss sg13_lv_nmos w=4u l=0.3u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; matches MSF3
-XMSF5 sa_on_f sa_op_f vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; latch PMOS, long for matching
-XMSF6 sa_op_f sa_on_f vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; matches MSF5
+XMSF0 sa_tail_f clk_fall vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MSR0
+XMSF1 sa_xp_f in sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; as MSR1
+XMSF2 sa_xn_f vref sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; as MSR2
+XMSF3 sa_on_f sa_op_f sa_xp_f vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; as MSR3
+XMSF4 sa_op_f sa_on_f sa_xn_f vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; matches MSF3
+XMSF5 sa_on_f sa_op_f vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MSR5
+XMSF6 sa_op_f sa_on_f vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; matches MSF5
 XMSF7 sa_on_f clk_fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
 XMSF8 sa_op_f clk_fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
 XMSF9 sa_xp_f clk_fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; precharges the inner node against memory
 XMSFA sa_xn_f clk_fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; precharges the inner node against memory
 
-* fall SR latch
-* The slicer outputs drive the NMOS next to vss, whose gate load does not change with
-* the latch state, to avoid a state-dependent offset.
-XMLF1NA sr_mid_lf1 sa_on_f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; equal load on both slicer outputs
-XMLF1NB sr_q_f sr_qb_f sr_mid_lf1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; series pair, 1.5 times the inverter NMOS
-XMLF1PA sr_q_f sa_on_f vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLF1PB sr_q_f sr_qb_f vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLF2NA sr_mid_lf2 sa_op_f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; equal load on both slicer outputs
-XMLF2NB sr_qb_f sr_q_f sr_mid_lf2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.72p as=0.72p pd=3.96u ps=3.96u ; series pair, 1.5 times the inverter NMOS
-XMLF2PA sr_qb_f sa_op_f vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMLF2PB sr_qb_f sr_q_f vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=1.2p as=1.2p pd=5.96u ps=5.96u ; pull-up for a fast qb edge
-XMOFN q_fall sr_qb_f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; output buffer for about 10 fF of wire and flop
-XMOFP q_fall sr_qb_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; PMOS wider for equal edges
-XMDFN sr_dummy_f sr_q_f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; dummy keeps the latch loads equal
-XMDFP sr_dummy_f sr_q_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; PMOS wider for equal edges
+* fall output latch
+XMIF1N sa_dn_f sa_on_f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR1N
+XMIF1P sa_dn_f sa_on_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIR1P
+XMIF2N sa_dp_f sa_op_f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIF1N
+XMIF2P sa_dp_f sa_op_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIF1P
+XMIF3N sa_sn_f sa_dn_f vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIR3N
+XMIF3P sa_sn_f sa_dn_f vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR3P
+XMIF4N sa_sp_f sa_dp_f vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIF3N
+XMIF4P sa_sp_f sa_dp_f vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIF3P
+XMLF1N sr_qb_f sa_dn_f vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; as MLR1N
+XMLF1P sr_q_f sa_sn_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; as MLR1P
+XMLF2N sr_q_f sa_dp_f vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; as MLR2N
+XMLF2P sr_qb_f sa_sp_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; as MLR2P
+XMKF1N sr_qb_f sr_q_f vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; as MKR1N
+XMKF1P sr_qb_f sr_q_f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; as MKR1P
+XMKF2N sr_q_f sr_qb_f vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; as MKR2N
+XMKF2P sr_q_f sr_qb_f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; as MKR2P
+XMOFN q_fall sr_qb_f vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; as MORN
+XMOFP q_fall sr_qb_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; as MORP
 
 .ends sampler

@@ -148,6 +148,28 @@ the 30 ps budget. At the calibrated codes it is 16 to 25 ps at tt, up to 36 ps a
 The predriver's energy rose from 0.47 to 0.68 pJ a bit for five copies, because the shared data
 nodes switch every finger's data device whatever the code.
 
+**Slicer kickback onto the pad side is a systematic offset.** With no mismatch, the rise slicer's
+offset followed the data source's impedance (5.75, 10.25 and 15.0 mV at 25, 50 and 100 ohm, tt),
+because the pad carries about 210 fF against the 4 pF on vref. The offset bench therefore feeds
+the pad as the long setting does, from a 48 ohm driver into a 48 ohm ODT, and the model takes the
+systematic part from that nominal run.
+
+**The threshold remembers the last decision.** At tt it is 5 mV higher after a high decision than
+after a low one (2.3 mV at ss, 7.4 mV at ff), on both slicers. A search that primes only one way
+is off by half of that, so the offset bench runs a fine search after each polarity and reports
+their mean, with the difference as ``memory_mv``.
+
+**At ss a slicer near its threshold regenerates in 0.6 to 0.7 ns.** That is past the next data
+slot's edge, and two of the first 30 samples at ss read an unsettled decision. The offset bench
+holds the tested level through a guard cycle and fails a run that reads an unsettled output. This
+costs about 9 CPU seconds a sample instead of the planned 5.
+
+**The fall slicer missed the offset row at ff in the first sizing.** 30 fixed-seed samples gave
+8.1 mV mean and 10.6 mV sigma, so mean plus 3 sigma was 39.9 mV against 35 (``make offset
+CORNER=ff``). The rise slicer held 33.1 mV there, and tt and ss passed with 2 to 7 mV to spare.
+A hand estimate from the kit's mismatch coefficients puts the latch NMOS at about as much
+input-referred offset as the input pair.
+
 Lane
 ----
 
@@ -164,3 +186,62 @@ data, enable and codes are exactly five parallel pairs, so this changes nothing 
 ``rx_term`` it fixes the ODT control to the two cases the settings use: leg 0 on its own enable and
 legs 1 to 4 on one long-setting enable. The seven other samplers on the strobe tree load it in the
 lane as their measured clock input capacitance, while the strobe bench keeps eight real samplers.
+
+ZQ comparator
+-------------
+
+**The first comparator had 1.9 mV sigma of trip error.** It had a 16u/1u PMOS input pair, resets
+on the inner nodes and 2u/0.2u latch NMOS. Mismatch runs of one device group at a time showed three
+parts of about equal weight: the inner-node resets, the latch NMOS (whose threshold reached the
+input divided by only 2.7) and the pair. Larger latch NMOS (6u/2u, 12u/1u) made it worse and
+slowed the decision to 5 to 7 ns. A weak, long 2u/2u latch NMOS is divided by 40 or more, after
+which the PMOS cross pair dominates. With the inner resets removed and a 64u/1u pair, sigma is 0.99
+to 1.12 mV over the corners (``make zq_comp``).
+
+**Kickback of the large pair moved the ZQ pin.** The ZQ input now passes the same 10 kohm and
+1.5 pF filter as the divider tap, so the kickback lands equally on both gates. The filter settles
+in about 20 ns, well inside the 16 cycles that the logic waits after a code change.
+
+**The trip search was not monotonic at the default tolerance.** With reltol 1e-3 the decisions
+flipped within 2 mV of the trip point, and at 1e-4 the result still moved by 0.7 mV with the time
+step. The ``zq_comp`` deck runs at reltol 3e-5, which agrees with 1e-6 to one search step.
+
+Model
+-----
+
+**The driver and ODT pads carry about 0.84 pF, not 200 fF.** ``pad_esd`` alone is 199.5 fF at tt,
+but AC runs of the pad with five driver legs give 844 fF and with the long ODT 815 fF (about 950 fF
+in the short setting), flat to about 3 GHz. The legs' rppd bodies carry most of it. The model uses
+the measured values, and the lane agrees with it within a few percent. The energy estimate of the
+plan, about 1 pF for pad, line and pad together, is low by that much.
+
+**Crosstalk costs little at the eye centre.** The short setting's far-end crosstalk pulse is about
+18.6 mV per neighbour, but the DQs of a byte switch together, so it lands on the victim's edges and
+costs under 0.3 % of the eye height at the sampling point (``make pda CHANNEL=short SETTING=short``).
+
+Crossed corners
+---------------
+
+**The strobe path misses its spread at two crossings.** At ss and -40 C it is 203.8 ps (+16.4 %)
+and at MOS ss with bcs passives 207.2 ps (+18.3 %), with clk_rise high 55.7 and 56.0 % of the
+period (``make crossings``). The CML stages stay within -6 and +5 % of tt there, and the
+converter moves +24 and +36 %. Its tails are triode devices with the gate at VDD, which carry
+153 uA at tt but 83 uA at ss and -40 C, and its clock output rises through a PMOS mirror about
+50 ps slower than it falls. The locked ss corner is worse (+25 %), and the mend is the converter
+rebuild that comes before the sampler is drawn: tails from the replica bias, and rppd-loaded
+stages into symmetric inverters so that both clock edges take the same path.
+
+
+Logic
+-----
+
+**A binary search alone cannot tell an open ZQ resistor from a weak leg.** With the pin at 0 V the
+search walks to the weakest code in six steps and stops. ``zq_cal`` now runs a 6-bit successive
+approximation, then measures the weak-side code and the next code again, and the stronger code
+stands only if the comparator changes side between them. Otherwise the phase restarts until its
+time-out sets ``zq_error`` (``make train``, cases ``zq_open`` and ``zq_short_to_vddq``).
+
+**A self-seeding checker trained a dead lane.** It seeded from an all-zero word and then predicted
+zeros. The checker now seeds only from a word whose last seven bits are not all zero and which is
+not constant, checks the seed word against the recurrence, and adds one error for every constant
+word (cases ``strobe_stopped``, ``stuck_at_0``, ``stuck_at_1``).

@@ -51,3 +51,17 @@ def test_garbled_waveform_fails():
     with pytest.raises(ValueError):
         edges, indices, values = lane.decode(time_axis, clock, q, VDD, "rise", 2e-9, 0, len(bits))
         bitstream.compare(bits[indices], values)
+
+
+def test_agreement_is_relative_to_the_transistor_figure():
+    assert lane.error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert lane.error_pct(180.0, 200.0) == pytest.approx(10.0)
+    # the transistor figure is the reference: a swapped pair gives another answer
+    assert lane.error_pct(200.0, 220.0) == pytest.approx(9.0909, rel=1e-4)
+    assert lane.error_pct(400.0, 200.0) == pytest.approx(100.0)
+
+
+def test_agreement_refuses_a_missing_transistor_figure():
+    for bad in (0.0, -1.0, float("nan")):
+        with pytest.raises(ValueError):
+            lane.error_pct(200.0, bad)

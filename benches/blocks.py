@@ -1,0 +1,163 @@
+"""Block results at one corner, as the model takes them."""
+
+import importlib
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import ngspice, legs, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
+
+SETTINGS = ("long", "short")
+BIAS_FRACTIONS = (0.2, 0.5, 0.75, 0.9, 1.0)
+AC_FREQUENCY = 800e6
+ODT_NETS = {"long": "vdd vdd", "short": "vdd vss"}
+
+
+def pad_load_deck(corner, codes, strong_code):
+    """Pad capacitance of the bare pad, the driver in both states and the ODT, and the ODT's V/I.
+
+    Every instance has its own pad source, so one AC run per bias gives them all.
+    """
+    vdd = corner.vdd
+    instances = [
+        "xesd esd_pad esd_core vddq vss pad_esd",
+        tx.driver_instance("drvlow", "vss", codes, "drvlow_pad").strip(),
+        tx.driver_instance("drvhigh", "vdd", codes, "drvhigh_pad").strip(),
+    ]
+    odt = {}
+    for setting in SETTINGS:
+        for tag, code in ((setting, codes["pu_code"]), (setting + "_strong", strong_code)):
+            odt[tag] = "odt_%s" % tag
+            instances.append("x%s %s_pad %s_core %s %s vdd vddq vss rx_term"
+                             % (odt[tag], odt[tag], odt[tag], ODT_NETS[setting],
+                                ngspice.code_nets(code, 6)))
+    names = ["esd", "drvlow", "drvhigh"] + list(odt.values())
+    lines = ["* pad load and ODT, corner %s" % corner.name, corner.includes(),
+             '.include "%s"' % (ngspice.ROOT / "circuits" / "rx_term.spice"),
+             tx.supplies().strip()]
+    lines += instances
+    lines += ["v%s %s_pad 0 dc %.4f ac 1" % (name, name, vdd / 2) for name in names]
+    lines.append(".control")
+    for index, fraction in enumerate(BIAS_FRACTIONS):
+        for name in names:
+            lines.append("alter v%s dc = %.6g" % (name, fraction * vdd))
+        lines.append("ac lin 1 %g %g" % (AC_FREQUENCY, AC_FREQUENCY))
+        for name in names:
+            lines.append("let cap_%s_%d = -imag(i(v%s)) / (2 * pi * %g)" % (name, index, name, AC_FREQUENCY))
+            lines.append("print cap_%s_%d" % (name, index))
+    for tag, name in odt.items():
+        lines.append("dc v%s 0 %.6g %.6g" % (name, vdd, tx.IV_STEP))
+        lines.append("wrdata %s_iv.txt i(v%s)" % (name, name))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names, odt
+
+
+def pad_load(corner, folder, codes, strong_code):
+    folder = Path(folder)
+    text, names, odt = pad_load_deck(corner, codes, strong_code)
+    deck = folder / "pad_load.sp"
+    deck.write_text(text)
+    log, _ = ngspice.run(deck, folder)
+    keys = ["cap_%s_%d" % (name, index) for name in names for index in range(len(BIAS_FRACTIONS))]
+    values = ngspice.printed(log, keys)
+    capacitance = {name: [values["cap_%s_%d" % (name, index)] for index in range(len(BIAS_FRACTIONS))]
+                   for name in names}
+    for name, series in capacitance.items():
+        if not all(0 < value < 5e-12 for value in series):
+            raise ngspice.SimulationError("pad capacitance of %s out of range: %s" % (name, series))
+    result = {
+        "bias_v": [fraction * corner.vdd for fraction in BIAS_FRACTIONS],
+        "esd_farad": capacitance["esd"],
+        "driver_farad": [(low + high) / 2 for low, high in
+                         zip(capacitance["drvlow"], capacitance["drvhigh"])],
+        "odt_farad": {setting: capacitance[odt[setting]] for setting in SETTINGS},
+    }
+    odt_iv = {}
+    for tag, name in odt.items():
+        pad, current = ngspice.read_table(folder / ("%s_iv.txt" % name), 1)
+        # a pull-up pushes current into the source's positive node, which ngspice reads positive
+        odt_iv[tag] = {"pad_v": pad.tolist(), "current_a": current.tolist()}
+        middle = numpy.interp(corner.vdd / 2, pad, current)
+        if not middle > 0:
+            raise ngspice.SimulationError("ODT %s sources no current at VDDQ/2" % tag)
+    return result, odt_iv
+
+
+def slicer_offset(corner, folder):
+    try:
+        nominal_offset = importlib.import_module("benches.offset").nominal_offset
+    except (ImportError, AttributeError) as error:
+        raise ngspice.SimulationError("no slicer offset: benches/offset.py gives no nominal_offset (%s)"
+                                      % error) from error
+    values = nominal_offset(corner, folder)
+    return {"rise": float(values["rise"]), "fall": float(values["fall"])}
+
+
+def measure(corner, folder, setting="long", choose_codes=None):
+    """Run the block benches at the corner and return what the model takes (SI units).
+
+    Keys: corner, vdd, setting; pd_code, pu_code, pd_table, pu_table (leg sweep);
+    tx (pad edges, clock-to-pad and levels of the tx_dq bench); driver_iv (nominal
+    codes, and "pd_weak" with the pull-down one code weak); odt_iv per setting, and
+    "<setting>_strong" one code strong; pad (capacitance against bias of the bare pad,
+    the driver and the ODT); slicer_offset_v (rise, fall); strobe (delay of both
+    edges and clk_rise duty); vref_levels_v (128 codes). choose_codes, given the
+    leg sweep, returns the codes to measure the driver and ODT at (default: the
+    nearest to 240 ohm). Raises SimulationError
+    when a simulation fails or a result is out of range.
+    """
+    if setting not in SETTINGS:
+        raise ValueError("setting must be long or short, not %r" % (setting,))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    sweep = legs.leg_sweep(corner, folder)
+    codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
+    if choose_codes is not None:
+        codes = choose_codes(sweep)
+    if not (1 < codes["pd_code"] and codes["pu_code"] < 63):
+        raise ngspice.SimulationError("codes %s leave no room for a one-code calibration error" % codes)
+    weak = {"pd_code": codes["pd_code"] - 1, "pu_code": codes["pu_code"]}
+
+    edges = tx.transient(corner, folder, codes)
+    if edges["errors"]:
+        raise ngspice.SimulationError("tx bench read %d bits wrong at the pad" % edges["errors"])
+    edges["clock_to_pad_assumed_s"] = tx_stimulus.CLOCK_TO_PAD
+    edges["far_ohm"] = tx.FAR_OHM
+    edges["far_farad"] = tx.FAR_CAP
+
+    driver_iv = {"nominal": tx.output_iv(corner, folder, codes, "nominal"),
+                 "pd_weak": tx.output_iv(corner, folder, weak, "pd_weak")}
+    for iv in driver_iv.values():
+        tx.check_iv(iv, corner.vdd)
+    pad, odt_iv = pad_load(corner, folder, codes, codes["pu_code"] + 1)
+
+    figures = strobe.measure(corner, folder, codes["pu_code"])
+    strobe_figures = {"delay_rise_s": figures["delay_rise_ps"] * 1e-12,
+                      "delay_fall_s": figures["delay_fall_ps"] * 1e-12,
+                      "duty_pct": figures["duty_pct"]}
+
+    levels = vref_bench.levels(corner, folder)
+    if len(levels) != vref_bench.CODES or not all(math.isfinite(level) for level in levels):
+        raise ngspice.SimulationError("Vref sweep gave %d levels" % len(levels))
+
+    return {
+        "corner": corner.name,
+        "vdd": corner.vdd,
+        "setting": setting,
+        "pd_code": codes["pd_code"],
+        "pu_code": codes["pu_code"],
+        "pd_table": list(sweep["pd_table"]),
+        "pu_table": list(sweep["pu_table"]),
+        "tx": edges,
+        "driver_iv": driver_iv,
+        "odt_iv": odt_iv,
+        "pad": pad,
+        "slicer_offset_v": slicer_offset(corner, folder),
+        "strobe": strobe_figures,
+        "vref_levels_v": list(levels),
+    }

@@ -1,0 +1,258 @@
+"""byte_ctrl in Icarus: tables for the testbench, compile, run and a strict reading of its printout."""
+
+import re
+import subprocess
+from pathlib import Path
+
+from model import bits
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+MODELS = [ROOT / "benches/sv" / name for name in
+          ("apb_host.sv", "zq_model.sv", "partner_model.sv", "lane_model.sv")]
+SETTINGS = {"long": 0, "short": 1}
+CYCLES = 60000
+
+
+class IcarusError(RuntimeError):
+    pass
+
+
+# tables
+
+def _bits(values, count, name):
+    values = list(values)
+    if len(values) != count:
+        raise IcarusError("%s needs %d entries, got %d" % (name, count, len(values)))
+    for value in values:
+        if isinstance(value, bool) or value not in (0, 1):
+            raise IcarusError("%s holds %r, not 0 or 1" % (name, value))
+    return [int(value) for value in values]
+
+
+def word_errors(values, name="vref_word_errors"):
+    """128 whole numbers of bit errors per 16-bit word, 0 to 16."""
+    values = list(values)
+    if len(values) != 128:
+        raise IcarusError("%s needs 128 codes, got %d" % (name, len(values)))
+    result = []
+    for value in values:
+        if isinstance(value, bool) or int(value) != value or not 0 <= value <= 16:
+            raise IcarusError("%s holds %r, not 0 to 16 errors" % (name, value))
+        result.append(int(value))
+    return result
+
+
+def write_tables(folder, pd_compare, pu_compare, long_errors=None, short_errors=None):
+    """The files that the testbench models read ($readmem format)."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    pd_bits = _bits(pd_compare, 64, "pd_compare")
+    rows = list(pu_compare)
+    if len(rows) != 64:
+        raise IcarusError("pu_compare needs 64 rows, got %d" % len(rows))
+    pu_bits = []
+    for index, row in enumerate(rows):
+        pu_bits += _bits(row, 64, "pu_compare[%d]" % index)
+    long_errors = word_errors([0] * 128 if long_errors is None else long_errors, "long errors")
+    short_errors = word_errors([0] * 128 if short_errors is None else short_errors, "short errors")
+    period = bits.words(bits.prbs7(bits.PRBS7_PERIOD * 16))
+
+    (folder / "pd_compare.mem").write_text("".join("%d\n" % value for value in pd_bits))
+    (folder / "pu_compare.mem").write_text("".join("%d\n" % value for value in pu_bits))
+    (folder / "vref_long.mem").write_text("".join("%02x\n" % value for value in long_errors))
+    (folder / "vref_short.mem").write_text("".join("%02x\n" % value for value in short_errors))
+    (folder / "prbs_words.mem").write_text("".join("%04x\n" % value for value in period))
+    return folder
+
+
+# compile and run
+
+def build(folder, top, sources=()):
+    """Compile the RTL, the models and the testbench `top` into folder/top.vvp."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    files = RTL + MODELS + [ROOT / "benches/sv" / (top + ".sv")] + [Path(path) for path in sources]
+    if not RTL:
+        raise IcarusError("no RTL in %s" % (ROOT / "rtl"))
+    for path in files:
+        if not path.is_file():
+            raise IcarusError("missing source %s" % path)
+    executable = folder / (top + ".vvp")
+    command = ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(executable)]
+    command += [str(path) for path in files]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise IcarusError("iverilog is not installed") from error
+    (folder / (top + ".compile.log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not executable.is_file():
+        raise IcarusError("iverilog failed on %s:\n%s" % (top, (result.stdout + result.stderr)[-2000:]))
+    return executable
+
+
+def simulate(executable, folder, plusargs, log_name="vvp"):
+    """Run vvp in folder with the plusargs; the printout, read strictly."""
+    folder = Path(folder)
+    command = ["vvp", "-n", str(executable)] + ["+%s" % argument for argument in plusargs]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise IcarusError("vvp is not installed") from error
+    (folder / (log_name + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise IcarusError("vvp exit %d, see %s" % (result.returncode, folder / (log_name + ".log")))
+    if result.stderr.strip():
+        raise IcarusError("vvp wrote to stderr: %s" % result.stderr.strip().splitlines()[0])
+    return parse(result.stdout)
+
+
+LINES = {
+    "zq_step": re.compile(r"(\w+) ([01]) (\d+) (\d+) ([01xz]) (\d+)"),
+    "zq_early": re.compile(r"(\w+) (\d+)"),
+    "vref_step": re.compile(r"(\d+) (\d+) (\d+)"),
+    "xout": re.compile(r"(\d+)"),
+    "timeout": re.compile(r"(\d+)"),
+    "result": re.compile(r"(\w+) (-?\d+)"),
+    "check": re.compile(r"(\w+) ([01])"),
+    "tx": re.compile(r"(\d+) (\d+) ([0-9a-f]{4})"),
+    "outputs": re.compile(r"(\d+) (\d+) (\d+)"),
+    "unknown_bit": re.compile(r"(\d+)"),
+    "end": re.compile(r"(\d+)"),
+}
+
+
+def parse(text):
+    """Every line must be a known record; an error line, a time-out or a missing end raises."""
+    record = {"zq_steps": [], "early": [], "vref_steps": [], "unknown": [], "results": {},
+              "checks": [], "tx": {}, "outputs": None, "unknown_bits": [], "timeout": None, "end": None}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        key, _, rest = line.strip().partition(" ")
+        pattern = LINES.get(key)
+        match = pattern.fullmatch(rest) if pattern else None
+        if not match:
+            raise IcarusError("line %d of the printout is not understood: %r" % (number, line))
+        fields = match.groups()
+        if key == "zq_step":
+            record["zq_steps"].append({
+                "instance": fields[0], "phase": "pu" if fields[1] == "1" else "pd",
+                "pd_code": int(fields[2]), "pu_code": int(fields[3]),
+                "result": int(fields[4]) if fields[4] in "01" else None, "cycle": int(fields[5])})
+        elif key == "zq_early":
+            record["early"].append((fields[0], int(fields[1])))
+        elif key == "vref_step":
+            record["vref_steps"].append({"code": int(fields[0]), "errors": int(fields[1]),
+                                         "cycle": int(fields[2])})
+        elif key == "xout":
+            record["unknown"].append(int(fields[0]))
+        elif key == "timeout":
+            record["timeout"] = int(fields[0])
+        elif key == "result":
+            if fields[0] in record["results"]:
+                raise IcarusError("result %s printed twice" % fields[0])
+            record["results"][fields[0]] = int(fields[1])
+        elif key == "check":
+            record["checks"].append((fields[0], int(fields[1])))
+        elif key == "tx":
+            lane = record["tx"].setdefault(int(fields[0]), [])
+            if int(fields[1]) != len(lane):
+                raise IcarusError("line %d: transmit word %s of lane %s out of order" % (number, fields[1], fields[0]))
+            lane.append(int(fields[2], 16))
+        elif key == "outputs":
+            record["outputs"] = {"checked": int(fields[0]), "unknown": int(fields[1]), "samples": int(fields[2])}
+        elif key == "unknown_bit":
+            record["unknown_bits"].append(int(fields[0]))
+        elif key == "end":
+            record["end"] = int(fields[0])
+    return record
+
+
+def healthy(record, names):
+    """Raise unless the run ended on its own, with no unknown output or early comparator clock."""
+    if record["timeout"] is not None:
+        raise IcarusError("simulation time-out at cycle %d" % record["timeout"])
+    if record["end"] is None:
+        raise IcarusError("the testbench did not reach its end")
+    if record["unknown"]:
+        raise IcarusError("unknown output at cycle %d" % record["unknown"][0])
+    if record["early"]:
+        raise IcarusError("comparator clocked before the ZQ node settled, cycle %d" % record["early"][0][1])
+    if any(step["result"] is None for step in record["zq_steps"]):
+        raise IcarusError("comparator decision unknown")
+    missing = [name for name in names if name not in record["results"]]
+    if missing:
+        raise IcarusError("testbench printed no %s" % ", ".join(missing))
+    return record
+
+
+CODE_RESULTS = ("pd_code", "pu_code", "vref_code", "zq_done", "zq_error", "train_done",
+                "train_error", "timeout_phase", "state", "cycles")
+
+
+# one byte_ctrl
+
+def run_zq(folder, pd_compare, pu_compare):
+    """ZQ calibration only (byte_ctrl as transmitter): codes, flags and the search steps."""
+    folder = Path(folder)
+    write_tables(folder, pd_compare, pu_compare)
+    executable = build(folder, "tb_byte")
+    record = healthy(simulate(executable, folder, ["tables=.", "case=zq", "cycles=%d" % CYCLES], "zq"),
+                     CODE_RESULTS)
+    results = record["results"]
+    return {"pd_code": results["pd_code"], "pu_code": results["pu_code"],
+            "zq_done": results["zq_done"], "zq_error": results["zq_error"],
+            "timeout_phase": results["timeout_phase"], "steps": record["zq_steps"],
+            "tx": record["tx"], "state": results["state"]}
+
+
+def run_training(folder, pd_compare, pu_compare, vref_word_errors, setting, stream=0):
+    """Whole bring-up as a receiver with the partner sending: codes, flags and the trace.
+
+    stream 1 and 2 hold the received words at 0 and 1, and 3 stops the strobe.
+    """
+    if setting not in SETTINGS:
+        raise IcarusError("setting must be long or short, got %r" % (setting,))
+    if stream not in (0, 1, 2, 3):
+        raise IcarusError("stream must be 0 to 3, got %r" % (stream,))
+    folder = Path(folder)
+    errors = word_errors(vref_word_errors)
+    write_tables(folder, pd_compare, pu_compare, errors, errors)
+    executable = build(folder, "tb_byte")
+    plusargs = ["tables=.", "case=train", "setting=%d" % SETTINGS[setting], "stream=%d" % stream,
+                "cycles=%d" % CYCLES]
+    record = healthy(simulate(executable, folder, plusargs, "training_%s" % setting), CODE_RESULTS)
+    results = record["results"]
+    result = {name: results[name] for name in CODE_RESULTS}
+    result["errcnt"] = [results.get("errcnt%d" % lane) for lane in range(8)]
+    result["trace"] = {"zq": record["zq_steps"], "vref": record["vref_steps"]}
+    return result
+
+
+def ideal_window(errors):
+    """Centre of the widest run of codes with no error, as vref_train picks it (first of equals)."""
+    errors = word_errors(errors)
+    best_start, best_length, start = 0, 0, None
+    for code, count in enumerate(errors + [1]):
+        if count == 0 and start is None:
+            start = code
+        elif count != 0 and start is not None:
+            if code - start > best_length:
+                best_start, best_length = start, code - start
+            start = None
+    if best_length == 0:
+        return None
+    return best_start + (best_length - 1) // 2
+
+
+def words_in_order(words, period=None):
+    """True when the words follow one another in the model's PRBS7 word period."""
+    if period is None:
+        period = [int(value) for value in bits.words(bits.prbs7(bits.PRBS7_PERIOD * 16))]
+    words = [int(value) for value in words]
+    if not words or words[0] not in period:
+        return False
+    start = period.index(words[0])
+    return all(word == period[(start + index) % len(period)] for index, word in enumerate(words))
+

@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, then peak distortion, budgets, BER and the model lane."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import blocks as block_runs, ngspice  # noqa: E402
+from model import bits as bitstream, budget, eye as eyes, lane_model  # noqa: E402
+
+UI = lane_model.UI
+WORDS = 17
+NEIGHBOUR_STATES = (0x35, 0x4B)
+BYTE_DQS = 8
+
+# launch offset of the transistor lane: a quarter strobe period less the typical strobe
+# path delay from `make strobe CORNER=tt`
+STROBE_DELAY_TT = 175.2e-12
+LAUNCH_OFFSET = 2 * UI / 4 - STROBE_DELAY_TT
+
+
+def vref_nearest(levels, voltage):
+    return int(numpy.argmin(numpy.abs(numpy.asarray(levels) - voltage)))
+
+
+def lane_eye(results, data, neighbours, **options):
+    """Bit-by-bit model lane, long channel and setting, with Vref at the DAC code nearest the level centre."""
+    link = lane_model.Link(results, "long", "long", "bench", **options)
+    time_axis, voltage, arrival = link.waveform(data, neighbours)
+    code = vref_nearest(results["vref_levels_v"], (link.far_low + link.far_high) / 2)
+    opening = eyes.eye(time_axis, voltage, data[lane_model.SKIP_BITS:], UI,
+                       arrival + lane_model.SKIP_BITS * UI, results["vref_levels_v"][code])
+    return link, opening, code
+
+
+def print_rows(prefix, rows):
+    for name, value in rows:
+        print("%s%s = %.4g" % (prefix, name, value))
+
+
+def byte_table(results, channel_name, setting, temperature):
+    """Peak-distortion eyes and voltage budget of all eight DQs; DQ0 and DQ7 have one neighbour."""
+    print("pda_channel_mm = %d" % lane_model.CHANNELS[channel_name])
+    print("pda_odt_legs = %d" % (5 if setting == "long" else 1))
+    links = {}
+    for lines in (2, 3):
+        nominal = lane_model.Link(results, channel_name, setting, "byte", lines=lines)
+        calibrated = lane_model.Link(results, channel_name, setting, "byte", lines=lines,
+                                     weak_pulldown=True, strong_odt=True)
+        links[lines] = (nominal, calibrated)
+    for dq in range(BYTE_DQS):
+        nominal, calibrated = links[2 if dq in (0, BYTE_DQS - 1) else 3]
+        eyes_of = nominal.pda_eyes()
+        for pattern, opening in eyes_of.items():
+            print("dq%d_%s_eye_mv = %.1f" % (dq, pattern, opening.height * 1e3))
+            print("dq%d_%s_width_ui = %.3f" % (dq, pattern, opening.width_ui))
+        print("dq%d_xtalk_cost_pct = %.2f"
+              % (dq, 100 * (1 - eyes_of["worst"].height / eyes_of["quiet"].height)))
+        print_rows("dq%d_budget_" % dq, budget.voltage_budget(nominal, calibrated, results))
+        timing = budget.timing(nominal, LAUNCH_OFFSET, temperature)
+        print("dq%d_bathtub_ui = %.3f" % (dq, timing["bathtub_s"] / UI))
+        print("dq%d_timing_margin_ui = %.3f" % (dq, timing["margin_s"] / UI))
+        print("dq%d_ber_log10 = %.1f" % (dq, timing["ber_log10"]))
+
+
+def main():
+    started = ngspice.cpu_seconds()
+    corner = ngspice.Corner()
+    folder = corner.directory
+    pda_channel = os.environ.get("PDA_CHANNEL")
+    pda_setting = os.environ.get("PDA_SETTING", pda_channel)
+    if pda_channel is not None and (pda_channel not in lane_model.CHANNELS
+                                    or pda_setting not in lane_model.SETTINGS):
+        raise ValueError("PDA_CHANNEL and PDA_SETTING must be long or short")
+
+    # block runs at this corner
+    results = block_runs.measure(corner, folder, "long")
+    blocks_cpu = ngspice.cpu_seconds() - started
+    tx = results["tx"]
+    print("pd_code = %d" % results["pd_code"])
+    print("pu_code = %d" % results["pu_code"])
+    print("pad_rise_ps = %.1f" % (tx["rise_20_80_s"] * 1e12))
+    print("pad_fall_ps = %.1f" % (tx["fall_20_80_s"] * 1e12))
+    print("clock_to_pad_ps = %.1f" % (tx["clock_to_pad_s"] * 1e12))
+    print("clock_to_pad_rise_fall_ps = %.1f" % ((tx["clock_to_pad_rise_s"] - tx["clock_to_pad_fall_s"]) * 1e12))
+    print("clock_to_pad_even_odd_ps = %.1f" % ((tx["clock_to_pad_even_s"] - tx["clock_to_pad_odd_s"]) * 1e12))
+    middle = len(results["pad"]["bias_v"]) // 2
+    print("pad_esd_ff = %.1f" % (results["pad"]["esd_farad"][middle] * 1e15))
+    print("driver_pad_ff = %.1f" % (results["pad"]["driver_farad"][middle] * 1e15))
+    print("odt_long_pad_ff = %.1f" % (results["pad"]["odt_farad"]["long"][middle] * 1e15))
+    print("slicer_offset_rise_mv = %.2f" % (results["slicer_offset_v"]["rise"] * 1e3))
+    print("slicer_offset_fall_mv = %.2f" % (results["slicer_offset_v"]["fall"] * 1e3))
+    print("strobe_delay_rise_ps = %.1f" % (results["strobe"]["delay_rise_s"] * 1e12))
+    print("strobe_delay_fall_ps = %.1f" % (results["strobe"]["delay_fall_s"] * 1e12))
+    print("strobe_duty_pct = %.2f" % results["strobe"]["duty_pct"])
+    print("blocks_cpu_s = %.1f" % blocks_cpu)
+
+    # crosstalk cost: short channel and setting, the byte's own neighbours
+    short = lane_model.Link(results, "short", "short", "byte")
+    short_eyes = short.pda_eyes()
+    for pattern, opening in short_eyes.items():
+        print("pda_short_%s_eye_mv = %.1f" % (pattern, opening.height * 1e3))
+    print("xtalk_cost_pct = %.2f" % (100 * (1 - short_eyes["worst"].height / short_eyes["quiet"].height)))
+
+    # budgets and BER: long channel and setting
+    nominal = lane_model.Link(results, "long", "long", "byte")
+    calibrated = lane_model.Link(results, "long", "long", "byte", weak_pulldown=True, strong_odt=True)
+    long_eyes = nominal.pda_eyes()
+    for pattern, opening in long_eyes.items():
+        print("pda_long_%s_eye_mv = %.1f" % (pattern, opening.height * 1e3))
+        print("pda_long_%s_width_ui = %.3f" % (pattern, opening.width_ui))
+    print_rows("vbudget_", budget.voltage_budget(nominal, calibrated, results))
+    rows, figures = budget.timing_budget(nominal, LAUNCH_OFFSET, corner.temp, STROBE_DELAY_TT)
+    print_rows("tbudget_", rows)
+    print("noise_mv_rms = %.3f" % (figures["noise_v"] * 1e3))
+    print("jitter_ps_rms = %.2f" % (figures["jitter_s"] * 1e12))
+    print("ber_log10 = %.1f" % figures["ber_log10"])
+    for name in ("rise", "fall"):
+        print("q_voltage_%s = %.1f" % (name, figures.get("q_voltage_" + name, 0.0)))
+        print("q_timing_%s = %.1f" % (name, figures.get("q_timing_" + name, 0.0)))
+    print("timing_margin_ui = %.3f" % (figures["margin_s"] / UI))
+
+    # model lane: the transistor lane's bits, neighbours, start-up and codes
+    data = bitstream.prbs7(16 * WORDS)
+    neighbours = [bitstream.prbs7(len(data), state) for state in NEIGHBOUR_STATES]
+    link, opening, code = lane_eye(results, data, neighbours)
+    print("far_low_v = %.4f" % link.far_low)
+    print("far_high_v = %.4f" % link.far_high)
+    print("vref_code = %d" % code)
+    print("eye_height_mv = %.1f" % (opening.height * 1e3))
+    print("eye_width_ui = %.3f" % opening.width_ui)
+    instants = link.sampling_instants(len(data), LAUNCH_OFFSET)
+    compared = instants[lane_model.SKIP_BITS:]
+    offsets = compared - (opening.centre + numpy.arange(compared.size) * UI)
+    print("sample_rise_offset_ps = %.1f" % (offsets[0::2].mean() * 1e12))
+    print("sample_fall_offset_ps = %.1f" % (offsets[1::2].mean() * 1e12))
+
+    # Vref training input: errors per word at each code
+    errors = lane_model.vref_word_errors(results, data, neighbours, LAUNCH_OFFSET)
+    passing = [index for index, count in enumerate(errors) if count == 0]
+    print("vref_pass_codes = %d" % len(passing))
+    if passing:
+        print("vref_pass_first = %d" % passing[0])
+        print("vref_pass_last = %d" % passing[-1])
+
+    # one code of calibration error at both ends
+    _, weak, weak_code = lane_eye(results, data, neighbours, weak_pulldown=True, strong_odt=True)
+    print("dr6_pd_code = %d" % (results["pd_code"] - 1))
+    print("dr6_odt_code = %d" % (results["pu_code"] + 1))
+    print("dr6_vref_code = %d" % weak_code)
+    print("dr6_eye_height_mv = %.1f" % (weak.height * 1e3))
+    print("dr6_eye_width_ui = %.3f" % weak.width_ui)
+
+    if pda_channel is not None:
+        byte_table(results, pda_channel, pda_setting, corner.temp)
+
+    print("bits_simulated = %d" % len(data))
+    print("cpu_s = %.1f" % (ngspice.cpu_seconds() - started))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print("model failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,97 @@
+// Reset test: every output bit of byte_ctrl must be 0 or 1 in reset, after it and during register
+// reads, while the analog-facing inputs (zq_out and the received words) stay unknown
+`timescale 1ns / 1ps
+module tb_reset;
+
+    logic         clk = 1'b0;
+    logic         rst_n = 1'b0;
+    logic [7:0]   paddr = 8'd0;
+    logic         pwrite = 1'b0;
+    logic [31:0]  pwdata = 32'd0;
+    logic         psel = 1'b0;
+    logic         penable = 1'b0;
+    logic [31:0]  prdata;
+    logic         pready;
+    logic [5:0]   pd_code;
+    logic [5:0]   pu_code;
+    logic [6:0]   vref_code;
+    logic         setting;
+    logic         odt_en;
+    logic         zq_phase;
+    logic         zq_clk;
+    logic [127:0] tx_data;
+    logic         strobe_en;
+
+    logic [184:0] outputs;
+    logic [184:0] unknown = '0;
+    int           samples = 0;
+
+    always #5 clk = ~clk;
+
+    byte_ctrl dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .paddr     (paddr),
+        .pwrite    (pwrite),
+        .pwdata    (pwdata),
+        .prdata    (prdata),
+        .psel      (psel),
+        .penable   (penable),
+        .pready    (pready),
+        .pd_code   (pd_code),
+        .pu_code   (pu_code),
+        .vref_code (vref_code),
+        .setting   (setting),
+        .odt_en    (odt_en),
+        .zq_phase  (zq_phase),
+        .zq_clk    (zq_clk),
+        .zq_out    (1'bx),
+        .tx_data   (tx_data),
+        .rx_data   ({128{1'bx}}),
+        .strobe_en (strobe_en)
+    );
+
+    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, setting, odt_en, zq_phase,
+                      zq_clk, tx_data, strobe_en};
+
+    task automatic sample();
+        for (int index = 0; index < $bits(outputs); index++) begin
+            if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
+        end
+        samples++;
+    endtask
+
+    initial begin
+        // in reset
+        repeat (3) @(negedge clk);
+        sample();
+
+        // out of reset, idle
+        rst_n = 1'b1;
+        repeat (40) begin
+            @(negedge clk);
+            sample();
+        end
+
+        // every register read, in the access phase
+        for (int address = 0; address < 48; address += 4) begin
+            paddr = 8'(address);
+            psel = 1'b1;
+            @(negedge clk);
+            sample();
+            penable = 1'b1;
+            @(negedge clk);
+            sample();
+            psel = 1'b0;
+            penable = 1'b0;
+        end
+
+        for (int index = 0; index < $bits(outputs); index++) begin
+            if (unknown[index]) $display("unknown_bit %0d", index);
+        end
+        $display("outputs %0d %0d %0d", $bits(outputs), $countones(unknown), samples);
+        $display("end %0d", samples);
+        $finish(0);
+    end
+
+endmodule

@@ -1,0 +1,389 @@
+// Bring-up and test logic of the byte slice. After a start the sequencer calibrates the
+// pull-down and pull-up legs (zq_cal), then a transmitter sends PRBS7 and strobe until software
+// releases it, while a receiver waits until software says its partner is sending, trains Vref
+// (vref_train) and counts PRBS7 errors per DQ. Every wait has a time-out that ends in an error
+// flag with the phase in STATUS, and a setting change sends a receiver back to Vref training.
+module byte_ctrl #(
+    parameter int ZQ_TIMEOUT      = 2048,
+    parameter int PARTNER_TIMEOUT = 65536,
+    parameter int TRAIN_TIMEOUT   = 16384
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+
+    // register port
+    input  logic [7:0]   paddr,
+    input  logic         pwrite,
+    /* verilator lint_off UNUSEDSIGNAL */
+    // bits that no register holds
+    input  logic [31:0]  pwdata,
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic [31:0]  prdata,
+    input  logic         psel,
+    input  logic         penable,
+    output logic         pready,
+
+    // analog controls
+    output logic [5:0]   pd_code,
+    output logic [5:0]   pu_code,
+    output logic [6:0]   vref_code,
+    output logic         setting,
+    output logic         odt_en,
+    output logic         zq_phase,
+    output logic         zq_clk,
+    input  logic         zq_out,
+
+    // words to and from the gearboxes, DQ k in bits 16k+15:16k
+    output logic [127:0] tx_data,
+    input  logic [127:0] rx_data,
+    output logic         strobe_en
+);
+
+    // register map
+    localparam logic [7:0] ADDR_CTRL   = 8'h00;
+    localparam logic [7:0] ADDR_CODES  = 8'h04;
+    localparam logic [7:0] ADDR_STATUS = 8'h08;
+    localparam logic [7:0] ADDR_ERRCNT = 8'h10;
+
+    // time-out phases in STATUS
+    localparam logic [2:0] PHASE_NONE     = 3'd0;
+    localparam logic [2:0] PHASE_ZQ_PD    = 3'd1;
+    localparam logic [2:0] PHASE_ZQ_PU    = 3'd2;
+    localparam logic [2:0] PHASE_PARTNER  = 3'd3;
+    localparam logic [2:0] PHASE_TRAINING = 3'd4;
+
+    localparam int TIMER_BITS = 17;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        ZQ_PD,
+        ZQ_PU,
+        SEND,
+        WAIT_PARTNER,
+        TRAIN,
+        TRAFFIC,
+        HALTED
+    } state_t;
+
+    // lane seeds (lane 0 rightmost), all different so that neighbours never send the same pattern
+    localparam logic [55:0] SEEDS = {7'h0E, 7'h71, 7'h2B, 7'h66, 7'h1A, 7'h55, 7'h3C, 7'h7F};
+
+    state_t                  state;
+    logic [TIMER_BITS-1:0]   timer;
+    logic                    timed_out;
+
+    logic                    ctrl_short;
+    logic                    ctrl_odt;
+    logic                    ctrl_prbs;
+    logic                    ctrl_transmitter;
+    logic                    ctrl_partner;
+    logic                    ctrl_release;
+    logic                    trained_short;
+
+    logic                    zq_done;
+    logic                    zq_error;
+    logic                    train_done;
+    logic                    train_error;
+    logic [2:0]              timeout_phase;
+
+    logic                    write_access;
+    logic                    start;
+    logic                    codes_write;
+    logic [7:0]              errcnt_clear;
+
+    logic                    zq_result;
+    logic                    zq_enable;
+    logic                    cal_phase;
+    logic [5:0]              cal_code;
+    logic                    cal_write_pd;
+    logic                    cal_write_pu;
+    logic                    cal_done;
+
+    logic                    train_enable;
+    logic [6:0]              train_code;
+    logic                    train_resync;
+    logic                    train_done_pulse;
+    logic                    train_fail;
+
+    logic                    sending;
+    logic                    checking;
+    logic                    counting;
+    logic                    traffic_resync;
+    logic [39:0]             lane_errors;
+    logic [7:0]              lane_valid;
+    logic [15:0]             error_count [8];
+
+    // register writes
+    assign write_access = psel && penable && pwrite;
+    assign start = write_access && (paddr == ADDR_CTRL) && pwdata[2];
+    assign codes_write = write_access && (paddr == ADDR_CODES);
+
+    for (genvar lane = 0; lane < 8; lane++) begin : g_clear
+        assign errcnt_clear[lane] = write_access && (paddr == ADDR_ERRCNT + 8'(4 * lane));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ctrl_short       <= 1'b0;
+            ctrl_odt         <= 1'b0;
+            ctrl_prbs        <= 1'b0;
+            ctrl_transmitter <= 1'b0;
+            ctrl_partner     <= 1'b0;
+            ctrl_release     <= 1'b0;
+        end else if (write_access && paddr == ADDR_CTRL) begin
+            ctrl_short       <= pwdata[0];
+            ctrl_odt         <= pwdata[1];
+            ctrl_prbs        <= pwdata[3];
+            ctrl_transmitter <= pwdata[4];
+            ctrl_partner     <= pwdata[5];
+            ctrl_release     <= pwdata[6];
+        end
+    end
+
+    // register reads
+    always_comb begin
+        prdata = 32'd0;
+        if (psel) begin
+            case (paddr)
+                ADDR_CTRL: prdata = {25'd0, ctrl_release, ctrl_partner, ctrl_transmitter,
+                                     ctrl_prbs, 1'b0, ctrl_odt, ctrl_short};
+                ADDR_CODES: prdata = {9'd0, vref_code, 2'd0, pu_code, 2'd0, pd_code};
+                ADDR_STATUS: prdata = {21'd0, state, 1'b0, timeout_phase,
+                                       train_error, train_done, zq_error, zq_done};
+                default: begin
+                    for (int lane = 0; lane < 8; lane++) begin
+                        if (paddr == ADDR_ERRCNT + 8'(4 * lane)) begin
+                            prdata = {16'd0, error_count[lane]};
+                        end
+                    end
+                end
+            endcase
+        end
+    end
+
+    assign pready = 1'b1;
+    assign setting = ctrl_short;
+    assign odt_en = ctrl_odt;
+
+    // ZQ comparator result, asynchronous to clk
+    sync2 u_zq_sync (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .d     (zq_out),
+        .q     (zq_result)
+    );
+
+    assign zq_enable = (state == ZQ_PD) || (state == ZQ_PU);
+
+    zq_cal u_zq (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .enable   (zq_enable),
+        .result   (zq_result),
+        .phase    (cal_phase),
+        .zq_clk   (zq_clk),
+        .code     (cal_code),
+        .write_pd (cal_write_pd),
+        .write_pu (cal_write_pu),
+        .done     (cal_done)
+    );
+
+    assign zq_phase = cal_phase;
+
+    // Vref training
+    assign train_enable = (state == TRAIN);
+
+    vref_train u_vref (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .enable      (train_enable),
+        .lane_errors (lane_errors),
+        .lane_valid  (lane_valid),
+        .code        (train_code),
+        .resync      (train_resync),
+        .done        (train_done_pulse),
+        .fail        (train_fail)
+    );
+
+    // code registers: calibration, training or a CODES write
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_code   <= 6'd38;
+            pu_code   <= 6'd38;
+            vref_code <= 7'd106;
+        end else begin
+            if (codes_write) begin
+                pd_code   <= pwdata[5:0];
+                pu_code   <= pwdata[13:8];
+                vref_code <= pwdata[22:16];
+            end
+            if (cal_write_pd) begin
+                pd_code <= cal_code;
+            end
+            if (cal_write_pu) begin
+                pu_code <= cal_code;
+            end
+            if (train_enable) begin
+                vref_code <= train_code;
+            end
+        end
+    end
+
+    // sequencer
+    assign timed_out = (state == ZQ_PD && timer == TIMER_BITS'(ZQ_TIMEOUT - 1))
+                    || (state == ZQ_PU && timer == TIMER_BITS'(ZQ_TIMEOUT - 1))
+                    || (state == WAIT_PARTNER && timer == TIMER_BITS'(PARTNER_TIMEOUT - 1))
+                    || (state == TRAIN && timer == TIMER_BITS'(TRAIN_TIMEOUT - 1));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            timer         <= '0;
+            trained_short <= 1'b0;
+            zq_done       <= 1'b0;
+            zq_error      <= 1'b0;
+            train_done    <= 1'b0;
+            train_error   <= 1'b0;
+            timeout_phase <= PHASE_NONE;
+        end else if (start) begin
+            state         <= ZQ_PD;
+            timer         <= '0;
+            zq_done       <= 1'b0;
+            zq_error      <= 1'b0;
+            train_done    <= 1'b0;
+            train_error   <= 1'b0;
+            timeout_phase <= PHASE_NONE;
+        end else begin
+            timer <= timer + 1'b1;
+            case (state)
+                ZQ_PD: begin
+                    if (timed_out) begin
+                        state         <= HALTED;
+                        zq_error      <= 1'b1;
+                        timeout_phase <= PHASE_ZQ_PD;
+                    end else if (cal_phase) begin
+                        state <= ZQ_PU;
+                        timer <= '0;
+                    end
+                end
+
+                ZQ_PU: begin
+                    if (timed_out) begin
+                        state         <= HALTED;
+                        zq_error      <= 1'b1;
+                        timeout_phase <= PHASE_ZQ_PU;
+                    end else if (cal_done) begin
+                        state   <= WAIT_PARTNER;
+                        timer   <= '0;
+                        zq_done <= 1'b1;
+                        if (ctrl_transmitter) begin
+                            state <= SEND;
+                        end
+                    end
+                end
+
+                SEND: begin
+                    if (ctrl_release) begin
+                        state <= TRAFFIC;
+                    end
+                end
+
+                WAIT_PARTNER: begin
+                    if (timed_out) begin
+                        state         <= HALTED;
+                        train_error   <= 1'b1;
+                        timeout_phase <= PHASE_PARTNER;
+                    end else if (ctrl_partner) begin
+                        state         <= TRAIN;
+                        timer         <= '0;
+                        trained_short <= ctrl_short;
+                    end
+                end
+
+                TRAIN: begin
+                    if (ctrl_short != trained_short) begin
+                        state <= WAIT_PARTNER;
+                        timer <= '0;
+                    end else if (timed_out) begin
+                        state         <= HALTED;
+                        train_error   <= 1'b1;
+                        timeout_phase <= PHASE_TRAINING;
+                    end else if (train_fail) begin
+                        state       <= HALTED;
+                        train_error <= 1'b1;
+                    end else if (train_done_pulse) begin
+                        state      <= TRAFFIC;
+                        train_done <= 1'b1;
+                    end
+                end
+
+                TRAFFIC: begin
+                    // a receiver retrains after every setting change
+                    if (!ctrl_transmitter && ctrl_short != trained_short) begin
+                        state      <= WAIT_PARTNER;
+                        timer      <= '0;
+                        train_done <= 1'b0;
+                    end
+                end
+
+                default: begin
+                    timer <= '0;
+                end
+            endcase
+        end
+    end
+
+    // transmit
+    assign sending = (state == SEND) || (state == TRAFFIC && ctrl_transmitter && ctrl_prbs);
+    assign strobe_en = sending;
+
+    for (genvar lane = 0; lane < 8; lane++) begin : g_lane
+        prbs7_gen #(
+            .SEED (SEEDS[7 * lane +: 7])
+        ) u_gen (
+            .clk    (clk),
+            .rst_n  (rst_n),
+            .enable (sending),
+            .word   (tx_data[16 * lane +: 16])
+        );
+
+        prbs7_check u_check (
+            .clk    (clk),
+            .rst_n  (rst_n),
+            .enable (checking),
+            .resync (train_resync || traffic_resync),
+            .word   (rx_data[16 * lane +: 16]),
+            .errors (lane_errors[5 * lane +: 5]),
+            .valid  (lane_valid[lane])
+        );
+    end
+
+    // receive checks and error counters
+    assign checking = !ctrl_transmitter && (state == TRAIN || state == TRAFFIC);
+    assign counting = !ctrl_transmitter && state == TRAFFIC && ctrl_prbs;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            traffic_resync <= 1'b0;
+        end else begin
+            traffic_resync <= (state == TRAIN) && train_done_pulse;
+        end
+    end
+
+    for (genvar lane = 0; lane < 8; lane++) begin : g_count
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                error_count[lane] <= 16'd0;
+            end else if (start || errcnt_clear[lane] || traffic_resync) begin
+                error_count[lane] <= 16'd0;
+            end else if (counting && lane_valid[lane]) begin
+                if (error_count[lane] > 16'hFFFF - 16'd31) begin
+                    error_count[lane] <= 16'hFFFF;
+                end else begin
+                    error_count[lane] <= error_count[lane] + {11'd0, lane_errors[5 * lane +: 5]};
+                end
+            end
+        end
+    end
+
+endmodule

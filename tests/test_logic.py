@@ -1,0 +1,61 @@
+"""Model side of the logic bench: leg tables, eye windows and ideal codes."""
+
+import math
+
+import pytest
+
+from benches import logic
+
+
+def test_leg_table_nominal_and_scaled():
+    table = logic.leg_table(1.0, finger_error=(0,) * 6)
+    assert math.isinf(table[0])
+    assert table[38] == pytest.approx(240.0)
+    assert table[1] == pytest.approx(9120.0)
+    weak = logic.leg_table(1.5, finger_error=(0,) * 6)
+    assert weak[57] == pytest.approx(240.0)
+    # finger errors keep the table monotonic
+    table = logic.leg_table(1.0)
+    assert all(high > low for high, low in zip(table[1:], table[2:]))
+
+
+def test_dac_levels():
+    assert logic.dac_level(0, 1.2) == pytest.approx(0.24)
+    assert logic.dac_level(127, 1.2) == pytest.approx(1.2)
+    assert logic.dac_level(127, 1.14) == pytest.approx(1.14)
+
+
+def test_long_eye_window_known_codes():
+    errors, centre = logic.eye_errors("long", 1.2)
+    assert centre == pytest.approx(1.04)
+    passing = [code for code, count in enumerate(errors) if count == 0]
+    # 1.04 V +- 135 mV is 0.905 to 1.175 V, codes 88 to 123
+    assert passing == list(range(88, 124))
+    assert errors[87] == 1 and errors[124] == 1
+    assert errors[0] == 16
+    assert logic.nearest_vref(centre, 1.2) == 106
+
+
+def test_eye_window_is_ratiometric_and_shifts_the_right_way():
+    low, _ = logic.eye_errors("long", 1.14)
+    nominal, _ = logic.eye_errors("long", 1.2)
+    assert [code for code, count in enumerate(low) if count == 0] == \
+        [code for code, count in enumerate(nominal) if count == 0]
+    up, centre_up = logic.eye_errors("short", 1.2, centre_shift=0.025)
+    down, centre_down = logic.eye_errors("short", 1.2, centre_shift=-0.025)
+    assert centre_up > centre_down
+    assert min(c for c, n in enumerate(up) if n == 0) > min(c for c, n in enumerate(down) if n == 0)
+    closed, _ = logic.eye_errors("long", 1.2, width_scale=0.0)
+    assert all(count > 0 for count in closed)
+    with pytest.raises(KeyError):
+        logic.eye_errors("medium", 1.2)
+
+
+def test_ideal_codes():
+    pd = logic.plain_table(9120.0)
+    assert logic.ideal_pd(pd, 1.2, 0.0) == 38
+    # a trip point 10 mV high settles on a weaker leg (zq higher), 10 mV low on a stronger one
+    assert logic.ideal_pd(pd, 1.2, 0.010) < 38 < logic.ideal_pd(pd, 1.2, -0.010)
+    pu = logic.plain_table(9120.0 * 1.1)
+    assert logic.ideal_pu(pu, pd, 38, 1.2, 0.0) == 42
+    assert logic.ideal_pu(pu, pd, 38, 1.2, 0.010) > 42

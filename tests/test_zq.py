@@ -1,0 +1,141 @@
+"""zq bench: worst-of picking, leg levels and the judging deck, without the PDK."""
+
+import math
+
+import numpy
+import pytest
+
+from benches import legs, zq
+from benches.ngspice import SimulationError
+
+VDD = 1.2
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = VDD
+
+    def includes(self):
+        return ".include header.spice\n.include netlist.spice\n"
+
+
+# worst of
+
+@pytest.mark.parametrize("values, target, expected", [
+    ([45.0, 50.0], 48.0, 45.0),
+    ([47.0, 52.0], 48.0, 52.0),
+    ([44.0, 53.0], 48.0, 53.0),
+    ([220.0, 262.0], 240.0, 262.0),
+    ([250.0, 225.0, 241.0], 240.0, 225.0),
+])
+def test_worst_both_orders(values, target, expected):
+    assert zq.worst(values, target) == expected
+    assert zq.worst(list(reversed(values)), target) == expected
+
+
+def test_worst_is_relative():
+    # 30 ohm off 240 is 12.5 %, 5 ohm off 48 is 10.4 %: the target matters, not the ohms
+    assert zq.worst([270.0], 240.0) == 270.0
+    assert abs(zq.worst([43.0, 53.0], 48.0) / 48.0 - 1) > 0.10
+
+
+def test_worst_open_leg():
+    assert zq.worst([48.0, math.inf], 48.0) == math.inf
+
+
+@pytest.mark.parametrize("values", [[], [float("nan")], [48.0, -1.0], [0.0]])
+def test_worst_bad_input_fails(values):
+    with pytest.raises(ValueError):
+        zq.worst(values, 48.0)
+
+
+# levels
+
+def sweep(ohm, pulldown, offset=0.0):
+    pad = numpy.arange(0, VDD + 1e-9, 0.01)
+    across = pad if pulldown else VDD - pad
+    return pad, -(across / ohm + offset)
+
+
+def test_level_table_known_answer():
+    pad, current = sweep(48.0, True)
+    table = zq.level_table(pad, current, VDD, True)
+    assert set(table) == set(legs.PULLDOWN_LEVELS)
+    assert all(value == pytest.approx(48.0, rel=1e-6) for value in table.values())
+    pad, current = sweep(240.0, False)
+    table = zq.level_table(pad, current, VDD, False)
+    assert set(table) == set(legs.PULLUP_LEVELS)
+    assert all(value == pytest.approx(240.0, rel=1e-6) for value in table.values())
+
+
+def test_level_table_nonlinear_leg():
+    # a leg whose current grows as the square of its voltage reads lower V/I at larger swings
+    pad = numpy.arange(0, VDD + 1e-9, 0.01)
+    current = pad * (1 + pad) / 48.0
+    table = zq.level_table(pad, current, VDD, True)
+    assert table["calibration"] == pytest.approx(48.0 / 1.6, rel=1e-3)
+    assert table["short_low"] == pytest.approx(48.0 / 1.2, rel=1e-3)
+    assert table["near_zero"] == pytest.approx(48.0, rel=0.02)
+
+
+def test_level_table_open_leg_reads_infinite():
+    pad = numpy.arange(0, VDD + 1e-9, 0.01)
+    table = zq.level_table(pad, numpy.zeros_like(pad), VDD, False)
+    assert all(math.isinf(value) for value in table.values())
+
+
+def test_level_table_garbled_sweep_fails():
+    pad, current = sweep(48.0, True)
+    with pytest.raises(SimulationError):
+        zq.level_table(pad[::-1], current, VDD, True)
+    with pytest.raises(SimulationError):
+        zq.level_table(pad[:50], current[:50], VDD, True)
+
+
+# comparator into the model
+
+def test_comparator_model():
+    result = {"polarity": 1, "trip_v": 0.6032, "vmid": 0.6}
+    assert zq.comparator_model(result) == (pytest.approx(0.0032), 1)
+    result = {"polarity": -1, "trip_v": 0.5990, "vmid": 0.6}
+    assert zq.comparator_model(result) == (pytest.approx(-0.0010), -1)
+
+
+def test_comparator_model_stuck():
+    assert zq.comparator_model({"polarity": 0, "stuck": 1, "vmid": 0.6}) == (-math.inf, 1)
+    assert zq.comparator_model({"polarity": 0, "stuck": 0, "vmid": 0.6}) == (math.inf, 1)
+
+
+def test_searches_straddle_the_bound():
+    assert sorted(zq.SEARCHES.values()) == [-0.005, 0.005]
+
+
+# judging deck
+
+def test_judge_deck():
+    deck = zq.judge_deck(FakeCorner(), 38, 41)
+    lines = deck.splitlines()
+    driver_down = next(line for line in lines if line.startswith("Xdpd_pre"))
+    driver_up = next(line for line in lines if line.startswith("Xdpu_pre"))
+    odt = next(line for line in lines if line.startswith("Xodt_pre"))
+    assert driver_down.startswith("Xdpd_pre vss vdd %s %s " % (legs.bits(0), legs.bits(38)))
+    assert driver_up.startswith("Xdpu_pre vdd vdd %s %s " % (legs.bits(41), legs.bits(0)))
+    assert odt.startswith("Xodt_pre vdd vdd %s %s " % (legs.bits(41), legs.bits(0)))
+    assert driver_down.endswith("m=5") and driver_up.endswith("m=5")
+    assert odt.endswith("predriver")
+    assert next(line for line in lines if line.startswith("Xdpd_leg")).endswith("drv_leg m=5")
+    assert next(line for line in lines if line.startswith("Xodt_leg")).endswith("drv_leg")
+    for name in ("dpd", "dpu", "odt"):
+        assert "X%s_esd %s_pad %s_core vddq vss pad_esd" % (name, name, name) in deck
+        assert "dc V%s 0 1.2 0.01\nwrdata %s.txt i(V%s)" % (name, name, name) in deck
+
+
+def test_targets():
+    assert zq.TARGETS["driver_pulldown_ohm"] == pytest.approx(48.0)
+    assert zq.TARGETS["odt_long_ohm"] == pytest.approx(48.0)
+    assert zq.TARGETS["odt_short_ohm"] == pytest.approx(240.0)
+
+
+def test_printable():
+    assert zq.printable(47.5) == 47.5
+    assert zq.printable(math.inf) > 264
