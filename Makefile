@@ -5,13 +5,16 @@ SETTING ?= $(CHANNEL)
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
-.PHONY: test lane strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures clean
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 lane:
 	LANE_CHANNEL=$(CHANNEL) LANE_SETTING=$(SETTING) signoff sim $(CONFIG) lane --corner $(CORNER)
+
+tx:
+	signoff sim $(CONFIG) tx --corner $(CORNER)
 
 strobe:
 	signoff sim $(CONFIG) strobe --corner $(CORNER)

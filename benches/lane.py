@@ -9,8 +9,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks, icarus, ngspice, plots, tx_stimulus, zq_comp  # noqa: E402
-from model import bits as bitstream, channel, eye as eyes, lane_model, zq_loop  # noqa: E402
+from benches import blocks, icarus, ngspice, plots, tx_stimulus, zq, zq_comp  # noqa: E402
+from model import bits as bitstream, channel, eye as eyes, lane_model  # noqa: E402
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -18,10 +18,8 @@ WORDS = 17
 SKIP_BITS = 16
 NEIGHBOUR_STATES = (0x35, 0x4B)
 
-# Typical pad-to-slicer-clock delay of the strobe path, from `make strobe CORNER=tt`.
-# The launch offset is fixed at design time; it is not remeasured at each corner.
-STROBE_DELAY_TT = 175.2e-12
-LAUNCH_OFFSET = PERIOD / 4 - STROBE_DELAY_TT
+STROBE_DELAY_TT = tx_stimulus.STROBE_DELAY_TT
+LAUNCH_OFFSET = tx_stimulus.LAUNCH_OFFSET
 
 CHANNELS = {"long": channel.LONG_MM, "short": channel.SHORT_MM}
 SETTINGS = {
@@ -216,12 +214,8 @@ def logic_codes(corner, folder):
 
     def choose(sweep):
         comparator = zq_comp.measure(corner, Path(folder, "zq_comp"))
-        trip = comparator["trip_v"] - comparator["vmid"]
-        tables["trip_v"] = trip
-        tables["polarity"] = comparator["polarity"]
-        tables["pd"] = zq_loop.pulldown_compare(sweep["pd_table"], corner.vdd, trip, comparator["polarity"])
-        tables["pu"] = zq_loop.pullup_compare(sweep["pu_table"], sweep["pd_table"], corner.vdd, trip,
-                                              comparator["polarity"])
+        tables["trip_v"], polarity = zq.comparator_model(comparator)
+        tables["pd"], tables["pu"] = zq.comparator_tables(sweep, corner.vdd, tables["trip_v"], polarity)
         found = icarus.run_zq(Path(folder, "zq_logic"), tables["pd"], tables["pu"])
         if found["zq_error"] or not found["zq_done"]:
             raise ngspice.SimulationError("zq_cal ended in zq_error at pd %d, pu %d"

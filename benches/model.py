@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks as block_runs, ngspice  # noqa: E402
+from benches import blocks as block_runs, ngspice, tx_stimulus  # noqa: E402
 from model import bits as bitstream, budget, eye as eyes, lane_model  # noqa: E402
 
 UI = lane_model.UI
@@ -17,10 +17,8 @@ WORDS = 17
 NEIGHBOUR_STATES = (0x35, 0x4B)
 BYTE_DQS = 8
 
-# launch offset of the transistor lane: a quarter strobe period less the typical strobe
-# path delay from `make strobe CORNER=tt`
-STROBE_DELAY_TT = 175.2e-12
-LAUNCH_OFFSET = 2 * UI / 4 - STROBE_DELAY_TT
+STROBE_DELAY_TT = tx_stimulus.STROBE_DELAY_TT
+LAUNCH_OFFSET = tx_stimulus.LAUNCH_OFFSET
 
 
 def vref_nearest(levels, voltage):

@@ -37,11 +37,16 @@ def comparator_model(result):
     return result["trip_v"] - result["vmid"], result["polarity"]
 
 
-def search(folder, sweep, vddq, trip_v, polarity):
-    """zq_cal in Icarus around the model's decisions with this trip error."""
+def comparator_tables(sweep, vddq, trip_v, polarity):
+    """The model comparator's decisions at every code of both phases, from the leg sweep."""
     pd_compare = zq_loop.pulldown_compare(sweep["pd_table"], vddq, trip_v, polarity)
     pu_compare = zq_loop.pullup_compare(sweep["pu_table"], sweep["pd_table"], vddq, trip_v, polarity)
-    return icarus.run_zq(folder, pd_compare, pu_compare)
+    return pd_compare, pu_compare
+
+
+def search(folder, sweep, vddq, trip_v, polarity):
+    """zq_cal in Icarus around the model's decisions with this trip error."""
+    return icarus.run_zq(folder, *comparator_tables(sweep, vddq, trip_v, polarity))
 
 
 def stage(name, code, pulldown, pad, legs_count):

@@ -25,12 +25,12 @@ Cwire_ckr clk_rise vss 4f ; wire estimate, 20 um clock route to the slicer
 Cwire_ckf clk_fall vss 4f ; wire estimate, 20 um clock route to the slicer
 
 * rise slicer
-XMSR0 sa_tail_r clk_rise vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; narrow tail slows the inner nodes, so the input pair gains more before the latch and kicks the pad less
-XMSR1 sa_xp_r in sa_tail_r vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; large W*L for offset, about 3.5 mV sigma from this pair
-XMSR2 sa_xn_r vref sa_tail_r vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; matches the input device
-XMSR3 sa_on_r sa_op_r sa_xp_r vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; latch NMOS, input-referred about one to one, so W*L sets most of the sigma
+XMSR0 sa_tail_r clk_rise vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.5075p as=1.68p pd=4.08u ps=8.92u ; narrow tail: the inner nodes fall slower, so the input pair gains more before the latch and kicks the pad less
+XMSR1 sa_xp_r in sa_tail_r vss sg13_lv_nmos w=12u l=0.2u ng=4 ad=1.74p as=3.75p pd=13.16u ps=20.5u ; large W*L for offset (about 3.7 mV sigma from this pair), 0.2 um long for a faster decision
+XMSR2 sa_xn_r vref sa_tail_r vss sg13_lv_nmos w=12u l=0.2u ng=4 ad=1.74p as=3.75p pd=13.16u ps=20.5u ; matches the input device
+XMSR3 sa_on_r sa_op_r sa_xp_r vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; latch NMOS refers to the input about one to one, so its W*L sets most of the sigma
 XMSR4 sa_op_r sa_on_r sa_xn_r vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; matches MSR3
-XMSR5 sa_on_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; latch PMOS, about 0.15 input-referred, kept short for regeneration
+XMSR5 sa_on_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; latch PMOS refers to the input at about 0.15, so it stays short for regeneration
 XMSR6 sa_op_r sa_on_r vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; matches MSR5
 XMSR7 sa_on_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
 XMSR8 sa_op_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset, wide enough to finish at ss within half a period
@@ -41,10 +41,10 @@ XMSRA sa_xn_r clk_rise vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p 
 * Inverters are the only load on the slicer outputs, so the load does not depend on the
 * latch state. Each latch node is driven both ways by the first decision to arrive,
 * which keeps the losing output's slow recovery out of the clock-to-q.
-XMIR1N sa_dn_r sa_on_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; small, light load on the slicer output
-XMIR1P sa_dn_r sa_on_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; wide PMOS for an early trip, while the losing output's dip leaves it below the driver threshold
+XMIR1N sa_dn_r sa_on_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; small, so the slicer output sees little load
+XMIR1P sa_dn_r sa_on_r vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; wide PMOS trips early on the winning output, while the losing output's dip leaves it below the driver threshold
 XMIR2N sa_dp_r sa_op_r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR1N
-XMIR2P sa_dp_r sa_op_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIR1P
+XMIR2P sa_dp_r sa_op_r vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; as MIR1P
 XMIR3N sa_sn_r sa_dn_r vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; fast falling edge for the latch pull-up
 XMIR3P sa_sn_r sa_dn_r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; only restores during reset
 XMIR4N sa_sp_r sa_dp_r vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIR3N
@@ -53,7 +53,7 @@ XMLR1N sr_qb_r sa_dn_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p 
 XMLR1P sr_q_r sa_sn_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; set pull-up
 XMLR2N sr_q_r sa_dp_r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; reset pull-down
 XMLR2P sr_qb_r sa_sp_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.44p as=1.44p pd=6.96u ps=6.96u ; reset pull-up
-XMKR1N sr_qb_r sr_q_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper, weak so the drivers never fight it for long
+XMKR1N sr_qb_r sr_q_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper, weak so the drivers overpower it at once
 XMKR1P sr_qb_r sr_q_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
 XMKR2N sr_q_r sr_qb_r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
 XMKR2P sr_q_r sr_qb_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; keeper
@@ -61,9 +61,9 @@ XMORN q_rise sr_qb_r vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.2175p as=0.72
 XMORP q_rise sr_qb_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; PMOS wider for equal edges
 
 * fall slicer
-XMSF0 sa_tail_f clk_fall vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MSR0
-XMSF1 sa_xp_f in sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; as MSR1
-XMSF2 sa_xn_f vref sa_tail_f vss sg13_lv_nmos w=10u l=0.25u ng=4 ad=1.45p as=3.125p pd=11.16u ps=17.5u ; as MSR2
+XMSF0 sa_tail_f clk_fall vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.5075p as=1.68p pd=4.08u ps=8.92u ; as MSR0
+XMSF1 sa_xp_f in sa_tail_f vss sg13_lv_nmos w=12u l=0.2u ng=4 ad=1.74p as=3.75p pd=13.16u ps=20.5u ; as MSR1
+XMSF2 sa_xn_f vref sa_tail_f vss sg13_lv_nmos w=12u l=0.2u ng=4 ad=1.74p as=3.75p pd=13.16u ps=20.5u ; as MSR2
 XMSF3 sa_on_f sa_op_f sa_xp_f vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; as MSR3
 XMSF4 sa_op_f sa_on_f sa_xn_f vss sg13_lv_nmos w=8u l=0.2u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; matches MSF3
 XMSF5 sa_on_f sa_op_f vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MSR5
@@ -75,9 +75,9 @@ XMSFA sa_xn_f clk_fall vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.96p as=0.96p 
 
 * fall output latch
 XMIF1N sa_dn_f sa_on_f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR1N
-XMIF1P sa_dn_f sa_on_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIR1P
+XMIF1P sa_dn_f sa_on_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; as MIR1P
 XMIF2N sa_dp_f sa_op_f vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIF1N
-XMIF2P sa_dp_f sa_op_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.435p as=1.44p pd=3.58u ps=7.92u ; as MIF1P
+XMIF2P sa_dp_f sa_op_f vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; as MIF1P
 XMIF3N sa_sn_f sa_dn_f vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIR3N
 XMIF3P sa_sn_f sa_dn_f vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; as MIR3P
 XMIF4N sa_sp_f sa_dp_f vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MIF3N

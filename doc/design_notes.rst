@@ -149,26 +149,44 @@ The predriver's energy rose from 0.47 to 0.68 pJ a bit for five copies, because 
 nodes switch every finger's data device whatever the code.
 
 **Slicer kickback onto the pad side is a systematic offset.** With no mismatch, the rise slicer's
-offset followed the data source's impedance (5.75, 10.25 and 15.0 mV at 25, 50 and 100 ohm, tt),
-because the pad carries about 210 fF against the 4 pF on vref. The offset bench therefore feeds
-the pad as the long setting does, from a 48 ohm driver into a 48 ohm ODT, and the model takes the
-systematic part from that nominal run.
+offset followed the data source's impedance (5.75, 10.25 and 15.0 mV at 25, 50 and 100 ohm, tt,
+first sizing), because the pad carries about 210 fF against the 4 pF on vref. The offset bench
+therefore feeds the pad as the long setting does, from a 48 ohm driver into a 48 ohm ODT, and the
+model takes the systematic part from that nominal run. With the present slicers the nominal offset
+is 3.25, 1.5 and 4.75 mV at tt, ss and ff, of which about 4.5 mV at tt is still kickback. The short
+setting's 240 ohm ODT has not been checked.
 
-**The threshold remembers the last decision.** At tt it is 5 mV higher after a high decision than
-after a low one (2.3 mV at ss, 7.4 mV at ff), on both slicers. A search that primes only one way
-is off by half of that, so the offset bench runs a fine search after each polarity and reports
-their mean, with the difference as ``memory_mv``.
+**A search primed one way reads the slicer's memory as offset.** In the first sizing the threshold
+was 5 mV higher after a high decision than after a low one at tt (2.3 mV at ss, 7.4 mV at ff), so
+the offset bench runs a fine search after each polarity and reports their mean, with the
+difference as ``memory_mv``.
 
-**At ss a slicer near its threshold regenerates in 0.6 to 0.7 ns.** That is past the next data
+**At ss a slicer near its threshold regenerated in 0.6 to 0.7 ns in the first sizing.** That is past the next data
 slot's edge, and two of the first 30 samples at ss read an unsettled decision. The offset bench
 holds the tested level through a guard cycle and fails a run that reads an unsettled output. This
 costs about 9 CPU seconds a sample instead of the planned 5.
 
-**The fall slicer missed the offset row at ff in the first sizing.** 30 fixed-seed samples gave
+**The first slicer sizing missed the fall slicer's offset at ff.** 30 fixed-seed samples gave
 8.1 mV mean and 10.6 mV sigma, so mean plus 3 sigma was 39.9 mV against 35 (``make offset
-CORNER=ff``). The rise slicer held 33.1 mV there, and tt and ss passed with 2 to 7 mV to spare.
-A hand estimate from the kit's mismatch coefficients puts the latch NMOS at about as much
-input-referred offset as the input pair.
+CORNER=ff``). Nominal runs with a 10 mV series source on one gate of each pair showed the latch
+NMOS referred to the input at 1.6, against 1.0 for the input pair, so its 4u/0.3 pair gave about
+8 mV of sigma alone. The 6u tail pulled the inner nodes down so fast that the input pair built
+little difference before the latch NMOS conducted. A 3u tail with 8u/0.2 latch NMOS and 3u/0.15
+latch PMOS (second attempt) gave 5.3 to 5.8 mV sigma. A 3.5u tail and a 12u/0.2 input pair (third
+attempt, kept) give 4.9 to 5.8 mV at tt, ss and ff, and mean plus 3 sigma of 23.6 mV at worst.
+
+**The slicer threshold moved 5 mV with its last decision.** The NAND SR latch loaded each slicer
+output with a PMOS whose drain swings only when the latch changes state, so the load depended on the
+previous decision. Small inverters now take the slicer outputs, and the memory is below 1 mV.
+
+**The rising decision took 775 ps at ss with 10 mV.** At small overdrive both slicer outputs dip
+to about 0.5 V before they split, and the NAND latch could pull ``sr_qb`` down only once the losing
+output had recovered. The 0.3 um latch also regenerated with a time constant of about 140 ps. Latch
+devices at 0.2 and 0.15 um and an output latch whose nodes are each pulled up and down by the first
+decision (inverters, drivers and a weak keeper) give 477 and 493 ps from the ``ck_p`` and ``ck_n``
+crossing, with each output loaded by 11.4 fF. A NOR latch behind the inverters was tried first and
+was slow on its falling edge (758 ps through its series PMOS). Driving the pull-ups straight from the
+slicer outputs brought 4 mV of memory back.
 
 Lane
 ----
