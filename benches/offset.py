@@ -52,8 +52,9 @@ FINE_MOVES = (8.0, 4.0, 2.0, 1.0, 0.5, 0.25)
 WARMUP_CYCLES = 1
 
 # A unit is a prime cycle at a data level, the tested cycle, and a guard cycle. The guard's
-# rise slot holds the fall slicer's tested level, because at ss a slicer near its threshold
-# takes up to 0.7 ns to regenerate, past the next slot's edge; its fall slot is the next prime.
+# rise slot holds the fall slicer's tested level, because at ss a slicer within a millivolt
+# of its threshold can still be regenerating at the next slot's edge; its fall slot is the
+# next prime.
 CYCLES_PER_UNIT = 3
 RANGE_MV = sum(COARSE_MOVES) + sum(FINE_MOVES)
 

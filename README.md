@@ -85,7 +85,73 @@ extracted layout. Unless a row names another command, the figures come from one
 `signoff run signoff/virefbyte.toml` of this tree, which runs every bench that a locked or project
 row uses at tt, ss and ff.
 
-RESULTS_TABLE
+The lane, long channel and setting, both neighbours switching (schematic, `lane`):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
+| bits compared (bits simulated) | 256 (272) | 256 (272) | 256 (272) | 254 or more |
+| eye height at the slicer input | 277.3 mV | 265.6 mV | 279.6 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.949 UI | 0.920 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
+| model lane on the same bits and codes: eye height, width (model) | 281.9 mV, 0.971 UI | 269.2 mV, 0.951 UI | 288.5 mV, 0.978 UI | |
+| model against transistors: eye height, width | 1.67 %, 2.33 % | 1.36 %, 3.37 % | 3.21 %, 1.88 % | 20 % or less |
+| codes from `byte_ctrl`: pd / pu, Vref (level) | 38 / 39, 107 (1.043 V) | 45 / 46, 107 (0.990 V) | 34 / 34, 107 (1.095 V) | |
+| Vref codes passing on the model lane | 38 | 38 | 36 | |
+| far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
+| strobe path delay measured in the run, against 173.0 ps assumed | 173.0 ps | 217.0 ps | 146.4 ps | |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.7 / -26.8 ps | |
+| lane CPU time, ngspice alone (whole bench) | 1023 s (1156 s) | 912 s (1050 s) | 1123 s (1270 s) | |
+
+Calibration, comparators and logic:
+
+| Figure | tt | ss | ff | Limit | Source (run) |
+|---|---|---|---|---|---|
+| driver pull-down, five legs, worst V/I over the pad levels | 45.43 ohm | 44.72 ohm | 46.14 ohm | 43.2 to 52.8 ohm | schematic (`zq`) |
+| driver pull-up and long ODT, five legs | 45.31 ohm | 45.73 ohm | 45.79 ohm | 43.2 to 52.8 ohm | schematic (`zq`) |
+| short ODT, one leg | 226.5 ohm | 228.6 ohm | 228.9 ohm | 216 to 264 ohm | schematic (`zq`) |
+| ZQ codes pd/pu with the trip point +5 / -5 mV | 38/40, 39/40 | 44/46, 46/46 | 33/34, 34/34 | | logic on the model (`zq`) |
+| `zq_comp` trip error, mean +-3 sigma of 30 samples | -3.0 to +2.9 mV | -3.3 to +3.2 mV | -3.4 to +3.3 mV | +-5 mV | schematic (`zq_comp`) |
+| `zq_comp` decision at 1 mV, slowest sample | 2.80 ns | 3.85 ns | 1.96 ns | | schematic (`zq_comp`) |
+| slicer offset, rise, mean +-3 sigma of 30 samples | -11.7 to +19.1 mV | -13.0 to +16.4 mV | -10.1 to +20.2 mV | +-35 mV | schematic (`offset`) |
+| slicer offset, fall, mean +-3 sigma of 30 samples | -10.6 to +22.1 mV | -12.1 to +20.1 mV | -9.4 to +23.6 mV | +-35 mV | schematic (`offset`) |
+| logic bench: checks, failures, open ZQ flagged | 148, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`logic`) |
+| reset test: unknown output bits of those checked | 0 of 185 | | | 0 | Icarus (`reset`) |
+
+The model (`model`, block runs on the schematic at the corner, the rest model):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| crosstalk cost of eye height, short channel and setting, worst aggressor pattern | 0.19 % | 0.21 % | 0.16 % | 30 % or less |
+| peak-distortion eye, short: quiet, worst pattern | 943.1, 941.4 mV | 894.8, 892.9 mV | 982.8, 981.3 mV | |
+| peak-distortion eye, long, worst pattern | 301.3 mV | 282.0 mV | 312.3 mV | |
+| voltage budget, long: eye after ISI, crosstalk and calibration error at both ends | 293.5 mV | 275.8 mV | 303.1 mV | |
+| long eye with the near pull-down one code weak and the far ODT one code strong (DR6) | 279.0 mV, 0.964 UI | 264.8 mV, 0.956 UI | 282.3 mV, 0.973 UI | |
+| timing margin at BER 1e-12, long (stretch) | 0.455 UI | 0.384 UI | 0.409 UI | 0.2 UI or more |
+| BER estimate at the sampling point, log10 | -1092 | -989 | -1124 | |
+| driver pad edges 20-80 %, rise / fall | 52.4 / 45.3 ps | 68.6 / 54.3 ps | 41.0 / 42.3 ps | |
+| driver pad capacitance (pad, ESD and five legs) | 844 fF | 841 fF | 858 fF | |
+
+The BER estimate and the timing margin assume 2.0 mV rms of Gaussian noise (slicer and supply noise
+and the far pad's kT/C) and 2.0 ps rms of random jitter (transmit clocks and strobe path together);
+neither is simulated, because ngspice's devices are silent in transient. A 272-bit run proves no
+low error rate, so the rate is an estimate.
+
+Block benches:
+
+| Figure | tt | ss | ff | Limit | Source (run) |
+|---|---|---|---|---|---|
+| Vref DAC lowest / highest level | 0.240 / 1.193 V | 0.228 / 1.133 V | 0.252 / 1.252 V | 0.30 V or less / 1.12 V or more | schematic (`vref`) |
+| Vref DAC largest step | 7.51 mV | 7.14 mV | 7.89 mV | 10 mV or less | schematic (`vref`) |
+| strobe path, pad to slicer clock, both edges | 173.0 ps | 216.9 ps (+25 %) | 146.4 ps (-15 %) | plan: +-15 % | schematic (`make strobe`) |
+| `clk_rise` high time | 54.7 % | 55.8 % | 53.7 % | plan: 50 +- 2 % | schematic (`make strobe`) |
+| CML strobe swing, strobe path current | 399 mV, 2.33 mA | 356 mV, 1.97 mA | 430 mV, 2.74 mA | | schematic (`make strobe`) |
+| leg codes pd / pu (nearest 240 ohm at VDDQ/2) | 38 / 38 | 44 / 45 | 33 / 33 | | schematic (`make legs`) |
+| pull-down leg V/I, min to max over pad levels | 233.1 to 237.8 ohm | 233.7 to 242.2 ohm | 237.7 to 241.0 ohm | 216 to 264 ohm | schematic (`make legs`) |
+| pull-up (ODT) leg V/I, min to max over pad levels | 238.3 to 245.5 ohm | 233.7 to 245.6 ohm | 235.9 to 239.9 ohm | 216 to 264 ohm | schematic (`make legs`) |
+| channel loss at 800 MHz | 0.240 dB/mm | | | 0.24 dB/mm | model (`tests/test_channel.py`) |
+
+The `strobe`, `legs` and `tx` benches carry no row, so `signoff run` does not run them; their
+figures come from `make strobe`, `make legs` and `make tx` at each corner on the same circuits.
 
 The lane sends 272 bits of PRBS7 from 16-bit words through the serializer, the five-leg driver,
 the 25 mm coupled channel and the receive pad into the two slicers, with both neighbours switching
@@ -109,7 +175,16 @@ The channel model gives 0.240 dB/mm at 800 MHz from one stated cross-section (mo
 
 ### Short setting
 
-SHORT_SETTING
+`make lane CHANNEL=short SETTING=short CORNER=tt` runs the same lane on the 5 mm channel with one
+ODT leg (240 ohm) at the far end of the victim and of both neighbours. On transistors (schematic,
+one run of this tree) it is error-free in 256 compared bits, with an eye of 899.8 mV and 0.947 UI at
+the slicer input. The logic found codes 38/39 and Vref code 65 (0.728 V), with 121 of 128 codes
+passing on the model lane, and the far pad swings from 0.257 to 1.200 V. The model lane on the same
+bits gives 908.9 mV and 0.975 UI (1.0 % and 3.0 % from the transistors), and 911.1 mV with the
+neighbours quiet, so crosstalk from both switching neighbours costs 0.24 % of the eye height
+(model). The DQs of a byte switch together, so the far-end crosstalk (about 18.6 mV a neighbour in
+the short setting, model) lands on the victim's edges and not at the sampling point. The run took
+1049 CPU seconds in ngspice.
 
 ### Logic
 
@@ -131,15 +206,36 @@ analog-facing inputs unknown. `make lint` runs `verilator --lint-only -Wall` and
 
 ### Crossed corners
 
-CROSSINGS
+The specification's ranges (1.2 V +-5 %, junction -40 to 125 C) allow crossings that the locked
+corners leave out. `make crossings` runs each block's shortest bench once, outside CI, at ss with
+-40 C, at ff with 125 C and 1.14 V, and with the passives on the other side of the transistors (MOS
+ff with res and cap wcs at -40 C and 1.26 V, MOS ss with bcs at 125 C and 1.14 V). The temperature
+and supply crosses run through `signoff sim --at` on a locked corner, and the process crosses
+through a configuration that the script writes under `build/` for that run alone. The table is
+from one `make crossings` of this tree (schematic, one run without mismatch, 528 CPU seconds).
+
+| Block (bench) | ss, -40 C | ff, 125 C, 1.14 V | MOS ff, passives wcs | MOS ss, passives bcs | tt for reference |
+|---|---|---|---|---|---|
+| `vref_dac` (`vref`): lowest, highest level, largest step | 0.228, 1.133 V, 7.13 mV | 0.228, 1.133 V, 7.14 mV | 0.252, 1.252 V, 7.94 mV | 0.228, 1.133 V, 7.14 mV | 0.240, 1.192 V, 7.51 mV |
+| legs (`legs`): codes pd/pu, V/I over the pad levels | 41/42, 234.2 to 247.8 ohm | 37/35, 233.1 to 243.7 ohm | 39/39, 236.3 to 240.1 ohm | 39/39, 225.9 to 249.2 ohm | 38/38, 233.1 to 245.5 ohm |
+| strobe path (`strobe`): delay, `clk_rise` high time | **201.7 ps (+16.6 %), 55.5 %** | 175.5 ps (+1.5 %), 53.9 % | 159.1 ps (-8.0 %), 54.1 % | **204.4 ps (+18.2 %), 55.8 %** | 173.0 ps, 54.7 % |
+| `ser_mux2` (`tx`): errors in 44 bits, clock to pad | 0, 498 ps | 0, 349 ps | 0, 284 ps | 0, 511 ps | 0, 376 ps |
+| `zq_comp` (`zq_comp`): trip error, decision time | -0.08 mV, 3.67 ns | -0.08 mV, 2.45 ns | -0.08 mV, 1.95 ns | -0.08 mV, 3.69 ns | -0.08 mV, 2.75 ns |
+| sampler (`offset`): nominal offset rise / fall | 2.50 / 2.25 mV | 2.25 / 2.25 mV | 5.50 / 5.25 mV | 1.50 / 1.75 mV | 3.25 / 3.25 mV |
+
+Every block works at every crossing. The strobe path misses the plan's +-15 % delay spread and its
+duty at both ss crossings, for the same reason as at the locked ss corner (+25 %): the sampler's
+CML-to-CMOS converter tracks MOS mobility while the CML stages stay within -6 and +5 % of tt. The
+lane is error-free at ss regardless, and the converter is rebuilt before the sampler is drawn
+(`signoff/pending`, `layout`). The zq_comp trip error reads one step of its search below VDDQ/2 at
+every crossing.
 
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason: the fall slicer's offset at ff, the energy row, the OpenROAD flow, the layout of the
-sampler (and with it the lane's CPU time, the strobe converter's spread and the slow rising
-decisions), the datasheet, the gearboxes and two planted faults that come with the energy row and
-the layout. The eye height and width rows are held on extracted slicers, so they stay open in
+reason: the energy row, the OpenROAD flow, the layout of the sampler (and with it the lane's CPU
+time, the strobe converter's spread, and reading each decision on the other strobe edge), the
+datasheet, the gearboxes and two planted faults that come with the energy row and the layout. The eye height and width rows are held on extracted slicers, so they stay open in
 substance until the layout exists even though signoff judges the schematic figures meanwhile.
 
 ## Set-up
