@@ -37,8 +37,10 @@ offset:
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
+# the pda bench carries no row, so its whole printout is shown from the run folder
 pda:
-	PDA_CHANNEL=$(CHANNEL) PDA_SETTING=$(SETTING) signoff sim $(CONFIG) model --corner $(CORNER)
+	PDA_CHANNEL=$(CHANNEL) PDA_SETTING=$(SETTING) signoff sim $(CONFIG) pda --corner $(CORNER)
+	@cat build/signoff/virefbyte.sim.pda/spec/pda/$(CORNER)/command.log
 
 train:
 	signoff sim $(CONFIG) logic --corner tt

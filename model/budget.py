@@ -17,6 +17,11 @@ BOLTZMANN = 1.380649e-23
 NOISE_V = 2.0e-3
 JITTER_S = 2.0e-12
 
+# The block runs carry no mismatch, so the random part of each slicer's offset is the bound
+# that the offset rows hold (mean +-3 sigma of 30 samples within 35 mV), taken on top of the
+# nominal offset in the budget and in the estimate.
+OFFSET_BOUND_V = 35e-3
+
 
 def q_inverse(rate):
     return math.sqrt(2) * float(erfcinv(2 * rate))
@@ -51,8 +56,9 @@ def voltage_budget(nominal, calibrated, blocks):
         ("calibration_mv", (worst_calibrated.height - eyes["worst"].height) * 1e3),
         ("eye_mv", worst_calibrated.height * 1e3),
         ("slicer_offset_mv", offset * 1e3),
+        ("slicer_offset_random_mv", OFFSET_BOUND_V * 1e3),
         ("vref_half_step_mv", step / 2 * 1e3),
-        ("slicer_margin_mv", (worst_calibrated.height / 2 - offset - step / 2) * 1e3),
+        ("slicer_margin_mv", (worst_calibrated.height / 2 - offset - OFFSET_BOUND_V - step / 2) * 1e3),
     ]
 
 
@@ -96,7 +102,8 @@ def timing(model, launch_offset, temperature_c, target=TARGET_BER):
         # The bathtub underflows far from its walls, so the estimate at the instant is taken
         # in logs: the voltage margin there against the noise, and the distance to the
         # peak-distortion eye's edges against the jitter.
-        volts = min(worst.top[index] - worst.vref, worst.vref - worst.bottom[index])
+        volts = (min(worst.top[index] - worst.vref, worst.vref - worst.bottom[index])
+                 - abs(model.blocks["slicer_offset_v"][name]) - OFFSET_BOUND_V)
         open_phases = worst.phases[(worst.top > worst.vref) & (worst.bottom < worst.vref)]
         if volts <= 0 or open_phases.size == 0:
             estimates.append(0.0)

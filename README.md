@@ -127,13 +127,18 @@ The model (`model`, block runs on the schematic at the corner, the rest model):
 | voltage budget, long: eye after ISI, crosstalk and calibration error at both ends | 293.5 mV | 275.8 mV | 303.1 mV | |
 | long eye with the near pull-down one code weak and the far ODT one code strong (DR6) | 279.0 mV, 0.964 UI | 264.8 mV, 0.956 UI | 282.3 mV, 0.973 UI | |
 | timing margin at BER 1e-12, long (stretch) | 0.455 UI | 0.384 UI | 0.409 UI | 0.2 UI or more |
-| BER estimate at the sampling point, log10 | -1092 | -989 | -1124 | |
+| slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 104.8 mV | 97.6 mV | 107.8 mV | |
+| BER estimate at the sampling point with that offset, log10 | -583 | -527 | -589 | |
 | driver pad edges 20-80 %, rise / fall | 52.4 / 45.3 ps | 68.6 / 54.3 ps | 41.0 / 42.3 ps | |
 | driver pad capacitance (pad, ESD and five legs) | 844 fF | 841 fF | 858 fF | |
 
-The BER estimate and the timing margin assume 2.0 mV rms of Gaussian noise (slicer and supply noise
-and the far pad's kT/C) and 2.0 ps rms of random jitter (transmit clocks and strobe path together);
-neither is simulated, because ngspice's devices are silent in transient. A 272-bit run proves no
+The model takes each slicer's nominal offset from a run without mismatch and its random part as
+the 35 mV bound that the offset rows hold at 3 sigma. The BER estimate and the timing margin assume
+2.0 mV rms of Gaussian noise (slicer and supply noise and the far pad's kT/C) and 2.0 ps rms of
+random jitter (transmit clocks and strobe path together); neither is simulated, because ngspice's
+devices are silent in transient. The timing margin is the distance from each slicer's sampling
+instant to the nearer 1e-12 wall of the bathtub, less half the driver's rise-to-fall skew; it
+holds no allowance for the slicer's aperture. A 272-bit run proves no
 low error rate, so the rate is an estimate.
 
 Block benches:
