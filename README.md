@@ -28,7 +28,10 @@ After `start`, `byte_ctrl` calibrates the pull-down leg against the ZQ resistor,
 pull-up against a replica pull-down at the found code. Each search is a 6-bit successive
 approximation on `zq_comp`, after which the code and its weaker neighbour are compared again: the
 code stands only if the comparator changes side between them. An open or shorted ZQ resistor has
-no such crossing, so the phase restarts until its time-out sets `zq_error`. A transmitter
+no such crossing, so the phase restarts until its time-out sets `zq_error`. Because the stronger
+code of the crossing stands, a calibrated leg sits up to one step (about 2.5 %) below 240 ohm, and
+the pull-up, calibrated against the found pull-down, carries that error as well as its own: the
+`zq` bench finds the pull-up 5.6 % low at worst. A transmitter
 (`role` = 1) then sends PRBS7 and the strobe until software sets `release`. A receiver waits
 until software sets `partner_sending`, sweeps all 128 Vref codes with 32 PRBS7 words each, and
 centres the widest run of error-free codes. The checker seeds only from a non-zero word and counts
