@@ -103,7 +103,7 @@ The lane, long channel and setting, both neighbours switching (schematic, `lane`
 | far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
 | strobe path delay measured in the run, against 173.0 ps assumed | 173.0 ps | 217.0 ps | 146.4 ps | |
 | sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.7 / -26.8 ps | |
-| lane CPU time, ngspice alone (whole bench) | 1023 s (1156 s) | 912 s (1050 s) | 1123 s (1270 s) | |
+| lane CPU time in ngspice, per bit simulated (whole bench); varies a few % with machine load | 1023 s, 3.8 s (1156 s) | 912 s, 3.4 s (1050 s) | 1123 s, 4.1 s (1270 s) | |
 
 Calibration, comparators and logic:
 
