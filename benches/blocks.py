@@ -1,6 +1,5 @@
 """Block results at one corner, as the model takes them."""
 
-import importlib
 import math
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngspice, legs, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
+from benches import ngspice, legs, offset, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
 
 SETTINGS = ("long", "short")
 BIAS_FRACTIONS = (0.2, 0.5, 0.75, 0.9, 1.0)
@@ -88,12 +87,7 @@ def pad_load(corner, folder, codes, strong_code):
 
 
 def slicer_offset(corner, folder):
-    try:
-        nominal_offset = importlib.import_module("benches.offset").nominal_offset
-    except (ImportError, AttributeError) as error:
-        raise ngspice.SimulationError("no slicer offset: benches/offset.py gives no nominal_offset (%s)"
-                                      % error) from error
-    values = nominal_offset(corner, folder)
+    values = offset.nominal_offset(corner, folder)
     return {"rise": float(values["rise"]), "fall": float(values["fall"])}
 
 

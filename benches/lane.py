@@ -21,11 +21,9 @@ NEIGHBOUR_STATES = (0x35, 0x4B)
 STROBE_DELAY_TT = tx_stimulus.STROBE_DELAY_TT
 LAUNCH_OFFSET = tx_stimulus.LAUNCH_OFFSET
 
-CHANNELS = {"long": channel.LONG_MM, "short": channel.SHORT_MM}
-SETTINGS = {
-    "long": {"odt_legs": 5, "odt_ohm": 48},
-    "short": {"odt_legs": 1, "odt_ohm": 240},
-}
+CHANNELS = lane_model.CHANNELS
+ODT_LEGS = {"long": 5, "short": 1}
+NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
 
 PARENTS = ["tx_dq", "rx_term", "rx_dq", "strobe_path"]
 PROBES = "v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall)"
@@ -52,7 +50,7 @@ def supplies(corner):
 def levels(corner, folder, channel_name, setting, codes):
     """DC levels at the slicer input with the line held low and high, at this corner's codes."""
     length = CHANNELS[channel_name]
-    legs_on = SETTINGS[setting]["odt_legs"]
+    legs_on = ODT_LEGS[setting]
     text = ["* lane DC levels", includes(corner), supplies(corner),
             channel.ladder_subckt("line_dc", 1, length),
             "vdata data 0 0",
@@ -86,7 +84,7 @@ def levels(corner, folder, channel_name, setting, codes):
     return values["low_level"], values["high_level"]
 
 
-def bench_driver(name, bits, t_bit0, near, far, odt_ohm, edge=80e-12):
+def bench_driver(name, bits, t_bit0, near, far, setting, edge=NEIGHBOUR["edge_s"]):
     """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, the setting's ODT at the far end."""
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
@@ -96,10 +94,10 @@ def bench_driver(name, bits, t_bit0, near, far, odt_ohm, edge=80e-12):
     pwl = " ".join("%.4e {%d*vdd}" % (when, level) for when, level in points)
     return "\n".join([
         "v%s %s_src 0 pwl(%s)" % (name, name, pwl),
-        "r%s_drv %s_src %s 48" % (name, name, near),
-        "c%s_near %s 0 200f" % (name, near),
-        "r%s_odt %s vddq %g" % (name, far, odt_ohm),
-        "c%s_far %s 0 200f" % (name, far),
+        "r%s_drv %s_src %s %g" % (name, name, near, NEIGHBOUR["source_ohm"]),
+        "c%s_near %s 0 %g" % (name, near, NEIGHBOUR["pad_farad"]),
+        "r%s_odt %s vddq %g" % (name, far, NEIGHBOUR["odt_ohm"][setting]),
+        "c%s_far %s 0 %g" % (name, far, NEIGHBOUR["pad_farad"]),
     ])
 
 
@@ -119,8 +117,7 @@ def load_samplers(count):
 
 def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay):
     length = CHANNELS[channel_name]
-    odt_ohm = SETTINGS[setting]["odt_ohm"]
-    legs_on = SETTINGS[setting]["odt_legs"]
+    legs_on = ODT_LEGS[setting]
 
     tx_nodes = {key: "dq_" + key for key in ("d0", "d1", "d2", "d3", "ck400", "ck400b", "ck800", "ck800b")}
     dq_drive, t_bit0 = tx_stimulus.serializer_drive("sdq", list(data), tx_nodes)
@@ -154,8 +151,8 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, nei
         tx("tx_dqs_c", dqs_c_nodes, "dqs_c_near"),
         "",
         "* neighbours",
-        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far", odt_ohm),
-        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far", odt_ohm),
+        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far", setting),
+        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far", setting),
         "",
         "* channels",
         "xline_dq left_near dq_near right_near left_far dq_far right_far 0 line_dq",
@@ -238,10 +235,10 @@ def main():
     setting = os.environ.get("LANE_SETTING", channel_name)
     if channel_name not in CHANNELS:
         raise SystemExit("LANE_CHANNEL must be long or short, not %r" % channel_name)
-    if setting not in SETTINGS:
+    if setting not in ODT_LEGS:
         raise SystemExit("LANE_SETTING must be long or short, not %r" % setting)
     print("channel_mm = %d" % CHANNELS[channel_name])
-    print("odt_legs = %d" % SETTINGS[setting]["odt_legs"])
+    print("odt_legs = %d" % ODT_LEGS[setting])
 
     # stimulus
     data = bitstream.prbs7(16 * WORDS)

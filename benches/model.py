@@ -9,12 +9,12 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks as block_runs, ngspice, tx_stimulus  # noqa: E402
+from benches import blocks as block_runs, lane, ngspice, tx_stimulus  # noqa: E402
 from model import bits as bitstream, budget, eye as eyes, lane_model  # noqa: E402
 
 UI = lane_model.UI
-WORDS = 17
-NEIGHBOUR_STATES = (0x35, 0x4B)
+WORDS = lane.WORDS
+NEIGHBOUR_STATES = lane.NEIGHBOUR_STATES
 BYTE_DQS = 8
 
 STROBE_DELAY_TT = tx_stimulus.STROBE_DELAY_TT

@@ -2,7 +2,6 @@
 """ZQ calibration at one corner, judged on the legs at the codes that the logic finds."""
 
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -135,7 +134,7 @@ def printable(value):
 def main():
     corner = ngspice.Corner()
     folder = corner.directory
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = ngspice.cpu_seconds()
 
     # leg tables and the comparator, on transistors at the corner
     sweep = legs.leg_sweep(corner, folder / "legs")
@@ -162,8 +161,7 @@ def main():
             print("%s_%s = %.3f" % (figure, tag, printable(found["figures"][figure])))
     print("sweep_pd_code = %d" % sweep["pd_code"])
     print("sweep_pu_code = %d" % sweep["pu_code"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("cpu_s = %.1f" % ((after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)))
+    print("cpu_s = %.1f" % (ngspice.cpu_seconds() - started))
 
 
 if __name__ == "__main__":

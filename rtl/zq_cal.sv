@@ -51,6 +51,13 @@ module zq_cal #(
     assign write_pu = (state == LOAD) && phase;
     assign done = (state == FINISHED);
 
+    task automatic start_search();
+        step      <= SEARCH;
+        base      <= 6'd0;
+        bit_index <= 3'd5;
+        code      <= 6'd32;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state     <= IDLE;
@@ -68,12 +75,9 @@ module zq_cal #(
         end else begin
             case (state)
                 IDLE: begin
-                    state     <= LOAD;
-                    step      <= SEARCH;
-                    phase     <= 1'b0;
-                    base      <= 6'd0;
-                    bit_index <= 3'd5;
-                    code      <= 6'd32;
+                    state <= LOAD;
+                    phase <= 1'b0;
+                    start_search();
                 end
 
                 LOAD: begin
@@ -94,9 +98,7 @@ module zq_cal #(
                                     code      <= taken | (6'd1 << (bit_index - 3'd1));
                                 end else if (taken == 6'd63) begin
                                     // nothing stronger to cross into
-                                    base      <= 6'd0;
-                                    bit_index <= 3'd5;
-                                    code      <= 6'd32;
+                                    start_search();
                                 end else begin
                                     step <= CHECK_WEAK;
                                     code <= taken;
@@ -108,28 +110,19 @@ module zq_cal #(
                                     step <= CHECK_STRONG;
                                     code <= base + 6'd1;
                                 end else begin
-                                    step      <= SEARCH;
-                                    base      <= 6'd0;
-                                    bit_index <= 3'd5;
-                                    code      <= 6'd32;
+                                    start_search();
                                 end
                             end
 
                             default: begin
-                                if (!too_weak && !phase) begin
+                                if (too_weak) begin
+                                    start_search();
+                                end else if (!phase) begin
                                     // pull-down stands: start the pull-up phase
-                                    phase     <= 1'b1;
-                                    step      <= SEARCH;
-                                    base      <= 6'd0;
-                                    bit_index <= 3'd5;
-                                    code      <= 6'd32;
-                                end else if (!too_weak) begin
-                                    state <= FINISHED;
+                                    phase <= 1'b1;
+                                    start_search();
                                 end else begin
-                                    step      <= SEARCH;
-                                    base      <= 6'd0;
-                                    bit_index <= 3'd5;
-                                    code      <= 6'd32;
+                                    state <= FINISHED;
                                 end
                             end
                         endcase

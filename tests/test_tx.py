@@ -1,7 +1,5 @@
 """Driver bench measurements on synthetic pad waveforms, and block results that must fail."""
 
-import sys
-import types
 
 import numpy
 import pytest
@@ -70,10 +68,15 @@ def test_swapped_edges_fail():
         tx.edge_figures(time_axis, pad, data, T_BIT0)
 
 
-def test_a_missing_offset_function_fails(monkeypatch):
-    monkeypatch.setitem(sys.modules, "benches.offset", types.ModuleType("benches.offset"))
-    with pytest.raises(ngspice.SimulationError):
+def test_an_offset_result_without_a_slicer_fails(monkeypatch):
+    monkeypatch.setattr(blocks.offset, "nominal_offset", lambda corner, folder: {"rise": 1e-3})
+    with pytest.raises(KeyError):
         blocks.slicer_offset(None, None)
+
+
+def test_offset_result_keeps_each_slicer(monkeypatch):
+    monkeypatch.setattr(blocks.offset, "nominal_offset", lambda corner, folder: {"rise": 1e-3, "fall": -2e-3})
+    assert blocks.slicer_offset(None, None) == {"rise": 1e-3, "fall": -2e-3}
 
 
 def test_unknown_setting_fails():
