@@ -103,7 +103,7 @@ The lane, long channel and setting, both neighbours switching (schematic, `lane`
 | far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
 | strobe path delay measured in the run, against 173.0 ps assumed | 173.0 ps | 217.0 ps | 146.4 ps | |
 | sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.7 / -26.8 ps | |
-| lane CPU time in ngspice, per bit simulated, on an otherwise idle machine (`.ci/run`) | 743 s, 2.7 s | 680 s, 2.5 s | 829 s, 3.0 s | |
+| lane CPU time in ngspice, per bit simulated, in two `.ci/run` runs on clean clones | 743 and 880 s, 2.7 and 3.2 s | 680 and 829 s, 2.5 and 3.0 s | 829 and 970 s, 3.0 and 3.6 s | |
 | the same on a machine busy with other runs | 1023 s, 3.8 s | 912 s, 3.4 s | 1123 s, 4.1 s | |
 
 Calibration, comparators and logic:
@@ -275,8 +275,8 @@ Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `
 `make reset`, `make tx`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
 where it has corners. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
 which installs what it uses, runs the tests and the lint, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending` and its wall time (974 s on 8 cores for
-this tree, on a clean clone).
+configuration in `signoff/`, and prints `signoff/pending` and its wall time (974 and 1081 s on 8
+cores in two runs on clean clones).
 
 ## Layout of the tree
 
