@@ -31,7 +31,7 @@ CLOCK_TO_PAD = 375e-12
 # Typical pad-to-slicer-clock delay of the strobe path, from `make strobe CORNER=tt`. The
 # strobe launches a quarter strobe period after the data, less this delay; the offset is
 # fixed at design time and not remeasured at each corner.
-STROBE_DELAY_TT = 173.0e-12
+STROBE_DELAY_TT = 174.8e-12
 LAUNCH_OFFSET = clock_period / 4 - STROBE_DELAY_TT
 
 

@@ -4,13 +4,28 @@
 * strobe amplifiers
 * Two mirror-loaded pairs with swapped inputs, so clk_rise and clk_fall see identical paths
 * and only mismatch moves one firing edge against the other.
-* Tail gates sit at vdd because the block has no bias input.
-XMCT1 ctail_r vdd vss vss sg13_lv_nmos w=1.5u l=0.2u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; triode tail, about 200 uA at tt
+* The tails follow a constant-gm bias, whose current rises as mobility falls, so the
+* amplifiers speed up at ss and slow down at ff against the clock drivers behind them.
+
+* constant-gm bias
+XMB1 bias_n bias_n vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.96p as=0.96p pd=4.96u ps=4.96u ; diode of the beta multiplier, long for the tail mirror
+XMB2 bias_p bias_n bias_s vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=1.16p as=2.5p pd=9.16u ps=14.5u ; four times MB1, so gm of MB1 is 1/R
+XRB bias_s vss vss rppd w=0.5u l=9u b=0 ; about 4.7 kohm, about 20 uA a branch at tt
+XMB3 bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; mirror
+XMB4 bias_n bias_p vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.58p as=1.92p pd=4.58u ps=9.92u ; matches MB3
+XMS1 start vss vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; weak, long pull-up of the start-up node
+XMS2 bias_p start vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.144p as=0.144p pd=1.56u ps=1.56u ; turns the PMOS mirror on while the bias is off
+XMS3 start bias_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.48p as=0.48p pd=2.96u ps=2.96u ; overpowers MS1 once bias_n rises, so MS2 lets go
+
+* rise clock amplifier
+XMCT1 ctail_r bias_n vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=3.48p as=4.82p pd=27.48u ps=32.82u ; twelve times MB1; a 6x tail moved only 7 % over corners but took 150 ps at tt
 XMCI1 cmir_r ck_n ctail_r vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; 0.4 V CML swing steers it fully
 XMCI2 camp_r ck_p ctail_r vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; matches MCI1
 XMCM1 cmir_r cmir_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; mirror equal to the pair for a full-swing output
 XMCM2 camp_r cmir_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; matches MCM1
-XMCT2 ctail_f vdd vss vss sg13_lv_nmos w=1.5u l=0.2u ng=2 ad=0.2175p as=0.72p pd=2.08u ps=4.92u ; as MCT1
+
+* fall clock amplifier
+XMCT2 ctail_f bias_n vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=3.48p as=4.82p pd=27.48u ps=32.82u ; as MCT1
 XMCI3 cmir_f ck_p ctail_f vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCI1
 XMCI4 camp_f ck_n ctail_f vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCI2
 XMCM3 cmir_f cmir_f vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCM1
@@ -21,8 +36,6 @@ XMC1RN clk_rise camp_r vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p 
 XMC1RP clk_rise camp_r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.87p as=1.54p pd=7.74u ps=11.08u ; PMOS wider for equal edges
 XMC1FN clk_fall camp_f vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; drives slicer tail and resets
 XMC1FP clk_fall camp_f vdd vdd sg13_lv_pmos w=6u l=0.13u ng=6 ad=0.87p as=1.54p pd=7.74u ps=11.08u ; PMOS wider for equal edges
-Cwire_ckr clk_rise vss 4f ; wire estimate, 20 um clock route to the slicer
-Cwire_ckf clk_fall vss 4f ; wire estimate, 20 um clock route to the slicer
 
 * rise slicer
 XMSR0 sa_tail_r clk_rise vss vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ad=0.5075p as=1.68p pd=4.08u ps=8.92u ; narrow tail: the inner nodes fall slower, so the input pair gains more before the latch and kicks the pad less

@@ -97,8 +97,33 @@ ff (``make strobe``). Three rebuilds were tried and none is in the design yet:
   the path within +14 % and -8 % and the duty within 2 %, but the fall slicer then gave wrong
   outputs at ss and ff in a +-10 mV check, for a cause not yet found, so it was not taken.
 
-The lane passes at every corner with the old stage, with the sampling instant 50 ps late at ss
-and 27 ps early at ff. The +-15 % target stays open.
+The lane passed at every corner with the old stage, with the sampling instant 50 ps late at ss
+and 27 ps early at ff.
+
+**The constant-gm converter, rebuilt.** The netlist of the third attempt above was not kept, so it
+was built again from its description: a beta multiplier in each sampler (2u/0.5 diode, four times
+that device over a 4.7 kohm rppd, PMOS mirror and a three-device start-up) whose current rises as
+mobility falls, mirrored into the two amplifier tails. The attempts, each with ``make strobe`` and
+the ``decision`` deck of ``signoff/sampler.toml`` on the schematic at tt, ss and ff:
+
+* Tails six times the bias diode: the path moved only +6.4 % and -6.9 %, but the converter took
+  152 ps at tt (99 ps before), and the decision 402 ps.
+* Tails twelve times the diode, kept: 174.8, 191.8 (+9.7 %) and 163.6 ps (-6.4 %), the converter
+  101 ps at tt. The decision takes 338, 452 and 269 ps at tt, ss and ff with 10 mV, against 338,
+  480 and 256 ps with the old stage, and every decision in the deck is right.
+* A 2.5 kohm bias resistor gave more current: 151 ps at tt but +18 % at ss, because the tails
+  ran out of headroom at 1.14 V.
+* Wider clock-driver NMOS (5u and 7u), wider mirrors (3u and 4u) and a weak cross-coupled PMOS
+  pair between ``camp_r`` and ``camp_f`` brought ``clk_rise`` nearer 50 % high, but each slowed
+  the firing edge by 10 to 30 ps, which the decision time cannot spare.
+
+None of these gave wrong decisions, so the fall slicer's failure in the lost netlist was not
+reproduced and its cause is not known. ``clk_rise`` is high for 54.2, 58.3 and 51.6 % of the
+period at tt, ss and ff. That high time is the slicers' evaluation phase: each slicer fires on
+the rising edge of its own clock, and both clocks come through identical paths from opposite
+crossings of the strobe, so the falling-edge bits are sampled exactly half a period after the
+rising-edge bits (``edge_skew_ps`` is 0 at every corner, mismatch aside), and the 0.52 ns left
+for reset at ss is enough for the precharge.
 
 **Provisional lane runs picked up a sampler that was being edited.** Lanes started while the
 converter was being reworked sampled about 45 ps later than the committed design, because each
