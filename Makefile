@@ -5,7 +5,7 @@ SETTING ?= $(CHANNEL)
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -61,6 +61,13 @@ signoff:
 # doc/figures/eye_tt_long.png is the eye.png that `make lane CORNER=tt` leaves in its run folder
 figures:
 	$(PYTHON) -m model.channel --plot doc/figures/channel_loss.png
+
+# the sampler's layout, drawn from the kit's PCells by the klayout Python module
+layout:
+	$(PYTHON_EXE) layout/sampler.py
+
+layout-figure: layout
+	$(PYTHON_EXE) layout/figure.py
 
 clean:
 	rm -rf build .pytest_cache

@@ -28,10 +28,10 @@ CK800_LAG = UI / 2 + FIRST_STAGE_DELAY
 # pad edges, tx_dq at codes 38/38 into 48 ohm to vddq and 200 fF
 CLOCK_TO_PAD = 375e-12
 
-# Typical pad-to-slicer-clock delay of the strobe path, from `make strobe CORNER=tt`. The
-# strobe launches a quarter strobe period after the data, less this delay; the offset is
-# fixed at design time and not remeasured at each corner.
-STROBE_DELAY_TT = 174.8e-12
+# Typical pad-to-slicer-clock delay of the strobe path through the extracted sampler, from
+# `make strobe CORNER=tt`. The strobe launches a quarter strobe period after the data, less
+# this delay; the offset is fixed at design time and not remeasured at each corner.
+STROBE_DELAY_TT = 172.8e-12
 LAUNCH_OFFSET = clock_period / 4 - STROBE_DELAY_TT
 
 
