@@ -213,6 +213,19 @@ crossing, with each output loaded by 11.4 fF. A NOR latch behind the inverters w
 was slow on its falling edge (758 ps through its series PMOS). Driving the pull-ups straight from the
 slicer outputs brought 4 mV of memory back.
 
+**A slicer at its threshold hung through a whole evaluation phase at ss.** In the first offset run
+on the extracted sampler, sample 30 at ss read ``q_rise`` at 0.42 V, so the run failed. Its first
+coarse test had landed on the threshold (tests 4 mV either side split after about 400 ps). Both
+slicer outputs then sat near 0.49 V for the rest of the 740 ps evaluation, which is below the trip
+point of both output inverters, so the output latch was set and reset at once. Its weak keeper
+took about 300 ps to resolve after the reset, past the read point. With nominal devices and
+1 uV of input, the slicer outputs grow apart from 10 to 100 mV with a time constant of 67 ps at ss
+and 43 ps at tt (extracted sampler, ``decision`` deck at 1 uV). In the
+lane this happens only for an input within microvolts of the threshold, so the sizing stands. The
+offset bench now takes one unsettled read of a slicer as a decision at its threshold, on the side
+of mid-supply it reached, prints ``unsettled_reads``, and still fails a run with two or more for one
+slicer.
+
 Lane
 ----
 

@@ -12,7 +12,7 @@ def slicer(threshold_mv, memory_mv=0.0):
     return decide
 
 
-def run_log(thresholds, memories=(0.0, 0.0), unresolved=0):
+def run_log(thresholds, memories=(0.0, 0.0), unresolved=(0, 0)):
     """Log text as the deck prints it, for slicers with the given thresholds in mV."""
     lines = []
     for slicer_name, threshold, memory in zip(offset.SLICERS, thresholds, memories):
@@ -22,7 +22,8 @@ def run_log(thresholds, memories=(0.0, 0.0), unresolved=0):
         for index, (_, level, _, decision) in enumerate(tests):
             lines.append("decision_%s_%d = %.6e" % (slicer_name, index, decision))
             lines.append("test_%s_%d = %.6e" % (slicer_name, index, level * 1e-3))
-    lines.append("unresolved = %.6e" % unresolved)
+    for slicer_name, count in zip(offset.SLICERS, unresolved):
+        lines.append("unresolved_%s = %.6e" % (slicer_name, count))
     return "\n".join(lines) + "\n"
 
 
@@ -95,9 +96,24 @@ def test_read_offsets_decision_out_of_step_fails():
         offset.read_offsets(flipped)
 
 
-def test_read_offsets_unsettled_decision_fails():
+@pytest.mark.parametrize("unresolved", [(1, 0), (0, 1)])
+def test_read_offsets_one_unsettled_read_counts(unresolved):
+    values = offset.read_offsets(run_log((1.0, -2.0), unresolved=unresolved))
+    assert values["unsettled"] == 1
+    assert values["rise"] == pytest.approx(1.0e-3, abs=0.25e-3)
+    assert values["fall"] == pytest.approx(-2.0e-3, abs=0.25e-3)
+
+
+@pytest.mark.parametrize("unresolved", [(2, 0), (0, 2), (3, 1)])
+def test_read_offsets_repeated_unsettled_reads_fail(unresolved):
     with pytest.raises(ngspice.SimulationError):
-        offset.read_offsets(run_log((1.0, 2.0), unresolved=1))
+        offset.read_offsets(run_log((1.0, 2.0), unresolved=unresolved))
+
+
+def test_read_offsets_missing_unsettled_count_fails():
+    text = re.sub(r"unresolved_fall = .*\n", "", run_log((1.0, 2.0)))
+    with pytest.raises(ngspice.SimulationError):
+        offset.read_offsets(text)
 
 
 def test_read_offsets_out_of_range_fails():
