@@ -262,6 +262,8 @@ def crossed_config(config, limits, crossing, bench):
         parts.append(toml_table("[models]", limits["models"]))
     parts.append(toml_table("[[corner]]", crossed_corner(limits, crossing)))
     parts.append(toml_table("[library]", config["library"]))
+    for cell in config.get("cell", []):
+        parts.append(toml_table("[[cell]]", cell))
     if "spice" in config:
         parts.append(toml_table("[spice]", config["spice"]))
     parts.append(toml_table("[[bench]]", entries[0]))
@@ -328,7 +330,7 @@ def shown(bench, figures, reference=None):
 
 
 def table(lines):
-    head = ["| Crossing | Bench (blocks) | Figures (schematic) | Works |", "|---|---|---|---|"]
+    head = ["| Crossing | Bench (blocks) | Figures (schematic, drawn cells extracted) | Works |", "|---|---|---|---|"]
     return "\n".join(head + ["| %s | %s | %s | %s |" % line for line in lines]) + "\n"
 
 

@@ -182,6 +182,7 @@ LIMITS = {
 CONFIG = {
     "library": {"cells": ["vref_dac", "sampler"], "schematic": "circuits/{cell}.spice"},
     "spice": {"include": ["$PDK_ROOT/models/esd.lib"]},
+    "cell": [{"name": "sampler", "layout": "build/gds/sampler.gds"}],
     "bench": [{"name": "vref", "command": "python3 benches/vref.py", "cell": ["vref_dac"]},
               {"name": "lane", "command": "python3 benches/lane.py", "cell": ["sampler"], "minutes": 60}],
     "spec": [{"name": "vref_ss", "figure": "vref.high_v", "min": 1.12, "corners": ["tt", "ss"],
@@ -198,6 +199,7 @@ def test_crossed_config_holds_one_corner_and_bench():
     assert [row["name"] for row in parsed["spec"]] == ["vref_step", "vref_ss"]
     assert all("corners" not in row and "reason" not in row for row in parsed["spec"])
     assert parsed["library"] == CONFIG["library"]
+    assert parsed["cell"] == CONFIG["cell"]
     assert parsed["models"] == LIMITS["models"]
 
 
