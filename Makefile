@@ -2,6 +2,7 @@
 CORNER ?= tt
 CHANNEL ?= long
 SETTING ?= $(CHANNEL)
+FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
@@ -11,7 +12,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 lane:
-	LANE_CHANNEL=$(CHANNEL) LANE_SETTING=$(SETTING) signoff sim $(CONFIG) lane --corner $(CORNER)
+	LANE_CHANNEL=$(CHANNEL) LANE_SETTING=$(SETTING) LANE_FORM=$(FORM) signoff sim $(CONFIG) lane --corner $(CORNER)
 
 tx:
 	signoff sim $(CONFIG) tx --corner $(CORNER)

@@ -2,6 +2,7 @@
 """Transistor lane: one DQ and the DQS pair through the package channel."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -25,8 +26,18 @@ CHANNELS = lane_model.CHANNELS
 ODT_LEGS = {"long": 5, "short": 1}
 NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
 
-PARENTS = ["tx_dq", "rx_term", "rx_dq", "strobe_path"]
-PROBES = "v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall)"
+# The receive gearbox captures each decision on the other strobe edge, less flop setup and
+# clock skew.
+READ_SETUP = 75e-12
+
+# In the held form, the parts that never switch in a lane run are held at their levels: the
+# ODT predrivers (rx_term_held) and the strobe transmitters' first serializer stage and data
+# inputs. LANE_FORM=full runs every device, to check that the two forms agree.
+FORMS = ("held", "full")
+RX_TERM = {"held": "rx_term_held", "full": "rx_term"}
+PARENTS = ["tx_dq", "rx_dq", "strobe_path"]
+PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall) "
+          "v(ck_p) v(ck_n)")
 
 
 def odt_nets(legs_on):
@@ -34,9 +45,9 @@ def odt_nets(legs_on):
     return {5: "vdd vdd", 1: "vdd vss"}[legs_on]
 
 
-def includes(corner):
+def includes(corner, form="full"):
     lines = [corner.includes(), '.include "%s"\n' % ngspice.STDCELLS]
-    for parent in PARENTS:
+    for parent in [RX_TERM[form]] + PARENTS:
         lines.append('.include "%s"\n' % (ngspice.ROOT / "circuits" / (parent + ".spice")))
     return "".join(lines)
 
@@ -115,40 +126,58 @@ def load_samplers(count):
     ])
 
 
-def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay):
+def first_stage_levels(bits):
+    """Tie nets for even and odd when the first serializer stage only ever sends constants."""
+    lanes = [bits[index::tx_stimulus.WORD_BITS] for index in range(tx_stimulus.WORD_BITS)]
+    levels = []
+    for first, second in ((0, 2), (1, 3)):
+        values = set(lanes[first]) | set(lanes[second])
+        if len(values) != 1:
+            raise ValueError("the first serializer stage does not send a constant from d%d and d%d"
+                             % (first, second))
+        levels.append("vdd" if values.pop() else "vss")
+    return levels
+
+
+def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay, form="held"):
     length = CHANNELS[channel_name]
     legs_on = ODT_LEGS[setting]
 
-    tx_nodes = {key: "dq_" + key for key in ("d0", "d1", "d2", "d3", "ck400", "ck400b", "ck800", "ck800b")}
+    code_nets = "%s %s" % (ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6))
+    tx_nodes = {key: "dq_" + key for key in tx_stimulus.KEYS}
     dq_drive, t_bit0 = tx_stimulus.serializer_drive("sdq", list(data), tx_nodes)
+    dq_tx = ("xtx_dq %s vdd %s dq_near vdd vddq vss tx_dq"
+             % (" ".join(tx_nodes[key] for key in tx_stimulus.KEYS), code_nets))
+
+    def strobe_tx(name, prefix, bits, pad):
+        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
+        if form == "full":
+            drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=LAUNCH_OFFSET)
+            return drive + ("x%s %s vdd %s %s vdd vddq vss tx_dq"
+                            % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), code_nets, pad))
+        even, odd = first_stage_levels(bits)
+        drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=LAUNCH_OFFSET,
+                                                keys=("ck800", "ck800b"))
+        return drive + ("x%s %s %s %s %s vdd %s %s vdd vddq vss tx_out"
+                        % (name, even, odd, nodes["ck800"], nodes["ck800b"], code_nets, pad))
+
     strobe_true = [1 - (index % 2) for index in range(len(data))]
     strobe_comp = [index % 2 for index in range(len(data))]
-    dqs_t_nodes = {key: "dqst_" + key for key in tx_nodes}
-    dqs_c_nodes = {key: "dqsc_" + key for key in tx_nodes}
-    dqs_t_drive, _ = tx_stimulus.serializer_drive("sdqst", strobe_true, dqs_t_nodes, start=LAUNCH_OFFSET)
-    dqs_c_drive, _ = tx_stimulus.serializer_drive("sdqsc", strobe_comp, dqs_c_nodes, start=LAUNCH_OFFSET)
 
     # last strobe edge, its slicer decision and the read-out point must fit
     stop = t_bit0 + len(data) * UI + delay + LAUNCH_OFFSET + 2 * PERIOD
 
-    def tx(name, nodes, pad):
-        return ("x%s %s %s %s %s %s %s %s %s vdd %s %s %s vdd vddq vss tx_dq"
-                % (name, nodes["d0"], nodes["d1"], nodes["d2"], nodes["d3"], nodes["ck400"],
-                   nodes["ck400b"], nodes["ck800"], nodes["ck800b"],
-                   ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6), pad))
-
     text = [
         "* virefbyte lane, %s channel, %s setting, corner %s" % (channel_name, setting, corner.name),
-        includes(corner),
+        includes(corner, form),
         supplies(corner),
         channel.ladder_subckt("line_dq", 3, length),
         channel.ladder_subckt("line_dqs", 2, length),
         "",
         "* data and strobe launch",
-        dq_drive, dqs_t_drive, dqs_c_drive,
-        tx("tx_dq", tx_nodes, "dq_near"),
-        tx("tx_dqs_t", dqs_t_nodes, "dqs_t_near"),
-        tx("tx_dqs_c", dqs_c_nodes, "dqs_c_near"),
+        dq_drive, dq_tx,
+        strobe_tx("tx_dqs_t", "dqst", strobe_true, "dqs_t_near"),
+        strobe_tx("tx_dqs_c", "dqsc", strobe_comp, "dqs_c_near"),
         "",
         "* neighbours",
         bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far", setting),
@@ -171,12 +200,33 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, nei
         "save %s" % PROBES,
         "tran 20p %.4e" % stop,
         "wrdata lane.dat %s" % PROBES,
+        "rusage all",
         ".endc",
         ".end",
     ]
     deck = Path(folder, "lane.sp")
     deck.write_text("\n".join(text) + "\n")
     return deck, t_bit0
+
+
+STATISTICS = {
+    "time_points": "Accepted timepoints",
+    "rejected_points": "Rejected timepoints",
+    "iterations": "Transient iterations",
+    "analysis_s": "Transient analysis time",
+    "load_s": "Transient load time",
+}
+
+
+def run_statistics(log):
+    """Time points, Newton iterations and where the time went, from the lane's rusage printout."""
+    values = {}
+    for key, label in STATISTICS.items():
+        match = re.search(r"^%s\s*=\s*([-+0-9.eE]+)" % re.escape(label), log, re.MULTILINE)
+        if not match:
+            raise ngspice.SimulationError("the lane log has no %r" % label)
+        values[key] = float(match.group(1))
+    return values
 
 
 def line_delay(length_mm):
@@ -190,15 +240,77 @@ def strobe_edges(time_axis, clock, vdd, direction):
     return bitstream.crossings(time_axis, clock, vdd / 2, direction)
 
 
-def decode(time_axis, clock, q, vdd, direction, first_strobe, parity, count):
-    """Bits the slicer decided: q just before the next edge of its own clock, by the strobe bit that fired it."""
-    edges = strobe_edges(time_axis, clock, vdd, direction)
-    edges = edges[edges + PERIOD - 60e-12 < time_axis[-1]]
+def decode(time_axis, strobe, q, vdd, direction, first_strobe, parity, count):
+    """Bits the slicer decided, read where the receive gearbox will capture them.
+
+    strobe is v(ck_p) - v(ck_n) at the sampler's ports. The slicer fires where it crosses
+    zero in direction, and its decision is read READ_SETUP before the next crossing the
+    other way. Returns the firing crossings, the strobe bit of each, the values read and
+    the read instants.
+    """
+    other = {"rise": "fall", "fall": "rise"}.get(direction)
+    if other is None:
+        raise ValueError("direction must be 'rise' or 'fall', got %r" % (direction,))
+    edges = bitstream.crossings(time_axis, strobe, 0.0, direction)
+    closing = bitstream.crossings(time_axis, strobe, 0.0, other)
+    following = numpy.searchsorted(closing, edges, side="right")
+    edges, following = edges[following < closing.size], following[following < closing.size]
+    reads = closing[following] - READ_SETUP
     indices = numpy.rint((edges - first_strobe) / UI).astype(int)
     keep = (indices >= 0) & (indices < count) & (indices % 2 == parity)
-    edges, indices = edges[keep], indices[keep]
-    values = bitstream.sample(time_axis, q, edges + PERIOD - 60e-12, 0.3 * vdd, 0.7 * vdd)
-    return edges, indices, values
+    edges, indices, reads = edges[keep], indices[keep], reads[keep]
+    values = bitstream.sample(time_axis, q, reads, 0.3 * vdd, 0.7 * vdd)
+    return edges, indices, values, reads
+
+
+def firing_instants(time_axis, clock, vdd, edges):
+    """The first rising edge of a slicer's own clock after each strobe crossing that fires it."""
+    fired = strobe_edges(time_axis, clock, vdd, "rise")
+    following = numpy.searchsorted(fired, edges)
+    if numpy.any(following >= fired.size):
+        raise ValueError("a strobe crossing has no slicer clock edge after it")
+    instants = fired[following]
+    if numpy.any(instants - edges > UI):
+        raise ValueError("a strobe crossing has no slicer clock edge within one UI after it")
+    return instants
+
+
+def read_slack(time_axis, q, vdd, edges, reads):
+    """Read instant less the time q crossed mid-swing, for every decision that moved q."""
+    moves = numpy.sort(numpy.concatenate([bitstream.crossings(time_axis, q, vdd / 2, "rise"),
+                                          bitstream.crossings(time_axis, q, vdd / 2, "fall")]))
+    following = numpy.searchsorted(moves, edges)
+    found = following < moves.size
+    settled = moves[following[found]]
+    moved = settled < edges[found] + PERIOD
+    return reads[found][moved] - settled[moved]
+
+
+def slicer_figures(table, data, t_bit0, delay, vdd):
+    """Eye at the slicer input, and each slicer's decisions, sampling instants and read slack."""
+    time_axis, slicer_in, vref_node, q_rise, q_fall, clk_rise, clk_fall, ck_p, ck_n = table
+    opening = eyes.eye(time_axis, slicer_in, data[SKIP_BITS:], UI, t_bit0 + delay + SKIP_BITS * UI, vref_node)
+    eye_centre0 = opening.centre - SKIP_BITS * UI
+
+    # The rise slicer fires as ck_p rises through ck_n and the fall slicer as it falls, each
+    # one strobe bit apart. first_strobe is the expected clock edge of strobe bit 0. The
+    # decisions need only the sampler's ports, but the sampling instants are still its own
+    # clock edges (clk_rise, clk_fall), which an extracted sampler must keep by name.
+    strobe = ck_p - ck_n
+    first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
+    decided, offsets, slack = {}, {}, {}
+    for name, clock, q, direction, parity in (("rise", clk_rise, q_rise, "rise", 0),
+                                              ("fall", clk_fall, q_fall, "fall", 1)):
+        edges, indices, values, reads = decode(time_axis, strobe, q, vdd, direction, first_strobe,
+                                               parity, len(data))
+        keep = indices >= SKIP_BITS
+        decided[name] = bitstream.compare(data[indices[keep]], values[keep])
+        instants = firing_instants(time_axis, clock, vdd, edges[keep])
+        offsets[name] = eyes.summary(eyes.sampling_offsets(instants, indices[keep], eye_centre0, UI))
+        slack[name] = read_slack(time_axis, q, vdd, edges[keep], reads[keep])
+        if slack[name].size == 0:
+            raise ValueError("q_%s never moved" % name)
+    return {"eye": opening, "decided": decided, "offsets": offsets, "slack": slack}
 
 
 def logic_codes(corner, folder):
@@ -237,6 +349,9 @@ def main():
         raise SystemExit("LANE_CHANNEL must be long or short, not %r" % channel_name)
     if setting not in ODT_LEGS:
         raise SystemExit("LANE_SETTING must be long or short, not %r" % setting)
+    form = os.environ.get("LANE_FORM", "held")
+    if form not in FORMS:
+        raise SystemExit("LANE_FORM must be held or full, not %r" % form)
     print("channel_mm = %d" % CHANNELS[channel_name])
     print("odt_legs = %d" % ODT_LEGS[setting])
 
@@ -282,27 +397,13 @@ def main():
 
     # transistor lane at those codes
     delay = line_delay(CHANNELS[channel_name])
-    deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay)
-    _, cpu = ngspice.run(deck, folder, timeout=3000)
-    time_axis, slicer_in, vref_node, q_rise, q_fall, clk_rise, clk_fall = ngspice.read_table(
-        Path(folder, "lane.dat"), 6)
-
-    # eye at the slicer input
-    arrival = t_bit0 + delay
-    opening = eyes.eye(time_axis, slicer_in, data[SKIP_BITS:], UI, arrival + SKIP_BITS * UI, vref_node)
-    eye_centre0 = opening.centre - SKIP_BITS * UI
-
-    # bits decided by each slicer
-    first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
-    decided = {}
-    offsets = {}
-    for name, clock, q, direction, parity in (("rise", clk_rise, q_rise, "rise", 0),
-                                              ("fall", clk_fall, q_fall, "rise", 1)):
-        edges, indices, values = decode(time_axis, clock, q, corner.vdd, direction, first_strobe,
-                                        parity, len(data))
-        keep = indices >= SKIP_BITS
-        decided[name] = bitstream.compare(data[indices[keep]], values[keep])
-        offsets[name] = eyes.summary(eyes.sampling_offsets(edges[keep], indices[keep], eye_centre0, UI))
+    deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay,
+                             form)
+    log, cpu = ngspice.run(deck, folder, timeout=3000)
+    table = ngspice.read_table(Path(folder, "lane.dat"), len(PROBES.split()))
+    lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd)
+    opening, offsets = lane_figures["eye"], lane_figures["offsets"]
+    time_axis, slicer_in, vref_node = table[:3]
 
     # the model lane on the same bits and codes
     model_time, model_voltage, model_arrival = lane_model.lane(results, data, neighbours, setting=setting,
@@ -322,6 +423,7 @@ def main():
                    [("q_rise sampling, mean", UI / 2 + offsets["rise"]["mean"]),
                     ("q_fall sampling, mean", UI / 2 + offsets["fall"]["mean"])])
 
+    decided, slack = lane_figures["decided"], lane_figures["slack"]
     compared = decided["rise"]["compared"] + decided["fall"]["compared"]
     errors = decided["rise"]["errors"] + decided["fall"]["errors"]
     print("bits_sent = %d" % len(data))
@@ -334,14 +436,24 @@ def main():
     for name in ("rise", "fall"):
         print("sample_%s_offset_ps = %.1f" % (name, offsets[name]["mean"] * 1e12))
         print("sample_%s_worst_ps = %.1f" % (name, offsets[name]["worst"] * 1e12))
+    for name in ("rise", "fall"):
+        print("read_slack_%s_ps = %.1f" % (name, slack[name].min() * 1e12))
     print("model_eye_height_mv = %.1f" % (model_opening.height * 1e3))
     print("model_eye_width_ui = %.3f" % model_opening.width_ui)
     print("model_eye_height_error_pct = %.2f" % error_pct(model_opening.height, opening.height))
     print("model_eye_width_error_pct = %.2f" % error_pct(model_opening.width_ui, opening.width_ui))
     print("model_quiet_eye_height_mv = %.1f" % (quiet_opening.height * 1e3))
     print("model_xtalk_eye_cost_pct = %.2f" % ((1 - model_opening.height / quiet_opening.height) * 100))
+    statistics = run_statistics(log)
+    print("note: lane form %s, receive pads from circuits/%s.spice" % (form, RX_TERM[form]))
+    print("mos_devices = %d" % ngspice.mos_devices(deck))
+    print("time_points = %d" % statistics["time_points"])
+    print("rejected_points = %d" % statistics["rejected_points"])
+    print("iterations_per_point = %.2f" % (statistics["iterations"] / statistics["time_points"]))
+    print("device_load_pct = %.1f" % (statistics["load_s"] / statistics["analysis_s"] * 100))
     print("bits_simulated = %d" % len(data))
     print("cpu_s = %.1f" % cpu)
+    print("cpu_s_per_bit = %.2f" % (cpu / len(data)))
     print("bench_cpu_s = %.1f" % ngspice.cpu_seconds())
 
 

@@ -113,6 +113,63 @@ def run(deck, directory, timeout=3600):
     return result.stdout, cpu
 
 
+MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)
+
+
+def _cards(path, seen):
+    """Cards of a netlist and of every file it .includes, continuation lines joined."""
+    path = Path(path)
+    if path in seen:
+        return []
+    seen.add(path)
+    cards = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+            continue
+        words = line.split(";")[0].split()
+        if words and words[0].lower() == ".include":
+            cards += _cards(words[1].strip("'\""), seen)
+        elif words and not words[0].startswith("*"):
+            cards.append(" ".join(words))
+    return cards
+
+
+def mos_devices(deck):
+    """MOS devices that the deck evaluates at every step, counted through its subcircuits."""
+    bodies = {None: []}
+    current = None
+    for card in _cards(deck, set()):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1].lower()
+            bodies[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif keyword[0] in "xm":
+            bodies[current].append(words)
+
+    counts = {}
+
+    def count(name):
+        if name not in counts:
+            total = 0
+            for words in bodies[name]:
+                if words[0][0].lower() == "m":
+                    total += 1
+                    continue
+                model = [word for word in words[1:] if "=" not in word][-1].lower()
+                if MOS_MODEL.match(model):
+                    total += 1
+                elif model in bodies:
+                    total += count(model)
+            counts[name] = total
+        return counts[name]
+
+    return count(None)
+
+
 def printed(log, names):
     """Values that the deck printed as 'name = number' (meas or print); every name must be there."""
     values = {}

@@ -73,7 +73,7 @@ def _source(prefix, key, node, points, vdd, vss):
                         "x%s_%s %s %s %s %s sg13g2_buf_4" % (prefix, key, node, net, vdd, vss)])
 
 
-def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss"):
+def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS):
     """Sources for the four 400 Mb/s inputs and the four clocks of one tx_dq.
 
     Word k (bits 4k to 4k+3 on d0 to d3) changes a quarter ck400 period before the ck400
@@ -87,10 +87,11 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss"):
     and named v or x plus prefix and key, and every edge moves by start. The inputs
     hold word 0 for one ck400 period before it, so the pad sends that word twice.
     Returns the text and t_bit0, the time at which the pad crosses mid-swing into
-    bit 0 at tt (the selecting ck800 source edge plus CLOCK_TO_PAD).
+    bit 0 at tt (the selecting ck800 source edge plus CLOCK_TO_PAD). Only the nets in keys
+    get sources.
     """
     values = _bit_list(bits)
-    missing = [key for key in KEYS if key not in nodes]
+    missing = [key for key in keys if key not in nodes]
     if missing:
         raise ValueError("nodes lack %s" % ", ".join(missing))
     if start + FIRST_CK400_RISE - EDGE / 2 < 0:
@@ -122,7 +123,7 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss"):
         waves[key] = _pwl(changes, lane[0])
 
     text = ["* %s serializer drive" % prefix]
-    for key in KEYS:
+    for key in keys:
         text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss))
     t_bit0 = launch(0) + CK800_LAG + CLOCK_TO_PAD
     return "\n".join(text) + "\n", t_bit0
