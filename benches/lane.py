@@ -199,6 +199,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, nei
         ".control",
         "save %s" % PROBES,
         "tran 20p %.4e" % stop,
+        "set numdgt=12",
         "wrdata lane.dat %s" % PROBES,
         "rusage all",
         ".endc",
@@ -227,6 +228,16 @@ def run_statistics(log):
             raise ngspice.SimulationError("the lane log has no %r" % label)
         values[key] = float(match.group(1))
     return values
+
+
+def increasing(table):
+    """The rows of a wrdata table whose time is later than the row before.
+
+    ngspice can accept two points less than a femtosecond apart next to a breakpoint, and
+    wrdata may then print one time twice. The later row of such a pair is dropped.
+    """
+    keep = numpy.concatenate([[True], numpy.diff(table[0]) > 0])
+    return [column[keep] for column in table]
 
 
 def line_delay(length_mm):
@@ -400,7 +411,7 @@ def main():
     deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay,
                              form)
     log, cpu = ngspice.run(deck, folder, timeout=3000)
-    table = ngspice.read_table(Path(folder, "lane.dat"), len(PROBES.split()))
+    table = increasing(ngspice.read_table(Path(folder, "lane.dat"), len(PROBES.split())))
     lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd)
     opening, offsets = lane_figures["eye"], lane_figures["offsets"]
     time_axis, slicer_in, vref_node = table[:3]

@@ -109,3 +109,10 @@ def test_agreement_refuses_a_missing_transistor_figure():
     for bad in (0.0, -1.0, float("nan")):
         with pytest.raises(ValueError):
             lane.error_pct(200.0, bad)
+
+
+def test_a_time_printed_twice_is_dropped():
+    time_axis = numpy.array([0.0, 1e-12, 1e-12, 2e-12])
+    table = lane.increasing([time_axis, numpy.array([0.0, 0.1, 0.2, 0.3])])
+    assert numpy.array_equal(table[0], [0.0, 1e-12, 2e-12])
+    assert numpy.array_equal(table[1], [0.0, 0.1, 0.3])
