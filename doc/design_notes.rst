@@ -205,6 +205,27 @@ data, enable and codes are exactly five parallel pairs, so this changes nothing 
 legs 1 to 4 on one long-setting enable. The seven other samplers on the strobe tree load it in the
 lane as their measured clock input capacitance, while the strobe bench keeps eight real samplers.
 
+**The lane still cost 2.5 to 3.6 CPU seconds a bit.** ngspice spent 88 % of its time evaluating
+devices, and 540 of the lane's 1,157 MOS devices never switch in a run: the ODT predrivers of the
+three receive pads (372) and the strobe transmitters' first serializer stage with its clock and
+data buffers (168), whose outputs are constant for the 1010 pattern. The time step was not the
+cause. Under 1 % of the 25,341 accepted steps sat at the 20 ps limit, and the 2,217 corners of
+the PWL stimulus, after each of which ngspice cuts the step to a tenth of the gap to the next
+corner, belong to real edges. The lane now runs a held form with those parts at the levels they
+hold (``rx_term_held`` and ``tx_out``), which leaves 617 MOS devices. Run side by side at tt on
+the same tree, the transient took 706 s against 1264 s for the full form, and the two agreed
+within 0.46 mV of eye height and 0.25 ps of sampling instant (hand runs of the decks that
+``lane_deck`` writes, schematic). Feeding the neighbours from behavioural PWL sources, which set
+no breakpoints, saved another 8 % of the time points, but the sampling instants then moved by
+0.3 ps with the step placement, so it was not taken.
+
+**The short-setting lane stopped on a time printed twice.** In the held form, ngspice accepted
+two points less than a femtosecond apart next to a breakpoint at 114.86 ns, and ``wrdata``,
+which prints nine significant digits by default, wrote the same time for both, so the eye
+measurement refused the table. The lane now sets ``numdgt`` to 12 before ``wrdata`` and drops the
+later row of any time that does not increase (``make lane CHANNEL=short SETTING=short``,
+schematic).
+
 ZQ comparator
 -------------
 

@@ -174,8 +174,9 @@ waveforms were read at tt, ss and ff.
      - CI reaches 30 minutes before the layout is in
      - Cut the devices evaluated at each step without weakening a block, to 3 CPU seconds a bit or
        less, with the sampler's layout.
-     - The lane prints ``bits_simulated`` and ``cpu_s``; ``.ci/run`` prints its wall time. Open
-       (pending ``layout``).
+     - The lane prints ``mos_devices``, ``time_points`` and ``cpu_s_per_bit``; ``.ci/run`` prints
+       its wall time. The held form (617 MOS devices) takes 2.2 to 2.4 s a bit on the schematic on a
+       shared machine (``make lane``). Open until the extracted sampler is in (pending ``layout``).
    * - RV3
      - The sampler's CML-to-CMOS converter tracks mobility, so the strobe path moves +25 % at ss
        and -15 % at ff and the slicers sample 50 ps late at ss.
@@ -188,7 +189,9 @@ waveforms were read at tt, ss and ff.
      - fails the sampler's clock-to-q row once drawn
      - Balance the SR latch and output edges, and read each decision where the receive gearbox
        will capture it.
-     - The sampler's ``clk_to_q`` row on the extracted layout. Open (pending ``layout``).
+     - The sampler's ``clk_to_q`` row on the extracted layout. The lane reads each decision 75 ps
+       before the opposite strobe crossing at the sampler's ports and prints the smallest slack,
+       142 ps at ss on the schematic. Open (pending ``layout``).
    * - RV5
      - A committed hand-run deck named the kit by an absolute path.
      - fails with another ``PDK_ROOT``

@@ -8,8 +8,6 @@ from model import bits as bitstream
 
 UI = lane.UI
 VDD = 1.2
-
-
 SWING = 0.4
 SETUP = 75e-12  # gearbox flop setup plus clock skew
 STROBE_EDGE = 40e-12
@@ -41,7 +39,8 @@ def slicer_waves(bits, first_strobe, parity, decision=300e-12):
     q_levels.append(q_levels[-1])
 
     time_axis = numpy.unique(numpy.concatenate([numpy.arange(0.0, stop, 2e-12), corners, q_corners]))
-    return time_axis, numpy.interp(time_axis, corners, strobe_levels), numpy.interp(time_axis, q_corners, q_levels)
+    strobe = numpy.interp(time_axis, corners, strobe_levels)
+    return time_axis, strobe, numpy.interp(time_axis, q_corners, q_levels)
 
 
 def test_each_decision_is_read_before_the_other_strobe_edge():

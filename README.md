@@ -88,23 +88,25 @@ extracted layout. Unless a row names another command, the figures come from one
 `signoff run signoff/virefbyte.toml` of this tree, which runs every bench that a locked or project
 row uses at tt, ss and ff.
 
-The lane, long channel and setting, both neighbours switching (schematic, `lane`):
+The lane, long channel and setting, both neighbours switching, in its held form (schematic, one
+`signoff sim signoff/virefbyte.toml lane --corner tt,ss,ff -j 2` of this tree):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
 | bits compared (bits simulated) | 256 (272) | 256 (272) | 256 (272) | 254 or more |
-| eye height at the slicer input | 277.3 mV | 265.6 mV | 279.6 mV | 160 mV or more, extracted slicers |
+| eye height at the slicer input | 277.7 mV | 265.9 mV | 279.8 mV | 160 mV or more, extracted slicers |
 | eye width at the slicer input | 0.949 UI | 0.920 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
 | model lane on the same bits and codes: eye height, width (model) | 281.9 mV, 0.971 UI | 269.2 mV, 0.951 UI | 288.5 mV, 0.978 UI | |
-| model against transistors: eye height, width | 1.67 %, 2.33 % | 1.36 %, 3.37 % | 3.21 %, 1.88 % | 20 % or less |
+| model against transistors: eye height, width | 1.51 %, 2.28 % | 1.27 %, 3.35 % | 3.13 %, 1.80 % | 20 % or less |
 | codes from `byte_ctrl`: pd / pu, Vref (level) | 38 / 39, 107 (1.043 V) | 45 / 46, 107 (0.990 V) | 34 / 34, 107 (1.095 V) | |
 | Vref codes passing on the model lane | 38 | 38 | 36 | |
 | far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
 | strobe path delay measured in the run, against 173.0 ps assumed | 173.0 ps | 217.0 ps | 146.4 ps | |
-| sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.7 / -26.8 ps | |
-| lane CPU time in ngspice, per bit simulated, in two `.ci/run` runs on clean clones | 743 and 880 s, 2.7 and 3.2 s | 680 and 829 s, 2.5 and 3.0 s | 829 and 970 s, 3.0 and 3.6 s | |
-| the same on a machine busy with other runs | 1023 s, 3.8 s | 912 s, 3.4 s | 1123 s, 4.1 s | |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.9 / -26.9 ps | |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 262.5 / 262.3 ps | 141.8 / 143.9 ps | 333.4 / 333.2 ps | |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 617, 24055 (3902), 4.06 | 617, 22509 (3775), 4.02 | 617, 26920 (5034), 4.10 | |
+| lane CPU time in ngspice, per bit simulated, on a machine shared with other runs | 657 s, 2.42 s | 607 s, 2.23 s | 856 s, 3.15 s | 3 s a bit or less (RV2) |
 
 Calibration, comparators and logic:
 
@@ -170,10 +172,19 @@ driver edges, pad load, slicer offset, strobe path, Vref DAC and the nominal `zq
 builds the model from them, runs `byte_ctrl` in Icarus with its ZQ loop on the comparator model and
 its Vref training on the model lane, and then runs the transistor lane at the codes the logic
 found. The strobe is launched a quarter strobe period after the data, less the typical strobe path
-delay (175.2 ps, `make strobe CORNER=tt`), which is a launch offset of 137.3 ps. The lane prints
+delay (173.0 ps, `make strobe CORNER=tt`), which is a launch offset of 139.5 ps. The lane prints
 the strobe delay it measures at its own corner beside that constant, so a stale constant shows.
 The model's bit-by-bit lane runs on the same bits, codes and Vref, and the two agreement rows
 compare its eye with the transistor eye.
+
+Each decision is read where the receive gearbox will capture it, with a flop on the other strobe
+edge. The rise slicer fires as `ck_p - ck_n` rises through zero at the sampler's ports, and
+`q_rise` is read 75 ps (flop setup and clock skew) before the next falling crossing, so about
+550 ps after the firing edge. The fall slicer is read the same way on the opposite edges. The
+lane prints the smallest time from a decision crossing mid-swing to its read, which is the
+margin the sampler's 550 ps clock-to-q row leaves. At ss it is 142 ps. The sampling instants
+still come from the slicers' own clocks (`clk_rise`, `clk_fall` inside the sampler), so the
+drawn sampler must keep those net names.
 
 The channel model gives 0.240 dB/mm at 800 MHz from one stated cross-section (model,
 `tests/test_channel.py`). Holding 50 ohm, 6.5 ps/mm and the loss exact puts the DC resistance at
@@ -182,18 +193,51 @@ The channel model gives 0.240 dB/mm at 800 MHz from one stated cross-section (mo
 ![channel loss, model](doc/figures/channel_loss.png)
 ![lane eye at tt, schematic](doc/figures/eye_tt_long.png)
 
+### Held form
+
+The lane runs in a held form, in which the parts that never switch during a run are replaced by
+the levels they hold. Every block the signal or the strobe passes through stays as drawn.
+
+| Part | Full form | Held form |
+|---|---|---|
+| ODT predrivers of the DQ and both DQS pads | two a pad of 62 MOS each, 372 MOS | gates of the ODT legs on sources at the levels the predrivers drive (`circuits/rx_term_held.spice`) |
+| first serializer stage of both strobe transmitters, with its clock and data buffers | 168 MOS | `even` and `odd` tied to the constant levels of the 1010 pattern, last stage driven (`tx_out`) |
+| ODT legs, rppd bodies, pads, last serializer stage, predrivers and legs of every transmitter | unchanged | unchanged |
+| MOS devices in the lane | 1157 | 617 |
+
+`rx_term_held.spice` defines `rx_term` under the same name and ports, so `rx_dq` and
+`strobe_path` take it as they are, and the lane includes it in place of `rx_term.spice`. The
+`zq`, `strobe`, `legs` and block benches keep the full `rx_term`. `make lane FORM=full` runs
+every device. Both forms were run at tt on the same tree and the same codes, from decks that the
+lane writes, side by side on this machine (schematic):
+
+| Figure at tt | Full form | Held form |
+|---|---|---|
+| PRBS7 errors in 256 bits | 0 | 0 |
+| eye height, width | 277.27 mV, 0.9490 UI | 277.73 mV, 0.9495 UI |
+| sampling instant after the eye centre, `q_rise` / `q_fall` (worst) | +2.81 (3.67) / +2.64 (3.13) ps | +2.76 (3.59) / +2.62 (3.38) ps |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 262.4 / 262.6 ps | 262.5 / 262.3 ps |
+| accepted (rejected) time points, Newton iterations a point | 25341 (3901), 4.00 | 24055 (3902), 4.06 |
+| share of the time in device evaluation | 88.8 % | 87.0 % |
+| ngspice transient time | 1264 s | 706 s |
+
+The full form took 680 to 970 s (2.5 to 3.6 s a bit) in two `.ci/run` runs on clean clones. By
+the ratio above, the held form should take about 380 to 540 s there (1.4 to 2.0 s a bit).
+
 ### Short setting
 
 `make lane CHANNEL=short SETTING=short CORNER=tt` runs the same lane on the 5 mm channel with one
 ODT leg (240 ohm) at the far end of the victim and of both neighbours. On transistors (schematic,
-one run of this tree) it is error-free in 256 compared bits, with an eye of 899.8 mV and 0.947 UI at
-the slicer input. The logic found codes 38/39 and Vref code 65 (0.728 V), with 121 of 128 codes
-passing on the model lane, and the far pad swings from 0.257 to 1.200 V. The model lane on the same
-bits gives 908.9 mV and 0.975 UI (1.0 % and 3.0 % from the transistors), and 911.1 mV with the
-neighbours quiet, so crosstalk from both switching neighbours costs 0.24 % of the eye height
-(model). The DQs of a byte switch together, so the far-end crosstalk (about 18.6 mV a neighbour in
-the short setting, model) lands on the victim's edges and not at the sampling point. The run took
-1049 CPU seconds in ngspice.
+one run of this tree, held form) it is error-free in 256 compared bits, with an eye of 900.8 mV and
+0.948 UI at the slicer input, sampling instants 8.8 and 8.9 ps before the eye centre, and at least
+253.5 ps from a decision to its read. The logic found codes 38/39 and Vref code 65 (0.728 V), with
+121 of 128 codes passing on the model lane, and the far pad swings from 0.257 to 1.200 V. The model
+lane on the same bits gives 908.9 mV and 0.975 UI (0.9 % and 2.9 % from the transistors), and
+911.1 mV with the neighbours quiet, so crosstalk from both switching neighbours costs 0.24 % of the
+eye height (model). The DQs of a byte switch together, so the far-end crosstalk (about 18.6 mV a
+neighbour in the short setting, model) lands on the victim's edges and not at the sampling point.
+The run took 929 CPU seconds in ngspice (3.42 s a bit) on a machine shared with other runs, where
+the same deck took 713 s in an earlier run. The full form had taken 1049 s.
 
 ### Logic
 
@@ -246,6 +290,8 @@ reason: the energy row, the OpenROAD flow, the layout of the sampler (and with i
 time, the strobe converter's spread, and reading each decision on the other strobe edge), the
 datasheet, the gearboxes and two planted faults that come with the energy row and the layout. The eye height and width rows are held on extracted slicers, so they stay open in
 substance until the layout exists even though signoff judges the schematic figures meanwhile.
+The lane figures in the `layout` entry predate the held form and the read on the other strobe
+edge, and the Results section holds the present ones.
 
 ## Set-up
 
@@ -282,7 +328,7 @@ cores in two runs on clean clones).
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one leaf subcircuit a file, and the parent netlists `tx_dq`, `rx_term`, `rx_dq`, `strobe_path` |
+| `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_ctrl` and its modules in SystemVerilog |
 | `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the block runs, the Icarus runner, the crossings and the stimulus |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
