@@ -26,6 +26,8 @@ CHANNELS = lane_model.CHANNELS
 ODT_LEGS = {"long": 5, "short": 1}
 NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
 
+SAMPLER_CLOCK_FARAD = 9.4e-15
+
 # The receive gearbox captures each decision on the other strobe edge, less flop setup and
 # clock skew.
 READ_SETUP = 75e-12
@@ -117,12 +119,13 @@ def load_samplers(count):
 
     Eight real samplers load the tree in the strobe bench, which times the path. Here the
     other seven lanes' slicers only load it, so their measured ck_p and ck_n capacitance
-    (about 7 fF each, sampler AC run at 800 MHz) stands in to keep the lane's CPU time down.
+    stands in to keep the lane's CPU time down. It is 9.4 fF each for the extracted sampler
+    (8.7 fF on the schematic), from an AC run at 800 MHz with the other clock input held.
     """
     return "\n".join([
         "* clock inputs of the other %d samplers" % count,
-        "cload_p ck_p vss %df" % (7 * count),
-        "cload_n ck_n vss %df" % (7 * count),
+        "cload_p ck_p vss %.1ff" % (SAMPLER_CLOCK_FARAD * 1e15 * count),
+        "cload_n ck_n vss %.1ff" % (SAMPLER_CLOCK_FARAD * 1e15 * count),
     ])
 
 
@@ -429,7 +432,7 @@ def main():
 
     plots.eye_plot(Path(folder, "eye.png"), time_axis, slicer_in, vref_node,
                    opening.centre - UI / 2, UI, len(data) - SKIP_BITS,
-                   "lane eye at the slicer input, %s channel, %s setting, %s, schematic"
+                   "lane eye at the slicer input, %s channel, %s setting, %s, schematic, sampler extracted"
                    % (channel_name, setting, corner.name),
                    [("q_rise sampling, mean", UI / 2 + offsets["rise"]["mean"]),
                     ("q_fall sampling, mean", UI / 2 + offsets["fall"]["mean"])])
