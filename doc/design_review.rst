@@ -175,8 +175,10 @@ waveforms were read at tt, ss and ff.
      - Cut the devices evaluated at each step without weakening a block, to 3 CPU seconds a bit or
        less, with the sampler's layout.
      - The lane prints ``mos_devices``, ``time_points`` and ``cpu_s_per_bit``; ``.ci/run`` prints
-       its wall time. The held form (617 MOS devices) takes 2.2 to 2.4 s a bit on the schematic on a
-       shared machine (``make lane``). Open until the extracted sampler is in (pending ``layout``).
+       its wall time. The held form (617 MOS devices) takes 0.56 of the full form's time side by
+       side at tt, and 2.2 to 3.6 s a bit on the schematic on a shared machine where the full form
+       took up to 6.7 s (``make lane``). Open until CI times it and the extracted sampler is in
+       (pending ``layout``).
    * - RV3
      - The sampler's CML-to-CMOS converter tracks mobility, so the strobe path moves +25 % at ss
        and -15 % at ff and the slicers sample 50 ps late at ss.

@@ -208,21 +208,27 @@ the levels they hold. Every block the signal or the strobe passes through stays 
 `rx_term_held.spice` defines `rx_term` under the same name and ports, so `rx_dq` and
 `strobe_path` take it as they are, and the lane includes it in place of `rx_term.spice`. The
 `zq`, `strobe`, `legs` and block benches keep the full `rx_term`. `make lane FORM=full` runs
-every device. Both forms were run at tt on the same tree and the same codes, from decks that the
-lane writes, side by side on this machine (schematic):
+every device. Both forms were run on the same tree and codes from decks that the lane writes
+(schematic). At tt the two ran side by side; the other runs shared the machine with other work,
+so only the tt times compare.
 
-| Figure at tt | Full form | Held form |
-|---|---|---|
-| PRBS7 errors in 256 bits | 0 | 0 |
-| eye height, width | 277.27 mV, 0.9490 UI | 277.73 mV, 0.9495 UI |
-| sampling instant after the eye centre, `q_rise` / `q_fall` (worst) | +2.81 (3.67) / +2.64 (3.13) ps | +2.76 (3.59) / +2.62 (3.38) ps |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 262.4 / 262.6 ps | 262.5 / 262.3 ps |
-| accepted (rejected) time points, Newton iterations a point | 25341 (3901), 4.00 | 24055 (3902), 4.06 |
-| share of the time in device evaluation | 88.8 % | 87.0 % |
-| ngspice transient time | 1264 s | 706 s |
+| Figure, full form / held form | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors in 256 bits | 0 / 0 | 0 / 0 | 0 / 0 |
+| eye height | 277.27 / 277.73 mV | 265.63 / 265.88 mV | 279.57 / 279.78 mV |
+| eye width | 0.9490 / 0.9495 UI | 0.9199 / 0.9200 UI | 0.9597 / 0.9604 UI |
+| sampling instant after the eye centre, `q_rise` | +2.81 / +2.76 ps | +48.14 / +48.12 ps | -26.69 / -26.87 ps |
+| sampling instant after the eye centre, `q_fall` | +2.64 / +2.62 ps | +48.07 / +48.11 ps | -26.78 / -26.91 ps |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 262.4 / 262.5, 262.6 / 262.3 ps | 142.5 / 141.8, 143.6 / 143.9 ps | 333.5 / 333.4, 333.1 / 333.2 ps |
+| accepted (rejected) time points | 25341 (3901) / 24055 (3902) | 23815 (3660) / 22509 (3775) | 28103 (4947) / 26920 (5034) |
+| Newton iterations a point | 4.00 / 4.06 | 3.96 / 4.02 | 4.06 / 4.10 |
+| share of the time in device evaluation | 88.8 / 87.0 % | 89.0 / 86.8 % | 89.2 / 86.8 % |
+| ngspice transient time | 1264 / 706 s | 1569 / 597 s | 1816 / 975 s |
 
-The full form took 680 to 970 s (2.5 to 3.6 s a bit) in two `.ci/run` runs on clean clones. By
-the ratio above, the held form should take about 380 to 540 s there (1.4 to 2.0 s a bit).
+The full form took 680 to 970 s (2.5 to 3.6 s a bit) in two `.ci/run` runs on clean clones, and
+ff was the dearest corner there. At the tt ratio above (0.56), the held form should take about 380
+to 540 s there (1.4 to 2.0 s a bit). On this shared machine the held form took 2.2 to 3.6 s a bit
+over the corners and runs, and the full form up to 6.7 s.
 
 ### Short setting
 
