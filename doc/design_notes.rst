@@ -214,8 +214,8 @@ the PWL stimulus, after each of which ngspice cuts the step to a tenth of the ga
 corner, belong to real edges. The lane now runs a held form with those parts at the levels they
 hold (``rx_term_held`` and ``tx_out``), which leaves 617 MOS devices. Run side by side at tt on
 the same tree, the transient took 706 s against 1264 s for the full form, and the two agreed
-within 0.46 mV of eye height and 0.25 ps of sampling instant (hand runs of the decks that
-``lane_deck`` writes, schematic). Feeding the neighbours from behavioural PWL sources, which set
+within 0.46 mV of eye height and 0.25 ps of sampling instant, and within 0.25 mV and 0.18 ps at
+ss and ff (runs of the decks that ``lane_deck`` writes, schematic). Feeding the neighbours from behavioural PWL sources, which set
 no breakpoints, saved another 8 % of the time points, but the sampling instants then moved by
 0.3 ps with the step placement, so it was not taken.
 
