@@ -184,7 +184,11 @@ waveforms were read at tt, ss and ff.
        and -15 % at ff and the slicers sample 50 ps late at ss.
      - sampling off centre, more once drawn
      - Mend the converter before the sampler is drawn.
-     - ``make strobe`` at tt, ss and ff and the lane's sampling instants. Open (pending ``layout``).
+     - ``make strobe`` at tt, ss and ff and the lane's sampling instants. The converter's tails now
+       follow a constant-gm bias in the sampler. Through the extracted sampler the path is 172.8,
+       194.6 (+12.6 %) and 159.8 ps (-7.5 %), and the lane samples 27 ps late at ss and 9 ps early
+       at ff. Closed for the locked corners. ``clk_rise`` is still high 59 % of the period at ss,
+       and the path moves +22.8 % at ss -40 C (pending ``strobe_converter``).
    * - RV4
      - At ss the slicer decisions rise 146 ps slower than they fall, and the lane reads them just
        before the next edge of their own clock, which hides it.
@@ -193,7 +197,8 @@ waveforms were read at tt, ss and ff.
        will capture it.
      - The sampler's ``clk_to_q`` row on the extracted layout. The lane reads each decision 75 ps
        before the opposite strobe crossing at the sampler's ports and prints the smallest slack,
-       142 ps at ss on the schematic. Open (pending ``layout``).
+       142 ps at ss on the schematic. With the extracted sampler the ``clk_to_q`` row is met
+       (492.7 ps at ss against 550) and the lane's smallest slack at ss is 146 ps. Closed.
    * - RV5
      - A committed hand-run deck named the kit by an absolute path.
      - fails with another ``PDK_ROOT``

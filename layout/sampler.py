@@ -71,24 +71,25 @@ class Mos:
         return x
 
 
+def cut(cell, layer, half, x, y, *landings):
+    # a square cut at (x, y) with a centred box of (layer, half width, half height) for each landing
+    box(cell, layer, x - half, y - half, x + half, y + half)
+    for landing, half_x, half_y in landings:
+        box(cell, landing, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
 def poly_contact(cell, x, y):
-    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(cell, "metal1", x - 0.145, y - 0.105, x + 0.145, y + 0.105)
+    cut(cell, "cont", 0.08, x, y, ("poly", 0.15, 0.15), ("metal1", 0.145, 0.105))
 
 
 # wiring
 
 def via1(cell, x, y):
-    box(cell, "via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, "metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-    box(cell, "metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    cut(cell, "via1", 0.095, x, y, ("metal1", 0.105, 0.145), ("metal2", 0.145, 0.1))
 
 
 def via2(cell, x, y):
-    box(cell, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, "metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
-    box(cell, "metal3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
+    cut(cell, "via2", 0.095, x, y, ("metal2", 0.145, 0.1), ("metal3", 0.1, 0.145))
 
 
 def gate(cell, x, y, *to, grow=0):
@@ -108,9 +109,7 @@ def gate(cell, x, y, *to, grow=0):
 
 
 def via3(cell, x, y):
-    box(cell, "via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box(cell, "metal3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
-    box(cell, "metal4", x - 0.145, y - 0.1, x + 0.145, y + 0.1)
+    cut(cell, "via3", 0.095, x, y, ("metal3", 0.1, 0.145), ("metal4", 0.145, 0.1))
 
 
 def stack(cell, x, y):

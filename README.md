@@ -82,9 +82,10 @@ After a time-out the code fields hold the last codes tried.
 
 ## Results
 
-Every figure below is from a transistor-level (schematic) simulation in ngspice, an Icarus run of
-the logic, or the model, as its row says. No block is drawn yet, so nothing here is from an
-extracted layout. Unless a row names another command, the figures come from one
+Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the logic,
+or the model, as its row says. The sampler is drawn, and every bench that holds it simulates its
+extracted netlist with the other blocks on their schematics; such figures are marked "sampler
+extracted". Unless a row names another command, the figures come from one
 `signoff run signoff/virefbyte.toml` of this tree, which runs every bench that a locked or project
 row uses at tt, ss and ff.
 
@@ -153,9 +154,11 @@ Block benches:
 |---|---|---|---|---|---|
 | Vref DAC lowest / highest level | 0.240 / 1.193 V | 0.228 / 1.133 V | 0.252 / 1.252 V | 0.30 V or less / 1.12 V or more | schematic (`vref`) |
 | Vref DAC largest step | 7.51 mV | 7.14 mV | 7.89 mV | 10 mV or less | schematic (`vref`) |
-| strobe path, pad to slicer clock, both edges | 173.0 ps | 216.9 ps (+25 %) | 146.4 ps (-15 %) | plan: +-15 % | schematic (`make strobe`) |
-| `clk_rise` high time | 54.7 % | 55.8 % | 53.7 % | plan: 50 +- 2 % | schematic (`make strobe`) |
-| CML strobe swing, strobe path current | 399 mV, 2.33 mA | 356 mV, 1.97 mA | 430 mV, 2.74 mA | | schematic (`make strobe`) |
+| strobe path, pad to slicer clock, both edges | 172.8 ps | 194.6 ps (+12.6 %) | 159.8 ps (-7.5 %) | plan: +-15 % | schematic, sampler extracted (`make strobe`) |
+| of which the sampler's converter, `ck_p`/`ck_n` crossing to `clk_rise` | 96.5 ps | 110.9 ps | 89.3 ps | | schematic, sampler extracted (`make strobe`) |
+| `clk_rise` high time | 54.9 % | 59.1 % | 52.1 % | plan: 50 +- 2 % | schematic, sampler extracted (`make strobe`) |
+| falling-edge bits: fall slicer's clock against half a period after the rise slicer's | +0.12 ps | +0.11 ps | +0.12 ps | plan: 25 ps | schematic, sampler extracted (`make strobe`) |
+| CML strobe swing, strobe path current | 399 mV, 2.33 mA | 355 mV, 1.97 mA | 430 mV, 2.74 mA | | schematic, sampler extracted (`make strobe`) |
 | leg codes pd / pu (nearest 240 ohm at VDDQ/2) | 38 / 38 | 44 / 45 | 33 / 33 | | schematic (`make legs`) |
 | pull-down leg V/I, min to max over pad levels | 233.1 to 237.8 ohm | 233.7 to 242.2 ohm | 237.7 to 241.0 ohm | 216 to 264 ohm | schematic (`make legs`) |
 | pull-up (ODT) leg V/I, min to max over pad levels | 238.3 to 245.5 ohm | 233.7 to 245.6 ohm | 235.9 to 239.9 ohm | 216 to 264 ohm | schematic (`make legs`) |
@@ -172,7 +175,8 @@ driver edges, pad load, slicer offset, strobe path, Vref DAC and the nominal `zq
 builds the model from them, runs `byte_ctrl` in Icarus with its ZQ loop on the comparator model and
 its Vref training on the model lane, and then runs the transistor lane at the codes the logic
 found. The strobe is launched a quarter strobe period after the data, less the typical strobe path
-delay (173.0 ps, `make strobe CORNER=tt`), which is a launch offset of 139.5 ps. The lane prints
+delay through the extracted sampler (172.8 ps, `make strobe CORNER=tt`), which is a launch
+offset of 139.7 ps. The lane prints
 the strobe delay it measures at its own corner beside that constant, so a stale constant shows.
 The model's bit-by-bit lane runs on the same bits, codes and Vref, and the two agreement rows
 compare its eye with the transistor eye.
@@ -183,8 +187,8 @@ edge. The rise slicer fires as `ck_p - ck_n` rises through zero at the sampler's
 550 ps after the firing edge. The fall slicer is read the same way on the opposite edges. The
 lane prints the smallest time from a decision crossing mid-swing to its read, which is the
 margin the sampler's 550 ps clock-to-q row leaves. At ss it is 142 ps. The sampling instants
-still come from the slicers' own clocks (`clk_rise`, `clk_fall` inside the sampler), so the
-drawn sampler must keep those net names.
+still come from the slicers' own clocks (`clk_rise`, `clk_fall` inside the sampler), whose
+names the extracted netlist keeps.
 
 The channel model gives 0.240 dB/mm at 800 MHz from one stated cross-section (model,
 `tests/test_channel.py`). Holding 50 ohm, 6.5 ps/mm and the loss exact puts the DC resistance at
@@ -229,6 +233,44 @@ The full form took 680 to 970 s (2.5 to 3.6 s a bit) in two `.ci/run` runs on cl
 ff was the dearest corner there. At the tt ratio above (0.56), the held form should take about 380
 to 540 s there (1.4 to 2.0 s a bit). On this shared machine the held form took 2.2 to 3.6 s a bit
 over the corners and runs, and the full form up to 6.7 s.
+
+### Sampler layout
+
+The sampler (both slicers, their output latches and the CML-to-CMOS strobe converter with its
+bias) is the one drawn block. `make layout` runs `layout/sampler.py`, a klayout.db script that
+places the kit's `SG13_dev` PCells at hand-chosen coordinates and writes `build/gds/sampler.gds`.
+One half (clock driver, slicer and output latch) is drawn once as the fall side and mirrored for
+the rise side, so `in` and `vref` reach both slicers by equal routes. The input pairs and the
+NMOS latch pairs are interdigitated, the slicers are symmetric about their own axes, the slicer
+outputs cross the latch row on Metal4, and the strobe amplifiers and bias sit below the two halves.
+A vss guard ring and tap rails hold the substrate, and NWell taps go to vdd. Every bench that lists
+the sampler, the lane at every corner included, simulates the netlist that signoff extracts from
+this GDS (capacitance only).
+
+![sampler layout](doc/figures/sampler_layout.png)
+
+`signoff run signoff/sampler.toml` judges the cell alone: DRC in the kit's deck, LVS (Magic and
+netgen), extraction, and the locked clock-to-q row from the `decision` deck
+(`benches/decision.sp`). That deck drives `ck_p` and `ck_n` from `strobe_buf` and `cml_bias` with
+the strobe tree and seven other samplers' clock load, holds the input 10 mV above and below a vref
+at the long setting's eye centre (0.87 VDD) in the bit pattern 1100, so both slicers decide both
+ways every period, and loads each output with a kit flop's D pin and 4 fF of wire. It prints the
+worst of eight decisions, from the `ck_p - ck_n` crossing to the output at mid-supply.
+
+| Figure | tt | ss | ff | Limit | Source (run) |
+|---|---|---|---|---|---|
+| DRC errors, kit deck | 0 | | | 0 | extracted (`signoff run signoff/sampler.toml`) |
+| LVS | 80 devices and 8 ports match | | | match | extracted (same run) |
+| area | 877.7 um2 (about 18.4 x 47.7 um) | | | | layout (same run) |
+| wiring capacitance | 117.3 fF | | | | extracted (same run) |
+| decision, `ck_p`/`ck_n` crossing to `q_rise`/`q_fall`, 10 mV | 354.7 ps | 492.7 ps | 273.5 ps | 550 ps or less | extracted (same run) |
+| the same on the schematic | 338.5 ps | 451.7 ps | 269.2 ps | | schematic (`signoff sim signoff/sampler.toml decision --schematic`) |
+| slicer outputs apart from 10 to 100 mV at 1 uV input, time constant | 43 ps | 67 ps | | | extracted (`decision` deck at 1 uV) |
+
+The wiring adds 4 to 41 ps to the decision. About 8 fF sits on each slicer output (`sa_on`,
+`sa_op`), 2 fF of it between the two, and is the largest part of that. The planted layout fault
+(`tests/faults/sampler_floating_input.patch`) drops the gate contact and via of one half of each
+input device, which LVS catches (42 NMOS against 40).
 
 ### Short setting
 
@@ -292,28 +334,31 @@ every crossing.
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason: the energy row, the OpenROAD flow, the layout of the sampler (and with it the lane's CPU
-time, the strobe converter's spread, and reading each decision on the other strobe edge), the
-datasheet, the gearboxes and two planted faults that come with the energy row and the layout. The eye height and width rows are held on extracted slicers, so they stay open in
-substance until the layout exists even though signoff judges the schematic figures meanwhile.
-The lane figures in the `layout` entry predate the held form and the read on the other strobe
-edge, and the Results section holds the present ones.
+reason: the energy row and the planted circuit fault that comes with it, the OpenROAD flow, the
+datasheet and the gearboxes. The strobe converter's duty stays open too. `clk_rise` is high for
+59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
+strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
+clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
 
 ## Set-up
 
 The flow needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator,
-Yosys with `read_slang`, Python 3.11 with the pinned packages, and `signoff`, the sign-off command
-of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` means
+Yosys with `read_slang`, Magic and Netgen, a Python with the KLayout module in `$PYTHON_EXE` (for
+`make layout`), Python 3.11 with the pinned packages, and `signoff`, the sign-off command of this
+workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` means
 signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 
 Every Python package the specification names (numpy, scipy, scikit-rf, matplotlib, pytest) is
 served at the versions pinned in `requirements.txt`.
 
-Main job (every bench at every corner, judged against the locked limits):
+Main job (every bench at every corner, judged against the locked limits, and the drawn sampler
+on its own):
 
 ```
 python3 -m pip install -r requirements.txt
+make layout
 signoff run signoff/virefbyte.toml
+signoff run signoff/sampler.toml
 ```
 
 Tests:
@@ -325,8 +370,8 @@ make test
 Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make zq CORNER=ff`,
 `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`, `make train`,
 `make reset`, `make tx`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
-where it has corners. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
-which installs what it uses, runs the tests and the lint, runs `signoff run` on every
+where it has corners. `make layout` writes the sampler's GDS and `make layout-figure` its picture. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
+which installs what it uses, runs the tests and the lint, draws the sampler, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending` and its wall time (974 and 1081 s on 8
 cores in two runs on clean clones).
 
@@ -336,9 +381,10 @@ cores in two runs on clean clones).
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_ctrl` and its modules in SystemVerilog |
-| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the block runs, the Icarus runner, the crossings and the stimulus |
+| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
+| `layout/` | the sampler's klayout.db script and its picture |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
 | `model/` | channel, links, peak distortion, budgets, the bit-by-bit lane, the ZQ loop, PRBS and bit compare, eye measurement |
 | `tests/` | pytest files; `tests/faults/` holds the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the byte slice's and the sampler's configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and figures |
