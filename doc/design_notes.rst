@@ -213,6 +213,13 @@ crossing, with each output loaded by 11.4 fF. A NOR latch behind the inverters w
 was slow on its falling edge (758 ps through its series PMOS). Driving the pull-ups straight from the
 slicer outputs brought 4 mV of memory back.
 
+**The slicer memory grew at ss with the extracted sampler.** The threshold after a low decision
+now sits 3.3 mV (rise) and 2.7 mV (fall) above the threshold after a high one on average over 30
+samples at ss, and up to 7.0 mV, against under 1 mV before the layout and the new converter. At
+tt and ff it stays within 2 mV (``offset`` in the ``.ci/run`` of this tree). The cause is not
+traced yet. The shorter reset at ss, where ``clk_rise`` is high 59 % of the period, is the first
+suspect. The offset rows hold the mean of both searches, so they are met with it.
+
 **A slicer at its threshold hung through a whole evaluation phase at ss.** In the first offset run
 on the extracted sampler, sample 30 at ss read ``q_rise`` at 0.42 V, so the run failed. Its first
 coarse test had landed on the threshold (tests 4 mV either side split after about 400 ps). Both
@@ -256,6 +263,14 @@ within 0.46 mV of eye height and 0.25 ps of sampling instant, and within 0.25 mV
 ss and ff (runs of the decks that ``lane_deck`` writes, schematic). Feeding the neighbours from behavioural PWL sources, which set
 no breakpoints, saved another 8 % of the time points, but the sampling instants then moved by
 0.3 ps with the step placement, so it was not taken.
+
+**The extracted sampler took the lane back above 3 CPU seconds a bit.** Magic's extraction gives
+each finger of the sampler its own instance, so its 80 devices become 160 and the held lane holds
+705 MOS devices. A 40 ns cut of the tt deck, run side by side with one thread each, took 204 s
+with the extracted sampler against 185 s with its schematic. The ``.ci/run`` of this tree took
+937 to 1160 s (3.45 to 4.26 s a bit), on a day when the full form took 1264 to 1816 s on this
+machine against 680 to 970 s in the earlier ``.ci/run`` runs. Holding the Vref DAC's 14 code buffers would
+remove under 2 % of the devices and was not done. The 3 s target stays open.
 
 **The short-setting lane stopped on a time printed twice.** In the held form, ngspice accepted
 two points less than a femtosecond apart next to a breakpoint at 114.86 ns, and ``wrdata``,
@@ -307,6 +322,13 @@ converter moves +24 and +36 %. Its tails are triode devices with the gate at VDD
 50 ps slower than it falls. The locked ss corner is worse (+25 %), and the mend is the converter
 rebuild that comes before the sampler is drawn: tails from the replica bias, and rppd-loaded
 stages into symmetric inverters so that both clock edges take the same path.
+
+**With the constant-gm converter, ss at -40 C became the worst crossing.** The strobe path is
+212.2 ps there (+22.8 %), against +16.6 % with the old converter, while the passive crosses came
+within 7.3 % and the locked corners within +12.6 and -7.5 % (``make crossings``, sampler
+extracted). A constant-gm current falls as mobility rises, which is the likely reason. The stage
+delays were not split at that crossing, and a bias that mixes a constant-gm share with a fixed one
+has not been tried.
 
 
 Logic

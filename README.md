@@ -89,25 +89,25 @@ extracted". Unless a row names another command, the figures come from one
 `signoff run signoff/virefbyte.toml` of this tree, which runs every bench that a locked or project
 row uses at tt, ss and ff.
 
-The lane, long channel and setting, both neighbours switching, in its held form (schematic, one
-`signoff sim signoff/virefbyte.toml lane --corner tt,ss,ff -j 2` of this tree):
+The lane, long channel and setting, both neighbours switching, in its held form (schematic, sampler
+extracted, `lane`, from the `.ci/run` of this tree on a clean clone):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
 | bits compared (bits simulated) | 256 (272) | 256 (272) | 256 (272) | 254 or more |
-| eye height at the slicer input | 277.7 mV | 265.9 mV | 279.8 mV | 160 mV or more, extracted slicers |
-| eye width at the slicer input | 0.949 UI | 0.920 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
-| model lane on the same bits and codes: eye height, width (model) | 281.9 mV, 0.971 UI | 269.2 mV, 0.951 UI | 288.5 mV, 0.978 UI | |
-| model against transistors: eye height, width | 1.51 %, 2.28 % | 1.27 %, 3.35 % | 3.13 %, 1.80 % | 20 % or less |
-| codes from `byte_ctrl`: pd / pu, Vref (level) | 38 / 39, 107 (1.043 V) | 45 / 46, 107 (0.990 V) | 34 / 34, 107 (1.095 V) | |
-| Vref codes passing on the model lane | 38 | 38 | 36 | |
+| eye height at the slicer input | 277.4 mV | 265.7 mV | 283.3 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.949 UI | 0.911 UI | 0.961 UI | 0.55 UI or more, extracted slicers |
+| model lane on the same bits and codes: eye height, width (model) | 281.9 mV, 0.971 UI | 269.0 mV, 0.956 UI | 288.5 mV, 0.978 UI | |
+| model against transistors: eye height, width | 1.62 %, 2.30 % | 1.24 %, 4.91 % | 1.84 %, 1.78 % | 20 % or less |
+| codes from `byte_ctrl`: pd / pu, Vref (level) | 38 / 39, 107 (1.043 V) | 45 / 46, 108 (0.997 V) | 34 / 34, 107 (1.095 V) | |
+| Vref codes passing on the model lane | 38 | 39 | 36 | |
 | far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
-| strobe path delay measured in the run, against 173.0 ps assumed | 173.0 ps | 217.0 ps | 146.4 ps | |
-| sampling instant after the eye centre, `q_rise` / `q_fall` | +2.8 / +2.6 ps | +48.1 / +48.1 ps | -26.9 / -26.9 ps | |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 262.5 / 262.3 ps | 141.8 / 143.9 ps | 333.4 / 333.2 ps | |
-| MOS devices, accepted (rejected) time points, Newton iterations a point | 617, 24055 (3902), 4.06 | 617, 22509 (3775), 4.02 | 617, 26920 (5034), 4.10 | |
-| lane CPU time in ngspice, per bit simulated, on a machine shared with other runs | 657 s, 2.42 s | 607 s, 2.23 s | 856 s, 3.15 s | 3 s a bit or less (RV2) |
+| strobe path delay measured in the run, against 172.8 ps assumed | 172.9 ps | 194.6 ps | 159.8 ps | |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | +6.7 / +6.6 ps | +27.4 / +27.4 ps | -8.5 / -8.5 ps | |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 249.8 / 250.1 ps | 146.2 / 146.7 ps | 310.7 / 310.6 ps | |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 705, 24066 (3926), 4.05 | 705, 22471 (3806), 4.01 | 705, 26884 (5150), 4.10 | |
+| lane CPU time in ngspice, per bit simulated | 1011 s, 3.72 s | 937 s, 3.45 s | 1160 s, 4.26 s | 3 s a bit or less (RV2) |
 
 Calibration, comparators and logic:
 
@@ -119,12 +119,15 @@ Calibration, comparators and logic:
 | ZQ codes pd/pu with the trip point +5 / -5 mV | 38/40, 39/40 | 44/46, 46/46 | 33/34, 34/34 | | logic on the model (`zq`) |
 | `zq_comp` trip error, mean +-3 sigma of 30 samples | -3.0 to +2.9 mV | -3.3 to +3.2 mV | -3.4 to +3.3 mV | +-5 mV | schematic (`zq_comp`) |
 | `zq_comp` decision at 1 mV, slowest sample | 2.80 ns | 3.85 ns | 1.96 ns | | schematic (`zq_comp`) |
-| slicer offset, rise, mean +-3 sigma of 30 samples | -11.7 to +19.1 mV | -13.0 to +16.4 mV | -10.1 to +20.2 mV | +-35 mV | schematic (`offset`) |
-| slicer offset, fall, mean +-3 sigma of 30 samples | -10.6 to +22.1 mV | -12.1 to +20.1 mV | -9.4 to +23.6 mV | +-35 mV | schematic (`offset`) |
+| slicer offset, rise, mean +-3 sigma of 30 samples | -15.4 to +22.9 mV | -17.5 to +21.1 mV | -17.4 to +24.8 mV | +-35 mV | sampler extracted (`offset`) |
+| slicer offset, fall, mean +-3 sigma of 30 samples | -18.2 to +21.4 mV | -18.9 to +18.9 mV | -19.5 to +22.5 mV | +-35 mV | sampler extracted (`offset`) |
+| slicer offset sigma, rise / fall | 6.4 / 6.6 mV | 6.4 / 6.3 mV | 7.0 / 7.0 mV | | sampler extracted (`offset`) |
+| slicer memory (threshold after a high decision less after a low one), mean and worst, rise / fall | 0.4, 1.0 / -0.1, -0.5 mV | -3.3, -6.5 / -2.7, -7.0 mV | 1.1, 2.0 / -0.4, -1.0 mV | | sampler extracted (`offset`) |
+| unsettled reads in the offset search, of 30 samples | 0 | 1 | 0 | one a slicer and run | sampler extracted (`offset`) |
 | logic bench: checks, failures, open ZQ flagged | 148, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`logic`) |
 | reset test: unknown output bits of those checked | 0 of 185 | | | 0 | Icarus (`reset`) |
 
-The model (`model`, block runs on the schematic at the corner, the rest model):
+The model (`model`, block runs at the corner with the sampler extracted, the rest model):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -133,9 +136,9 @@ The model (`model`, block runs on the schematic at the corner, the rest model):
 | peak-distortion eye, long, worst pattern | 301.3 mV | 282.0 mV | 312.3 mV | |
 | voltage budget, long: eye after ISI, crosstalk and calibration error at both ends | 293.5 mV | 275.8 mV | 303.1 mV | |
 | long eye with the near pull-down one code weak and the far ODT one code strong (DR6) | 279.0 mV, 0.964 UI | 264.8 mV, 0.956 UI | 282.3 mV, 0.973 UI | |
-| timing margin at BER 1e-12, long (stretch) | 0.455 UI | 0.384 UI | 0.409 UI | 0.2 UI or more |
-| slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 104.8 mV | 97.6 mV | 107.8 mV | |
-| BER estimate at the sampling point with that offset, log10 | -583 | -527 | -589 | |
+| timing margin at BER 1e-12, long (stretch) | 0.455 UI | 0.419 UI | 0.431 UI | 0.2 UI or more |
+| slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 106.3 mV | 98.3 mV | 110.6 mV | |
+| BER estimate at the sampling point with that offset, log10 | -600 | -523 | -649 | |
 | driver pad edges 20-80 %, rise / fall | 52.4 / 45.3 ps | 68.6 / 54.3 ps | 41.0 / 42.3 ps | |
 | driver pad capacitance (pad, ESD and five legs) | 844 fF | 841 fF | 858 fF | |
 
@@ -229,10 +232,12 @@ so only the tt times compare.
 | share of the time in device evaluation | 88.8 / 87.0 % | 89.0 / 86.8 % | 89.2 / 86.8 % |
 | ngspice transient time | 1264 / 706 s | 1569 / 597 s | 1816 / 975 s |
 
-The full form took 680 to 970 s (2.5 to 3.6 s a bit) in two `.ci/run` runs on clean clones, and
-ff was the dearest corner there. At the tt ratio above (0.56), the held form should take about 380
-to 540 s there (1.4 to 2.0 s a bit). On this shared machine the held form took 2.2 to 3.6 s a bit
-over the corners and runs, and the full form up to 6.7 s.
+With the extracted sampler the held form holds 705 MOS devices, because the extraction gives
+each finger of the sampler's 80 devices its own instance (160). In the `.ci/run` of this tree it
+took 937 to 1160 s (3.45 to 4.26 s a bit), above the 3 s a bit aimed at, so RV2 stays open
+(`signoff/pending`, `lane_cpu`). On the same day the full form took 1264 to 1816 s here (table
+above), against 680 to 970 s in the two earlier `.ci/run` runs. Run side by side with one thread each, a 40 ns cut of the tt deck took 204 s with the
+extracted sampler and 185 s with its schematic, so the extraction costs about 11 %.
 
 ### Sampler layout
 
@@ -275,17 +280,17 @@ input device, which LVS catches (42 NMOS against 40).
 ### Short setting
 
 `make lane CHANNEL=short SETTING=short CORNER=tt` runs the same lane on the 5 mm channel with one
-ODT leg (240 ohm) at the far end of the victim and of both neighbours. On transistors (schematic,
-one run of this tree, held form) it is error-free in 256 compared bits, with an eye of 900.8 mV and
-0.948 UI at the slicer input, sampling instants 8.8 and 8.9 ps before the eye centre, and at least
-253.5 ps from a decision to its read. The logic found codes 38/39 and Vref code 65 (0.728 V), with
-121 of 128 codes passing on the model lane, and the far pad swings from 0.257 to 1.200 V. The model
-lane on the same bits gives 908.9 mV and 0.975 UI (0.9 % and 2.9 % from the transistors), and
-911.1 mV with the neighbours quiet, so crosstalk from both switching neighbours costs 0.24 % of the
-eye height (model). The DQs of a byte switch together, so the far-end crosstalk (about 18.6 mV a
-neighbour in the short setting, model) lands on the victim's edges and not at the sampling point.
-The run took 929 CPU seconds in ngspice (3.42 s a bit) on a machine shared with other runs, where
-the same deck took 713 s in an earlier run. The full form had taken 1049 s.
+ODT leg (240 ohm) at the far end of the victim and of both neighbours. On transistors (schematic
+with the sampler extracted, one run of this tree, held form) it is error-free in 256 compared
+bits, with an eye of 900.2 mV and 0.948 UI at the slicer input, sampling instants 4.9 and 5.0 ps
+before the eye centre, and at least 238.2 ps from a decision to its read. The logic found codes
+38/39 and Vref code 65 (0.728 V), with 121 of 128 codes passing on the model lane, and the far pad
+swings from 0.257 to 1.200 V. The model lane on the same bits gives 908.9 mV and 0.975 UI (0.96 %
+and 2.91 % from the transistors), and 911.1 mV with the neighbours quiet, so crosstalk from both
+switching neighbours costs 0.24 % of the eye height (model). The DQs of a byte switch together, so
+the far-end crosstalk (about 18.6 mV a neighbour in the short setting, model) lands on the
+victim's edges and not at the sampling point. The run took 857 CPU seconds in ngspice (3.15 s a
+bit) beside two other runs on the machine.
 
 ### Logic
 
@@ -313,22 +318,25 @@ corners leave out. `make crossings` runs each block's shortest bench once, outsi
 ff with res and cap wcs at -40 C and 1.26 V, MOS ss with bcs at 125 C and 1.14 V). The temperature
 and supply crosses run through `signoff sim --at` on a locked corner, and the process crosses
 through a configuration that the script writes under `build/` for that run alone. The table is
-from one `make crossings` of this tree (schematic, one run without mismatch, 528 CPU seconds).
+from one `make crossings` of this tree (schematic with the sampler extracted, one run without
+mismatch, 1030 CPU seconds). The strobe and sampler rows come from `python3 benches/crossings.py
+--bench strobe` and `--bench offset` (683 CPU seconds), run after the process crosses were made to
+carry the drawn sampler as well.
 
 | Block (bench) | ss, -40 C | ff, 125 C, 1.14 V | MOS ff, passives wcs | MOS ss, passives bcs | tt for reference |
 |---|---|---|---|---|---|
 | `vref_dac` (`vref`): lowest, highest level, largest step | 0.228, 1.133 V, 7.13 mV | 0.228, 1.133 V, 7.14 mV | 0.252, 1.252 V, 7.94 mV | 0.228, 1.133 V, 7.14 mV | 0.240, 1.192 V, 7.51 mV |
 | legs (`legs`): codes pd/pu, V/I over the pad levels | 41/42, 234.2 to 247.8 ohm | 37/35, 233.1 to 243.7 ohm | 39/39, 236.3 to 240.1 ohm | 39/39, 225.9 to 249.2 ohm | 38/38, 233.1 to 245.5 ohm |
-| strobe path (`strobe`): delay, `clk_rise` high time | **201.7 ps (+16.6 %), 55.5 %** | 175.5 ps (+1.5 %), 53.9 % | 159.1 ps (-8.0 %), 54.1 % | **204.4 ps (+18.2 %), 55.8 %** | 173.0 ps, 54.7 % |
+| strobe path (`strobe`): delay, `clk_rise` high time | **212.2 ps (+22.8 %)**, 55.0 % | 148.9 ps (-13.9 %), **57.5 %** | 185.4 ps (+7.3 %), 51.2 % | 174.4 ps (+0.9 %), **60.1 %** | 172.8 ps, 54.9 % |
 | `ser_mux2` (`tx`): errors in 44 bits, clock to pad | 0, 498 ps | 0, 349 ps | 0, 284 ps | 0, 511 ps | 0, 376 ps |
 | `zq_comp` (`zq_comp`): trip error, decision time | -0.08 mV, 3.67 ns | -0.08 mV, 2.45 ns | -0.08 mV, 1.95 ns | -0.08 mV, 3.69 ns | -0.08 mV, 2.75 ns |
-| sampler (`offset`): nominal offset rise / fall | 2.50 / 2.25 mV | 2.25 / 2.25 mV | 5.50 / 5.25 mV | 1.50 / 1.75 mV | 3.25 / 3.25 mV |
+| sampler (`offset`): nominal offset rise / fall | 0.75 / 0.75 mV | 1.50 / 1.75 mV | 0.50 / -0.25 mV | -1.25 / -0.75 mV | 1.75 / 1.75 mV |
 
-Every block works at every crossing. The strobe path misses the plan's +-15 % delay spread and its
-duty at both ss crossings, for the same reason as at the locked ss corner (+25 %): the sampler's
-CML-to-CMOS converter tracks MOS mobility while the CML stages stay within -6 and +5 % of tt. The
-lane is error-free at ss regardless, and the converter is rebuilt before the sampler is drawn
-(`signoff/pending`, `layout`). The zq_comp trip error reads one step of its search below VDDQ/2 at
+Every block works at every crossing. With its constant-gm tails the converter now holds the
+passive crosses within 7.3 %, but at ss and -40 C the strobe path is 22.8 % slower than at tt. A
+constant-gm current falls as mobility rises, which is the likely reason, but the stage delays
+were not split at that crossing. The `clk_rise` high time reaches 57.5 and 60.1 % at the two hot, low-supply
+crossings (`signoff/pending`, `strobe_converter`). The zq_comp trip error reads one step of its search below VDDQ/2 at
 every crossing.
 
 ## Open items
