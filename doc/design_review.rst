@@ -177,8 +177,8 @@ waveforms were read at tt, ss and ff.
      - The lane prints ``mos_devices``, ``time_points`` and ``cpu_s_per_bit``; ``.ci/run`` prints
        its wall time. The held form (617 MOS devices) takes 0.56 of the full form's time side by
        side at tt, and 2.2 to 3.6 s a bit on the schematic on a shared machine where the full form
-       took up to 6.7 s (``make lane``). Open until CI times it and the extracted sampler is in
-       (pending ``layout``).
+       took up to 6.7 s (``make lane``). With the extracted sampler (705 MOS devices) the
+       ``.ci/run`` of this tree took 3.45 to 4.26 s a bit. Open (pending ``lane_cpu``).
    * - RV3
      - The sampler's CML-to-CMOS converter tracks mobility, so the strobe path moves +25 % at ss
        and -15 % at ff and the slicers sample 50 ps late at ss.
@@ -238,8 +238,8 @@ Review of the plan for logic, model, corners, layout and flow
      - fails ``slicer_offset`` or ``clk_to_q``
      - The locked row judges the rise slicer and a project row the fall slicer. The slicers are
        sized for 8 mV sigma and run through the ``clk_to_q`` deck at ss before drawing.
-     - ``offset`` at tt, ss and ff (both rows). The resize and ``clk_to_q`` come with the layout
-       (pending ``layout``).
+     - ``offset`` at tt, ss and ff (both rows). On the extracted sampler the sigma is 6.3 to 7.0 mV
+       and mean plus 3 sigma at most 24.8 mV, and ``clk_to_q`` is 492.7 ps at ss. Closed.
    * - P3
      - The ``zq`` bench gets no mismatch, because signoff gives it only to rows with samples, so
        legs judged without the comparator's trip error pass the R2.3 case.

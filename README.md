@@ -343,7 +343,7 @@ every crossing.
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
 reason: the energy row and the planted circuit fault that comes with it, the OpenROAD flow, the
-datasheet and the gearboxes. The strobe converter's duty stays open too. `clk_rise` is high for
+datasheet, the gearboxes and the lane's CPU time (3.45 to 4.26 s a bit against 3). The strobe converter's duty stays open too. `clk_rise` is high for
 59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
 clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
@@ -380,8 +380,8 @@ Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `
 `make reset`, `make tx`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
 where it has corners. `make layout` writes the sampler's GDS and `make layout-figure` its picture. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
 which installs what it uses, runs the tests and the lint, draws the sampler, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending` and its wall time (974 and 1081 s on 8
-cores in two runs on clean clones).
+configuration in `signoff/`, and prints `signoff/pending` and its wall time (1505 s on 8 cores on
+a clean clone of this tree, with the extracted sampler).
 
 ## Layout of the tree
 
