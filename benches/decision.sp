@@ -12,27 +12,10 @@ vstrobe_p strobe_in_p 0 pulse({vdd - vdd/3} {vdd} {t0 - 25p} 50p 50p {period/2 -
 vstrobe_n strobe_in_n 0 pulse({vdd} {vdd - vdd/3} {t0 - 25p} 50p 50p {period/2 - 50p} {period})
 xbuf strobe_in_p strobe_in_n vbn buf_p buf_n vdd vss strobe_buf
 
-* strobe tree, 400 um Metal3 in four sections (as in strobe_path), and the other seven samplers
-cw_p0 buf_p vss 10f
-rw_p1 buf_p tree_p1 8.8
-cw_p1 tree_p1 vss 20f
-rw_p2 tree_p1 tree_p2 8.8
-cw_p2 tree_p2 vss 20f
-rw_p3 tree_p2 tree_p3 8.8
-cw_p3 tree_p3 vss 20f
-rw_p4 tree_p3 ck_p 8.8
-cw_p4 ck_p vss 10f
-cw_n0 buf_n vss 10f
-rw_n1 buf_n tree_n1 8.8
-cw_n1 tree_n1 vss 20f
-rw_n2 tree_n1 tree_n2 8.8
-cw_n2 tree_n2 vss 20f
-rw_n3 tree_n2 tree_n3 8.8
-cw_n3 tree_n3 vss 20f
-rw_n4 tree_n3 ck_n 8.8
-cw_n4 ck_n vss 10f
-cload_p ck_p vss 49f
-cload_n ck_n vss 49f
+* strobe tree, and the clock inputs of the other seven samplers (9.4 fF each, as in the lane)
+xtree buf_p buf_n ck_p ck_n vss strobe_tree
+cload_p ck_p vss 65.8f
+cload_n ck_n vss 65.8f
 bstrobe strobe 0 v = v(ck_p) - v(ck_n)
 
 * Data are 1, 1, 0, 0 in successive bits, so both slicers decide both ways every period

@@ -37,7 +37,7 @@ READ_SETUP = 75e-12
 # inputs. LANE_FORM=full runs every device, to check that the two forms agree.
 FORMS = ("held", "full")
 RX_TERM = {"held": "rx_term_held", "full": "rx_term"}
-PARENTS = ["tx_dq", "rx_dq", "strobe_path"]
+PARENTS = ["tx_dq", "rx_dq", "strobe_tree", "strobe_path"]
 PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall) "
           "v(ck_p) v(ck_n)")
 

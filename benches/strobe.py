@@ -20,7 +20,7 @@ SAMPLERS = 8
 IN_LEVEL = 1.04
 VREF_LEVEL = 1.0
 
-PARENTS = ["rx_term", "strobe_path"]
+PARENTS = ["rx_term", "strobe_tree", "strobe_path"]
 
 
 def strobe_source(name, node, stop, inverted):

@@ -109,8 +109,9 @@ the ``decision`` deck of ``signoff/sampler.toml`` on the schematic at tt, ss and
 * Tails six times the bias diode: the path moved only +6.4 % and -6.9 %, but the converter took
   152 ps at tt (99 ps before), and the decision 402 ps.
 * Tails twelve times the diode, kept: 174.8, 191.8 (+9.7 %) and 163.6 ps (-6.4 %), the converter
-  101 ps at tt. The decision takes 338, 452 and 269 ps at tt, ss and ff with 10 mV, against 338,
-  480 and 256 ps with the old stage, and every decision in the deck is right.
+  101 ps at tt. The decision takes 338, 452 and 269 ps at tt, ss and ff with 10 mV (with the
+  deck's first load of 7 fF for each other sampler), against 338, 480 and 256 ps with the old
+  stage, and every decision in the deck is right.
 * A 2.5 kohm bias resistor gave more current: 151 ps at tt but +18 % at ss, because the tails
   ran out of headroom at 1.14 V.
 * Wider clock-driver NMOS (5u and 7u), wider mirrors (3u and 4u) and a weak cross-coupled PMOS

@@ -198,7 +198,7 @@ waveforms were read at tt, ss and ff.
      - The sampler's ``clk_to_q`` row on the extracted layout. The lane reads each decision 75 ps
        before the opposite strobe crossing at the sampler's ports and prints the smallest slack,
        142 ps at ss on the schematic. With the extracted sampler the ``clk_to_q`` row is met
-       (492.7 ps at ss against 550) and the lane's smallest slack at ss is 146 ps. Closed.
+       (495.3 ps at ss against 550) and the lane's smallest slack at ss is 146 ps. Closed.
    * - RV5
      - A committed hand-run deck named the kit by an absolute path.
      - fails with another ``PDK_ROOT``
@@ -239,7 +239,7 @@ Review of the plan for logic, model, corners, layout and flow
      - The locked row judges the rise slicer and a project row the fall slicer. The slicers are
        sized for 8 mV sigma and run through the ``clk_to_q`` deck at ss before drawing.
      - ``offset`` at tt, ss and ff (both rows). On the extracted sampler the sigma is 6.3 to 7.0 mV
-       and mean plus 3 sigma at most 24.8 mV, and ``clk_to_q`` is 492.7 ps at ss. Closed.
+       and mean plus 3 sigma at most 24.8 mV, and ``clk_to_q`` is 495.3 ps at ss. Closed.
    * - P3
      - The ``zq`` bench gets no mismatch, because signoff gives it only to rows with samples, so
        legs judged without the comparator's trip error pass the R2.3 case.

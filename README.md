@@ -258,9 +258,10 @@ this GDS (capacitance only).
 `signoff run signoff/sampler.toml` judges the cell alone: DRC in the kit's deck, LVS (Magic and
 netgen), extraction, and the locked clock-to-q row from the `decision` deck
 (`benches/decision.sp`). That deck drives `ck_p` and `ck_n` from `strobe_buf` and `cml_bias` with
-the strobe tree and seven other samplers' clock load, holds the input 10 mV above and below a vref
-at the long setting's eye centre (0.87 VDD) in the bit pattern 1100, so both slicers decide both
-ways every period, and loads each output with a kit flop's D pin and 4 fF of wire. It prints the
+the strobe tree (`circuits/strobe_tree.spice`, shared with `strobe_path`) and seven other
+samplers' clock load at 9.4 fF each, holds the input 10 mV above and below a vref at the long
+setting's eye centre (0.87 VDD) in the bit pattern 1100, so both slicers decide both ways every
+period, and loads each output with a kit flop's D pin and 4 fF of wire. It prints the
 worst of eight decisions, from the `ck_p - ck_n` crossing to the output at mid-supply.
 
 | Figure | tt | ss | ff | Limit | Source (run) |
@@ -269,11 +270,11 @@ worst of eight decisions, from the `ck_p - ck_n` crossing to the output at mid-s
 | LVS | 80 devices and 8 ports match | | | match | extracted (same run) |
 | area | 877.7 um2 (about 18.4 x 47.7 um) | | | | layout (same run) |
 | wiring capacitance | 117.3 fF | | | | extracted (same run) |
-| decision, `ck_p`/`ck_n` crossing to `q_rise`/`q_fall`, 10 mV | 354.7 ps | 492.7 ps | 273.5 ps | 550 ps or less | extracted (same run) |
-| the same on the schematic | 338.5 ps | 451.7 ps | 269.2 ps | | schematic (`signoff sim signoff/sampler.toml decision --schematic`) |
+| decision, `ck_p`/`ck_n` crossing to `q_rise`/`q_fall`, 10 mV | 356.6 ps | 495.3 ps | 275.1 ps | 550 ps or less | extracted (same run) |
+| the same on the schematic | 340.3 ps | 453.8 ps | 270.9 ps | | schematic (`signoff sim signoff/sampler.toml decision --schematic`) |
 | slicer outputs apart from 10 to 100 mV at 1 uV input, time constant | 43 ps | 67 ps | | | extracted (`decision` deck at 1 uV) |
 
-The wiring adds 4 to 41 ps to the decision. About 8 fF sits on each slicer output (`sa_on`,
+The wiring adds 4 to 42 ps to the decision. About 8 fF sits on each slicer output (`sa_on`,
 `sa_op`), 2 fF of it between the two, and is the largest part of that. The planted layout fault
 (`tests/faults/sampler_floating_input.patch`) drops the gate contact and via of one half of each
 input device, which LVS catches (42 NMOS against 40).
@@ -388,7 +389,7 @@ cores in two runs on clean clones of this tree, with the extracted sampler).
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_path`, and the lane's `rx_term_held` |
+| `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_tree`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_ctrl` and its modules in SystemVerilog |
 | `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
 | `layout/` | the sampler's klayout.db script and its picture |
