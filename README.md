@@ -234,7 +234,7 @@ so only the tt times compare.
 
 With the extracted sampler the held form holds 705 MOS devices, because the extraction gives
 each finger of the sampler's 80 devices its own instance (160). In the `.ci/run` of this tree it
-took 937 to 1160 s (3.45 to 4.26 s a bit), and 931 to 1105 s in a second run, above the 3 s a bit
+took 937 to 1160 s (3.45 to 4.26 s a bit), 931 to 1105 s and 947 to 1141 s in two later runs, above the 3 s a bit
 aimed at, so RV2 stays open
 (`signoff/pending`, `lane_cpu`). On the same day the full form took 1264 to 1816 s here (table
 above), against 680 to 970 s in the two earlier `.ci/run` runs. Run side by side with one thread each, a 40 ns cut of the tt deck took 204 s with the
@@ -382,8 +382,9 @@ Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `
 `make reset`, `make tx`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
 where it has corners. `make layout` writes the sampler's GDS and `make layout-figure` its picture. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
 which installs what it uses, runs the tests and the lint, draws the sampler, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending` and its wall time (1505 and 1508 s on 8
-cores in two runs on clean clones of this tree, with the extracted sampler).
+configuration in `signoff/`, and prints `signoff/pending` and its wall time (1505, 1508 and
+1531 s on 8 cores in three runs on clean clones with the extracted sampler, the last on the final
+tree).
 
 ## Layout of the tree
 
