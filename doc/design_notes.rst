@@ -273,6 +273,16 @@ with the extracted sampler against 185 s with its schematic. The ``.ci/run`` of 
 machine against 680 to 970 s in the earlier ``.ci/run`` runs. Holding the Vref DAC's 14 code buffers would
 remove under 2 % of the devices and was not done. The 3 s target stays open.
 
+**Two more ways to cut the lane's CPU time moved its answer or saved too little.** Both were run
+on the tt lane deck of a ``.ci/run`` (held form, extracted sampler), cut to 50 ns (80 bits), one
+thread each, and compared with the same cut unchanged (306 s of transient time, 6,599 points,
+4.03 Newton iterations a point, 88 % of the time in device evaluation, 705 PSP devices). Looser
+tolerances (abstol 1e-10, vntol 1e-5) saved 3 % (297 s). Merging the extraction's parallel fingers
+back into one multi-finger device each (160 sampler instances into 79, with their areas and
+perimeters summed and ``ng`` set) saved 21 % (242 s), but the merged sampler's clocks came 12 to
+16 ps and its decisions 31 to 34 ps earlier than the extraction's, so the merge is not exact in
+the kit's PSP wrapper and was not taken. The lane stays at the figure of the last ``.ci/run``.
+
 **The short-setting lane stopped on a time printed twice.** In the held form, ngspice accepted
 two points less than a femtosecond apart next to a breakpoint at 114.86 ns, and ``wrdata``,
 which prints nine significant digits by default, wrote the same time for both, so the eye
