@@ -5,8 +5,9 @@ SETTING ?= $(CHANNEL)
 FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
+SIGNOFF_BUILD ?= build/signoff
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure datasheet clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -69,6 +70,10 @@ layout:
 
 layout-figure: layout
 	$(PYTHON_EXE) layout/figure.py
+
+# doc/datasheet.rst and its figures from the runs of both configurations in SIGNOFF_BUILD
+datasheet:
+	$(PYTHON) doc/datasheet.py --build $(SIGNOFF_BUILD)
 
 clean:
 	rm -rf build .pytest_cache
