@@ -1,0 +1,301 @@
+"""Datasheet generator: result rows, the source rule, strict inputs and the parsers."""
+
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from doc import datasheet
+from doc.datasheet import DatasheetError
+
+CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
+
+
+def case_config():
+    return datasheet.read_config(CASES / "config.toml")
+
+
+def case_rows(folder=CASES / "run", pending=None):
+    config = case_config()
+    report = datasheet.read_report(folder)
+    values = datasheet.read_values(folder / "spec/values.csv", config["corners"])
+    return {row["name"]: row for row in datasheet.result_rows(config, report, values, pending or {})}
+
+
+def copy_run(tmp_path):
+    return Path(shutil.copytree(CASES / "run", tmp_path / "run"))
+
+
+# known report, known rows
+
+def test_known_row():
+    row = case_rows()["eye_height"]
+    assert datasheet.result_cells(row) == [
+        "eye height at the slicer input, long channel and setting, every corner (extracted slicers)",
+        "160 mV or more", "265.7 mV", "ss", "tt 277.4, ss 265.7, ff 283.3", "met",
+        "schematic, sampler extracted", "``lane`` (tt, ss, ff)"]
+
+
+def test_failed_row_is_not_met():
+    cells = datasheet.result_cells(case_rows()["vref_step"])
+    assert cells[1:6] == ["10 mV or less", "7.888 mV", "ff", "tt 7.505, ss 7.138, ff 7.888", "not met"]
+
+
+def test_sampled_row_gives_both_ends_at_each_corner():
+    cells = datasheet.result_cells(case_rows()["slicer_offset_fall"])
+    assert cells[1:5] == ["-35 to 35 mV", "22.53 mV", "ff (3 sigma, 30 samples)",
+                          "tt -18.16 to +21.44, ss -18.88 to +18.9, ff -19.48 to +22.53"]
+
+
+def test_stretch_row_status_comes_from_its_note():
+    cells = datasheet.result_cells(case_rows()["timing_margin_stretch"])
+    assert cells[2:7] == ["0.419 UI", "ss", "tt 0.455, ss 0.419, ff 0.431", "stretch, met", "model"]
+
+
+def test_row_without_figure_says_so_and_keeps_its_pending_mark():
+    pending = {"virefbyte:spec:flow_route_violations": "flow script not built"}
+    cells = datasheet.result_cells(case_rows(pending=pending)["flow_route_violations"])
+    assert cells[1:7] == ["0", "not measured", "none", "none", "not measured, pending", "no bench yet"]
+
+
+def test_no_corner_bench_runs_once():
+    cells = datasheet.result_cells(case_rows()["logic_failures"])
+    assert cells[2:] == ["0 checks", "tt", "tt 0", "met", "RTL", "``logic`` (once, no corner)"]
+
+
+# source rule
+
+@pytest.mark.parametrize("figure, about, expected", [
+    ("lane.eye_height_mv", "eye height (extracted slicers)", ("extracted", "schematic, sampler extracted")),
+    ("offset.offset_fall_mv", "fall slicer offset (transistors)", ("extracted", "extracted")),
+    ("vref.step_mv", "largest step (transistors)", ("schematic", "schematic")),
+    ("model.xtalk_cost_pct", "crosstalk cost, worst pattern (model)", ("model", "model")),
+    ("model.timing_margin_ui", "timing margin, stretch (model estimate)", ("model", "model")),
+    ("model.energy_pj_per_bit", "energy per bit, from block benches (transistors)",
+     ("extracted", "schematic, sampler extracted")),
+    ("logic.failures", "failed checks", ("rtl", "RTL")),
+    ("flow.route_violations", "violations", (None, "no bench yet")),
+])
+def test_source_rule(figure, about, expected):
+    assert datasheet.source({"figure": figure, "about": about}, case_config()) == expected
+
+
+def test_model_word_inside_about_is_not_a_model_row():
+    spec = {"figure": "lane.model_eye_height_error_pct", "about": "model against transistors, eye height"}
+    assert datasheet.source(spec, case_config())[0] == "extracted"
+
+
+def test_source_follows_the_configuration_not_the_bench_name(tmp_path):
+    text = (CASES / "config.toml").read_text().replace('[[cell]]\nname = "sampler"\nlayout = "build/gds/sampler.gds"\n', "")
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    config = datasheet.read_config(path)
+    assert datasheet.source({"figure": "lane.eye_height_mv", "about": "eye"}, config) == ("schematic", "schematic")
+
+
+def test_analog_deck_simulates_its_drawn_library():
+    config = datasheet.read_config(CASES / "analog.toml")
+    assert datasheet.source(config["specs"][0], config) == ("extracted", "extracted")
+
+
+# missing and garbled inputs
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="report .* is missing"):
+        datasheet.read_report(tmp_path)
+
+
+def test_garbled_report_fails(tmp_path):
+    (tmp_path / "report.json").write_text('{"version": "1.6c", "name": ')
+    with pytest.raises(DatasheetError, match="does not parse"):
+        datasheet.read_report(tmp_path)
+
+
+def test_report_without_spec_check_fails(tmp_path):
+    report = json.loads((CASES / "run/report.json").read_text())
+    del report["checks"]["spec"]
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no spec check"):
+        datasheet.read_report(tmp_path)
+
+
+def test_row_missing_from_report_fails(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "eye_height"]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no result for row eye_height"):
+        case_rows(run)
+
+
+def test_figure_without_values_fails(tmp_path):
+    run = copy_run(tmp_path)
+    values = run / "spec/values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(True)
+                              if not line.startswith("eye_height")))
+    with pytest.raises(DatasheetError, match="no values for row eye_height"):
+        case_rows(run)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("eye_height,tt,27x.4,mV,schematic", "not a number"),
+    ("eye_height,tt,nan,mV,schematic", "not a finite number"),
+    ("eye_height,tt,277.4,mV", "4 fields"),
+    ("eye_height,tx,277.4,mV,schematic", "not understood"),
+    ("eye height,tt,277.4,mV,schematic", "not understood"),
+])
+def test_garbled_values_fail(tmp_path, line, message):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n%s\n" % line)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path, ["tt", "ss", "ff"])
+
+
+def test_values_with_another_header_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value,where,unit,netlist\neye_height,277.4,tt,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="header"):
+        datasheet.read_values(path, ["tt"])
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.read_values(tmp_path / "values.csv", ["tt"])
+
+
+def test_missing_bench_figure_fails():
+    printout = datasheet.read_printout(CASES / "run/spec/lane/tt/command.log")
+    assert printout["strobe_delay_fall_ps"] == 173.0
+    with pytest.raises(DatasheetError, match="prints no strobe_delay_ps"):
+        printout["strobe_delay_ps"]
+
+
+def test_garbled_printout_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("eye_height_mv = 277.4\neye height 0.9\n")
+    with pytest.raises(DatasheetError, match="line 2 is not understood"):
+        datasheet.read_printout(path)
+
+
+def test_printout_with_a_figure_twice_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("errors = 0\nerrors = 1\n")
+    with pytest.raises(DatasheetError, match="twice"):
+        datasheet.read_printout(path)
+
+
+def test_missing_printout_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.read_printout(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("text", ["00\n" * 127, "00\n" * 127 + "1g\n", "00\n" * 127 + "11\n"])
+def test_garbled_vref_scan_fails(tmp_path, text):
+    path = tmp_path / "vref_long.mem"
+    path.write_text(text)
+    with pytest.raises(DatasheetError):
+        datasheet.read_word_errors(path)
+
+
+def test_vref_scan_reads_hex():
+    path = CASES / "vref_scan.mem"
+    errors = datasheet.read_word_errors(path)
+    assert errors[:3] == [13, 13, 5] and errors[3:126] == [0] * 123 and errors[126:] == [2, 16]
+
+
+def test_training_run_without_end_fails(tmp_path):
+    path = tmp_path / "training_long.log"
+    path.write_text("vref_step 0 2008 375\nvref_step 1 0 417\nresult vref_code 1\n")
+    with pytest.raises(DatasheetError, match="no finished Vref training"):
+        datasheet.read_training(path)
+
+
+def test_whole_run_missing_fails_with_one_line(tmp_path, capsys):
+    status = datasheet.main(["--build", str(tmp_path), "--output", str(tmp_path / "datasheet.rst"),
+                             "--figures", str(tmp_path / "figures")])
+    message = capsys.readouterr().err
+    assert status == 1
+    assert message.count("\n") == 1 and message.startswith("datasheet: report ")
+    assert not (tmp_path / "datasheet.rst").exists()
+
+
+# numbers
+
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (0.55, "0.55"), (173.0, "173"), (24.836154, "24.84"),
+                                         (-3.4376, "-3.438"), (0.2523, "0.2523"), (24066.0, "24066"),
+                                         (1160.4, "1160"), (0.00123, "0.00123")])
+def test_fmt(value, text):
+    assert datasheet.fmt(value) == text
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"name": "a", "min": 43.2, "max": 52.8, "unit": "ohm"}) == "43.2 to 52.8 ohm"
+    assert datasheet.limit_text({"name": "a", "min": 0, "max": 0, "unit": ""}) == "0"
+    assert datasheet.limit_text({"name": "a", "max": 0.3, "unit": "V"}) == "0.3 V or less"
+    with pytest.raises(DatasheetError):
+        datasheet.limit_text({"name": "a", "unit": "V"})
+
+
+# ports and registers
+
+def test_compress_runs_both_ways():
+    names = ["pu_g5", "pu_g4", "pu_g3", "pu_g2", "pu_g1", "pu_g0", "d0", "d1", "ck", "code0", "code1", "code2"]
+    assert datasheet.compress(names) == ["pu_g[5:0]", "d0", "d1", "ck", "code[0:2]"]
+
+
+def test_ports_with_groups_and_widths():
+    ports = datasheet.read_ports(CASES / "ports.sv", "small_top")
+    assert ports == [
+        ("clk", "input", "1", "general"), ("rst_n", "input", "1", "general"),
+        ("paddr", "input", "8", "register port"), ("pwdata", "input", "32", "register port"),
+        ("prdata", "output", "32", "register port"),
+        ("code", "output", "[DEPTH-1:0]", "analog controls"),
+        ("zq_out", "input", "1", "analog controls"), ("spare_in", "input", "1", "analog controls")]
+
+
+def test_module_without_ports_fails(tmp_path):
+    path = tmp_path / "empty.sv"
+    path.write_text("module empty ();\nendmodule\n")
+    with pytest.raises(DatasheetError, match="no ports"):
+        datasheet.read_ports(path, "empty")
+
+
+def test_missing_module_fails():
+    with pytest.raises(DatasheetError, match="no module"):
+        datasheet.read_ports(CASES / "ports.sv", "byte_ctrl")
+
+
+def test_subcircuits_of_the_tree():
+    found = datasheet.read_subcircuits(datasheet.ROOT / "circuits")
+    assert found["sampler"][0] == ["in", "vref", "ck_p", "ck_n", "q_rise", "q_fall", "vdd", "vss"]
+    assert found["strobe_path"][0][4:7] == ["odt_long", "pu_code5", "pu_code4"]
+    assert not found["zq_comp"][1].endswith(".")
+
+
+def test_no_subcircuit_fails(tmp_path):
+    (tmp_path / "empty.spice").write_text("* empty: nothing here\n")
+    with pytest.raises(DatasheetError, match="no .subckt"):
+        datasheet.read_subcircuits(tmp_path)
+
+
+def test_addresses_of_the_tree_match():
+    datasheet.check_addresses(datasheet.ROOT / "rtl/byte_ctrl.sv")
+
+
+def test_moved_register_fails(tmp_path):
+    path = tmp_path / "byte_ctrl.sv"
+    path.write_text((datasheet.ROOT / "rtl/byte_ctrl.sv").read_text().replace("ADDR_STATUS = 8'h08", "ADDR_STATUS = 8'h0C"))
+    with pytest.raises(DatasheetError, match="STATUS at 0x0c"):
+        datasheet.check_addresses(path)
+
+
+def test_fault_description_of_the_tree():
+    text = datasheet.fault_description("tests/faults/zq_comp_inputs_swapped.patch")
+    assert text.startswith("the ZQ comparator's inputs are swapped")
+
+
+@pytest.mark.parametrize("order", [(-18.2, 21.4), (21.4, -18.2)])
+def test_sampled_ends_in_either_order(order):
+    assert datasheet.per_corner_text({"tt": list(order)}, ["tt", "ss"]) == "tt -18.2 to +21.4"
