@@ -299,3 +299,8 @@ def test_fault_description_of_the_tree():
 @pytest.mark.parametrize("order", [(-18.2, 21.4), (21.4, -18.2)])
 def test_sampled_ends_in_either_order(order):
     assert datasheet.per_corner_text({"tt": list(order)}, ["tt", "ss"]) == "tt -18.2 to +21.4"
+
+
+def test_limit_of_one_takes_a_singular_unit():
+    assert datasheet.limit_text({"name": "a", "min": 1, "unit": "outputs"}) == "1 output or more"
+    assert datasheet.limit_text({"name": "a", "min": 50, "unit": "checks"}) == "50 checks or more"
