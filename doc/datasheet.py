@@ -189,8 +189,8 @@ def read_values(path, corners):
     if not rows or rows[0] != VALUES_HEADER:
         raise DatasheetError("%s: header is not %s" % (path, ",".join(VALUES_HEADER)))
     values = {}
-    for number_, row in enumerate(rows[1:], 2):
-        where = "%s line %d" % (path, number_)
+    for line_number, row in enumerate(rows[1:], 2):
+        where = "%s line %d" % (path, line_number)
         if len(row) != len(VALUES_HEADER):
             raise DatasheetError("%s: %d fields, not %d" % (where, len(row), len(VALUES_HEADER)))
         name, place, text = row[0], row[1], row[2]
@@ -297,15 +297,15 @@ def read_printout(path):
     except FileNotFoundError:
         raise DatasheetError("bench printout %s is missing" % path) from None
     figures = {}
-    for number_, line in enumerate(lines, 1):
+    for line_number, line in enumerate(lines, 1):
         if not line.strip() or line.startswith("note:"):
             continue
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
         if not match:
-            raise DatasheetError("%s line %d is not understood: %r" % (path, number_, line))
+            raise DatasheetError("%s line %d is not understood: %r" % (path, line_number, line))
         if match.group(1) in figures:
             raise DatasheetError("%s prints %s twice" % (path, match.group(1)))
-        figures[match.group(1)] = number(match.group(2), "%s line %d" % (path, number_))
+        figures[match.group(1)] = number(match.group(2), "%s line %d" % (path, line_number))
     return Printout(path, figures)
 
 
@@ -530,7 +530,8 @@ def pyplot():
 def plot_vref_scan(path, scans, trained, setting):
     plot = pyplot()
     figure, axes = plot.subplots(figsize=(6.4, 4.0), dpi=100)
-    for (corner, errors), marker, colour in zip(scans.items(), ("o", "s", "^"), ("tab:blue", "tab:orange", "tab:green")):
+    styles = zip(("o", "s", "^"), ("tab:blue", "tab:orange", "tab:green"))
+    for (corner, errors), (marker, colour) in zip(scans.items(), styles):
         axes.plot(range(len(errors)), errors, marker=marker, markersize=2.5, linewidth=0.8, color=colour,
                   label="%s, trained code %d" % (corner, trained[corner]))
         axes.axvline(trained[corner], color=colour, linewidth=0.8, linestyle="--")
@@ -642,7 +643,8 @@ REGISTERS = [
     ("CODES", "pu_code", "13:8", "RW", "38", "pull-up code"),
     ("CODES", "vref_code", "22:16", "RW", "106", "Vref DAC code"),
     ("STATUS", "zq_done, zq_error, train_done, train_error", "3:0", "R", "0", "flags, bit 0 first"),
-    ("STATUS", "timeout_phase", "6:4", "R", "0", "0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training"),
+    ("STATUS", "timeout_phase", "6:4", "R", "0",
+     "0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training"),
     ("STATUS", "state", "10:8", "R", "0",
      "0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train, 6 traffic, 7 halted"),
     ("ERRCNT k", "count", "15:0", "R, a write clears", "0",
