@@ -49,7 +49,10 @@ train:
 reset:
 	signoff sim $(CONFIG) reset --corner tt
 
+# byte_logic is the placed top; byte_ctrl stays a top of its own for the logic bench
 lint:
+	verilator --lint-only -Wall rtl/*.sv --top-module byte_logic
+	yosys -q -p "read_slang rtl/*.sv --top byte_logic; hierarchy -check -top byte_logic; synth -top byte_logic; check -assert"
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
 

@@ -1,0 +1,145 @@
+// Receive gearbox for the eight DQs: slicer decisions to one 16-bit word per DQ on clk.
+// q_rise is retimed on the dqs falling edge and q_fall on the rising edge, where both enter a
+// shift register that holds the last eight bit pairs (rise bit in the even position). Every
+// eighth dqs period the register is written into a four-entry FIFO, which the clk side reads
+// one word per cycle, holding its last word when the FIFO runs empty (strobe stopped).
+module rx_gearbox (
+    input  logic         dqs,
+    input  logic [7:0]   q_rise,
+    input  logic [7:0]   q_fall,
+    input  logic         clk,
+    input  logic         rst_n,
+    output logic [127:0] words
+);
+
+    localparam int DEPTH = 4;
+
+    logic         dqs_rst_n;
+    logic [7:0]   rise_held;
+    logic [15:0]  shift [8];
+    logic [127:0] shift_word;
+    logic [127:0] fifo [DEPTH];
+
+    logic [2:0]   pair;
+    logic [2:0]   pair_next;
+    logic [2:0]   write_ptr;
+    logic [2:0]   write_next;
+    logic [3:0]   write_gray;
+    logic [2:0]   read_gray_sync;
+    logic [2:0]   read_seen;
+    logic         full;
+
+    logic [2:0]   read_ptr;
+    logic [2:0]   read_gray;
+    logic [3:0]   write_gray_sync;
+    logic [3:0]   write_seen;
+    logic [3:0]   available;
+    logic         running;
+    logic         take;
+
+    function automatic logic [3:0] gray4(input logic [3:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    function automatic logic [2:0] gray3(input logic [2:0] value);
+        return value ^ (value >> 1);
+    endfunction
+
+    // dqs domain reset, released on dqs
+    sync2 u_dqs_reset (
+        .clk   (dqs),
+        .rst_n (rst_n),
+        .d     (1'b1),
+        .q     (dqs_rst_n)
+    );
+
+    // retiming: q_rise on the falling edge
+    always_ff @(negedge dqs or negedge dqs_rst_n) begin
+        if (!dqs_rst_n) begin
+            rise_held <= '0;
+        end else begin
+            rise_held <= q_rise;
+        end
+    end
+
+    // q_fall and the held rise bit shift in together on the rising edge, newest pair on top
+    for (genvar lane = 0; lane < 8; lane++) begin : g_shift
+        always_ff @(posedge dqs or negedge dqs_rst_n) begin
+            if (!dqs_rst_n) begin
+                shift[lane] <= '0;
+            end else begin
+                shift[lane] <= {q_fall[lane], rise_held[lane], shift[lane][15:2]};
+            end
+        end
+        assign shift_word[16 * lane +: 16] = shift[lane];
+    end
+
+    // FIFO write
+    for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : g_read_sync
+        sync2 u_sync (
+            .clk   (dqs),
+            .rst_n (dqs_rst_n),
+            .d     (read_gray[bit_index]),
+            .q     (read_gray_sync[bit_index])
+        );
+    end
+
+    assign read_seen = read_gray_sync ^ (read_gray_sync >> 1) ^ (read_gray_sync >> 2);
+    assign full = (write_ptr == (read_seen ^ 3'b100));
+    assign pair_next = pair + 3'd1;
+    assign write_next = (pair == 3'd7 && !full) ? write_ptr + 3'd1 : write_ptr;
+
+    // The published pointer counts half words ({write_ptr, pair[2]}), so the read side can
+    // wait for half a word beyond the one it takes. That covers the synchroniser's uncertainty
+    // of one clk cycle with half a word of extra latency instead of a whole one, which keeps
+    // every phase within four entries.
+    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+        if (!dqs_rst_n) begin
+            pair       <= 3'd0;
+            write_ptr  <= 3'd0;
+            write_gray <= 4'd0;
+        end else begin
+            pair       <= pair_next;
+            write_ptr  <= write_next;
+            write_gray <= gray4({write_next, pair_next[2]});
+        end
+    end
+
+    always_ff @(posedge dqs) begin
+        if (pair == 3'd7 && !full) begin
+            fifo[write_ptr[1:0]] <= shift_word;
+        end
+    end
+
+    // FIFO read
+    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : g_write_sync
+        sync2 u_sync (
+            .clk   (clk),
+            .rst_n (rst_n),
+            .d     (write_gray[bit_index]),
+            .q     (write_gray_sync[bit_index])
+        );
+    end
+
+    assign write_seen = write_gray_sync ^ (write_gray_sync >> 1) ^ (write_gray_sync >> 2)
+                      ^ (write_gray_sync >> 3);
+    assign available = write_seen - {read_ptr, 1'b0};
+    assign take = running ? (available >= 4'd2) : (available >= 4'd3);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            read_ptr  <= 3'd0;
+            read_gray <= 3'd0;
+            running   <= 1'b0;
+            words     <= '0;
+        end else begin
+            running <= take;
+            if (take) begin
+                words     <= fifo[read_ptr[1:0]];
+                read_ptr  <= read_ptr + 3'd1;
+                read_gray <= gray3(read_ptr + 3'd1);
+            end
+        end
+    end
+
+endmodule
