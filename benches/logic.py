@@ -22,6 +22,7 @@ FINGER_ERROR = (0.010, -0.010, 0.020, -0.020, 0.010, -0.015)
 VREF_CODES = 128
 HALTED = 7
 TRAFFIC = 6
+GEARBOX_PHASES = 16
 
 # far-pad eye at VDDQ = 1.2 V, scaled with VDDQ; short eye is its 0.95 V swing less 30 % crosstalk
 EYES = {
@@ -256,6 +257,24 @@ def link(book, folder):
     return results
 
 
+def gearboxes(book, folder):
+    """tx_gearbox to rx_gearbox through a serializer, a line and slicers, at every phase."""
+    name = "gearbox"
+    executable = icarus.build(folder / name, "tb_gearbox")
+    record = icarus.healthy(icarus.simulate(executable, folder / name, [], name), ())
+    results = record["results"]
+    phases = record["end"]
+    book.check(name, "phases", phases == GEARBOX_PHASES, "%d" % phases)
+    book.check(name, "checks_ran", len(record["checks"]) == 13 * GEARBOX_PHASES, "%d" % len(record["checks"]))
+    for check, passed in record["checks"]:
+        book.check(name, check, passed == 1)
+    latency = [results.get("latency_bits_p%d" % phase) for phase in range(GEARBOX_PHASES)]
+    book.check(name, "latency_printed", None not in latency)
+    compared = [results.get("words_compared_p%d" % phase, 0) for phase in range(GEARBOX_PHASES)]
+    book.check(name, "words_compared", min(compared) >= 100, str(compared))
+    return [value for value in latency if value is not None]
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR")
     if not directory:
@@ -306,11 +325,15 @@ def main():
     transmitter(book, folder)
     registers(book, folder)
     link(book, folder)
+    latency = gearboxes(book, folder)
 
     book.write_trace()
     for failure in book.failures:
         print("failed %s" % failure)
-    print("cases = %d" % (len(sets) + 13))
+    print("cases = %d" % (len(sets) + 14))
+    if latency:
+        print("gearbox_latency_bits_min = %d" % min(latency))
+        print("gearbox_latency_bits_max = %d" % max(latency))
     print("worst_pd_ohm_error_pct = %.2f" % max(abs(leg["pd_ohm"] / 240.0 - 1) * 100 for leg in legs))
     print("worst_vref_offset_codes = %d" % max(abs(leg["vref_error_codes"]) for leg in legs))
     print("checks = %d" % book.checks)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reset test of byte_ctrl in Icarus: output bits that are unknown with the analog inputs at X."""
+"""Reset test of byte_logic in Icarus: output bits that are unknown with the analog inputs at X."""
 
 import os
 import sys

@@ -24,20 +24,20 @@ module rx_gearbox (
     logic [2:0]   pair_next;
     logic [2:0]   write_ptr;
     logic [2:0]   write_next;
-    logic [3:0]   write_gray;
+    logic [4:0]   write_gray;
     logic [2:0]   read_gray_sync;
     logic [2:0]   read_seen;
     logic         full;
 
     logic [2:0]   read_ptr;
     logic [2:0]   read_gray;
-    logic [3:0]   write_gray_sync;
-    logic [3:0]   write_seen;
-    logic [3:0]   available;
+    logic [4:0]   write_gray_sync;
+    logic [4:0]   write_seen;
+    logic [4:0]   available;
     logic         running;
     logic         take;
 
-    function automatic logic [3:0] gray4(input logic [3:0] value);
+    function automatic logic [4:0] gray5(input logic [4:0] value);
         return value ^ (value >> 1);
     endfunction
 
@@ -89,19 +89,20 @@ module rx_gearbox (
     assign pair_next = pair + 3'd1;
     assign write_next = (pair == 3'd7 && !full) ? write_ptr + 3'd1 : write_ptr;
 
-    // The published pointer counts half words ({write_ptr, pair[2]}), so the read side can
-    // wait for half a word beyond the one it takes. That covers the synchroniser's uncertainty
-    // of one clk cycle with half a word of extra latency instead of a whole one, which keeps
-    // every phase within four entries.
+    // The published pointer counts quarter words ({write_ptr, pair[2:1]}), so the read side can
+    // start a quarter word after the one it takes is complete. That covers the synchroniser's
+    // uncertainty of one clk cycle, because the two pointer changes are 2.5 ns apart and can't
+    // both sit on a clk edge, and costs a quarter word of latency instead of a whole one, which
+    // keeps every phase within four entries with 2.5 ns to spare.
     always_ff @(posedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
             pair       <= 3'd0;
             write_ptr  <= 3'd0;
-            write_gray <= 4'd0;
+            write_gray <= 5'd0;
         end else begin
             pair       <= pair_next;
             write_ptr  <= write_next;
-            write_gray <= gray4({write_next, pair_next[2]});
+            write_gray <= gray5({write_next, pair_next[2:1]});
         end
     end
 
@@ -112,7 +113,7 @@ module rx_gearbox (
     end
 
     // FIFO read
-    for (genvar bit_index = 0; bit_index < 4; bit_index++) begin : g_write_sync
+    for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : g_write_sync
         sync2 u_sync (
             .clk   (clk),
             .rst_n (rst_n),
@@ -122,9 +123,9 @@ module rx_gearbox (
     end
 
     assign write_seen = write_gray_sync ^ (write_gray_sync >> 1) ^ (write_gray_sync >> 2)
-                      ^ (write_gray_sync >> 3);
-    assign available = write_seen - {read_ptr, 1'b0};
-    assign take = running ? (available >= 4'd2) : (available >= 4'd3);
+                      ^ (write_gray_sync >> 3) ^ (write_gray_sync >> 4);
+    assign available = write_seen - {read_ptr, 2'b00};
+    assign take = running ? (available >= 5'd4) : (available >= 5'd5);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

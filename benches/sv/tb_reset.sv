@@ -1,5 +1,6 @@
-// Reset test: every output bit of byte_ctrl must be 0 or 1 in reset, after it and during register
-// reads, while the analog-facing inputs (zq_out and the received words) stay unknown
+// Reset test: every output bit of byte_logic must be 0 or 1 in reset, after it and during register
+// reads, while the analog-facing inputs (zq_out and the slicer outputs) stay unknown and both
+// fast clocks run
 `timescale 1ns / 1ps
 module tb_reset;
 
@@ -19,16 +20,20 @@ module tb_reset;
     logic         odt_en;
     logic         zq_phase;
     logic         zq_clk;
-    logic [127:0] tx_data;
-    logic         strobe_en;
+    logic         ck400 = 1'b1;
+    logic         dqs = 1'b0;
+    logic [39:0]  d;
 
-    logic [184:0] outputs;
-    logic [184:0] unknown = '0;
+    logic [95:0]  outputs;
+    logic [95:0]  unknown = '0;
     int           samples = 0;
 
     always #5 clk = ~clk;
+    always #1.25 ck400 = ~ck400;
+    // the strobe at an arbitrary phase to clk
+    initial #0.3 forever #0.625 dqs = ~dqs;
 
-    byte_ctrl dut (
+    byte_logic dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .paddr     (paddr),
@@ -46,13 +51,15 @@ module tb_reset;
         .zq_phase  (zq_phase),
         .zq_clk    (zq_clk),
         .zq_out    (1'bx),
-        .tx_data   (tx_data),
-        .rx_data   ({128{1'bx}}),
-        .strobe_en (strobe_en)
+        .ck400     (ck400),
+        .d         (d),
+        .dqs       (dqs),
+        .q_rise    (8'bx),
+        .q_fall    (8'bx)
     );
 
     assign outputs = {prdata, pready, pd_code, pu_code, vref_code, setting, odt_en, zq_phase,
-                      zq_clk, tx_data, strobe_en};
+                      zq_clk, d};
 
     task automatic sample();
         for (int index = 0; index < $bits(outputs); index++) begin
