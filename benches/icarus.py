@@ -118,6 +118,8 @@ LINES = {
     "tx": re.compile(r"(\d+) (\d+) ([0-9a-f]{4})"),
     "outputs": re.compile(r"(\d+) (\d+) (\d+)"),
     "unknown_bit": re.compile(r"(\d+)"),
+    "nibble": re.compile(r"(\d+) ([0-9a-f])"),
+    "rx_word": re.compile(r"([0-7]) (\d+) ([0-9a-f]{4})"),
     "end": re.compile(r"(\d+)"),
 }
 
@@ -125,7 +127,8 @@ LINES = {
 def parse(text):
     """Every line must be a known record; an error line, a time-out or a missing end raises."""
     record = {"zq_steps": [], "early": [], "vref_steps": [], "unknown": [], "results": {},
-              "checks": [], "tx": {}, "outputs": None, "unknown_bits": [], "timeout": None, "end": None}
+              "checks": [], "tx": {}, "outputs": None, "unknown_bits": [], "nibbles": [], "rx": {},
+              "timeout": None, "end": None}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
             continue
@@ -159,6 +162,15 @@ def parse(text):
             lane = record["tx"].setdefault(int(fields[0]), [])
             if int(fields[1]) != len(lane):
                 raise IcarusError("line %d: transmit word %s of lane %s out of order" % (number, fields[1], fields[0]))
+            lane.append(int(fields[2], 16))
+        elif key == "nibble":
+            if int(fields[0]) != len(record["nibbles"]):
+                raise IcarusError("line %d: nibble %s out of order" % (number, fields[0]))
+            record["nibbles"].append(int(fields[1], 16))
+        elif key == "rx_word":
+            lane = record["rx"].setdefault(int(fields[0]), [])
+            if int(fields[1]) != len(lane):
+                raise IcarusError("line %d: received word %s of DQ %s out of order" % (number, fields[1], fields[0]))
             lane.append(int(fields[2], 16))
         elif key == "outputs":
             record["outputs"] = {"checked": int(fields[0]), "unknown": int(fields[1]), "samples": int(fields[2])}

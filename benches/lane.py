@@ -32,6 +32,9 @@ SAMPLER_CLOCK_FARAD = 9.4e-15
 # clock skew.
 READ_SETUP = 75e-12
 
+# strobe bit 0 is a rising edge, so the rise slicer decides the even bits
+SLICER_PARITY = {"rise": 0, "fall": 1}
+
 # In the held form, the parts that never switch in a lane run are held at their levels: the
 # ODT predrivers (rx_term_held) and the strobe transmitters' first serializer stage and data
 # inputs. LANE_FORM=full runs every device, to check that the two forms agree.
@@ -313,10 +316,9 @@ def slicer_figures(table, data, t_bit0, delay, vdd):
     strobe = ck_p - ck_n
     first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
     decided, offsets, slack = {}, {}, {}
-    for name, clock, q, direction, parity in (("rise", clk_rise, q_rise, "rise", 0),
-                                              ("fall", clk_fall, q_fall, "fall", 1)):
-        edges, indices, values, reads = decode(time_axis, strobe, q, vdd, direction, first_strobe,
-                                               parity, len(data))
+    for name, clock, q in (("rise", clk_rise, q_rise), ("fall", clk_fall, q_fall)):
+        edges, indices, values, reads = decode(time_axis, strobe, q, vdd, name, first_strobe,
+                                               SLICER_PARITY[name], len(data))
         keep = indices >= SKIP_BITS
         decided[name] = bitstream.compare(data[indices[keep]], values[keep])
         instants = firing_instants(time_axis, clock, vdd, edges[keep])

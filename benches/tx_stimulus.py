@@ -50,6 +50,12 @@ def _bit_list(bits):
     return values
 
 
+def input_bits(bits):
+    """The bits of each serializer input, one per ck400 period: bit 4k+i on d_i in period k."""
+    values = _bit_list(bits)
+    return {key: values[index::WORD_BITS] for index, key in enumerate(INPUTS)}
+
+
 def _pwl(times_levels, initial):
     """PWL points for a logic waveform: initial level, then (centre time, new level) pairs."""
     points = [(0.0, initial)]
@@ -117,8 +123,7 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
         "ck800": _pwl(ck800_edges, 0),
         "ck800b": _pwl([(when, 1 - level) for when, level in ck800_edges], 1),
     }
-    for index, key in enumerate(INPUTS):
-        lane = values[index::WORD_BITS]
+    for key, lane in input_bits(values).items():
         changes = [(launch(word) - WORD_PERIOD / 4, lane[word]) for word in range(1, words)]
         waves[key] = _pwl(changes, lane[0])
 

@@ -16,7 +16,9 @@ module tx_gearbox #(
 
     logic       word_toggle;
     logic       toggle_seen;
+    logic       first;
     logic [1:0] phase;
+    logic [1:0] select;
 
     // word marker
     always_ff @(posedge clk or negedge rst_n) begin
@@ -28,15 +30,19 @@ module tx_gearbox #(
     end
 
     // The clocks share one source and their rising edges coincide, so the marker is a timed
-    // path into the ck400 domain (2.5 ns), not a synchroniser. It differs from its last sample
-    // only in the first ck400 period of a word, where phase is 0.
+    // path into the ck400 domain, not a synchroniser. It differs from its last sample only in
+    // the first ck400 period of a word, which picks nibble 0 straight away, so even the first
+    // word after reset leaves in order.
+    assign first = word_toggle != toggle_seen;
+    assign select = first ? 2'd0 : phase;
+
     always_ff @(posedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
             toggle_seen <= 1'b0;
             phase       <= 2'd0;
         end else begin
             toggle_seen <= word_toggle;
-            phase       <= (word_toggle != toggle_seen) ? 2'd1 : phase + 2'd1;
+            phase       <= select + 2'd1;
         end
     end
 
@@ -46,7 +52,7 @@ module tx_gearbox #(
             d <= '0;
         end else begin
             for (int lane = 0; lane < LANES; lane++) begin
-                d[4 * lane +: 4] <= words[16 * lane + 4 * phase +: 4];
+                d[4 * lane +: 4] <= words[16 * lane + 4 * select +: 4];
             end
         end
     end

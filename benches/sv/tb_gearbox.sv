@@ -22,7 +22,7 @@ module tb_gearbox;
 
     logic         clk = 1'b0;
     logic         ck400 = 1'b1;
-    logic         rst_n = 1'b0;
+    logic         rst_n = 1'b1;
     logic         strobe_on = 1'b0;
     logic [31:0]  noise [4];
     logic [127:0] data_words;
@@ -256,7 +256,9 @@ module tb_gearbox;
         cycle = -1;
     endtask
 
+    // the dqs domain resets only on an edge of rst_n while the strobe is stopped
     initial begin
+        #1;
         for (int phase = 0; phase < PHASES; phase++) run_phase(phase);
         $display("end %0d", PHASES);
         $finish(0);
