@@ -5,8 +5,9 @@ SETTING ?= $(CHANNEL)
 FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells crossings signoff figures layout layout-figure clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +56,12 @@ lint:
 	yosys -q -p "read_slang rtl/*.sv --top byte_logic; hierarchy -check -top byte_logic; synth -top byte_logic; check -assert"
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
+
+# standard cells after a Yosys mapping to the kit's typical Liberty, each top flattened
+cells:
+	@for top in byte_ctrl "tx_gearbox -G LANES=10" rx_gearbox byte_logic; do \
+	  yosys -p "read_slang rtl/*.sv --top $$top; synth -top $${top%% *} -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY)" \
+	  | grep -E "^=== |cells$$|dfrbpq"; done
 
 crossings:
 	$(PYTHON) benches/crossings.py

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Logic bench: byte_ctrl in Icarus with its ZQ and Vref loops closed around the model.
+"""Logic bench: byte_ctrl in Icarus with its ZQ and Vref loops closed around the model, and the
+gearboxes end to end.
 
 The tables that the testbench reads (comparator decisions, word errors per Vref code, the
 PRBS7 word period) are written by this script in the same run, from model/zq_loop.py, an

@@ -11,7 +11,7 @@ offset fixed at design time stays good over the corners. A 100 MHz controller (`
 calibrates the legs against an external 240 ohm resistor, trains Vref and checks PRBS traffic.
 
 ```
- bench gearbox ─4 × 400 Mb/s─► ser_mux2 ×2 (400 MHz) ─► ser_mux2 (800 MHz) ─► predriver ×5 ─► drv_leg ×5 ─► pad_esd ═╗
+ tx_gearbox ───4 × 400 Mb/s─► ser_mux2 ×2 (400 MHz) ─► ser_mux2 (800 MHz) ─► predriver ×5 ─► drv_leg ×5 ─► pad_esd ═╗
                                                                                                                    ║ 3 coupled lines
  ODT codes ─► predriver ×5 (d high) ─► drv_leg ×5 ──┬── pad_esd ◄═══════════════════════════════════════════════════╝
  vref_dac ──────────── vref ────────────────────────┤
@@ -20,6 +20,7 @@ calibrates the legs against an external 240 ohm resistor, trains Vref and checks
                                             cml_bias (replica) ─┘
  ZQ pin (240 ohm to VDDQ) ─► drv_leg pull-down, replica pull-up ─► zq_comp (StrongARM + SR latch) ─► byte_ctrl
  byte_ctrl (100 MHz): registers, bring-up sequencer, zq_cal, vref_train, 8 PRBS7 generators and checkers
+ byte_logic: byte_ctrl, tx_gearbox (words to the ten serializers' d0 to d3 on ck400), rx_gearbox (q_rise, q_fall on dqs to words on clk)
 ```
 
 ## Bring-up
@@ -124,8 +125,8 @@ Calibration, comparators and logic:
 | slicer offset sigma, rise / fall | 6.4 / 6.6 mV | 6.4 / 6.3 mV | 7.0 / 7.0 mV | | sampler extracted (`offset`) |
 | slicer memory (threshold after a high decision less after a low one), mean and worst, rise / fall | 0.4, 1.0 / -0.1, -0.5 mV | -3.3, -6.5 / -2.7, -7.0 mV | 1.1, 2.0 / -0.4, -1.0 mV | | sampler extracted (`offset`) |
 | unsettled reads in the offset search, of 30 samples | 0 | 1 | 0 | one a slicer and run | sampler extracted (`offset`) |
-| logic bench: checks, failures, open ZQ flagged | 148, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`logic`) |
-| reset test: unknown output bits of those checked | 0 of 185 | | | 0 | Icarus (`reset`) |
+| logic bench: checks, failures, open ZQ flagged | 360, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`signoff sim signoff/virefbyte.toml logic --corner tt`) |
+| reset test on `byte_logic`: unknown output bits of those checked | 0 of 96 | | | 0 | Icarus (`signoff sim signoff/virefbyte.toml reset --corner tt`) |
 
 The model (`model`, block runs at the corner with the sampler extracted, the rest model):
 
@@ -308,9 +309,77 @@ and a setting change, an open and a shorted ZQ resistor, a pull-up with no cross
 crossings at codes 0/1 and 62/63, a stopped strobe, streams stuck at 0 and at 1, no passing Vref
 code, a short setting where every code passes, and register access. It writes
 `training_trace.csv` (Vref code against errors, and the ZQ search steps) to its run folder.
-`make reset` holds every output bit of `byte_ctrl` to a known value after reset with its
-analog-facing inputs unknown. `make lint` runs `verilator --lint-only -Wall` and a Yosys read
-(`read_slang`, `hierarchy -check`, `synth`, `check -assert`).
+The logic bench also runs the gearboxes end to end (`benches/sv/tb_gearbox.sv`, described
+below). `make reset` holds every output bit of `byte_logic` to a known value in reset, after it
+and during register reads, with `zq_out`, `q_rise` and `q_fall` unknown and both fast clocks
+running. `make lint` runs `verilator --lint-only -Wall` and a Yosys read (`read_slang`,
+`hierarchy -check`, `synth`, `check -assert`) on `byte_logic` and on `byte_ctrl`, which the
+register-level testbenches still use as their top. `make cells` maps each top to the kit's typical
+Liberty with Yosys and prints its cell count.
+
+### Gearboxes
+
+`byte_logic` is the top that goes through the OpenROAD flow. It holds `byte_ctrl`, the transmit
+gearbox `tx_gearbox` (ten lanes: eight DQs, then the strobe's true and complement lanes) and the
+receive gearbox `rx_gearbox` for the eight DQs. The strobe lanes send 16'h5555 and 16'hAAAA while
+`strobe_en` is set and a steady differential low (0 and 16'hFFFF) otherwise. `strobe_en` passes
+through one flop first, which lines the strobe up with the first PRBS7 word.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `clk`, `rst_n`, register port, analog controls | | | as `byte_ctrl` |
+| `ck400` | in | 1 | 400 MHz from the source of `clk`, rising edges on those of `clk` |
+| `d` | out | 40 | serializer inputs, lane k's d0 to d3 in bits 4k to 4k+3 (DQ 0 to 7, strobe true 8, complement 9) |
+| `dqs` | in | 1 | the received strobe as a CMOS clock, rising as `ck_p` rises through `ck_n` |
+| `q_rise`, `q_fall` | in | 8, 8 | slicer decisions of DQ 0 to 7 |
+
+The transmit gearbox sends nibble n of a word (bits 4n to 4n+3 on d0 to d3) in the n-th ck400
+period of that word, from flops on the ck400 falling edge. A toggle flop on `clk` marks each
+word, and the ck400 side compares it with its own sample to find the first period. The clocks are
+synchronous, so that is a timed path and no synchroniser. Nibble 0 leaves on the ck400 falling
+edge 1.25 ns after the `clk` edge that launched the word, and the serializer takes its d0 and d1
+on the ck400 rising edge 2.5 ns after that `clk` edge. The path from the `byte_ctrl` flops
+through the nibble select to the `d` flops therefore has half a ck400 period.
+
+The receive gearbox retimes `q_rise` on the falling edge of `dqs` and `q_fall` on the rising
+edge, where both enter a 16-bit shift register per DQ. Word bit 2m is the m-th rise decision and
+bit 2m+1 the fall decision after it. Every eighth strobe period the eight registers are written
+into a four-entry FIFO together. The write pointer crosses to `clk` Gray-coded through two-flop
+synchronisers, counting quarter words, and the read pointer comes back the same way for the full
+flag. The read side starts once a quarter word more than the next word has arrived and then takes
+one word a cycle. That margin covers a synchroniser that resolves one cycle late, at a quarter
+word of latency. A word is taken 2.3 to 3.2 `clk` cycles after the `dqs` edge that writes it
+(at most 3.25 cycles), so the fourth entry is still free when the writer comes round. When the
+FIFO runs empty (strobe stopped) the read side holds its last word, which `prbs7_check` counts as
+an error in every cycle. No word alignment is sought, because the checker seeds itself from the
+received bits. The `dqs` domain resets with `rst_n` and leaves reset on its second rising edge.
+
+`tb_gearbox.sv` sends words (four DQs from xorshift, four PRBS7) through `tx_gearbox`, a
+behavioural serializer that takes d0 and d1 on the ck400 rising edge and d2 and d3 on the falling
+edge, a line, slicers with a 550 ps clock-to-q on a strobe launched a quarter strobe period after
+the data, and `rx_gearbox`. The line steps from 1.0 to 11.5 ns in 16 steps of 9/16 of a strobe
+period, which reaches every sixteenth of a strobe period and the whole `clk` period. At each step
+130 words a DQ must come back equal at one pair alignment and one a cycle, the FIFO must never
+drop a word, and after the strobe stops every word must be flagged by `prbs7_check`. Each bit
+returns 72 or 88 bit times (4.5 or 5.5 `clk` cycles) after its word entered `tx_gearbox`,
+constant within every step. `tests/test_gearbox_order.py` ties the bit order to the lane bench. It
+compares each d_i of `tx_gearbox` with what `tx_stimulus.serializer_drive` puts on d_i
+(`tx_stimulus.input_bits`), and feeds `rx_gearbox` with the rise and fall decisions that the
+lane's slicer parity (`lane.SLICER_PARITY`) gives. A pair of swapped inputs or a reversed word
+on either side fails it.
+
+| Top | Cells | Flops |
+|---|---|---|
+| `byte_ctrl` | 4,133 | 568 |
+| `tx_gearbox`, ten lanes | 252 | 44 |
+| `rx_gearbox` | 2,055 | 810 |
+| `byte_logic` | 6,451 | 1,418 |
+
+The cell counts are from `make cells` (Yosys `synth`, `dfflibmap` and `abc` on
+`sg13g2_stdcell_typ_1p20V_25C.lib`, flattened). The receive gearbox holds 512 flops of FIFO
+entries, 128 of shift register and 128 of output word. The tb_byte and tb_link testbenches stay
+on `byte_ctrl` with words, because a bit-level lane at 800 MHz through 60,000-cycle training runs
+would multiply the bench's run time.
 
 ### Crossed corners
 
@@ -345,7 +414,7 @@ every crossing.
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
 reason: the energy row and the planted circuit fault that comes with it, the OpenROAD flow, the
-datasheet, the gearboxes and the lane's CPU time (3.45 to 4.26 s a bit against 3). The strobe converter's duty stays open too. `clk_rise` is high for
+datasheet and the lane's CPU time (3.45 to 4.26 s a bit against 3). The strobe converter's duty stays open too. `clk_rise` is high for
 59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
 clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
@@ -391,7 +460,7 @@ tree).
 | Path | Contents |
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_tree`, `strobe_path`, and the lane's `rx_term_held` |
-| `rtl/` | `byte_ctrl` and its modules in SystemVerilog |
+| `rtl/` | `byte_logic`, `byte_ctrl`, the gearboxes and their modules in SystemVerilog |
 | `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
 | `layout/` | the sampler's klayout.db script and its picture |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
