@@ -113,6 +113,9 @@ module rx_gearbox (
     end
 
     // FIFO read
+    // dqs and clk are asynchronous to the flow. An entry is read at least two clk cycles after
+    // it was written, and each Gray pointer bus needs its skew kept under 2.5 ns, the time
+    // between two of its changes.
     for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : g_write_sync
         sync2 u_sync (
             .clk   (clk),

@@ -47,6 +47,8 @@ module tx_gearbox #(
     end
 
     // nibble launch
+    // The serializer latches d2 and d3 on the same falling edge that launches the next nibble,
+    // so their hold there is this flop's clock-to-q against the serializer's clock delay.
     always_ff @(negedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
             d <= '0;

@@ -69,3 +69,12 @@ def test_alignment_rejects_a_swapped_pair():
     swapped = [stream[index ^ 1] for index in range(32)]
     assert alignment(stream[4:36], stream) == [4]
     assert alignment(swapped, stream) == []
+
+
+def test_printout_out_of_order_is_refused():
+    with pytest.raises(icarus.IcarusError):
+        icarus.parse("nibble 0 a\nnibble 2 b\n")
+    with pytest.raises(icarus.IcarusError):
+        icarus.parse("rx_word 3 1 00ff\n")
+    record = icarus.parse("nibble 0 a\nrx_word 3 0 00ff\nend 1\n")
+    assert record["nibbles"] == [10] and record["rx"] == {3: [0xFF]}

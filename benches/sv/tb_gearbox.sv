@@ -1,6 +1,6 @@
 // Gearboxes end to end: tx_gearbox, a behavioural serializer, a line, slicers on a strobe sent
-// with the data, and rx_gearbox. The line delay steps through phases that cover every eighth of
-// a strobe period and the whole clk period. At each phase the words must come back equal (at
+// with the data, and rx_gearbox. The line delay steps through phases that cover every sixteenth
+// of a strobe period and the whole clk period. At each phase the words must come back equal (at
 // one fixed pair alignment), in order, one a cycle, and a stopped strobe must leave words that
 // prbs7_check flags.
 `timescale 1ns / 1fs
