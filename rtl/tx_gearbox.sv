@@ -1,9 +1,10 @@
 // Transmit gearbox: every 100 MHz word leaves as four nibbles, one per ck400 period, on the
 // inputs of its lane's serializer (bits 4n to 4n+3 of the word on d0 to d3 in the n-th period).
 // A toggle flop on clk marks each word, the ck400 domain times it in and keeps a two-bit phase
-// that picks the nibble, and flops on the ck400 falling edge launch all four inputs together.
-// Nibble 0 is launched on the ck400 falling edge half a ck400 period (1.25 ns) after the clk
-// edge that launched the word, so the words must come straight from clk flops.
+// that picks the nibble. The serializer takes d0 and d1 at the ck400 rising edge and d2 and d3 at
+// the falling edge, so each pair is launched half a period ahead of its own edge: d0 and d1 on
+// the falling edge 1.25 ns after the clk edge that launched the word (the words must come
+// straight from clk flops), and d2 and d3 of the same nibble on the rising edge after it.
 module tx_gearbox #(
     parameter int LANES = 10
 ) (
@@ -19,6 +20,9 @@ module tx_gearbox #(
     logic       first;
     logic [1:0] phase;
     logic [1:0] select;
+    logic [2*LANES-1:0] lower;
+    logic [2*LANES-1:0] upper;
+    logic [2*LANES-1:0] upper_out;
 
     // word marker
     always_ff @(posedge clk or negedge rst_n) begin
@@ -46,17 +50,30 @@ module tx_gearbox #(
         end
     end
 
-    // nibble launch
-    // The serializer latches d2 and d3 on the same falling edge that launches the next nibble,
-    // so their hold there is this flop's clock-to-q against the serializer's clock delay.
+    // nibble launch: d0 and d1 with a held copy of d2 and d3 on the falling edge
     always_ff @(negedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
-            d <= '0;
+            lower <= '0;
+            upper <= '0;
         end else begin
             for (int lane = 0; lane < LANES; lane++) begin
-                d[4 * lane +: 4] <= words[16 * lane + 4 * select +: 4];
+                lower[2 * lane +: 2] <= words[16 * lane + 4 * select +: 2];
+                upper[2 * lane +: 2] <= words[16 * lane + 4 * select + 2 +: 2];
             end
         end
+    end
+
+    // d2 and d3 half a period later, so they change in the middle of the serializer's high phase
+    always_ff @(posedge ck400 or negedge rst_n) begin
+        if (!rst_n) begin
+            upper_out <= '0;
+        end else begin
+            upper_out <= upper;
+        end
+    end
+
+    for (genvar lane = 0; lane < LANES; lane++) begin : g_lane
+        assign d[4 * lane +: 4] = {upper_out[2 * lane +: 2], lower[2 * lane +: 2]};
     end
 
 endmodule

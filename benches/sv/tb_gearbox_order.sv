@@ -1,6 +1,6 @@
 // Bit order of the gearboxes against the lane bench's stimulus: one tx_gearbox lane fed with
-// the words of tx_words.mem, its inputs read on every ck400 rising edge from the first one after
-// word 0 is launched, and rx_gearbox fed with slicer decisions from q_rise.mem and q_fall.mem
+// the words of tx_words.mem, its inputs read as the serializer takes them (d0 and d1 on every ck400
+// rising edge from the first one after word 0 is launched, d2 and d3 on the falling edge after it), and rx_gearbox fed with slicer decisions from q_rise.mem and q_fall.mem
 // (bit k of a line is DQ k), its words printed as the clk side takes them
 `timescale 1ns / 1ps
 module tb_gearbox_order;
@@ -15,6 +15,8 @@ module tb_gearbox_order;
     logic         dqs = 1'b0;
     logic [15:0]  tx_word = '0;
     logic [3:0]   d;
+    logic [1:0]   low_pair;
+    logic         low_taken = 1'b0;
     logic [7:0]   q_rise = '0;
     logic [7:0]   q_fall = '0;
     logic [127:0] rx_words;
@@ -62,8 +64,16 @@ module tb_gearbox_order;
 
     always @(posedge ck400) begin
         if (nibble >= 0 && nibble < 4 * word_count) begin
-            $display("nibble %0d %h", nibble, d);
+            low_pair <= d[1:0];
+            low_taken <= 1'b1;
+        end
+    end
+
+    always @(negedge ck400) begin
+        if (low_taken) begin
+            $display("nibble %0d %h", nibble, {d[3:2], low_pair});
             nibble <= nibble + 1;
+            low_taken <= 1'b0;
         end
     end
 

@@ -334,12 +334,15 @@ through one flop first, which lines the strobe up with the first PRBS7 word.
 | `q_rise`, `q_fall` | in | 8, 8 | slicer decisions of DQ 0 to 7 |
 
 The transmit gearbox sends nibble n of a word (bits 4n to 4n+3 on d0 to d3) in the n-th ck400
-period of that word, from flops on the ck400 falling edge. A toggle flop on `clk` marks each
-word, and the ck400 side compares it with its own sample to find the first period. The clocks are
-synchronous, so that is a timed path and no synchroniser. Nibble 0 leaves on the ck400 falling
-edge 1.25 ns after the `clk` edge that launched the word, and the serializer takes its d0 and d1
-on the ck400 rising edge 2.5 ns after that `clk` edge. The path from the `byte_ctrl` flops
-through the nibble select to the `d` flops therefore has half a ck400 period.
+period of that word. The serializer's first stage takes d0 and d1 at the ck400 rising edge and
+d2 and d3 at the falling edge, so each pair is launched half a period ahead of its own edge: d0
+and d1 from flops on the falling edge, d2 and d3 of the same nibble from flops on the rising edge
+after it. Every input then changes half a ck400 period away from the edge that takes it. A toggle
+flop on `clk` marks each word, and the ck400 side compares it with its own sample to find the
+first period. The clocks are synchronous, so that is a timed path and no synchroniser. Nibble 0's
+d0 and d1 leave on the ck400 falling edge 1.25 ns after the `clk` edge that launched the word,
+and the serializer takes them on the rising edge 2.5 ns after that `clk` edge. The path from the
+`byte_ctrl` flops through the nibble select to those flops therefore has half a ck400 period.
 
 The receive gearbox retimes `q_rise` on the falling edge of `dqs` and `q_fall` on the rising
 edge, where both enter a 16-bit shift register per DQ. Word bit 2m is the m-th rise decision and
@@ -371,9 +374,9 @@ on either side fails it.
 | Top | Cells | Flops |
 |---|---|---|
 | `byte_ctrl` | 4,133 | 568 |
-| `tx_gearbox`, ten lanes | 252 | 44 |
+| `tx_gearbox`, ten lanes | 272 | 64 |
 | `rx_gearbox` | 2,055 | 810 |
-| `byte_logic` | 6,451 | 1,418 |
+| `byte_logic` | 6,456 | 1,437 |
 
 The cell counts are from `make cells` (Yosys `synth`, `dfflibmap` and `abc` on
 `sg13g2_stdcell_typ_1p20V_25C.lib`, flattened). The receive gearbox holds 512 flops of FIFO
