@@ -6,8 +6,9 @@ FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure datasheet clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells crossings signoff figures layout layout-figure datasheet clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -50,9 +51,18 @@ train:
 reset:
 	signoff sim $(CONFIG) reset --corner tt
 
+# byte_logic is the placed top; byte_ctrl stays a top of its own for the logic bench
 lint:
+	verilator --lint-only -Wall rtl/*.sv --top-module byte_logic
+	yosys -q -p "read_slang rtl/*.sv --top byte_logic; hierarchy -check -top byte_logic; synth -top byte_logic; check -assert"
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
+
+# standard cells after a Yosys mapping to the kit's typical Liberty, each top flattened
+cells:
+	@for top in byte_ctrl "tx_gearbox -G LANES=10" rx_gearbox byte_logic; do \
+	  yosys -p "read_slang rtl/*.sv --top $$top; synth -top $${top%% *} -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY)" \
+	  | grep -E "^=== |cells$$|dfrbpq"; done
 
 crossings:
 	$(PYTHON) benches/crossings.py
