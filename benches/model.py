@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks as block_runs, lane, ngspice, tx_stimulus  # noqa: E402
+from benches import blocks as block_runs, energy, lane, ngspice, tx_stimulus  # noqa: E402
 from model import bits as bitstream, budget, eye as eyes, lane_model  # noqa: E402
 
 UI = lane_model.UI
@@ -63,6 +63,32 @@ def byte_table(results, channel_name, setting, temperature):
         print("dq%d_bathtub_ui = %.3f" % (dq, timing["bathtub_s"] / UI))
         print("dq%d_timing_margin_ui = %.3f" % (dq, timing["margin_s"] / UI))
         print("dq%d_ber_log10 = %.1f" % (dq, timing["ber_log10"]))
+
+
+def print_energy(spent, vref_code):
+    parts = spent["parts"]
+    groups = {
+        "tx": ("tx_vdd", "tx_vddq"),
+        "channel_odt": ("channel_odt_vdd", "channel_odt_vddq"),
+        "rx": ("rx_vdd", "rx_vddq"),
+        "strobe_share": ("strobe_tx_vdd", "strobe_tx_vddq", "strobe_path_vdd"),
+    }
+    print("energy_pj_per_bit = %.3f" % (spent["total"] * 1e12))
+    for group, names in groups.items():
+        print("energy_%s_pj = %.3f" % (group, sum(parts[name] for name in names) * 1e12))
+    for name, value in parts.items():
+        print("energy_%s_pj = %.3f" % (name, value * 1e12))
+    for supply in ("vdd", "vddq"):
+        print("energy_%s_pj = %.3f" % (supply, sum(value for name, value in parts.items()
+                                                   if name.endswith("_" + supply)) * 1e12))
+    print("energy_tx_clock_pj = %.3f" % (spent["tx_clock"] * 1e12))
+    print("energy_strobe_clock_pj = %.3f" % (spent["strobe_clock"] * 1e12))
+    print("energy_gearbox_drive_pj = %.3f" % (spent["gearbox_drive"] * 1e12))
+    print("energy_vref_code = %d" % vref_code)
+    for run, count in spent["bits"].items():
+        print("energy_%s_bits = %d" % (run, count))
+    for run, seconds in spent["cpu_s"].items():
+        print("energy_%s_cpu_s = %.1f" % (run, seconds))
 
 
 def main():
@@ -152,6 +178,14 @@ def main():
     print("dr6_vref_code = %d" % weak_code)
     print("dr6_eye_height_mv = %.1f" % (weak.height * 1e3))
     print("dr6_eye_width_ui = %.3f" % weak.width_ui)
+
+    # energy per bit, short setting, supply charge of each block on transistors
+    energy_cpu = ngspice.cpu_seconds()
+    short_vref = vref_nearest(results["vref_levels_v"], (short.far_low + short.far_high) / 2)
+    spent = energy.measure(corner, folder, {"pd_code": results["pd_code"], "pu_code": results["pu_code"]},
+                           short_vref, (short.far_low, short.far_high))
+    print_energy(spent, short_vref)
+    print("energy_cpu_s = %.1f" % (ngspice.cpu_seconds() - energy_cpu))
 
     if pda_channel is not None:
         byte_table(results, pda_channel, pda_setting, corner.temp)
