@@ -17,13 +17,14 @@ SHORT_MM = channel.SHORT_MM
 SAMPLERS = 8
 
 # Bits after the pad's bit 0 that are left out as start-up, and the bits counted after them.
-# The DQ and receive runs count a whole PRBS7 period, so the ones density and the transition
-# density are exactly those of the pattern. The strobe is periodic and needs only a few periods.
+# 64 PRBS7 bits from seed 0x7F put the DQ path within 3.6 % of a whole 127-bit period, whose
+# ones and transitions are 64 of 127. The receive side moves by under 2 % between 32 and 64 bits
+# and between seeds, and the strobe is periodic.
 SKIP_BITS = 8
 DATA_BITS = 64
 DATA_STATE = 0x7F
 RX_BITS = 32
-STROBE_BITS = 16
+STROBE_BITS = 8
 
 # Each strobe_tree output drives eight samplers' clock inputs. The DQ's own sampler is in the
 # receive run, so here each is its clock input capacitance (extracted, AC at 800 MHz).
@@ -36,8 +37,9 @@ PAD_EDGE = 50e-12
 CLOCK_EDGE = 80e-12
 MAX_STEP = 40e-12
 
-# The ODT predrivers never switch, so the far pads hold their leg gates at the driven levels.
-RX_TERM = "rx_term_held"
+# The DQ's far pad runs with its ODT predrivers. The strobe pads hold their ODT leg gates at
+# the levels those predrivers drive, which saves CPU, because the predrivers never switch.
+RX_TERM = {"dq": "rx_term", "dqs": "rx_term_held", "strobe": "rx_term_held"}
 
 
 def supply_energy(time_axis, current, volts, start, bits, unit_interval=UI):
@@ -136,7 +138,7 @@ def tx_deck(corner, folder, codes, data, name):
     text = [
         "* %s transmit path energy, short channel and setting, corner %s" % (name, corner.name),
         corner.includes() + '.include "%s"' % ngspice.STDCELLS,
-        parents(["tx_dq", RX_TERM]).rstrip(),
+        parents(["tx_dq", RX_TERM[name]]).rstrip(),
         channel.ladder_subckt("line", 1, SHORT_MM),
         supply_lines(TX_SOURCES),
         transmit,
@@ -219,7 +221,7 @@ def strobe_deck(corner, folder, codes, count, levels):
     text = [
         "* strobe path energy, short setting, corner %s" % corner.name,
         corner.includes().rstrip(),
-        parents([RX_TERM, "strobe_tree", "strobe_path"]).rstrip(),
+        parents([RX_TERM["strobe"], "strobe_tree", "strobe_path"]).rstrip(),
         supply_lines(STROBE_SOURCES),
         pad_source("dqs_t", "dqs_t", true_bits, t_bit0, low, high),
         pad_source("dqs_c", "dqs_c", [1 - bit for bit in true_bits], t_bit0, low, high),
