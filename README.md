@@ -141,6 +141,7 @@ The model (`model`, block runs at the corner with the sampler extracted, the res
 | BER estimate at the sampling point with that offset, log10 | -600 | -523 | -649 | |
 | driver pad edges 20-80 %, rise / fall | 52.4 / 45.3 ps | 68.6 / 54.3 ps | 41.0 / 42.3 ps | |
 | driver pad capacitance (pad, ESD and five legs) | 844 fF | 841 fF | 858 fF | |
+| energy per bit, short setting, DQ path and one eighth of the strobe path (transistors, sampler extracted, see Energy) | 5.186 pJ | 4.623 pJ | 5.832 pJ | 10 pJ or less at tt (stretch 6) |
 
 The model takes each slicer's nominal offset from a run without mismatch and its random part as
 the 35 mV bound that the offset rows hold at 3 sigma. The BER estimate and the timing margin assume
@@ -294,6 +295,79 @@ the far-end crosstalk (about 18.6 mV a neighbour in the short setting, model) la
 victim's edges and not at the sampling point. The run took 857 CPU seconds in ngspice (3.15 s a
 bit) beside two other runs on the machine.
 
+### Energy
+
+The model bench ends with four supply-charge runs on transistors at its corner, in the short
+setting (5 mm channel, one ODT leg at the far end) and at the codes of its own leg sweep. Every
+block sits on its own vdd and vddq sources, and the energy of a source is its current integrated
+over whole bits after start-up, times its voltage, divided by the bits (`benches/energy.py`,
+tests in `tests/test_energy.py`). The ODT predrivers of the DQ's far pad are simulated, while
+the strobe pads hold their ODT leg gates as in the lane's held form, because those predrivers
+never switch.
+
+| Run | Blocks | Bits counted after 8 of start-up |
+|---|---|---|
+| DQ transmit | `tx_dq` with its bench clock buffers, the 5 mm line, the far pad with its ODT (`rx_term`) | 64, PRBS7 from seed 0x7F |
+| strobe transmit | the same sending 1010, far pad in held form | 8 |
+| receive | the DQ's sampler (extracted) and its own `vref_dac` at the short setting's code, with ideal sources for the far pad waveform and a CML strobe from vdd to two thirds of vdd | 32 |
+| strobe path | `strobe_path` (pads, `cml_bias`, `strobe_rx`, `strobe_buf`, tree) with eight samplers' clock inputs at 9.4 fF each, its pads driven at the short setting's levels | 8 |
+
+We count the kit buffers that drive `ck400`, `ck800` and their complements, because they stand
+for the transmitters' clock drivers. The buffers on the four data inputs stand for the transmit
+gearbox, which is not part of the path, so they are printed (`energy_gearbox_drive_pj`) but not
+counted. One strobe transmitter is simulated and counted twice, since DQS_c sends the same
+pattern one bit later. In the strobe path run the ODT legs draw from the ideal pad sources, so
+their current is counted at the far end of the strobe transmit run instead. The sampler's clock
+inputs take their charge from `strobe_buf`, whose current is set by its tail, so the ideal clock
+sources of the receive run leave out nothing that the strobe path run does not count. The
+kickback current into the far pad is left out.
+
+Energy per bit, short setting (schematic with the sampler extracted, `make model CORNER=...` on
+this tree, one run a corner):
+
+| Share | tt | ss | ff |
+|---|---|---|---|
+| DQ transmitter: serializer, clock drivers and predrivers (vdd) | 0.996 pJ | 0.902 pJ | 1.089 pJ |
+| DQ transmitter: legs and pad (vddq) | 0.588 pJ | 0.518 pJ | 0.675 pJ |
+| far pad and ODT, which carries the POD DC current (vddq) | 1.660 pJ | 1.510 pJ | 1.853 pJ |
+| sampler (vdd) | 0.575 pJ | 0.471 pJ | 0.680 pJ |
+| `vref_dac` (vddq) | 0.014 pJ | 0.011 pJ | 0.017 pJ |
+| one eighth of both strobe transmitters and their far pads, vdd / vddq | 0.448 / 0.688 pJ | 0.412 / 0.623 pJ | 0.483 / 0.764 pJ |
+| one eighth of the strobe path (vdd) | 0.218 pJ | 0.175 pJ | 0.270 pJ |
+| total (`energy_pj_per_bit`), of it vdd / vddq | 5.186 pJ, 2.236 / 2.950 | 4.623 pJ, 1.960 / 2.662 | 5.832 pJ, 2.522 / 3.309 |
+| of which clock drivers, DQ / strobe share | 0.124 / 0.031 pJ | 0.108 / 0.027 pJ | 0.142 / 0.036 pJ |
+| CPU time of the energy runs | 96.4 s | 82.7 s | 122.1 s |
+
+The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
+in the total, the last a reverse current of about 1 uA at ff that was not traced. The whole model
+bench took 331.8, 322.1 and 387.5 CPU seconds at tt, ss and ff, against 262.5 s at tt before the
+energy runs were added.
+
+The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at every corner. The plan
+estimated 3.4 pJ. The POD DC current is close to it (1.66 against 1.48 pJ), a little above
+because the short ODT leg calibrates to 226.5 ohm at tt and the 64 counted bits hold 36 zeros.
+The rest is above the plan for three reasons. The two pads and the line carry about 2.4 pF
+rather than the 1 pF assumed (0.84 pF a pad, see the design notes), and the five predrivers
+alone were already known at 0.68 pJ against 0.35 pJ. The sampler's CML-to-CMOS converter has
+constant-gm tails that draw current all the time, which is the likely reason for 0.58 pJ against
+the 0.15 pJ planned for sampler and ladder (the sampler's current was not split further). The
+strobe transmitters switch every bit and each strobe line is low half the time, so each
+transmitter spends about 4.5 pJ a bit and the two of them add 1.14 pJ a DQ.
+
+The count of 64 bits was checked at tt against a whole PRBS7 period of 127 bits and against two
+other seeds (far pad held, same time step). The DQ transmit run gave 3.130 pJ over 127 bits and
+3.243, 3.192 and 3.122 pJ over 64 bits from seeds 0x7F, 0x4B and 0x35, so the total moves by at
+most 0.11 pJ (2 %). The receive run moved by under 2 % from 32 to 64 bits and between seeds. A
+40 ps time step gives the same figures as 10 ps within 0.2 % at 20 % less CPU.
+
+The planted circuit fault `tests/faults/odt_leg_gates_crossed.patch` crosses the pull-up and
+pull-down gate buses of ODT legs 1 to 4 in `rx_term`. These legs are disabled in the short
+setting, and their predriver then holds the levels that turn every finger on, about 36 ohm to
+each rail. By hand the far pad draws 14.2 to 22.1 mA from vddq and the near pull-up another
+6.9 mA in a high bit, about 26 mW, so the total should rise by about 14.6 pJ to some 19.8 pJ a
+bit. The model bench at tt with the patch applied to a copy of this tree gives 18.96 pJ a bit
+(13.92 pJ at the far pad), against the limit of 10.
+
 ### Logic
 
 `make train` runs the logic bench: SystemVerilog testbenches in Icarus (`benches/sv/`) around
@@ -344,7 +418,7 @@ every crossing.
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason: the energy row and the planted circuit fault that comes with it, the OpenROAD flow, the
+reason: the OpenROAD flow, the
 datasheet, the gearboxes and the lane's CPU time (3.45 to 4.26 s a bit against 3). The strobe converter's duty stays open too. `clk_rise` is high for
 59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
