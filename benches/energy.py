@@ -298,5 +298,6 @@ def measure(corner, folder, codes, vref_code, levels):
         "strobe_clock": share * dqs["clk_tx"],
         "gearbox_drive": dq["data_tx"],
         "bits": {"dq": DATA_BITS, "strobe": STROBE_BITS, "rx": RX_BITS},
+        "bits_simulated": {"dq": len(data), "strobe": len(pattern), "rx": bits_for(RX_BITS)},
         "cpu_s": {"dq": dq_cpu, "strobe_tx": dqs_cpu, "rx": rx_cpu, "strobe_path": path_cpu},
     }

@@ -87,6 +87,7 @@ def print_energy(spent, vref_code):
     print("energy_vref_code = %d" % vref_code)
     for run, count in spent["bits"].items():
         print("energy_%s_bits = %d" % (run, count))
+        print("energy_%s_bits_simulated = %d" % (run, spent["bits_simulated"][run]))
     for run, seconds in spent["cpu_s"].items():
         print("energy_%s_cpu_s = %.1f" % (run, seconds))
 

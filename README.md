@@ -336,12 +336,14 @@ this tree, one run a corner):
 | one eighth of the strobe path (vdd) | 0.218 pJ | 0.175 pJ | 0.270 pJ |
 | total (`energy_pj_per_bit`), of it vdd / vddq | 5.186 pJ, 2.236 / 2.950 | 4.623 pJ, 1.960 / 2.662 | 5.832 pJ, 2.522 / 3.309 |
 | of which clock drivers, DQ / strobe share | 0.124 / 0.031 pJ | 0.108 / 0.027 pJ | 0.142 / 0.036 pJ |
-| CPU time of the energy runs | 96.4 s | 82.7 s | 122.1 s |
+| CPU time of the energy runs | 78.2 s | 82.7 s | 122.1 s |
 
 The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
 in the total, the last a reverse current of about 1 uA at ff that was not traced. The whole model
-bench took 331.8, 322.1 and 387.5 CPU seconds at tt, ss and ff, against 262.5 s at tt before the
-energy runs were added.
+bench took 266.4, 322.1 and 387.5 CPU seconds at tt, ss and ff, against 262.5 s at tt before the
+energy runs were added. The tt figures are from a later run of the same tree that also prints the
+bits simulated (76, 20 and 44); an earlier tt run beside another bench gave the same energies in
+96.4 CPU seconds.
 
 The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at every corner. The plan
 estimated 3.4 pJ. The POD DC current is close to it (1.66 against 1.48 pJ), a little above
