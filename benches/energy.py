@@ -12,7 +12,6 @@ from benches import ngspice, tx_stimulus  # noqa: E402
 from model import bits as bitstream, channel  # noqa: E402
 
 UI = tx_stimulus.UI
-PERIOD = 2 * UI
 SHORT_MM = channel.SHORT_MM
 SAMPLERS = 8
 
@@ -109,12 +108,12 @@ def control(stop, sources, table):
     ])
 
 
-def transmitter(name, prefix, bits, codes, pad, supply, start=0.0):
+def transmitter(name, prefix, bits, codes, pad, supply):
     """tx_dq with its bench drive: clocks buffered from clk_SUPPLY, data inputs from data_SUPPLY."""
     nodes = {key: "%s_%s" % (prefix, key) for key in tx_stimulus.KEYS}
-    clocks, t_bit0 = tx_stimulus.serializer_drive("c" + prefix, bits, nodes, start=start,
+    clocks, t_bit0 = tx_stimulus.serializer_drive("c" + prefix, bits, nodes,
                                                   vdd="clk_" + supply, keys=tx_stimulus.CLOCKS)
-    inputs, _ = tx_stimulus.serializer_drive("d" + prefix, bits, nodes, start=start,
+    inputs, _ = tx_stimulus.serializer_drive("d" + prefix, bits, nodes,
                                              vdd="data_" + supply, keys=tx_stimulus.INPUTS)
     instance = ("x%s %s %s %s %s %s %s vddq_%s vss tx_dq"
                 % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), supply,
