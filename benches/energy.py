@@ -152,15 +152,26 @@ def tx_deck(corner, folder, codes, data, name):
 
 RX_SOURCES = ("rx", "vddq_dac")
 
+# source impedances of the stimulus: the line seen from its far end, and strobe_buf's rppd load
+LINE_OHMS = 50.0
+CML_OHMS = 420.0
+ODT_SHORT_OHMS = 240.0
 
-def pad_source(name, node, bits, t_bit0, low, high):
+
+def open_level(level, vddq):
+    """Source level behind LINE_OHMS that one short-setting ODT leg to vddq pulls to level."""
+    return level - LINE_OHMS * (vddq - level) / ODT_SHORT_OHMS
+
+
+def pad_source(name, node, bits, t_bit0, low, high, ohms=LINE_OHMS):
+    """A PWL source at low and high behind ohms, its edges at the bit boundaries."""
     points = ["0 %.4f" % (high if bits[0] else low)]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             begin = t_bit0 + index * UI - PAD_EDGE / 2
             before, after = (high, low) if bits[index - 1] else (low, high)
             points.append("%.4e %.4f %.4e %.4f" % (begin, before, begin + PAD_EDGE, after))
-    return "v%s %s 0 pwl(%s)" % (name, node, " ".join(points))
+    return "v%s %s_source 0 pwl(%s)\nr%s %s_source %s %g" % (name, node, " ".join(points), name, node, node, ohms)
 
 
 def clock_sources(first_rise, stop, high, low):
@@ -175,7 +186,8 @@ def clock_sources(first_rise, stop, high, low):
             waves[node].append("%.4e %.4f %.4e %.4f" % (begin, before, begin + CLOCK_EDGE, after))
         edge += UI
         rising = not rising
-    return "\n".join("v%s %s 0 pwl(%s)" % (node, node, " ".join(points)) for node, points in waves.items())
+    return "\n".join("v%s %s_source 0 pwl(%s)\nr%s %s_source %s %g" % (node, node, " ".join(points), node, node, node, CML_OHMS)
+                     for node, points in waves.items())
 
 
 def rx_deck(corner, folder, data, levels, vref_code, clock_levels):
@@ -188,7 +200,7 @@ def rx_deck(corner, folder, data, levels, vref_code, clock_levels):
         corner.includes().rstrip(),
         supply_lines(RX_SOURCES),
         "",
-        "* far pad and strobe, ideal, at the short setting's levels and the CML swing",
+        "* far pad behind the line's impedance, strobe behind strobe_buf's load resistor",
         pad_source("pad", "in", data, t_bit0, low, high),
         clock_sources(t_bit0 + UI / 2, stop, *clock_levels),
         "",
@@ -213,6 +225,7 @@ def strobe_deck(corner, folder, codes, count, levels):
     current from those sources; the transmit runs count that current at the far end.
     """
     low, high = levels
+    open_low, open_high = (open_level(level, corner.vdd) for level in levels)
     t_bit0 = 1e-9
     stop = t_bit0 + (count + 1) * UI
     true_bits = [1 - (index % 2) for index in range(count)]
@@ -222,8 +235,8 @@ def strobe_deck(corner, folder, codes, count, levels):
         corner.includes().rstrip(),
         parents([RX_TERM["strobe"], "strobe_tree", "strobe_path"]).rstrip(),
         supply_lines(STROBE_SOURCES),
-        pad_source("dqs_t", "dqs_t", true_bits, t_bit0, low, high),
-        pad_source("dqs_c", "dqs_c", [1 - bit for bit in true_bits], t_bit0, low, high),
+        pad_source("dqs_t", "dqs_t", true_bits, t_bit0, open_low, open_high),
+        pad_source("dqs_c", "dqs_c", [1 - bit for bit in true_bits], t_bit0, open_low, open_high),
         "xpath dqs_t dqs_c path path vss %s ck_p ck_n path vddq_path vss strobe_path"
         % tie(codes["pu_code"], 6, "path"),
         "cload_p ck_p vss %.1ff" % load,

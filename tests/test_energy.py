@@ -124,3 +124,13 @@ def test_receive_clock_alternates_each_bit():
     ck_p = text.splitlines()[0]
     levels = [float(word) for word in ck_p.split("(")[1].rstrip(")").split()[1::2]]
     assert levels[:5] == [0.8, 0.8, 1.2, 1.2, 0.8]
+
+
+def test_open_level_puts_the_pad_at_its_level_through_one_odt_leg():
+    vddq = 1.2
+    for level in (0.25, 0.9):
+        source = energy.open_level(level, vddq)
+        pad = source + (vddq - source) * energy.LINE_OHMS / (energy.LINE_OHMS + energy.ODT_SHORT_OHMS)
+        assert abs(pad - level) < 1e-12
+    assert energy.open_level(vddq, vddq) == vddq
+    assert abs(energy.open_level(0.25, vddq) - (0.25 - 50 * 0.95 / 240)) < 1e-12

@@ -310,16 +310,16 @@ never switch.
 |---|---|---|
 | DQ transmit | `tx_dq` with its bench clock buffers, the 5 mm line, the far pad with its ODT (`rx_term`) | 64, PRBS7 from seed 0x7F |
 | strobe transmit | the same sending 1010, far pad in held form | 8 |
-| receive | the DQ's sampler (extracted) and its own `vref_dac` at the short setting's code, with ideal sources for the far pad waveform and a CML strobe from vdd to two thirds of vdd | 32 |
-| strobe path | `strobe_path` (pads, `cml_bias`, `strobe_rx`, `strobe_buf`, tree) with eight samplers' clock inputs at 9.4 fF each, its pads driven at the short setting's levels | 8 |
+| receive | the DQ's sampler (extracted) and its own `vref_dac` at the short setting's code, the far pad waveform behind the line's 50 ohm and a CML strobe from vdd to two thirds of vdd behind strobe_buf's 420 ohm load | 32 |
+| strobe path | `strobe_path` (pads, `cml_bias`, `strobe_rx`, `strobe_buf`, tree) with eight samplers' clock inputs at 9.4 fF each, its pads driven behind 50 ohm to the short setting's levels | 8 |
 
 We count the kit buffers that drive `ck400`, `ck800` and their complements, because they stand
 for the transmitters' clock drivers. The buffers on the four data inputs stand for the transmit
 gearbox, which is not part of the path, so they are printed (`energy_gearbox_drive_pj`) but not
 counted. One strobe transmitter is simulated and counted twice, since DQS_c sends the same
-pattern one bit later. In the strobe path run the ODT legs draw from the ideal pad sources, so
+pattern one bit later. In the strobe path run the ODT legs draw from the pad sources, so
 their current is counted at the far end of the strobe transmit run instead. The sampler's clock
-inputs take their charge from `strobe_buf`, whose current is set by its tail, so the ideal clock
+inputs take their charge from `strobe_buf`, whose current is set by its tail, so the clock
 sources of the receive run leave out nothing that the strobe path run does not count. The
 kickback current into the far pad is left out.
 
