@@ -355,3 +355,46 @@ time-out sets ``zq_error`` (``make train``, cases ``zq_open`` and ``zq_short_to_
 zeros. The checker now seeds only from a word whose last seven bits are not all zero and which is
 not constant, checks the seed word against the recurrence, and adds one error for every constant
 word (cases ``strobe_stopped``, ``stuck_at_0``, ``stuck_at_1``).
+
+**The first word after a reset left out of order.** The transmit gearbox first aligned its nibble
+phase only from the registered copy of the word marker, so a reset released in the middle of a
+``clk`` cycle sent the first word's nibbles rotated (the order test saw nibble 0 as 0xb instead of
+0xd). The comparison of the marker with its ck400 sample now picks nibble 0 by itself in the first
+ck400 period, at about 120 cells more (``tests/test_gearbox_order.py``).
+
+**Four FIFO entries raced the writer at one strobe phase.** Starting the read a whole word late,
+to cover a synchroniser that resolves one cycle late, put a read up to four ``clk`` cycles after
+its write. The write pointer now counts quarter words and the read side waits for a quarter word
+more than the word it takes, so a read comes at most 3.25 cycles after its write and four entries
+hold at every phase (``make train``, gearbox case, 16 line delays).
+
+**d2 and d3 changed on the edge that latched them.** The first transmit gearbox launched all four
+serializer inputs on the ck400 falling edge, which is also the edge at which the first-stage
+``ser_mux2`` closes the latch on d2 and d3, so their hold was a flop's clock-to-q against the
+serializer's clock delay. d2 and d3 now leave from flops on the rising edge after the falling edge
+that launches d0 and d1, so every input changes half a ck400 period away from its own edge.
+
+**Two Icarus traps in the gearbox testbenches.** With ``rst_n`` low from time 0 and the strobe
+stopped, the ``dqs`` domain never left X, because an ``always_ff`` asynchronous reset acts on an
+edge of ``rst_n``; the testbenches give ``rst_n`` a falling edge at 1 ns (real flops reset on the
+level, so the RTL is unchanged). A ``ck400`` that started low put its rising edges on ``clk``'s
+falling edges and garbled every word; it starts high.
+
+Energy
+------
+
+**The ODT energy read zero.** The far pad node and the far-end supply source were both named
+``far``, so the source held the pad at 1.2 V. The pad node is now ``far_pad``.
+
+**The first energy decks cost 300 CPU seconds.** The DQ deck ran 127 bits (154 s) and the strobe
+deck 144 s. A 40 ps largest step (within 0.2 % of 10 ps), held ODT predrivers at the strobe pads,
+one strobe transmitter counted twice (DQS_c sends the same pattern one bit later), a separate
+strobe path run fed at the pads, and 64, 32 and 8 counted bits bring the four runs to 76 to 122 s
+(``make model``). Over three PRBS7 seeds the 64-bit DQ figure moved by 0.12 pJ against a whole
+127-bit period, about 2 % of the total.
+
+**The first planted energy fault crashed the model bench.** Crossing the leg gate buses in
+``tx_out`` made the pad edges faster than the model's edge fit allows, and a bench that stops
+counts as no catch. The fault now crosses the gate buses of the disabled ODT legs 1 to 4 in
+``rx_term``, which leaves every transmitter edge alone. ``rx_term_held`` ties those gates, so the
+DQ's far pad in the energy run is the full ``rx_term``, at about 26 CPU seconds more at tt.
