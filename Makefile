@@ -6,7 +6,7 @@ FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint crossings signoff figures layout layout-figure clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint flow crossings signoff figures layout layout-figure clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -55,6 +55,10 @@ lint:
 	yosys -q -p "read_slang rtl/*.sv --top byte_logic; hierarchy -check -top byte_logic; synth -top byte_logic; check -assert"
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
+
+# byte_logic through OpenROAD-flow-scripts in build/flow, on FLOW_THREADS threads (4 by default)
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
 
 crossings:
 	$(PYTHON) benches/crossings.py

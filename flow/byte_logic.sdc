@@ -1,0 +1,116 @@
+# Constraints of byte_logic
+
+# clocks
+# ck400 comes from the same source as clk with coinciding rising edges, so paths between the two
+# are timed as synchronous. dqs is mesochronous with clk at an unknown phase, and every path
+# between them is bounded below.
+create_clock -name clk -period 10.0 [get_ports clk]
+create_clock -name ck400 -period 2.5 [get_ports ck400]
+create_clock -name dqs -period 1.25 [get_ports dqs]
+set_clock_uncertainty -setup 0.20 [get_clocks clk]
+set_clock_uncertainty -setup 0.10 [get_clocks {ck400 dqs}]
+set_clock_uncertainty -hold 0.05 [get_clocks {clk ck400 dqs}]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# derate on cells and nets
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# drivers and loads
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# port budgets from the mean clock arrival at the registers
+source /opt/signoff/sdc.tcl
+set at_clk [at_mean_arrival clk]
+set at_ck400 [at_mean_arrival ck400]
+set at_dqs [at_mean_arrival dqs]
+
+# register port
+set register_inputs [get_ports {paddr[*] pwrite pwdata[*] psel penable}]
+set register_outputs [get_ports {prdata[*] pready}]
+set_input_delay {*}$at_clk -max 3.0 $register_inputs
+set_input_delay {*}$at_clk -min 0.5 $register_inputs
+set_output_delay {*}$at_clk -max 3.0 $register_outputs
+set_output_delay {*}$at_clk -min 0.0 $register_outputs
+
+# reset, asserted asynchronously and released on clk
+set_input_delay {*}$at_clk -max 3.0 [get_ports rst_n]
+set_input_delay {*}$at_clk -min 0.5 [get_ports rst_n]
+
+# analog controls
+set analog_controls [get_ports {pd_code[*] pu_code[*] vref_code[*] setting odt_en zq_phase zq_clk}]
+set_output_delay {*}$at_clk -max 3.0 $analog_controls
+set_output_delay {*}$at_clk -min 0.0 $analog_controls
+
+# serializer inputs
+# Each ser_mux2 latches d0 and d1 of its lane when ck400 rises and d2 and d3 when it falls. The
+# budget is the tx bench's setup of 625 ps before the closing edge. After the edge the latch's
+# clock devices have cut the data path within the clock's own edge (30 ps), so 100 ps of hold is
+# asked for.
+set rise_inputs {}
+set fall_inputs {}
+for {set lane 0} {$lane < 10} {incr lane} {
+  lappend rise_inputs "d\[[expr {4 * $lane}]\]" "d\[[expr {4 * $lane + 1}]\]"
+  lappend fall_inputs "d\[[expr {4 * $lane + 2}]\]" "d\[[expr {4 * $lane + 3}]\]"
+}
+set_output_delay {*}$at_ck400 -max 0.625 [get_ports $rise_inputs]
+set_output_delay {*}$at_ck400 -min -0.1 [get_ports $rise_inputs]
+set_output_delay {*}$at_ck400 -clock_fall -max 0.625 [get_ports $fall_inputs]
+set_output_delay {*}$at_ck400 -clock_fall -min -0.1 [get_ports $fall_inputs]
+
+# slicer decisions
+# q_rise is valid 550 ps after the dqs rising edge at the latest (the sampler's clk_to_q limit)
+# and q_fall the same after the falling edge. The least clock-to-q seen was 270 ps at ff with
+# 10 mV of overdrive; a large overdrive shortens the StrongARM's regeneration by a few time
+# constants (about 100 ps), so 150 ps is taken as the earliest change.
+set_input_delay {*}$at_dqs -max 0.55 [get_ports {q_rise[*]}]
+set_input_delay {*}$at_dqs -min 0.15 [get_ports {q_rise[*]}]
+set_input_delay {*}$at_dqs -clock_fall -max 0.55 [get_ports {q_fall[*]}]
+set_input_delay {*}$at_dqs -clock_fall -min 0.15 [get_ports {q_fall[*]}]
+
+# comparator output
+# zq_out is asynchronous and enters a two-flop synchroniser, so its path keeps a 2 ns bound
+# and no hold check.
+set_input_delay {*}$at_clk 0.0 [get_ports zq_out]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports zq_out]
+set_false_path -hold -from [get_ports zq_out]
+
+# receive FIFO crossings between dqs and clk
+# The Gray-coded pointers enter two-flop synchronisers. A bound of one dqs period keeps the
+# skew between pointer bits under the time between pointer steps (two dqs periods on the write
+# side, one clk period on the read side). Hold across the crossing means nothing at an unknown
+# phase.
+set read_sync [get_cells {u_rx.g_read_sync*.u_sync.first*}]
+set write_sync [get_cells {u_rx.g_write_sync*.u_sync.first*}]
+set_max_delay 1.25 -ignore_clock_latency -from [get_clocks clk] -to $read_sync
+set_false_path -hold -from [get_clocks clk] -to $read_sync
+set_max_delay 1.25 -ignore_clock_latency -from [get_clocks dqs] -to $write_sync
+set_false_path -hold -from [get_clocks dqs] -to $write_sync
+
+# An entry is read at least two clk periods after the write pointer that covers it was
+# published, so its data is bounded at two dqs periods.
+set fifo_entries [get_cells {u_rx.fifo*}]
+set read_words [get_cells {u_rx.words*}]
+set_max_delay 2.5 -ignore_clock_latency -from $fifo_entries -to $read_words
+set_false_path -hold -from $fifo_entries -to $read_words
+
+# The dqs domain's reset is released through its own two-flop synchroniser on dqs. The bound of
+# 7 ns (the reset's input budget and 4 ns of fanout) ends the release within the clk period.
+set dqs_reset [get_cells {u_rx.u_dqs_reset.*}]
+set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $dqs_reset
+set_false_path -hold -from [get_ports rst_n] -to $dqs_reset
+
+# The ck400 registers of the transmit gearbox take rst_n directly, and a release 3 ns after a
+# clk edge can't meet a ck400 edge 1.25 or 2.5 ns after it. Their release is bounded like the
+# one above instead. They are then out of reset before the first word marker, which comes on
+# the next clk edge and realigns the nibble phase. Until then every word is the idle one, whose
+# nibbles are all equal, so a nibble picked out of phase sends nothing wrong.
+# Removal stays checked, because the rising edges of the two clocks coincide.
+set ck400_registers [get_cells {u_tx.toggle_seen* u_tx.phase* u_tx.d*}]
+set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $ck400_registers
