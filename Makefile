@@ -5,8 +5,9 @@ SETTING ?= $(CHANNEL)
 FORM ?= held
 CONFIG := signoff/virefbyte.toml
 PYTHON ?= python3
+LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint flow crossings signoff figures layout layout-figure clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +60,12 @@ lint:
 # byte_logic through OpenROAD-flow-scripts in build/flow, on FLOW_THREADS threads (4 by default)
 flow:
 	$(PYTHON) benches/flow.py --work build/flow
+
+# standard cells after a Yosys mapping to the kit's typical Liberty, each top flattened
+cells:
+	@for top in byte_ctrl "tx_gearbox -G LANES=10" rx_gearbox byte_logic; do \
+	  yosys -p "read_slang rtl/*.sv --top $$top; synth -top $${top%% *} -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; stat -liberty $(LIBERTY)" \
+	  | grep -E "^=== |cells$$|dfrbpq"; done
 
 crossings:
 	$(PYTHON) benches/crossings.py
