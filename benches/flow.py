@@ -110,8 +110,8 @@ def figures(work):
     work = Path(work)
     corners = {corner: corner_figures(read_report(work / ("timing_%s.rpt" % corner)), corner)
                for corner in CORNERS}
-    sizes = {(figures["cells"], figures["core_area_um2"], figures["cell_area_um2"])
-             for figures in corners.values()}
+    sizes = {(values["cells"], values["core_area_um2"], values["cell_area_um2"])
+             for values in corners.values()}
     if len(sizes) != 1:
         raise FlowError("the corner sessions read different layouts: %s" % sorted(sizes))
     cells, core_area, cell_area = sizes.pop()

@@ -35,13 +35,13 @@ set at_dqs [at_mean_arrival dqs]
 set register_inputs [get_ports {paddr[*] pwrite pwdata[*] psel penable}]
 set register_outputs [get_ports {prdata[*] pready}]
 set_input_delay {*}$at_clk -max 3.0 $register_inputs
-set_input_delay {*}$at_clk -min 0.5 $register_inputs
+set_input_delay {*}$at_clk -min 0.1 $register_inputs
 set_output_delay {*}$at_clk -max 3.0 $register_outputs
 set_output_delay {*}$at_clk -min 0.0 $register_outputs
 
 # reset, asserted asynchronously and released on clk
 set_input_delay {*}$at_clk -max 3.0 [get_ports rst_n]
-set_input_delay {*}$at_clk -min 0.5 [get_ports rst_n]
+set_input_delay {*}$at_clk -min 0.1 [get_ports rst_n]
 
 # analog controls
 set analog_controls [get_ports {pd_code[*] pu_code[*] vref_code[*] setting odt_en zq_phase zq_clk}]
@@ -67,50 +67,54 @@ set_output_delay {*}$at_ck400 -clock_fall -min -0.1 [get_ports $fall_inputs]
 # slicer decisions
 # q_rise is valid 550 ps after the dqs rising edge at the latest (the sampler's clk_to_q limit)
 # and q_fall the same after the falling edge. The least clock-to-q seen was 270 ps at ff with
-# 10 mV of overdrive; a large overdrive shortens the StrongARM's regeneration by a few time
-# constants (about 100 ps), so 150 ps is taken as the earliest change.
+# 10 mV of overdrive. A 30 times larger overdrive shortens the StrongARM's regeneration by ln 30,
+# about 3.4 time constants or roughly 100 ps at ff (estimated, not simulated), so 150 ps is
+# taken as the earliest change.
 set_input_delay {*}$at_dqs -max 0.55 [get_ports {q_rise[*]}]
 set_input_delay {*}$at_dqs -min 0.15 [get_ports {q_rise[*]}]
 set_input_delay {*}$at_dqs -clock_fall -max 0.55 [get_ports {q_fall[*]}]
 set_input_delay {*}$at_dqs -clock_fall -min 0.15 [get_ports {q_fall[*]}]
 
+# exceptions
+proc cells_of {pattern} {
+  set cells [get_cells $pattern]
+  if {![llength $cells]} { error "byte_logic.sdc: no cell matches $pattern" }
+  return $cells
+}
+
 # comparator output
-# zq_out is asynchronous and enters a two-flop synchroniser, so its path keeps a 2 ns bound
-# and no hold check.
+# zq_out is asynchronous and enters a two-flop synchroniser.
 set_input_delay {*}$at_clk 0.0 [get_ports zq_out]
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports zq_out]
-set_false_path -hold -from [get_ports zq_out]
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports zq_out] ;# asynchronous input, bounded
+set_false_path -hold -from [get_ports zq_out] ;# asynchronous input, no hold
 
 # receive FIFO crossings between dqs and clk
 # The Gray-coded pointers enter two-flop synchronisers. A bound of one dqs period keeps the
 # skew between pointer bits under the time between pointer steps (two dqs periods on the write
-# side, one clk period on the read side). Hold across the crossing means nothing at an unknown
-# phase.
-set read_sync [get_cells {u_rx.g_read_sync*.u_sync.first*}]
-set write_sync [get_cells {u_rx.g_write_sync*.u_sync.first*}]
-set_max_delay 1.25 -ignore_clock_latency -from [get_clocks clk] -to $read_sync
-set_false_path -hold -from [get_clocks clk] -to $read_sync
-set_max_delay 1.25 -ignore_clock_latency -from [get_clocks dqs] -to $write_sync
-set_false_path -hold -from [get_clocks dqs] -to $write_sync
+# side, one clk period on the read side). An entry is read at least two clk periods after the
+# write pointer that covers it was published, so its data is bounded at two dqs periods. Hold
+# across a crossing at an unknown phase means nothing.
+set read_sync [cells_of {u_rx.g_read_sync*.u_sync.first*}]
+set write_sync [cells_of {u_rx.g_write_sync*.u_sync.first*}]
+set fifo_entries [cells_of {u_rx.fifo*}]
+set read_words [cells_of {u_rx.words*}]
+set_max_delay 1.25 -ignore_clock_latency -from [get_clocks clk] -to $read_sync ;# read pointer into dqs
+set_false_path -hold -from [get_clocks clk] -to $read_sync ;# read pointer into dqs, no hold
+set_max_delay 1.25 -ignore_clock_latency -from [get_clocks dqs] -to $write_sync ;# write pointer into clk
+set_false_path -hold -from [get_clocks dqs] -to $write_sync ;# write pointer into clk, no hold
+set_max_delay 2.5 -ignore_clock_latency -from $fifo_entries -to $read_words ;# FIFO entries into clk
+set_false_path -hold -from $fifo_entries -to $read_words ;# FIFO entries into clk, no hold
 
-# An entry is read at least two clk periods after the write pointer that covers it was
-# published, so its data is bounded at two dqs periods.
-set fifo_entries [get_cells {u_rx.fifo*}]
-set read_words [get_cells {u_rx.words*}]
-set_max_delay 2.5 -ignore_clock_latency -from $fifo_entries -to $read_words
-set_false_path -hold -from $fifo_entries -to $read_words
-
-# The dqs domain's reset is released through its own two-flop synchroniser on dqs. The bound of
-# 7 ns (the reset's input budget and 4 ns of fanout) ends the release within the clk period.
-set dqs_reset [get_cells {u_rx.u_dqs_reset.*}]
-set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $dqs_reset
-set_false_path -hold -from [get_ports rst_n] -to $dqs_reset
-
-# The ck400 registers of the transmit gearbox take rst_n directly, and a release 3 ns after a
-# clk edge can't meet a ck400 edge 1.25 or 2.5 ns after it. Their release is bounded like the
-# one above instead. They are then out of reset before the first word marker, which comes on
-# the next clk edge and realigns the nibble phase. Until then every word is the idle one, whose
-# nibbles are all equal, so a nibble picked out of phase sends nothing wrong.
-# Removal stays checked, because the rising edges of the two clocks coincide.
-set ck400_registers [get_cells {u_tx.toggle_seen* u_tx.phase* u_tx.d*}]
-set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $ck400_registers
+# resets of the fast domains
+# The dqs domain leaves reset through its own two-flop synchroniser on dqs. The ck400 registers
+# of the transmit gearbox take rst_n directly, and a release 3 ns after a clk edge can't meet a
+# ck400 edge 1.25 or 2.5 ns after it. Both releases are bounded at 7 ns (the input budget and
+# 4 ns of fanout), within the clk period. The ck400 registers are then out of reset before the
+# first word marker on the next clk edge, which realigns the nibble phase. Until then every
+# word is the idle one, whose nibbles are all equal, so a nibble picked out of phase sends
+# nothing wrong. Their removal stays checked, because the rising edges of ck400 and clk coincide.
+set dqs_reset [cells_of {u_rx.u_dqs_reset.*}]
+set ck400_registers [cells_of {u_tx.toggle_seen* u_tx.phase* u_tx.d*}]
+set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $dqs_reset ;# release into dqs
+set_false_path -hold -from [get_ports rst_n] -to $dqs_reset ;# release into dqs, no removal
+set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $ck400_registers ;# release into ck400

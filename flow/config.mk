@@ -28,7 +28,7 @@ export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 # timing repair
 export HOLD_SLACK_MARGIN  = 0.05
 export SETUP_SLACK_MARGIN = 0.05
-export TNS_END_PERCENT    = 100
+export TNS_END_PERCENT    = 10
 
 # clock tree: Liberty's fanout limit of 8 binds the tree as well
 export CTS_CLUSTER_SIZE       = 8

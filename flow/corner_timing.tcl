@@ -57,5 +57,5 @@ close $report
 # paths for the log
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 3
-report_check_types -violators
+report_check_types -max_slew -max_capacitance -max_fanout -violators
 check_setup -verbose
