@@ -114,7 +114,8 @@ set_false_path -hold -from $fifo_entries -to $read_words ;# FIFO entries into cl
 # word is the idle one, whose nibbles are all equal, so a nibble picked out of phase sends
 # nothing wrong. Their removal stays checked, because the rising edges of ck400 and clk coincide.
 set dqs_reset [cells_of {u_rx.u_dqs_reset.*}]
-set ck400_registers [cells_of {u_tx.toggle_seen* u_tx.phase* u_tx.d*}]
+set ck400_registers [all_registers -clock ck400]
+if {![llength $ck400_registers]} { error "byte_logic.sdc: no register is clocked by ck400" }
 set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $dqs_reset ;# release into dqs
 set_false_path -hold -from [get_ports rst_n] -to $dqs_reset ;# release into dqs, no removal
 set_max_delay 7.0 -ignore_clock_latency -from [get_ports rst_n] -to $ck400_registers ;# release into ck400
