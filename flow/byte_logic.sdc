@@ -51,8 +51,8 @@ set_output_delay {*}$at_clk -min 0.0 $analog_controls
 # serializer inputs
 # Each ser_mux2 latches d0 and d1 of its lane when ck400 rises and d2 and d3 when it falls. The
 # budget is the tx bench's setup of 625 ps before the closing edge. After the edge the latch's
-# clock devices cut the data path within the clock edge itself (30 ps in the tx bench), so 100 ps of hold is
-# asked for.
+# clock devices cut the data path within the clock edge itself (30 ps in the tx bench), so
+# 100 ps of hold is asked for.
 set rise_inputs {}
 set fall_inputs {}
 for {set lane 0} {$lane < 10} {incr lane} {
