@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells crossings signoff figures layout layout-figure datasheet clean
+.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -57,6 +57,10 @@ lint:
 	yosys -q -p "read_slang rtl/*.sv --top byte_logic; hierarchy -check -top byte_logic; synth -top byte_logic; check -assert"
 	verilator --lint-only -Wall rtl/*.sv --top-module byte_ctrl
 	yosys -q -p "read_slang rtl/*.sv --top byte_ctrl; hierarchy -check -top byte_ctrl; synth -top byte_ctrl; check -assert"
+
+# byte_logic through OpenROAD-flow-scripts in build/flow, on FLOW_THREADS threads (4 by default)
+flow:
+	$(PYTHON) benches/flow.py --work build/flow
 
 # standard cells after a Yosys mapping to the kit's typical Liberty, each top flattened
 cells:
