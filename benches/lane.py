@@ -28,8 +28,8 @@ NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
 
 SAMPLER_CLOCK_FARAD = 9.4e-15
 
-# The receive gearbox captures each decision on the other strobe edge, less flop setup and
-# clock skew.
+# The receive gearbox captures each decision on the next strobe edge of its own direction, just
+# before the slicer decides again, less flop setup and clock skew.
 READ_SETUP = 75e-12
 
 # strobe bit 0 is a rising edge, so the rise slicer decides the even bits
@@ -261,18 +261,14 @@ def decode(time_axis, strobe, q, vdd, direction, first_strobe, parity, count):
     """Bits the slicer decided, read where the receive gearbox will capture them.
 
     strobe is v(ck_p) - v(ck_n) at the sampler's ports. The slicer fires where it crosses
-    zero in direction, and its decision is read READ_SETUP before the next crossing the
-    other way. Returns the firing crossings, the strobe bit of each, the values read and
-    the read instants.
+    zero in direction, and its decision is read READ_SETUP before the next crossing in the
+    same direction, where the slicer fires again. Returns the firing crossings, the strobe
+    bit of each, the values read and the read instants.
     """
-    other = {"rise": "fall", "fall": "rise"}.get(direction)
-    if other is None:
+    if direction not in ("rise", "fall"):
         raise ValueError("direction must be 'rise' or 'fall', got %r" % (direction,))
-    edges = bitstream.crossings(time_axis, strobe, 0.0, direction)
-    closing = bitstream.crossings(time_axis, strobe, 0.0, other)
-    following = numpy.searchsorted(closing, edges, side="right")
-    edges, following = edges[following < closing.size], following[following < closing.size]
-    reads = closing[following] - READ_SETUP
+    crossings = bitstream.crossings(time_axis, strobe, 0.0, direction)
+    edges, reads = crossings[:-1], crossings[1:] - READ_SETUP
     indices = numpy.rint((edges - first_strobe) / UI).astype(int)
     keep = (indices >= 0) & (indices < count) & (indices % 2 == parity)
     edges, indices, reads = edges[keep], indices[keep], reads[keep]

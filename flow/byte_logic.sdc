@@ -69,7 +69,9 @@ set_output_delay {*}$at_ck400 -clock_fall -min -0.1 [get_ports $fall_inputs]
 # and q_fall the same after the falling edge. The least clock-to-q seen was 270 ps at ff with
 # 10 mV of overdrive. A 30 times larger overdrive shortens the StrongARM's regeneration by ln 30,
 # about 3.4 time constants or roughly 100 ps at ff (estimated, not simulated), so 150 ps is
-# taken as the earliest change.
+# taken as the earliest change. Each slicer holds its decision for a whole strobe period, and
+# the gearbox captures it on the next edge of its own direction, so setup sees one period less
+# 550 ps and hold sees the 150 ps.
 set_input_delay {*}$at_dqs -max 0.55 [get_ports {q_rise[*]}]
 set_input_delay {*}$at_dqs -min 0.15 [get_ports {q_rise[*]}]
 set_input_delay {*}$at_dqs -clock_fall -max 0.55 [get_ports {q_fall[*]}]

@@ -1,8 +1,10 @@
 // Receive gearbox for the eight DQs: slicer decisions to one 16-bit word per DQ on clk.
-// q_rise is retimed on the dqs falling edge and q_fall on the rising edge, where both enter a
-// shift register that holds the last eight bit pairs (rise bit in the even position). Every
-// eighth dqs period the register is written into a four-entry FIFO, which the clk side reads
-// one word per cycle, holding its last word when the FIFO runs empty (strobe stopped).
+// Each slicer holds its decision for a whole strobe period, so q_rise is retimed on the next dqs
+// rising edge and q_fall on the next falling edge, just before the slicer decides again. Both
+// enter a shift register on the rising edge that holds the last eight bit pairs (rise bit in the
+// even position). Every eighth dqs period the register is written into a four-entry FIFO, which
+// the clk side reads one word per cycle, holding its last word when the FIFO runs empty (strobe
+// stopped).
 module rx_gearbox (
     input  logic         dqs,
     input  logic [7:0]   q_rise,
@@ -16,8 +18,8 @@ module rx_gearbox (
 
     logic         dqs_rst_n;
     logic [7:0]   rise_held;
+    logic [7:0]   fall_held;
     logic [15:0]  shift [8];
-    logic [127:0] shift_word;
     logic [127:0] fifo [DEPTH];
 
     logic [2:0]   pair;
@@ -28,6 +30,8 @@ module rx_gearbox (
     logic [2:0]   read_gray_sync;
     logic [2:0]   read_seen;
     logic         full;
+    logic         write_go;
+    logic [8*DEPTH-1:0] write_enable;
 
     logic [2:0]   read_ptr;
     logic [2:0]   read_gray;
@@ -53,25 +57,25 @@ module rx_gearbox (
         .q     (dqs_rst_n)
     );
 
-    // retiming: q_rise on the falling edge
-    always_ff @(negedge dqs or negedge dqs_rst_n) begin
-        if (!dqs_rst_n) begin
-            rise_held <= '0;
-        end else begin
-            rise_held <= q_rise;
-        end
+    // Retiming, each decision on its own edge a strobe period after the slicer took it. These
+    // flops need no reset, because they load on every edge and only feed the shift register.
+    always_ff @(posedge dqs) begin
+        rise_held <= q_rise;
     end
 
-    // q_fall and the held rise bit shift in together on the rising edge, newest pair on top
+    always_ff @(negedge dqs) begin
+        fall_held <= q_fall;
+    end
+
+    // both held bits shift in together on the rising edge, newest pair on top
     for (genvar lane = 0; lane < 8; lane++) begin : g_shift
         always_ff @(posedge dqs or negedge dqs_rst_n) begin
             if (!dqs_rst_n) begin
                 shift[lane] <= '0;
             end else begin
-                shift[lane] <= {q_fall[lane], rise_held[lane], shift[lane][15:2]};
+                shift[lane] <= {fall_held[lane], rise_held[lane], shift[lane][15:2]};
             end
         end
-        assign shift_word[16 * lane +: 16] = shift[lane];
     end
 
     // FIFO write
@@ -87,7 +91,7 @@ module rx_gearbox (
     assign read_seen = read_gray_sync ^ (read_gray_sync >> 1) ^ (read_gray_sync >> 2);
     assign full = (write_ptr == (read_seen ^ 3'b100));
     assign pair_next = pair + 3'd1;
-    assign write_next = (pair == 3'd7 && !full) ? write_ptr + 3'd1 : write_ptr;
+    assign write_next = (pair == 3'd7 && write_go) ? write_ptr + 3'd1 : write_ptr;
 
     // The published pointer counts quarter words ({write_ptr, pair[2:1]}), so the read side can
     // start a quarter word after the one it takes is complete. That covers the synchroniser's
@@ -106,9 +110,30 @@ module rx_gearbox (
         end
     end
 
-    always_ff @(posedge dqs) begin
-        if (pair == 3'd7 && !full) begin
-            fifo[write_ptr[1:0]] <= shift_word;
+    // The write is decided one dqs period ahead, with a copy of each entry's enable for every
+    // DQ, so the 512 entry flops see a flop's output and no decode within their 1.25 ns. A full
+    // FIFO seen a period early only empties later, so the early look drops no word it could keep.
+    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+        if (!dqs_rst_n) begin
+            write_go     <= 1'b0;
+            write_enable <= '0;
+        end else begin
+            write_go <= pair == 3'd6 && !full;
+            for (int lane = 0; lane < 8; lane++) begin
+                for (int entry = 0; entry < DEPTH; entry++) begin
+                    write_enable[DEPTH * lane + entry] <= pair == 3'd6 && !full && write_ptr[1:0] == 2'(entry);
+                end
+            end
+        end
+    end
+
+    for (genvar lane = 0; lane < 8; lane++) begin : g_entry
+        for (genvar entry = 0; entry < DEPTH; entry++) begin : g_word
+            always_ff @(posedge dqs) begin
+                if (write_enable[DEPTH * lane + entry]) begin
+                    fifo[entry][16 * lane +: 16] <= shift[lane];
+                end
+            end
         end
     end
 

@@ -1,10 +1,11 @@
 // Transmit gearbox: every 100 MHz word leaves as four nibbles, one per ck400 period, on the
 // inputs of its lane's serializer (bits 4n to 4n+3 of the word on d0 to d3 in the n-th period).
-// A toggle flop on clk marks each word, the ck400 domain times it in and keeps a two-bit phase
-// that picks the nibble. The serializer takes d0 and d1 at the ck400 rising edge and d2 and d3 at
-// the falling edge, so each pair is launched half a period ahead of its own edge: d0 and d1 on
-// the falling edge 1.25 ns after the clk edge that launched the word (the words must come
-// straight from clk flops), and d2 and d3 of the same nibble on the rising edge after it.
+// A toggle flop on clk marks each word, and the ck400 domain times it in and keeps a two-bit
+// phase that picks the nibble into a register on the ck400 rising edge, a whole ck400 period
+// after the clk edge that launched the word. The serializer takes d0 and d1 at the ck400 rising
+// edge and d2 and d3 at the falling edge, so each pair is launched half a period ahead of its own
+// edge: d0 and d1 from flops on the falling edge, d2 and d3 of the same nibble on the rising edge
+// after it.
 module tx_gearbox #(
     parameter int LANES = 10
 ) (
@@ -20,6 +21,7 @@ module tx_gearbox #(
     logic       first;
     logic [1:0] phase;
     logic [1:0] select;
+    logic [4*LANES-1:0] nibble;
     logic [2*LANES-1:0] lower;
     logic [2*LANES-1:0] upper;
     logic [2*LANES-1:0] upper_out;
@@ -40,25 +42,30 @@ module tx_gearbox #(
     assign first = word_toggle != toggle_seen;
     assign select = first ? 2'd0 : phase;
 
+    // nibble select, a whole ck400 period from the clk flops
     always_ff @(posedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
             toggle_seen <= 1'b0;
             phase       <= 2'd0;
+            nibble      <= '0;
         end else begin
             toggle_seen <= word_toggle;
             phase       <= select + 2'd1;
+            for (int lane = 0; lane < LANES; lane++) begin
+                nibble[4 * lane +: 4] <= words[16 * lane + 4 * select +: 4];
+            end
         end
     end
 
-    // nibble launch: d0 and d1 with a held copy of d2 and d3 on the falling edge
+    // d0 and d1 launch, with a held copy of d2 and d3
     always_ff @(negedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
             lower <= '0;
             upper <= '0;
         end else begin
             for (int lane = 0; lane < LANES; lane++) begin
-                lower[2 * lane +: 2] <= words[16 * lane + 4 * select +: 2];
-                upper[2 * lane +: 2] <= words[16 * lane + 4 * select + 2 +: 2];
+                lower[2 * lane +: 2] <= nibble[4 * lane +: 2];
+                upper[2 * lane +: 2] <= nibble[4 * lane + 2 +: 2];
             end
         end
     end

@@ -1,4 +1,4 @@
-"""Bit decisions read from the slicer outputs on the other strobe edge, by the strobe bit that fired each one."""
+"""Bit decisions read from the slicer outputs before the next strobe edge of their direction, by the strobe bit that fired each one."""
 
 import numpy
 import pytest
@@ -43,7 +43,7 @@ def slicer_waves(bits, first_strobe, parity, decision=300e-12):
     return time_axis, strobe, numpy.interp(time_axis, q_corners, q_levels)
 
 
-def test_each_decision_is_read_before_the_other_strobe_edge():
+def test_each_decision_is_read_before_the_next_edge_of_its_direction():
     bits = bitstream.prbs7(40)
     first = 2e-9
     for parity, direction in ((0, "rise"), (1, "fall")):
@@ -53,16 +53,16 @@ def test_each_decision_is_read_before_the_other_strobe_edge():
         assert len(indices) >= 18
         assert numpy.all(indices % 2 == parity)
         assert numpy.allclose(edges, first + indices * UI, atol=1e-12)
-        assert numpy.allclose(reads, edges + UI - SETUP, atol=1e-12)
+        assert numpy.allclose(reads, edges + 2 * UI - SETUP, atol=1e-12)
         assert numpy.array_equal(values, bits[indices])
         slack = lane.read_slack(time_axis, q, VDD, edges, reads)
-        assert numpy.allclose(slack, UI - SETUP - 300e-12, atol=1e-12)
+        assert numpy.allclose(slack, 2 * UI - SETUP - 300e-12, atol=1e-12)
 
 
 def test_a_decision_after_the_read_instant_is_missed():
     bits = bitstream.prbs7(40)
     first = 2e-9
-    read_after = UI - SETUP
+    read_after = 2 * UI - SETUP
     time_axis, strobe, q = slicer_waves(bits, first, 0, decision=read_after - 15e-12)
     edges, indices, values, reads = lane.decode(time_axis, strobe, q, VDD, "rise", first, 0, len(bits))
     assert bitstream.compare(bits[indices], values)["errors"] == 0

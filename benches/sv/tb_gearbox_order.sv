@@ -1,7 +1,8 @@
 // Bit order of the gearboxes against the lane bench's stimulus: one tx_gearbox lane fed with
-// the words of tx_words.mem, its inputs read as the serializer takes them (d0 and d1 on every ck400
-// rising edge from the first one after word 0 is launched, d2 and d3 on the falling edge after it), and rx_gearbox fed with slicer decisions from q_rise.mem and q_fall.mem
-// (bit k of a line is DQ k), its words printed as the clk side takes them
+// the words of tx_words.mem, its inputs read as the serializer takes them (d0 and d1 on every
+// ck400 rising edge from the second one after word 0 is launched, d2 and d3 on the falling edge
+// after it), and rx_gearbox fed with slicer decisions from q_rise.mem and q_fall.mem (bit k of a
+// line is DQ k), its words printed as the clk side takes them
 `timescale 1ns / 1ps
 module tb_gearbox_order;
 
@@ -17,6 +18,7 @@ module tb_gearbox_order;
     logic [3:0]   d;
     logic [1:0]   low_pair;
     logic         low_taken = 1'b0;
+    int           skip = 0;
     logic [7:0]   q_rise = '0;
     logic [7:0]   q_fall = '0;
     logic [127:0] rx_words;
@@ -57,13 +59,19 @@ module tb_gearbox_order;
     always @(posedge clk) begin
         if (rst_n && next_word < word_count) begin
             tx_word <= word_table[next_word];
-            if (next_word == 0) nibble <= 0;
+            if (next_word == 0) begin
+                nibble <= 0;
+                skip <= 1;
+            end
             next_word <= next_word + 1;
         end
     end
 
+    // nibble 0's d0 and d1 leave on the falling edge after the first ck400 rising edge of its word
     always @(posedge ck400) begin
-        if (nibble >= 0 && nibble < 4 * word_count) begin
+        if (skip > 0) begin
+            skip <= skip - 1;
+        end else if (nibble >= 0 && nibble < 4 * word_count) begin
             low_pair <= d[1:0];
             low_taken <= 1'b1;
         end
