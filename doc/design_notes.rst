@@ -398,3 +398,42 @@ strobe path run fed at the pads, and 64, 32 and 8 counted bits bring the four ru
 counts as no catch. The fault now crosses the gate buses of the disabled ODT legs 1 to 4 in
 ``rx_term``, which leaves every transmitter edge alone. ``rx_term_held`` ties those gates, so the
 DQ's far pad in the energy run is the full ``rx_term``, at about 26 CPU seconds more at tt.
+
+Flow
+----
+
+**The first routing of the logic took 15 minutes.** At 49 % utilisation and without cell padding,
+detailed routing of ``byte_ctrl`` took 8.3 minutes and pin access 55 s (36.5 CPU minutes in all).
+One site of padding in global and detailed placement, 40 % utilisation and a placement density
+of 0.55 bring pin access to about 13 s, and ``byte_logic`` routes in about 5.5 minutes.
+
+**The ck400 tree arrived 0.6 ns before the clk tree.** With 1.07 ns of clk insertion against
+0.46 ns for ck400 at the slow corner, the half-period paths between the two lost 1.45 ns. After
+the tree is built, ``flow/post_cts.tcl`` puts ``sg13g2_buf_8`` stages at the ck400 root until the
+two trees arrive together. ``insert_buffer`` crashed (signal 11) until it was given
+``-buffer_name`` and ``-net_name``.
+
+**The reset release into the ck400 registers showed -3.15 ns of recovery.** ``rst_n`` has a
+budget against clk, and a release 3 ns after a clk edge cannot meet a ck400 edge 1.25 or 2.5 ns
+later. The release is bounded with ``set_max_delay`` instead, with removal still checked. A
+release between edges is harmless, because the first word marker realigns the nibble phase and
+the idle words have equal nibbles.
+
+**The first gearboxes missed setup at the slow corner by up to 1.6 ns.** The routed
+``byte_logic`` showed four paths, none of which the flow could size away:
+
+* the FIFO write enable, decoded from the pair count and the full flag into 512 entry flops in
+  one dqs period (-1.589 ns);
+* the transmit nibble select, from the word marker through the select decode and the 4-to-1 mux
+  into the falling-edge flops in half a ck400 period (-0.613 ns);
+* the dqs-domain reset release into the falling-edge retiming flops (-0.443 ns);
+* the slicer decisions captured on the other strobe edge, 625 ps after an edge whose decision may
+  come 550 ps after it, which leaves 75 ps less the flop's setup and the clock uncertainty
+  (-0.44 ns slow, -0.195 ns fast).
+
+The fixes are in the RTL. The write is decided a dqs period ahead into an enable flop for every DQ
+and entry. The nibble is picked into a register on the ck400 rising edge, a whole ck400 period
+after the clk edge that launched the word, and the falling-edge flops only copy it. Each slicer
+holds its decision for a whole strobe period, so the decisions are now retimed on the next edge
+of their own direction, which leaves one period less 550 ps for setup and the 150 ps earliest
+change for hold, and these flops carry no reset. The lane reads its decisions at the same place.
