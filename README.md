@@ -186,12 +186,13 @@ the strobe delay it measures at its own corner beside that constant, so a stale 
 The model's bit-by-bit lane runs on the same bits, codes and Vref, and the two agreement rows
 compare its eye with the transistor eye.
 
-Each decision is read where the receive gearbox will capture it, with a flop on the other strobe
-edge. The rise slicer fires as `ck_p - ck_n` rises through zero at the sampler's ports, and
-`q_rise` is read 75 ps (flop setup and clock skew) before the next falling crossing, so about
-550 ps after the firing edge. The fall slicer is read the same way on the opposite edges. The
-lane prints the smallest time from a decision crossing mid-swing to its read, which is the
-margin the sampler's 550 ps clock-to-q row leaves. At ss it is 142 ps. The sampling instants
+Each decision is read where the receive gearbox captures it. A slicer holds its decision for a
+whole strobe period, so the gearbox takes it on the next strobe edge of its own direction, just
+before the slicer decides again. The rise slicer fires as `ck_p - ck_n` rises through zero at the
+sampler's ports, and `q_rise` is read 75 ps (flop setup and clock skew) before the next rising
+crossing, so about 1175 ps after the firing edge. The fall slicer is read the same way on the
+falling crossings. The lane prints the smallest time from a decision crossing mid-swing to its
+read. The sampling instants
 still come from the slicers' own clocks (`clk_rise`, `clk_fall` inside the sampler), whose
 names the extracted netlist keeps.
 
@@ -410,18 +411,21 @@ through one flop first, which lines the strobe up with the first PRBS7 word.
 | `q_rise`, `q_fall` | in | 8, 8 | slicer decisions of DQ 0 to 7 |
 
 The transmit gearbox sends nibble n of a word (bits 4n to 4n+3 on d0 to d3) in the n-th ck400
-period of that word. The serializer's first stage takes d0 and d1 at the ck400 rising edge and
-d2 and d3 at the falling edge, so each pair is launched half a period ahead of its own edge: d0
-and d1 from flops on the falling edge, d2 and d3 of the same nibble from flops on the rising edge
-after it. Every input then changes half a ck400 period away from the edge that takes it. A toggle
-flop on `clk` marks each word, and the ck400 side compares it with its own sample to find the
-first period. The clocks are synchronous, so that is a timed path and no synchroniser. Nibble 0's
-d0 and d1 leave on the ck400 falling edge 1.25 ns after the `clk` edge that launched the word,
-and the serializer takes them on the rising edge 2.5 ns after that `clk` edge. The path from the
-`byte_ctrl` flops through the nibble select to those flops therefore has half a ck400 period.
+period of that word. A toggle flop on `clk` marks each word, and the ck400 side compares it with
+its own sample to find the first period. The clocks are synchronous, so that is a timed path and
+no synchroniser. The nibble is picked into a register on the ck400 rising edge 2.5 ns after the
+`clk` edge that launched the word, so the path from the `byte_ctrl` flops through the select has a
+whole ck400 period. The serializer's first stage takes d0 and d1 at the ck400 rising edge and d2
+and d3 at the falling edge, so each pair is launched half a period ahead of its own edge: d0 and
+d1 from flops on the falling edge 3.75 ns after the `clk` edge, d2 and d3 of the same nibble from
+flops on the rising edge after it. Every input then changes half a ck400 period away from the
+edge that takes it.
 
-The receive gearbox retimes `q_rise` on the falling edge of `dqs` and `q_fall` on the rising
-edge, where both enter a 16-bit shift register per DQ. Word bit 2m is the m-th rise decision and
+The receive gearbox retimes `q_rise` on the next rising edge of `dqs` and `q_fall` on the next
+falling edge, each a strobe period after the edge that fired its slicer, and both then enter a
+16-bit shift register per DQ on the rising edge. The decisions are therefore allowed one strobe
+period less 550 ps (the sampler's clock-to-q row) of setup, and hold rests on the slicer's
+earliest change, 150 ps after its edge. Word bit 2m is the m-th rise decision and
 bit 2m+1 the fall decision after it. Every eighth strobe period the eight registers are written
 into a four-entry FIFO together. The write pointer crosses to `clk` Gray-coded through two-flop
 synchronisers, counting quarter words, and the read pointer comes back the same way for the full
@@ -440,7 +444,7 @@ the data, and `rx_gearbox`. The line steps from 1.0 to 11.5 ns in 16 steps of 9/
 period, which reaches every sixteenth of a strobe period and the whole `clk` period. At each step
 130 words a DQ must come back equal at one pair alignment and one a cycle, the FIFO must never
 drop a word, and after the strobe stops every word must be flagged by `prbs7_check`. Each bit
-returns 72 or 88 bit times (4.5 or 5.5 `clk` cycles) after its word entered `tx_gearbox`,
+returns 74 or 90 bit times after its word entered `tx_gearbox`,
 constant within every step. `tests/test_gearbox_order.py` ties the bit order to the lane bench. It
 compares each d_i of `tx_gearbox` with what `tx_stimulus.serializer_drive` puts on d_i
 (`tx_stimulus.input_bits`), and feeds `rx_gearbox` with the rise and fall decisions that the
@@ -450,13 +454,13 @@ on either side fails it.
 | Top | Cells | Flops |
 |---|---|---|
 | `byte_ctrl` | 4,133 | 568 |
-| `tx_gearbox`, ten lanes | 272 | 64 |
-| `rx_gearbox` | 2,055 | 810 |
-| `byte_logic` | 6,456 | 1,437 |
+| `tx_gearbox`, ten lanes | 312 | 104 |
+| `rx_gearbox` | 2,078 | 823 |
+| `byte_logic` | 6,526 | 1,485 |
 
 The cell counts are from `make cells` (Yosys `synth`, `dfflibmap` and `abc` on
 `sg13g2_stdcell_typ_1p20V_25C.lib`, flattened). The receive gearbox holds 512 flops of FIFO
-entries, 128 of shift register and 128 of output word. The tb_byte and tb_link testbenches stay
+entries, 128 of shift register, 128 of output word and 32 of entry enables. The tb_byte and tb_link testbenches stay
 on `byte_ctrl` with words, because a bit-level lane at 800 MHz through 60,000-cycle training runs
 would multiply the bench's run time.
 
