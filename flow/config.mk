@@ -26,7 +26,7 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS      = $(FLOW_DIR)/make_tracks.tcl
 
 # timing repair
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.15
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT    = 10
 

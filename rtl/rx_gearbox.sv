@@ -89,7 +89,17 @@ module rx_gearbox (
     end
 
     assign read_seen = read_gray_sync ^ (read_gray_sync >> 1) ^ (read_gray_sync >> 2);
-    assign full = (write_ptr == (read_seen ^ 3'b100));
+
+    // The full flag is registered, so the write decision sees a flop and not the Gray decode
+    // within its dqs period. Seen a period late it can only be pessimistic, because the reader
+    // frees entries and never takes them back.
+    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+        if (!dqs_rst_n) begin
+            full <= 1'b0;
+        end else begin
+            full <= write_next == (read_seen ^ 3'b100);
+        end
+    end
     assign pair_next = pair + 3'd1;
     assign write_next = (pair == 3'd7 && write_go) ? write_ptr + 3'd1 : write_ptr;
 
