@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
+.PHONY: test lane tx ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,6 +18,9 @@ lane:
 
 tx:
 	signoff sim $(CONFIG) tx --corner $(CORNER)
+
+ser_timing:
+	signoff sim $(CONFIG) ser_timing --corner $(CORNER)
 
 strobe:
 	signoff sim $(CONFIG) strobe --corner $(CORNER)
