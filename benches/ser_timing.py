@@ -20,8 +20,11 @@ STEPS = 12
 PUSH_OUT = 0.10
 GLITCH = 0.10
 
-# ck400 starts high so that latch 1 is loaded before the first falling edge
-OPENING_EDGE = 0.3e-9
+# One ck400 period runs before the tested one, so that both latches hold a bit they were
+# clocked with rather than the operating point's guess. With the guess in latch 0, a data
+# edge at the opening edge left the clock-to-output delay 9 ps shorter than a later one.
+PRELOAD_EDGE = 0.3e-9
+OPENING_EDGE = PRELOAD_EDGE + HALF_PERIOD
 RISE_EDGE = OPENING_EDGE + HALF_PERIOD
 FALL_EDGE = RISE_EDGE + HALF_PERIOD
 NEXT_EDGE = FALL_EDGE + HALF_PERIOD
@@ -118,11 +121,11 @@ def _source(name, node, points, cell):
 
 
 def clock_points():
-    """ck400 and ck800 as tx_stimulus phases them, ck400 high, low, high, low, high."""
-    ck400 = [(OPENING_EDGE, 0), (RISE_EDGE, 1), (FALL_EDGE, 0), (NEXT_EDGE, 1)]
-    first = RISE_EDGE + tx_stimulus.CK800_LAG - 4 * UI
-    ck800 = [(first + index * UI, 1 - index % 2) for index in range(10) if first + index * UI > EDGE]
-    return {"ck400": _points(1, ck400), "ck400b": _points(0, [(when, 1 - level) for when, level in ck400]),
+    """ck400 and ck800 as tx_stimulus phases them, ck400 starting low."""
+    ck400 = [(PRELOAD_EDGE, 1), (OPENING_EDGE, 0), (RISE_EDGE, 1), (FALL_EDGE, 0), (NEXT_EDGE, 1)]
+    first = RISE_EDGE + tx_stimulus.CK800_LAG - 8 * UI
+    ck800 = [(first + index * UI, 1 - index % 2) for index in range(14) if first + index * UI > EDGE]
+    return {"ck400": _points(0, ck400), "ck400b": _points(1, [(when, 1 - level) for when, level in ck400]),
             "ck800": _points(1 - ck800[0][1], ck800),
             "ck800b": _points(ck800[0][1], [(when, 1 - level) for when, level in ck800])}
 
