@@ -37,8 +37,8 @@ TIME_STEP = 4e-12
 BRACKETS = {"setup": (HALF_PERIOD, -0.4e-9), "hold": (0.6e-9, -0.6e-9)}
 
 CLOCK_CELL = "sg13g2_buf_4"
-# The gearbox flops that launch d0 to d3 are drive-1 cells, so the data gets the slower edge
-# of a drive-1 buffer.
+# Yosys maps the gearbox flops that launch d0 to d3 to drive-1 cells (make cells), so the data
+# gets the slower edge of a drive-1 buffer.
 DATA_CELL = "sg13g2_buf_1"
 
 MUXES = {"even": ("d0", "d2"), "odd": ("d1", "d3")}

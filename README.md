@@ -169,8 +169,9 @@ Block benches:
 | pull-up (ODT) leg V/I, min to max over pad levels | 238.3 to 245.5 ohm | 233.7 to 245.6 ohm | 235.9 to 239.9 ohm | 216 to 264 ohm | schematic (`make legs`) |
 | channel loss at 800 MHz | 0.240 dB/mm | | | 0.24 dB/mm | model (`tests/test_channel.py`) |
 
-The `strobe`, `legs` and `tx` benches carry no row, so `signoff run` does not run them; their
-figures come from `make strobe`, `make legs` and `make tx` at each corner on the same circuits.
+The `strobe`, `legs`, `tx` and `ser_timing` benches carry no row, so `signoff run` does not run
+them; their figures come from `make strobe`, `make legs`, `make tx` and `make ser_timing` at each
+corner on the same circuits.
 
 The lane sends 272 bits of PRBS7 from 16-bit words through the serializer, the five-leg driver,
 the 25 mm coupled channel and the receive pad into the two slicers, with both neighbours switching
@@ -460,6 +461,35 @@ entries, 128 of shift register and 128 of output word. The tb_byte and tb_link t
 on `byte_ctrl` with words, because a bit-level lane at 800 MHz through 60,000-cycle training runs
 would multiply the bench's run time.
 
+### Serializer input timing
+
+The flow's output delays on `d` come from the setup and hold of the first-stage latches in
+`ser_mux2`, found by `make ser_timing CORNER=tt|ss|ff` (`signoff sim signoff/virefbyte.toml
+ser_timing`, schematic, no row). The bench builds tx_dq's first stage from `tx_dq.spice` with the
+last-stage mux and wire estimates of `tx_out` as its load, drives ck400 and ck400b through
+`sg13g2_buf_4` and the data through `sg13g2_buf_1`, and clocks both latches once before the
+tested period. A setup case passes while the mux output (`even` or `odd`) carries the new bit and
+its last mid-swing crossing comes no more than 10 % later than at the gearbox's own timing (data
+changing 1.25 ns ahead). A hold case passes while the output stays within 10 % of the swing of
+the stored bit. Each figure is a 12-step bisection, about 0.4 ps for setup and 0.3 ps for hold,
+and is the worse of a 1 (`even`) and a 0 (`odd`). Times are mid-swing crossings at the mux pins,
+and a negative hold means that the data may change that long before the closing edge.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| setup, d0 and d1 before ck400 rising (ps) | 202.9 | 285.3 | 150.2 |
+| hold, d0 and d1 after ck400 rising (ps) | -109.0 | -155.3 | -82.0 |
+| setup, d2 and d3 before ck400 falling (ps) | 189.8 | 264.3 | 137.9 |
+| hold, d2 and d3 after ck400 falling (ps) | -93.6 | -133.4 | -69.9 |
+| clock to `even`, rising edge, output rising (ps) | 73.9 | 102.8 | 54.6 |
+| clock to `odd`, rising edge, output falling (ps) | 66.1 | 91.3 | 46.5 |
+| clock to `even`, falling edge, output rising (ps) | 86.8 | 121.8 | 64.9 |
+| clock to `odd`, falling edge, output falling (ps) | 78.9 | 110.1 | 56.6 |
+| bench CPU (s) | 217 | 233 | 266 |
+
+In every case a 0 needs more setup and allows less hold than a 1. Each run takes 30 ngspice
+decks, two at a time.
+
 ### Crossed corners
 
 The specification's ranges (1.2 V +-5 %, junction -40 to 125 C) allow crossings that the locked
@@ -526,7 +556,7 @@ make test
 
 Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make zq CORNER=ff`,
 `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`, `make train`,
-`make reset`, `make tx`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
+`make reset`, `make tx`, `make ser_timing`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
 where it has corners. `make layout` writes the sampler's GDS and `make layout-figure` its picture. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
 which installs what it uses, runs the tests and the lint, draws the sampler, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending` and its wall time (1505, 1508 and
@@ -539,7 +569,7 @@ tree).
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_tree`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_logic`, `byte_ctrl`, the gearboxes and their modules in SystemVerilog |
-| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
+| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `ser_timing`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
 | `layout/` | the sampler's klayout.db script and its picture |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
 | `model/` | channel, links, peak distortion, budgets, the bit-by-bit lane, the ZQ loop, PRBS and bit compare, eye measurement |
