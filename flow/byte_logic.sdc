@@ -50,18 +50,18 @@ set_output_delay {*}$at_clk -min 0.0 $analog_controls
 
 # serializer inputs
 # Each ser_mux2 latches d0 and d1 of its lane when ck400 rises and d2 and d3 when it falls. The
-# budget is the tx bench's setup of 625 ps before the closing edge. After the edge the latch's
-# clock devices cut the data path within the clock edge itself (30 ps in the tx bench), so
-# 100 ps of hold is asked for.
+# latches need 285 ps of setup at ss and let the data change 155 ps before the edge (make
+# ser_timing, schematic). The budget adds 115 ps for the skew between this block's ck400 and the
+# serializers' to that setup, and asks for 100 ps of hold after the edge.
 set rise_inputs {}
 set fall_inputs {}
 for {set lane 0} {$lane < 10} {incr lane} {
   lappend rise_inputs "d\[[expr {4 * $lane}]\]" "d\[[expr {4 * $lane + 1}]\]"
   lappend fall_inputs "d\[[expr {4 * $lane + 2}]\]" "d\[[expr {4 * $lane + 3}]\]"
 }
-set_output_delay {*}$at_ck400 -max 0.625 [get_ports $rise_inputs]
+set_output_delay {*}$at_ck400 -max 0.4 [get_ports $rise_inputs]
 set_output_delay {*}$at_ck400 -min -0.1 [get_ports $rise_inputs]
-set_output_delay {*}$at_ck400 -clock_fall -max 0.625 [get_ports $fall_inputs]
+set_output_delay {*}$at_ck400 -clock_fall -max 0.4 [get_ports $fall_inputs]
 set_output_delay {*}$at_ck400 -clock_fall -min -0.1 [get_ports $fall_inputs]
 
 # slicer decisions
