@@ -437,3 +437,10 @@ after the clk edge that launched the word, and the falling-edge flops only copy 
 holds its decision for a whole strobe period, so the decisions are now retimed on the next edge
 of their own direction, which leaves one period less 550 ps for setup and the 150 ps earliest
 change for hold, and these flops carry no reset. The lane reads its decisions at the same place.
+
+**The first serializer timing bench read 1135 ps of setup at tt.** It started ck400 high, so the
+first-stage latch began from whatever the operating point chose, and the reference run's data
+edge coincided with the latch opening (65 ps clock-to-output instead of 74 ps). Against that
+reference ordinary timings looked like more than 10 % push-out. The bench now clocks one full
+ck400 period before the tested one, and the delay is 73.8 to 73.9 ps whether the data comes
+1.25, 1.0 or 0.3 ns ahead (``make ser_timing``, schematic).
