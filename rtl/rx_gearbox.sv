@@ -67,14 +67,11 @@ module rx_gearbox (
         fall_held <= q_fall;
     end
 
-    // both held bits shift in together on the rising edge, newest pair on top
+    // Both held bits shift in together on the rising edge, newest pair on top. The register needs
+    // no reset either, because the first write comes eight pairs after the reset is released.
     for (genvar lane = 0; lane < 8; lane++) begin : g_shift
-        always_ff @(posedge dqs or negedge dqs_rst_n) begin
-            if (!dqs_rst_n) begin
-                shift[lane] <= '0;
-            end else begin
-                shift[lane] <= {fall_held[lane], rise_held[lane], shift[lane][15:2]};
-            end
+        always_ff @(posedge dqs) begin
+            shift[lane] <= {fall_held[lane], rise_held[lane], shift[lane][15:2]};
         end
     end
 
@@ -88,16 +85,18 @@ module rx_gearbox (
         );
     end
 
-    assign read_seen = read_gray_sync ^ (read_gray_sync >> 1) ^ (read_gray_sync >> 2);
-
-    // The full flag is registered, so the write decision sees a flop and not the Gray decode
-    // within its dqs period. Seen a period late it can only be pessimistic, because the reader
-    // frees entries and never takes them back.
+    // The read pointer is decoded into a register and the full flag is registered after it, so
+    // each takes one short step of the 1.25 ns dqs period. The flag is compared with write_ptr,
+    // which moves only in the last pair of a word, and is read in the pair before it, so it is
+    // two periods late on the reader and never late on the writer. Late on the reader it can only
+    // be pessimistic, because the reader frees entries and never takes them back.
     always_ff @(posedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
-            full <= 1'b0;
+            read_seen <= 3'd0;
+            full      <= 1'b0;
         end else begin
-            full <= write_next == (read_seen ^ 3'b100);
+            read_seen <= read_gray_sync ^ (read_gray_sync >> 1) ^ (read_gray_sync >> 2);
+            full      <= write_ptr == (read_seen ^ 3'b100);
         end
     end
     assign pair_next = pair + 3'd1;
