@@ -31,7 +31,7 @@ module rx_gearbox (
     logic [2:0]   read_seen;
     logic         full;
     logic         write_go;
-    logic [8*DEPTH-1:0] write_enable;
+    logic [16*DEPTH-1:0] write_enable;
 
     logic [2:0]   read_ptr;
     logic [2:0]   read_gray;
@@ -119,28 +119,32 @@ module rx_gearbox (
         end
     end
 
-    // The write is decided one dqs period ahead, with a copy of each entry's enable for every
-    // DQ, so the 512 entry flops see a flop's output and no decode within their 1.25 ns. A full
-    // FIFO seen a period early only empties later, so the early look drops no word it could keep.
+    // The write is decided one dqs period ahead into an enable flop for every half word and
+    // entry, so each of the 512 entry flops sees a flop with eight loads and no decode within its
+    // 1.25 ns. The copies are marked keep, because synthesis would merge them back into one flop
+    // a entry with 128 loads.
     always_ff @(posedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
-            write_go     <= 1'b0;
-            write_enable <= '0;
+            write_go <= 1'b0;
         end else begin
             write_go <= pair == 3'd6 && !full;
-            for (int lane = 0; lane < 8; lane++) begin
-                for (int entry = 0; entry < DEPTH; entry++) begin
-                    write_enable[DEPTH * lane + entry] <= pair == 3'd6 && !full && write_ptr[1:0] == 2'(entry);
-                end
-            end
         end
     end
 
-    for (genvar lane = 0; lane < 8; lane++) begin : g_entry
-        for (genvar entry = 0; entry < DEPTH; entry++) begin : g_word
+    for (genvar half = 0; half < 16; half++) begin : g_enable
+        for (genvar entry = 0; entry < DEPTH; entry++) begin : g_copy
+            (* keep *)
+            always_ff @(posedge dqs or negedge dqs_rst_n) begin
+                if (!dqs_rst_n) begin
+                    write_enable[DEPTH * half + entry] <= 1'b0;
+                end else begin
+                    write_enable[DEPTH * half + entry] <= pair == 3'd6 && !full && write_ptr[1:0] == 2'(entry);
+                end
+            end
+
             always_ff @(posedge dqs) begin
-                if (write_enable[DEPTH * lane + entry]) begin
-                    fifo[entry][16 * lane +: 16] <= shift[lane];
+                if (write_enable[DEPTH * half + entry]) begin
+                    fifo[entry][8 * half +: 8] <= shift[half / 2][8 * (half % 2) +: 8];
                 end
             end
         end
