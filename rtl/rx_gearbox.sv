@@ -31,6 +31,10 @@ module rx_gearbox (
     logic [2:0]   read_seen;
     logic         full;
     logic         write_go;
+    logic         at_pair5;
+    logic         write_planned;
+    logic [DEPTH-1:0] write_onehot;
+    logic [DEPTH-1:0] write_slot;
     logic [16*DEPTH-1:0] write_enable;
 
     logic [2:0]   read_ptr;
@@ -100,7 +104,7 @@ module rx_gearbox (
         end
     end
     assign pair_next = pair + 3'd1;
-    assign write_next = (pair == 3'd7 && write_go) ? write_ptr + 3'd1 : write_ptr;
+    assign write_next = write_go ? write_ptr + 3'd1 : write_ptr;
 
     // The published pointer counts quarter words ({write_ptr, pair[2:1]}), so the read side can
     // start a quarter word after the one it takes is complete. That covers the synchroniser's
@@ -119,15 +123,28 @@ module rx_gearbox (
         end
     end
 
-    // The write is decided one dqs period ahead into an enable flop for every half word and
-    // entry, so each of the 512 entry flops sees a flop with eight loads and no decode within its
-    // 1.25 ns. The copies are marked keep, because synthesis would merge them back into one flop
-    // a entry with 128 loads.
+    // The write is decided two dqs periods ahead, in steps of one gate each: the fifth pair is
+    // marked, then the entry's slot is chosen from a one-hot pointer, then copied into an enable
+    // flop for every half word and entry, so each of the 512 entry flops sees a flop with eight
+    // loads and no decode within its 1.25 ns. The copies are marked keep, because synthesis would
+    // merge them back into one flop an entry with 128 loads.
     always_ff @(posedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
-            write_go <= 1'b0;
+            at_pair5      <= 1'b0;
+            write_onehot  <= DEPTH'(1);
+            write_slot    <= '0;
+            write_planned <= 1'b0;
+            write_go      <= 1'b0;
         end else begin
-            write_go <= pair == 3'd6 && !full;
+            at_pair5      <= pair == 3'd4;
+            write_planned <= at_pair5 && !full;
+            write_go      <= write_planned;
+            for (int entry = 0; entry < DEPTH; entry++) begin
+                write_slot[entry] <= at_pair5 && !full && write_onehot[entry];
+            end
+            if (write_go) begin
+                write_onehot <= {write_onehot[DEPTH-2:0], write_onehot[DEPTH-1]};
+            end
         end
     end
 
@@ -138,7 +155,7 @@ module rx_gearbox (
                 if (!dqs_rst_n) begin
                     write_enable[DEPTH * half + entry] <= 1'b0;
                 end else begin
-                    write_enable[DEPTH * half + entry] <= pair == 3'd6 && !full && write_ptr[1:0] == 2'(entry);
+                    write_enable[DEPTH * half + entry] <= write_slot[entry];
                 end
             end
 
