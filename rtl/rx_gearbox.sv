@@ -1,7 +1,7 @@
 // Receive gearbox for the eight DQs: slicer decisions to one 16-bit word per DQ on clk.
 // Each slicer holds its decision for a whole strobe period, so q_rise is retimed on the next dqs
 // rising edge and q_fall on the next falling edge, just before the slicer decides again. Both
-// enter a shift register on the rising edge that holds the last eight bit pairs (rise bit in the
+// enter a shift register on the falling edge that holds the last eight bit pairs (rise bit in the
 // even position). Every eighth dqs period the register is written into a four-entry FIFO, which
 // the clk side reads one word per cycle, holding its last word when the FIFO runs empty (strobe
 // stopped).
@@ -18,7 +18,6 @@ module rx_gearbox (
 
     logic         dqs_rst_n;
     logic [7:0]   rise_held;
-    logic [7:0]   fall_held;
     logic [15:0]  shift [8];
     logic [127:0] fifo [DEPTH];
 
@@ -53,35 +52,34 @@ module rx_gearbox (
         return value ^ (value >> 1);
     endfunction
 
-    // dqs domain reset, released on dqs
-    sync2 u_dqs_reset (
+    // dqs domain reset, released on the falling edge
+    sync2 #(.FALLING(1'b1)) u_dqs_reset (
         .clk   (dqs),
         .rst_n (rst_n),
         .d     (1'b1),
         .q     (dqs_rst_n)
     );
 
-    // Retiming, each decision on its own edge a strobe period after the slicer took it. These
-    // flops need no reset, because they load on every edge and only feed the shift register.
+    // Retiming, each decision on its own edge a strobe period after the slicer took it: q_rise
+    // into a flop on the rising edge, q_fall straight into the shift register, which runs on the
+    // falling edge with the rest of the write side. The one half-period step is then from a
+    // rising to a falling edge, which the tree's slower falling edges lengthen rather than
+    // shorten. These flops need no reset, because they load on every edge and the first write
+    // comes eight pairs after the reset is released.
     always_ff @(posedge dqs) begin
         rise_held <= q_rise;
     end
 
-    always_ff @(negedge dqs) begin
-        fall_held <= q_fall;
-    end
-
-    // Both held bits shift in together on the rising edge, newest pair on top. The register needs
-    // no reset either, because the first write comes eight pairs after the reset is released.
+    // both bits of a pair shift in together, newest pair on top
     for (genvar lane = 0; lane < 8; lane++) begin : g_shift
-        always_ff @(posedge dqs) begin
-            shift[lane] <= {fall_held[lane], rise_held[lane], shift[lane][15:2]};
+        always_ff @(negedge dqs) begin
+            shift[lane] <= {q_fall[lane], rise_held[lane], shift[lane][15:2]};
         end
     end
 
     // FIFO write
     for (genvar bit_index = 0; bit_index < 3; bit_index++) begin : g_read_sync
-        sync2 u_sync (
+        sync2 #(.FALLING(1'b1)) u_sync (
             .clk   (dqs),
             .rst_n (dqs_rst_n),
             .d     (read_gray[bit_index]),
@@ -94,7 +92,7 @@ module rx_gearbox (
     // which moves only in the last pair of a word, and is read in the pair before it, so it is
     // two periods late on the reader and never late on the writer. Late on the reader it can only
     // be pessimistic, because the reader frees entries and never takes them back.
-    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+    always_ff @(negedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
             read_seen <= 3'd0;
             full      <= 1'b0;
@@ -111,7 +109,7 @@ module rx_gearbox (
     // uncertainty of one clk cycle, because the two pointer changes are 2.5 ns apart and can't
     // both sit on a clk edge, and costs a quarter word of latency instead of a whole one, which
     // keeps every phase within four entries with 2.5 ns to spare.
-    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+    always_ff @(negedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
             pair       <= 3'd0;
             write_ptr  <= 3'd0;
@@ -128,7 +126,7 @@ module rx_gearbox (
     // flop for every half word and entry, so each of the 512 entry flops sees a flop with eight
     // loads and no decode within its 1.25 ns. The copies are marked keep, because synthesis would
     // merge them back into one flop an entry with 128 loads.
-    always_ff @(posedge dqs or negedge dqs_rst_n) begin
+    always_ff @(negedge dqs or negedge dqs_rst_n) begin
         if (!dqs_rst_n) begin
             at_pair5      <= 1'b0;
             write_onehot  <= DEPTH'(1);
@@ -151,7 +149,7 @@ module rx_gearbox (
     for (genvar half = 0; half < 16; half++) begin : g_enable
         for (genvar entry = 0; entry < DEPTH; entry++) begin : g_copy
             (* keep *)
-            always_ff @(posedge dqs or negedge dqs_rst_n) begin
+            always_ff @(negedge dqs or negedge dqs_rst_n) begin
                 if (!dqs_rst_n) begin
                     write_enable[DEPTH * half + entry] <= 1'b0;
                 end else begin
@@ -159,7 +157,7 @@ module rx_gearbox (
                 end
             end
 
-            always_ff @(posedge dqs) begin
+            always_ff @(negedge dqs) begin
                 if (write_enable[DEPTH * half + entry]) begin
                     fifo[entry][8 * half +: 8] <= shift[half / 2][8 * (half % 2) +: 8];
                 end

@@ -423,8 +423,10 @@ flops on the rising edge after it. Every input then changes half a ck400 period 
 edge that takes it.
 
 The receive gearbox retimes `q_rise` on the next rising edge of `dqs` and `q_fall` on the next
-falling edge, each a strobe period after the edge that fired its slicer, and both then enter a
-16-bit shift register per DQ on the rising edge. The decisions are therefore allowed one strobe
+falling edge, each a strobe period after the edge that fired its slicer. `q_fall` goes straight
+into a 16-bit shift register per DQ, which runs on the falling edge with the whole write side, so
+the one half-period step, from the `q_rise` flop into the shift register, goes from a rising to a
+falling edge. The decisions are therefore allowed one strobe
 period less 550 ps (the sampler's clock-to-q row) of setup, and hold rests on the slicer's
 earliest change, 150 ps after its edge. Word bit 2m is the m-th rise decision and
 bit 2m+1 the fall decision after it. Every eighth strobe period the eight registers are written
@@ -445,7 +447,7 @@ the data, and `rx_gearbox`. The line steps from 1.0 to 11.5 ns in 16 steps of 9/
 period, which reaches every sixteenth of a strobe period and the whole `clk` period. At each step
 130 words a DQ must come back equal at one pair alignment and one a cycle, the FIFO must never
 drop a word, and after the strobe stops every word must be flagged by `prbs7_check`. Each bit
-returns 74 or 90 bit times after its word entered `tx_gearbox`,
+returns 72 or 88 bit times after its word entered `tx_gearbox`,
 constant within every step. `tests/test_gearbox_order.py` ties the bit order to the lane bench. It
 compares each d_i of `tx_gearbox` with what `tx_stimulus.serializer_drive` puts on d_i
 (`tx_stimulus.input_bits`), and feeds `rx_gearbox` with the rise and fall decisions that the
@@ -493,6 +495,32 @@ and a negative hold means that the data may change that long before the closing 
 
 In every case a 0 needs more setup and allows less hold than a 1. Each run takes 30 ngspice
 decks, two at a time.
+
+### Flow
+
+`make flow` takes `byte_logic` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2, `flow/config.mk`) into `build/flow`, then times the routed layout once per
+corner in its own OpenROAD session (`flow/run.sh`, `flow/corner_timing.tcl`). The `flow` bench
+runs the same script in its signoff folder and prints the figures below. The flow repairs both
+corners (`CORNERS = slow fast`, `sg13g2_stdcell_slow_1p08V_125C.lib` and
+`sg13g2_stdcell_fast_1p32V_m40C.lib`), with a 5 % derate early and late on cells and nets in the
+SDC, a hold margin of 150 ps and a setup margin of 50 ps. The final sessions extract parasitics
+with OpenRCX from the platform's one rule set, scaled by 1.11 at slow and 0.89 at fast, read the
+SDC with the tree built, and take the worst setup and hold slack over all path groups.
+
+The constraints are in `flow/byte_logic.sdc`. `clk` (10 ns) and `ck400` (2.5 ns) come from one
+source and are timed as synchronous, and `dqs` (1.25 ns) is mesochronous with them. Port budgets
+count from the mean clock arrival at the registers: 3 ns in and out for the register port and the
+analog controls, 400 ps of setup and 100 ps of hold at the serializer inputs (the first-stage
+latch needs 285 ps at ss, `make ser_timing`), and 550 ps latest and 150 ps earliest for the slicer
+decisions. The crossings are bounded with `set_max_delay -ignore_clock_latency` and have no hold
+check: `zq_out` into its synchroniser (2 ns), the Gray pointers into theirs (one dqs period), the
+FIFO entries into the read word (2.5 ns), and the reset release into the dqs domain and the ck400
+registers (7 ns, removal still checked for ck400). Each exception has its reason beside it.
+After the tree is built, `flow/post_cts.tcl` reads the SDC again, adds buffers at the ck400 root
+until its mean arrival matches that of clk, and repairs timing.
+
+FLOW_FIGURES
 
 ### Crossed corners
 
