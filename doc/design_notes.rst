@@ -438,6 +438,21 @@ holds its decision for a whole strobe period, so the decisions are now retimed o
 of their own direction, which leaves one period less 550 ps for setup and the 150 ps earliest
 change for hold, and these flops carry no reset. The lane reads its decisions at the same place.
 
+**The FIFO write still missed setup three times.** Synthesis merged the eight lanes' copies of
+each entry's enable flop back into one with 128 loads (-0.259 ns at slow), because equal
+registers are merged; the copies now carry ``keep``, one for every half word and entry. The
+enable decode then missed by 0.47 ns, because the slow Liberty needs 0.28 to 0.36 ns for an OR3
+or AND3, and a registered full flag compared with the incremented pointer missed by 0.78 ns. The
+write is now decided two strobe periods ahead in steps of one gate each: a flop marks the fifth
+pair, a one-hot pointer picks the entry's slot, and the enables copy the slot. The full flag is
+compared with the pointer itself, which moves only in the last pair of a word, after the read
+pointer has been decoded into its own register. Last, the half-period step from the falling-edge
+``q_fall`` flop into the rising-edge shift register missed by 5 ps, because the tree's falling
+edges are 140 ps slower than its rising ones at slow and the falling-edge flop adds an inverter.
+The whole write side now runs on the falling edge and ``q_fall`` goes straight into the shift
+register, so the one half-period step goes from the rising-edge ``q_rise`` flop to a falling
+edge, which the same asymmetry lengthens.
+
 **The first serializer timing bench read 1135 ps of setup at tt.** It started ck400 high, so the
 first-stage latch began from whatever the operating point chose, and the reference run's data
 edge coincided with the latch opening (65 ps clock-to-output instead of 74 ps). Against that
