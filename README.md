@@ -561,10 +561,11 @@ clocks, so the duty moves no sampling instant, but it shortens the slicers' rese
 
 ## Set-up
 
-The flow needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13, Verilator,
-Yosys with `read_slang`, Magic and Netgen, a Python with the KLayout module in `$PYTHON_EXE` (for
-`make layout`), Python 3.11 with the pinned packages, and `signoff`, the sign-off command of this
-workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` means
+The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
+Verilator, Yosys with `read_slang`, Magic and Netgen, OpenROAD with OpenROAD-flow-scripts and its
+ihp-sg13g2 platform in `$FLOW_HOME` (for `make flow`), a Python with the KLayout module in
+`$PYTHON_EXE` (for `make layout`), Python 3.11 with the pinned packages, and `signoff`, the
+sign-off command of this workplace. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` means
 signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 
 Every Python package the specification names (numpy, scipy, scikit-rf, matplotlib, pytest) is
@@ -589,9 +590,12 @@ make test
 Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make zq CORNER=ff`,
 `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`, `make train`,
 `make reset`, `make tx`, `make ser_timing`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
-where it has corners. `make layout` writes the sampler's GDS and `make layout-figure` its picture. `make crossings` runs the crossed corners outside CI. CI runs `.ci/run`,
-which installs what it uses, runs the tests and the lint, draws the sampler, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending` and its wall time (1505, 1508 and
+where it has corners. `make flow` runs the logic through OpenROAD, `make cells` counts its cells,
+`make layout` writes the sampler's GDS and `make layout-figure` its picture, and `make datasheet`
+writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
+runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs the tests
+and the lint, draws the sampler, runs `signoff run` on every configuration in `signoff/`, writes
+the datasheet, and prints `signoff/pending` and its wall time (1505, 1508 and
 1531 s on 8 cores in three runs on clean clones with the extracted sampler, the last on the final
 tree).
 
