@@ -520,7 +520,19 @@ registers (7 ns, removal still checked for ck400). Each exception has its reason
 After the tree is built, `flow/post_cts.tcl` reads the SDC again, adds buffers at the ck400 root
 until its mean arrival matches that of clk, and repairs timing.
 
-FLOW_FIGURES
+Figures of `make flow` on this tree (routed layout with extracted parasitics, 5 % derate, one
+corner a session):
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Limit |
+|---|---|---|---|
+| violations after detailed routing | 0 | | 0 |
+| worst setup slack | +0.040 ns | +0.342 ns | 0 or more |
+| worst hold slack | +0.099 ns | +0.064 ns | 0 or more |
+
+The block holds 9,489 cells (fill excluded) on 354,937 um2 of core at 49.6 % utilisation, and the
+run took 705 s of wall time and 1,827 CPU seconds on four threads. The worst setup path at slow is
+the receive FIFO's read pointer through its synchroniser, and the worst hold path at fast is the
+shift register's own step.
 
 ### Crossed corners
 
@@ -554,7 +566,7 @@ every crossing.
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason: the OpenROAD flow and the lane's CPU time (3.45 to 4.26 s a bit against 3). The strobe converter's duty stays open too. `clk_rise` is high for
+reason: the lane's CPU time (3.45 to 4.26 s a bit against 3, after four recorded attempts) and the strobe converter's duty. `clk_rise` is high for
 59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
 clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
