@@ -198,7 +198,11 @@ waveforms were read at tt, ss and ff.
      - The sampler's ``clk_to_q`` row on the extracted layout. The lane reads each decision 75 ps
        before the opposite strobe crossing at the sampler's ports and prints the smallest slack,
        142 ps at ss on the schematic. With the extracted sampler the ``clk_to_q`` row is met
-       (495.3 ps at ss against 550) and the lane's smallest slack at ss is 146 ps. Closed.
+       (495.3 ps at ss against 550) and the lane's smallest slack at ss is 146 ps. Closed. The
+       routed gearbox then showed that a flop on the opposite edge keeps too little of those
+       75 ps at the slow corner, so the receive gearbox captures each decision on the next edge
+       of its own direction, one strobe period less 550 ps after the latest decision, and the
+       lane reads it 75 ps before that crossing (``make flow``, ``make lane``).
    * - RV5
      - A committed hand-run deck named the kit by an absolute path.
      - fails with another ``PDK_ROOT``
