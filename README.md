@@ -106,9 +106,9 @@ extracted, `lane`, from the `.ci/run` of this tree on a clean clone):
 | far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
 | strobe path delay measured in the run, against 172.8 ps assumed | 172.9 ps | 194.6 ps | 159.8 ps | |
 | sampling instant after the eye centre, `q_rise` / `q_fall` | +6.7 / +6.6 ps | +27.4 / +27.4 ps | -8.5 / -8.5 ps | |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 249.8 / 250.1 ps | 146.2 / 146.7 ps | 310.7 / 310.6 ps | |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 874.7 / 874.5 ps | 771.4 / 771.2 ps | 935.4 / 934.8 ps | |
 | MOS devices, accepted (rejected) time points, Newton iterations a point | 705, 24066 (3926), 4.05 | 705, 22471 (3806), 4.01 | 705, 26884 (5150), 4.10 | |
-| lane CPU time in ngspice, per bit simulated | 1011 s, 3.72 s | 937 s, 3.45 s | 1160 s, 4.26 s | 3 s a bit or less (RV2) |
+| lane CPU time in ngspice, per bit simulated | 1064 s, 3.91 s | 961 s, 3.53 s | 1221 s, 4.49 s | 3 s a bit or less (RV2) |
 
 Calibration, comparators and logic:
 
@@ -238,8 +238,9 @@ so only the tt times compare.
 
 With the extracted sampler the held form holds 705 MOS devices, because the extraction gives
 each finger of the sampler's 80 devices its own instance (160). In the `.ci/run` of this tree it
-took 937 to 1160 s (3.45 to 4.26 s a bit), 931 to 1105 s and 947 to 1141 s in two later runs, above the 3 s a bit
-aimed at, so RV2 stays open
+took 937 to 1160 s (3.45 to 4.26 s a bit), 931 to 1105 s and 947 to 1141 s in two later runs, and
+961 to 1221 s (3.53 to 4.49 s a bit) in the final run beside the OpenROAD flow, above the 3 s a
+bit aimed at, so RV2 stays open
 (`signoff/pending`, `lane_cpu`). On the same day the full form took 1264 to 1816 s here (table
 above), against 680 to 970 s in the two earlier `.ci/run` runs. Run side by side with one thread each, a 40 ns cut of the tt deck took 204 s with the
 extracted sampler and 185 s with its schematic, so the extraction costs about 11 %.
@@ -325,28 +326,26 @@ inputs take their charge from `strobe_buf`, whose current is set by its tail, so
 sources of the receive run leave out nothing that the strobe path run does not count. The
 kickback current into the far pad is left out.
 
-Energy per bit, short setting (schematic with the sampler extracted, `make model CORNER=...` on
-this tree, one run a corner):
+Energy per bit, short setting (schematic with the sampler extracted, model bench of the final
+`.ci/run` on a clean clone):
 
 | Share | tt | ss | ff |
 |---|---|---|---|
 | DQ transmitter: serializer, clock drivers and predrivers (vdd) | 0.996 pJ | 0.902 pJ | 1.089 pJ |
 | DQ transmitter: legs and pad (vddq) | 0.588 pJ | 0.518 pJ | 0.675 pJ |
 | far pad and ODT, which carries the POD DC current (vddq) | 1.660 pJ | 1.510 pJ | 1.853 pJ |
-| sampler (vdd) | 0.575 pJ | 0.471 pJ | 0.680 pJ |
+| sampler (vdd) | 0.575 pJ | 0.471 pJ | 0.681 pJ |
 | `vref_dac` (vddq) | 0.014 pJ | 0.011 pJ | 0.017 pJ |
 | one eighth of both strobe transmitters and their far pads, vdd / vddq | 0.448 / 0.688 pJ | 0.412 / 0.623 pJ | 0.483 / 0.764 pJ |
-| one eighth of the strobe path (vdd) | 0.218 pJ | 0.175 pJ | 0.270 pJ |
-| total (`energy_pj_per_bit`), of it vdd / vddq | 5.186 pJ, 2.236 / 2.950 | 4.623 pJ, 1.960 / 2.662 | 5.832 pJ, 2.522 / 3.309 |
+| one eighth of the strobe path (vdd) | 0.217 pJ | 0.173 pJ | 0.269 pJ |
+| total (`energy_pj_per_bit`), of it vdd / vddq | 5.185 pJ, 2.235 / 2.950 | 4.621 pJ, 1.958 / 2.662 | 5.831 pJ, 2.522 / 3.309 |
 | of which clock drivers, DQ / strobe share | 0.124 / 0.031 pJ | 0.108 / 0.027 pJ | 0.142 / 0.036 pJ |
-| CPU time of the energy runs | 78.2 s | 82.7 s | 122.1 s |
+| CPU time of the energy runs | 108.3 s | 92.2 s | 116.8 s |
 
 The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
-in the total, the last a reverse current of about 1 uA at ff that was not traced. The whole model
-bench took 266.4, 322.1 and 387.5 CPU seconds at tt, ss and ff, against 262.5 s at tt before the
-energy runs were added. The tt figures are from a later run of the same tree that also prints the
-bits simulated (76, 20 and 44); an earlier tt run beside another bench gave the same energies in
-96.4 CPU seconds.
+in the total, the last a reverse current of about 1 uA at ff that was not traced. In that run the
+whole model bench took 349.7, 339.7 and 356.5 CPU seconds at tt, ss and ff, beside the lanes and
+the flow, against 262.5 s at tt before the energy runs were added.
 
 The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at every corner. The plan
 estimated 3.4 pJ. The POD DC current is close to it (1.66 against 1.48 pJ), a little above
@@ -370,7 +369,7 @@ pull-down gate buses of ODT legs 1 to 4 in `rx_term`. These legs are disabled in
 setting, and their predriver then holds the levels that turn every finger on, about 36 ohm to
 each rail. By hand the far pad draws 14.2 to 22.1 mA from vddq and the near pull-up another
 6.9 mA in a high bit, about 26 mW, so the total should rise by about 14.6 pJ to some 19.8 pJ a
-bit. The model bench at tt with the patch applied to a copy of this tree gives 18.96 pJ a bit
+bit. In the faults check of the final `.ci/run` the model bench at tt gives 18.961 pJ a bit
 (13.92 pJ at the far pad), against the limit of 10.
 
 ### Logic
@@ -566,7 +565,7 @@ every crossing.
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason: the lane's CPU time (3.45 to 4.26 s a bit against 3, after four recorded attempts) and the strobe converter's duty. `clk_rise` is high for
+reason: the lane's CPU time (3.53 to 4.49 s a bit in the final `.ci/run` against 3, after four recorded attempts) and the strobe converter's duty. `clk_rise` is high for
 59 % of the period at ss against the plan's 50 +- 2 %, after three recorded attempts, and the
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
 clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
@@ -607,9 +606,10 @@ where it has corners. `make flow` runs the logic through OpenROAD, `make cells` 
 writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs the tests
 and the lint, draws the sampler, runs `signoff run` on every configuration in `signoff/`, writes
-the datasheet, and prints `signoff/pending` and its wall time (1505, 1508 and
-1531 s on 8 cores in three runs on clean clones with the extracted sampler, the last on the final
-tree).
+the datasheet, and prints `signoff/pending` and its wall time. On a clean clone with an empty
+HOME and 8 cores it took 1953 s with the OpenROAD flow (ending SIGNOFF PASS on both
+configurations, 483 tests), against 1505 to 1531 s before the flow was added. The flow runs beside
+the three lanes and takes 869 s of that wall time.
 
 ## Layout of the tree
 
