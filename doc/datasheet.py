@@ -126,10 +126,14 @@ def bench_of(spec):
     return spec["figure"].split(".", 1)[0]
 
 
+# Benches with no cells either run the RTL in Icarus or, these, time a routed layout.
+ROUTED_BENCHES = {"flow": "routed layout, extracted parasitics"}
+
+
 def source(spec, config):
     """(kind, label): where a row's figure comes from, by its about text and its bench's cells.
 
-    kind is model, extracted, schematic or rtl, or None when the bench is not in the configuration.
+    kind is model, extracted, schematic, routed or rtl, or None when the bench is not in the configuration.
     """
     if MODEL_ABOUT.search(spec.get("about", "")):
         return "model", "model"
@@ -137,6 +141,8 @@ def source(spec, config):
     if bench is None:
         return None, "no bench yet"
     cells = bench["cells"]
+    if bench_of(spec) in ROUTED_BENCHES:
+        return "routed", ROUTED_BENCHES[bench_of(spec)]
     if not cells:
         return "rtl", "RTL"
     drawn = sorted(cell for cell in cells if cell in config["drawn"])
@@ -796,8 +802,8 @@ def write_datasheet(build, output, figures):
          "The tables hold every row of both configurations with its limit. *Worst* is the figure that "
          "sign-off judged and *Corner* where it fell. Rows with samples give mean +-3 sigma of the "
          "fixed-seed mismatch samples at each corner. *Source* says what was simulated: the model, the "
-         "blocks' schematics, the extracted sampler with the other blocks on their schematics, or the RTL "
-         "in Icarus. Stretch rows gate nothing.\n")
+         "blocks' schematics, the extracted sampler with the other blocks on their schematics, the RTL "
+         "in Icarus, or the logic's routed layout with extracted parasitics. Stretch rows gate nothing.\n")
         % " and ".join("``signoff run signoff/%s.toml`` (%s, written %s)"
                        % (name, reports[name]["verdict"], reports[name]["written"]) for name in CONFIGS))
     bits = {int(lane[corner]["bits_simulated"]) for corner in LANE_CORNERS}

@@ -81,6 +81,17 @@ def test_source_rule(figure, about, expected):
     assert datasheet.source({"figure": figure, "about": about}, case_config()) == expected
 
 
+def test_flow_rows_come_from_the_routed_layout(tmp_path):
+    text = (CASES / "config.toml").read_text() + (
+        '\n[[bench]]\nname = "flow"\ncommand = "python3 benches/flow.py"\nno_corners = "own corners"\n')
+    path = tmp_path / "config.toml"
+    path.write_text(text)
+    config = datasheet.read_config(path)
+    spec = {"figure": "flow.setup_slack_slow_ns", "about": "worst setup slack, slow corner, 5 % derate"}
+    assert datasheet.source(spec, config) == ("routed", "routed layout, extracted parasitics")
+    assert datasheet.source({"figure": "logic.failures", "about": "failed checks"}, config) == ("rtl", "RTL")
+
+
 def test_model_word_inside_about_is_not_a_model_row():
     spec = {"figure": "lane.model_eye_height_error_pct", "about": "model against transistors, eye height"}
     assert datasheet.source(spec, case_config())[0] == "extracted"
