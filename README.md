@@ -570,6 +570,19 @@ reason: the lane's CPU time (3.53 to 4.49 s a bit in the final `.ci/run` against
 strobe path moves +22.8 % at ss and -40 C. The slicers fire on the rising edges of two matched
 clocks, so the duty moves no sampling instant, but it shortens the slicers' reset at ss.
 
+## Release
+
+`signoff run --release` was run once on each configuration, on a clean clone of the tree that
+the final `.ci/run` tested. Both ended SIGNOFF PASS with the release bars applied: `virefbyte`
+with 29 of 29 rows and its three faults caught, and `sampler` with DRC, LVS, extraction, its
+`clk_to_q` row and its fault. The release refused nothing. The notes it prints say what it did
+not run. For the sampler it ran no antenna rules and no density rules (the cell has no
+`density = true`), extracted capacitance only (no `parasitics = "rc"`), and simulated its row
+without mismatch. For the byte slice, the `pda`, `strobe`, `tx`, `legs` and `ser_timing` benches
+carry no row and were not run, and the project's own commands were taken as printed. The two
+project rows on `signoff/pending` (`lane_cpu`, `strobe_converter`) are not signoff's keys, so
+they stand open beside the release.
+
 ## Set-up
 
 The project needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13,
