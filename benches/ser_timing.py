@@ -103,15 +103,7 @@ def first_stage(text):
 # stimulus
 
 def _points(initial, changes):
-    points = [(0.0, initial)]
-    level = initial
-    for centre, new in sorted(changes):
-        if new == level:
-            continue
-        points.append((centre - EDGE / 2, level))
-        points.append((centre + EDGE / 2, new))
-        level = new
-    return points
+    return tx_stimulus.pwl_points(sorted(changes), initial)
 
 
 def _source(name, node, points, cell):

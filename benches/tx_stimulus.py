@@ -56,7 +56,7 @@ def input_bits(bits):
     return {key: values[index::WORD_BITS] for index, key in enumerate(INPUTS)}
 
 
-def _pwl(times_levels, initial):
+def pwl_points(times_levels, initial):
     """PWL points for a logic waveform: initial level, then (centre time, new level) pairs."""
     points = [(0.0, initial)]
     level = initial
@@ -118,14 +118,14 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
         ck800_edges.append((launch(-LEAD_WORDS) + CK800_LAG + half * UI, 1 - half % 2))
 
     waves = {
-        "ck400": _pwl(ck400_edges, 0),
-        "ck400b": _pwl([(when, 1 - level) for when, level in ck400_edges], 1),
-        "ck800": _pwl(ck800_edges, 0),
-        "ck800b": _pwl([(when, 1 - level) for when, level in ck800_edges], 1),
+        "ck400": pwl_points(ck400_edges, 0),
+        "ck400b": pwl_points([(when, 1 - level) for when, level in ck400_edges], 1),
+        "ck800": pwl_points(ck800_edges, 0),
+        "ck800b": pwl_points([(when, 1 - level) for when, level in ck800_edges], 1),
     }
     for key, lane in input_bits(values).items():
         changes = [(launch(word) - WORD_PERIOD / 4, lane[word]) for word in range(1, words)]
-        waves[key] = _pwl(changes, lane[0])
+        waves[key] = pwl_points(changes, lane[0])
 
     text = ["* %s serializer drive" % prefix]
     for key in keys:
