@@ -234,7 +234,9 @@ Review of the plan for logic, model, corners, layout and flow
      - faults check fails, CI 90 to 140 minutes
      - Every fault aims at a short bench: ``zq``, ``logic``, the sampler's LVS or ``clk_to_q``,
        and the model bench.
-     - The faults check of ``signoff run`` in CI, and its wall time.
+     - The faults check of ``signoff run`` in CI, and its wall time. In the final clean-clone
+       ``.ci/run`` the three faults (``zq``, ``logic`` and the model bench's energy row) were
+       caught in 337 s and the whole run took 1953 s; the sampler's LVS fault took 3 s.
    * - P2
      - At 10 mV sigma the offset row reads over 35 mV about one time in six per corner, and at ss
        the converter and the slow rising decision already give 544 ps against the 550 ps
