@@ -233,9 +233,15 @@ def _sections(length_mm, max_section_mm):
 
 # SPICE ladder
 
-def ladder_subckt(name, lines, length_mm, max_section_mm=1.0):
-    """SPICE text of `.subckt NAME n1..nN f1..fN gnd`, a coupled RLGC ladder of pi sections."""
+def ladder_subckt(name, lines, length_mm, max_section_mm=1.0, parallel=1):
+    """SPICE text of `.subckt NAME n1..nN f1..fN gnd`, a coupled RLGC ladder of pi sections.
+
+    With parallel = P each line stands for P equal lines that carry the same bits: the
+    series elements divide by P and the shunt elements multiply by P.
+    """
     lines = _lines(lines)
+    if isinstance(parallel, bool) or not isinstance(parallel, int) or parallel < 1:
+        raise ValueError("parallel must be a whole number of lines, not %r" % (parallel,))
     count, step = _sections(length_mm, max_section_mm)
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", str(name)) or "eq" in str(name).lower():
         raise ValueError("bad subcircuit name %r" % (name,))
@@ -252,7 +258,8 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0):
 
     near = " ".join("n%d" % (i + 1) for i in range(lines))
     far = " ".join("f%d" % (i + 1) for i in range(lines))
-    text = ["* %d line(s), %g mm, %d sections of %g mm" % (lines, count * step, count, step),
+    text = ["* %d line(s), %g mm, %d sections of %g mm, each line %d in parallel"
+            % (lines, count * step, count, step, parallel),
             ".subckt %s %s %s gnd" % (name, near, far)]
 
     for k in range(1, count + 1):
@@ -261,14 +268,14 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0):
             tag = "%d_%d" % (i + 1, k)
             start = node(i, k - 1)
             inner = "s%s_0" % tag
-            text.append("L%s %s %s %.6g" % (tag, start, inner, INDUCTANCE * step))
+            text.append("L%s %s %s %.6g" % (tag, start, inner, INDUCTANCE * step / parallel))
             for b, (resistance, corner) in enumerate(skin_branches):
                 after = "s%s_%d" % (tag, b + 1)
-                text.append("Rs%s_%d %s %s %.6g" % (tag, b, inner, after, resistance * step))
+                text.append("Rs%s_%d %s %s %.6g" % (tag, b, inner, after, resistance * step / parallel))
                 text.append("Ls%s_%d %s %s %.6g" % (
-                    tag, b, inner, after, resistance * step / (2 * np.pi * corner)))
+                    tag, b, inner, after, resistance * step / parallel / (2 * np.pi * corner)))
                 inner = after
-            text.append("R%s %s %s %.6g" % (tag, inner, node(i, k), r_dc * step))
+            text.append("R%s %s %s %.6g" % (tag, inner, node(i, k), r_dc * step / parallel))
         for i in range(lines - 1):
             text.append("K%d_%d L%d_%d L%d_%d %.6g" % (i + 1, k, i + 1, k, i + 2, k, KL))
 
@@ -276,7 +283,7 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0):
         share = step * (0.5 if k in (0, count) else 1.0)
         for i in range(lines):
             tag = "%d_%d" % (i + 1, k)
-            ground = share * (1 - counts[i] * KC)
+            ground = share * (1 - counts[i] * KC) * parallel
             text.append("Cg%s %s gnd %.6g" % (tag, node(i, k), high * ground))
             for b, (capacitance, corner) in enumerate(dielectric_branches):
                 middle = "d%s_%d" % (tag, b)
@@ -285,7 +292,7 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0):
                 text.append("Cd%s_%d %s gnd %.6g" % (tag, b, middle, capacitance * ground))
             if i + 1 < lines:
                 text.append("Cm%s %s %s %.6g" % (tag, node(i, k), node(i + 1, k),
-                                                  KC * CAPACITANCE * share))
+                                                  KC * CAPACITANCE * share * parallel))
     text.append(".ends %s" % name)
     return "\n".join(text) + "\n"
 
