@@ -8,9 +8,13 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: test lane tx ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
+.PHONY: deps test lane tx ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
 
-test:
+# the pinned Python packages; pip leaves a satisfied pin alone, so this costs seconds once installed
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 lane:
@@ -74,8 +78,14 @@ cells:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-signoff:
-	signoff run $(CONFIG)
+# every configuration in signoff/, after the sampler's layout that both read; one that fails
+# does not stop the others, but fails the target
+signoff: deps layout
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # doc/figures/eye_tt_long.png is the eye.png that `make lane CORNER=tt` leaves in its run folder
 figures:
