@@ -36,19 +36,32 @@ def bits(code):
     return ngspice.code_nets(code, BITS)
 
 
+def code_lines(name, code, pulldown):
+    """Kit cells driving the active side's code and the idle side's zero; returns (text, pu nets, pd nets)."""
+    pu_code, pd_code = (0, code) if pulldown else (code, 0)
+    pu_text, pu = ngspice.code_drivers("%s_puc" % name, pu_code, BITS)
+    pd_text, pd = ngspice.code_drivers("%s_pdc" % name, pd_code, BITS)
+    return pu_text + pd_text, pu, pd
+
+
 def leg_pair(name, code, pulldown, pad):
-    """A predriver driving one drv_leg, with the pad at node `pad`."""
-    zero = bits(0)
-    data, pu, pd = ("vss", zero, bits(code)) if pulldown else ("vdd", bits(code), zero)
+    """A predriver driving one drv_leg, with the pad at node `pad`, and its code drivers."""
+    data = "vss" if pulldown else "vdd"
+    drivers, pu, pd = code_lines(name, code, pulldown)
     gates_up = " ".join("%s_pu%d" % (name, k) for k in range(BITS - 1, -1, -1))
     gates_down = " ".join("%s_pd%d" % (name, k) for k in range(BITS - 1, -1, -1))
-    return ("X%s_pre %s vdd %s %s %s %s vdd vss predriver\n"
-            "X%s_leg %s %s %s vddq vss drv_leg\n"
-            % (name, data, pu, pd, gates_up, gates_down, name, pad, gates_up, gates_down))
+    return drivers + ("X%s_pre %s vdd %s %s %s %s vdd vss predriver\n"
+                      "X%s_leg %s %s %s vddq vss drv_leg\n"
+                      % (name, data, pu, pd, gates_up, gates_down, name, pad, gates_up, gates_down))
 
 
 def supplies(vdd):
     return "VDD vdd 0 %.6g\nVDDQ vddq 0 %.6g\nVSS vss 0 0\n" % (vdd, vdd)
+
+
+def includes(corner):
+    """The corner's models and cells, and the kit cells that drive the codes."""
+    return corner.includes() + '.include "%s"\n' % ngspice.STDCELLS
 
 
 def sweep_deck(corner):
@@ -57,14 +70,14 @@ def sweep_deck(corner):
     One predriver per side runs at code 63 and each leg instance takes one finger's
     gate from it, with the other gates at their off rail. That keeps the deck small.
     """
-    all_on = bits((1 << BITS) - 1)
-    zero = bits(0)
-    lines = ["* leg impedance against trim code\n", corner.includes(), supplies(corner.vdd),
+    lines = ["* leg impedance against trim code\n", includes(corner), supplies(corner.vdd),
              "VMID mid 0 %.6g\n" % (corner.vdd / 2)]
     for side, pulldown in (("pd", True), ("pu", False)):
         up = ["%s_pug%d" % (side, k) for k in range(BITS - 1, -1, -1)]
         down = ["%s_pdg%d" % (side, k) for k in range(BITS - 1, -1, -1)]
-        data, pu, pd = ("vss", zero, all_on) if pulldown else ("vdd", all_on, zero)
+        data = "vss" if pulldown else "vdd"
+        drivers, pu, pd = code_lines(side, (1 << BITS) - 1, pulldown)
+        lines.append(drivers)
         lines.append("X%s_pre %s vdd %s %s %s %s vdd vss predriver\n"
                      % (side, data, pu, pd, " ".join(up), " ".join(down)))
         for name, finger in [(side + "_off", None)] + [("%s_f%d" % (side, k), k) for k in range(BITS)]:
@@ -136,7 +149,7 @@ def leg_sweep(corner, folder):
 def linearity_deck(corner, codes, step=0.01):
     vdd = corner.vdd
     return "".join([
-        "* leg V/I at the pad levels\n", corner.includes(), supplies(vdd),
+        "* leg V/I at the pad levels\n", includes(corner), supplies(vdd),
         "VLPD lpd_pad 0 0\nVLPU lpu_pad 0 0\n",
         leg_pair("lpd", codes["pd_code"], True, "lpd_pad"),
         leg_pair("lpu", codes["pu_code"], False, "lpu_pad"),

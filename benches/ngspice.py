@@ -74,6 +74,20 @@ def code_nets(value, width):
     return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
 
 
+def code_drivers(prefix, value, width, vdd="vdd", vss="vss"):
+    """A static code driven by one sg13g2_buf_1 a bit from the tie rails; returns (text, nets).
+
+    The nets are prefix plus the bit number, listed MSB first like code_nets.
+    """
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", prefix or ""):
+        raise ValueError("%r is not a net prefix" % (prefix,))
+    ties = code_nets(value, width).split()
+    nets = ["%s%d" % (prefix, bit) for bit in reversed(range(width))]
+    text = "".join("x%s %s %s %s %s sg13g2_buf_1\n" % (net, net, vdd if tie == "vdd" else vss, vdd, vss)
+                   for net, tie in zip(nets, ties))
+    return text, " ".join(nets)
+
+
 def write_spiceinit(directory):
     # ngspice reads .spiceinit from its working folder; the header loads no OSDI models
     lines = ["set num_threads=1"]

@@ -49,18 +49,18 @@ def search(folder, sweep, vddq, trip_v, polarity):
 
 
 def stage(name, code, pulldown, pad, legs_count):
-    """Predriver and drv_leg pairs on one pad, the pad's ESD, and the sweep source."""
-    zero = legs.bits(0)
-    data, pu, pd = ("vss", zero, legs.bits(code)) if pulldown else ("vdd", legs.bits(code), zero)
+    """Predriver and drv_leg pairs on one pad, the pad's ESD, the sweep source and the code drivers."""
+    data = "vss" if pulldown else "vdd"
+    drivers, pu, pd = legs.code_lines(name, code, pulldown)
     gates_up = " ".join("%s_pu%d" % (name, k) for k in range(legs.BITS - 1, -1, -1))
     gates_down = " ".join("%s_pd%d" % (name, k) for k in range(legs.BITS - 1, -1, -1))
     multiplier = " m=%d" % legs_count if legs_count > 1 else ""
-    return ("V%s %s 0 0\n"
-            "X%s_pre %s vdd %s %s %s %s vdd vss predriver%s\n"
-            "X%s_leg %s %s %s vddq vss drv_leg%s\n"
-            "X%s_esd %s %s_core vddq vss pad_esd\n"
-            % (name, pad, name, data, pu, pd, gates_up, gates_down, multiplier,
-               name, pad, gates_up, gates_down, multiplier, name, pad, name))
+    return drivers + ("V%s %s 0 0\n"
+                      "X%s_pre %s vdd %s %s %s %s vdd vss predriver%s\n"
+                      "X%s_leg %s %s %s vddq vss drv_leg%s\n"
+                      "X%s_esd %s %s_core vddq vss pad_esd\n"
+                      % (name, pad, name, data, pu, pd, gates_up, gates_down, multiplier,
+                         name, pad, gates_up, gates_down, multiplier, name, pad, name))
 
 
 STAGES = (
@@ -77,7 +77,7 @@ def judge_deck(corner, pd_code, pu_code):
     The driver's pull-up and the long setting's ODT are the same five pull-up legs with
     the predrivers' data high, so one sweep serves both figures.
     """
-    lines = ["* legs at the calibrated codes\n", corner.includes(), legs.supplies(corner.vdd)]
+    lines = ["* legs at the calibrated codes\n", legs.includes(corner), legs.supplies(corner.vdd)]
     for name, pulldown, count, _ in STAGES:
         lines.append(stage(name, pd_code if pulldown else pu_code, pulldown, name + "_pad", count))
     lines.append(".control\n")

@@ -59,6 +59,10 @@ XRP vddq vref vss rppd w=1u l=620u b=0 ; 4R against the ladder's R puts code 0 a
 * output
 * The source resistance is about 32 kohm at every code, so with the decap vref settles
 * with a time constant near 130 ns (165 ns at ss) after a code change.
+* The decap is split 3:1 between vddq and vss, so a fast move of vddq reaches vref at
+* three quarters of its size, close to the 0.86 ratio at which the ladder follows vddq
+* slowly, and vref moves with the far pad's levels.
 Cwire_vref vref vss 15f ; wire estimate, 100 um route to the slicers
-XCD vref vss cap_cmim w=52u l=52u ; about 4 pF holds the slicer kickback near 4 mV peak-to-peak
+XCDQ vref vddq cap_cmim w=45u l=45u ; about 3 pF of the 4 pF that holds the slicer kickback near 4 mV, bottom plate on the rail
+XCDS vref vss cap_cmim w=26u l=26u ; about 1 pF, the rest of the 4 pF, bottom plate on the rail
 .ends vref_dac

@@ -116,3 +116,42 @@ def test_bits_msb_first():
     assert legs.bits(1).split() == ["vss"] * 5 + ["vdd"]
     assert legs.bits(32).split() == ["vdd"] + ["vss"] * 5
     assert legs.bits(38).split() == ["vdd", "vss", "vss", "vdd", "vdd", "vss"]
+
+
+def kit_cell_ties(text):
+    """Output net to input tie of every kit cell in a deck."""
+    ties = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[-1:] == ["sg13g2_buf_1"]:
+            assert words[3:5] == ["vdd", "vss"]
+            ties[words[1]] = words[2]
+    return ties
+
+
+@pytest.mark.parametrize("pulldown, pu, pd", [(True, 0, 38), (False, 38, 0)])
+def test_leg_pair_codes_come_from_kit_cells(pulldown, pu, pd):
+    text = legs.leg_pair("lp", 38, pulldown, "lp_pad")
+    ties = kit_cell_ties(text)
+    predriver = next(line.split() for line in text.splitlines() if line.startswith("Xlp_pre"))
+    assert predriver[1:3] == (["vss", "vdd"] if pulldown else ["vdd", "vdd"])
+    assert " ".join(ties[net] for net in predriver[3:9]) == legs.bits(pu)
+    assert " ".join(ties[net] for net in predriver[9:15]) == legs.bits(pd)
+
+
+class FakeCorner:
+    name = "tt"
+    vdd = VDD
+
+    def includes(self):
+        return ".include header.spice\n.include netlist.spice\n"
+
+
+def test_sweep_deck_runs_both_sides_at_code_63_from_kit_cells():
+    deck = legs.sweep_deck(FakeCorner())
+    assert '.include "%s"' % legs.ngspice.STDCELLS in deck
+    ties = kit_cell_ties(deck)
+    for side, pu, pd in (("pd", 0, 63), ("pu", 63, 0)):
+        predriver = next(line.split() for line in deck.splitlines() if line.startswith("X%s_pre" % side))
+        assert " ".join(ties[net] for net in predriver[3:9]) == legs.bits(pu)
+        assert " ".join(ties[net] for net in predriver[9:15]) == legs.bits(pd)

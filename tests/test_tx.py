@@ -92,3 +92,80 @@ def test_driver_iv_with_the_wrong_sign_fails():
         tx.check_iv(iv, 1.2)
     iv["low"]["current_a"] = (pad / 48).tolist()
     assert tx.check_iv(iv, 1.2) == pytest.approx((48.0, 48.0))
+
+
+# code lines
+
+def test_code_line_extremes_known_answer():
+    lines = {"pu5": numpy.array([1.2, 1.27, 1.15, 1.2]), "pu4": numpy.array([0.0, 0.03, -0.02, 0.0])}
+    result = tx.code_line_extremes(lines, 1.2)
+    assert result["max_v"] == pytest.approx(1.27) and result["max_line"] == "pu5"
+    assert result["min_v"] == pytest.approx(-0.02) and result["min_line"] == "pu4"
+    assert result["overshoot_mv"] == pytest.approx(70.0)
+    assert result["worst_line"] == "pu5"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_code_line_overshoot_takes_the_larger_side_in_either_order(order):
+    lines = {"high": numpy.array([1.2, 1.23]), "low": numpy.array([0.0, -0.09])}
+    result = tx.code_line_extremes(dict(list(lines.items())[::order]), 1.2)
+    assert result["overshoot_mv"] == pytest.approx(90.0)
+    assert result["worst_line"] == "low"
+    lines["high"] = numpy.array([1.2, 1.35])
+    result = tx.code_line_extremes(dict(list(lines.items())[::order]), 1.2)
+    assert result["overshoot_mv"] == pytest.approx(150.0)
+    assert result["worst_line"] == "high"
+
+
+def test_code_line_below_the_rails_reads_negative():
+    # lines that never reach a rail show how far inside they stay, not zero
+    result = tx.code_line_extremes({"pu5": numpy.array([1.1, 1.15]), "pu4": numpy.array([0.05, 0.08])}, 1.2)
+    assert result["overshoot_mv"] == pytest.approx(-50.0)
+
+
+@pytest.mark.parametrize("lines", [{}, {"pu5": numpy.array([])}, {"pu5": numpy.array([1.2, numpy.nan])},
+                                   {"pu5": numpy.ones((2, 2))}])
+def test_code_lines_missing_or_garbled_fail(lines):
+    with pytest.raises((ValueError, ngspice.SimulationError)):
+        tx.code_line_extremes(lines, 1.2)
+
+
+THROUGH = """.subckt tx_dq d pu_code1 pu_code0 pd_code1 pd_code0 pad vdd vss
+Xout d pu_code1 pu_code0 pd_code1 pd_code0 pad vdd vss tx_out
+.ends tx_dq
+.subckt tx_out d pu_code1 pu_code0 pd_code1 pd_code0 pad vdd vss
+Xpre d vdd pu_code1 pu_code0 pu_code1 pu_code0 pu_code1 pu_code0 pd_code1 pd_code0 pd_code1 pd_code0 pd_code1
++ pd_code0 g vdd vss predriver m=5
+.ends tx_out
+"""
+
+
+def test_code_line_vectors_follow_ports_out_of_the_subcircuits():
+    vectors = tx.code_line_vectors(THROUGH, "xtx", ["d", "a1", "a0", "b1", "b0", "pad", "vdd", "vss"])
+    assert vectors == ["a1", "a0"] * 3 + ["b1", "b0"] * 3
+
+
+def test_code_line_vectors_name_local_lines_by_their_path():
+    text = THROUGH.replace("Xpre d vdd pu_code1 pu_code0", "Xpre d vdd pu_local1 pu_local0")
+    vectors = tx.code_line_vectors(text, "xtx", ["d", "a1", "a0", "b1", "b0", "pad", "vdd", "vss"])
+    assert vectors[:2] == ["xtx.xout.pu_local1", "xtx.xout.pu_local0"]
+    assert vectors[2:6] == ["a1", "a0", "a1", "a0"]
+
+
+def test_code_line_vectors_need_one_predriver():
+    with pytest.raises(ValueError):
+        tx.code_line_vectors(THROUGH.replace("predriver m=5", "other"), "xtx", ["n"] * 8)
+    with pytest.raises(ValueError):
+        tx.code_line_vectors(THROUGH, "xtx", ["n"] * 7)
+
+
+def test_tx_bench_watches_port_and_local_code_lines():
+    instance = tx.tx_instance("tx", ["in%d" % index for index in range(8)], {"pu_code": 38, "pd_code": 5}, "pad")
+    lines = tx.code_lines_of(instance)
+    assert lines[:12] == ["tx_pu_code%d" % bit for bit in range(5, -1, -1)] + \
+        ["tx_pd_code%d" % bit for bit in range(5, -1, -1)]
+    assert len(lines) == len(set(lines))
+    # each port line is driven by a kit cell tied to its bit
+    ties = {line.split()[1]: line.split()[2] for line in instance.splitlines() if line.endswith("sg13g2_buf_1")}
+    assert " ".join(ties["tx_pu_code%d" % bit] for bit in range(5, -1, -1)) == ngspice.code_nets(38, 6)
+    assert " ".join(ties["tx_pd_code%d" % bit] for bit in range(5, -1, -1)) == ngspice.code_nets(5, 6)

@@ -2,6 +2,7 @@
 
 import math
 
+import numpy
 import pytest
 
 from benches import ngspice, vref
@@ -58,9 +59,10 @@ def test_sweep_reads_levels_by_name(monkeypatch, tmp_path):
     expected = ladder()
     lines = ["level_%03d = %.6e\nsupply_%03d = %.6e" % (code, expected[code], code, 20e-6 + code * 1e-7)
              for code in range(vref.CODES)]
-    log = "\n".join(reversed(lines))
+    log = "\n".join(reversed(lines)) + "\nripple_gain = 7.512e-01\n"
     monkeypatch.setattr(ngspice, "run", lambda deck, folder: (log, 0.0))
-    levels, supplies = vref.sweep(FakeCorner(), tmp_path)
+    levels, supplies, ripple = vref.sweep(FakeCorner(), tmp_path)
+    assert ripple == pytest.approx(0.7512)
     assert levels == pytest.approx(expected)
     assert supplies[0] == pytest.approx(20e-6)
     assert supplies[-1] == pytest.approx(20e-6 + 127e-7)
@@ -138,9 +140,92 @@ def test_short_log_fails():
         ngspice.printed(log, ["level_%03d" % code for code in range(vref.CODES)])
 
 
+def test_missing_ripple_fails(monkeypatch, tmp_path):
+    log = "\n".join("level_%03d = 0.5\nsupply_%03d = 3e-05" % (code, code) for code in range(vref.CODES))
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder: (log, 0.0))
+    with pytest.raises(ngspice.SimulationError):
+        vref.sweep(FakeCorner(), tmp_path)
+
+
 def test_garbled_value_fails(monkeypatch, tmp_path):
     log = "\n".join("level_%03d = %s\nsupply_%03d = 3e-05" % (code, "nan" if code == 9 else "0.5", code)
                     for code in range(vref.CODES))
     monkeypatch.setattr(ngspice, "run", lambda deck, folder: (log, 0.0))
     with pytest.raises(ngspice.SimulationError):
         vref.sweep(FakeCorner(), tmp_path)
+
+
+# vddq ripple and settling
+
+def test_ripple_runs_at_the_reset_code():
+    deck = vref.deck_text(FakeCorner())
+    assert "vvddq vddq 0 1.2 ac 1" in deck
+    tail = deck.split("\nop\n")[-1]
+    assert ties(tail + "\nop\n", 0) == vref.code_levels(vref.RIPPLE_CODE, 1.2)
+    assert "ac lin 1 8e+08 8e+08" in tail and "print ripple_gain" in tail
+
+
+def test_settle_deck_steps_every_bit():
+    deck = vref.settle_deck_text(FakeCorner())
+    first, second = vref.settle_times()
+    for bit in range(vref.BITS):
+        line = next(line for line in deck.splitlines() if line.startswith("vcode%d " % bit))
+        assert line == ("vcode%d code%d 0 pwl(0 0 %.6g 0 %.6g 1.2 %.6g 1.2 %.6g 0)"
+                        % (bit, bit, first, first + vref.SETTLE_EDGE, second, second + vref.SETTLE_EDGE))
+    assert "tran 1n %.6g" % (second + vref.SETTLE_HOLD) in deck
+
+
+def exponential_steps(tau_up, tau_down, low=0.24, high=1.19):
+    """vref after a step up at 100 ns and down at 2.1 us, single-pole."""
+    time_axis = numpy.arange(0, 4.1e-6 + 1e-12, 1e-9)
+    up, down = vref.settle_times()
+    wave = numpy.full(time_axis.size, low)
+    rising = (time_axis >= up) & (time_axis < down)
+    wave[rising] = high - (high - low) * numpy.exp(-(time_axis[rising] - up) / tau_up)
+    at_down = high - (high - low) * math.exp(-(down - up) / tau_up)
+    falling = time_axis >= down
+    wave[falling] = low + (at_down - low) * numpy.exp(-(time_axis[falling] - down) / tau_down)
+    return time_axis, wave
+
+
+def test_settling_known_time_constant():
+    time_axis, wave = exponential_steps(130e-9, 130e-9)
+    result = vref.settling(time_axis, wave, vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+    assert result["tau_s"] == pytest.approx(130e-9, abs=1.5e-9)
+    # 127 LSB to half an LSB is ln(254) time constants
+    assert result["settle_s"] == pytest.approx(130e-9 * math.log(254), rel=0.02)
+
+
+@pytest.mark.parametrize("up, down", [(130e-9, 165e-9), (165e-9, 130e-9)])
+def test_settling_takes_the_slower_step(up, down):
+    time_axis, wave = exponential_steps(up, down)
+    result = vref.settling(time_axis, wave, vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+    assert result["tau_s"] == pytest.approx(165e-9, abs=1.5e-9)
+
+
+def test_settling_without_a_step_fails():
+    time_axis = numpy.arange(0, 4.1e-6, 1e-9)
+    with pytest.raises(ngspice.SimulationError):
+        vref.settling(time_axis, numpy.full(time_axis.size, 0.6), vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+
+
+def test_settling_short_or_garbled_record_fails():
+    time_axis, wave = exponential_steps(130e-9, 130e-9)
+    with pytest.raises(ngspice.SimulationError):
+        vref.settling(time_axis[:3000], wave[:3000], vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+    wave[500] = math.nan
+    with pytest.raises(ngspice.SimulationError):
+        vref.settling(time_axis, wave, vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+    with pytest.raises(ngspice.SimulationError):
+        vref.settling([], [], vref.settle_times(), vref.SETTLE_HOLD, 0.0075)
+
+
+def test_settling_that_never_ends_fails():
+    # a pole ten times too slow leaves vref outside half an LSB at the end of the window
+    time_axis, wave = exponential_steps(130e-9, 130e-9)
+    slow = wave.copy()
+    up, down = vref.settle_times()
+    window = (time_axis >= up) & (time_axis < down)
+    slow[window] = 0.24 + 0.95 * (1 - numpy.exp(-(time_axis[window] - up) / 1.3e-6))
+    with pytest.raises(ngspice.SimulationError):
+        vref.settling(time_axis, slow, vref.settle_times(), vref.SETTLE_HOLD, 0.0075)

@@ -112,15 +112,30 @@ def test_searches_straddle_the_bound():
 
 # judging deck
 
+def driven_codes(deck, predriver):
+    """The tie behind each kit cell on the predriver's code pins, as pu and pd tie strings."""
+    cells = {}
+    for line in deck.splitlines():
+        words = line.split()
+        if words[-1:] == ["sg13g2_buf_1"]:
+            assert words[3:5] == ["vdd", "vss"]
+            cells[words[1]] = words[2]
+    pins = predriver.split()[3:15]
+    return " ".join(cells[pin] for pin in pins[:6]), " ".join(cells[pin] for pin in pins[6:])
+
+
 def test_judge_deck():
     deck = zq.judge_deck(FakeCorner(), 38, 41)
     lines = deck.splitlines()
     driver_down = next(line for line in lines if line.startswith("Xdpd_pre"))
     driver_up = next(line for line in lines if line.startswith("Xdpu_pre"))
     odt = next(line for line in lines if line.startswith("Xodt_pre"))
-    assert driver_down.startswith("Xdpd_pre vss vdd %s %s " % (legs.bits(0), legs.bits(38)))
-    assert driver_up.startswith("Xdpu_pre vdd vdd %s %s " % (legs.bits(41), legs.bits(0)))
-    assert odt.startswith("Xodt_pre vdd vdd %s %s " % (legs.bits(41), legs.bits(0)))
+    assert driver_down.startswith("Xdpd_pre vss vdd ")
+    assert driver_up.startswith("Xdpu_pre vdd vdd ")
+    assert odt.startswith("Xodt_pre vdd vdd ")
+    assert driven_codes(deck, driver_down) == (legs.bits(0), legs.bits(38))
+    assert driven_codes(deck, driver_up) == (legs.bits(41), legs.bits(0))
+    assert driven_codes(deck, odt) == (legs.bits(41), legs.bits(0))
     assert driver_down.endswith("m=5") and driver_up.endswith("m=5")
     assert odt.endswith("predriver")
     assert next(line for line in lines if line.startswith("Xdpd_leg")).endswith("drv_leg m=5")
