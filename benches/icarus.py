@@ -12,6 +12,7 @@ MODELS = [ROOT / "benches/sv" / name for name in
           ("apb_host.sv", "zq_model.sv", "partner_model.sv", "lane_model.sv")]
 SETTINGS = {"long": 0, "short": 1}
 CYCLES = 60000
+MAX_TEMPERATURES = 16  # zq_model's TEMPERATURES
 
 
 class IcarusError(RuntimeError):
@@ -43,17 +44,34 @@ def word_errors(values, name="vref_word_errors"):
     return result
 
 
-def write_tables(folder, pd_compare, pu_compare, long_errors=None, short_errors=None):
-    """The files that the testbench models read ($readmem format)."""
+def _pu_bits(pu_compare, name):
+    rows = list(pu_compare)
+    if len(rows) != 64:
+        raise IcarusError("%s needs 64 rows, got %d" % (name, len(rows)))
+    pu_bits = []
+    for index, row in enumerate(rows):
+        pu_bits += _bits(row, 64, "%s[%d]" % (name, index))
+    return pu_bits
+
+
+def write_tables(folder, pd_compare, pu_compare, long_errors=None, short_errors=None, drift=()):
+    """The files that the testbench models read ($readmem format).
+
+    drift holds (pd_compare, pu_compare) for temperatures 1 on; the comparator tables of all
+    temperatures go into one file each, temperature 0 first.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     pd_bits = _bits(pd_compare, 64, "pd_compare")
-    rows = list(pu_compare)
-    if len(rows) != 64:
-        raise IcarusError("pu_compare needs 64 rows, got %d" % len(rows))
-    pu_bits = []
-    for index, row in enumerate(rows):
-        pu_bits += _bits(row, 64, "pu_compare[%d]" % index)
+    pu_bits = _pu_bits(pu_compare, "pu_compare")
+    drift = list(drift)
+    if len(drift) > MAX_TEMPERATURES - 1:
+        raise IcarusError("at most %d drift tables, got %d" % (MAX_TEMPERATURES - 1, len(drift)))
+    for index, tables in enumerate(drift, 1):
+        if len(tables) != 2:
+            raise IcarusError("drift table %d needs pd_compare and pu_compare" % index)
+        pd_bits += _bits(tables[0], 64, "pd_compare of temperature %d" % index)
+        pu_bits += _pu_bits(tables[1], "pu_compare of temperature %d" % index)
     long_errors = word_errors([0] * 128 if long_errors is None else long_errors, "long errors")
     short_errors = word_errors([0] * 128 if short_errors is None else short_errors, "short errors")
     period = bits.words(bits.prbs7(bits.PRBS7_PERIOD * 16))
@@ -111,12 +129,19 @@ LINES = {
     "zq_step": re.compile(r"(\w+) ([01]) (\d+) (\d+) ([01xz]) (\d+)"),
     "zq_early": re.compile(r"(\w+) (\d+)"),
     "vref_step": re.compile(r"(\d+) (\d+) (\d+)"),
+    "vref_check": re.compile(r"(\d+) (\d+) (\d+)"),
+    "live": re.compile(r"(\d+) (\d+) (\d+)"),
+    "update": re.compile(r"(\d+) (\d+) (\d+) (\d+) (\d+)"),
+    "update_failed": re.compile(r"(\d+)"),
+    "launch": re.compile(r"(\d+)"),
+    "temperature": re.compile(r"(\d+) (\d+)"),
     "xout": re.compile(r"(\d+)"),
     "timeout": re.compile(r"(\d+)"),
     "result": re.compile(r"(\w+) (-?\d+)"),
     "check": re.compile(r"(\w+) ([01])"),
     "tx": re.compile(r"(\d+) (\d+) ([0-9a-f]{4})"),
     "outputs": re.compile(r"(\d+) (\d+) (\d+)"),
+    "strobe": re.compile(r"(\d+) (\d+)"),
     "unknown_bit": re.compile(r"(\d+)"),
     "nibble": re.compile(r"(\d+) ([0-9a-f])"),
     "rx_word": re.compile(r"([0-7]) (\d+) ([0-9a-f]{4})"),
@@ -126,8 +151,10 @@ LINES = {
 
 def parse(text):
     """Every line must be a known record; an error line, a time-out or a missing end raises."""
-    record = {"zq_steps": [], "early": [], "vref_steps": [], "unknown": [], "results": {},
-              "checks": [], "tx": {}, "outputs": None, "unknown_bits": [], "nibbles": [], "rx": {},
+    record = {"zq_steps": [], "early": [], "vref_steps": [], "vref_checks": [], "live": [],
+              "updates": [], "update_failures": [], "launches": [], "temperatures": [],
+              "unknown": [], "results": {},
+              "checks": [], "tx": {}, "outputs": None, "strobe": None, "unknown_bits": [], "nibbles": [], "rx": {},
               "timeout": None, "end": None}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -148,6 +175,22 @@ def parse(text):
         elif key == "vref_step":
             record["vref_steps"].append({"code": int(fields[0]), "errors": int(fields[1]),
                                          "cycle": int(fields[2])})
+        elif key == "vref_check":
+            record["vref_checks"].append({"code": int(fields[0]), "errors": int(fields[1]),
+                                          "cycle": int(fields[2])})
+        elif key == "live":
+            record["live"].append({"cycle": int(fields[0]), "pd_code": int(fields[1]),
+                                   "pu_code": int(fields[2])})
+        elif key == "update":
+            record["updates"].append({"cycle": int(fields[0]), "zq_pd_code": int(fields[1]),
+                                      "zq_pu_code": int(fields[2]), "pd_code": int(fields[3]),
+                                      "pu_code": int(fields[4])})
+        elif key == "update_failed":
+            record["update_failures"].append(int(fields[0]))
+        elif key == "launch":
+            record["launches"].append(int(fields[0]))
+        elif key == "temperature":
+            record["temperatures"].append((int(fields[0]), int(fields[1])))
         elif key == "xout":
             record["unknown"].append(int(fields[0]))
         elif key == "timeout":
@@ -174,6 +217,8 @@ def parse(text):
             lane.append(int(fields[2], 16))
         elif key == "outputs":
             record["outputs"] = {"checked": int(fields[0]), "unknown": int(fields[1]), "samples": int(fields[2])}
+        elif key == "strobe":
+            record["strobe"] = {"samples": int(fields[0]), "equal": int(fields[1])}
         elif key == "unknown_bit":
             record["unknown_bits"].append(int(fields[0]))
         elif key == "end":
@@ -205,13 +250,42 @@ CODE_RESULTS = ("pd_code", "pu_code", "vref_code", "zq_done", "zq_error", "train
 
 # one byte_ctrl
 
+CASES = ("train", "zq", "regs", "override", "restart", "pause", "reseed", "drift")
+
+
+def run_case(folder, case, pd_compare, pu_compare, vref_word_errors=None, setting="long", stream=0,
+             drift=(), options=None):
+    """One case of tb_byte, its whole printout read and checked as healthy.
+
+    drift holds the comparator tables of temperatures 1 on, and options the testbench's numeric
+    plusargs (pause, interval, hold).
+    """
+    if case not in CASES:
+        raise IcarusError("unknown case %r" % (case,))
+    if setting not in SETTINGS:
+        raise IcarusError("setting must be long or short, got %r" % (setting,))
+    if stream not in (0, 1, 2, 3):
+        raise IcarusError("stream must be 0 to 3, got %r" % (stream,))
+    folder = Path(folder)
+    errors = None if vref_word_errors is None else word_errors(vref_word_errors)
+    drift = list(drift)
+    write_tables(folder, pd_compare, pu_compare, errors, errors, drift)
+    executable = build(folder, "tb_byte")
+    plusargs = ["tables=.", "case=%s" % case, "setting=%d" % SETTINGS[setting], "stream=%d" % stream,
+                "cycles=%d" % CYCLES, "temperatures=%d" % (1 + len(drift))]
+    for name, value in sorted((options or {}).items()):
+        if name not in ("pause", "interval", "hold", "cycles"):
+            raise IcarusError("unknown option %r" % (name,))
+        if isinstance(value, bool) or int(value) != value or value < 1:
+            raise IcarusError("option %s must be a positive whole number, got %r" % (name, value))
+        plusargs.append("%s=%d" % (name, value))
+    names = () if case == "regs" else CODE_RESULTS
+    return healthy(simulate(executable, folder, plusargs, case), names)
+
+
 def run_zq(folder, pd_compare, pu_compare):
     """ZQ calibration only (byte_ctrl as transmitter): codes, flags and the search steps."""
-    folder = Path(folder)
-    write_tables(folder, pd_compare, pu_compare)
-    executable = build(folder, "tb_byte")
-    record = healthy(simulate(executable, folder, ["tables=.", "case=zq", "cycles=%d" % CYCLES], "zq"),
-                     CODE_RESULTS)
+    record = run_case(folder, "zq", pd_compare, pu_compare)
     results = record["results"]
     return {"pd_code": results["pd_code"], "pu_code": results["pu_code"],
             "zq_done": results["zq_done"], "zq_error": results["zq_error"],
@@ -222,40 +296,47 @@ def run_zq(folder, pd_compare, pu_compare):
 def run_training(folder, pd_compare, pu_compare, vref_word_errors, setting, stream=0):
     """Whole bring-up as a receiver with the partner sending: codes, flags and the trace.
 
-    stream 1 and 2 hold the received words at 0 and 1, and 3 stops the strobe.
+    stream 1 and 2 hold the received words at 0 and 1, and 3 stops the strobe. errcnt holds
+    the counts of the first 136 cycles of traffic, as training left the checkers.
     """
-    if setting not in SETTINGS:
-        raise IcarusError("setting must be long or short, got %r" % (setting,))
-    if stream not in (0, 1, 2, 3):
-        raise IcarusError("stream must be 0 to 3, got %r" % (stream,))
-    folder = Path(folder)
-    errors = word_errors(vref_word_errors)
-    write_tables(folder, pd_compare, pu_compare, errors, errors)
-    executable = build(folder, "tb_byte")
-    plusargs = ["tables=.", "case=train", "setting=%d" % SETTINGS[setting], "stream=%d" % stream,
-                "cycles=%d" % CYCLES]
-    record = healthy(simulate(executable, folder, plusargs, "training_%s" % setting), CODE_RESULTS)
+    record = run_case(folder, "train", pd_compare, pu_compare, word_errors(vref_word_errors), setting,
+                      stream)
     results = record["results"]
     result = {name: results[name] for name in CODE_RESULTS}
     result["errcnt"] = [results.get("errcnt%d" % lane) for lane in range(8)]
-    result["trace"] = {"zq": record["zq_steps"], "vref": record["vref_steps"]}
+    result["trace"] = {"zq": record["zq_steps"], "vref": record["vref_steps"],
+                       "check": record["vref_checks"]}
     return result
 
 
 def ideal_window(errors):
-    """Centre of the widest run of codes with no error, as vref_train picks it (first of equals)."""
+    """Vref code that vref_train picks: the centre of the widest run of passing codes (first of
+    equals), where a run may bridge one failing code between two passing ones and a second
+    such code restarts the run just after the first. A centre on the bridged code moves up one.
+    """
     errors = word_errors(errors)
-    best_start, best_length, start = 0, 0, None
-    for code, count in enumerate(errors + [1]):
-        if count == 0 and start is None:
-            start = code
-        elif count != 0 and start is not None:
-            if code - start > best_length:
-                best_start, best_length = start, code - start
-            start = None
-    if best_length == 0:
+    best = None
+    start, hole, pending = None, None, False
+    for code, count in enumerate(errors):
+        if count == 0:
+            if start is None:
+                start, hole = code, None
+            elif pending:
+                if hole is not None:
+                    start = hole + 1
+                hole = code - 1
+            pending = False
+            if best is None or code - start + 1 > best[1]:
+                best = (start, code - start + 1, hole)
+        elif start is not None and not pending:
+            pending = True
+        else:
+            start, hole, pending = None, None, False
+    if best is None:
         return None
-    return best_start + (best_length - 1) // 2
+    first, length, gap = best
+    centre = first + (length - 1) // 2
+    return centre + 1 if centre == gap else centre
 
 
 def words_in_order(words, period=None):

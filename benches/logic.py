@@ -23,7 +23,13 @@ FINGER_ERROR = (0.010, -0.010, 0.020, -0.020, 0.010, -0.015)
 VREF_CODES = 128
 HALTED = 7
 TRAFFIC = 6
+SEND = 3
 GEARBOX_PHASES = 16
+PAUSE_WORDS = 50
+DRIFT_INTERVAL = 1000
+DRIFT_HOLD = 2000
+# leg strength against the bring-up's as the die cools: 8 % over the run, the last step 5 %
+DRIFT_SCALES = (0.99, 0.98, 0.97, 0.92)
 
 # far-pad eye at VDDQ = 1.2 V, scaled with VDDQ; short eye is its 0.95 V swing less 30 % crosstalk
 EYES = {
@@ -137,8 +143,16 @@ def bring_up(book, folder, name, pd_scale, pu_scale, trip_v, vddq, setting, widt
     book.check(name, "vref_passes", errors[result["vref_code"]] == 0)
     book.check(name, "prbs_clean", result["errcnt"] == [0] * 8, str(result["errcnt"]))
     book.check(name, "sweep_complete", [step["code"] for step in result["trace"]["vref"]] == list(range(128)))
+    check_pass(book, name, result)
     return {"pd_ohm": pd_ohm[result["pd_code"]], "pu_ohm": pu_ohm[result["pu_code"]],
             "vref_error_codes": result["vref_code"] - vref_best}
+
+
+def check_pass(book, name, result):
+    """Training ends with one error-free checking pass at the code it chose."""
+    passes = result["trace"]["check"]
+    book.check(name, "checking_pass", len(passes) == 1 and passes[0]["code"] == result["vref_code"]
+               and passes[0]["errors"] == 0, str(passes))
 
 
 def zq_failure(book, folder, name, pd_compare, pu_compare, phase):
@@ -171,7 +185,8 @@ def zq_edge(book, folder, name, pd_unit, pu_unit, expected):
 
 
 def transmitter(book, folder):
-    """Transmitter role: ZQ, then PRBS7 in the model's bit order and strobe, no training."""
+    """Transmitter role: ZQ, then PRBS7 in the model's bit order and strobe, no training; the
+    codes, for the cases that disturb this bring-up."""
     vddq = 1.2
     pd_ohm = leg_table(1.0)
     pu_ohm = leg_table(1.0)
@@ -187,6 +202,7 @@ def transmitter(book, folder):
         book.check(name, "prbs7_order_lane%d" % lane, icarus.words_in_order(words))
     starts = {words[0] for words in lanes.values()}
     book.check(name, "lanes_differ", len(starts) == 8)
+    return result["pd_code"], result["pu_code"]
 
 
 def stream_fault(book, folder, name, stream, errors):
@@ -201,6 +217,22 @@ def stream_fault(book, folder, name, stream, errors):
                and all(step["errors"] > 0 for step in result["trace"]["vref"]))
 
 
+def vref_hole(book, folder, name, hole, expected):
+    """Window 22..107 with one failing code inside: the hole is bridged and never chosen."""
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    errors = [0 if 22 <= code <= 107 and code != hole else 4 for code in range(VREF_CODES)]
+    result = icarus.run_training(folder / name, zq_loop.pulldown_compare(pd_ohm, vddq),
+                                 zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), errors, "short")
+    book.trace(name, result)
+    book.check(name, "train_done", result["train_done"] == 1 and result["train_error"] == 0)
+    book.check(name, "vref_code", result["vref_code"] == expected == icarus.ideal_window(errors),
+               "%d against %d" % (result["vref_code"], expected))
+    book.check(name, "hole_failed", [step["errors"] > 0 for step in result["trace"]["vref"]][hole])
+    book.check(name, "prbs_clean", result["errcnt"] == [0] * 8, str(result["errcnt"]))
+    check_pass(book, name, result)
+
+
 def all_pass(book, folder):
     vddq = 1.2
     pd_ohm = leg_table(1.0)
@@ -213,6 +245,194 @@ def all_pass(book, folder):
     book.check(name, "prbs_clean", result["errcnt"] == [0] * 8)
 
 
+def pullup_access(book, folder, name, reference):
+    """A CODES write or a start while the bring-up searches the pull-up code (transmitter)."""
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    pu_ohm = leg_table(1.0)
+    record = icarus.run_case(folder / name, name, zq_loop.pulldown_compare(pd_ohm, vddq),
+                             zq_loop.pullup_compare(pu_ohm, pd_ohm, vddq))
+    results = record["results"]
+    steps = record["zq_steps"]
+    book.trace(name, {"steps": steps})
+    codes = (results["pd_code"], results["pu_code"])
+    book.check(name, "in_pullup_search", results["access_phase"] == 1)
+    book.check(name, "zq_done", results["zq_done"] == 1 and results["zq_error"] == 0)
+    book.check(name, "codes", codes == reference, "%d/%d against %d/%d" % (*codes, *reference))
+    book.check(name, "zq_leg_codes", (results["zq_pd_code"], results["zq_pu_code"]) == reference)
+    book.check(name, "sending", results["state"] == SEND)
+    after = [step for step in steps if step["cycle"] > results["access_cycle"] + 4]
+    if name == "override":
+        # the written pd 10 and vref 93 stay on the live port, never in the search
+        book.check(name, "vref_written", results["vref_code"] == 93)
+        book.check(name, "replica_at_found_code",
+                   all(step["pd_code"] == reference[0] for step in after if step["phase"] == "pu"))
+        book.check(name, "written_code_unused", all(step["pd_code"] != 10 for step in steps))
+    else:
+        book.check(name, "restart_pulldown_first", bool(after) and after[0]["phase"] == "pd"
+                   and after[0]["pd_code"] == 32, str(after[:1]))
+        book.check(name, "whole_pulldown_again", sum(1 for step in after if step["phase"] == "pd") >= 8)
+
+
+def partner_pause(book, folder):
+    """The partner's strobe stops for 50 words in traffic: only those words count."""
+    name = "partner_pause"
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    errors, _ = eye_errors("long", vddq)
+    record = icarus.run_case(folder / name, "pause", zq_loop.pulldown_compare(pd_ohm, vddq),
+                             zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), errors, "long",
+                             options={"pause": PAUSE_WORDS})
+    results = record["results"]
+    book.check(name, "train_done", results["train_done"] == 1 and results["state"] == TRAFFIC)
+    words = [results.get("error_words%d" % lane) for lane in range(8)]
+    counts = [results.get("errcnt%d" % lane) for lane in range(8)]
+    book.check(name, "only_pause_words", words == [PAUSE_WORDS] * 8, str(words))
+    book.check(name, "errcnt_of_pause", all(count is not None and PAUSE_WORDS <= count <= 17 * PAUSE_WORDS
+                                            for count in counts), str(counts))
+    book.check(name, "relocked", results.get("locked_after") == 0xFF)
+    return counts
+
+
+def recurrence_failures(word):
+    """Failures of b[n] = b[n-7] ^ b[n-6] within a 16-bit word (bit 0 first), as prbs7_check counts."""
+    bit = [word >> index & 1 for index in range(16)]
+    return sum(bit[n] ^ bit[n - 7] ^ bit[n - 6] for n in range(7, 16))
+
+
+def seed_errors(word):
+    """Errors that a checker reseeded on this word counts before it locks on the next two clean
+    words: its recurrence failures, one if constant, and one for the next word when the word
+    made a (wrong) candidate seed."""
+    constant = word in (0x0000, 0xFFFF)
+    seed = sum((word >> (15 - index) & 1) << index for index in range(7))
+    return recurrence_failures(word) + constant + (not constant and seed != 0)
+
+
+def reseed(book, folder):
+    """An ERRCNT write on every lane reseeds it, on a seed word with one bit flipped."""
+    name = "errcnt_reseed"
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    errors, _ = eye_errors("long", vddq)
+    record = icarus.run_case(folder / name, "reseed", zq_loop.pulldown_compare(pd_ohm, vddq),
+                             zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), errors, "long")
+    results = record["results"]
+    book.check(name, "train_done", results["train_done"] == 1 and results["state"] == TRAFFIC)
+    book.check(name, "locked_before", results.get("locked_before") == 0xFF)
+    book.check(name, "write_reseeds", results.get("dropped") == 0xFF, str(results.get("dropped")))
+    book.check(name, "relocked_in_three_words", results.get("relocked") == 0xFF, str(results.get("relocked")))
+    book.check(name, "locked_after", results.get("locked_after") == 0xFF)
+    for lane in range(8):
+        word = results.get("seed_word%d" % lane)
+        count = results.get("errcnt%d" % lane)
+        expected = None if word is None else seed_errors(word)
+        book.check(name, "seed_flip_lane%d" % lane, count is not None and count == expected,
+                   "ERRCNT %s against %s" % (count, expected))
+
+
+def step_toward(live, target):
+    return live + (target > live) - (target < live)
+
+
+def zq_drift(book, folder):
+    """Background ZQ during traffic while the legs drift 8 %, a CODES write in a running search,
+    then an open ZQ pin: the live codes follow a step an update, and no error is counted."""
+    name = "zq_drift"
+    vddq = 1.2
+    scales = (1.0,) + DRIFT_SCALES
+    tables = [(leg_table(scale), leg_table(scale)) for scale in scales]
+    compares = [(zq_loop.pulldown_compare(pd, vddq), zq_loop.pullup_compare(pu, pd, vddq)) for pd, pu in tables]
+    nominal = leg_table(1.0)
+    compares.append((zq_loop.pulldown_compare(nominal, vddq, zq_ohm=math.inf),
+                     zq_loop.pullup_compare(nominal, nominal, vddq)))
+    errors, _ = eye_errors("long", vddq)
+    record = icarus.run_case(folder / name, "drift", *compares[0], errors, "long", drift=compares[1:],
+                             options={"interval": DRIFT_INTERVAL, "hold": DRIFT_HOLD})
+    results = record["results"]
+    book.trace(name, {"steps": record["zq_steps"]})
+    book.check(name, "train_done", results["train_done"] == 1 and results["state"] == TRAFFIC)
+    book.check(name, "interval_written", results.get("interval") == DRIFT_INTERVAL)
+    counts = [results.get("errcnt%d" % lane) for lane in range(8)]
+    book.check(name, "no_error_counted", counts == [0] * 8, str(counts))
+
+    live = record["live"]
+    updates = record["updates"]
+    steps = {temperature: cycle for cycle, temperature in record["temperatures"]}
+    open_from = steps.get(len(scales))
+    ends = [steps.get(index + 1, results.get("temperature_end")) for index in range(len(scales) + 1)]
+    book.check(name, "temperatures", sorted(steps) == list(range(1, len(scales) + 1)) and None not in ends)
+    if not live or not updates or None in ends or open_from is None:
+        book.check(name, "trace", False, "no live codes, updates or temperature steps")
+        return None
+
+    def live_at(cycle):
+        codes = None
+        for entry in live:
+            if entry["cycle"] <= cycle:
+                codes = (entry["pd_code"], entry["pu_code"])
+        return codes
+
+    # one step toward the new result at every update, and no other change but the CODES write
+    update_cycles = {update["cycle"] for update in updates}
+    book.check(name, "one_step_an_update", all(
+        live_at(update["cycle"]) == (step_toward(update["pd_code"], update["zq_pd_code"]),
+                                     step_toward(update["pu_code"], update["zq_pu_code"]))
+        for update in updates))
+    others = [entry for entry in live[1:] if entry["cycle"] not in update_cycles]
+    written = (results.get("written_pd"), results.get("written_pu"))
+    book.check(name, "only_the_write_between_updates", len(others) == 1
+               and (others[0]["pd_code"], others[0]["pu_code"]) == written, str(others))
+    book.check(name, "gap_of_two_or_more", any(abs(update["pd_code"] - update["zq_pd_code"]) >= 2
+                                               or abs(update["pu_code"] - update["zq_pu_code"]) >= 2
+                                               for update in updates))
+
+    # at the end of every hold the live codes sit on the result for that temperature
+    for index in range(1, len(tables)):
+        pd_ohm, pu_ohm = tables[index]
+        hold = [update for update in updates if steps[index] < update["cycle"] <= ends[index]]
+        codes = live_at(ends[index])
+        if not hold:
+            book.check(name, "updates_t%d" % index, False, "no update in the hold")
+            continue
+        target = (hold[-1]["zq_pd_code"], hold[-1]["zq_pu_code"])
+        book.check(name, "followed_t%d" % index, codes == target, "%s against %s" % (codes, target))
+        pd_best = ideal_pd(pd_ohm, vddq, 0.0)
+        pu_best = ideal_pu(pu_ohm, pd_ohm, target[0], vddq, 0.0)
+        book.check(name, "result_t%d" % index, abs(target[0] - pd_best) <= 1 and abs(target[1] - pu_best) <= 1,
+                   "%s against %d/%d" % (target, pd_best, pu_best))
+    first, last = live[0], live_at(ends[len(scales) - 1])
+    book.check(name, "codes_moved", first["pd_code"] - last[0] >= 3, "%s to %s" % (first, last))
+
+    # every zq_interval cycles while the searches stand
+    launches = record["launches"]
+    book.check(name, "launches", len(launches) >= 2 * len(DRIFT_SCALES) + 2, str(len(launches)))
+    spacing = [later - earlier for earlier, later in zip(launches, launches[1:]) if later < open_from]
+    book.check(name, "interval_kept", bool(spacing) and set(spacing) == {DRIFT_INTERVAL}, str(spacing))
+
+    # open pin: searches fail, no code moves, the failures are counted
+    failures = record["update_failures"]
+    book.check(name, "open_pin_failed", len(failures) >= 1 and all(cycle > open_from for cycle in failures))
+    book.check(name, "open_pin_no_update", all(update["cycle"] < open_from + 2 * DRIFT_INTERVAL
+                                               for update in updates))
+    book.check(name, "open_pin_codes_held", all(entry["cycle"] < open_from + 2 * DRIFT_INTERVAL for entry in live))
+    book.check(name, "counters", results.get("updates") == len(updates) and results.get("failures") == len(failures),
+               "%s/%s against %d/%d" % (results.get("updates"), results.get("failures"), len(updates), len(failures)))
+    book.check(name, "steps_early_free", not record["early"])
+
+    # worst leg error of the live codes at the temperature of the moment, over the 1 % steps
+    ramp_end = steps[len(scales) - 1]
+    changes = sorted({entry["cycle"] for entry in live} | set(steps.values()))
+    worst = 0.0
+    for cycle in (change for change in changes if change < ramp_end):
+        index = max([0] + [temperature for temperature, start in steps.items() if start <= cycle])
+        pd_ohm, pu_ohm = tables[index]
+        codes = live_at(cycle)
+        worst = max(worst, abs(pd_ohm[codes[0]] / 240.0 - 1), abs(pu_ohm[codes[1]] / 240.0 - 1))
+    return {"updates": len(updates), "failures": len(failures), "worst_pct": 100 * worst,
+            "moved": first["pd_code"] - last[0]}
+
+
 def registers(book, folder):
     name = "registers"
     errors, _ = eye_errors("long", 1.2)
@@ -221,7 +441,7 @@ def registers(book, folder):
                         zq_loop.pullup_compare(pd_ohm, pd_ohm, 1.2), errors, errors)
     executable = icarus.build(folder / name, "tb_byte")
     record = icarus.healthy(icarus.simulate(executable, folder / name, ["tables=.", "case=regs"], "regs"), ())
-    book.check(name, "checks_ran", len(record["checks"]) >= 12, "%d" % len(record["checks"]))
+    book.check(name, "checks_ran", len(record["checks"]) >= 17, "%d" % len(record["checks"]))
     for check, passed in record["checks"]:
         book.check(name, check, passed == 1)
 
@@ -323,7 +543,16 @@ def main():
     stream_fault(book, folder, "no_passing_code", 0, eye_errors("long", 1.2, width_scale=0.0)[0])
     all_pass(book, folder)
 
-    transmitter(book, folder)
+    # Vref window with one failing code, off and on its centre
+    vref_hole(book, folder, "vref_hole", 65, 64)
+    vref_hole(book, folder, "vref_hole_at_centre", 64, 65)
+
+    reference = transmitter(book, folder)
+    pullup_access(book, folder, "override", reference)
+    pullup_access(book, folder, "restart", reference)
+    pause_counts = partner_pause(book, folder)
+    reseed(book, folder)
+    drift = zq_drift(book, folder)
     registers(book, folder)
     link(book, folder)
     latency = gearboxes(book, folder)
@@ -331,12 +560,20 @@ def main():
     book.write_trace()
     for failure in book.failures:
         print("failed %s" % failure)
-    print("cases = %d" % (len(sets) + 14))
+    print("cases = %d" % (len(sets) + 21))
     if latency:
         print("gearbox_latency_bits_min = %d" % min(latency))
         print("gearbox_latency_bits_max = %d" % max(latency))
     print("worst_pd_ohm_error_pct = %.2f" % max(abs(leg["pd_ohm"] / 240.0 - 1) * 100 for leg in legs))
     print("worst_vref_offset_codes = %d" % max(abs(leg["vref_error_codes"]) for leg in legs))
+    if pause_counts and None not in pause_counts:
+        print("pause_errcnt_min = %d" % min(pause_counts))
+        print("pause_errcnt_max = %d" % max(pause_counts))
+    if drift:
+        print("drift_updates = %d" % drift["updates"])
+        print("drift_open_failures = %d" % drift["failures"])
+        print("drift_codes_moved = %d" % drift["moved"])
+        print("drift_ramp_worst_leg_error_pct = %.2f" % drift["worst_pct"])
     print("checks = %d" % book.checks)
     print("failures = %d" % len(book.failures))
     print("open_zq_flagged = %d" % open_zq)

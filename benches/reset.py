@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Reset test of byte_logic in Icarus: output bits that are unknown with the analog inputs at X."""
+"""Reset test of byte_logic in Icarus: output bits that are unknown with the analog inputs at X, and
+samples at which the strobe's two lanes carry the same bit."""
 
 import os
 import sys
@@ -22,6 +23,10 @@ def unknown_outputs(folder):
     if len(record["unknown_bits"]) != outputs["unknown"]:
         raise icarus.IcarusError("unknown bits listed %d, counted %d"
                                  % (len(record["unknown_bits"]), outputs["unknown"]))
+    strobe = record["strobe"]
+    if strobe is None or strobe["samples"] != outputs["samples"]:
+        raise icarus.IcarusError("the reset testbench did not compare the strobe lanes at every sample")
+    outputs["strobe_equal"] = strobe["equal"]
     return outputs
 
 
@@ -33,6 +38,11 @@ def main():
     print("samples = %d" % outputs["samples"])
     print("unknown_outputs = %d" % outputs["unknown"])
     print("outputs_checked = %d" % outputs["checked"])
+    print("strobe_lanes_equal = %d" % outputs["strobe_equal"])
+    # no row holds the strobe lanes, so a failure ends the bench
+    if outputs["strobe_equal"]:
+        raise SystemExit("the strobe lanes carried the same bit at %d of %d samples"
+                         % (outputs["strobe_equal"], outputs["samples"]))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
-// Bring-up and test logic of the byte slice. After a start the sequencer calibrates the
-// pull-down and pull-up legs (zq_cal), then a transmitter sends PRBS7 and strobe until software
-// releases it, while a receiver waits until software says its partner is sending, trains Vref
-// (vref_train) and counts PRBS7 errors per DQ. Every wait has a time-out that ends in an error
-// flag with the phase in STATUS, and a setting change sends a receiver back to Vref training.
+// Bring-up and test logic of the byte slice. After a start the sequencer calibrates the ZQ leg
+// and its replica (zq_cal) and hands the codes to the live legs, then a transmitter sends PRBS7
+// and strobe until software releases it, while a receiver waits until software says its partner
+// is sending, trains Vref (vref_train) and counts PRBS7 errors per DQ. Every wait has a time-out
+// that ends in an error flag with the phase in STATUS, and a setting change sends a receiver back
+// to Vref training. While the byte sends or carries traffic, the ZQ leg is calibrated again every
+// zq_interval cycles and each live code moves at most one step toward the new result.
 module byte_ctrl #(
     parameter int ZQ_TIMEOUT      = 2048,
     parameter int PARTNER_TIMEOUT = 65536,
@@ -27,6 +29,8 @@ module byte_ctrl #(
     output logic [5:0]   pd_code,
     output logic [5:0]   pu_code,
     output logic [6:0]   vref_code,
+    output logic [5:0]   zq_pd_code,
+    output logic [5:0]   zq_pu_code,
     output logic         setting,
     output logic         odt_en,
     output logic         zq_phase,
@@ -43,7 +47,11 @@ module byte_ctrl #(
     localparam logic [7:0] ADDR_CTRL   = 8'h00;
     localparam logic [7:0] ADDR_CODES  = 8'h04;
     localparam logic [7:0] ADDR_STATUS = 8'h08;
+    localparam logic [7:0] ADDR_ZQCTRL = 8'h0C;
     localparam logic [7:0] ADDR_ERRCNT = 8'h10;
+    localparam logic [7:0] ADDR_ZQSTAT = 8'h30;
+
+    localparam logic [19:0] INTERVAL_RESET = 20'd100000;
 
     // time-out phases in STATUS
     localparam logic [2:0] PHASE_NONE     = 3'd0;
@@ -94,10 +102,19 @@ module byte_ctrl #(
     logic                    zq_result;
     logic                    zq_enable;
     logic                    cal_phase;
-    logic [5:0]              cal_code;
-    logic                    cal_write_pd;
-    logic                    cal_write_pu;
     logic                    cal_done;
+    logic                    bring_up_done;
+
+    logic [19:0]             zq_interval;
+    logic [19:0]             update_timer;
+    logic [10:0]             update_elapsed;
+    logic                    update_allowed;
+    logic                    update_due;
+    logic                    updating;
+    logic                    update_done;
+    logic                    update_failed;
+    logic [7:0]              update_count;
+    logic [7:0]              failure_count;
 
     logic                    train_enable;
     logic [6:0]              train_code;
@@ -108,7 +125,8 @@ module byte_ctrl #(
     logic                    sending;
     logic                    checking;
     logic                    counting;
-    logic                    traffic_resync;
+    logic                    traffic_start;
+    logic [7:0]              lane_resync;
     logic [39:0]             lane_errors;
     logic [7:0]              lane_valid;
     logic [15:0]             error_count [8];
@@ -120,6 +138,14 @@ module byte_ctrl #(
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_clear
         assign errcnt_clear[lane] = write_access && (paddr == ADDR_ERRCNT + 8'(4 * lane));
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            zq_interval <= INTERVAL_RESET;
+        end else if (write_access && paddr == ADDR_ZQCTRL) begin
+            zq_interval <= pwdata[19:0];
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -150,6 +176,8 @@ module byte_ctrl #(
                 ADDR_CODES: prdata = {9'd0, vref_code, 2'd0, pu_code, 2'd0, pd_code};
                 ADDR_STATUS: prdata = {21'd0, state, 1'b0, timeout_phase,
                                        train_error, train_done, zq_error, zq_done};
+                ADDR_ZQCTRL: prdata = {12'd0, zq_interval};
+                ADDR_ZQSTAT: prdata = {failure_count, update_count, 2'd0, zq_pu_code, 2'd0, zq_pd_code};
                 default: begin
                     for (int lane = 0; lane < 8; lane++) begin
                         if (paddr == ADDR_ERRCNT + 8'(4 * lane)) begin
@@ -173,22 +201,68 @@ module byte_ctrl #(
         .q     (zq_result)
     );
 
-    assign zq_enable = (state == ZQ_PD) || (state == ZQ_PU);
+    // The search drives only the ZQ leg and its replica, never the live codes, so traffic runs on
+    // through a background update and a CODES write can't land in a running search.
+    assign zq_enable = (state == ZQ_PD) || (state == ZQ_PU) || updating;
 
     zq_cal u_zq (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .enable   (zq_enable),
-        .result   (zq_result),
-        .phase    (cal_phase),
-        .zq_clk   (zq_clk),
-        .code     (cal_code),
-        .write_pd (cal_write_pd),
-        .write_pu (cal_write_pu),
-        .done     (cal_done)
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .enable  (zq_enable),
+        .restart (start),
+        .result  (zq_result),
+        .phase   (cal_phase),
+        .zq_clk  (zq_clk),
+        .pd_code (zq_pd_code),
+        .pu_code (zq_pu_code),
+        .done    (cal_done)
     );
 
     assign zq_phase = cal_phase;
+    assign bring_up_done = (state == ZQ_PU) && cal_done && !timed_out && !start;
+
+    // background update
+    // The timer runs from one launch to the next, so updates come every zq_interval cycles
+    // unless a search takes longer. A search gets ZQ_TIMEOUT cycles for both phases; one that
+    // finds no crossing in that time moves no code and is counted as a failure.
+    assign update_allowed = zq_done && (state == SEND || state == TRAFFIC) && zq_interval != 20'd0;
+    assign update_due = update_timer >= zq_interval - 20'd1;
+    assign update_done = updating && cal_done;
+    assign update_failed = updating && !cal_done && update_elapsed == 11'(ZQ_TIMEOUT - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            updating       <= 1'b0;
+            update_timer   <= 20'd0;
+            update_elapsed <= 11'd0;
+            update_count   <= 8'd0;
+            failure_count  <= 8'd0;
+        end else if (start) begin
+            updating       <= 1'b0;
+            update_timer   <= 20'd0;
+            update_count   <= 8'd0;
+            failure_count  <= 8'd0;
+        end else if (!update_allowed) begin
+            updating     <= 1'b0;
+            update_timer <= 20'd0;
+        end else if (updating) begin
+            update_timer   <= update_timer + 20'd1;
+            update_elapsed <= update_elapsed + 11'd1;
+            if (update_done) begin
+                updating <= 1'b0;
+                if (update_count != 8'hFF) update_count <= update_count + 8'd1;
+            end else if (update_failed) begin
+                updating <= 1'b0;
+                if (failure_count != 8'hFF) failure_count <= failure_count + 8'd1;
+            end
+        end else if (update_due) begin
+            updating       <= 1'b1;
+            update_timer   <= 20'd0;
+            update_elapsed <= 11'd0;
+        end else begin
+            update_timer <= update_timer + 20'd1;
+        end
+    end
 
     // Vref training
     assign train_enable = (state == TRAIN);
@@ -205,7 +279,13 @@ module byte_ctrl #(
         .fail        (train_fail)
     );
 
-    // code registers: calibration, training or a CODES write
+    function automatic logic [5:0] step_toward(input logic [5:0] live, input logic [5:0] target);
+        if (target > live) return live + 6'd1;
+        if (target < live) return live - 6'd1;
+        return live;
+    endfunction
+
+    // live codes: a CODES write, then the bring-up result, a background step or training
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pd_code   <= 6'd38;
@@ -217,11 +297,13 @@ module byte_ctrl #(
                 pu_code   <= pwdata[13:8];
                 vref_code <= pwdata[22:16];
             end
-            if (cal_write_pd) begin
-                pd_code <= cal_code;
+            if (bring_up_done) begin
+                pd_code <= zq_pd_code;
+                pu_code <= zq_pu_code;
             end
-            if (cal_write_pu) begin
-                pu_code <= cal_code;
+            if (update_done) begin
+                pd_code <= step_toward(pd_code, zq_pd_code);
+                pu_code <= step_toward(pu_code, zq_pu_code);
             end
             if (train_enable) begin
                 vref_code <= train_code;
@@ -272,7 +354,7 @@ module byte_ctrl #(
                         state         <= HALTED;
                         zq_error      <= 1'b1;
                         timeout_phase <= PHASE_ZQ_PU;
-                    end else if (cal_done) begin
+                    end else if (bring_up_done) begin
                         state   <= WAIT_PARTNER;
                         timer   <= '0;
                         zq_done <= 1'b1;
@@ -351,7 +433,7 @@ module byte_ctrl #(
             .clk    (clk),
             .rst_n  (rst_n),
             .enable (checking),
-            .resync (train_resync || traffic_resync),
+            .resync (lane_resync[lane]),
             .word   (rx_data[16 * lane +: 16]),
             .errors (lane_errors[5 * lane +: 5]),
             .valid  (lane_valid[lane])
@@ -359,22 +441,18 @@ module byte_ctrl #(
     end
 
     // receive checks and error counters
+    // Traffic goes on from training's checking pass with the checkers locked, so its start
+    // clears the counts but reseeds nothing. An ERRCNT write reseeds its own checker.
     assign checking = !ctrl_transmitter && (state == TRAIN || state == TRAFFIC);
     assign counting = !ctrl_transmitter && state == TRAFFIC && ctrl_prbs;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            traffic_resync <= 1'b0;
-        end else begin
-            traffic_resync <= (state == TRAIN) && train_done_pulse;
-        end
-    end
+    assign traffic_start = (state == TRAIN) && train_done_pulse;
+    assign lane_resync = {8{train_resync}} | errcnt_clear;
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_count
         always_ff @(posedge clk or negedge rst_n) begin
             if (!rst_n) begin
                 error_count[lane] <= 16'd0;
-            end else if (start || errcnt_clear[lane] || traffic_resync) begin
+            end else if (start || errcnt_clear[lane] || traffic_start) begin
                 error_count[lane] <= 16'd0;
             end else if (counting && lane_valid[lane]) begin
                 if (error_count[lane] > 16'hFFFF - 16'd31) begin

@@ -18,6 +18,8 @@ module byte_logic (
     output logic [5:0]   pd_code,
     output logic [5:0]   pu_code,
     output logic [6:0]   vref_code,
+    output logic [5:0]   zq_pd_code,
+    output logic [5:0]   zq_pu_code,
     output logic         setting,
     output logic         odt_en,
     output logic         zq_phase,
@@ -45,26 +47,28 @@ module byte_logic (
     logic [15:0]  strobe_comp;
 
     byte_ctrl u_ctrl (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .paddr     (paddr),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .psel      (psel),
-        .penable   (penable),
-        .pready    (pready),
-        .pd_code   (pd_code),
-        .pu_code   (pu_code),
-        .vref_code (vref_code),
-        .setting   (setting),
-        .odt_en    (odt_en),
-        .zq_phase  (zq_phase),
-        .zq_clk    (zq_clk),
-        .zq_out    (zq_out),
-        .tx_data   (tx_data),
-        .rx_data   (rx_data),
-        .strobe_en (strobe_en)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .paddr      (paddr),
+        .pwrite     (pwrite),
+        .pwdata     (pwdata),
+        .prdata     (prdata),
+        .psel       (psel),
+        .penable    (penable),
+        .pready     (pready),
+        .pd_code    (pd_code),
+        .pu_code    (pu_code),
+        .vref_code  (vref_code),
+        .zq_pd_code (zq_pd_code),
+        .zq_pu_code (zq_pu_code),
+        .setting    (setting),
+        .odt_en     (odt_en),
+        .zq_phase   (zq_phase),
+        .zq_clk     (zq_clk),
+        .zq_out     (zq_out),
+        .tx_data    (tx_data),
+        .rx_data    (rx_data),
+        .strobe_en  (strobe_en)
     );
 
     // strobe words
@@ -82,8 +86,10 @@ module byte_logic (
     assign strobe_true = strobe_on ? STROBE_TRUE : 16'h0000;
     assign strobe_comp = strobe_on ? STROBE_COMP : 16'hFFFF;
 
+    // the complement lane idles high, in reset as well
     tx_gearbox #(
-        .LANES (10)
+        .LANES      (10),
+        .RESET_HIGH (10'b10_0000_0000)
     ) u_tx (
         .clk   (clk),
         .ck400 (ck400),

@@ -7,7 +7,8 @@
 // edge: d0 and d1 from flops on the falling edge, d2 and d3 of the same nibble on the rising edge
 // after it.
 module tx_gearbox #(
-    parameter int LANES = 10
+    parameter int               LANES      = 10,
+    parameter logic [LANES-1:0] RESET_HIGH = '0
 ) (
     input  logic                clk,
     input  logic                ck400,
@@ -25,6 +26,14 @@ module tx_gearbox #(
     logic [2*LANES-1:0] lower;
     logic [2*LANES-1:0] upper;
     logic [2*LANES-1:0] upper_out;
+    logic [4*LANES-1:0] reset_nibbles;
+    logic [2*LANES-1:0] reset_pairs;
+
+    // lanes marked in RESET_HIGH send ones in reset, as their idle word does
+    for (genvar lane = 0; lane < LANES; lane++) begin : g_reset
+        assign reset_nibbles[4 * lane +: 4] = {4{RESET_HIGH[lane]}};
+        assign reset_pairs[2 * lane +: 2] = {2{RESET_HIGH[lane]}};
+    end
 
     // word marker
     always_ff @(posedge clk or negedge rst_n) begin
@@ -47,7 +56,7 @@ module tx_gearbox #(
         if (!rst_n) begin
             toggle_seen <= 1'b0;
             phase       <= 2'd0;
-            nibble      <= '0;
+            nibble      <= reset_nibbles;
         end else begin
             toggle_seen <= word_toggle;
             phase       <= select + 2'd1;
@@ -60,8 +69,8 @@ module tx_gearbox #(
     // d0 and d1 launch, with a held copy of d2 and d3
     always_ff @(negedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
-            lower <= '0;
-            upper <= '0;
+            lower <= reset_pairs;
+            upper <= reset_pairs;
         end else begin
             for (int lane = 0; lane < LANES; lane++) begin
                 lower[2 * lane +: 2] <= nibble[4 * lane +: 2];
@@ -73,7 +82,7 @@ module tx_gearbox #(
     // d2 and d3 half a period later, so they change in the middle of the serializer's high phase
     always_ff @(posedge ck400 or negedge rst_n) begin
         if (!rst_n) begin
-            upper_out <= '0;
+            upper_out <= reset_pairs;
         end else begin
             upper_out <= upper;
         end

@@ -1,21 +1,20 @@
-// ZQ calibration: pull-down code against the external 240 ohm, then pull-up code against a
-// replica pull-down at the found code. Each phase is a 6-bit successive approximation for the
-// last code on the weak side of the comparator, after which that code and the next one are
-// measured again; the stronger code stands only if the comparator changes side between them.
-// Any other outcome (open or shorted resistor, no crossing) restarts the phase, so only the
-// sequencer's time-out ends it.
+// ZQ calibration on the ZQ leg and its replica: pull-down code against the external 240 ohm,
+// then the replica pull-up against a replica pull-down at the found code. Each phase is a 6-bit
+// successive approximation, after which the last weak code and the next one are measured again;
+// the stronger code stands only if the comparator changes side between them. Any other outcome
+// (open or shorted resistor, no crossing) restarts the phase until the caller's time-out.
 module zq_cal #(
     parameter int SETTLE = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
+    input  logic       restart,
     input  logic       result,
     output logic       phase,
     output logic       zq_clk,
-    output logic [5:0] code,
-    output logic       write_pd,
-    output logic       write_pu,
+    output logic [5:0] pd_code,
+    output logic [5:0] pu_code,
     output logic       done
 );
 
@@ -37,6 +36,7 @@ module zq_cal #(
 
     state_t     state;
     step_t      step;
+    logic [5:0] code;
     logic [4:0] count;
     logic [2:0] bit_index;
     logic [5:0] base;
@@ -46,9 +46,6 @@ module zq_cal #(
     // pull-down: above VDDQ/2 means too weak; pull-up: below VDDQ/2 means too weak
     assign too_weak = phase ? !result : result;
     assign taken = too_weak ? code : base;
-
-    assign write_pd = (state == LOAD) && !phase;
-    assign write_pu = (state == LOAD) && phase;
     assign done = (state == FINISHED);
 
     task automatic start_search();
@@ -68,7 +65,9 @@ module zq_cal #(
             count     <= 5'd0;
             bit_index <= 3'd5;
             base      <= 6'd0;
-        end else if (!enable) begin
+            pd_code   <= 6'd38;
+            pu_code   <= 6'd38;
+        end else if (!enable || restart) begin
             state  <= IDLE;
             phase  <= 1'b0;
             zq_clk <= 1'b0;
@@ -83,6 +82,7 @@ module zq_cal #(
                 LOAD: begin
                     state <= MEASURE;
                     count <= 5'd0;
+                    if (phase) pu_code <= code; else pd_code <= code;
                 end
 
                 MEASURE: begin

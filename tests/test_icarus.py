@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from benches import icarus
+from benches import icarus, reset
 from model import bits, zq_loop
 
 VDDQ = 1.2
@@ -24,6 +24,10 @@ def window(low, high, outside=4):
     return [0 if low <= code <= high else outside for code in range(128)]
 
 
+def holes(low, high, *failing):
+    return [4 if code in failing else count for code, count in enumerate(window(low, high))]
+
+
 # printout
 
 def test_parse_reads_records():
@@ -39,6 +43,21 @@ def test_parse_reads_records():
     assert record["end"] == 500
 
 
+def test_parse_reads_background_and_reset_records():
+    text = ("vref_check 64 0 5711\nlive 5782 39 40\nupdate 8076 38 39 39 40\nupdate_failed 18802\n"
+            "launch 6754\ntemperature 5783 1\nstrobe 111 0\nend 9\n")
+    record = icarus.parse(text)
+    assert record["vref_checks"] == [{"code": 64, "errors": 0, "cycle": 5711}]
+    assert record["live"] == [{"cycle": 5782, "pd_code": 39, "pu_code": 40}]
+    # ZQ leg result first, then the live codes before the step
+    assert record["updates"] == [{"cycle": 8076, "zq_pd_code": 38, "zq_pu_code": 39, "pd_code": 39,
+                                  "pu_code": 40}]
+    assert record["update_failures"] == [18802]
+    assert record["launches"] == [6754]
+    assert record["temperatures"] == [(5783, 1)]
+    assert record["strobe"] == {"samples": 111, "equal": 0}
+
+
 @pytest.mark.parametrize("text", [
     "result pd_code 38\nsomething else\nend 1\n",
     "result pd_code\nend 1\n",
@@ -46,6 +65,9 @@ def test_parse_reads_records():
     "tx 0 1 4000\nend 1\n",
     "result pd_code 38\nresult pd_code 39\nend 1\n",
     "error no +tables folder\n",
+    "update 8076 38 39 39\nend 1\n",
+    "live 5782 39\nend 1\n",
+    "strobe 111\nend 1\n",
 ])
 def test_parse_rejects_garbled(text):
     with pytest.raises(icarus.IcarusError):
@@ -83,6 +105,37 @@ def test_tables_rejected(tmp_path):
         icarus.run_training(tmp_path, pd, pu, [0] * 128, "medium")
 
 
+def test_drift_tables_follow_temperature_zero(tmp_path):
+    pd, pu = tables()
+    weak_pd, weak_pu = tables(pd_unit=9120.0 * 1.1)
+    icarus.write_tables(tmp_path, pd, pu, drift=[(weak_pd, weak_pu), (pd, pu)])
+    pd_bits = (tmp_path / "pd_compare.mem").read_text().split()
+    pu_bits = (tmp_path / "pu_compare.mem").read_text().split()
+    assert len(pd_bits) == 3 * 64 and len(pu_bits) == 3 * 4096
+    assert pd_bits[:64] == ["%d" % bit for bit in pd] == pd_bits[128:]
+    assert pd_bits[64:128] == ["%d" % bit for bit in weak_pd]
+    # a weaker leg reads weak (comparator high) up to a higher code
+    assert pd_bits[64:128].count("1") > pd_bits[:64].count("1")
+    with pytest.raises(icarus.IcarusError):
+        icarus.write_tables(tmp_path, pd, pu, drift=[(weak_pd,)])
+    with pytest.raises(icarus.IcarusError):
+        icarus.write_tables(tmp_path, pd, pu, drift=[(weak_pd[:63], weak_pu)])
+    with pytest.raises(icarus.IcarusError):
+        icarus.write_tables(tmp_path, pd, pu, drift=[(pd, pu)] * icarus.MAX_TEMPERATURES)
+
+
+def test_run_case_rejects_unknown_case_and_options(tmp_path):
+    pd, pu = tables()
+    with pytest.raises(icarus.IcarusError):
+        icarus.run_case(tmp_path, "warm", pd, pu)
+    with pytest.raises(icarus.IcarusError):
+        icarus.run_case(tmp_path, "drift", pd, pu, options={"speed": 3})
+    with pytest.raises(icarus.IcarusError):
+        icarus.run_case(tmp_path, "pause", pd, pu, options={"pause": 0})
+    with pytest.raises(icarus.IcarusError):
+        icarus.run_case(tmp_path, "pause", pd, pu, options={"pause": 2.5})
+
+
 def test_prbs_table_is_the_model_stream(tmp_path):
     pd, pu = tables()
     icarus.write_tables(tmp_path, pd, pu)
@@ -101,6 +154,15 @@ def test_ideal_window_and_order():
     # the wider of two windows wins, whichever comes first
     assert icarus.ideal_window([0 if 10 <= code <= 15 or 40 <= code <= 60 else 1 for code in range(128)]) == 50
     assert icarus.ideal_window([0 if 10 <= code <= 30 or 40 <= code <= 45 else 1 for code in range(128)]) == 20
+    # one failing code inside a window is bridged, and the centre steps off it
+    assert icarus.ideal_window(holes(22, 107, 65)) == 64
+    assert icarus.ideal_window(holes(22, 107, 64)) == 65
+    assert icarus.ideal_window(holes(22, 107, 23)) == 64
+    # two failing codes in a row split the window, the first of equal halves wins
+    assert icarus.ideal_window(holes(22, 107, 64, 65)) == 42
+    # a second hole restarts the run just after the first: 41..107
+    assert icarus.ideal_window(holes(22, 107, 40, 80)) == 74
+    assert icarus.ideal_window(holes(22, 107, 80, 40)) == 74
     period = [int(word) for word in bits.words(bits.prbs7(127 * 16))]
     assert icarus.words_in_order(period[5:25])
     assert icarus.words_in_order(period[120:] + period[:10])
@@ -138,6 +200,7 @@ def test_run_training_centres_window(tmp_path):
     assert result["vref_code"] == 40
     assert (result["train_done"], result["train_error"]) == (1, 0)
     assert result["errcnt"] == [0] * 8
+    assert [(step["code"], step["errors"]) for step in result["trace"]["check"]] == [(40, 0)]
     assert [step["code"] for step in result["trace"]["vref"]] == list(range(128))
     assert all((step["errors"] == 0) == (30 <= step["code"] <= 51) for step in result["trace"]["vref"])
 
@@ -146,6 +209,34 @@ def test_run_training_stuck_stream_fails(tmp_path):
     pd, pu = tables()
     result = icarus.run_training(tmp_path, pd, pu, [0] * 128, "long", stream=1)
     assert (result["train_done"], result["train_error"]) == (0, 1)
+
+
+def test_run_training_bridges_a_hole(tmp_path):
+    pd, pu = tables()
+    result = icarus.run_training(tmp_path, pd, pu, holes(22, 107, 65), "short")
+    assert result["vref_code"] == 64
+    assert result["errcnt"] == [0] * 8
+
+
+def test_reset_keeps_outputs_known_and_strobe_lanes_apart(tmp_path):
+    outputs = reset.unknown_outputs(tmp_path)
+    assert outputs["unknown"] == 0
+    assert outputs["checked"] == 108
+    assert outputs["strobe_equal"] == 0
+    assert outputs["samples"] > 100
+
+
+def test_reset_refuses_a_missing_strobe_record(tmp_path, monkeypatch):
+    real = icarus.simulate
+
+    def without_strobe(*arguments, **keywords):
+        record = real(*arguments, **keywords)
+        record["strobe"] = None
+        return record
+
+    monkeypatch.setattr(icarus, "simulate", without_strobe)
+    with pytest.raises(icarus.IcarusError):
+        reset.unknown_outputs(tmp_path)
 
 
 def test_missing_tool_fails(tmp_path, monkeypatch):

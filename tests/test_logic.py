@@ -5,6 +5,7 @@ import math
 import pytest
 
 from benches import logic
+from model import bits
 
 
 def test_leg_table_nominal_and_scaled():
@@ -59,3 +60,33 @@ def test_ideal_codes():
     pu = logic.plain_table(9120.0 * 1.1)
     assert logic.ideal_pu(pu, pd, 38, 1.2, 0.0) == 42
     assert logic.ideal_pu(pu, pd, 38, 1.2, 0.010) > 42
+
+
+def test_recurrence_failures_known_words():
+    period = [int(word) for word in bits.words(bits.prbs7(127 * 16))]
+    assert all(logic.recurrence_failures(word) == 0 for word in period)
+    # bit 15 is checked once, bit 9 twice (as b[9] and as b[15 - 6]), bit 0 once
+    assert logic.recurrence_failures(period[3] ^ 1 << 15) == 1
+    assert logic.recurrence_failures(period[3] ^ 1 << 9) == 2
+    assert logic.recurrence_failures(period[3] ^ 1) == 1
+    assert logic.recurrence_failures(0x0000) == 0
+    assert logic.recurrence_failures(0xFFFF) == 9
+
+
+def test_seed_errors():
+    period = [int(word) for word in bits.words(bits.prbs7(127 * 16))]
+    # a flipped seed bit: its recurrence failures and one more for the next word
+    assert logic.seed_errors(period[5] ^ 1 << 12) == 2
+    assert logic.seed_errors(period[5] ^ 1 << 9) == 3
+    # constant words seed nothing and count one each, plus their recurrence failures
+    assert logic.seed_errors(0x0000) == 1
+    assert logic.seed_errors(0xFFFF) == 10
+    # seed bits all zero: no candidate, so no extra count
+    assert logic.seed_errors(0x01FF) == logic.recurrence_failures(0x01FF)
+
+
+def test_step_toward():
+    assert logic.step_toward(38, 35) == 37
+    assert logic.step_toward(35, 38) == 36
+    assert logic.step_toward(38, 38) == 38
+    assert logic.step_toward(0, 63) == 1

@@ -1,8 +1,11 @@
 // Partner that sends PRBS7 on eight DQs from prbs_words.mem, the 127-word period of the
-// model's bit stream (model/bits.py), lane k starting 9k words into it
+// model's bit stream (model/bits.py), lane k starting 9k words into it. While pause is high it
+// stops its strobe and holds its place, as a generator does when it stops sending, so the
+// stream resumes with the word after the last one sent.
 `timescale 1ns / 1ps
 module partner_model (
     input  logic         clk,
+    input  logic         pause,
     output logic [127:0] tx_data,
     output logic         strobe_en
 );
@@ -26,7 +29,8 @@ module partner_model (
         for (int lane = 0; lane < 8; lane++) begin
             tx_data[16 * lane +: 16] <= period[(position + 9 * lane) % 127];
         end
-        position <= (position + 1) % 127;
+        if (!pause) position <= (position + 1) % 127;
+        strobe_en <= !pause;
     end
 
 endmodule

@@ -1,17 +1,19 @@
 // One byte_ctrl against the ZQ comparator model and a PRBS7 partner. The tables come from the
 // Python side of the same run (benches/icarus.py writes them from model/zq_loop.py and the
-// Vref eye window). +case=train brings the byte up as a receiver, +case=zq as a transmitter
-// (calibration only), +case=regs exercises the register port.
+// Vref eye window), and +case picks the run, one task below for each.
 `timescale 1ns / 1ps
 module tb_byte;
 
     localparam logic [7:0] CTRL   = 8'h00;
     localparam logic [7:0] CODES  = 8'h04;
     localparam logic [7:0] STATUS = 8'h08;
+    localparam logic [7:0] ZQCTRL = 8'h0C;
     localparam logic [7:0] ERRCNT = 8'h10;
+    localparam logic [7:0] ZQSTAT = 8'h30;
 
-    // vref_train state that books a finished code
-    localparam int VREF_NEXT = 3;
+    // vref_train states that book a swept code and the checking pass
+    localparam int VREF_NEXT    = 3;
+    localparam int VREF_CHECKED = 5;
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -25,6 +27,8 @@ module tb_byte;
     logic [5:0]   pd_code;
     logic [5:0]   pu_code;
     logic [6:0]   vref_code;
+    logic [5:0]   zq_pd_code;
+    logic [5:0]   zq_pu_code;
     logic         setting;
     logic         odt_en;
     logic         zq_phase;
@@ -35,38 +39,50 @@ module tb_byte;
     logic         strobe_en;
     logic [127:0] partner_data;
     logic         partner_strobe;
+    logic         pause = 1'b0;
+    logic [127:0] flip = '0;
+    logic [3:0]   temperature = 4'd0;
+    logic [196:0] outputs;
 
     string        test_case;
     int           short_setting;
     int           stream;
+    int           pause_cycles;
+    int           interval;
+    int           hold;
+    int           temperatures;
     longint       limit;
     longint       cycle = 0;
     logic [31:0]  value;
     logic [31:0]  status;
+    logic         watch = 1'b0;
+    int           error_words [8];
 
     always #5 clk = ~clk;
 
     byte_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .paddr     (paddr),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .psel      (psel),
-        .penable   (penable),
-        .pready    (pready),
-        .pd_code   (pd_code),
-        .pu_code   (pu_code),
-        .vref_code (vref_code),
-        .setting   (setting),
-        .odt_en    (odt_en),
-        .zq_phase  (zq_phase),
-        .zq_clk    (zq_clk),
-        .zq_out    (zq_out),
-        .tx_data   (tx_data),
-        .rx_data   (rx_data),
-        .strobe_en (strobe_en)
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .paddr      (paddr),
+        .pwrite     (pwrite),
+        .pwdata     (pwdata),
+        .prdata     (prdata),
+        .psel       (psel),
+        .penable    (penable),
+        .pready     (pready),
+        .pd_code    (pd_code),
+        .pu_code    (pu_code),
+        .vref_code  (vref_code),
+        .zq_pd_code (zq_pd_code),
+        .zq_pu_code (zq_pu_code),
+        .setting    (setting),
+        .odt_en     (odt_en),
+        .zq_phase   (zq_phase),
+        .zq_clk     (zq_clk),
+        .zq_out     (zq_out),
+        .tx_data    (tx_data),
+        .rx_data    (rx_data),
+        .strobe_en  (strobe_en)
     );
 
     apb_host host (
@@ -80,17 +96,20 @@ module tb_byte;
         .pready  (pready)
     );
 
+    // the comparator sees only the ZQ leg and its replica
     zq_model #(.NAME("dut")) comparator (
-        .clk      (clk),
-        .pd_code  (pd_code),
-        .pu_code  (pu_code),
-        .zq_phase (zq_phase),
-        .zq_clk   (zq_clk),
-        .zq_out   (zq_out)
+        .clk         (clk),
+        .pd_code     (zq_pd_code),
+        .pu_code     (zq_pu_code),
+        .zq_phase    (zq_phase),
+        .zq_clk      (zq_clk),
+        .temperature (temperature),
+        .zq_out      (zq_out)
     );
 
     partner_model partner (
         .clk       (clk),
+        .pause     (pause),
         .tx_data   (partner_data),
         .strobe_en (partner_strobe)
     );
@@ -102,18 +121,23 @@ module tb_byte;
         .vref_code (vref_code),
         .setting   (setting),
         .stream    (2'(stream)),
+        .flip      (flip),
         .rx_data   (rx_data)
     );
 
     // cycle limit and unknown outputs
+    // Icarus 13 can read $isunknown of a concatenation as 1 with every bit known, so the outputs
+    // are gathered into one vector first.
+    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, zq_pd_code, zq_pu_code, setting,
+                      odt_en, zq_phase, zq_clk, tx_data, strobe_en};
+
     always @(posedge clk) begin
         cycle <= cycle + 1;
         if (cycle >= limit) begin
             $display("timeout %0d", cycle);
             $finish(0);
         end
-        if (rst_n && $isunknown({prdata, pready, pd_code, pu_code, vref_code, setting, odt_en,
-                                  zq_phase, zq_clk, tx_data, strobe_en})) begin
+        if (rst_n && $isunknown(outputs)) begin
             $display("xout %0d", cycle);
         end
     end
@@ -123,7 +147,37 @@ module tb_byte;
         if (dut.u_vref.state == VREF_NEXT) begin
             $display("vref_step %0d %0d %0d", dut.u_vref.code, dut.u_vref.code_errors, cycle);
         end
+        if (dut.u_vref.state == VREF_CHECKED) begin
+            $display("vref_check %0d %0d %0d", dut.u_vref.code, dut.u_vref.code_errors, cycle);
+        end
     end
+
+    // live codes, background updates and words with errors in traffic
+    always @(posedge clk) begin
+        if (watch) begin
+            if (dut.update_done) begin
+                $display("update %0d %0d %0d %0d %0d", now(), zq_pd_code, zq_pu_code, pd_code, pu_code);
+            end
+            if (dut.update_failed) $display("update_failed %0d", now());
+            if (dut.update_allowed && !dut.updating && dut.update_due && !dut.start) begin
+                $display("launch %0d", now());
+            end
+            for (int index = 0; index < 8; index++) begin
+                if (dut.counting && dut.lane_valid[index] && dut.lane_errors[5 * index +: 5] != 5'd0) begin
+                    error_words[index]++;
+                end
+            end
+        end
+    end
+
+    always @(pd_code or pu_code) begin
+        if (watch) $display("live %0d %0d %0d", now(), pd_code, pu_code);
+    end
+
+    // rising clock edges so far, the same count in every block at an edge
+    function automatic longint now();
+        return ($time + 5) / 10;
+    endfunction
 
     task automatic report(input string name, input longint number);
         $display("result %s %0d", name, number);
@@ -156,18 +210,31 @@ module tb_byte;
         report("cycles", cycle);
     endtask
 
-    task automatic run_train();
-        // receiver, partner already sending, PRBS counting on
+    task automatic report_errcnt();
+        for (int index = 0; index < 8; index++) begin
+            host.read(ERRCNT + 8'(4 * index), value);
+            report($sformatf("errcnt%0d", index), value[15:0]);
+        end
+    endtask
+
+    task automatic report_locked(input string name);
+        report(name, {dut.g_lane[7].u_check.locked, dut.g_lane[6].u_check.locked,
+                      dut.g_lane[5].u_check.locked, dut.g_lane[4].u_check.locked,
+                      dut.g_lane[3].u_check.locked, dut.g_lane[2].u_check.locked,
+                      dut.g_lane[1].u_check.locked, dut.g_lane[0].u_check.locked});
+    endtask
+
+    // receiver, partner already sending, PRBS counting on
+    task automatic bring_up_receiver();
         host.write(CTRL, 32'h0000_0028 | 32'(short_setting) | 32'h2 | 32'h4);
         wait_status(32'h0000_000E);
+    endtask
+
+    task automatic run_train();
+        bring_up_receiver();
         if (status[2]) begin
-            repeat (8) @(posedge clk);
-            for (int lane = 0; lane < 8; lane++) host.write(ERRCNT + 8'(4 * lane), 32'd0);
-            repeat (128) @(posedge clk);
-            for (int lane = 0; lane < 8; lane++) begin
-                host.read(ERRCNT + 8'(4 * lane), value);
-                report($sformatf("errcnt%0d", lane), value[15:0]);
-            end
+            repeat (136) @(posedge clk);
+            report_errcnt();
         end
         final_report();
     endtask
@@ -180,13 +247,134 @@ module tb_byte;
             @(posedge clk);
             #1;
             for (int index = 0; index < 40; index++) begin
-                for (int lane = 0; lane < 8; lane++) begin
-                    $display("tx %0d %0d %04h", lane, index, tx_data[16 * lane +: 16]);
+                for (int lane_index = 0; lane_index < 8; lane_index++) begin
+                    $display("tx %0d %0d %04h", lane_index, index, tx_data[16 * lane_index +: 16]);
                 end
                 @(posedge clk);
                 #1;
             end
             repeat (2000) @(posedge clk);
+        end
+        final_report();
+    endtask
+
+    // a transmitter's bring-up with one access in its pull-up search
+    task automatic run_pullup_access(input logic [7:0] address, input logic [31:0] data);
+        host.write(CTRL, 32'h0000_0014);
+        wait (zq_phase);
+        repeat (70) @(posedge clk);
+        report("access_phase", zq_phase);
+        report("access_cycle", cycle);
+        host.write(address, data);
+        wait_status(32'h0000_0003);
+        host.read(ZQSTAT, value);
+        report("zq_pd_code", value[5:0]);
+        report("zq_pu_code", value[13:8]);
+        final_report();
+    endtask
+
+    task automatic run_pause();
+        bring_up_receiver();
+        if (status[2]) begin
+            repeat (100) @(posedge clk);
+            watch = 1'b1;
+            @(negedge clk);
+            report("pause_cycle", cycle);
+            pause = 1'b1;
+            repeat (pause_cycles) @(negedge clk);
+            pause = 1'b0;
+            repeat (200) @(posedge clk);
+            watch = 1'b0;
+            for (int index = 0; index < 8; index++) begin
+                report($sformatf("error_words%0d", index), error_words[index]);
+            end
+            report_locked("locked_after");
+            report_errcnt();
+        end
+        final_report();
+    endtask
+
+    // The seed word is the first one after the write's clock edge, which the lane model's output
+    // holds from the negedge that ends the access until the next one.
+    task automatic run_reseed();
+        int dropped;
+        int relocked;
+
+        bring_up_receiver();
+        if (status[2]) begin
+            repeat (100) @(posedge clk);
+            report_locked("locked_before");
+            dropped = 0;
+            relocked = 0;
+            for (int index = 0; index < 8; index++) begin
+                host.write(ERRCNT + 8'(4 * index), 32'd0);
+                if (!lane_locked(index)) dropped |= 1 << index;
+                flip[16 * index + 9 + index % 7] = 1'b1;
+                #1;
+                report($sformatf("seed_word%0d", index), rx_data[16 * index +: 16]);
+                @(negedge clk);
+                flip = '0;
+                repeat (3) @(negedge clk);
+                if (lane_locked(index)) relocked |= 1 << index;
+            end
+            report("dropped", dropped);
+            report("relocked", relocked);
+            repeat (100) @(posedge clk);
+            report_locked("locked_after");
+            report_errcnt();
+        end
+        final_report();
+    endtask
+
+    function automatic logic lane_locked(input int index);
+        case (index)
+            0: return dut.g_lane[0].u_check.locked;
+            1: return dut.g_lane[1].u_check.locked;
+            2: return dut.g_lane[2].u_check.locked;
+            3: return dut.g_lane[3].u_check.locked;
+            4: return dut.g_lane[4].u_check.locked;
+            5: return dut.g_lane[5].u_check.locked;
+            6: return dut.g_lane[6].u_check.locked;
+            default: return dut.g_lane[7].u_check.locked;
+        endcase
+    endfunction
+
+    // Temperatures step every +hold cycles. The next to last is held twice as long, and once a
+    // background search has reached its pull-up phase in it, the live codes are written two
+    // steps off, which the updates must walk back. The last is an open ZQ pin, held three times
+    // as long so that searches can time out in it.
+    task automatic run_drift();
+        bring_up_receiver();
+        if (status[2]) begin
+            host.write(ZQCTRL, 32'(interval));
+            host.read(ZQCTRL, value);
+            report("interval", value);
+            watch = 1'b1;
+            $display("live %0d %0d %0d", now(), pd_code, pu_code);
+            for (int step = 1; step < temperatures; step++) begin
+                @(negedge clk);
+                temperature = 4'(step);
+                $display("temperature %0d %0d", now(), step);
+                if (step == temperatures - 2) begin
+                    repeat (hold) @(posedge clk);
+                    wait (dut.updating && zq_phase);
+                    report("write_cycle", now());
+                    report("written_pd", pd_code + 6'd2);
+                    report("written_pu", pu_code - 6'd2);
+                    host.write(CODES, {9'd0, vref_code, 2'd0, pu_code - 6'd2, 2'd0, pd_code + 6'd2});
+                    repeat (hold) @(posedge clk);
+                end else if (step == temperatures - 1) begin
+                    repeat (3 * hold) @(posedge clk);
+                end else begin
+                    repeat (hold) @(posedge clk);
+                end
+            end
+            watch = 1'b0;
+            report("temperature_end", cycle);
+            host.read(ZQSTAT, value);
+            report("updates", value[23:16]);
+            report("failures", value[31:24]);
+            report_errcnt();
         end
         final_report();
     endtask
@@ -202,6 +390,10 @@ module tb_byte;
         check("status_reset", value == 32'd0);
         host.read(ERRCNT + 8'd28, value);
         check("errcnt_reset", value == 32'd0);
+        host.read(ZQCTRL, value);
+        check("zqctrl_reset", value == 32'd100000);
+        host.read(ZQSTAT, value);
+        check("zqstat_reset", value == {16'd0, 2'd0, 6'd38, 2'd0, 6'd38});
         check("pready", pready == 1'b1);
 
         // CTRL fields read back and reach the analog side; start reads back as 0
@@ -213,14 +405,23 @@ module tb_byte;
         host.read(CTRL, value);
         check("ctrl_clear", value == 32'h0000_0002 && setting == 1'b0 && odt_en == 1'b1);
 
-        // CODES override reaches the ports
+        // CODES override reaches the live ports and leaves the ZQ leg alone
         codes = {9'd0, 7'd93, 2'd0, 6'd17, 2'd0, 6'd45};
         host.write(CODES, codes | 32'hFF80_C0C0);
         host.read(CODES, value);
         check("codes_readback", value == codes);
         check("codes_override_ports", pd_code == 6'd45 && pu_code == 6'd17 && vref_code == 7'd93);
+        check("codes_not_zq_leg", zq_pd_code == 6'd38 && zq_pu_code == 6'd38);
         host.write(CODES, 32'h007F_3F00);
         check("codes_override_ports_2", pd_code == 6'd0 && pu_code == 6'd63 && vref_code == 7'd127);
+
+        // ZQ interval: 20 bits read back, the rest ignored; ZQSTAT ignores writes
+        host.write(ZQCTRL, 32'hFFF1_2345);
+        host.read(ZQCTRL, value);
+        check("zqctrl_readback", value == 32'h0001_2345);
+        host.write(ZQSTAT, 32'hFFFF_FFFF);
+        host.read(ZQSTAT, value);
+        check("zqstat_read_only", value == {16'd0, 2'd0, 6'd38, 2'd0, 6'd38});
 
         // unmapped address reads 0, STATUS ignores writes
         host.read(8'hFC, value);
@@ -235,6 +436,11 @@ module tb_byte;
         if (!$value$plusargs("setting=%d", short_setting)) short_setting = 0;
         if (!$value$plusargs("stream=%d", stream)) stream = 0;
         if (!$value$plusargs("cycles=%d", limit)) limit = 60000;
+        if (!$value$plusargs("pause=%d", pause_cycles)) pause_cycles = 50;
+        if (!$value$plusargs("interval=%d", interval)) interval = 1000;
+        if (!$value$plusargs("hold=%d", hold)) hold = 2000;
+        if (!$value$plusargs("temperatures=%d", temperatures)) temperatures = 1;
+        for (int index = 0; index < 8; index++) error_words[index] = 0;
 
         repeat (4) @(posedge clk);
         #1 rst_n = 1'b1;
@@ -243,6 +449,11 @@ module tb_byte;
         if (test_case == "train") run_train();
         else if (test_case == "zq") run_zq();
         else if (test_case == "regs") run_regs();
+        else if (test_case == "override") run_pullup_access(CODES, {9'd0, 7'd93, 2'd0, 6'd38, 2'd0, 6'd10});
+        else if (test_case == "restart") run_pullup_access(CTRL, 32'h0000_0014);
+        else if (test_case == "pause") run_pause();
+        else if (test_case == "reseed") run_reseed();
+        else if (test_case == "drift") run_drift();
         else $display("error unknown case %s", test_case);
         $display("end %0d", cycle);
         $finish(0);

@@ -36,11 +36,13 @@ module tb_link;
     logic [31:0]  l_pwdata, r_pwdata, l_prdata, r_prdata;
     logic         l_psel, r_psel, l_penable, r_penable, l_pready, r_pready;
     logic [5:0]   l_pd, r_pd, l_pu, r_pu;
+    logic [5:0]   l_zq_pd, r_zq_pd, l_zq_pu, r_zq_pu;
     logic [6:0]   l_vref, r_vref;
     logic         l_setting, r_setting, l_odt, r_odt;
     logic         l_phase, r_phase, l_zq_clk, r_zq_clk, l_zq_out, r_zq_out;
     logic [127:0] l_tx, r_tx, r_rx;
     logic         l_strobe, r_strobe;
+    logic [393:0] outputs;
 
     always #5 clk = ~clk;
 
@@ -48,7 +50,8 @@ module tb_link;
         .clk (clk), .rst_n (rst_n),
         .paddr (l_paddr), .pwrite (l_pwrite), .pwdata (l_pwdata), .prdata (l_prdata),
         .psel (l_psel), .penable (l_penable), .pready (l_pready),
-        .pd_code (l_pd), .pu_code (l_pu), .vref_code (l_vref), .setting (l_setting),
+        .pd_code (l_pd), .pu_code (l_pu), .vref_code (l_vref),
+        .zq_pd_code (l_zq_pd), .zq_pu_code (l_zq_pu), .setting (l_setting),
         .odt_en (l_odt), .zq_phase (l_phase), .zq_clk (l_zq_clk), .zq_out (l_zq_out),
         .tx_data (l_tx), .rx_data (128'd0), .strobe_en (l_strobe)
     );
@@ -57,7 +60,8 @@ module tb_link;
         .clk (clk), .rst_n (rst_n),
         .paddr (r_paddr), .pwrite (r_pwrite), .pwdata (r_pwdata), .prdata (r_prdata),
         .psel (r_psel), .penable (r_penable), .pready (r_pready),
-        .pd_code (r_pd), .pu_code (r_pu), .vref_code (r_vref), .setting (r_setting),
+        .pd_code (r_pd), .pu_code (r_pu), .vref_code (r_vref),
+        .zq_pd_code (r_zq_pd), .zq_pu_code (r_zq_pu), .setting (r_setting),
         .odt_en (r_odt), .zq_phase (r_phase), .zq_clk (r_zq_clk), .zq_out (r_zq_out),
         .tx_data (r_tx), .rx_data (r_rx), .strobe_en (r_strobe)
     );
@@ -73,20 +77,25 @@ module tb_link;
     );
 
     zq_model #(.NAME("left")) left_comparator (
-        .clk (clk), .pd_code (l_pd), .pu_code (l_pu), .zq_phase (l_phase),
-        .zq_clk (l_zq_clk), .zq_out (l_zq_out)
+        .clk (clk), .pd_code (l_zq_pd), .pu_code (l_zq_pu), .zq_phase (l_phase),
+        .zq_clk (l_zq_clk), .temperature (4'd0), .zq_out (l_zq_out)
     );
 
     zq_model #(.NAME("right")) right_comparator (
-        .clk (clk), .pd_code (r_pd), .pu_code (r_pu), .zq_phase (r_phase),
-        .zq_clk (r_zq_clk), .zq_out (r_zq_out)
+        .clk (clk), .pd_code (r_zq_pd), .pu_code (r_zq_pu), .zq_phase (r_phase),
+        .zq_clk (r_zq_clk), .temperature (4'd0), .zq_out (r_zq_out)
     );
 
     // the eye at the right end follows the right end's own ODT setting
     lane_model lane (
         .clk (clk), .tx_data (l_tx), .strobe_en (l_strobe), .vref_code (r_vref),
-        .setting (r_setting), .stream (2'd0), .rx_data (r_rx)
+        .setting (r_setting), .stream (2'd0), .flip (128'd0), .rx_data (r_rx)
     );
+
+    // gathered first, because Icarus 13 can misread $isunknown of a concatenation
+    assign outputs = {l_prdata, l_pready, l_pd, l_pu, l_vref, l_zq_pd, l_zq_pu, l_setting, l_odt,
+                      l_phase, l_zq_clk, l_tx, l_strobe, r_prdata, r_pready, r_pd, r_pu, r_vref,
+                      r_zq_pd, r_zq_pu, r_setting, r_odt, r_phase, r_zq_clk, r_tx, r_strobe};
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
@@ -94,9 +103,7 @@ module tb_link;
             $display("timeout %0d", cycle);
             $finish(0);
         end
-        if (rst_n && $isunknown({l_prdata, l_pready, l_pd, l_pu, l_vref, l_setting, l_odt, l_phase,
-                                  l_zq_clk, l_tx, l_strobe, r_prdata, r_pready, r_pd, r_pu, r_vref,
-                                  r_setting, r_odt, r_phase, r_zq_clk, r_tx, r_strobe})) begin
+        if (rst_n && $isunknown(outputs)) begin
             $display("xout %0d", cycle);
         end
     end
@@ -170,7 +177,6 @@ module tb_link;
         repeat (4) @(posedge clk);
         left_host.read(STATUS, status);
         report("left_traffic", status[10:8] == TRAFFIC && l_strobe);
-        for (int lane_index = 0; lane_index < 8; lane_index++) right_host.write(ERRCNT + 8'(4 * lane_index), 32'd0);
         repeat (200) @(posedge clk);
         right_errors(total);
         report("short_errcnt", total);
@@ -186,7 +192,6 @@ module tb_link;
         report("long_train_done", status[2]);
         report("long_train_error", status[3]);
         report("long_vref_code", r_vref);
-        for (int lane_index = 0; lane_index < 8; lane_index++) right_host.write(ERRCNT + 8'(4 * lane_index), 32'd0);
         repeat (200) @(posedge clk);
         right_errors(total);
         report("long_errcnt", total);

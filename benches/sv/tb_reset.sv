@@ -1,6 +1,7 @@
-// Reset test: every output bit of byte_logic must be 0 or 1 in reset, after it and during register
-// reads, while the analog-facing inputs (zq_out and the slicer outputs) stay unknown and both
-// fast clocks run
+// Reset test: every output bit of byte_logic must be 0 or 1 in reset, after it, during register
+// reads and after setting changes, while the analog-facing inputs (zq_out and the slicer outputs)
+// stay unknown and both fast clocks run. At every sample the strobe's two serializer lanes must
+// carry opposite bits.
 `timescale 1ns / 1ps
 module tb_reset;
 
@@ -16,6 +17,8 @@ module tb_reset;
     logic [5:0]   pd_code;
     logic [5:0]   pu_code;
     logic [6:0]   vref_code;
+    logic [5:0]   zq_pd_code;
+    logic [5:0]   zq_pu_code;
     logic         setting;
     logic         odt_en;
     logic         zq_phase;
@@ -24,9 +27,10 @@ module tb_reset;
     logic         dqs = 1'b0;
     logic [39:0]  d;
 
-    logic [95:0]  outputs;
-    logic [95:0]  unknown = '0;
+    logic [107:0] outputs;
+    logic [107:0] unknown = '0;
     int           samples = 0;
+    int           strobe_equal = 0;
 
     always #5 clk = ~clk;
     always #1.25 ck400 = ~ck400;
@@ -45,7 +49,9 @@ module tb_reset;
         .pready    (pready),
         .pd_code   (pd_code),
         .pu_code   (pu_code),
-        .vref_code (vref_code),
+        .vref_code  (vref_code),
+        .zq_pd_code (zq_pd_code),
+        .zq_pu_code (zq_pu_code),
         .setting   (setting),
         .odt_en    (odt_en),
         .zq_phase  (zq_phase),
@@ -58,14 +64,30 @@ module tb_reset;
         .q_fall    (8'bx)
     );
 
-    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, setting, odt_en, zq_phase,
-                      zq_clk, d};
+    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, zq_pd_code, zq_pu_code, setting,
+                      odt_en, zq_phase, zq_clk, d};
 
+    // strobe true lane on d[35:32], complement on d[39:36]
     task automatic sample();
         for (int index = 0; index < $bits(outputs); index++) begin
             if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
         end
+        if ((d[35:32] ^ d[39:36]) !== 4'hF) strobe_equal++;
         samples++;
+    endtask
+
+    task automatic write(input logic [7:0] address, input logic [31:0] data);
+        paddr = address;
+        pwdata = data;
+        pwrite = 1'b1;
+        psel = 1'b1;
+        @(negedge clk);
+        penable = 1'b1;
+        @(negedge clk);
+        psel = 1'b0;
+        penable = 1'b0;
+        pwrite = 1'b0;
+        sample();
     endtask
 
     initial begin
@@ -81,7 +103,7 @@ module tb_reset;
         end
 
         // every register read, in the access phase
-        for (int address = 0; address < 48; address += 4) begin
+        for (int address = 0; address <= 8'h30; address += 4) begin
             paddr = 8'(address);
             psel = 1'b1;
             @(negedge clk);
@@ -93,10 +115,20 @@ module tb_reset;
             penable = 1'b0;
         end
 
+        // setting changes, each followed by a few idle cycles with both fast clocks running
+        for (int change = 0; change < 4; change++) begin
+            write(8'h00, 32'(~change & 1) | 32'h2);
+            repeat (10) begin
+                @(negedge clk);
+                sample();
+            end
+        end
+
         for (int index = 0; index < $bits(outputs); index++) begin
             if (unknown[index]) $display("unknown_bit %0d", index);
         end
         $display("outputs %0d %0d %0d", $bits(outputs), $countones(unknown), samples);
+        $display("strobe %0d %0d", samples, strobe_equal);
         $display("end %0d", samples);
         $finish(0);
     end
