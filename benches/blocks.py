@@ -8,7 +8,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngspice, legs, offset, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
+from benches import decap, energy, ngspice, legs, offset, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
+from model import supply as network  # noqa: E402
 
 SETTINGS = ("long", "short")
 BIAS_FRACTIONS = (0.2, 0.5, 0.75, 0.9, 1.0)
@@ -91,7 +92,7 @@ def slicer_offset(corner, folder):
     return {"rise": float(values["rise"]), "fall": float(values["fall"])}
 
 
-def measure(corner, folder, setting="long", choose_codes=None):
+def measure(corner, folder, setting="long", choose_codes=None, supply_currents=False, supply_sensitivity=False):
     """Run the block benches at the corner and return what the model takes (SI units).
 
     Keys: corner, vdd, setting; pd_code, pu_code, pd_table, pu_table (leg sweep);
@@ -101,7 +102,9 @@ def measure(corner, folder, setting="long", choose_codes=None):
     the driver and the ODT); slicer_offset_v (rise, fall); strobe (delay of both
     edges and clk_rise duty); vref_levels_v (128 codes). choose_codes, given the
     leg sweep, returns the codes to measure the driver and ODT at (default: the
-    nearest to 240 ohm). Raises SimulationError
+    nearest to 240 ohm). supply_currents adds the decap and the blocks' supply
+    currents for the package network (key supply), and supply_sensitivity also the
+    delays' change with VDD, which only the model bench prints. Raises SimulationError
     when a simulation fails or a result is out of range.
     """
     if setting not in SETTINGS:
@@ -139,7 +142,7 @@ def measure(corner, folder, setting="long", choose_codes=None):
     if len(levels) != vref_bench.CODES or not all(math.isfinite(level) for level in levels):
         raise ngspice.SimulationError("Vref sweep gave %d levels" % len(levels))
 
-    return {
+    result = {
         "corner": corner.name,
         "vdd": corner.vdd,
         "setting": setting,
@@ -155,3 +158,11 @@ def measure(corner, folder, setting="long", choose_codes=None):
         "strobe": strobe_figures,
         "vref_levels_v": list(levels),
     }
+    if supply_currents or supply_sensitivity:
+        figures_of_decap = decap.measure(corner, folder / "decap")
+        runs = energy.supply_currents(corner, folder, codes, sensitivity=supply_sensitivity)
+        result["supply"] = {"currents": runs["currents"], "decap": network.decap_from_figures(figures_of_decap),
+                            "decap_figures": figures_of_decap, "cpu_s": runs["cpu_s"]}
+        if "sensitivity" in runs:
+            result["supply"]["sensitivity"] = runs["sensitivity"]
+    return result

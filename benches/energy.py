@@ -1,4 +1,4 @@
-"""Supply energy per bit of the short setting, from block runs on transistors."""
+"""Supply energy per bit of the short setting and the blocks' supply currents, from block runs on transistors."""
 
 import math
 import sys
@@ -8,8 +8,8 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngspice, tx_stimulus  # noqa: E402
-from model import bits as bitstream, channel  # noqa: E402
+from benches import ngspice, strobe, tx_stimulus  # noqa: E402
+from model import bits as bitstream, channel, supply  # noqa: E402
 
 UI = tx_stimulus.UI
 SHORT_MM = channel.SHORT_MM
@@ -254,10 +254,26 @@ def run(deck, folder, sources, table, start, bits, volts):
     return energies(data, sources, volts, start, bits), cpu
 
 
-def measure(corner, folder, codes, vref_code, levels):
+def decap_leakage(figures, vdd):
+    """Energy a DQ bit (J) of both byte ends' decap leakage, by rail, from the decap bench's figures.
+
+    Each end's decap serves its eight DQs, and both ends are powered while they move data.
+    """
+    result = {}
+    for rail in ("vdd", "vddq"):
+        current = figures.get("leak_%s_a" % rail) if isinstance(figures, dict) else None
+        if isinstance(current, bool) or not isinstance(current, (int, float)) \
+                or not (math.isfinite(current) and current >= 0):
+            raise ValueError("decap leakage of %s must be a current that is not negative" % rail)
+        result["decap_leak_%s" % rail] = 2 * current * vdd * UI / SAMPLERS
+    return result
+
+
+def measure(corner, folder, codes, vref_code, levels, decap=None):
     """Energy per bit of each block share in the short setting, in joules, with the CPU spent.
 
-    levels are the far pad's low and high levels in the short setting at this corner.
+    levels are the far pad's low and high levels in the short setting at this corner;
+    decap, the decap bench's figures, adds its leakage.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -299,6 +315,8 @@ def measure(corner, folder, codes, vref_code, levels):
         "strobe_tx_vddq": share * (dqs["vddq_tx"] + dqs["vddq_far"]),
         "strobe_path_vdd": path["path"] / SAMPLERS,
     }
+    if decap is not None:
+        parts.update(decap_leakage(decap, vdd))
     for name in ("tx_vdd", "tx_vddq", "channel_odt_vddq", "rx_vdd", "rx_vddq", "strobe_tx_vdd",
                  "strobe_tx_vddq", "strobe_path_vdd"):
         if not parts[name] > 0:
@@ -313,3 +331,312 @@ def measure(corner, folder, codes, vref_code, levels):
         "bits_simulated": {"dq": len(data), "strobe": len(pattern), "rx": bits_for(RX_BITS)},
         "cpu_s": {"dq": dq_cpu, "strobe_tx": dqs_cpu, "rx": rx_cpu, "strobe_path": path_cpu},
     }
+
+
+# Supply currents of the byte's blocks, for the rail noise of the model
+
+SUPPLY_BITS = [0] * 12 + [1] * 12 + [0] * 12
+SENSITIVITY_BITS = [0] * 8 + [1] * 4 + [0] * 4
+SUPPLY_EDGES = {"rise": 12, "fall": 24}
+SENSITIVITY_EDGES = {"rise": 8, "fall": 12}
+SUPPLY_SHIFT = 0.05
+SUPPLY_STEP = 10e-12
+LONG_MM = channel.LONG_MM
+
+# the current of each template node is the branch current of its own source
+CURRENT_SOURCES = {"vddq_near": "vddq_near", "vdd_near": "vdd_near", "vss_near": "vss_near",
+                   "line": "line_ref", "vddq_far": "vddq_far", "vdd_far": "vdd_far", "vss_far": "vss_far"}
+
+
+def rail_ties(value, width, high, low):
+    return " ".join(high if word == "vdd" else low for word in ngspice.code_nets(value, width).split())
+
+
+def transmitter_supply_deck(corner, folder, codes, bits, vdd_shift=0.0, tag="nominal"):
+    """tx_dq into the long line and a far pad with the long ODT, each end on its own rails.
+
+    The line's reference conductor has its own source, so every current the blocks draw
+    is read at the node it enters. VDD of the near end (serializer, predrivers, clock and
+    data buffers) moves by vdd_shift; both VDDQ and the far end stay at the corner's VDD.
+    """
+    nodes = {key: "sup_%s" % key for key in tx_stimulus.KEYS}
+    drive, t_bit0 = tx_stimulus.serializer_drive("s", list(bits), nodes, vdd="vdd_near", vss="vss_near")
+    stop = t_bit0 + (len(bits) + 1) * UI
+    probes = " ".join("i(v%s)" % source for source in CURRENT_SOURCES.values()) + " v(near_pad)"
+    text = [
+        "* transmitter supply currents, long channel and setting, corner %s, vdd %+g V" % (corner.name, vdd_shift),
+        corner.includes() + '.include "%s"' % ngspice.STDCELLS,
+        parents(["tx_dq", "rx_term_held"]).rstrip(),
+        channel.ladder_subckt("line_long", 1, LONG_MM),
+        "vvdd_near vdd_near 0 {vdd%+.4f}" % vdd_shift,
+        "vvddq_near vddq_near 0 {vdd}",
+        "vvss_near vss_near 0 0",
+        "vline_ref line_ref 0 0",
+        "vvddq_far vddq_far 0 {vdd}",
+        "vvdd_far vdd_far 0 {vdd}",
+        "vvss_far vss_far 0 0",
+        drive,
+        "xtx %s vdd_near %s %s near_pad vdd_near vddq_near vss_near tx_dq"
+        % (" ".join(nodes[key] for key in tx_stimulus.KEYS),
+           rail_ties(codes["pu_code"], 6, "vdd_near", "vss_near"),
+           rail_ties(codes["pd_code"], 6, "vdd_near", "vss_near")),
+        "xline near_pad far_pad line_ref line_long",
+        "xrx far_pad far_core vdd_far vdd_far %s vdd_far vddq_far vss_far rx_term"
+        % rail_ties(codes["pu_code"], 6, "vdd_far", "vss_far"),
+        ".option klu",
+        ".control",
+        "save %s" % probes,
+        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
+        "set numdgt=12",
+        "wrdata supply_tx_%s.dat %s" % (tag, probes),
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder, "supply_tx_%s.sp" % tag)
+    deck.write_text("\n".join(text) + "\n")
+    return deck, t_bit0
+
+
+def on_grid(time_axis, columns, stop):
+    """Columns interpolated onto the supply grid from 0 to stop."""
+    grid = numpy.arange(int(stop / supply.STEP) + 1) * supply.STEP
+    if grid[-1] > time_axis[-1] or time_axis[0] > 0:
+        raise ValueError("the run does not cover 0 to %.4g s" % stop)
+    return grid, [numpy.interp(grid, time_axis, column) for column in columns]
+
+
+def transmitter_currents(time_axis, columns, t_bit0, edges=SUPPLY_EDGES):
+    """Templates of one transmitter from its run (columns in CURRENT_SOURCES order).
+
+    Each column is the branch current of a source, which ngspice reads positive into the
+    source's positive node, so it is also the current that enters that network node. A
+    whole ck400 period of each settled state gives the static current and the clock's
+    periodic part, and each edge's template is what is left from pre_s before its pad time
+    to six bits after it.
+    """
+    if len(columns) != len(CURRENT_SOURCES):
+        raise ValueError("need %d current columns, not %d" % (len(CURRENT_SOURCES), len(columns)))
+    period = supply.PERIOD_BITS * supply.UI_STEPS
+    pre = 200
+    after = 6 * supply.UI_STEPS
+    rise, fall = edges["rise"], edges["fall"]
+    if not (6 + supply.PERIOD_BITS <= rise and rise + 6 + supply.PERIOD_BITS <= fall):
+        raise ValueError("the edges leave no settled ck400 period before each of them")
+    grid, values = on_grid(time_axis, columns, t_bit0 + (fall + 6) * UI)
+
+    def index(bits):
+        return int(round((t_bit0 + bits * UI) / supply.STEP))
+
+    def settled(first_bit):
+        start = index(first_bit)
+        return [column[start:start + period] for column in values], start
+
+    low, low_start = settled(rise - 6)
+    high, high_start = settled(fall - 6)
+    result = {"pre_s": pre * supply.STEP, "static_low": {}, "static_high": {}, "period": {},
+              "rise": {}, "fall": {}}
+    offset = index(0)
+    for node, low_wave, high_wave, column in zip(CURRENT_SOURCES, low, high, values):
+        result["static_low"][node] = float(low_wave.mean())
+        result["static_high"][node] = float(high_wave.mean())
+        # both windows start a whole number of ck400 periods after bit 0
+        background = ((low_wave - low_wave.mean()) + (high_wave - high_wave.mean())) / 2
+        shift = (low_start - offset) % period
+        cycle = numpy.roll(background, shift)
+        result["period"][node] = cycle.tolist()
+        for name, bit, before in (("rise", rise, low_wave.mean()), ("fall", fall, high_wave.mean())):
+            start = index(bit) - pre
+            phases = (numpy.arange(start, start + pre + after) - offset) % period
+            result[name][node] = (column[start:start + pre + after] - before - cycle[phases]).tolist()
+    return result
+
+
+def edge_times(time_axis, pad, t_bit0, edges):
+    """Mid-swing crossings of the near pad at the rising and falling edge, from the levels before each."""
+    result = {}
+    for direction, bit in edges.items():
+        before = numpy.interp(t_bit0 + (bit - 1.5) * UI, time_axis, pad)
+        after = numpy.interp(t_bit0 + (bit + 2.5) * UI, time_axis, pad)
+        if (after > before) != (direction == "rise") or abs(after - before) < 0.1:
+            raise ngspice.SimulationError("the near pad makes no %s edge at bit %d" % (direction, bit))
+        times = bitstream.crossings(time_axis, pad, (before + after) / 2, direction)
+        near = times[numpy.abs(times - (t_bit0 + bit * UI)) < UI]
+        if near.size != 1:
+            raise ngspice.SimulationError("the near pad crosses mid-swing %d times at bit %d" % (near.size, bit))
+        result[direction] = float(near[0])
+    return result
+
+
+RECEIVE_SOURCES = ("vdd_sampler", "vdd_path")
+RECEIVE_PROBES = ("v(dqs_t)", "v(dqs_c)", "v(ck_p)", "v(ck_n)", "v(xs.clk_rise)", "v(xs.clk_fall)")
+RECEIVE_WARMUP = 3
+RECEIVE_PERIODS = 2
+
+
+def receive_supply_deck(corner, folder, pu_code, vdd_shift=0.0, tag="nominal"):
+    """The strobe path and one sampler on the strobe tree, with seven more samplers' clock load.
+
+    The sampler's input sends 1100 around its vref, so both slicers decide both ways in
+    every two strobe periods. The path and the sampler have their own VDD sources, which
+    move by vdd_shift; VDDQ (the strobe pads' ODT) stays at the corner's VDD.
+    """
+    periods = RECEIVE_WARMUP + RECEIVE_PERIODS + 1
+    stop = strobe.SETTLE + periods * strobe.PERIOD
+    first = strobe.SETTLE + strobe.PERIOD / 2
+    # data changes half a UI before the typical firing of each strobe edge
+    points = ["0 {0.74*vdd}"]
+    for index in range(int((stop - first) / UI)):
+        level = "{vdd}" if index % 4 < 2 else "{0.74*vdd}"
+        previous = "{vdd}" if (index - 1) % 4 < 2 else "{0.74*vdd}"
+        change = first + index * UI + tx_stimulus.STROBE_DELAY_TT - UI / 2
+        if level != previous:
+            points.append("%.4e %s %.4e %s" % (change - PAD_EDGE / 2, previous, change + PAD_EDGE / 2, level))
+    probes = " ".join(RECEIVE_PROBES + tuple("i(v%s)" % name for name in RECEIVE_SOURCES))
+    load = SAMPLER_CLOCK_FARAD * (SAMPLERS - 1) * 1e15
+    text = [
+        "* receive supply currents, long setting, corner %s, vdd %+g V" % (corner.name, vdd_shift),
+        corner.includes().rstrip(),
+        parents(["rx_term_held", "strobe_tree", "strobe_path"]).rstrip(),
+        "vvdd_sampler vdd_sampler 0 {vdd%+.4f}" % vdd_shift,
+        "vvdd_path vdd_path 0 {vdd%+.4f}" % vdd_shift,
+        "vvddq vddq 0 {vdd}",
+        "vss_tie vss 0 0",
+        strobe.strobe_source("dqs_t", "dqs_t", stop, False),
+        strobe.strobe_source("dqs_c", "dqs_c", stop, True),
+        "xpath dqs_t dqs_c vdd_path vdd_path vdd_path %s ck_p ck_n vdd_path vddq vss strobe_path"
+        % rail_ties(pu_code, 6, "vdd_path", "vss"),
+        "cload_p ck_p vss %.1ff" % load,
+        "cload_n ck_n vss %.1ff" % load,
+        "vin in_source 0 pwl(%s)" % " ".join(points),
+        "rin in_source in %g" % LINE_OHMS,
+        "vvref vref 0 {0.87*vdd}",
+        "xs in vref ck_p ck_n q_rise q_fall vdd_sampler vss sampler",
+        "cq_rise q_rise vss %gf" % (OUTPUT_FARAD * 1e15),
+        "cq_fall q_fall vss %gf" % (OUTPUT_FARAD * 1e15),
+        ".option method=gear",
+        ".control",
+        "save %s" % probes,
+        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
+        "set numdgt=12",
+        "wrdata supply_rx_%s.dat %s" % (tag, probes),
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder, "supply_rx_%s.sp" % tag)
+    deck.write_text("\n".join(text) + "\n")
+    return deck, first
+
+
+def receive_currents(table, first, vdd):
+    """Receive templates and timing from a receive run (columns in RECEIVE_PROBES, RECEIVE_SOURCES order).
+
+    Returns the sampler's and the strobe path's node currents over two strobe periods from
+    a rising strobe crossing at the sampler's ports, the delay from that crossing to clk_rise,
+    and the mean delay from the pad crossings to the slicer clocks.
+    """
+    if len(table) != 1 + len(RECEIVE_PROBES) + len(RECEIVE_SOURCES):
+        raise ValueError("the receive table has %d columns" % len(table))
+    time_axis, dqs_t, dqs_c, ck_p, ck_n, clk_rise, clk_fall, sampler, path = table
+    pad = dqs_t - dqs_c
+    strobe_wave = ck_p - ck_n
+    start = first + RECEIVE_WARMUP * strobe.PERIOD
+    pads = {direction: bitstream.crossings(time_axis, pad, 0.0, direction) for direction in ("rise", "fall")}
+    ports = bitstream.crossings(time_axis, strobe_wave, 0.0, "rise")
+    clocks = {"rise": bitstream.crossings(time_axis, clk_rise, vdd / 2, "rise"),
+              "fall": bitstream.crossings(time_axis, clk_fall, vdd / 2, "rise")}
+    delays = []
+    for direction in ("rise", "fall"):
+        for crossing in pads[direction][pads[direction] >= start - strobe.PERIOD / 4]:
+            following = clocks[direction][clocks[direction] > crossing]
+            if following.size == 0 or following[0] - crossing > strobe.PERIOD / 2:
+                continue
+            delays.append(following[0] - crossing)
+    if len(delays) < RECEIVE_PERIODS:
+        raise ngspice.SimulationError("the slicer clocks fired %d times after the warm-up" % len(delays))
+    reference = ports[ports >= start - strobe.PERIOD / 4]
+    if reference.size == 0:
+        raise ngspice.SimulationError("the strobe never rises at the sampler after the warm-up")
+    reference = float(reference[0])
+    following = clocks["rise"][clocks["rise"] > reference]
+    if following.size == 0 or following[0] - reference > strobe.PERIOD / 2:
+        raise ngspice.SimulationError("clk_rise does not follow the strobe at the sampler")
+    stop = reference + supply.PERIOD_BITS * UI
+    if stop > time_axis[-1]:
+        raise ngspice.SimulationError("the receive run ends inside its last strobe period")
+    grid = reference + numpy.arange(supply.PERIOD_BITS * supply.UI_STEPS) * supply.STEP
+    waves = {}
+    for part, column in (("sampler", sampler), ("strobe_path", path)):
+        drawn = numpy.interp(grid, time_axis, column)
+        waves[part] = {"vddq_far": [0.0] * grid.size, "vdd_far": drawn.tolist(),
+                       "vss_far": (-drawn).tolist()}
+    waves["clock_s"] = float(following[0] - reference)
+    waves["pad_to_clock_s"] = float(numpy.mean(delays))
+    return waves
+
+
+def run_supply_tx(corner, folder, codes, bits, vdd_shift, tag):
+    deck, t_bit0 = transmitter_supply_deck(corner, folder, codes, bits, vdd_shift, tag)
+    _, cpu = ngspice.run(deck, folder, timeout=1200)
+    table = ngspice.read_table(Path(folder, "supply_tx_%s.dat" % tag), len(CURRENT_SOURCES) + 1)
+    keep = numpy.concatenate([[True], numpy.diff(table[0]) > 0])
+    return [column[keep] for column in table], t_bit0, cpu
+
+
+def run_supply_rx(corner, folder, pu_code, vdd_shift, tag):
+    deck, first = receive_supply_deck(corner, folder, pu_code, vdd_shift, tag)
+    _, cpu = ngspice.run(deck, folder, timeout=1200)
+    table = ngspice.read_table(Path(folder, "supply_rx_%s.dat" % tag),
+                               len(RECEIVE_PROBES) + len(RECEIVE_SOURCES))
+    keep = numpy.concatenate([[True], numpy.diff(table[0]) > 0])
+    return receive_currents([column[keep] for column in table], first, corner.vdd + vdd_shift), cpu
+
+
+def supply_currents(corner, folder, codes, sensitivity=False):
+    """Supply currents of a transmitter with its line and far pad and of the receive side, at the corner.
+
+    With sensitivity, the same runs at VDD +-SUPPLY_SHIFT give the transmit clock-to-pad
+    and the strobe path's delay against VDD (s/V). Returns the currents in the form
+    model.supply takes, the sensitivity, and the CPU seconds of each run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    table, t_bit0, cpu["supply_tx"] = run_supply_tx(corner, folder, codes, SUPPLY_BITS, 0.0, "nominal")
+    currents = {"step_s": supply.STEP,
+                "transmitter": transmitter_currents(table[0], table[1:8], t_bit0)}
+    receive, cpu["supply_rx"] = run_supply_rx(corner, folder, codes["pu_code"], 0.0, "nominal")
+    currents["receive"] = {"sampler": receive["sampler"], "strobe_path": receive["strobe_path"],
+                           "clock_s": receive["clock_s"]}
+    supply.check_currents(currents)
+    result = {"currents": currents, "cpu_s": cpu}
+    if sensitivity:
+        edges, delays, converter = {}, {}, {}
+        for sign, tag in ((1, "high"), (-1, "low")):
+            table, t_bit0, cpu["supply_tx_" + tag] = run_supply_tx(
+                corner, folder, codes, SENSITIVITY_BITS, sign * SUPPLY_SHIFT, tag)
+            edges[tag] = edge_times(table[0], table[8], t_bit0, SENSITIVITY_EDGES)
+            figures, cpu["supply_rx_" + tag] = run_supply_rx(corner, folder, codes["pu_code"],
+                                                             sign * SUPPLY_SHIFT, tag)
+            delays[tag] = figures["pad_to_clock_s"]
+            converter[tag] = figures["clock_s"]
+        result["sensitivity"] = sensitivity_figures(edges, delays)
+        result["sensitivity"]["converter_s_per_v"] = (converter["high"] - converter["low"]) / (2 * SUPPLY_SHIFT)
+    return result
+
+
+def sensitivity_figures(edges, delays, shift=SUPPLY_SHIFT):
+    """Delay change per volt of VDD from the runs at +shift ("high") and -shift ("low")."""
+    span = 2 * shift
+    try:
+        clock_to_pad = {direction: (edges["high"][direction] - edges["low"][direction]) / span
+                        for direction in ("rise", "fall")}
+        strobe_path = (delays["high"] - delays["low"]) / span
+    except (KeyError, TypeError):
+        raise ValueError("sensitivity needs both edges at high and low VDD") from None
+    values = list(clock_to_pad.values()) + [strobe_path]
+    if not all(math.isfinite(value) and abs(value) < 5e-9 for value in values):
+        raise ValueError("a delay moves by more than 5 ps/mV, or not by a number")
+    return {"clock_to_pad_s_per_v": (clock_to_pad["rise"] + clock_to_pad["fall"]) / 2,
+            "clock_to_pad_rise_s_per_v": clock_to_pad["rise"],
+            "clock_to_pad_fall_s_per_v": clock_to_pad["fall"],
+            "strobe_s_per_v": strobe_path}

@@ -33,52 +33,80 @@ def noise_v(model, temperature_c):
     return math.sqrt(NOISE_V ** 2 + thermal)
 
 
-def voltage_budget(nominal, calibrated, blocks):
+def voltage_budget(nominal, calibrated, blocks, launch_offset=None, supply_cost_v=0.0):
     """Rows (name, value) of the voltage budget; levels in V, the rest in mV.
 
     nominal is the byte's Link with calibrated codes and calibrated the same Link
     with one code of error at both ends. Eye heights are peak-distortion heights
-    under the worst aggressor pattern.
+    under the worst aggressor pattern, read at the best phase, or at the slicers'
+    sampling instants when launch_offset is given. supply_cost_v is what the rails'
+    noise takes from the eye (V), which the model lane on the network gives.
     """
-    eyes = nominal.pda_eyes()
-    worst_calibrated = calibrated.pda_eyes(("worst",))["worst"]
+    if not (math.isfinite(supply_cost_v) and supply_cost_v >= 0):
+        raise ValueError("the supply's eye cost must be a number of volts, not negative")
+    if launch_offset is None:
+        eyes = {pattern: opening.height for pattern, opening in nominal.pda_eyes().items()}
+        worst_calibrated = calibrated.pda_eyes(("worst",))["worst"].height
+    else:
+        eyes = nominal.pda_heights(launch_offset)
+        worst_calibrated = calibrated.pda_heights(launch_offset, ("worst",))["worst"]
     levels = np.asarray(blocks["vref_levels_v"])
     step = float(np.max(np.diff(levels)))
     offset = max(abs(blocks["slicer_offset_v"]["rise"]), abs(blocks["slicer_offset_v"]["fall"]))
     swing = nominal.swing
+    eye = worst_calibrated - supply_cost_v
     return [
         ("vddq_v", nominal.vddq),
         ("far_low_v", nominal.far_low),
         ("far_high_v", nominal.far_high),
         ("swing_mv", swing * 1e3),
-        ("isi_mv", (eyes["quiet"].height - swing) * 1e3),
-        ("crosstalk_mv", (eyes["worst"].height - eyes["quiet"].height) * 1e3),
-        ("calibration_mv", (worst_calibrated.height - eyes["worst"].height) * 1e3),
-        ("eye_mv", worst_calibrated.height * 1e3),
+        ("isi_mv", (eyes["quiet"] - swing) * 1e3),
+        ("crosstalk_mv", (eyes["worst"] - eyes["quiet"]) * 1e3),
+        ("calibration_mv", (worst_calibrated - eyes["worst"]) * 1e3),
+        ("supply_mv", -supply_cost_v * 1e3),
+        ("eye_mv", eye * 1e3),
         ("slicer_offset_mv", offset * 1e3),
         ("slicer_offset_random_mv", OFFSET_BOUND_V * 1e3),
         ("vref_half_step_mv", step / 2 * 1e3),
-        ("slicer_margin_mv", (worst_calibrated.height / 2 - offset - OFFSET_BOUND_V - step / 2) * 1e3),
+        ("slicer_margin_mv", (eye / 2 - offset - OFFSET_BOUND_V - step / 2) * 1e3),
     ]
 
 
 def sampling_phases(model, launch_offset):
     """Sampling instant of the rise (bit 0) and fall (bit 1) slicer as a sample index of the one-bit pulse."""
-    instants = model.sampling_instants(2, launch_offset)
-    phases = {}
-    for index, name in ((0, "rise"), (1, "fall")):
-        start = model.victim_start(index, "mean", lane_model.START)
-        phases[name] = (instants[index] - start) / link.STEP
-    return phases
+    return model.sampling_phases(launch_offset)
 
 
-def timing(model, launch_offset, temperature_c, target=TARGET_BER):
+def supply_jitter(sensitivity, noise):
+    """Deterministic jitter (s, peak to peak) from VDD noise: strobe path at the far die, clock-to-pad at the near.
+
+    sensitivity holds strobe_s_per_v and clock_to_pad_s_per_v, noise the peak-to-peak
+    VDD-VSS (V) of each die as near_vdd and far_vdd. The two delays move independently,
+    so their magnitudes add.
+    """
+    try:
+        terms = [(sensitivity["strobe_s_per_v"], noise["far_vdd"]),
+                 (sensitivity["clock_to_pad_s_per_v"], noise["near_vdd"])]
+    except (KeyError, TypeError):
+        raise ValueError("supply jitter needs both sensitivities and both dies' VDD noise") from None
+    total = 0.0
+    for slope, volts in terms:
+        if not (math.isfinite(slope) and math.isfinite(volts) and volts >= 0):
+            raise ValueError("a sensitivity or a noise figure is not a number")
+        total += abs(slope) * volts
+    return total
+
+
+def timing(model, launch_offset, temperature_c, target=TARGET_BER, deterministic_s=0.0):
     """Bathtub at the worst aggressor pattern, the BER at each slicer's instant, and the margins (s).
 
     The margin of a slicer is the distance from its sampling instant to the nearer
     edge of the run of phases at or below the target rate, less half the driver's
-    rise-to-fall clock-to-pad difference, which the mean-edge pulse does not hold.
+    rise-to-fall clock-to-pad difference, which the mean-edge pulse does not hold,
+    and less half of deterministic_s, the peak-to-peak jitter from the supply.
     """
+    if not (math.isfinite(deterministic_s) and deterministic_s >= 0):
+        raise ValueError("deterministic jitter must be a number of seconds, not negative")
     worst = model.pda_eyes(("worst",))["worst"]
     noise = noise_v(model, temperature_c)
     jitter = JITTER_S / link.STEP
@@ -88,7 +116,7 @@ def timing(model, launch_offset, temperature_c, target=TARGET_BER):
     skew = abs(tx["clock_to_pad_rise_s"] - tx["clock_to_pad_fall_s"])
     centre = worst.centre * link.STEP
     edges = pda.opening(rates, worst.phases, target, int(round(np.mean(list(phases.values())))))
-    result = {"noise_v": noise, "jitter_s": JITTER_S, "skew_s": skew,
+    result = {"noise_v": noise, "jitter_s": JITTER_S, "skew_s": skew, "deterministic_s": deterministic_s,
               "width_s": worst.width_ui * lane_model.UI, "pda_centre_s": centre}
     margins = []
     estimates = []
@@ -98,7 +126,7 @@ def timing(model, launch_offset, temperature_c, target=TARGET_BER):
         if edges is None:
             margins.append(-lane_model.UI / 2)
         else:
-            margins.append(min(phase - edges[0], edges[1] - phase) * link.STEP - skew / 2)
+            margins.append(min(phase - edges[0], edges[1] - phase) * link.STEP - skew / 2 - deterministic_s / 2)
         # The bathtub underflows far from its walls, so the estimate at the instant is taken
         # in logs: the voltage margin there against the noise, and the distance to the
         # peak-distortion eye's edges against the jitter.
@@ -108,7 +136,10 @@ def timing(model, launch_offset, temperature_c, target=TARGET_BER):
         if volts <= 0 or open_phases.size == 0:
             estimates.append(0.0)
             continue
-        samples = min(phase - open_phases[0], open_phases[-1] - phase)
+        samples = min(phase - open_phases[0], open_phases[-1] - phase) - deterministic_s / 2 / link.STEP
+        if samples <= 0:
+            estimates.append(0.0)
+            continue
         result["q_voltage_%s" % name] = volts / noise
         result["q_timing_%s" % name] = samples / jitter
         estimates.append(float(np.logaddexp(log_ndtr(-volts / noise), log_ndtr(-samples / jitter)))
@@ -119,9 +150,9 @@ def timing(model, launch_offset, temperature_c, target=TARGET_BER):
     return result
 
 
-def timing_budget(model, launch_offset, temperature_c, strobe_delay_tt):
+def timing_budget(model, launch_offset, temperature_c, strobe_delay_tt, deterministic_s=0.0):
     """Rows (name, ps) of the timing budget."""
-    figures = timing(model, launch_offset, temperature_c)
+    figures = timing(model, launch_offset, temperature_c, deterministic_s=deterministic_s)
     strobe = model.blocks["strobe"]
     return [
         ("ui_ps", lane_model.UI * 1e12),
@@ -132,6 +163,7 @@ def timing_budget(model, launch_offset, temperature_c, strobe_delay_tt):
         ("sampling_rise_after_centre_ps", figures["offset_rise_s"] * 1e12),
         ("sampling_fall_after_centre_ps", figures["offset_fall_s"] * 1e12),
         ("random_jitter_at_ber_ps", 2 * q_inverse(TARGET_BER) * figures["jitter_s"] * 1e12),
+        ("supply_jitter_ps", deterministic_s * 1e12),
         ("bathtub_at_ber_ps", figures["bathtub_s"] * 1e12),
         ("margin_at_ber_ps", figures["margin_s"] * 1e12),
     ], figures

@@ -234,7 +234,10 @@ def _sections(length_mm, max_section_mm):
 # SPICE ladder
 
 def ladder_subckt(name, lines, length_mm, max_section_mm=1.0, parallel=1):
-    """SPICE text of `.subckt NAME n1..nN f1..fN gnd`, a coupled RLGC ladder of pi sections.
+    """SPICE text of `.subckt NAME n1..nN f1..fN ref`, a coupled RLGC ladder of pi sections.
+
+    The reference port is not called gnd, because ngspice reads a net of that name as node 0
+    even when it is a subcircuit port, which would take the line's return off its plane.
 
     With parallel = P each line stands for P equal lines that carry the same bits: the
     series elements divide by P and the shunt elements multiply by P.
@@ -260,7 +263,7 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0, parallel=1):
     far = " ".join("f%d" % (i + 1) for i in range(lines))
     text = ["* %d line(s), %g mm, %d sections of %g mm, each line %d in parallel"
             % (lines, count * step, count, step, parallel),
-            ".subckt %s %s %s gnd" % (name, near, far)]
+            ".subckt %s %s %s ref" % (name, near, far)]
 
     for k in range(1, count + 1):
         text.append("* section %d" % k)
@@ -284,12 +287,12 @@ def ladder_subckt(name, lines, length_mm, max_section_mm=1.0, parallel=1):
         for i in range(lines):
             tag = "%d_%d" % (i + 1, k)
             ground = share * (1 - counts[i] * KC) * parallel
-            text.append("Cg%s %s gnd %.6g" % (tag, node(i, k), high * ground))
+            text.append("Cg%s %s ref %.6g" % (tag, node(i, k), high * ground))
             for b, (capacitance, corner) in enumerate(dielectric_branches):
                 middle = "d%s_%d" % (tag, b)
                 text.append("Rd%s_%d %s %s %.6g" % (
                     tag, b, node(i, k), middle, 1 / (2 * np.pi * corner * capacitance * ground)))
-                text.append("Cd%s_%d %s gnd %.6g" % (tag, b, middle, capacitance * ground))
+                text.append("Cd%s_%d %s ref %.6g" % (tag, b, middle, capacitance * ground))
             if i + 1 < lines:
                 text.append("Cm%s %s %s %.6g" % (tag, node(i, k), node(i + 1, k),
                                                   KC * CAPACITANCE * share * parallel))

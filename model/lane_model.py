@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from model import bits as bitstream, channel, link, pda
+from model import bits as bitstream, channel, eye as eyes, link, pda, supply
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -23,6 +23,7 @@ BENCH_NEIGHBOUR = {"source_ohm": 48.0, "pad_farad": 200e-15, "edge_s": 80e-12,
                    "odt_ohm": {"long": 48.0, "short": 240.0}}
 VREF_CODES = 128
 TABLE_CODES = 64
+BYTE_DQS = 8
 
 
 # Block results
@@ -120,6 +121,16 @@ def check_blocks(blocks):
     if np.any(np.diff(levels) <= 0):
         raise ValueError("block result vref_levels_v is not monotonic")
     return blocks
+
+
+def check_supply(blocks):
+    """Raise ValueError unless the block results hold the supply currents and the decap."""
+    found = blocks.get("supply") if isinstance(blocks, dict) else None
+    if not isinstance(found, dict) or "currents" not in found or "decap" not in found:
+        raise ValueError("block results lack the supply currents and decap that the network needs")
+    supply.check_currents(found["currents"])
+    supply._check_decap(found["decap"])
+    return found
 
 
 # Edges fitted to the driver bench
@@ -246,6 +257,9 @@ class Link:
         self.crosstalk = [link.step_response(far[:, self.victim, index], neighbour_edge)
                           for index in self.aggressors]
         self.line_delay = link.phase_delay(self.length_mm, 1 / PERIOD)
+        self.vref_fraction = (self.far_low + self.far_high) / 2 / self.vddq
+        self._supply_cache = {}
+        self._strobe_arrival = None
 
     # timing of the victim's source edges
 
@@ -269,7 +283,8 @@ class Link:
         wave[first:first + span] += sign * response[:span]
         wave[first + span:] += sign * response[-1]
 
-    def waveform(self, data, neighbour_bits=(), t_bit0=START, tail=4e-9):
+    def waveform(self, data, neighbour_bits=(), t_bit0=START, tail=4e-9, others=None, network=False,
+                 launch_offset=None):
         """Voltage at the victim's slicer input for the given bits; returns (time, voltage, arrival).
 
         Bit k of the victim leaves the pad at t_bit0 + k*UI (plus the clock-to-pad
@@ -277,6 +292,10 @@ class Link:
         Neighbour bits change at t_bit0 + k*UI, centred on their source edge, and
         hold their first bit before that. arrival is t_bit0 plus the line's phase
         delay at 800 MHz, as the transistor lane takes it.
+
+        With network, the byte draws its currents from the package network (see
+        rails) and the voltage is the slicer input less the change of Vref, both
+        from the rails' noise, so it is read against a fixed Vref as before.
         """
         data = bitstream.bit_array(data)
         if data.size < LEAD_BITS:
@@ -314,12 +333,108 @@ class Link:
                     start = self.victim_start(index, "mean", t_bit0)
                 self._add(wave, response, start, change)
             voltage = voltage + self.aggressor_scale * wave
+
+        if network:
+            supply_time, rails = self.rails(data, neighbour_bits, others, launch_offset, t_bit0, tail)
+            shift = self.supply_shift(data, rails, t_bit0)
+            voltage = voltage + np.interp(time, supply_time, shift)
+        elif others is not None:
+            _others(others, data.size)
         return time, voltage, t_bit0 + self.line_delay
+
+    # supply network
+
+    def rails(self, data, neighbour_bits, others, launch_offset=None, t_bit0=START, tail=4e-9):
+        """Node voltages of the package network (V) while the byte sends these bits.
+
+        The byte is the victim, its neighbours and BYTE_DQS - 1 - neighbours other DQs
+        sending others, each a transmitter with its line and far pad, the strobe pair
+        sending 1010 from launch_offset after the data (default: a quarter strobe period
+        less the measured strobe path), and at the far end eight samplers and the strobe
+        path. Returns the supply grid's time and the voltage of each network node.
+        """
+        found = check_supply(self.blocks)
+        data = bitstream.bit_array(data)
+        neighbour_bits = [bitstream.bit_array(bits) for bits in neighbour_bits]
+        if len(neighbour_bits) != len(self.aggressors):
+            raise ValueError("the network needs the bits of all %d neighbours" % len(self.aggressors))
+        others = _others(others, data.size)
+        if launch_offset is None:
+            launch_offset = PERIOD / 4 - self.blocks["strobe"]["delay_rise_s"]
+        count = int(math.ceil((t_bit0 + data.size * UI + tail) / supply.STEP)) + 1
+        currents = found["currents"]
+        injection = None
+        senders = [(data, 1)] + [(bits, 1) for bits in neighbour_bits]
+        senders.append((others, BYTE_DQS - len(senders)))
+        for bits, weight in senders:
+            injection = supply.transmitter_injection(currents, bits, t_bit0, count, weight, injection)
+        strobe_true = [1 - index % 2 for index in range(data.size)]
+        for bits in (strobe_true, [1 - bit for bit in strobe_true]):
+            injection = supply.transmitter_injection(currents, bits, t_bit0 + launch_offset, count, 1, injection)
+        first_clock = self.sampling_instants(1, launch_offset, t_bit0)[0]
+        injection = supply.receive_injection(currents, first_clock, count, BYTE_DQS, injection)
+        return np.arange(count) * supply.STEP, supply.rail_voltages(injection, found["decap"])
+
+    def _supply_transfers(self, size):
+        if size not in self._supply_cache:
+            frequencies = np.fft.rfftfreq(size, supply.STEP)
+            used = frequencies < link.BAND
+            window = link.band_window(frequencies[used])
+            forward = np.zeros(frequencies.size, dtype=complex)
+            backward = np.zeros(frequencies.size, dtype=complex)
+            _, far = link.transfer(self.length_mm, self.lines, frequencies[used])
+            forward[used] = far[:, self.victim, self.victim] * window
+            # The ladder is symmetric, so the far pads' response to their own termination
+            # sources is the near response of the same lines driven from the other end.
+            reverse = [link.Line(line.far_ohm, line.far_farad, line.source_ohm, line.near_farad)
+                       for line in self.lines]
+            near, _ = link.transfer(self.length_mm, reverse, frequencies[used])
+            backward[used] = near[:, self.victim, :].sum(axis=1) * window
+            vref = supply.vref_transfer(frequencies, self.vref_fraction)
+            self._supply_cache = {size: (forward, backward, vref)}
+        return self._supply_cache[size]
+
+    def supply_shift(self, data, rails, t_bit0=START):
+        """Change of the slicer input less the change of Vref (V) on the supply grid.
+
+        The victim's source sits on the near die's VSS or VDDQ as its bit says, every
+        ODT on the far die's VDDQ, and the lines' reference on the package VSS plane.
+        Vref follows the far die's VDDQ-VSS through its ladder and split decap. The
+        neighbours' sources are taken on the reference, because their rail noise reaches
+        the victim only through the coupling.
+        """
+        data = bitstream.bit_array(data)
+        count = np.asarray(rails["pkg_vss"]).size
+        size = supply.grid_size(count)
+        forward, backward, vref = self._supply_transfers(size)
+        time = np.arange(count) * supply.STEP
+        state = np.full(count, float(data[0]))
+        for index in range(1, data.size):
+            change = int(data[index]) - int(data[index - 1])
+            if change:
+                direction = "rise" if change > 0 else "fall"
+                middle = self.victim_start(index, direction, t_bit0) + self.edges[direction]["duration"] / 2
+                state[time >= middle] = data[index]
+        near_vss = np.asarray(rails[supply.die_rail("near", "vss")])
+        near_vddq = np.asarray(rails[supply.die_rail("near", "vddq")])
+        far_vss = np.asarray(rails[supply.die_rail("far", "vss")])
+        far_vddq = np.asarray(rails[supply.die_rail("far", "vddq")])
+        reference = np.asarray(rails["pkg_vss"])
+        source = near_vss + state * (near_vddq - near_vss)
+        pad = (reference + supply.filtered(source - reference, forward, size)
+               + supply.filtered(far_vddq - reference, backward, size))
+        threshold = far_vss + supply.filtered(far_vddq - far_vss, vref, size)
+        return pad - threshold
 
     # strobe and sampling
 
     def strobe_arrival(self):
         """Delay from the strobe's source edge start to its differential crossing at the far pads."""
+        if self._strobe_arrival is None:
+            self._strobe_arrival = self._arrival()
+        return self._strobe_arrival
+
+    def _arrival(self):
         lines = [link.Line(self.source_ohm, self.near_farad, self.odt_ohm, self.far_farad)] * 2
         _, far = link.transfer_on_grid(self.length_mm, lines)
         edge = link.raised_cosine(self.edges["mean"]["duration"])
@@ -346,6 +461,15 @@ class Link:
             instants[index] = start + arrival + delay
         return instants
 
+    def sampling_phases(self, launch_offset):
+        """Sampling instant of the rise (bit 0) and fall (bit 1) slicer as a sample index of the one-bit pulse."""
+        instants = self.sampling_instants(2, launch_offset)
+        phases = {}
+        for index, name in ((0, "rise"), (1, "fall")):
+            start = self.victim_start(index, "mean", START)
+            phases[name] = (instants[index] - start) / link.STEP
+        return phases
+
     # peak distortion
 
     def pulses(self):
@@ -364,16 +488,48 @@ class Link:
         return {pattern: pda.eye(victim, UI_SAMPLES, phases, aggressors, pattern, self.far_low)
                 for pattern in patterns}
 
+    def pda_heights(self, launch_offset, patterns=pda.PATTERNS):
+        """Peak-distortion eye height (V) of each pattern at the sampling instant, the worse of both slicers."""
+        phases = self.sampling_phases(launch_offset)
+        return {pattern: min(pda.height_at(opening, phase) for phase in phases.values())
+                for pattern, opening in self.pda_eyes(patterns).items()}
 
-def lane(blocks, data, neighbours, setting="long", channel_name="long", neighbour_kind="bench", **options):
+
+def _others(others, count):
+    if others is None:
+        raise ValueError("the supply network needs the other DQs' bits")
+    others = bitstream.bit_array(others)
+    if others.size != count:
+        raise ValueError("the other DQs' bits must be as many as the victim's")
+    return others
+
+
+def lane(blocks, data, neighbours, setting="long", channel_name="long", neighbour_kind="bench", others=None,
+         supply=False, launch_offset=None, **options):
     """Model lane: (time, voltage at the slicer input, arrival time of bit 0) for the given bits.
 
     Same convention as the transistor lane, so model.eye.eye(time, voltage,
-    data[16:], UI, arrival + 16*UI, vref) measures both alike. options go to Link
-    (lines, weak_pulldown, strong_odt).
+    data[16:], UI, arrival + 16*UI, vref) measures both alike. others are the bits of
+    the byte's other DQs (one stream for all of them). With supply the byte sits on
+    its package network and the rails' noise moves the slicer input against Vref;
+    launch_offset places the strobe pair's and the receivers' currents (see
+    Link.rails). options go to Link (lines, weak_pulldown, strong_odt).
     """
     model = Link(blocks, channel_name, setting, neighbour_kind, **options)
-    return model.waveform(data, neighbours)
+    return model.waveform(data, neighbours, others=others, network=supply, launch_offset=launch_offset)
+
+
+def supply_noise(blocks, data, neighbours, others, setting="long", channel_name="long", launch_offset=None,
+                 skip=SKIP_BITS):
+    """Peak-to-peak noise (V) of VDDQ-VSS and VDD-VSS at each die while the byte sends these bits.
+
+    Keys near_vddq, near_vdd, far_vddq, far_vdd and worst; the first skip bits are left out.
+    """
+    model = Link(blocks, channel_name, setting, "bench")
+    _, rails = model.rails(data, neighbours, others, launch_offset)
+    noise = supply.rail_noise(rails, int(round((START + skip * UI) / supply.STEP)))
+    noise["worst"] = max(noise.values())
+    return noise
 
 
 def word_errors(time, voltage, data, instants, levels, offsets, skip=SKIP_BITS):
@@ -403,13 +559,90 @@ def word_errors(time, voltage, data, instants, levels, offsets, skip=SKIP_BITS):
 
 
 def vref_word_errors(blocks, data, neighbours, launch_offset, setting="long", channel_name="long",
-                     neighbour_kind="bench"):
+                     neighbour_kind="bench", others=None, supply=False):
     """Per Vref code, the most bit errors in one 16-bit word of the model lane: 128 ints for run_training.
 
     The lane is sampled at each slicer's clock edge (launch offset, strobe line and
-    measured strobe path delay) with the measured offset of that slicer.
+    measured strobe path delay) with the measured offset of that slicer. others and
+    supply as for lane.
     """
     model = Link(blocks, channel_name, setting, neighbour_kind)
-    time, voltage, _ = model.waveform(data, neighbours)
+    time, voltage, _ = model.waveform(data, neighbours, others=others, network=supply,
+                                      launch_offset=launch_offset)
     instants = model.sampling_instants(len(data), launch_offset)
     return word_errors(time, voltage, data, instants, blocks["vref_levels_v"], blocks["slicer_offset_v"])
+
+
+# The byte's worst pattern for the victim
+
+PATTERN_SEEDS = (0x35, 0x4B)
+OTHERS_SEED = 0x5A
+
+
+def pattern_candidates(data):
+    """Bits of the neighbours and of the other DQs to try against the victim's data.
+
+    Neighbours: the transistor lane's two PRBS7 streams, the victim's bits, or their
+    complement. The other DQs: the victim's bits, their complement, a PRBS7 stream of
+    their own, or held low or high.
+    """
+    data = bitstream.bit_array(data)
+    victim = [int(bit) for bit in data]
+    inverse = [1 - bit for bit in victim]
+    neighbours = {
+        "prbs": [[int(bit) for bit in bitstream.prbs7(data.size, seed)] for seed in PATTERN_SEEDS],
+        "equal": [victim, victim],
+        "inverted": [inverse, inverse],
+    }
+    others = {
+        "equal": victim,
+        "inverted": inverse,
+        "prbs": [int(bit) for bit in bitstream.prbs7(data.size, OTHERS_SEED)],
+        "held_low": [0] * data.size,
+        "held_high": [1] * data.size,
+    }
+    return [{"name": "neighbours_%s_others_%s" % (left, right), "neighbours": [list(bits) for bits in pair],
+             "others": list(bits)}
+            for left, pair in neighbours.items() for right, bits in others.items()]
+
+
+def pick_worst(scores):
+    """Index of the lowest eye: height first, then width, then the earlier candidate."""
+    scores = list(scores)
+    if not scores:
+        raise ValueError("no candidate to pick from")
+    for height, width in scores:
+        if not (math.isfinite(height) and math.isfinite(width)):
+            raise ValueError("an eye figure is not a number")
+    return min(range(len(scores)), key=lambda index: (scores[index][0], scores[index][1], index))
+
+
+def score_patterns(blocks, data, candidates, setting="long", channel_name="long", launch_offset=None):
+    """Eye height (V) and width (UI) of the model lane on the network for each candidate.
+
+    Vref sits at the DAC level nearest the centre of the far pad's levels.
+    """
+    data = bitstream.bit_array(data)
+    model = Link(blocks, channel_name, setting, "bench")
+    levels = np.asarray(blocks["vref_levels_v"])
+    vref = float(levels[int(np.argmin(np.abs(levels - (model.far_low + model.far_high) / 2)))])
+    scores = []
+    for candidate in candidates:
+        time, voltage, arrival = model.waveform(data, candidate["neighbours"], others=candidate["others"],
+                                                network=True, launch_offset=launch_offset)
+        opening = eyes.eye(time, voltage, data[SKIP_BITS:], UI, arrival + SKIP_BITS * UI, vref)
+        scores.append((opening.height, opening.width_ui))
+    return scores
+
+
+def worst_pattern(blocks, data, setting="long", channel_name="long"):
+    """The candidate pattern that closes the model lane's eye most, with supply noise and crosstalk.
+
+    Returns {"name", "neighbours": [left, right], "others": bits}, each a list of 0 and 1
+    as long as data, and the eye of every candidate under "scores" (height V, width UI).
+    """
+    candidates = pattern_candidates(data)
+    scores = score_patterns(blocks, data, candidates, setting, channel_name)
+    worst = dict(candidates[pick_worst(scores)])
+    worst["scores"] = {candidate["name"]: score for candidate, score in zip(candidates, scores)}
+    return worst

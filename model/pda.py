@@ -109,6 +109,15 @@ def eye(pulse, ui_samples, phases, aggressors=(), pattern="quiet", base=0.0, vre
                   float(vref), phases, top, bottom)
 
 
+def height_at(pda_eye, phase):
+    """Opening (V) of a peak-distortion eye at a phase (sample index, fractions interpolated)."""
+    phase = float(phase)
+    phases = np.asarray(pda_eye.phases, dtype=float)
+    if not (math.isfinite(phase) and phases[0] <= phase <= phases[-1]):
+        raise ValueError("phase %r lies outside the swept phases %g to %g" % (phase, phases[0], phases[-1]))
+    return float(np.interp(phase, phases, np.asarray(pda_eye.top) - np.asarray(pda_eye.bottom)))
+
+
 def q_function(x):
     return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2))
 

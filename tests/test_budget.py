@@ -58,3 +58,39 @@ def test_worse_slicer_offset_counts_in_either_order():
 def test_missing_block_result_fails():
     with pytest.raises(KeyError):
         budget.voltage_budget(StubLink(0.3, 0.3), StubLink(0.3, 0.3), {"vref_levels_v": [0.2, 0.21]})
+
+
+def test_supply_cost_comes_off_the_eye_and_the_margin():
+    plain = rows()
+    table = dict(budget.voltage_budget(StubLink(0.300, 0.296), StubLink(0.300, 0.288), blocks(3e-3, -5e-3),
+                                       supply_cost_v=0.012))
+    assert table["supply_mv"] == pytest.approx(-12.0)
+    assert table["eye_mv"] == pytest.approx(276.0)
+    assert table["slicer_margin_mv"] == pytest.approx(plain["slicer_margin_mv"] - 6.0)
+    with pytest.raises(ValueError):
+        budget.voltage_budget(StubLink(0.3, 0.3), StubLink(0.3, 0.3), blocks(0, 0), supply_cost_v=-0.001)
+
+
+def test_supply_jitter_adds_both_delays_magnitudes():
+    sensitivity = {"strobe_s_per_v": -0.15e-9, "clock_to_pad_s_per_v": 0.31e-9}
+    noise = {"near_vdd": 0.040, "far_vdd": 0.020}
+    assert budget.supply_jitter(sensitivity, noise) == pytest.approx(0.15e-9 * 0.020 + 0.31e-9 * 0.040)
+    swapped = {"near_vdd": 0.020, "far_vdd": 0.040}
+    assert budget.supply_jitter(sensitivity, swapped) == pytest.approx(0.15e-9 * 0.040 + 0.31e-9 * 0.020)
+    with pytest.raises(ValueError):
+        budget.supply_jitter({"strobe_s_per_v": 0.15e-9}, noise)
+    with pytest.raises(ValueError):
+        budget.supply_jitter(sensitivity, {"near_vdd": float("nan"), "far_vdd": 0.02})
+
+
+def test_deterministic_jitter_takes_half_of_itself_from_the_margin():
+    from test_lane_model import synthetic_blocks
+    from model import lane_model
+    model = lane_model.Link(synthetic_blocks(), "long", "long", "byte")
+    plain = budget.timing(model, 137.3e-12, 27.0)
+    jittered = budget.timing(model, 137.3e-12, 27.0, deterministic_s=20e-12)
+    assert jittered["margin_s"] == pytest.approx(plain["margin_s"] - 10e-12, abs=1e-15)
+    rows_of, _ = budget.timing_budget(model, 137.3e-12, 27.0, 172.8e-12, 20e-12)
+    assert dict(rows_of)["supply_jitter_ps"] == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        budget.timing(model, 137.3e-12, 27.0, deterministic_s=-1e-12)

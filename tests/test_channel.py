@@ -188,5 +188,6 @@ def test_network_ports_and_sections():
     assert abs(channel.victim_s21(net, 3)[1]) == pytest.approx(10 ** (-0.24 * 5 / 20), rel=0.15)
     text = channel.ladder_subckt("chan", 3, channel.LONG_MM)
     assert text.count("\nK") == 2 * 25
-    assert ".subckt chan n1 n2 n3 f1 f2 f3 gnd" in text
+    assert ".subckt chan n1 n2 n3 f1 f2 f3 ref" in text
+    assert " gnd" not in text
     assert "eq" not in text.lower().replace(".ends", "")

@@ -134,3 +134,111 @@ def test_open_level_puts_the_pad_at_its_level_through_one_odt_leg():
         assert abs(pad - level) < 1e-12
     assert energy.open_level(vddq, vddq) == vddq
     assert abs(energy.open_level(0.25, vddq) - (0.25 - 50 * 0.95 / 240)) < 1e-12
+
+
+# supply currents for the rail noise
+
+def test_decap_leakage_is_both_ends_shared_by_eight_lanes():
+    parts = energy.decap_leakage({"leak_vdd_a": 8e-6, "leak_vddq_a": 4e-6}, 1.2)
+    assert parts["decap_leak_vdd"] == pytest.approx(2 * 8e-6 * 1.2 * UI / 8)
+    assert parts["decap_leak_vddq"] == pytest.approx(2 * 4e-6 * 1.2 * UI / 8)
+    for figures in ({"leak_vdd_a": 8e-6}, {"leak_vdd_a": -1e-6, "leak_vddq_a": 0.0},
+                    {"leak_vdd_a": "8u", "leak_vddq_a": 0.0}, None):
+        with pytest.raises(ValueError):
+            energy.decap_leakage(figures, 1.2)
+
+
+def test_transmitter_supply_deck_puts_every_node_on_its_own_source(tmp_path):
+    deck, _ = energy.transmitter_supply_deck(StubCorner(), tmp_path, {"pd_code": 38, "pu_code": 37},
+                                             energy.SENSITIVITY_BITS, 0.05, "high")
+    text = deck.read_text()
+    for source in energy.CURRENT_SOURCES.values():
+        assert "\nv%s %s 0 " % (source, source) in text
+    assert "vvdd_near vdd_near 0 {vdd+0.0500}" in text
+    assert "vvddq_near vddq_near 0 {vdd}\n" in text
+    assert "xline near_pad far_pad line_ref line_long" in text
+    assert " gnd" not in text.split(".subckt line_long")[1].split(".ends")[0]
+    transmitter = [line for line in text.splitlines() if line.startswith("xtx ")][0].split()
+    assert transmitter[-4:] == ["vdd_near", "vddq_near", "vss_near", "tx_dq"]
+    far = [line for line in text.splitlines() if line.startswith("xrx ")][0].split()
+    assert far[3:5] == ["vdd_far", "vdd_far"] and far[-4:] == ["vdd_far", "vddq_far", "vss_far", "rx_term"]
+
+
+def synthetic_run(t_bit0=3e-9, step_ma=6.0, ripple_ma=0.5):
+    """Node currents of a transmitter run: a clock ripple on VDD and the ODT current while low."""
+    time_axis = numpy.arange(0, t_bit0 + 38 * UI, 1e-12)
+    bits = numpy.array(energy.SUPPLY_BITS)
+    position = numpy.clip(numpy.floor((time_axis - t_bit0) / UI).astype(int), 0, bits.size - 1)
+    low = (bits[position] == 0) * step_ma * 1e-3
+    ripple = ripple_ma * 1e-3 * numpy.sin(2 * numpy.pi * (time_axis - t_bit0) / (4 * UI))
+    columns = {node: numpy.zeros(time_axis.size) for node in energy.CURRENT_SOURCES}
+    columns["vddq_far"] = -low
+    columns["vdd_near"] = -1e-3 + ripple
+    columns["vss_near"] = low + 1e-3 - ripple
+    return time_axis, [columns[node] for node in energy.CURRENT_SOURCES]
+
+
+def test_transmitter_currents_split_static_period_and_edges():
+    t_bit0 = 3e-9
+    time_axis, columns = synthetic_run(t_bit0)
+    templates = energy.transmitter_currents(time_axis, columns, t_bit0)
+    assert templates["static_low"]["vddq_far"] == pytest.approx(-6e-3, rel=1e-3)
+    assert templates["static_high"]["vddq_far"] == pytest.approx(0.0, abs=1e-9)
+    assert templates["static_low"]["vdd_near"] == pytest.approx(-1e-3, rel=1e-3)
+    rise = numpy.array(templates["rise"]["vddq_far"])
+    pre = int(round(templates["pre_s"] / 5e-12))
+    assert numpy.allclose(rise[:pre - 2], 0.0, atol=1e-9) and rise[-1] == pytest.approx(6e-3, rel=1e-3)
+    assert numpy.array(templates["fall"]["vddq_far"])[-1] == pytest.approx(-6e-3, rel=1e-3)
+    # the clock ripple goes to the period, aligned to bit 0, not into the edges
+    period = numpy.array(templates["period"]["vdd_near"])
+    assert period[25] == pytest.approx(0.5e-3 * numpy.sin(2 * numpy.pi * 25 / 500), rel=0.01)
+    assert numpy.max(numpy.abs(templates["rise"]["vdd_near"])) < 1e-5
+    with pytest.raises(ValueError):
+        energy.transmitter_currents(time_axis, columns[:-1], t_bit0)
+
+
+def test_edge_times_find_each_mid_swing_crossing():
+    t_bit0 = 3e-9
+    time_axis = numpy.arange(0, t_bit0 + 16 * UI, 1e-12)
+    position = (time_axis - t_bit0) / UI
+    pad = 0.6 + 0.6 * numpy.clip(position - 7.9, 0, 0.2) / 0.2 - 0.6 * numpy.clip(position - 11.8, 0, 0.2) / 0.2
+    times = energy.edge_times(time_axis, pad, t_bit0, energy.SENSITIVITY_EDGES)
+    assert times["rise"] == pytest.approx(t_bit0 + 8.0 * UI, abs=1e-12)
+    assert times["fall"] == pytest.approx(t_bit0 + 11.9 * UI, abs=1e-12)
+    with pytest.raises(energy.ngspice.SimulationError):
+        energy.edge_times(time_axis, numpy.full(time_axis.size, 0.6), t_bit0, energy.SENSITIVITY_EDGES)
+
+
+def test_sensitivity_is_the_delay_change_per_volt():
+    edges = {"high": {"rise": 1.000e-9, "fall": 2.000e-9}, "low": {"rise": 1.030e-9, "fall": 2.040e-9}}
+    figures = energy.sensitivity_figures(edges, {"high": 170e-12, "low": 185e-12})
+    assert figures["clock_to_pad_rise_s_per_v"] == pytest.approx(-0.30e-9)
+    assert figures["clock_to_pad_fall_s_per_v"] == pytest.approx(-0.40e-9)
+    assert figures["clock_to_pad_s_per_v"] == pytest.approx(-0.35e-9)
+    assert figures["strobe_s_per_v"] == pytest.approx(-0.15e-9)
+    with pytest.raises(ValueError):
+        energy.sensitivity_figures({"high": edges["high"]}, {"high": 1e-10, "low": 1e-10})
+    with pytest.raises(ValueError):
+        energy.sensitivity_figures(edges, {"high": 0.0, "low": 1e-6})
+
+
+def test_receive_currents_start_at_the_strobe_and_time_its_path():
+    period = 1.25e-9
+    first = 3.125e-9
+    time_axis = numpy.arange(0, first + 7 * period, 1e-12)
+    phase = numpy.mod(time_axis - first, period) / period
+    pad = numpy.where(phase < 0.5, 0.3, -0.3)
+    ports = numpy.where(numpy.mod(time_axis - first - 80e-12, period) / period < 0.5, 0.2, -0.2)
+    clock_rise = numpy.where(numpy.mod(time_axis - first - 170e-12, period) / period < 0.4, 1.2, 0.0)
+    clock_fall = numpy.where(numpy.mod(time_axis - first - period / 2 - 170e-12, period) / period < 0.4, 1.2, 0.0)
+    sampler = -1e-3 - 1e-3 * (numpy.mod(time_axis - first - 170e-12, period) < 20e-12)
+    path = numpy.full(time_axis.size, -2.3e-3)
+    table = [time_axis, pad / 2, -pad / 2, ports / 2, -ports / 2, clock_rise, clock_fall, sampler, path]
+    waves = energy.receive_currents(table, first, 1.2)
+    assert waves["pad_to_clock_s"] == pytest.approx(170e-12, abs=2e-12)
+    assert waves["clock_s"] == pytest.approx(90e-12, abs=2e-12)
+    drawn = -numpy.array(waves["sampler"]["vdd_far"])
+    assert numpy.argmax(drawn) == pytest.approx(18, abs=1)
+    assert numpy.allclose(numpy.array(waves["strobe_path"]["vss_far"]), 2.3e-3)
+    with pytest.raises(ValueError):
+        energy.receive_currents(table[:-1], first, 1.2)

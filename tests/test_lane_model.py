@@ -182,3 +182,164 @@ def test_unknown_channel_setting_or_neighbours_fail(blocks):
     for arguments in (("medium", "long", "bench"), ("long", "open", "bench"), ("long", "long", "ideal")):
         with pytest.raises(ValueError):
             lane_model.Link(blocks, *arguments)
+
+
+# supply network
+
+def quiet_currents():
+    """Supply currents of a byte that draws nothing: every template zero."""
+    from model import supply
+    period = supply.PERIOD_BITS * supply.UI_STEPS
+    zero = {node: 0.0 for node in supply.TEMPLATE_NODES}
+    waves = {node: [0.0] * 300 for node in supply.TEMPLATE_NODES}
+    part = {node: [0.0] * period for node in supply.RECEIVE_NODES}
+    return {"step_s": supply.STEP,
+            "transmitter": {"pre_s": 100e-12, "static_low": dict(zero), "static_high": dict(zero),
+                            "period": {node: [0.0] * period for node in supply.TEMPLATE_NODES},
+                            "rise": copy.deepcopy(waves), "fall": copy.deepcopy(waves)},
+            "receive": {"sampler": copy.deepcopy(part), "strobe_path": copy.deepcopy(part), "clock_s": 90e-12}}
+
+
+def odt_currents(milliamps):
+    """Each DQ draws milliamps from far VDDQ into near VSS while low, switching in 50 ps."""
+    currents = quiet_currents()
+    transmitter = currents["transmitter"]
+    ramp = numpy.clip((numpy.arange(300) - 20) / 10.0, 0, 1) * milliamps * 1e-3
+    transmitter["static_low"]["vddq_far"] = -milliamps * 1e-3
+    transmitter["static_low"]["vss_near"] = milliamps * 1e-3
+    transmitter["rise"]["vddq_far"] = ramp.tolist()
+    transmitter["rise"]["vss_near"] = (-ramp).tolist()
+    transmitter["fall"]["vddq_far"] = (-ramp).tolist()
+    transmitter["fall"]["vss_near"] = ramp.tolist()
+    return currents
+
+
+def on_network(blocks, currents):
+    powered = copy.deepcopy(blocks)
+    powered["supply"] = {"currents": currents, "decap": {"vddq": (1e-9, 0.25), "vdd": (1e-9, 0.25)}}
+    return powered
+
+
+def test_network_off_keeps_the_old_lane_and_ignores_the_others(blocks):
+    data = bitstream.prbs7(64)
+    neighbours = [bitstream.prbs7(64, state) for state in (0x35, 0x4B)]
+    _, before, _ = lane_model.lane(blocks, data, neighbours)
+    _, after, _ = lane_model.lane(blocks, data, neighbours, others=[1 - bit for bit in data])
+    assert numpy.array_equal(before, after)
+
+
+def test_quiet_network_leaves_the_lane_as_it_was(blocks):
+    data = bitstream.prbs7(64)
+    neighbours = [bitstream.prbs7(64, state) for state in (0x35, 0x4B)]
+    _, ideal, _ = lane_model.lane(blocks, data, neighbours)
+    _, powered, _ = lane_model.lane(on_network(blocks, quiet_currents()), data, neighbours, others=data,
+                                    supply=True)
+    assert numpy.max(numpy.abs(powered - ideal)) < 1e-9
+
+
+def test_slicer_shift_from_a_steady_far_vddq_drop(blocks):
+    # far VDDQ held 10 mV low: the far pad moves by the ODT's share of the DC divider,
+    # Vref by its ladder ratio, and the slicer sees the difference
+    from model import supply
+    model = lane_model.Link(blocks, "long", "long", "bench")
+    count = 4000
+    rails = {node: numpy.zeros(count) for node in supply.nodes()}
+    rails["vddq_far"][:] = -0.010
+    data = numpy.zeros(8, dtype=numpy.uint8)
+    shift = model.supply_shift(data, rails)
+    line = channel.R_DC * channel.LONG_MM
+    pad = -0.010 * (48 + line) / (96 + line)
+    vref = -0.010 * model.vref_fraction
+    assert shift[-1] == pytest.approx(pad - vref, rel=0.01)
+    # the near VSS 10 mV high while the victim is low lifts the pad by the source's share
+    rails = {node: numpy.zeros(count) for node in supply.nodes()}
+    rails["vss_near"][:] = 0.010
+    assert model.supply_shift(data, rails)[-1] == pytest.approx(0.010 * 48 / (96 + line), rel=0.01)
+    # and does nothing while the victim is high
+    assert abs(model.supply_shift(numpy.ones(8, dtype=numpy.uint8), rails)[-1]) < 1e-6
+
+
+def test_odt_current_of_the_byte_loads_the_far_rail(blocks):
+    from model import supply
+    powered = on_network(blocks, odt_currents(6.0))
+    data = numpy.array([0] * 40 + [1] * 120, dtype=numpy.uint8)
+    model = lane_model.Link(powered, "long", "long", "bench")
+    time, rails = model.rails(data, [data, data], data, tail=30e-9)
+    far = rails["vddq_far"] - rails["vss_far"]
+
+    def settled(bit):
+        return numpy.interp(lane_model.START + (bit + 0.5) * UI, time, far)
+
+    # Eight DQs stop drawing 48 mA from far VDDQ into the near VSS bumps. The far VDDQ
+    # path is 55 mohm and the shared VSS plane's vias 25 mohm, so the far rail rises 3.84 mV
+    # once the package decap's ring (about 11 ns) has died down.
+    assert settled(159) - settled(39) == pytest.approx(0.048 * 0.080, rel=0.02)
+    noise = lane_model.supply_noise(powered, data, [data, data], data, skip=0)
+    assert noise["far_vddq"] >= 0.048 * 0.080
+    assert noise["worst"] == max(noise[key] for key in ("near_vddq", "near_vdd", "far_vddq", "far_vdd"))
+
+
+def test_network_needs_its_currents_and_the_others(blocks):
+    data = bitstream.prbs7(32)
+    neighbours = [data, data]
+    with pytest.raises(ValueError):
+        lane_model.lane(blocks, data, neighbours, others=data, supply=True)
+    powered = on_network(blocks, quiet_currents())
+    with pytest.raises(ValueError):
+        lane_model.lane(powered, data, neighbours, supply=True)
+    with pytest.raises(ValueError):
+        lane_model.lane(powered, data, neighbours, others=data[:-1], supply=True)
+    with pytest.raises(ValueError):
+        lane_model.lane(powered, data, neighbours, others=[2] * data.size, supply=True)
+
+
+def test_pattern_candidates_hold_the_stated_set():
+    data = bitstream.prbs7(48)
+    candidates = {candidate["name"]: candidate for candidate in lane_model.pattern_candidates(data)}
+    victim = [int(bit) for bit in data]
+    prbs = [[int(bit) for bit in bitstream.prbs7(48, seed)] for seed in (0x35, 0x4B)]
+    assert candidates["neighbours_prbs_others_equal"]["neighbours"] == prbs
+    assert candidates["neighbours_prbs_others_inverted"]["others"] == [1 - bit for bit in victim]
+    assert candidates["neighbours_prbs_others_held_low"]["others"] == [0] * 48
+    assert candidates["neighbours_equal_others_prbs"]["neighbours"] == [victim, victim]
+    assert candidates["neighbours_inverted_others_equal"]["neighbours"][0] == [1 - bit for bit in victim]
+    assert len(candidates) == 15
+    for candidate in candidates.values():
+        assert all(type(bit) is int for bits in candidate["neighbours"] + [candidate["others"]] for bit in bits)
+
+
+def test_pick_worst_takes_the_lowest_eye_in_either_order():
+    assert lane_model.pick_worst([(0.30, 0.95), (0.28, 0.97)]) == 1
+    assert lane_model.pick_worst([(0.28, 0.97), (0.30, 0.95)]) == 0
+    assert lane_model.pick_worst([(0.28, 0.97), (0.28, 0.95)]) == 1
+    assert lane_model.pick_worst([(0.28, 0.95), (0.28, 0.97)]) == 0
+    with pytest.raises(ValueError):
+        lane_model.pick_worst([])
+    with pytest.raises(ValueError):
+        lane_model.pick_worst([(float("nan"), 0.9)])
+
+
+def test_worst_pattern_returns_plain_bits_as_long_as_the_data(blocks):
+    powered = on_network(blocks, odt_currents(6.0))
+    data = bitstream.prbs7(48)
+    worst = lane_model.worst_pattern(powered, data)
+    assert worst["name"] in worst["scores"]
+    assert len(worst["others"]) == 48 and len(worst["neighbours"]) == 2
+    assert all(len(bits) == 48 for bits in worst["neighbours"])
+    heights = [height for height, _ in worst["scores"].values()]
+    assert worst["scores"][worst["name"]][0] == min(heights)
+    # inverted neighbours cost more than neighbours that follow the victim
+    scores = worst["scores"]
+    assert scores["neighbours_inverted_others_equal"][0] < scores["neighbours_equal_others_equal"][0]
+
+
+def test_pda_heights_read_the_eye_at_the_sampling_instant(blocks):
+    from model import pda
+    model = lane_model.Link(blocks, "short", "short", "byte")
+    eyes_of = model.pda_eyes()
+    phases = model.sampling_phases(137.3e-12)
+    heights = model.pda_heights(137.3e-12)
+    for pattern, opening in eyes_of.items():
+        expected = min(pda.height_at(opening, phase) for phase in phases.values())
+        assert heights[pattern] == pytest.approx(expected)
+        assert heights[pattern] <= opening.height + 1e-12

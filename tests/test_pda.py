@@ -123,3 +123,15 @@ def test_bathtub_walls_follow_noise_and_jitter():
     quiet_edges = pda.opening(rates, phases, 1e-12, 65)
     jitter_edges = pda.opening(jittered, phases, 1e-12, 65)
     assert jitter_edges[0] > quiet_edges[0] and jitter_edges[1] < quiet_edges[1]
+
+
+def test_height_at_reads_the_opening_between_phases():
+    from types import SimpleNamespace
+    opening = SimpleNamespace(phases=numpy.array([10, 11, 12]), top=numpy.array([0.5, 0.6, 0.4]),
+                              bottom=numpy.array([0.3, 0.2, 0.3]))
+    assert pda.height_at(opening, 11) == pytest.approx(0.4)
+    assert pda.height_at(opening, 11.5) == pytest.approx(0.25)
+    assert pda.height_at(opening, 10) == pytest.approx(0.2)
+    for phase in (9.9, 12.1, float("nan")):
+        with pytest.raises(ValueError):
+            pda.height_at(opening, phase)
