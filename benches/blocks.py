@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -92,6 +93,17 @@ def slicer_offset(corner, folder):
     return {"rise": float(values["rise"]), "fall": float(values["fall"])}
 
 
+# block runs at once within one bench
+WORKERS = 3
+
+
+def part(folder, name):
+    """A subfolder of the block runs, made if needed."""
+    path = Path(folder, name)
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
 def measure(corner, folder, setting="long", choose_codes=None, supply_currents=False, supply_sensitivity=False):
     """Run the block benches at the corner and return what the model takes (SI units).
 
@@ -112,33 +124,53 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    sweep = legs.leg_sweep(corner, folder)
-    codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
-    if choose_codes is not None:
-        codes = choose_codes(sweep)
-    if not (1 < codes["pd_code"] and codes["pu_code"] < 63):
-        raise ngspice.SimulationError("codes %s leave no room for a one-code calibration error" % codes)
-    weak = {"pd_code": codes["pd_code"] - 1, "pu_code": codes["pu_code"]}
+    # Independent runs go on at the same time, each in its own folder, because every run
+    # writes its own .spiceinit and decks. The codes decide what the second group measures.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        first = {
+            "levels": pool.submit(vref_bench.levels, corner, part(folder, "vref")),
+            "offset": pool.submit(slicer_offset, corner, part(folder, "offset")),
+        }
+        if supply_currents or supply_sensitivity:
+            first["decap"] = pool.submit(decap.measure, corner, part(folder, "decap"))
+        sweep = legs.leg_sweep(corner, folder)
+        codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
+        if choose_codes is not None:
+            codes = choose_codes(sweep)
+        if not (1 < codes["pd_code"] and codes["pu_code"] < 63):
+            raise ngspice.SimulationError("codes %s leave no room for a one-code calibration error" % codes)
+        weak = {"pd_code": codes["pd_code"] - 1, "pu_code": codes["pu_code"]}
 
-    edges = tx.transient(corner, folder, codes)
+        second = {
+            "edges": pool.submit(tx.transient, corner, part(folder, "tx"), codes),
+            "nominal": pool.submit(tx.output_iv, corner, part(folder, "iv_nominal"), codes, "nominal"),
+            "pd_weak": pool.submit(tx.output_iv, corner, part(folder, "iv_weak"), weak, "pd_weak"),
+            "pad": pool.submit(pad_load, corner, part(folder, "pad"), codes, codes["pu_code"] + 1),
+            "strobe": pool.submit(strobe.measure, corner, part(folder, "strobe"), codes["pu_code"]),
+        }
+        if supply_currents or supply_sensitivity:
+            second["supply"] = pool.submit(energy.supply_currents, corner, part(folder, "supply"), codes,
+                                           sensitivity=supply_sensitivity)
+        done = {name: job.result() for name, job in {**first, **second}.items()}
+
+    edges = done["edges"]
     if edges["errors"]:
         raise ngspice.SimulationError("tx bench read %d bits wrong at the pad" % edges["errors"])
     edges["clock_to_pad_assumed_s"] = tx_stimulus.CLOCK_TO_PAD
     edges["far_ohm"] = tx.FAR_OHM
     edges["far_farad"] = tx.FAR_CAP
 
-    driver_iv = {"nominal": tx.output_iv(corner, folder, codes, "nominal"),
-                 "pd_weak": tx.output_iv(corner, folder, weak, "pd_weak")}
+    driver_iv = {"nominal": done["nominal"], "pd_weak": done["pd_weak"]}
     for iv in driver_iv.values():
         tx.check_iv(iv, corner.vdd)
-    pad, odt_iv = pad_load(corner, folder, codes, codes["pu_code"] + 1)
+    pad, odt_iv = done["pad"]
 
-    figures = strobe.measure(corner, folder, codes["pu_code"])
+    figures = done["strobe"]
     strobe_figures = {"delay_rise_s": figures["delay_rise_ps"] * 1e-12,
                       "delay_fall_s": figures["delay_fall_ps"] * 1e-12,
                       "duty_pct": figures["duty_pct"]}
 
-    levels = vref_bench.levels(corner, folder)
+    levels = done["levels"]
     if len(levels) != vref_bench.CODES or not all(math.isfinite(level) for level in levels):
         raise ngspice.SimulationError("Vref sweep gave %d levels" % len(levels))
 
@@ -154,13 +186,13 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
         "driver_iv": driver_iv,
         "odt_iv": odt_iv,
         "pad": pad,
-        "slicer_offset_v": slicer_offset(corner, folder),
+        "slicer_offset_v": done["offset"],
         "strobe": strobe_figures,
         "vref_levels_v": list(levels),
     }
     if supply_currents or supply_sensitivity:
-        figures_of_decap = decap.measure(corner, folder / "decap")
-        runs = energy.supply_currents(corner, folder, codes, sensitivity=supply_sensitivity)
+        figures_of_decap = done["decap"]
+        runs = done["supply"]
         result["supply"] = {"currents": runs["currents"], "decap": network.decap_from_figures(figures_of_decap),
                             "decap_figures": figures_of_decap, "cpu_s": runs["cpu_s"]}
         if "sensitivity" in runs:

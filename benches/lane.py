@@ -11,7 +11,7 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import blocks, icarus, ngspice, plots, tx_stimulus, zq, zq_comp  # noqa: E402
-from model import bits as bitstream, channel, eye as eyes, lane_model  # noqa: E402
+from model import bits as bitstream, channel, eye as eyes, lane_model, supply  # noqa: E402
 
 UI = 625e-12
 PERIOD = 2 * UI
@@ -27,6 +27,10 @@ ODT_LEGS = {"long": 5, "short": 1}
 NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
 
 SAMPLER_CLOCK_FARAD = 9.4e-15
+
+# the other DQs of the byte beside the victim and its two neighbours
+OTHERS = 5
+CIRCUITS = ngspice.ROOT / "circuits"
 
 # The receive gearbox captures each decision on the next strobe edge of its own direction, just
 # before the slicer decides again, less flop setup and clock skew.
@@ -45,9 +49,14 @@ PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xr
           "v(ck_p) v(ck_n)")
 
 
-def odt_nets(legs_on):
+def odt_nets(legs_on, high="vdd", low="vss"):
     """odt_en (leg 0) and odt_long (legs 1 to 4)."""
-    return {5: "vdd vdd", 1: "vdd vss"}[legs_on]
+    return {5: "%s %s" % (high, high), 1: "%s %s" % (high, low)}[legs_on]
+
+
+def tie_nets(value, width, high, low):
+    """A static code as tie nets on the given rails, MSB first."""
+    return " ".join(high if bit == "vdd" else low for bit in ngspice.code_nets(value, width).split())
 
 
 def includes(corner, form="full"):
@@ -61,6 +70,44 @@ def supplies(corner):
     return ("vdd_supply vdd 0 {vdd}\n"
             "vddq_supply vddq 0 {vdd}\n"
             "vss_tie vss 0 0\n")
+
+
+# die rails of the two ends, as model.supply names them
+NEAR = {rail: supply.die_rail("near", rail) for rail in ("vdd", "vddq", "vss")}
+FAR = {rail: supply.die_rail("far", rail) for rail in ("vdd", "vddq", "vss")}
+RAIL_PROBES = ["v(%s)" % rails[rail] for rails in (NEAR, FAR) for rail in ("vddq", "vdd", "vss")]
+
+
+def power_delivery():
+    """Board supplies, the package network and each end's on-die decap."""
+    ports = " ".join(supply.die_rail(end, rail) for end in supply.ENDS for rail in ("vddq", "vdd", "vss"))
+    return "\n".join([
+        supply.network_subckt("supply_network").strip(),
+        "vboard_vddq board_vddq 0 {vdd}",
+        "vboard_vdd board_vdd 0 {vdd}",
+        "xsupply %s pkg_vss board_vddq board_vdd supply_network" % ports,
+        "xdecap_near %s %s %s decap" % (NEAR["vddq"], NEAR["vdd"], NEAR["vss"]),
+        "xdecap_far %s %s %s decap" % (FAR["vddq"], FAR["vdd"], FAR["vss"]),
+    ])
+
+
+def rail_noise(time_axis, columns, start, stop):
+    """Peak-to-peak of VDDQ-VSS and VDD-VSS at each die between start and stop, in volts.
+
+    columns maps each die rail net (NEAR and FAR values) to its voltage against board ground.
+    """
+    time_axis = numpy.asarray(time_axis, dtype=float)
+    if not (time_axis[0] <= start < stop <= time_axis[-1]):
+        raise ValueError("the noise window %.4g to %.4g s lies outside the run" % (start, stop))
+    window = (time_axis >= start) & (time_axis <= stop)
+    noise = {}
+    for end, rails in (("near", NEAR), ("far", FAR)):
+        for rail in ("vddq", "vdd"):
+            difference = numpy.asarray(columns[rails[rail]]) - numpy.asarray(columns[rails["vss"]])
+            if not numpy.all(numpy.isfinite(difference[window])):
+                raise ValueError("the %s %s rail holds a NaN" % (end, rail))
+            noise["%s_%s" % (end, rail)] = float(numpy.ptp(difference[window]))
+    return noise
 
 
 def levels(corner, folder, channel_name, setting, codes):
@@ -101,20 +148,71 @@ def levels(corner, folder, channel_name, setting, codes):
 
 
 def bench_driver(name, bits, t_bit0, near, far, setting, edge=NEIGHBOUR["edge_s"]):
-    """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, the setting's ODT at the far end."""
+    """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, the setting's ODT at the far end.
+
+    The driver is a pull-up and a pull-down conductance between the near die's VDDQ and VSS
+    that share the 48 ohm between them as the data ramps, so it is the model's 48 ohm source
+    with a ramped voltage, and its current flows through the die rails. The ODT goes to the far
+    die's VDDQ.
+    """
     points = [(0.0, bits[0])]
     for index in range(1, len(bits)):
         if bits[index] != bits[index - 1]:
             start = t_bit0 + index * UI - edge / 2
             points += [(start, bits[index - 1]), (start + edge, bits[index])]
-    pwl = " ".join("%.4e {%d*vdd}" % (when, level) for when, level in points)
+    pwl = " ".join("%.4e %d" % (when, level) for when, level in points)
+    ohm = NEIGHBOUR["source_ohm"]
     return "\n".join([
-        "v%s %s_src 0 pwl(%s)" % (name, name, pwl),
-        "r%s_drv %s_src %s %g" % (name, name, near, NEIGHBOUR["source_ohm"]),
-        "c%s_near %s 0 %g" % (name, near, NEIGHBOUR["pad_farad"]),
-        "r%s_odt %s vddq %g" % (name, far, NEIGHBOUR["odt_ohm"][setting]),
-        "c%s_far %s 0 %g" % (name, far, NEIGHBOUR["pad_farad"]),
+        "v%s %s_level 0 pwl(%s)" % (name, name, pwl),
+        "b%s_up %s %s i = v(%s, %s) * v(%s_level) / %g" % (name, NEAR["vddq"], near, NEAR["vddq"], near, name, ohm),
+        "b%s_down %s %s i = v(%s, %s) * (1 - v(%s_level)) / %g"
+        % (name, near, NEAR["vss"], near, NEAR["vss"], name, ohm),
+        "c%s_near %s %s %g" % (name, near, NEAR["vss"], NEIGHBOUR["pad_farad"]),
+        "r%s_odt %s %s %g" % (name, far, FAR["vddq"], NEIGHBOUR["odt_ohm"][setting]),
+        "c%s_far %s %s %g" % (name, far, FAR["vss"], NEIGHBOUR["pad_farad"]),
     ])
+
+
+def edge_pulse(template, step, pre):
+    """A triangle with the charge and peak of one edge's supply current template.
+
+    template is the current that enters the rail node from the source (negative while the
+    transmitter draws), on a grid of step from pre before the pad's mid-swing crossing.
+    Returns the drawn current's (start, peak time, end, peak) relative to that crossing.
+    """
+    drawn = -numpy.asarray(template, dtype=float)
+    if drawn.ndim != 1 or drawn.size < 3 or not numpy.all(numpy.isfinite(drawn)):
+        raise ValueError("an edge template needs finite samples")
+    charge = float(drawn.sum() * step)
+    peak_index = int(numpy.argmax(drawn))
+    peak = float(drawn[peak_index])
+    if not (charge > 0 and peak > 0):
+        raise ValueError("the edge template draws no charge from its rail")
+    base = 2 * charge / peak
+    centre = peak_index * step - pre
+    return centre - base / 2, centre, centre + base / 2, peak
+
+
+def neighbour_supply(name, bits, t_bit0, transmitter, step, node="vdd_near"):
+    """The predriver and serializer current of a neighbour as pulses from the near VDD to VSS.
+
+    The neighbours' legs are behavioural, so their gate drive would be missing from the near
+    die's VDD. Each edge draws a triangle with the charge and peak that the transistor
+    transmitter draws from VDD at an edge of that direction.
+    """
+    pulses = {direction: edge_pulse(transmitter[direction][node], step, transmitter["pre_s"])
+              for direction in ("rise", "fall")}
+    points = [(0.0, 0.0)]
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        start, top, end, peak = pulses["rise" if bits[index] else "fall"]
+        crossing = t_bit0 + index * UI
+        if crossing + start <= points[-1][0]:
+            raise ValueError("neighbour edge pulses overlap at bit %d" % index)
+        points += [(crossing + start, 0.0), (crossing + top, peak), (crossing + end, 0.0)]
+    pwl = " ".join("%.5e %.5e" % point for point in points)
+    return "i%s_vdd %s %s pwl(%s)" % (name, NEAR["vdd"], NEAR["vss"], pwl), pulses
 
 
 def load_samplers(count):
@@ -122,17 +220,17 @@ def load_samplers(count):
 
     Eight real samplers load the tree in the strobe bench, which times the path. Here the
     other seven lanes' slicers only load it, so their measured ck_p and ck_n capacitance
-    stands in to keep the lane's CPU time down. It is 9.4 fF each for the extracted sampler
+    stands in to keep the lane's cost down. It is 9.4 fF each for the extracted sampler
     (8.7 fF on the schematic), from an AC run at 800 MHz with the other clock input held.
     """
     return "\n".join([
         "* clock inputs of the other %d samplers" % count,
-        "cload_p ck_p vss %.1ff" % (SAMPLER_CLOCK_FARAD * 1e15 * count),
-        "cload_n ck_n vss %.1ff" % (SAMPLER_CLOCK_FARAD * 1e15 * count),
+        "cload_p ck_p %s %.1ff" % (FAR["vss"], SAMPLER_CLOCK_FARAD * 1e15 * count),
+        "cload_n ck_n %s %.1ff" % (FAR["vss"], SAMPLER_CLOCK_FARAD * 1e15 * count),
     ])
 
 
-def first_stage_levels(bits):
+def first_stage_levels(bits, high="vdd", low="vss"):
     """Tie nets for even and odd when the first serializer stage only ever sends constants."""
     lanes = [bits[index::tx_stimulus.WORD_BITS] for index in range(tx_stimulus.WORD_BITS)]
     levels = []
@@ -141,72 +239,245 @@ def first_stage_levels(bits):
         if len(values) != 1:
             raise ValueError("the first serializer stage does not send a constant from d%d and d%d"
                              % (first, second))
-        levels.append("vdd" if values.pop() else "vss")
+        levels.append(high if values.pop() else low)
     return levels
 
 
-def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay, form="held"):
+def _cards(text):
+    """The lines of a netlist with continuation lines joined and comments dropped."""
+    cards = []
+    for line in text.splitlines():
+        body = line.split(";")[0].rstrip()
+        if body.startswith("+") and cards:
+            cards[-1] += " " + body[1:].strip()
+        elif body and not body.startswith("*"):
+            cards.append(body.strip())
+    return cards
+
+
+def _value(word):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
+    if not match:
+        raise ValueError("cannot read the value %r" % word)
+    scale = suffixes.get(match.group(2)[:1].lower(), 1.0) if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def scaled_parents(texts, names, factor):
+    """Copies of the parent subcircuits `names` standing for `factor` equal ones in parallel.
+
+    ngspice's m on a subcircuit call does not multiply through a further call that carries
+    its own m (the outer value replaces the inner one), so a parent cannot be called with
+    m. Each copy is renamed NAME_xFACTOR instead: every leaf it calls gets its m times
+    factor, its capacitors are factor times larger and its resistors factor times smaller,
+    and calls of the other parents in `names` go to their copies. Behavioural sources are
+    kept, because they only set gate levels.
+    """
+    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
+        raise ValueError("factor must be a whole number, not %r" % (factor,))
+    suffix = "_x%d" % factor
+    lowered = {name.lower() for name in names}
+    found, text, inside = set(), [], None
+    for source in texts:
+        for card in _cards(source):
+            words = card.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                inside = words[1] if words[1].lower() in lowered else None
+                if inside:
+                    found.add(inside.lower())
+                    text.append(" ".join([words[0], words[1] + suffix] + words[2:]))
+                continue
+            if inside is None:
+                continue
+            if keyword == ".ends":
+                text.append(".ends %s%s" % (inside, suffix))
+                inside = None
+            elif keyword[0] == "x":
+                plain = [word for word in words if "=" not in word]
+                others = [word for word in words if "=" in word and not word.lower().startswith("m=")]
+                multiplier = [int(word.split("=")[1]) for word in words if word.lower().startswith("m=")]
+                if plain[-1].lower() in lowered:
+                    if multiplier:
+                        raise ValueError("%s calls the parent %s with m" % (inside, plain[-1]))
+                    text.append(" ".join(plain[:-1] + [plain[-1] + suffix] + others))
+                else:
+                    count = (multiplier[0] if multiplier else 1) * factor
+                    text.append(" ".join(plain + others + ["m=%d" % count]))
+            elif keyword[0] == "c":
+                text.append(" ".join(words[:3] + ["%.6g" % (_value(words[3]) * factor)] + words[4:]))
+            elif keyword[0] == "r":
+                text.append(" ".join(words[:3] + ["%.6g" % (_value(words[3]) / factor)] + words[4:]))
+            elif keyword[0] == "b":
+                text.append(card)
+            else:
+                raise ValueError("%s holds %r, which cannot be scaled" % (inside, words[0]))
+    missing = lowered - found
+    if missing:
+        raise ValueError("no subcircuit %s in the netlist" % ", ".join(sorted(missing)))
+    return "\n".join(text) + "\n"
+
+
+def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
+    """Copies NAME_held of the parents `names`, with the local pu_code inverter pairs held.
+
+    A pair's input never switches in a lane run, and its output only carries the kick that
+    the predrivers' code devices couple back, which the pair holds to about 70 mV. In the
+    aggressor transmitters each pair becomes a source at the level it drives, as rx_term_held
+    does for the ODT predrivers. Calls of the other parents in `names` go to their copies.
+    """
+    lowered = {name.lower() for name in names}
+    found, text, inside, held = set(), [], None, set()
+    for card in _cards(source):
+        words = card.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] if words[1].lower() in lowered else None
+            if inside:
+                found.add(inside.lower())
+                text.append(" ".join([words[0], words[1] + "_held"] + words[2:]))
+            continue
+        if inside is None:
+            continue
+        if keyword == ".ends":
+            text.append(".ends %s_held" % inside)
+            inside = None
+            continue
+        plain = [word for word in words if "=" not in word]
+        if keyword[0] == "x" and plain[-1].lower() in lowered:
+            text.append(" ".join(plain[:-1] + [plain[-1] + "_held"] + [w for w in words if "=" in w]))
+            continue
+        drain = plain[1] if keyword[0] == "x" and len(plain) > 1 else ""
+        if drain.startswith((buffered, code + "b")) and ngspice.MOS_MODEL.match(plain[-1].lower()):
+            bit = drain[len(buffered):] if drain.startswith(buffered) else drain[len(code) + 1:]
+            if bit not in held:
+                held.add(bit)
+                text.append("B%s%s %s%s vss v = v(%s%s, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0"
+                            % (buffered, bit, buffered, bit, code, bit))
+            continue
+        text.append(card)
+    missing = lowered - found
+    if missing:
+        raise ValueError("no subcircuit %s in the netlist" % ", ".join(sorted(missing)))
+    if not held:
+        raise ValueError("no %s inverter pair to hold" % code)
+    return "\n".join(text) + "\n"
+
+
+def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay, form="held",
+              transmitter=None, step=None):
+    """The lane deck on the package's power delivery.
+
+    pattern holds the bits of the two neighbours ("neighbours") and of the five other DQs
+    ("others"), which are one transmitter at m = 5 into a line of a fifth of the impedance
+    with five far-end ODTs: exact for five lanes that send the same bits.
+    """
     length = CHANNELS[channel_name]
     legs_on = ODT_LEGS[setting]
+    near_rails = "%s %s %s" % (NEAR["vdd"], NEAR["vddq"], NEAR["vss"])
+    far_rails = "%s %s %s" % (FAR["vdd"], FAR["vddq"], FAR["vss"])
 
-    code_nets = "%s %s" % (ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(codes["pd_code"], 6))
-    tx_nodes = {key: "dq_" + key for key in tx_stimulus.KEYS}
-    dq_drive, t_bit0 = tx_stimulus.serializer_drive("sdq", list(data), tx_nodes)
-    dq_tx = ("xtx_dq %s vdd %s dq_near vdd vddq vss tx_dq"
-             % (" ".join(tx_nodes[key] for key in tx_stimulus.KEYS), code_nets))
+    # Code lines from kit cells on the near die's rails. In the held form the far end's
+    # pu_code only sets the held ODT gates, so it is tied there.
+    pu_text, pu_near = ngspice.code_drivers("pu_code_near", codes["pu_code"], 6, NEAR["vdd"], NEAR["vss"])
+    pd_text, pd_near = ngspice.code_drivers("pd_code_near", codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])
+    if form == "full":
+        odt_text, pu_far = ngspice.code_drivers("pu_code_far", codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
+    else:
+        odt_text, pu_far = "", tie_nets(codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
+    code_nets = "%s %s" % (pu_near, pd_near)
+
+    # aggressor transmitters, with their code pairs held in the held form
+    transmitters = (CIRCUITS / "tx_dq.spice").read_text()
+    if form == "full":
+        aggressors, strobe_cell, others_cells = "", "tx_out", ["tx_dq", "tx_out"]
+    else:
+        aggressors = held_code_buffers(transmitters, ["tx_dq", "tx_out"])
+        strobe_cell, others_cells = "tx_out_held", ["tx_dq_held", "tx_out_held"]
+    others_cell = others_cells[0] + "_x%d" % OTHERS
+
+    def transmitter(name, prefix, bits, pad, start=0.0, cell="tx_dq"):
+        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
+        drive, t_first = tx_stimulus.serializer_drive("s" + prefix, list(bits), nodes, start=start,
+                                                      vdd=NEAR["vdd"], vss=NEAR["vss"])
+        return drive + ("x%s %s %s %s %s %s %s"
+                        % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), NEAR["vdd"], code_nets,
+                           pad, near_rails, cell)), t_first
 
     def strobe_tx(name, prefix, bits, pad):
-        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         if form == "full":
-            drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=LAUNCH_OFFSET)
-            return drive + ("x%s %s vdd %s %s vdd vddq vss tx_dq"
-                            % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), code_nets, pad))
-        even, odd = first_stage_levels(bits)
+            return transmitter(name, prefix, bits, pad, start=LAUNCH_OFFSET)[0]
+        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
+        even, odd = first_stage_levels(bits, NEAR["vdd"], NEAR["vss"])
         drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=LAUNCH_OFFSET,
-                                                keys=("ck800", "ck800b"))
-        return drive + ("x%s %s %s %s %s vdd %s %s vdd vddq vss tx_out"
-                        % (name, even, odd, nodes["ck800"], nodes["ck800b"], code_nets, pad))
+                                                keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"])
+        return drive + ("x%s %s %s %s %s %s %s %s %s %s"
+                        % (name, even, odd, nodes["ck800"], nodes["ck800b"], NEAR["vdd"], code_nets, pad,
+                           near_rails, strobe_cell))
 
+    dq_tx, t_bit0 = transmitter("tx_dq", "dq", data, "dq_near")
+    others_tx, _ = transmitter("tx_others", "oth", pattern["others"], "others_near", cell=others_cell)
     strobe_true = [1 - (index % 2) for index in range(len(data))]
     strobe_comp = [index % 2 for index in range(len(data))]
 
     # last strobe edge, its slicer decision and the read-out point must fit
     stop = t_bit0 + len(data) * UI + delay + LAUNCH_OFFSET + 2 * PERIOD
+    left, right = pattern["neighbours"]
 
     text = [
-        "* virefbyte lane, %s channel, %s setting, corner %s" % (channel_name, setting, corner.name),
+        "* virefbyte lane on the supply network, %s channel, %s setting, corner %s"
+        % (channel_name, setting, corner.name),
         includes(corner, form),
-        supplies(corner),
+        "",
+        "* power delivery",
+        power_delivery(),
         channel.ladder_subckt("line_dq", 3, length),
         channel.ladder_subckt("line_dqs", 2, length),
+        channel.ladder_subckt("line_others", 1, length, parallel=OTHERS),
+        "",
+        "* code lines",
+        pu_text, pd_text, odt_text,
         "",
         "* data and strobe launch",
-        dq_drive, dq_tx,
+        aggressors,
+        dq_tx,
         strobe_tx("tx_dqs_t", "dqst", strobe_true, "dqs_t_near"),
         strobe_tx("tx_dqs_c", "dqsc", strobe_comp, "dqs_c_near"),
         "",
-        "* neighbours",
-        bench_driver("left", neighbours[0], t_bit0, "left_near", "left_far", setting),
-        bench_driver("right", neighbours[1], t_bit0, "right_near", "right_far", setting),
+        "* the five other DQs",
+        scaled_parents([transmitters, aggressors], others_cells, OTHERS).strip(),
+        scaled_parents([(CIRCUITS / (RX_TERM[form] + ".spice")).read_text()], ["rx_term"], OTHERS).strip(),
+        others_tx,
+        "xline_others others_near others_far pkg_vss line_others",
+        "xterm_others others_far others_core %s %s %s rx_term_x%d"
+        % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, far_rails, OTHERS),
         "",
-        "* channels",
-        "xline_dq left_near dq_near right_near left_far dq_far right_far 0 line_dq",
-        "xline_dqs dqs_t_near dqs_c_near dqs_t_far dqs_c_far 0 line_dqs",
+        "* neighbours",
+        bench_driver("left", left, t_bit0, "left_near", "left_far", setting),
+        bench_driver("right", right, t_bit0, "right_near", "right_far", setting),
+        neighbour_supply("left", left, t_bit0, transmitter, step)[0] if transmitter else "",
+        neighbour_supply("right", right, t_bit0, transmitter, step)[0] if transmitter else "",
+        "",
+        "* channels, referred to the package VSS plane",
+        "xline_dq left_near dq_near right_near left_far dq_far right_far pkg_vss line_dq",
+        "xline_dqs dqs_t_near dqs_c_near dqs_t_far dqs_c_far pkg_vss line_dqs",
         "",
         "* receive",
-        "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref vdd vddq vss rx_dq"
-        % (odt_nets(legs_on), ngspice.code_nets(codes["pu_code"], 6), ngspice.code_nets(vref_code, 7)),
-        "xstrobe dqs_t_far dqs_c_far vdd %s %s ck_p ck_n vdd vddq vss strobe_path"
-        % (odt_nets(legs_on), ngspice.code_nets(codes["pu_code"], 6)),
+        "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref %s rx_dq"
+        % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far,
+           tie_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails),
+        "xstrobe dqs_t_far dqs_c_far %s %s %s ck_p ck_n %s strobe_path"
+        % (FAR["vdd"], odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, far_rails),
         load_samplers(7),
         "",
         "* KLU takes about 40 % less time than the default solver on this deck, at the same steps",
         ".option klu",
         ".control",
-        "save %s" % PROBES,
+        "save %s %s" % (PROBES, " ".join(RAIL_PROBES)),
         "tran 20p %.4e" % stop,
         "set numdgt=12",
-        "wrdata lane.dat %s" % PROBES,
+        "wrdata lane.dat %s %s" % (PROBES, " ".join(RAIL_PROBES)),
         "rusage all",
         ".endc",
         ".end",
@@ -234,6 +505,26 @@ def run_statistics(log):
             raise ngspice.SimulationError("the lane log has no %r" % label)
         values[key] = float(match.group(1))
     return values
+
+
+def iterations_per_point(statistics):
+    """Newton iterations per time point, accepted and rejected points together."""
+    points = statistics["time_points"] + statistics["rejected_points"]
+    if not (points > 0 and statistics["iterations"] > 0):
+        raise ValueError("the lane ran no time point")
+    return statistics["iterations"] / points
+
+
+def evaluations_per_bit(devices, statistics, bits):
+    """MOS device evaluations a bit: devices times points times iterations a point, over the bits.
+
+    ngspice loads every device once per Newton iteration, so this is the lane's cost as a count,
+    which does not move with the machine's load as CPU seconds do.
+    """
+    if devices < 1 or bits < 1:
+        raise ValueError("need devices and bits, not %r and %r" % (devices, bits))
+    points = statistics["time_points"] + statistics["rejected_points"]
+    return devices * points * iterations_per_point(statistics) / bits
 
 
 def increasing(table):
@@ -367,17 +658,21 @@ def main():
     print("channel_mm = %d" % CHANNELS[channel_name])
     print("odt_legs = %d" % ODT_LEGS[setting])
 
-    # stimulus
-    data = bitstream.prbs7(16 * WORDS)
-    neighbours = [bitstream.prbs7(len(data), state) for state in NEIGHBOUR_STATES]
-
     # blocks at this corner, with the codes zq_cal finds on the model
     choose, tables = logic_codes(corner, folder)
-    results = blocks.measure(corner, Path(folder, "blocks"), setting, choose)
+    results = blocks.measure(corner, Path(folder, "blocks"), setting, choose, supply_currents=True)
     codes = {"pd_code": results["pd_code"], "pu_code": results["pu_code"]}
 
+    # stimulus: the victim's PRBS7, and the aggressors in the model's worst pattern
+    data = bitstream.prbs7(16 * WORDS)
+    pattern = lane_model.worst_pattern(results, data, setting, channel_name)
+    neighbours = pattern["neighbours"]
+    print("note: aggressor pattern %s, chosen on the model lane with supply noise and crosstalk"
+          % pattern["name"])
+
     # Vref training on the model lane
-    word_errors = lane_model.vref_word_errors(results, data, neighbours, LAUNCH_OFFSET, setting, channel_name)
+    word_errors = lane_model.vref_word_errors(results, data, neighbours, LAUNCH_OFFSET, setting, channel_name,
+                                              others=pattern["others"], supply=True)
     training = icarus.run_training(Path(folder, "training"), tables["pd"], tables["pu"], word_errors, setting)
     if training["zq_error"] or training["train_error"]:
         raise ngspice.SimulationError("bring-up ended with zq_error %d, train_error %d"
@@ -409,17 +704,29 @@ def main():
 
     # transistor lane at those codes
     delay = line_delay(CHANNELS[channel_name])
-    deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, neighbours, delay,
-                             form)
+    currents = results["supply"]["currents"]
+    deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay,
+                             form, currents["transmitter"], currents["step_s"])
+    pulses = {direction: edge_pulse(currents["transmitter"][direction]["vdd_near"], currents["step_s"],
+                                    currents["transmitter"]["pre_s"]) for direction in ("rise", "fall")}
+    for direction, (start, _, end, peak) in pulses.items():
+        print("neighbour_vdd_%s_pc = %.3f" % (direction, peak * (end - start) / 2 * 1e12))
+        print("neighbour_vdd_%s_peak_ma = %.2f" % (direction, peak * 1e3))
     log, cpu = ngspice.run(deck, folder, timeout=3000)
-    table = increasing(ngspice.read_table(Path(folder, "lane.dat"), len(PROBES.split())))
+    columns = len(PROBES.split())
+    table = increasing(ngspice.read_table(Path(folder, "lane.dat"), columns + len(RAIL_PROBES)))
+    rails = dict(zip([name for rails in (NEAR, FAR) for name in (rails["vddq"], rails["vdd"], rails["vss"])],
+                     table[columns + 1:]))
+    table = table[:columns + 1]
     lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd)
+    noise = rail_noise(table[0], rails, t_bit0 + delay + SKIP_BITS * UI, t_bit0 + delay + len(data) * UI)
     opening, offsets = lane_figures["eye"], lane_figures["offsets"]
     time_axis, slicer_in, vref_node = table[:3]
 
     # the model lane on the same bits and codes
     model_time, model_voltage, model_arrival = lane_model.lane(results, data, neighbours, setting=setting,
-                                                               channel_name=channel_name)
+                                                               channel_name=channel_name,
+                                                               others=pattern["others"], supply=True)
     model_opening = eyes.eye(model_time, model_voltage, data[SKIP_BITS:], UI,
                              model_arrival + SKIP_BITS * UI, vref_level)
     quiet = [[0] * len(data), [0] * len(data)]
@@ -456,12 +763,17 @@ def main():
     print("model_eye_width_error_pct = %.2f" % error_pct(model_opening.width_ui, opening.width_ui))
     print("model_quiet_eye_height_mv = %.1f" % (quiet_opening.height * 1e3))
     print("model_xtalk_eye_cost_pct = %.2f" % ((1 - model_opening.height / quiet_opening.height) * 100))
+    for name, value in noise.items():
+        print("supply_noise_%s_mv = %.1f" % (name, value * 1e3))
+    print("supply_noise_mv = %.1f" % (max(noise.values()) * 1e3))
     statistics = run_statistics(log)
+    devices = ngspice.mos_devices(deck)
     print("note: lane form %s, receive pads from circuits/%s.spice" % (form, RX_TERM[form]))
-    print("mos_devices = %d" % ngspice.mos_devices(deck))
+    print("mos_devices = %d" % devices)
     print("time_points = %d" % statistics["time_points"])
     print("rejected_points = %d" % statistics["rejected_points"])
-    print("iterations_per_point = %.2f" % (statistics["iterations"] / statistics["time_points"]))
+    print("iterations_per_point = %.2f" % iterations_per_point(statistics))
+    print("mos_evaluations_per_bit = %.0f" % evaluations_per_bit(devices, statistics, len(data)))
     print("device_load_pct = %.1f" % (statistics["load_s"] / statistics["analysis_s"] * 100))
     print("bits_simulated = %d" % len(data))
     print("cpu_s = %.1f" % cpu)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,31 +101,45 @@ def write_spiceinit(directory):
 
 
 def run(deck, directory, timeout=3600):
-    """Run one deck in batch mode; return (log text, CPU seconds). Raise on any failure."""
+    """Run one deck in batch mode; return (log text, CPU seconds). Raise on any failure.
+
+    The CPU seconds are this ngspice's own, read when it is reaped, so they stay right when
+    other runs go on at the same time.
+    """
     directory = Path(directory)
     write_spiceinit(directory)
     deck = Path(deck)
     log = directory / (deck.stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError("%s: ngspice timed out after %d s" % (deck.name, timeout)) from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log.write_text(result.stdout)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exit %d, see %s" % (deck.name, result.returncode, log))
+    expired = threading.Event()
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=directory,
+                                   stdout=output, stderr=subprocess.STDOUT)
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError("%s: ngspice timed out after %d s" % (deck.name, timeout))
+    text = log.read_text()
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (deck.name, process.returncode, log))
     for pattern in FAILURE_PATTERNS:
-        match = re.search(pattern, result.stdout, re.IGNORECASE | re.MULTILINE)
+        match = re.search(pattern, text, re.IGNORECASE | re.MULTILINE)
         if match:
-            start = result.stdout.rfind("\n", 0, match.start()) + 1
-            end = result.stdout.find("\n", match.end())
-            line = result.stdout[start:end if end >= 0 else None]
+            start = text.rfind("\n", 0, match.start()) + 1
+            end = text.find("\n", match.end())
+            line = text[start:end if end >= 0 else None]
             raise SimulationError("%s: %s (see %s)" % (deck.name, line.strip(), log))
-    return result.stdout, cpu
+    return text, cpu
 
 
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_[np]mos$", re.IGNORECASE)

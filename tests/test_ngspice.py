@@ -84,3 +84,41 @@ def test_code_drivers_sit_on_the_given_rails():
 def test_code_drivers_refuse_a_bad_code_or_prefix(prefix, value):
     with pytest.raises(ValueError):
         ngspice.code_drivers(prefix, value, 6)
+
+
+LONG_DECK = """* rc ladder, long enough to take a few CPU seconds
+v1 in 0 pulse(0 1 0 10p 10p 1n 2n)
+{ladder}
+.control
+tran 1p {stop}
+.endc
+.end
+"""
+
+
+def ladder_deck(path, sections, stop):
+    cards = ["r%d n%d n%d 10\nc%d n%d 0 1p" % (k, k, k + 1, k, k + 1) for k in range(sections)]
+    path.write_text(LONG_DECK.format(ladder="\n".join(cards).replace("n0 ", "in ", 1), stop=stop))
+    return path
+
+
+def test_run_counts_its_own_cpu_beside_another_run(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    short = ladder_deck(tmp_path / "short.sp", 20, "20n")
+    long = ladder_deck(tmp_path / "long.sp", 200, "200n")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_run = pool.submit(ngspice.run, long, tmp_path)
+        short_run = pool.submit(ngspice.run, short, tmp_path)
+        (_, long_cpu), (_, short_cpu) = long_run.result(), short_run.result()
+    assert long_cpu > 5 * short_cpu > 0
+
+
+def test_run_fails_on_a_time_out_and_on_an_error(tmp_path):
+    long = ladder_deck(tmp_path / "long.sp", 400, "2000n")
+    with pytest.raises(ngspice.SimulationError, match="timed out"):
+        ngspice.run(long, tmp_path, timeout=1)
+    broken = tmp_path / "broken.sp"
+    broken.write_text("* broken\nx1 a b nothing\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(broken, tmp_path)
