@@ -22,7 +22,8 @@ LANE_CORNERS = ("tt", "ss", "ff")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 ODT_SETTINGS = {5: "long", 1: "short"}
 REGISTER_ADDRESSES = {"CTRL": ("ADDR_CTRL", 0x00), "CODES": ("ADDR_CODES", 0x04),
-                      "STATUS": ("ADDR_STATUS", 0x08), "ERRCNT": ("ADDR_ERRCNT", 0x10)}
+                      "STATUS": ("ADDR_STATUS", 0x08), "ZQCTRL": ("ADDR_ZQCTRL", 0x0C),
+                      "ERRCNT": ("ADDR_ERRCNT", 0x10), "ZQSTAT": ("ADDR_ZQSTAT", 0x30)}
 MODEL_ABOUT = re.compile(r"\((model|model estimate)\)\s*$")
 UNITS = (("_pj_per_bit", "pJ/bit"), ("_pct", "%"), ("_mv", "mV"), ("_ps", "ps"), ("_ns", "ns"),
          ("_ui", "UI"), ("_ohm", "ohm"), ("_um2", "um2"), ("_ff", "fF"), ("_pj", "pJ"),
@@ -645,16 +646,25 @@ REGISTERS = [
     ("CTRL", "role", "4", "RW", "0", "1 transmitter: sends PRBS7 and strobe after ZQ until release"),
     ("CTRL", "partner_sending", "5", "RW", "0", "a receiver may start Vref training"),
     ("CTRL", "release", "6", "RW", "0", "a transmitter leaves its forced send state"),
-    ("CODES", "pd_code", "5:0", "RW", "38", "pull-down code; a write overrides it, a running search writes over it"),
-    ("CODES", "pu_code", "13:8", "RW", "38", "pull-up code"),
+    ("CODES", "pd_code", "5:0", "RW", "38",
+     "live pull-down code; a write overrides it until the bring-up result or the next background step"),
+    ("CODES", "pu_code", "13:8", "RW", "38", "live pull-up code, as pd_code"),
     ("CODES", "vref_code", "22:16", "RW", "106", "Vref DAC code"),
-    ("STATUS", "zq_done, zq_error, train_done, train_error", "3:0", "R", "0", "flags, bit 0 first"),
+    ("STATUS", "zq_done, zq_error, train_done, train_error", "3:0", "R", "0",
+     "flags, bit 0 first; train_error also when the checking pass after training sees an error"),
     ("STATUS", "timeout_phase", "6:4", "R", "0",
      "0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training"),
     ("STATUS", "state", "10:8", "R", "0",
      "0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train, 6 traffic, 7 halted"),
-    ("ERRCNT k", "count", "15:0", "R, a write clears", "0",
+    ("ZQCTRL", "zq_interval", "19:0", "RW", "100000",
+     "clk cycles between background ZQ searches; 0 turns the background update off"),
+    ("ERRCNT k", "count", "15:0", "R, a write clears and reseeds", "0",
      "bit errors on DQ k plus one per constant word, saturating"),
+    ("ZQSTAT", "zq_pd_code", "5:0", "R", "38", "ZQ leg code: the last result, or the code under test"),
+    ("ZQSTAT", "zq_pu_code", "13:8", "R", "38", "replica pull-up code"),
+    ("ZQSTAT", "updates", "23:16", "R", "0", "background searches that stood, saturating; start clears it"),
+    ("ZQSTAT", "failures", "31:24", "R", "0",
+     "background searches with no crossing in 2048 cycles, saturating; start clears it"),
 ]
 
 
@@ -776,7 +786,8 @@ def write_datasheet(build, output, figures):
         register_rows.append((address, register, fields, bits, access, reset, meaning))
     add(table(["Address", "Register", "Field", "Bits", "Access", "Reset", "Meaning"], register_rows,
               [9, 10, 16, 7, 9, 6, 43]))
-    add("After a time-out the code fields hold the last codes tried.\n")
+    add("After a ZQ time-out the live codes keep their earlier values, and ``ZQSTAT`` holds the last "
+        "codes tried.\n")
 
     add(heading("Strobe launch offset", "-"))
     add(("The strobe leaves the transmitter %s ps after the data. That is a quarter of the strobe period "

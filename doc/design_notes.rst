@@ -459,3 +459,91 @@ edge coincided with the latch opening (65 ps clock-to-output instead of 74 ps). 
 reference ordinary timings looked like more than 10 % push-out. The bench now clocks one full
 ck400 period before the tested one, and the delay is 73.8 to 73.9 ps whether the data comes
 1.25, 1.0 or 0.3 ns ahead (``make ser_timing``, schematic).
+
+Power delivery
+--------------
+
+**rsil could not hold the decap's series resistance.** Its 3100 ppm/K and corner spread give a
+factor of 2.2 between ff at -40 C and ss at 125 C, against the factor of 1.5 that 0.2 to 0.3 ohm
+allows. The damping resistor is rppd, which stays within 0.89 to 1.12 of its tt value over the
+corners and temperatures. The first rppd array (360 units) gave 0.213 ohm at ff, too close to the
+floor, so it is now 345 units, 0.223 to 0.272 ohm (``signoff sim signoff/virefbyte.toml decap``).
+
+**An NMOS decap leaked 5.5 to 7 times more than a PMOS one.** At the same area and 1 um fingers
+the kit's NMOS gate current is that much larger at every corner, for about the same capacitance,
+so both rails use PMOS with the gate on VSS. The 1 um fingers keep the channel resistance, which
+PSP leaves out, near 0.015 ohm, at the cost of density: 7.5 fF/um2 against the 12 fF/um2 of a
+longer finger.
+
+**A ladder's reference port named gnd was node 0.** ngspice reads a net named ``gnd`` as ground
+even when it is a subcircuit port, so ``xline ... pkg_vss line_dq`` left the lines referred to board
+ground, and the POD return current bypassed the package VSS plane and the bumps. A 0 V source on
+the port read exactly zero current. The ladder's port is now ``ref``.
+
+**m on a parent netlist does not multiply through.** ngspice passes m on a subcircuit call down as
+a parameter, and an outer m replaces the m of a call inside, so ``tx_dq m=5`` would have given its
+``predriver m=5`` five copies, not 25 (a wrapper at m=2 around ``drv_leg m=5`` drew twice one leg's
+current). A parent with no m of its own inside failed with "0 formal but 1 actual params". The five
+other DQs are therefore copies of ``tx_dq``, ``tx_out`` and ``rx_term`` that the lane writes with
+every leaf's m, every capacitor and every resistor scaled by five (``lane.scaled_parents``).
+
+**pu_code was kicked 0.5 V past VDD.** An on code device in the predriver sees its channel swing
+from 0 to VDD less a threshold on every finger edge, which bootstraps its gate. With 40 um of bit-5
+device (five predrivers) on a 20 fF route behind ``sg13g2_buf_1``, ``pu_code5`` reached 1.78 V at tt
+and 1.88 V at ff, and the low lines went 0.11 to 0.13 V below VSS. A local inverter pair per bit,
+its output PMOS 0.8 times and NMOS 0.25 times the code-device width it drives, leaves 62 to 71 mV at
+every corner (``signoff sim signoff/virefbyte.toml tx``). The same pairs in ``rx_term`` take the kick
+of an ODT enable change from 214 to 284 mV down to 28 to 37 mV (a transient deck of ``rx_term``
+with toggled enables, not a bench).
+
+**The code lines slowed the pad's rise.** With ``buf_1``-driven lines and the old ``tx_out``, the tt
+pad rise was 71.5 ps, because the high code line drooped while the pull-up fingers turned on. With
+the pairs it is 53.6 ps, near the 52.4 ps seen with tie nets.
+
+**The model's supply currents did not balance to zero.** A few microamperes of the transmitter run
+leave through node 0 (the ESD and substrate models), so the check on the measured currents allows
+0.1 mA. At ss the falling clock-to-pad moves 1.28 ps/mV, over the first sanity bound of 1 ps/mV,
+which stopped the run; the bound is now 5 ps/mV. The package decap rings for about 11 ns (10 nF
+against about 300 pH), so the model's FFT keeps 120 ns of quiet after the record.
+
+**The lane on the network held 1097 MOS devices.** The five other DQs, the code lines from kit
+cells and four local code pairs added 392 devices to the 705 of the ideal-rail lane, 434,000 device
+evaluations a bit at tt (a lane deck of this tree run by hand, 272 bits). The aggressor transmitters
+(both strobes and the five others) now hold their code pairs at the levels they drive, and the far
+end's pu_code, which in the held form only sets the held ODT gates, is tied. That leaves 1001
+devices.
+
+Logic in the field
+------------------
+
+**Training left the checkers locked on a stale word.** Training moved ``vref_code`` from 127 to the
+centre and reseeded the checkers in the same cycle, so they seeded from a word still in the receive
+gearbox from code 127 and stayed locked on it. The logic bench missed it because its lane model had
+no latency. Training now ends with a checking pass at the chosen code, 8 cycles after the code
+change, and traffic goes on from that pass. The checker locks only when the next word confirms its
+seed and drops the lock after two bad words in a row, and an ``ERRCNT`` write reseeds its lane.
+With the old checker and training put back in a copy, the new bench read 1,118 to 1,288 errors a
+lane on a clean link.
+
+**A CODES write during the pull-up search stood with zq_done set.** The search wrote the live
+``pd_code`` only in its pull-down phase, and ``start`` did not reset ``zq_cal`` while it was
+enabled. ``zq_cal`` now keeps its own ZQ-leg and replica codes, the live codes take the result when
+bring-up ends, and ``start`` restarts the search with the pull-down phase.
+
+**One failing Vref code split the window.** A failing code ended the run of passing codes, so
+22..107 with 65 failing gave 43. A failing code with passing codes on both sides is now bridged.
+
+**Both strobe lanes sent 0 in reset.** ``tx_gearbox`` reset every lane to 0, while the complement
+lane idles at 16'hFFFF. A ``RESET_HIGH`` parameter sets lane 9 to ones; it costs no cells.
+
+**Icarus 13 read a concatenation as unknown.** ``$isunknown`` on a concatenation returned 1 with
+every bit known, depending on how the design compiled. The testbenches gather the outputs into one
+vector first.
+
+**The first partner pause passed the old checker.** The partner model's word count ran on through
+the pause, so a checker that never dropped its lock stayed in step. The partner now holds its place
+while paused, as a generator does when it stops sending.
+
+**The open-pin phase of the drift case saw no failure.** A failed background search takes 2048
+cycles, longer than the 2000-cycle hold of that phase. The open pin is now held three times as
+long.

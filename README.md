@@ -25,26 +25,64 @@ calibrates the legs against an external 240 ohm resistor, trains Vref and checks
 
 ## Bring-up
 
-After `start`, `byte_ctrl` calibrates the pull-down leg against the ZQ resistor, then a replica
-pull-up against a replica pull-down at the found code. Each search is a 6-bit successive
-approximation on `zq_comp`, after which the code and its weaker neighbour are compared again: the
-code stands only if the comparator changes side between them. An open or shorted ZQ resistor has
-no such crossing, so the phase restarts until its time-out sets `zq_error`. Because the stronger
-code of the crossing stands, a calibrated leg sits up to one step (about 2.5 %) below 240 ohm, and
-the pull-up, calibrated against the found pull-down, carries that error as well as its own: the
-`zq` bench finds the pull-up 5.6 % low at worst. A transmitter
-(`role` = 1) then sends PRBS7 and the strobe until software sets `release`. A receiver waits
-until software sets `partner_sending`, sweeps all 128 Vref codes with 32 PRBS7 words each, and
-centres the widest run of error-free codes. The checker seeds only from a non-zero word and counts
-a constant word as an error, so a stuck stream or a stopped strobe ends in `train_error` instead of
-a passing sweep. Any change of `setting` sends a receiver back to Vref training, because the long
+After `start`, `byte_ctrl` always begins with the pull-down search. It calibrates the ZQ leg
+against the ZQ resistor, then a replica pull-up against a replica pull-down at the found code.
+Each search is a 6-bit successive approximation on `zq_comp`, after which the code and its weaker
+neighbour are compared again: the code stands only if the comparator changes side between them.
+An open or shorted ZQ resistor has no such crossing, so the phase restarts until its time-out sets
+`zq_error`. Because the stronger code of the crossing stands, a calibrated leg sits up to one step
+(about 2.5 %) below 240 ohm, and the pull-up, calibrated against the found pull-down, carries that
+error as well as its own: the `zq` bench finds the pull-up 5.6 % low at worst. The search drives
+only `zq_pd_code` and `zq_pu_code`, and the live `pd_code` and `pu_code` take the result when the
+pull-up search stands, so a `CODES` write never lands in a running search and the result writes
+over it. After a time-out the live codes keep their earlier values and `ZQSTAT` shows the last
+codes tried.
+
+A transmitter (`role` = 1) then sends PRBS7 and the strobe until software sets `release`. A
+receiver waits until software sets `partner_sending`, sweeps all 128 Vref codes with 32 PRBS7
+words each, and centres the widest run of error-free codes. A failing code whose neighbours both
+pass is bridged into the run, and the centre never lands on it. A second bridged code starts the
+run again just after the first, so a run reaches at most two codes into a ragged eye edge. With
+codes 22 to 107 passing and code 65 failing, training picks 64. Training ends with one checking
+pass of 32 words at the chosen code, 8 cycles after the code change, which covers the receive
+gearbox's latency (about 3.25 cycles) and a word. The pass must be error-free, or `train_error` is
+set. Traffic goes on from that pass with the checkers still locked, and `ERRCNT` counts from its
+first word. Any change of `setting` sends a receiver back to Vref training, because the long
 setting's low level (0.89 V) sits above a Vref trained for the short setting.
+
+The PRBS7 checker takes each non-constant word with a non-zero state as a candidate seed, and
+locks only when the next word is exactly the word that seed predicts, so a flipped bit in the seed
+word cannot make it lock wrongly. A locked checker counts the wrong bits of every word and drops
+the lock after two words in a row with four or more wrong bits or a constant value, then hunts
+again. An unlocked word counts its recurrence failures, plus one if it does not continue the word
+before it. A constant word counts one more in either state, so a stuck stream or a stopped strobe
+ends in `train_error` instead of a passing sweep. Writing `ERRCNT`k clears the count and reseeds
+checker k.
 
 `zq_comp` evaluates on the rising edge of `zq_clk` and holds its result in an SR latch through
 precharge. After every code change the logic waits 16 cycles for the ZQ node to settle, raises
 `zq_clk` for one cycle and takes `zq_out` through two flops three cycles after that edge, so one
 step takes 20 cycles. The time-outs are 2048 cycles for each ZQ phase, 65536 for the partner and
 16384 for Vref training.
+
+### Background ZQ
+
+At fixed codes a leg moves 7 to 8 % between -40 and 125 C (about 0.045 %/K). At ss the `zq` bench
+finds pd/pu codes 44/46 at 125 C and 41/43 at -40 C (`signoff sim signoff/virefbyte.toml zq
+--corner ss --at temp=-40`, schematic), three steps apart. While the byte sends or carries
+traffic, `byte_ctrl` runs the same two searches every `zq_interval` cycles (default 100,000, or
+1 ms), with the same crossing rule. Traffic and the checkers keep running, because the search
+drives only the ZQ leg and its replica. When a search stands, each live code moves one step
+toward its result on a `clk` edge, which is a word boundary. A search that finds no crossing in
+2048 cycles moves no code and counts in `ZQSTAT.failures`.
+
+A leg may drift by at most one step (2.5 %) between updates, and the live code still catches up
+at the next update. The leg then also stays inside the 3 % that ss leaves above the calibration
+error (one step, 1.7 % of comparator error and the legs' nonlinearity), because 6.8 % plus 2.5 %
+is below 10 %. One step is about 55 K, so at the default interval the die may change temperature
+by up to 55 K a millisecond. While the background update is on, it walks a written `CODES` value
+back toward the calibrated one, one step per update. Setting `zq_interval` to 0 keeps a written
+code.
 
 ### Ports of `byte_ctrl`
 
@@ -53,7 +91,8 @@ step takes 20 cycles. The time-outs are 2048 cycles for each ZQ phase, 65536 for
 | `clk`, `rst_n` | in | 1 | 100 MHz clock, asynchronous active-low reset |
 | `paddr`, `pwrite`, `pwdata`, `psel`, `penable` | in | 8, 1, 32, 1, 1 | register port (APB-like) |
 | `prdata`, `pready` | out | 32, 1 | read data (0 when not selected), always ready |
-| `pd_code`, `pu_code`, `vref_code` | out | 6, 6, 7 | leg and Vref DAC codes |
+| `pd_code`, `pu_code`, `vref_code` | out | 6, 6, 7 | live leg codes and Vref DAC code |
+| `zq_pd_code`, `zq_pu_code` | out | 6, 6 | ZQ leg and replica codes, which only the ZQ search drives |
 | `setting`, `odt_en` | out | 1, 1 | from `CTRL` |
 | `zq_phase`, `zq_clk` | out | 1, 1 | 0 pull-down, 1 pull-up; comparator clock |
 | `zq_out` | in | 1 | comparator output, asynchronous |
@@ -71,15 +110,18 @@ step takes 20 cycles. The time-outs are 2048 cycles for each ZQ phase, 65536 for
 | | | `role` | 4 | RW | 0 | 1 transmitter: no training, sends PRBS and strobe after ZQ until `release` |
 | | | `partner_sending` | 5 | RW | 0 | a receiver may sweep Vref |
 | | | `release` | 6 | RW | 0 | a transmitter leaves its forced send state |
-| 0x04 | `CODES` | `pd_code` | 5:0 | RW | 38 | pull-down code; a write overrides it, a running search writes over it |
-| | | `pu_code` | 13:8 | RW | 38 | pull-up code |
+| 0x04 | `CODES` | `pd_code` | 5:0 | RW | 38 | live pull-down code; a write overrides it until the bring-up result or the next background step |
+| | | `pu_code` | 13:8 | RW | 38 | live pull-up code, as `pd_code` |
 | | | `vref_code` | 22:16 | RW | 106 | Vref DAC code |
-| 0x08 | `STATUS` | `zq_done`, `zq_error`, `train_done`, `train_error` | 0 to 3 | R | 0 | flags |
+| 0x08 | `STATUS` | `zq_done`, `zq_error`, `train_done`, `train_error` | 0 to 3 | R | 0 | flags; `train_error` also when the checking pass sees an error |
 | | | `timeout_phase` | 6:4 | R | 0 | 0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training |
 | | | `state` | 10:8 | R | 0 | 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train, 6 traffic, 7 halted |
-| 0x10 + 4k | `ERRCNT`k | `count` | 15:0 | R, a write clears | 0 | DQ k bit errors plus one per constant word, saturating |
-
-After a time-out the code fields hold the last codes tried.
+| 0x0C | `ZQCTRL` | `zq_interval` | 19:0 | RW | 100000 | `clk` cycles between background ZQ searches; 0 turns the background update off |
+| 0x10 + 4k | `ERRCNT`k | `count` | 15:0 | R, a write clears and reseeds | 0 | DQ k bit errors plus one per constant word, saturating |
+| 0x30 | `ZQSTAT` | `zq_pd_code` | 5:0 | R | 38 | ZQ leg code: the last result, or the code under test during a search |
+| | | `zq_pu_code` | 13:8 | R | 38 | replica pull-up code |
+| | | `updates` | 23:16 | R | 0 | background searches that stood, saturating; `start` clears it |
+| | | `failures` | 31:24 | R | 0 | background searches with no crossing in 2048 cycles, saturating; `start` clears it |
 
 ## Results
 
@@ -125,8 +167,8 @@ Calibration, comparators and logic:
 | slicer offset sigma, rise / fall | 6.4 / 6.6 mV | 6.4 / 6.3 mV | 7.0 / 7.0 mV | | sampler extracted (`offset`) |
 | slicer memory (threshold after a high decision less after a low one), mean and worst, rise / fall | 0.4, 1.0 / -0.1, -0.5 mV | -3.3, -6.5 / -2.7, -7.0 mV | 1.1, 2.0 / -0.4, -1.0 mV | | sampler extracted (`offset`) |
 | unsettled reads in the offset search, of 30 samples | 0 | 1 | 0 | one a slicer and run | sampler extracted (`offset`) |
-| logic bench: checks, failures, open ZQ flagged | 360, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`signoff sim signoff/virefbyte.toml logic --corner tt`) |
-| reset test on `byte_logic`: unknown output bits of those checked | 0 of 96 | | | 0 | Icarus (`signoff sim signoff/virefbyte.toml reset --corner tt`) |
+| logic bench: checks, failures, open ZQ flagged | 438, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`signoff sim signoff/virefbyte.toml logic --corner tt`) |
+| reset test on `byte_logic`: unknown output bits of those checked; samples with the strobe lanes equal | 0 of 108; 0 of 111 | | | 0 | Icarus (`signoff sim signoff/virefbyte.toml reset --corner tt`) |
 
 The model (`model`, block runs at the corner with the sampler extracted, the rest model):
 
@@ -384,12 +426,22 @@ the corners: legs 0.6 to 1.7 times nominal, comparator trip error -5, 0 and +5 m
 gives. Its cases are bring-up in both settings, a transmitter and a receiver with staggered starts
 and a setting change, an open and a shorted ZQ resistor, a pull-up with no crossing, healthy
 crossings at codes 0/1 and 62/63, a stopped strobe, streams stuck at 0 and at 1, no passing Vref
-code, a short setting where every code passes, and register access. It writes
+code, a short setting where every code passes, and register access. The lane model delivers
+words 4 cycles after the partner sends them, as through the serializers, line and receive
+gearbox, and every bring-up reads `ERRCNT` as training left it. Further cases hold the repairs: a
+`CODES` write and a `start` during the pull-up search, Vref windows with one failing code off and
+on their centre, a 50-word partner pause that must re-lock and count exactly the 50 paused words,
+an `ERRCNT` write on every lane with one flipped bit in its seed word, and the background ZQ
+update while the legs drift 8 % (1 % steps every two intervals, then a 5 % step), with a `CODES`
+write during a running search and an open ZQ pin at the end. The codes follow one step an update
+(39/40 to 36/37 over 10 updates), the two searches on the open pin fail and move nothing, and no
+error is counted. It writes
 `training_trace.csv` (Vref code against errors, and the ZQ search steps) to its run folder.
 The logic bench also runs the gearboxes end to end (`benches/sv/tb_gearbox.sv`, described
 below). `make reset` holds every output bit of `byte_logic` to a known value in reset, after it
 and during register reads, with `zq_out`, `q_rise` and `q_fall` unknown and both fast clocks
-running. `make lint` runs `verilator --lint-only -Wall` and a Yosys read (`read_slang`,
+running. It also checks at every sample, setting changes included, that the two strobe lanes
+differ: in reset the complement lane sends ones and the true lane zeros, as when idle. `make lint` runs `verilator --lint-only -Wall` and a Yosys read (`read_slang`,
 `hierarchy -check`, `synth`, `check -assert`) on `byte_logic` and on `byte_ctrl`, which the
 register-level testbenches still use as their top. `make cells` maps each top to the kit's typical
 Liberty with Yosys and prints its cell count.
@@ -455,10 +507,10 @@ on either side fails it.
 
 | Top | Cells | Flops |
 |---|---|---|
-| `byte_ctrl` | 4,133 | 568 |
+| `byte_ctrl` | 5,185 | 682 |
 | `tx_gearbox`, ten lanes | 312 | 104 |
-| `rx_gearbox` | 2,078 | 823 |
-| `byte_logic` | 6,526 | 1,485 |
+| `rx_gearbox` | 2,840 | 889 |
+| `byte_logic` | 8,343 | 1,662 |
 
 The cell counts are from `make cells` (Yosys `synth`, `dfflibmap` and `abc` on
 `sg13g2_stdcell_typ_1p20V_25C.lib`, flattened). The receive gearbox holds 512 flops of FIFO
@@ -525,13 +577,13 @@ corner a session):
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Limit |
 |---|---|---|---|
 | violations after detailed routing | 0 | | 0 |
-| worst setup slack | +0.040 ns | +0.342 ns | 0 or more |
-| worst hold slack | +0.099 ns | +0.064 ns | 0 or more |
+| worst setup slack | +0.036 ns | +0.340 ns | 0 or more |
+| worst hold slack | +0.091 ns | +0.046 ns | 0 or more |
 
-The block holds 9,489 cells (fill excluded) on 354,937 um2 of core at 49.6 % utilisation, and the
-run took 705 s of wall time and 1,827 CPU seconds on four threads. The worst setup path at slow is
-the receive FIFO's read pointer through its synchroniser, and the worst hold path at fast is the
-shift register's own step.
+The block holds 11,170 cells (fill excluded) on 411,196 um2 of core at 48.1 % utilisation, and
+the run took 909 s of wall time and 2,514 CPU seconds on four threads (`make flow`). The worst
+setup path at slow is the receive gearbox's dqs-domain reset into its write enables (recovery),
+and the worst hold path at fast is the transmit gearbox's phase flop.
 
 ### Crossed corners
 
