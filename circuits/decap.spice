@@ -14,15 +14,18 @@
 * 0.27 ohm over the res corners and -40 to 125 C. rsil would move 2.2 times over the same
 * range, rppd moves 1.25 times.
 
-* area: 9120 fingers of 10 um at 1.38 um pitch, 10.8 um tall, 0.136 mm2 a rail, and
-* 345 rppd units of 10.4 by 3.86 um, 0.014 mm2 a rail, so about 0.30 mm2 for both rails
+* Each rail carries about 2.2 nF, twice the 1 nF floor, because with eight DQs and the strobe
+* switching in phase 1.1 nF let the near die's VDD ring 65 mV peak to peak at ff (model).
+
+* area: 18240 fingers of 10 um at 1.38 um pitch, 10.8 um tall, 0.272 mm2 a rail, and
+* 345 rppd units of 10.4 by 3.86 um, 0.014 mm2 a rail, so about 0.57 mm2 for both rails
 
 * vddq
 XRQ vddq vddq_cap vss rppd w=10u l=3u m=345
-XMQ vddq_cap vss vddq_cap vddq_cap sg13_lv_pmos w=160u l=1u ng=16 m=570
+XMQ vddq_cap vss vddq_cap vddq_cap sg13_lv_pmos w=160u l=1u ng=16 m=1140
 
 * vdd
 XRD vdd vdd_cap vss rppd w=10u l=3u m=345
-XMD vdd_cap vss vdd_cap vdd_cap sg13_lv_pmos w=160u l=1u ng=16 m=570
+XMD vdd_cap vss vdd_cap vdd_cap sg13_lv_pmos w=160u l=1u ng=16 m=1140
 
 .ends decap
