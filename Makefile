@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: deps test lane tx ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
+.PHONY: deps test lane tx decap ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
 
 # the pinned Python packages; pip leaves a satisfied pin alone, so this costs seconds once installed
 deps:
@@ -31,6 +31,9 @@ strobe:
 
 vref:
 	signoff sim $(CONFIG) vref --corner $(CORNER)
+
+decap:
+	signoff sim $(CONFIG) decap --corner $(CORNER)
 
 legs:
 	signoff sim $(CONFIG) legs --corner $(CORNER)

@@ -211,8 +211,16 @@ def neighbour_supply(name, bits, t_bit0, transmitter, step, node="vdd_near"):
         if crossing + start <= points[-1][0]:
             raise ValueError("neighbour edge pulses overlap at bit %d" % index)
         points += [(crossing + start, 0.0), (crossing + top, peak), (crossing + end, 0.0)]
+    # The triangles drive a transconductance through a 20 ps RC. A PWL current source with
+    # corners straight into the die rail made the trapezoidal rule ring and stop at ff.
     pwl = " ".join("%.5e %.5e" % point for point in points)
-    return "i%s_vdd %s %s pwl(%s)" % (name, NEAR["vdd"], NEAR["vss"], pwl), pulses
+    text = "\n".join([
+        "v%s_vdd %s_vdd_shape 0 pwl(%s)" % (name, name, pwl),
+        "r%s_vdd %s_vdd_shape %s_vdd_smooth 1k" % (name, name, name),
+        "c%s_vdd %s_vdd_smooth 0 20f" % (name, name),
+        "g%s_vdd %s %s %s_vdd_smooth 0 1" % (name, NEAR["vdd"], NEAR["vss"], name),
+    ])
+    return text, pulses
 
 
 def load_samplers(count):
@@ -366,7 +374,7 @@ def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
 
 
 def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay, form="held",
-              transmitter=None, step=None):
+              templates=None, step=None):
     """The lane deck on the package's power delivery.
 
     pattern holds the bits of the two neighbours ("neighbours") and of the five other DQs
@@ -456,8 +464,8 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         "* neighbours",
         bench_driver("left", left, t_bit0, "left_near", "left_far", setting),
         bench_driver("right", right, t_bit0, "right_near", "right_far", setting),
-        neighbour_supply("left", left, t_bit0, transmitter, step)[0] if transmitter else "",
-        neighbour_supply("right", right, t_bit0, transmitter, step)[0] if transmitter else "",
+        neighbour_supply("left", left, t_bit0, templates, step)[0] if templates else "",
+        neighbour_supply("right", right, t_bit0, templates, step)[0] if templates else "",
         "",
         "* channels, referred to the package VSS plane",
         "xline_dq left_near dq_near right_near left_far dq_far right_far pkg_vss line_dq",

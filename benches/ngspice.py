@@ -76,15 +76,17 @@ def code_nets(value, width):
 
 
 def code_drivers(prefix, value, width, vdd="vdd", vss="vss"):
-    """A static code driven by one sg13g2_buf_1 a bit from the tie rails; returns (text, nets).
+    """A static code driven by one sg13g2_inv_1 a bit from the opposite tie rail; returns (text, nets).
 
-    The nets are prefix plus the bit number, listed MSB first like code_nets.
+    The inverter is the output stage of a flop or buffer, the same devices as buf_1's, at half
+    the devices for the lane. The nets are prefix plus the bit number, listed MSB first like
+    code_nets.
     """
     if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", prefix or ""):
         raise ValueError("%r is not a net prefix" % (prefix,))
     ties = code_nets(value, width).split()
     nets = ["%s%d" % (prefix, bit) for bit in reversed(range(width))]
-    text = "".join("x%s %s %s %s %s sg13g2_buf_1\n" % (net, net, vdd if tie == "vdd" else vss, vdd, vss)
+    text = "".join("x%s %s %s %s %s sg13g2_inv_1\n" % (net, net, vss if tie == "vdd" else vdd, vdd, vss)
                    for net, tie in zip(nets, ties))
     return text, " ".join(nets)
 

@@ -469,6 +469,14 @@ allows. The damping resistor is rppd, which stays within 0.89 to 1.12 of its tt 
 corners and temperatures. The first rppd array (360 units) gave 0.213 ohm at ff, too close to the
 floor, so it is now 345 units, 0.223 to 0.272 ohm (``signoff sim signoff/virefbyte.toml decap``).
 
+**1.1 nF a rail let the in-phase pattern ring past 60 mV.** With eight DQs and the strobe switching
+together, the model read 64.7 mV peak to peak on the near die's VDD at ff (55.8 mV at tt), against
+56.9 mV in the pattern that is worst for the victim's eye. The predrivers' current dominates that
+rail. Doubling the VDD decap alone left 59.2 mV, with VDDQ next. Both rails now carry 2.2 nF, which
+gives 55.1 mV for the in-phase pattern at ff and moves the resonance from 424 to 328 MHz with a
+peak of 0.36 ohm (``signoff sim signoff/virefbyte.toml model --corner ff`` on both variants, model
+with the decap's schematic). The decap takes about 0.57 mm2 an end.
+
 **An NMOS decap leaked 5.5 to 7 times more than a PMOS one.** At the same area and 1 um fingers
 the kit's NMOS gate current is that much larger at every corner, for about the same capacitance,
 so both rails use PMOS with the gate on VSS. The 1 um fingers keep the channel resistance, which
@@ -509,9 +517,15 @@ against about 300 pH), so the model's FFT keeps 120 ns of quiet after the record
 **The lane on the network held 1097 MOS devices.** The five other DQs, the code lines from kit
 cells and four local code pairs added 392 devices to the 705 of the ideal-rail lane, 434,000 device
 evaluations a bit at tt (a lane deck of this tree run by hand, 272 bits). The aggressor transmitters
-(both strobes and the five others) now hold their code pairs at the levels they drive, and the far
-end's pu_code, which in the held form only sets the held ODT gates, is tied. That leaves 1001
-devices.
+(both strobes and the five others) now hold their code pairs at the levels they drive, the far
+end's pu_code, which in the held form only sets the held ODT gates, is tied, and the code lines
+are driven by ``sg13g2_inv_1``, the output stage of ``buf_1`` alone. That leaves 977 devices.
+
+**A PWL current into the die's VDD stopped the ff lane.** The neighbours' predriver current went in
+as triangles from a PWL current source, and at ff the run took nine Newton iterations a point and
+ended with "Timestep too small" on ``vddq_near`` at 25 ns. The trapezoidal rule rang on the
+triangles' corners. The same triangles now drive a transconductance through a 20 ps RC, and the
+cut deck runs at 4.2 iterations a point (a 26.5 ns cut of the ff lane deck, run by hand).
 
 Logic in the field
 ------------------

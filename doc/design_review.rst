@@ -178,7 +178,8 @@ waveforms were read at tt, ss and ff.
        its wall time. The held form (617 MOS devices) takes 0.56 of the full form's time side by
        side at tt, and 2.2 to 3.6 s a bit on the schematic on a shared machine where the full form
        took up to 6.7 s (``make lane``). With the extracted sampler (705 MOS devices) the
-       ``.ci/run`` of this tree took 3.45 to 4.26 s a bit. Open (pending ``lane_cpu``).
+       ``.ci/run`` of this tree took 3.45 to 4.26 s a bit. The seconds target gave way to a count
+       of device evaluations a bit (RV13), because seconds move with the machine's load.
    * - RV3
      - The sampler's CML-to-CMOS converter tracks mobility, so the strobe path moves +25 % at ss
        and -15 % at ff and the slicers sample 50 ps late at ss.

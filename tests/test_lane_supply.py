@@ -184,9 +184,13 @@ def test_neighbour_supply_draws_a_pulse_at_each_edge_of_its_direction():
     transmitter = {"pre_s": pre,
                    "rise": {"vdd_near": gaussian_template(step, pre, 3e-12, 50e-12, 20e-12)},
                    "fall": {"vdd_near": gaussian_template(step, pre, 1e-12, 80e-12, 20e-12)}}
-    card, pulses = lane.neighbour_supply("left", [0, 1, 1, 0, 0], 10e-9, transmitter, step)
-    words = card.split()
-    assert words[:3] == ["ileft_vdd", lane.NEAR["vdd"], lane.NEAR["vss"]]
+    text, pulses = lane.neighbour_supply("left", [0, 1, 1, 0, 0], 10e-9, transmitter, step)
+    cards = {line.split()[0]: line.split() for line in text.splitlines()}
+    # one ampere a volt from the near die's VDD to its VSS, behind a 20 ps RC
+    assert cards["gleft_vdd"][1:] == [lane.NEAR["vdd"], lane.NEAR["vss"], "left_vdd_smooth", "0", "1"]
+    assert cards["rleft_vdd"][3] == "1k" and cards["cleft_vdd"][3] == "20f"
+    words = cards["vleft_vdd"]
+    assert words[1:3] == ["left_vdd_shape", "0"]
     values = [float(word) for word in " ".join(words[3:])[4:-1].split()]
     times, currents = values[0::2], values[1::2]
     assert times == sorted(times)

@@ -119,13 +119,13 @@ def test_bits_msb_first():
 
 
 def kit_cell_ties(text):
-    """Output net to input tie of every kit cell in a deck."""
+    """Output net to the level it drives, for every kit inverter in a deck (its input is the other rail)."""
     ties = {}
     for line in text.splitlines():
         words = line.split()
-        if words[-1:] == ["sg13g2_buf_1"]:
+        if words[-1:] == ["sg13g2_inv_1"]:
             assert words[3:5] == ["vdd", "vss"]
-            ties[words[1]] = words[2]
+            ties[words[1]] = {"vdd": "vss", "vss": "vdd"}[words[2]]
     return ties
 
 

@@ -66,18 +66,18 @@ def test_code_drivers_tie_each_bit_msb_first():
     assert nets == "tx_pu5 tx_pu4 tx_pu3 tx_pu2 tx_pu1 tx_pu0"
     cards = [line.split() for line in text.splitlines()]
     assert [card[1] for card in cards] == nets.split()
-    # pin order X A VDD VSS of the kit cell; 38 is 100110
-    assert [card[2] for card in cards] == "vdd vss vss vdd vdd vss".split()
-    assert all(card[3:] == ["vdd", "vss", "sg13g2_buf_1"] for card in cards)
+    # pin order Y A VDD VSS of the kit inverter, whose input is the opposite tie; 38 is 100110
+    assert [card[2] for card in cards] == "vss vdd vdd vss vss vdd".split()
+    assert all(card[3:] == ["vdd", "vss", "sg13g2_inv_1"] for card in cards)
     assert len({card[0] for card in cards}) == 6
 
 
 def test_code_drivers_sit_on_the_given_rails():
     text, nets = ngspice.code_drivers("far_pd", 1, 3, vdd="vdd_far", vss="vss_far")
     assert nets == "far_pd2 far_pd1 far_pd0"
-    assert text.splitlines() == ["xfar_pd2 far_pd2 vss_far vdd_far vss_far sg13g2_buf_1",
-                                 "xfar_pd1 far_pd1 vss_far vdd_far vss_far sg13g2_buf_1",
-                                 "xfar_pd0 far_pd0 vdd_far vdd_far vss_far sg13g2_buf_1"]
+    assert text.splitlines() == ["xfar_pd2 far_pd2 vdd_far vdd_far vss_far sg13g2_inv_1",
+                                 "xfar_pd1 far_pd1 vdd_far vdd_far vss_far sg13g2_inv_1",
+                                 "xfar_pd0 far_pd0 vss_far vdd_far vss_far sg13g2_inv_1"]
 
 
 @pytest.mark.parametrize("prefix, value", [("pu", 64), ("pu", -1), ("", 3), ("pu code", 3), (None, 3)])

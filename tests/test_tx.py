@@ -165,7 +165,8 @@ def test_tx_bench_watches_port_and_local_code_lines():
     assert lines[:12] == ["tx_pu_code%d" % bit for bit in range(5, -1, -1)] + \
         ["tx_pd_code%d" % bit for bit in range(5, -1, -1)]
     assert len(lines) == len(set(lines))
-    # each port line is driven by a kit cell tied to its bit
-    ties = {line.split()[1]: line.split()[2] for line in instance.splitlines() if line.endswith("sg13g2_buf_1")}
+    # each port line is driven by a kit inverter whose input is tied to the other rail
+    flip = {"vdd": "vss", "vss": "vdd"}
+    ties = {line.split()[1]: flip[line.split()[2]] for line in instance.splitlines() if line.endswith("sg13g2_inv_1")}
     assert " ".join(ties["tx_pu_code%d" % bit] for bit in range(5, -1, -1)) == ngspice.code_nets(38, 6)
     assert " ".join(ties["tx_pd_code%d" % bit] for bit in range(5, -1, -1)) == ngspice.code_nets(5, 6)

@@ -113,13 +113,13 @@ def test_searches_straddle_the_bound():
 # judging deck
 
 def driven_codes(deck, predriver):
-    """The tie behind each kit cell on the predriver's code pins, as pu and pd tie strings."""
+    """The level each kit inverter drives on the predriver's code pins, as pu and pd tie strings."""
     cells = {}
     for line in deck.splitlines():
         words = line.split()
-        if words[-1:] == ["sg13g2_buf_1"]:
+        if words[-1:] == ["sg13g2_inv_1"]:
             assert words[3:5] == ["vdd", "vss"]
-            cells[words[1]] = words[2]
+            cells[words[1]] = {"vdd": "vss", "vss": "vdd"}[words[2]]
     pins = predriver.split()[3:15]
     return " ".join(cells[pin] for pin in pins[:6]), " ".join(cells[pin] for pin in pins[6:])
 

@@ -647,31 +647,26 @@ signed off; `SIGNOFF OPEN` means every failure is on `signoff/pending`.
 Every Python package the specification names (numpy, scipy, scikit-rf, matplotlib, pytest) is
 served at the versions pinned in `requirements.txt`.
 
-Main job (every bench at every corner, judged against the locked limits, and the drawn sampler
-on its own):
+On a fresh machine two commands do the work. Each installs the pinned packages first.
 
 ```
-python3 -m pip install -r requirements.txt
-make layout
-signoff run signoff/virefbyte.toml
-signoff run signoff/sampler.toml
+make signoff    # draws the sampler, then signoff run on every configuration in signoff/
+make test       # the unit tests
 ```
 
-Tests:
-
-```
-make test
-```
+`make signoff` runs every bench at every corner of `signoff/virefbyte.toml`, judged against the
+locked limits, and the drawn sampler on its own in `signoff/sampler.toml`. It fails if either run
+fails.
 
 Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make zq CORNER=ff`,
 `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`, `make train`,
-`make reset`, `make tx`, `make ser_timing`, `make strobe`, `make vref`, `make legs`, each with `CORNER=tt|ss|ff`
+`make reset`, `make tx`, `make ser_timing`, `make strobe`, `make vref`, `make legs`, `make decap`, each with `CORNER=tt|ss|ff`
 where it has corners. `make flow` runs the logic through OpenROAD, `make cells` counts its cells,
 `make layout` writes the sampler's GDS and `make layout-figure` its picture, and `make datasheet`
 writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
-runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs the tests
-and the lint, draws the sampler, runs `signoff run` on every configuration in `signoff/`, writes
-the datasheet, and prints `signoff/pending` and its wall time. On a clean clone with an empty
+runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
+test` and the lint, then `make signoff`, writes the datasheet, and prints `signoff/pending`, its
+wall time and its CPU time. On a clean clone with an empty
 HOME and 8 cores it took 1953 s with the OpenROAD flow (ending SIGNOFF PASS on both
 configurations, 483 tests), against 1505 to 1531 s before the flow was added. The flow runs beside
 the three lanes and takes 869 s of that wall time.
