@@ -254,11 +254,11 @@ CASES = ("train", "zq", "regs", "override", "restart", "pause", "reseed", "drift
 
 
 def run_case(folder, case, pd_compare, pu_compare, vref_word_errors=None, setting="long", stream=0,
-             drift=(), options=None):
+             drift=(), options=None, log_name=None):
     """One case of tb_byte, its whole printout read and checked as healthy.
 
     drift holds the comparator tables of temperatures 1 on, and options the testbench's numeric
-    plusargs (pause, interval, hold).
+    plusargs (pause, interval, hold). The printout goes to log_name.log, the case's name by default.
     """
     if case not in CASES:
         raise IcarusError("unknown case %r" % (case,))
@@ -280,7 +280,7 @@ def run_case(folder, case, pd_compare, pu_compare, vref_word_errors=None, settin
             raise IcarusError("option %s must be a positive whole number, got %r" % (name, value))
         plusargs.append("%s=%d" % (name, value))
     names = () if case == "regs" else CODE_RESULTS
-    return healthy(simulate(executable, folder, plusargs, case), names)
+    return healthy(simulate(executable, folder, plusargs, log_name or case), names)
 
 
 def run_zq(folder, pd_compare, pu_compare):
@@ -299,8 +299,9 @@ def run_training(folder, pd_compare, pu_compare, vref_word_errors, setting, stre
     stream 1 and 2 hold the received words at 0 and 1, and 3 stops the strobe. errcnt holds
     the counts of the first 136 cycles of traffic, as training left the checkers.
     """
+    # the datasheet reads the trace from training_<setting>.log
     record = run_case(folder, "train", pd_compare, pu_compare, word_errors(vref_word_errors), setting,
-                      stream)
+                      stream, log_name="training_%s" % setting)
     results = record["results"]
     result = {name: results[name] for name in CODE_RESULTS}
     result["errcnt"] = [results.get("errcnt%d" % lane) for lane in range(8)]

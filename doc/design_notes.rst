@@ -561,3 +561,17 @@ while paused, as a generator does when it stops sending.
 **The open-pin phase of the drift case saw no failure.** A failed background search takes 2048
 cycles, longer than the 2000-cycle hold of that phase. The open pin is now held three times as
 long.
+
+CI budget
+---------
+
+**The CI on the power delivery ran past 180 CPU-minutes and 35 minutes.** The first clean-clone
+``.ci/run`` with the lane on the network took 2133 s of wall time and 211 CPU-minutes, and that
+was without the energy fault, whose patch no longer applied to the changed ``rx_term`` (its model
+bench rerun adds about 8 CPU-minutes and 5 minutes). The three lanes took 88 CPU-minutes, the
+OpenROAD flow 44, the offset bench's 90 samples about 37 and the model bench 24. Three attempts
+were made on it. The lane went from 1097 to 977 MOS devices (aggressor code pairs held, the far
+end's codes tied, kit inverters on the code lines), which kept its evaluations at 342,521 to
+434,740 a bit. The lane and model benches run their block runs three at a time, which took the
+model bench from about 480 to 269 s of wall time at tt. The flow on two threads instead of four
+spent 30 CPU-minutes in detailed routing alone, against about 29 on four, so it stays on four.

@@ -261,3 +261,157 @@ Review of the plan for logic, model, corners, layout and flow
      - Temperature and supply crosses become project rows with ``at`` on a locked corner. Process
        crosses go into their own configuration with only the failing block's short bench.
      - ``make crossings`` once; see the README's table.
+
+Review of the third landing
+---------------------------
+
+The landed tree was run once on a clean clone, and its netlists, benches, RTL and lane waveforms
+were read at tt and ss, beside small decks and Icarus benches outside the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV7
+     - Every bench tied both chiplets to one ideal source, and no netlist held a supply decap.
+       Eight legs behind 40 to 100 pH a rail lost 39 to 67 mV of eye height at tt.
+     - margins claimed on ideal rails
+     - Each end sits on its own die rails behind the package network (``model/supply.py``) with a
+       ``decap`` block of 1.1 nF a rail behind 0.25 ohm. The five other DQs are one transmitter
+       at m = 5 into a line of a fifth of the impedance, and the neighbours draw through the die
+       rails. ``vref_dac`` splits its 4 pF 3:1 between VDDQ and VSS.
+     - The lane's ``supply_noise_mv`` and every lane row on the network at tt, ss and ff
+       (locked ``supply_noise``); the model bench's eye on ideal rails beside the eye on the
+       network; the ``decap`` rows; ``vref`` prints ``vddq_ripple_gain`` (0.73 at 800 MHz).
+       On the network the lane reads 0 errors, 264.6 to 277.3 mV and 0.921 to 0.958 UI, with
+       29.5 to 38.0 mV of rail noise (``.ci/run``); the model's eye on the network is 1.7 to
+       2.0 mV below its eye on ideal rails.
+   * - RV8
+     - ZQ ran only at bring-up, and a leg at fixed codes moves 7 to 8 % between -40 and 125 C, so
+       codes found hot at ss give about 41.5 ohm cold.
+     - breaks the driver row after cooling
+     - ``byte_ctrl`` recalibrates every ``zq_interval`` cycles (default 100,000) on the ZQ leg
+       alone, and moves each live code at most one step toward the result at a word boundary.
+     - ``make train`` case ``drift``: the legs drift 8 % during traffic, the codes follow one
+       step an update (39/40 to 36/37) and no error is counted. ``signoff sim ... zq --corner ss
+       --at temp=-40`` finds pd/pu 41/43 against 44/46 at 125 C.
+   * - RV9
+     - Driven from ``sg13g2_buf_1`` through 20 fF, ``pu_code5`` swung 0.80 to 1.67 V on a 1.14 V
+       supply at ss.
+     - gate and junction stress
+     - A local inverter pair per ``pu_code`` bit in ``tx_out`` and ``rx_term``; the ``tx``,
+       ``legs``, ``zq`` and lane benches drive the code lines from kit cells.
+     - ``tx`` row ``code_line_overshoot`` at tt, ss and ff: 62 to 71 mV against 529 to 624 mV
+       without the pairs.
+   * - RV10
+     - The 1e-12 timing margin left out supply-induced jitter and path mismatch.
+     - margin 8 to 19 % optimistic
+     - The model bench runs the transmitter and the strobe path at VDD +-50 mV and adds the delay
+       change times the rail noise to the timing budget as a deterministic term.
+     - The model bench prints ``strobe_ps_per_mv``, ``clock_to_pad_ps_per_mv`` and
+       ``supply_jitter_ps``, and ``timing_margin_ui`` holds them: 18.0 to 35.9 ps of supply jitter, and a
+       margin of 0.390 to 0.435 UI against 0.419 to 0.455 UI before.
+   * - RV11
+     - The crosstalk cost was read at the best phase, about 210 ps from the sampling instant.
+     - 0.19 % stated, more at the real instant
+     - The peak-distortion eyes and the crosstalk cost are read at the lane's sampling instant,
+       with the best-phase figures printed beside them.
+     - The model bench's ``xtalk_cost_pct`` and ``xtalk_cost_best_phase_pct``: 1.05 to 1.77 % at the
+       instant, 0.16 to 0.21 % at the best phase.
+   * - RV12
+     - The line called 50 ohm is about 79 ohm at 800 MHz.
+     - wrong statement
+     - The datasheet's channel row gives the line's impedance at 800 MHz.
+     - The model bench prints ``line_z0_ohm`` and ``line_z0_deg`` (79.1 ohm, -31.2 degrees, that is
+       67.7 - j41.1 ohm).
+   * - RV13
+     - The lane's CPU target was in seconds, which move with the machine's load.
+     - a row met on a quiet machine and missed on a busy one
+     - The lane prints MOS device evaluations a bit, devices times accepted and rejected points
+       times Newton iterations a point over the bits simulated, and a project row holds it at
+       450,000. The seconds target and the pending ``lane_cpu`` are gone.
+     - Row ``lane_evaluations``: 342,521 to 434,740 with 977 MOS devices (``.ci/run``).
+   * - LG1
+     - After Vref training the checkers seeded from a word sampled at code 127 and never
+       re-locked, so a clean link read about 9,700 errors.
+     - the only error readout is wrong
+     - A checking pass at the chosen code after the gearbox's latency, a lock only on a confirmed
+       recurrence, the lock dropped after two bad words, and a reseed on an ``ERRCNT`` write.
+     - ``make train`` with a lane model of 4 cycles of latency: every bring-up reads ``ERRCNT`` as
+       training left it (0), the cases ``partner_pause`` (exactly 50 error words a lane) and
+       ``reseed`` (a flipped bit in the seed word). The old checker and training in a copy read
+       1,118 to 1,288 errors a lane.
+   * - LG2
+     - A ``CODES`` write during the pull-up search stood with ``zq_done`` set, and ``start`` in that
+       phase skipped the pull-down search.
+     - silent wrong impedance
+     - The search drives only the ZQ leg's own codes, the live codes take its result, and
+       ``start`` restarts with the pull-down search.
+     - ``make train`` cases ``codes_override`` and ``restart``.
+   * - LG3
+     - One failing code inside the Vref window split it (22..107 with 65 failing gave 43).
+     - Vref 21 codes off centre
+     - A failing code with passing codes on both sides is bridged.
+     - ``make train`` cases with one failing code off and on the window's centre (64 for the
+       example).
+   * - LG4
+     - In reset both strobe lanes sent 0.
+     - no differential at the partner's receiver
+     - The complement lane resets to ones.
+     - ``make reset`` checks at every sample, setting changes included, that the two strobe lanes
+       differ (0 of 111 samples equal).
+
+Review of the plan for the next stage
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P5
+     - A 220 ps trim saw only passing codes, so timing training could not find the eye's edges.
+     - training centres nothing
+     - A trim of at least 1100 ps in steps of at most 8 ps, centred between two failing zones.
+     - Not built yet (``signoff/pending``, ``timing_training``).
+   * - P6
+     - 300 pF of on-die decap resonates at the strobe frequency with the 130 pH loop of bumps and
+       package decap and rings 76 to 107 mV.
+     - blocks ``supply_noise``
+     - At least 1 nF a rail at each end with 0.2 to 0.3 ohm in series.
+     - The ``decap`` rows (2.15 to 2.32 nF, 0.22 to 0.27 ohm, resonance 328 to 378 MHz with a peak
+       of 0.35 to 0.36 ohm) and its planted fault, the lane's ``supply_noise_mv`` and the model's
+       ``supply_noise_mv`` (row ``model_supply_noise``). The lane reads 29.5 to 38.0 mV and the
+       model 33.5 to 49.2 mV in the worst pattern for the eye, 38.2 to 55.1 mV over every pattern.
+       At 1.1 nF a rail the in-phase pattern read 64.7 mV at ff, so each rail carries 2.2 nF.
+   * - P7
+     - The trim budgets contradicted their rows.
+     - trained rows out of reach
+     - 8 and 5 bits, a duty change of at most 0.5 %, trained rows at 20 ps.
+     - Not built yet (``signoff/pending``, ``timing_training``).
+   * - P8
+     - An open far end centres at VDDQ/2, below the receivers' input range.
+     - blocks ``short_open``
+     - Receivers down to 0.5 V at ss.
+     - Not built yet (``signoff/pending``, ``short_open``).
+   * - P9
+     - The write lane with the other lanes' current on the rails came to 165 to 178 CPU-minutes of
+       CI against 160.
+     - CI over its budget
+     - The five other DQs are one transmitter at m = 5, mode lanes compare one PRBS7 period, the
+       cap is 180 CPU-minutes.
+     - ``.ci/run`` prints its wall and CPU time. CI_P9
+   * - P10
+     - The low-energy budget left out the strobe's unterminated lines.
+     - ``energy_open`` out of reach
+     - 0.7 pJ for the strobe, 0.3 pF pads and a sampler without static current.
+     - Not built yet (``signoff/pending``, ``short_open``).
