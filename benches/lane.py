@@ -272,19 +272,12 @@ def _value(word):
     return float(match.group(1)) * scale
 
 
-def scaled_parents(texts, names, factor):
-    """Copies of the parent subcircuits `names` standing for `factor` equal ones in parallel.
+def _copy_parents(texts, names, suffix, body):
+    """Copies NAME+suffix of the subcircuits `names`, whose cards body(card, words) rewrites.
 
-    ngspice's m on a subcircuit call does not multiply through a further call that carries
-    its own m (the outer value replaces the inner one), so a parent cannot be called with
-    m. Each copy is renamed NAME_xFACTOR instead: every leaf it calls gets its m times
-    factor, its capacitors are factor times larger and its resistors factor times smaller,
-    and calls of the other parents in `names` go to their copies. Behavioural sources are
-    kept, because they only set gate levels.
+    Calls of the other subcircuits in `names` go to their copies; body returns the cards that
+    stand for one card of a copy, and sees neither the calls nor the .subckt and .ends cards.
     """
-    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
-        raise ValueError("factor must be a whole number, not %r" % (factor,))
-    suffix = "_x%d" % factor
     lowered = {name.lower() for name in names}
     found, text, inside = set(), [], None
     for source in texts:
@@ -302,29 +295,48 @@ def scaled_parents(texts, names, factor):
             if keyword == ".ends":
                 text.append(".ends %s%s" % (inside, suffix))
                 inside = None
-            elif keyword[0] == "x":
-                plain = [word for word in words if "=" not in word]
-                others = [word for word in words if "=" in word and not word.lower().startswith("m=")]
-                multiplier = [int(word.split("=")[1]) for word in words if word.lower().startswith("m=")]
-                if plain[-1].lower() in lowered:
-                    if multiplier:
-                        raise ValueError("%s calls the parent %s with m" % (inside, plain[-1]))
-                    text.append(" ".join(plain[:-1] + [plain[-1] + suffix] + others))
-                else:
-                    count = (multiplier[0] if multiplier else 1) * factor
-                    text.append(" ".join(plain + others + ["m=%d" % count]))
-            elif keyword[0] == "c":
-                text.append(" ".join(words[:3] + ["%.6g" % (_value(words[3]) * factor)] + words[4:]))
-            elif keyword[0] == "r":
-                text.append(" ".join(words[:3] + ["%.6g" % (_value(words[3]) / factor)] + words[4:]))
-            elif keyword[0] == "b":
-                text.append(card)
-            else:
-                raise ValueError("%s holds %r, which cannot be scaled" % (inside, words[0]))
+                continue
+            plain = [word for word in words if "=" not in word]
+            if keyword[0] == "x" and plain[-1].lower() in lowered:
+                if any(word.lower().startswith("m=") for word in words):
+                    raise ValueError("%s calls the parent %s with m" % (inside, plain[-1]))
+                text.append(" ".join(plain[:-1] + [plain[-1] + suffix] + [w for w in words if "=" in w]))
+                continue
+            text.extend(body(card, words))
     missing = lowered - found
     if missing:
         raise ValueError("no subcircuit %s in the netlist" % ", ".join(sorted(missing)))
     return "\n".join(text) + "\n"
+
+
+def scaled_parents(texts, names, factor):
+    """Copies of the parent subcircuits `names` standing for `factor` equal ones in parallel.
+
+    ngspice's m on a subcircuit call does not multiply through a further call that carries
+    its own m (the outer value replaces the inner one), so a parent cannot be called with
+    m. Each copy is renamed NAME_xFACTOR instead: every leaf it calls gets its m times
+    factor, its capacitors are factor times larger and its resistors factor times smaller,
+    and calls of the other parents in `names` go to their copies. Behavioural sources are
+    kept, because they only set gate levels.
+    """
+    if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
+        raise ValueError("factor must be a whole number, not %r" % (factor,))
+
+    def scale(card, words):
+        keyword = words[0].lower()
+        if keyword[0] == "x":
+            multiplier = [int(word.split("=")[1]) for word in words if word.lower().startswith("m=")]
+            kept = [word for word in words if not word.lower().startswith("m=")]
+            return [" ".join(kept + ["m=%d" % ((multiplier[0] if multiplier else 1) * factor)])]
+        if keyword[0] == "c":
+            return [" ".join(words[:3] + ["%.6g" % (_value(words[3]) * factor)] + words[4:])]
+        if keyword[0] == "r":
+            return [" ".join(words[:3] + ["%.6g" % (_value(words[3]) / factor)] + words[4:])]
+        if keyword[0] == "b":
+            return [card]
+        raise ValueError("%r cannot be scaled" % words[0])
+
+    return _copy_parents(texts, names, "_x%d" % factor, scale)
 
 
 def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
@@ -333,44 +345,26 @@ def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
     A pair's input never switches in a lane run, and its output only carries the kick that
     the predrivers' code devices couple back, which the pair holds to about 70 mV. In the
     aggressor transmitters each pair becomes a source at the level it drives, as rx_term_held
-    does for the ODT predrivers. Calls of the other parents in `names` go to their copies.
+    does for the ODT predrivers.
     """
-    lowered = {name.lower() for name in names}
-    found, text, inside, held = set(), [], None, set()
-    for card in _cards(source):
-        words = card.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = words[1] if words[1].lower() in lowered else None
-            if inside:
-                found.add(inside.lower())
-                text.append(" ".join([words[0], words[1] + "_held"] + words[2:]))
-            continue
-        if inside is None:
-            continue
-        if keyword == ".ends":
-            text.append(".ends %s_held" % inside)
-            inside = None
-            continue
+    held = set()
+
+    def hold(card, words):
         plain = [word for word in words if "=" not in word]
-        if keyword[0] == "x" and plain[-1].lower() in lowered:
-            text.append(" ".join(plain[:-1] + [plain[-1] + "_held"] + [w for w in words if "=" in w]))
-            continue
-        drain = plain[1] if keyword[0] == "x" and len(plain) > 1 else ""
-        if drain.startswith((buffered, code + "b")) and ngspice.MOS_MODEL.match(plain[-1].lower()):
-            bit = drain[len(buffered):] if drain.startswith(buffered) else drain[len(code) + 1:]
-            if bit not in held:
-                held.add(bit)
-                text.append("B%s%s %s%s vss v = v(%s%s, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0"
-                            % (buffered, bit, buffered, bit, code, bit))
-            continue
-        text.append(card)
-    missing = lowered - found
-    if missing:
-        raise ValueError("no subcircuit %s in the netlist" % ", ".join(sorted(missing)))
+        drain = plain[1] if words[0].lower().startswith("x") and len(plain) > 2 else ""
+        if not (drain.startswith((buffered, code + "b")) and ngspice.MOS_MODEL.match(plain[-1].lower())):
+            return [card]
+        bit = drain[len(buffered):] if drain.startswith(buffered) else drain[len(code) + 1:]
+        if bit in held:
+            return []
+        held.add(bit)
+        return ["B%s%s %s%s vss v = v(%s%s, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0"
+                % (buffered, bit, buffered, bit, code, bit)]
+
+    text = _copy_parents([source], names, "_held", hold)
     if not held:
         raise ValueError("no %s inverter pair to hold" % code)
-    return "\n".join(text) + "\n"
+    return text
 
 
 def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay, form="held",

@@ -198,3 +198,75 @@ def test_neighbour_supply_draws_a_pulse_at_each_edge_of_its_direction():
     peaks = [time for time, current in zip(times, currents) if current > 0]
     assert peaks == pytest.approx([10e-9 + lane.UI + pulses["rise"][1], 10e-9 + 3 * lane.UI + pulses["fall"][1]])
     assert max(currents) == pytest.approx(pulses["rise"][3], rel=1e-5)
+
+
+PARENT = """* a parent around a leaf
+.subckt leaf a b
+r1 a b 1k
+.ends leaf
+.subckt inner a b
+x1 a mid leaf m=2
+r2 mid b 500
+c1 mid b 2f ; wire estimate
+b1 g 0 v = v(a) > 0.5 ? 1 : 0
+.ends inner
+.subckt outer a b
+xin a b inner
+.ends outer
+"""
+
+
+def test_scaled_parents_multiply_leaves_and_passives():
+    text = lane.scaled_parents([PARENT], ["outer", "inner"], 5)
+    lines = text.splitlines()
+    assert ".subckt outer_x5 a b" in lines and ".subckt inner_x5 a b" in lines
+    assert "xin a b inner_x5" in lines
+    assert "x1 a mid leaf m=10" in lines
+    assert "r2 mid b 100" in lines and "c1 mid b 1e-14" in lines
+    assert any(line.startswith("b1 g 0") for line in lines)
+    assert ".subckt leaf" not in text
+
+
+def test_scaled_parent_draws_five_times_the_current(tmp_path):
+    deck = tmp_path / "scaled.sp"
+    deck.write_text(PARENT + lane.scaled_parents([PARENT], ["outer", "inner"], 5)
+                    + "v1 one 0 1\nv2 five 0 1\nx1 one 0 outer\nx5 five 0 outer_x5\n"
+                      ".control\nop\nprint i(v1) i(v2)\n.endc\n.end\n")
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                         timeout=60).stdout
+    currents = {}
+    for line in log.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 2 and words[0] in ("i(v1)", "i(v2)"):
+            currents[words[0]] = float(words[1])
+    # leaf at m=2 with 500 ohm makes 1 kohm; the copy is 200 ohm
+    assert currents["i(v1)"] == pytest.approx(-1e-3, rel=1e-6)
+    assert currents["i(v2)"] == pytest.approx(-5e-3, rel=1e-6)
+
+
+def test_scaled_parents_refuse_what_they_cannot_scale():
+    with pytest.raises(ValueError):
+        lane.scaled_parents([PARENT.replace("xin a b inner", "xin a b inner m=2")], ["outer", "inner"], 5)
+    with pytest.raises(ValueError):
+        lane.scaled_parents([PARENT.replace("r2 mid b 500", "l2 mid b 1n")], ["inner"], 5)
+    with pytest.raises(ValueError):
+        lane.scaled_parents([PARENT], ["nothing"], 5)
+    with pytest.raises(ValueError):
+        lane.scaled_parents([PARENT], ["inner"], 0)
+
+
+def test_held_code_buffers_replace_each_pair_by_a_source():
+    source = (lane.CIRCUITS / "tx_dq.spice").read_text()
+    held = lane.held_code_buffers(source, ["tx_dq", "tx_out"])
+    lines = held.splitlines()
+    sources = [line for line in lines if line.startswith("Bpu_local")]
+    assert len(sources) == 6
+    assert "Bpu_local5 pu_local5 vss v = v(pu_code5, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0" in sources
+    assert not any("pu_codeb" in line for line in lines)
+    assert any(line.startswith("Xout ") and line.endswith(" tx_out_held") for line in lines)
+    # every other device of tx_out stays, the 24 pair devices go
+    def devices(text):
+        return sum(1 for line in lane._cards(text) if line.split()[0].upper().startswith("X"))
+    assert devices(source) - devices(held) == 24
+    with pytest.raises(ValueError):
+        lane.held_code_buffers(PARENT, ["inner"])
