@@ -8,7 +8,9 @@ terminates with the same pull-up legs, so one macro serves a neighbour 5 mm away
 directly on both edges of an 800 MHz strobe, and the strobe is received and buffered by
 resistor-loaded CML stages whose delay follows R times C rather than MOS mobility, so a launch
 offset fixed at design time stays good over the corners. A 100 MHz controller (`byte_ctrl`)
-calibrates the legs against an external 240 ohm resistor, trains Vref and checks PRBS traffic.
+calibrates the legs against an external 240 ohm resistor, keeps them calibrated in the background
+while traffic runs, trains Vref and checks PRBS traffic. Each end sits on its own die rails behind
+its bumps and the package, with 2.2 nF of on-die decap a rail (`decap`).
 
 ```
  tx_gearbox ───4 × 400 Mb/s─► ser_mux2 ×2 (400 MHz) ─► ser_mux2 (800 MHz) ─► predriver ×5 ─► drv_leg ×5 ─► pad_esd ═╗
@@ -21,6 +23,7 @@ calibrates the legs against an external 240 ohm resistor, trains Vref and checks
  ZQ pin (240 ohm to VDDQ) ─► drv_leg pull-down, replica pull-up ─► zq_comp (StrongARM + SR latch) ─► byte_ctrl
  byte_ctrl (100 MHz): registers, bring-up sequencer, zq_cal, vref_train, 8 PRBS7 generators and checkers
  byte_logic: byte_ctrl, tx_gearbox (words to the ten serializers' d0 to d3 on ck400), rx_gearbox (q_rise, q_fall on dqs to words on clk)
+ decap: 2.2 nF VDDQ-VSS and 2.2 nF VDD-VSS behind 0.25 ohm at each end; bumps, package planes and package decap in model/supply.py
 ```
 
 ## Bring-up
@@ -793,10 +796,10 @@ the three lanes and takes 869 s of that wall time.
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_tree`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_logic`, `byte_ctrl`, the gearboxes and their modules in SystemVerilog |
-| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `ser_timing`, `strobe`, `vref`, `legs`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
+| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `ser_timing`, `strobe`, `vref`, `legs`, `decap`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
 | `layout/` | the sampler's klayout.db script and its picture |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
-| `model/` | channel, links, peak distortion, budgets, the bit-by-bit lane, the ZQ loop, PRBS and bit compare, eye measurement |
+| `model/` | channel, package power delivery (`supply.py`), links, peak distortion, budgets, the bit-by-bit lane, the ZQ loop, PRBS and bit compare, eye measurement |
 | `tests/` | pytest files; `tests/faults/` holds the planted faults |
 | `signoff/` | the byte slice's and the sampler's configurations, the locked limits and the pending list |
 | `doc/` | design review, design notes and figures |
