@@ -575,3 +575,6 @@ end's codes tied, kit inverters on the code lines), which kept its evaluations a
 434,740 a bit. The lane and model benches run their block runs three at a time, which took the
 model bench from about 480 to 269 s of wall time at tt. The flow on two threads instead of four
 spent 30 CPU-minutes in detailed routing alone, against about 29 on four, so it stays on four.
+The final clean-clone run, with all five faults, took 2100 s and 196.1 CPU-minutes: the lanes 80,
+the flow 35, the offset bench about 37 and the model bench 21 CPU-minutes. The wall time meets the
+plan, and the CPU time stays open.

@@ -409,7 +409,10 @@ Review of the plan for the next stage
      - CI over its budget
      - The five other DQs are one transmitter at m = 5, mode lanes compare one PRBS7 period, the
        cap is 180 CPU-minutes.
-     - ``.ci/run`` prints its wall and CPU time. CI_P9
+     - ``.ci/run`` prints its wall and CPU time. The final clean-clone run took 2100 s and 196.1
+       CPU-minutes, so the CPU budget is open (``signoff/pending``, ``ci_budget``). The lanes
+       hold 977 MOS devices and 342,521 to 434,740 evaluations a bit against the 360,000 the plan
+       estimated for 870 devices.
    * - P10
      - The low-energy budget left out the strobe's unterminated lines.
      - ``energy_open`` out of reach

@@ -157,7 +157,7 @@ both neighbours and the five other DQs switching in the model's worst pattern, i
 | smallest time from a decision to its read, `q_rise` / `q_fall` | 872.0 / 870.2 ps | 767.9 / 767.1 ps | 932.2 / 932.7 ps | |
 | MOS devices, accepted (rejected) time points, Newton iterations a point | 977, 25428 (4302), 3.59 | 977, 22923 (3904), 3.55 | 977, 28278 (5374), 3.60 | |
 | MOS device evaluations a bit | 383,896 | 342,521 | 434,740 | 450,000 or less |
-| lane CPU time in ngspice, per bit simulated (side figure, moves with the load) | 1444 s, 5.31 s | 1281 s, 4.71 s | 1649 s, 6.06 s | |
+| lane CPU time in ngspice, per bit simulated (side figure, moves with the load) | 1263 s, 4.64 s | 1151 s, 4.23 s | 1439 s, 5.29 s | |
 
 The lane of the previous tree, on ideal rails with PRBS7 neighbours and no other DQs, read 277.4,
 265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.3, -1.1 and -6.0 mV. The
@@ -505,7 +505,7 @@ Energy per bit, short setting (schematic with the sampler extracted, model bench
 
 The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
 in the total, the last a reverse current of about 1 uA at ff that was not traced. In that run the
-whole model bench, with its supply-current runs, took 458.1, 470.0 and 498.6 CPU seconds at tt, ss
+whole model bench, with its supply-current runs, took 437.8, 406.7 and 404.3 CPU seconds at tt, ss
 and ff beside the lanes and the flow, and runs its block runs three at a time.
 
 The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at every corner. The plan
@@ -530,8 +530,9 @@ pull-down gate buses of ODT legs 1 to 4 in `rx_term`. These legs are disabled in
 setting, and their predriver then holds the levels that turn every finger on, about 36 ohm to
 each rail. By hand the far pad draws 14.2 to 22.1 mA from vddq and the near pull-up another
 6.9 mA in a high bit, about 26 mW, so the total should rise by about 14.6 pJ to some 19.8 pJ a
-bit. In the faults check of the final `.ci/run` the model bench at tt gives 18.961 pJ a bit
-(13.92 pJ at the far pad), against the limit of 10.
+bit. In the faults check of the final `.ci/run` the model bench at tt gives 18.964 pJ a bit
+(13.93 pJ at the far pad), against the limit of 10. The patch now follows the local code pairs
+in `rx_term`.
 
 ### Logic
 
@@ -742,7 +743,8 @@ ss and -40 C. The slicers fire on the rising edges of two matched clocks, so the
 sampling instant, but it shortens the slicers' reset at ss. Timing training with the read path
 (`timing_training`) and the unterminated short setting (`short_open`) are not built yet, and their
 locked files (`signoff/timing.limits.toml`, `signoff/short_open.limits.toml`) are in the tree but
-not included. The CI run itself is over the plan's budget of 35 minutes and 180 CPU-minutes (`ci_budget`, see Set-up).
+not included. The CI run meets the plan's 35 minutes of wall time but not its 180 CPU-minutes
+(`ci_budget`, see Set-up).
 
 ## Release
 
@@ -786,9 +788,13 @@ writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
 test` and the lint, then `make signoff`, writes the datasheet, and prints `signoff/pending`, its
 wall time and its CPU time. On a clean clone with an empty
-HOME and 8 cores it took 1953 s with the OpenROAD flow (ending SIGNOFF PASS on both
-configurations, 483 tests), against 1505 to 1531 s before the flow was added. The flow runs beside
-the three lanes and takes 869 s of that wall time.
+HOME and 8 cores the final run took 2100 s of wall time and 196.1 CPU-minutes, ending SIGNOFF
+PASS on both configurations with 619 tests and all five faults caught. The plan allows 35 minutes
+and 180 CPU-minutes, so the CPU time is open (`signoff/pending`, `ci_budget`). Of it the three
+lanes on the power delivery took 80 CPU-minutes, the OpenROAD flow 35 (886 s of wall time beside
+the lanes), the offset bench's 90 samples about 37 and the model bench 21. An earlier clean-clone
+run of this work, whose energy fault did not apply, took 2133 s and 211 CPU-minutes on a busier
+machine, which shows how far CPU seconds move with the load.
 
 ## Layout of the tree
 
