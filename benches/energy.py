@@ -352,6 +352,22 @@ def rail_ties(value, width, high, low):
     return " ".join(high if word == "vdd" else low for word in ngspice.code_nets(value, width).split())
 
 
+def write_supply_deck(folder, name, cards, probes, stop):
+    """Write NAME.sp: the cards, then a transient on the supply grid that saves probes to NAME.dat."""
+    cards = cards + [
+        ".control",
+        "save %s" % probes,
+        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
+        "set numdgt=12",
+        "wrdata %s.dat %s" % (name, probes),
+        ".endc",
+        ".end",
+    ]
+    deck = Path(folder, name + ".sp")
+    deck.write_text("\n".join(cards) + "\n")
+    return deck
+
+
 def transmitter_supply_deck(corner, folder, codes, bits, vdd_shift=0.0, tag="nominal"):
     """tx_dq into the long line and a far pad with the long ODT, each end on its own rails.
 
@@ -384,17 +400,8 @@ def transmitter_supply_deck(corner, folder, codes, bits, vdd_shift=0.0, tag="nom
         "xrx far_pad far_core vdd_far vdd_far %s vdd_far vddq_far vss_far rx_term"
         % rail_ties(codes["pu_code"], 6, "vdd_far", "vss_far"),
         ".option klu",
-        ".control",
-        "save %s" % probes,
-        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
-        "set numdgt=12",
-        "wrdata supply_tx_%s.dat %s" % (tag, probes),
-        ".endc",
-        ".end",
     ]
-    deck = Path(folder, "supply_tx_%s.sp" % tag)
-    deck.write_text("\n".join(text) + "\n")
-    return deck, t_bit0
+    return write_supply_deck(folder, "supply_tx_%s" % tag, text, probes, stop), t_bit0
 
 
 def on_grid(time_axis, columns, stop):
@@ -514,17 +521,8 @@ def receive_supply_deck(corner, folder, pu_code, vdd_shift=0.0, tag="nominal"):
         "cq_rise q_rise vss %gf" % (OUTPUT_FARAD * 1e15),
         "cq_fall q_fall vss %gf" % (OUTPUT_FARAD * 1e15),
         ".option method=gear",
-        ".control",
-        "save %s" % probes,
-        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
-        "set numdgt=12",
-        "wrdata supply_rx_%s.dat %s" % (tag, probes),
-        ".endc",
-        ".end",
     ]
-    deck = Path(folder, "supply_rx_%s.sp" % tag)
-    deck.write_text("\n".join(text) + "\n")
-    return deck, first
+    return write_supply_deck(folder, "supply_rx_%s" % tag, text, probes, stop), first
 
 
 def receive_currents(table, first, vdd):
