@@ -94,18 +94,22 @@ def supply_lines(sources):
     return "\n".join(lines + ["vss_tie vss 0 0"])
 
 
-def control(stop, sources, table):
-    probes = " ".join("i(v%s)" % name for name in sources)
-    return "\n".join([
-        ".option klu",
+def transient(step, stop, probes, table):
+    """Control cards: a transient with step as its largest step, probes saved to table."""
+    return [
         ".control",
         "save %s" % probes,
-        "tran %.4e %.4e 0 %.4e" % (MAX_STEP, stop, MAX_STEP),
+        "tran %.4e %.4e 0 %.4e" % (step, stop, step),
         "set numdgt=12",
         "wrdata %s %s" % (table, probes),
         ".endc",
         ".end",
-    ])
+    ]
+
+
+def control(stop, sources, table):
+    probes = " ".join("i(v%s)" % name for name in sources)
+    return "\n".join([".option klu"] + transient(MAX_STEP, stop, probes, table))
 
 
 def transmitter(name, prefix, bits, codes, pad, supply):
@@ -348,21 +352,9 @@ CURRENT_SOURCES = {"vddq_near": "vddq_near", "vdd_near": "vdd_near", "vss_near":
                    "line": "line_ref", "vddq_far": "vddq_far", "vdd_far": "vdd_far", "vss_far": "vss_far"}
 
 
-def rail_ties(value, width, high, low):
-    return " ".join(high if word == "vdd" else low for word in ngspice.code_nets(value, width).split())
-
-
 def write_supply_deck(folder, name, cards, probes, stop):
     """Write NAME.sp: the cards, then a transient on the supply grid that saves probes to NAME.dat."""
-    cards = cards + [
-        ".control",
-        "save %s" % probes,
-        "tran %.4e %.4e 0 %.4e" % (SUPPLY_STEP, stop, SUPPLY_STEP),
-        "set numdgt=12",
-        "wrdata %s.dat %s" % (name, probes),
-        ".endc",
-        ".end",
-    ]
+    cards = cards + transient(SUPPLY_STEP, stop, probes, name + ".dat")
     deck = Path(folder, name + ".sp")
     deck.write_text("\n".join(cards) + "\n")
     return deck
@@ -394,11 +386,11 @@ def transmitter_supply_deck(corner, folder, codes, bits, vdd_shift=0.0, tag="nom
         drive,
         "xtx %s vdd_near %s %s near_pad vdd_near vddq_near vss_near tx_dq"
         % (" ".join(nodes[key] for key in tx_stimulus.KEYS),
-           rail_ties(codes["pu_code"], 6, "vdd_near", "vss_near"),
-           rail_ties(codes["pd_code"], 6, "vdd_near", "vss_near")),
+           ngspice.code_nets(codes["pu_code"], 6, "vdd_near", "vss_near"),
+           ngspice.code_nets(codes["pd_code"], 6, "vdd_near", "vss_near")),
         "xline near_pad far_pad line_ref line_long",
         "xrx far_pad far_core vdd_far vdd_far %s vdd_far vddq_far vss_far rx_term"
-        % rail_ties(codes["pu_code"], 6, "vdd_far", "vss_far"),
+        % ngspice.code_nets(codes["pu_code"], 6, "vdd_far", "vss_far"),
         ".option klu",
     ]
     return write_supply_deck(folder, "supply_tx_%s" % tag, text, probes, stop), t_bit0
@@ -511,7 +503,7 @@ def receive_supply_deck(corner, folder, pu_code, vdd_shift=0.0, tag="nominal"):
         strobe.strobe_source("dqs_t", "dqs_t", stop, False),
         strobe.strobe_source("dqs_c", "dqs_c", stop, True),
         "xpath dqs_t dqs_c vdd_path vdd_path vdd_path %s ck_p ck_n vdd_path vddq vss strobe_path"
-        % rail_ties(pu_code, 6, "vdd_path", "vss"),
+        % ngspice.code_nets(pu_code, 6, "vdd_path", "vss"),
         "cload_p ck_p vss %.1ff" % load,
         "cload_n ck_n vss %.1ff" % load,
         "vin in_source 0 pwl(%s)" % " ".join(points),

@@ -54,11 +54,6 @@ def odt_nets(legs_on, high="vdd", low="vss"):
     return {5: "%s %s" % (high, high), 1: "%s %s" % (high, low)}[legs_on]
 
 
-def tie_nets(value, width, high, low):
-    """A static code as tie nets on the given rails, MSB first."""
-    return " ".join(high if bit == "vdd" else low for bit in ngspice.code_nets(value, width).split())
-
-
 def includes(corner, form="full"):
     lines = [corner.includes(), '.include "%s"\n' % ngspice.STDCELLS]
     for parent in [RX_TERM[form]] + PARENTS:
@@ -387,7 +382,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
     if form == "full":
         odt_text, pu_far = ngspice.code_drivers("pu_code_far", codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
     else:
-        odt_text, pu_far = "", tie_nets(codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
+        odt_text, pu_far = "", ngspice.code_nets(codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
     code_nets = "%s %s" % (pu_near, pd_near)
 
     # aggressor transmitters, with their code pairs held in the held form
@@ -468,7 +463,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         "* receive",
         "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref %s rx_dq"
         % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far,
-           tie_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails),
+           ngspice.code_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails),
         "xstrobe dqs_t_far dqs_c_far %s %s %s ck_p ck_n %s strobe_path"
         % (FAR["vdd"], odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, far_rails),
         load_samplers(7),

@@ -68,11 +68,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def code_nets(value, width):
-    """A static code as tie nets, MSB first."""
+def code_nets(value, width, high="vdd", low="vss"):
+    """A static code as tie nets on the rails high and low, MSB first."""
     if not 0 <= value < 1 << width:
         raise ValueError("code %d does not fit %d bits" % (value, width))
-    return " ".join("vdd" if (value >> bit) & 1 else "vss" for bit in reversed(range(width)))
+    return " ".join(high if (value >> bit) & 1 else low for bit in reversed(range(width)))
 
 
 def code_drivers(prefix, value, width, vdd="vdd", vss="vss"):

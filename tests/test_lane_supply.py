@@ -5,7 +5,7 @@ import subprocess
 import numpy
 import pytest
 
-from benches import lane
+from benches import lane, ngspice
 from model import supply
 
 DECAP = {"vddq": (1.0e-9, 0.25), "vdd": (1.2e-9, 0.3)}
@@ -147,8 +147,8 @@ def test_neighbour_draws_from_the_die_rails():
     assert "1.0000e-09" not in level and "1.5850e-09 0" in level and "1.6650e-09 1" in level
 
 
-def test_tie_nets_follow_the_rails():
-    assert lane.tie_nets(5, 4, "vdd_far", "vss_far") == "vss_far vdd_far vss_far vdd_far"
+def test_code_nets_follow_the_rails():
+    assert ngspice.code_nets(5, 4, "vdd_far", "vss_far") == "vss_far vdd_far vss_far vdd_far"
     assert lane.odt_nets(1, "vdd_far", "vss_far") == "vdd_far vss_far"
     assert lane.odt_nets(5) == "vdd vdd"
 
