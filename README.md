@@ -365,7 +365,9 @@ the near die's VDD, a pulse with the charge and peak that the transistor transmi
 draw at an edge of that direction (1.0 pC rising and 2.0 pC falling). The code lines come from
 kit inverters (`sg13g2_inv_1`) on the near die's rails. The aggressors' bits are the pattern that
 the model lane finds worst for the victim's eye, with rail noise and crosstalk together, among 15
-candidates: both neighbours and the five others each inverted from the victim at every corner.
+candidates (neighbours as PRBS7, equal to the victim or inverted, each with the five others equal,
+inverted, PRBS7 or held low or high). At every corner the worst has the neighbours and the five
+others all sending the victim's bits inverted.
 The lane prints `supply_noise_mv`, the worst peak to peak of VDDQ-VSS and VDD-VSS at either die
 over the compared bits.
 
