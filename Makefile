@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: deps test lane tx decap ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
+.PHONY: deps test lane read tx decap strobe_trim deskew logic scan ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
 
 # the pinned Python packages; pip leaves a satisfied pin alone, so this costs seconds once installed
 deps:
@@ -35,6 +35,12 @@ vref:
 decap:
 	signoff sim $(CONFIG) decap --corner $(CORNER)
 
+strobe_trim:
+	signoff sim $(CONFIG) strobe_trim --corner $(CORNER)
+
+deskew:
+	signoff sim $(CONFIG) deskew --corner $(CORNER)
+
 legs:
 	signoff sim $(CONFIG) legs --corner $(CORNER)
 
@@ -55,8 +61,21 @@ pda:
 	PDA_CHANNEL=$(CHANNEL) PDA_SETTING=$(SETTING) signoff sim $(CONFIG) pda --corner $(CORNER)
 	@cat build/signoff/virefbyte.sim.pda/spec/pda/$(CORNER)/command.log
 
-train:
+logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# Vref and the strobe trim trained by byte_ctrl around the model lane at CORNER, write and read launch
+train:
+	signoff sim $(CONFIG) train --corner $(CORNER)
+
+# the same with the two-dimensional scan read back through the register port, plotted for the datasheet
+scan:
+	TRAIN_SCAN=1 signoff sim $(CONFIG) train --corner $(CORNER)
+	cp build/signoff/virefbyte.sim.train/spec/train/$(CORNER)/scan_write.png doc/figures/scan_write_$(CORNER).png
+	cp build/signoff/virefbyte.sim.train/spec/train/$(CORNER)/scan_read.png doc/figures/scan_read_$(CORNER).png
+
+read:
+	LANE_FORM=$(FORM) signoff sim $(CONFIG) read --corner $(CORNER)
 
 reset:
 	signoff sim $(CONFIG) reset --corner tt

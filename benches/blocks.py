@@ -104,7 +104,12 @@ def part(folder, name):
     return path
 
 
-def measure(corner, folder, setting="long", choose_codes=None, supply_currents=False, supply_sensitivity=False):
+# the strobe trim's curve for the model: every eighth code and the last, interpolated between
+TRIM_CURVE_CODES = list(range(0, 256, 8)) + [255]
+
+
+def measure(corner, folder, setting="long", choose_codes=None, supply_currents=False, supply_sensitivity=False,
+            trim_curve=False):
     """Run the block benches at the corner and return what the model takes (SI units).
 
     Keys: corner, vdd, setting; pd_code, pu_code, pd_table, pu_table (leg sweep);
@@ -116,7 +121,8 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
     leg sweep, returns the codes to measure the driver and ODT at (default: the
     nearest to 240 ohm). supply_currents adds the decap and the blocks' supply
     currents for the package network (key supply), and supply_sensitivity also the
-    delays' change with VDD, which only the model bench prints. Raises SimulationError
+    delays' change with VDD, which only the model bench prints. trim_curve adds the strobe
+    trim's delay at TRIM_CURVE_CODES (key trim: codes, rise_s, fall_s). Raises SimulationError
     when a simulation fails or a result is out of range.
     """
     if setting not in SETTINGS:
@@ -133,6 +139,9 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
         }
         if supply_currents or supply_sensitivity:
             first["decap"] = pool.submit(decap.measure, corner, part(folder, "decap"))
+        if trim_curve:
+            from benches import strobe_trim
+            first["trim"] = pool.submit(strobe_trim.measure, corner, part(folder, "trim"), TRIM_CURVE_CODES, False)
         sweep = legs.leg_sweep(corner, folder)
         codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}
         if choose_codes is not None:
@@ -190,6 +199,10 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
         "strobe": strobe_figures,
         "vref_levels_v": list(levels),
     }
+    if trim_curve:
+        curve = done["trim"]
+        result["trim"] = {"codes": [int(code) for code in curve["codes"]], "rise_s": list(curve["rise"]),
+                          "fall_s": list(curve["fall"])}
     if supply_currents or supply_sensitivity:
         figures_of_decap = done["decap"]
         runs = done["supply"]

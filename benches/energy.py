@@ -241,8 +241,8 @@ def strobe_deck(corner, folder, codes, count, levels):
         supply_lines(STROBE_SOURCES),
         pad_source("dqs_t", "dqs_t", true_bits, t_bit0, open_low, open_high),
         pad_source("dqs_c", "dqs_c", [1 - bit for bit in true_bits], t_bit0, open_low, open_high),
-        "xpath dqs_t dqs_c path path vss %s ck_p ck_n path vddq_path vss strobe_path"
-        % tie(codes["pu_code"], 6, "path"),
+        "xpath dqs_t dqs_c path path vss %s %s ck_p ck_n path vddq_path vss strobe_path"
+        % (tie(codes["pu_code"], 6, "path"), tie(0, 8, "path")),
         "cload_p ck_p vss %.1ff" % load,
         "cload_n ck_n vss %.1ff" % load,
         control(stop, STROBE_SOURCES, "energy_strobe.dat"),
@@ -502,8 +502,8 @@ def receive_supply_deck(corner, folder, pu_code, vdd_shift=0.0, tag="nominal"):
         "vss_tie vss 0 0",
         strobe.strobe_source("dqs_t", "dqs_t", stop, False),
         strobe.strobe_source("dqs_c", "dqs_c", stop, True),
-        "xpath dqs_t dqs_c vdd_path vdd_path vdd_path %s ck_p ck_n vdd_path vddq vss strobe_path"
-        % ngspice.code_nets(pu_code, 6, "vdd_path", "vss"),
+        "xpath dqs_t dqs_c vdd_path vdd_path vdd_path %s %s ck_p ck_n vdd_path vddq vss strobe_path"
+        % (ngspice.code_nets(pu_code, 6, "vdd_path", "vss"), ngspice.code_nets(0, 8, "vdd_path", "vss")),
         "cload_p ck_p vss %.1ff" % load,
         "cload_n ck_n vss %.1ff" % load,
         "vin in_source 0 pwl(%s)" % " ".join(points),

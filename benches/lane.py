@@ -22,6 +22,16 @@ NEIGHBOUR_STATES = (0x35, 0x4B)
 STROBE_DELAY_TT = tx_stimulus.STROBE_DELAY_TT
 LAUNCH_OFFSET = tx_stimulus.LAUNCH_OFFSET
 
+# The write lane launches the strobe a quarter period after the data less the strobe path's
+# typical delay, and compares two PRBS7 periods after 16 bits. The read lane is the receiver
+# of an edge-aligned strobe: one PRBS7 period after 8 bits. The serializer takes whole 4-bit
+# words, so the read lane sends 136 bits and leaves the last one uncompared.
+MODES = {
+    "write": {"launch": LAUNCH_OFFSET, "bits": 16 * WORDS, "skip": SKIP_BITS, "compare": 16 * WORDS - SKIP_BITS},
+    "read": {"launch": 0.0, "bits": 136, "skip": 8, "compare": 127},
+}
+TRIM_BITS = 8
+
 CHANNELS = lane_model.CHANNELS
 ODT_LEGS = {"long": 5, "short": 1}
 NEIGHBOUR = lane_model.BENCH_NEIGHBOUR
@@ -44,6 +54,8 @@ SLICER_PARITY = {"rise": 0, "fall": 1}
 # inputs. LANE_FORM=full runs every device, to check that the two forms agree.
 FORMS = ("held", "full")
 RX_TERM = {"held": "rx_term_held", "full": "rx_term"}
+# the held form drives the serializers from buf_4's output stage alone, as the code lines
+DRIVER = {"held": "inv", "full": "buf"}
 PARENTS = ["tx_dq", "rx_dq", "strobe_tree", "strobe_path"]
 PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall) "
           "v(ck_p) v(ck_n)")
@@ -362,70 +374,108 @@ def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
     return text
 
 
+def held_strobe_path(trim_code):
+    """strobe_path_held: the strobe path with its trim held at one code (strobe_trim_held).
+
+    The trim's decoder only sets static tail switches, so at a fixed code the held trim
+    carries the same signal path with a fraction of the devices.
+    """
+    replaced = []
+
+    def hold(card, words):
+        plain = [word for word in words if "=" not in word]
+        if words[0].lower().startswith("x") and plain[-1].lower() == "strobe_trim":
+            nets = plain[1:-1]
+            if len(nets) != 5 + TRIM_BITS + 2:
+                raise ValueError("the strobe trim call has %d nets" % len(nets))
+            replaced.append(card)
+            return [" ".join([plain[0]] + nets[:2] + nets[2 + TRIM_BITS:] + ["strobe_trim_held"])]
+        return [card]
+
+    from benches import strobe_trim
+
+    text = _copy_parents([(CIRCUITS / "strobe_path.spice").read_text()], ["strobe_path"], "_held", hold)
+    if len(replaced) != 1:
+        raise ValueError("strobe_path calls strobe_trim %d times" % len(replaced))
+    return strobe_trim.held_subckt(trim_code) + "\n" + text
+
+
 def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay, form="held",
-              templates=None, step=None):
+              templates=None, step=None, launch=LAUNCH_OFFSET, trim_code=0, trim_delay=0.0):
     """The lane deck on the package's power delivery.
 
     pattern holds the bits of the two neighbours ("neighbours") and of the five other DQs
     ("others"), which are one transmitter at m = 5 into a line of a fifth of the impedance
-    with five far-end ODTs: exact for five lanes that send the same bits.
+    with five far-end ODTs: exact for five lanes that send the same bits. launch is the
+    strobe's launch after the data, and trim_code the strobe trim's code.
     """
     length = CHANNELS[channel_name]
     legs_on = ODT_LEGS[setting]
     near_rails = "%s %s %s" % (NEAR["vdd"], NEAR["vddq"], NEAR["vss"])
     far_rails = "%s %s %s" % (FAR["vdd"], FAR["vddq"], FAR["vss"])
 
-    # Code lines from kit cells on the near die's rails. In the held form the far end's
-    # pu_code only sets the held ODT gates, so it is tied there.
-    pu_text, pu_near = ngspice.code_drivers("pu_code_near", codes["pu_code"], 6, NEAR["vdd"], NEAR["vss"])
+    # Code lines from kit cells on the near die's rails. In the held form every transmitter
+    # holds its pu_code pairs, so the near pu_code lines reach only the held pairs' inputs and
+    # are tied, and the far end's pu_code only sets the held ODT gates, so it is tied there.
     pd_text, pd_near = ngspice.code_drivers("pd_code_near", codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])
     if form == "full":
+        pu_text, pu_near = ngspice.code_drivers("pu_code_near", codes["pu_code"], 6, NEAR["vdd"], NEAR["vss"])
         odt_text, pu_far = ngspice.code_drivers("pu_code_far", codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
     else:
+        pu_text, pu_near = "", ngspice.code_nets(codes["pu_code"], 6, NEAR["vdd"], NEAR["vss"])
         odt_text, pu_far = "", ngspice.code_nets(codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
     code_nets = "%s %s" % (pu_near, pd_near)
 
-    # aggressor transmitters, with their code pairs held in the held form
+    # transmitters, with their code pairs held in the held form
     transmitters = (CIRCUITS / "tx_dq.spice").read_text()
     if form == "full":
-        aggressors, strobe_cell, others_cells = "", "tx_out", ["tx_dq", "tx_out"]
+        aggressors, victim_cell, strobe_cell, others_cells = "", "tx_dq", "tx_out", ["tx_dq", "tx_out"]
     else:
         aggressors = held_code_buffers(transmitters, ["tx_dq", "tx_out"])
-        strobe_cell, others_cells = "tx_out_held", ["tx_dq_held", "tx_out_held"]
+        victim_cell, strobe_cell, others_cells = "tx_dq_held", "tx_out_held", ["tx_dq_held", "tx_out_held"]
     others_cell = others_cells[0] + "_x%d" % OTHERS
 
     def transmitter(name, prefix, bits, pad, start=0.0, cell="tx_dq"):
         nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         drive, t_first = tx_stimulus.serializer_drive("s" + prefix, list(bits), nodes, start=start,
-                                                      vdd=NEAR["vdd"], vss=NEAR["vss"])
+                                                      vdd=NEAR["vdd"], vss=NEAR["vss"], driver=DRIVER[form])
         return drive + ("x%s %s %s %s %s %s %s"
                         % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), NEAR["vdd"], code_nets,
                            pad, near_rails, cell)), t_first
 
     def strobe_tx(name, prefix, bits, pad):
         if form == "full":
-            return transmitter(name, prefix, bits, pad, start=LAUNCH_OFFSET)[0]
+            return transmitter(name, prefix, bits, pad, start=launch)[0]
         nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         even, odd = first_stage_levels(bits, NEAR["vdd"], NEAR["vss"])
-        drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=LAUNCH_OFFSET,
-                                                keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"])
+        drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=launch,
+                                                keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"],
+                                                driver=DRIVER[form])
         return drive + ("x%s %s %s %s %s %s %s %s %s %s"
                         % (name, even, odd, nodes["ck800"], nodes["ck800b"], NEAR["vdd"], code_nets, pad,
                            near_rails, strobe_cell))
 
-    dq_tx, t_bit0 = transmitter("tx_dq", "dq", data, "dq_near")
+    dq_tx, t_bit0 = transmitter("tx_dq", "dq", data, "dq_near", cell=victim_cell)
     others_tx, _ = transmitter("tx_others", "oth", pattern["others"], "others_near", cell=others_cell)
     strobe_true = [1 - (index % 2) for index in range(len(data))]
     strobe_comp = [index % 2 for index in range(len(data))]
 
     # last strobe edge, its slicer decision and the read-out point must fit
-    stop = t_bit0 + len(data) * UI + delay + LAUNCH_OFFSET + 2 * PERIOD
+    stop = t_bit0 + len(data) * UI + delay + launch + trim_delay + 2 * PERIOD
     left, right = pattern["neighbours"]
+
+    if form == "full":
+        path_text, path_cell = "", "strobe_path"
+        trim_nets = ngspice.code_nets(trim_code, TRIM_BITS, FAR["vdd"], FAR["vss"])
+    else:
+        path_text, path_cell = held_strobe_path(trim_code), "strobe_path_held"
+        trim_nets = ngspice.code_nets(0, TRIM_BITS, FAR["vdd"], FAR["vss"])
 
     text = [
         "* virefbyte lane on the supply network, %s channel, %s setting, corner %s"
         % (channel_name, setting, corner.name),
         includes(corner, form),
+        path_text,
         "",
         "* power delivery",
         power_delivery(),
@@ -464,8 +514,8 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref %s rx_dq"
         % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far,
            ngspice.code_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails),
-        "xstrobe dqs_t_far dqs_c_far %s %s %s ck_p ck_n %s strobe_path"
-        % (FAR["vdd"], odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, far_rails),
+        "xstrobe dqs_t_far dqs_c_far %s %s %s %s ck_p ck_n %s %s"
+        % (FAR["vdd"], odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, trim_nets, far_rails, path_cell),
         load_samplers(7),
         "",
         "* KLU takes about 40 % less time than the default solver on this deck, at the same steps",
@@ -587,30 +637,47 @@ def read_slack(time_axis, q, vdd, edges, reads):
     return reads[found][moved] - settled[moved]
 
 
-def slicer_figures(table, data, t_bit0, delay, vdd):
-    """Eye at the slicer input, and each slicer's decisions, sampling instants and read slack."""
+def sampled_bits(instants, eye_centre0):
+    """The data bit whose eye holds each sampling instant, bit 0's eye centred on eye_centre0."""
+    return numpy.floor((numpy.asarray(instants) - eye_centre0 + UI / 2) / UI).astype(int)
+
+
+def slicer_figures(table, data, t_bit0, delay, vdd, launch=LAUNCH_OFFSET, trim_delay=0.0, skip=SKIP_BITS,
+                   compare=None):
+    """Eye at the slicer input, and each slicer's decisions, sampling instants and read slack.
+
+    Bits skip to skip + compare are compared (to the last bit by default).
+    """
+    last = len(data) if compare is None else skip + compare
+    if last > len(data):
+        raise ValueError("%d bits to compare after %d, but %d sent" % (compare, skip, len(data)))
     time_axis, slicer_in, vref_node, q_rise, q_fall, clk_rise, clk_fall, ck_p, ck_n = table
-    opening = eyes.eye(time_axis, slicer_in, data[SKIP_BITS:], UI, t_bit0 + delay + SKIP_BITS * UI, vref_node)
-    eye_centre0 = opening.centre - SKIP_BITS * UI
+    opening = eyes.eye(time_axis, slicer_in, data[skip:], UI, t_bit0 + delay + skip * UI, vref_node)
+    eye_centre0 = opening.centre - skip * UI
 
     # The rise slicer fires as ck_p rises through ck_n and the fall slicer as it falls, each
     # one strobe bit apart. first_strobe is the expected clock edge of strobe bit 0. The
     # decisions need only the sampler's ports, but the sampling instants are still its own
-    # clock edges (clk_rise, clk_fall), which an extracted sampler must keep by name.
+    # clock edges (clk_rise, clk_fall), which an extracted sampler must keep by name. The
+    # trim can move the strobe by a whole bit, so each decision is compared with the bit
+    # whose eye holds its sampling instant, as the self-seeding checkers take it.
     strobe = ck_p - ck_n
-    first_strobe = t_bit0 + LAUNCH_OFFSET + delay + STROBE_DELAY_TT
+    first_strobe = t_bit0 + launch + delay + STROBE_DELAY_TT + trim_delay
     decided, offsets, slack = {}, {}, {}
     for name, clock, q in (("rise", clk_rise, q_rise), ("fall", clk_fall, q_fall)):
         edges, indices, values, reads = decode(time_axis, strobe, q, vdd, name, first_strobe,
                                                SLICER_PARITY[name], len(data))
-        keep = indices >= SKIP_BITS
-        decided[name] = bitstream.compare(data[indices[keep]], values[keep])
-        instants = firing_instants(time_axis, clock, vdd, edges[keep])
-        offsets[name] = eyes.summary(eyes.sampling_offsets(instants, indices[keep], eye_centre0, UI))
+        started = indices >= skip
+        edges, indices, values, reads = edges[started], indices[started], values[started], reads[started]
+        instants = firing_instants(time_axis, clock, vdd, edges)
+        taken = sampled_bits(instants, eye_centre0)
+        keep = (taken >= skip) & (taken < last)
+        decided[name] = bitstream.compare(data[taken[keep]], values[keep])
+        offsets[name] = eyes.summary(eyes.sampling_offsets(instants[keep], taken[keep], eye_centre0, UI))
         slack[name] = read_slack(time_axis, q, vdd, edges[keep], reads[keep])
         if slack[name].size == 0:
             raise ValueError("q_%s never moved" % name)
-    return {"eye": opening, "decided": decided, "offsets": offsets, "slack": slack}
+    return {"eye": opening, "decided": decided, "offsets": offsets, "slack": slack, "eye_centre0": eye_centre0}
 
 
 def logic_codes(corner, folder):
@@ -640,9 +707,11 @@ def error_pct(model_value, transistor_value):
     return abs(model_value - transistor_value) / transistor_value * 100
 
 
-def main():
+def main(mode="write"):
     corner = ngspice.Corner()
     folder = corner.directory
+    run = MODES[mode]
+    launch, skip = run["launch"], run["skip"]
     channel_name = os.environ.get("LANE_CHANNEL", "long")
     setting = os.environ.get("LANE_SETTING", channel_name)
     if channel_name not in CHANNELS:
@@ -657,30 +726,34 @@ def main():
 
     # blocks at this corner, with the codes zq_cal finds on the model
     choose, tables = logic_codes(corner, folder)
-    results = blocks.measure(corner, Path(folder, "blocks"), setting, choose, supply_currents=True)
+    results = blocks.measure(corner, Path(folder, "blocks"), setting, choose, supply_currents=True,
+                             trim_curve=True)
     codes = {"pd_code": results["pd_code"], "pu_code": results["pu_code"]}
 
     # stimulus: the victim's PRBS7, and the aggressors in the model's worst pattern
-    data = bitstream.prbs7(16 * WORDS)
+    data = bitstream.prbs7(run["bits"])
     pattern = lane_model.worst_pattern(results, data, setting, channel_name)
     neighbours = pattern["neighbours"]
     print("note: aggressor pattern %s, chosen on the model lane with supply noise and crosstalk"
           % pattern["name"])
 
-    # Vref training on the model lane
-    word_errors = lane_model.vref_word_errors(results, data, neighbours, LAUNCH_OFFSET, setting, channel_name,
-                                              others=pattern["others"], supply=True)
-    training = icarus.run_training(Path(folder, "training"), tables["pd"], tables["pu"], word_errors, setting)
-    if training["zq_error"] or training["train_error"]:
-        raise ngspice.SimulationError("bring-up ended with zq_error %d, train_error %d"
-                                      % (training["zq_error"], training["train_error"]))
+    # Vref and strobe timing trained by the logic on the model lane
+    table = lane_model.timing_word_errors(results, data, neighbours, launch, setting, channel_name,
+                                          others=pattern["others"], supply=True)
+    training = icarus.run_training(Path(folder, "training"), tables["pd"], tables["pu"], table, setting)
+    if training["zq_error"] or training["train_error"] or training["timing_error"]:
+        raise ngspice.SimulationError("bring-up ended with zq_error %d, train_error %d, timing_error %d"
+                                      % (training["zq_error"], training["train_error"], training["timing_error"]))
     if (training["pd_code"], training["pu_code"]) != (codes["pd_code"], codes["pu_code"]):
         raise ngspice.SimulationError("bring-up found codes %d/%d, ZQ alone %d/%d"
                                       % (training["pd_code"], training["pu_code"],
                                          codes["pd_code"], codes["pu_code"]))
-    vref_code = training["vref_code"]
+    vref_code, trim_code = training["vref_code"], training["trim_code"]
     vref_level = results["vref_levels_v"][vref_code]
-    passing = [code for code, count in enumerate(word_errors) if count == 0]
+    shifts = lane_model.trim_shifts(results)
+    trim_delay = (shifts[0][trim_code] + shifts[1][trim_code]) / 2
+    passing = [code for code, count in enumerate(table[trim_code]) if count == 0]
+    passing_trim = [code for code, row in enumerate(table) if row[vref_code] == 0]
     low, high = levels(corner, folder, channel_name, setting, codes)
     print("zq_trip_mv = %.2f" % (tables["trip_v"] * 1e3))
     print("pd_code = %d" % codes["pd_code"])
@@ -688,22 +761,27 @@ def main():
     print("vref_code = %d" % vref_code)
     print("vref_v = %.4f" % vref_level)
     print("vref_passing_codes = %d" % len(passing))
+    print("trim_code = %d" % trim_code)
+    print("trim_delay_ps = %.1f" % (trim_delay * 1e12))
+    print("trim_passing_codes = %d" % len(passing_trim))
     print("level_low_v = %.4f" % low)
     print("level_high_v = %.4f" % high)
     print("note: codes from byte_ctrl in Icarus, ZQ on the comparator model at the measured trip point, "
-          "Vref trained on the model lane")
+          "Vref and the strobe trim trained on the model lane")
 
-    # the launch offset is fixed; the strobe path measured here shows when it goes stale
-    print("launch_offset_ps = %.1f" % (LAUNCH_OFFSET * 1e12))
+    # the launch after the data, and the strobe path at trim code 0
+    print("launch_offset_ps = %.1f" % (launch * 1e12))
     print("strobe_delay_assumed_ps = %.1f" % (STROBE_DELAY_TT * 1e12))
     print("strobe_delay_ps = %.1f" % (results["strobe"]["delay_rise_s"] * 1e12))
     print("strobe_delay_fall_ps = %.1f" % (results["strobe"]["delay_fall_s"] * 1e12))
+    print("strobe_duty_pct = %.2f" % results["strobe"]["duty_pct"])
 
     # transistor lane at those codes
     delay = line_delay(CHANNELS[channel_name])
     currents = results["supply"]["currents"]
     deck, t_bit0 = lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay,
-                             form, currents["transmitter"], currents["step_s"])
+                             form, currents["transmitter"], currents["step_s"], launch=launch,
+                             trim_code=trim_code, trim_delay=trim_delay)
     pulses = {direction: edge_pulse(currents["transmitter"][direction]["vdd_near"], currents["step_s"],
                                     currents["transmitter"]["pre_s"]) for direction in ("rise", "fall")}
     for direction, (start, _, end, peak) in pulses.items():
@@ -715,8 +793,8 @@ def main():
     rails = dict(zip([name for rails in (NEAR, FAR) for name in (rails["vddq"], rails["vdd"], rails["vss"])],
                      table[columns + 1:]))
     table = table[:columns + 1]
-    lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd)
-    noise = rail_noise(table[0], rails, t_bit0 + delay + SKIP_BITS * UI, t_bit0 + delay + len(data) * UI)
+    lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd, launch, trim_delay, skip, run["compare"])
+    noise = rail_noise(table[0], rails, t_bit0 + delay + skip * UI, t_bit0 + delay + len(data) * UI)
     opening, offsets = lane_figures["eye"], lane_figures["offsets"]
     time_axis, slicer_in, vref_node = table[:3]
 
@@ -724,18 +802,20 @@ def main():
     model_time, model_voltage, model_arrival = lane_model.lane(results, data, neighbours, setting=setting,
                                                                channel_name=channel_name,
                                                                others=pattern["others"], supply=True)
-    model_opening = eyes.eye(model_time, model_voltage, data[SKIP_BITS:], UI,
-                             model_arrival + SKIP_BITS * UI, vref_level)
+    model_opening = eyes.eye(model_time, model_voltage, data[skip:], UI,
+                             model_arrival + skip * UI, vref_level)
     quiet = [[0] * len(data), [0] * len(data)]
     quiet_time, quiet_voltage, quiet_arrival = lane_model.lane(results, data, quiet, setting=setting,
                                                                channel_name=channel_name)
-    quiet_opening = eyes.eye(quiet_time, quiet_voltage, data[SKIP_BITS:], UI,
-                             quiet_arrival + SKIP_BITS * UI, vref_level)
+    quiet_opening = eyes.eye(quiet_time, quiet_voltage, data[skip:], UI,
+                             quiet_arrival + skip * UI, vref_level)
+    model_trained = lane_model.trained_offsets(results, data, neighbours, launch, trim_code, setting, channel_name,
+                                               others=pattern["others"], supply=True, skip=skip)
 
     plots.eye_plot(Path(folder, "eye.png"), time_axis, slicer_in, vref_node,
-                   opening.centre - UI / 2, UI, len(data) - SKIP_BITS,
-                   "lane eye at the slicer input, %s channel, %s setting, %s, schematic, sampler extracted"
-                   % (channel_name, setting, corner.name),
+                   opening.centre - UI / 2, UI, len(data) - skip,
+                   "%s lane eye at the slicer input, %s channel, %s setting, %s, schematic, sampler extracted"
+                   % (mode, channel_name, setting, corner.name),
                    [("q_rise sampling, mean", UI / 2 + offsets["rise"]["mean"]),
                     ("q_fall sampling, mean", UI / 2 + offsets["fall"]["mean"])])
 
@@ -754,6 +834,11 @@ def main():
         print("sample_%s_worst_ps = %.1f" % (name, offsets[name]["worst"] * 1e12))
     for name in ("rise", "fall"):
         print("read_slack_%s_ps = %.1f" % (name, slack[name].min() * 1e12))
+    centre_errors = {}
+    for name in ("rise", "fall"):
+        print("model_sample_%s_offset_ps = %.1f" % (name, model_trained[name] * 1e12))
+        centre_errors[name] = offsets[name]["mean"] - model_trained[name]
+    print("model_centre_error_ps = %.1f" % (eyes.summary(list(centre_errors.values()))["worst"] * 1e12))
     print("model_eye_height_mv = %.1f" % (model_opening.height * 1e3))
     print("model_eye_width_ui = %.3f" % model_opening.width_ui)
     print("model_eye_height_error_pct = %.2f" % error_pct(model_opening.height, opening.height))
@@ -765,7 +850,7 @@ def main():
     print("supply_noise_mv = %.1f" % (max(noise.values()) * 1e3))
     statistics = run_statistics(log)
     devices = ngspice.mos_devices(deck)
-    print("note: lane form %s, receive pads from circuits/%s.spice" % (form, RX_TERM[form]))
+    print("note: %s lane, form %s, receive pads from circuits/%s.spice" % (mode, form, RX_TERM[form]))
     print("mos_devices = %d" % devices)
     print("time_points = %d" % statistics["time_points"])
     print("rejected_points = %d" % statistics["rejected_points"])
@@ -778,9 +863,13 @@ def main():
     print("bench_cpu_s = %.1f" % ngspice.cpu_seconds())
 
 
-if __name__ == "__main__":
+def run(mode="write"):
     try:
-        main()
+        main(mode)
     except (ngspice.SimulationError, icarus.IcarusError, ValueError) as error:
-        print("lane failed: %s" % error, file=sys.stderr)
+        print("%s lane failed: %s" % (mode, error), file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run("write")

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""Logic bench: byte_ctrl in Icarus with its ZQ and Vref loops closed around the model, and the
-gearboxes end to end.
+"""Logic bench: byte_ctrl in Icarus with its ZQ, Vref and strobe delay loops closed around the
+model, and the gearboxes end to end.
 
-The tables that the testbench reads (comparator decisions, word errors per Vref code, the
-PRBS7 word period) are written by this script in the same run, from model/zq_loop.py, an
-eye window per setting and model/bits.py.
+The tables that the testbench reads (comparator decisions, word errors per trim and Vref code,
+the PRBS7 word period) are written by this script in the same run, from model/zq_loop.py, an
+eye window per setting, synthetic two-dimensional eyes and model/bits.py.
 """
 
 import csv
@@ -30,6 +30,17 @@ DRIFT_INTERVAL = 1000
 DRIFT_HOLD = 2000
 # leg strength against the bring-up's as the die cools: 8 % over the run, the last step 5 %
 DRIFT_SCALES = (0.99, 0.98, 0.97, 0.92)
+
+# Failing zones up the trim, at about 4.8 ps a code: a quarter-period launch puts them near 310
+# and 940 ps, an edge-aligned one near 430 and 1055 ps. ZONE_CODES is a 0.1 UI zone.
+WRITE_ZONES = (65, 196)
+READ_ZONES = (90, 210)
+ZONE_CODES = 13
+TRIM_CODES = 256
+EYE_HALF_HEIGHT = {"long": 18, "short": 30}
+DQ_SKEW = (0, 3, -2, 5, -4, 1, 2, -3)
+SCAN_SKEW = (0, 9, -6, 14, -11, 3, 6, -8)
+SCAN_STEPS = (9, 7, 4)  # Vref step, trim step, words a point
 
 # far-pad eye at VDDQ = 1.2 V, scaled with VDDQ; short eye is its 0.95 V swing less 30 % crosstalk
 EYES = {
@@ -74,6 +85,40 @@ def eye_errors(setting, vddq, width_scale=1.0, centre_shift=0.0):
     return errors, centre
 
 
+def diamond_eye(zones, vref_centre, half_height, zone_codes=ZONE_CODES):
+    """Bit errors per word at (trim code, Vref code), 256 rows of 128.
+
+    Failing zones are centred on zones[0] plus whole multiples of the UI, zones[1] - zones[0],
+    and zone_codes wide at the Vref centre. Between them each UI passes in a diamond that
+    narrows to a point half_height Vref codes above and below the centre. Outside it a word
+    takes one error, and one more for every 1/16 of the diamond's size beyond its edge.
+    """
+    first, second = zones
+    period = second - first
+    if period <= zone_codes:
+        raise ValueError("zones %s are closer than a zone's width" % (zones,))
+    half_width = (period - zone_codes) / 2
+    table = []
+    for trim in range(TRIM_CODES):
+        eye = first + period / 2 + period * math.floor((trim - first) / period)
+        row = []
+        for code in range(VREF_CODES):
+            distance = abs(trim - eye) / half_width + abs(code - vref_centre) / half_height
+            row.append(0 if distance < 1 else min(16, 1 + int((distance - 1) * 16)))
+        table.append(row)
+    return table
+
+
+def dq_failing(table, vref_code, skew=(0,) * 8):
+    """Per DQ, whether each trim code fails at this Vref code, as the lane model skews it."""
+    return [[table[min(TRIM_CODES - 1, max(0, trim - offset))][vref_code] > 0 for trim in range(TRIM_CODES)]
+            for offset in skew]
+
+
+def runs(failing):
+    return sum(1 for code, fails in enumerate(failing) if fails and (code == 0 or not failing[code - 1]))
+
+
 def nearest_vref(level, vddq):
     return min(range(VREF_CODES), key=lambda code: abs(dac_level(code, vddq) - level))
 
@@ -105,17 +150,20 @@ class Book:
 
     def trace(self, case, result):
         for step in result.get("trace", {}).get("zq", result.get("steps", [])):
-            self.rows.append([case, "zq", step["phase"], step["pd_code"], step["pu_code"], "",
+            self.rows.append([case, "zq", step["phase"], step["pd_code"], step["pu_code"], "", "",
                               step["result"], "", step["cycle"]])
         for step in result.get("trace", {}).get("vref", []):
-            self.rows.append([case, "vref", "", "", "", step["code"],
+            self.rows.append([case, "vref", "", "", "", step["code"], "",
+                              "pass" if step["errors"] == 0 else "fail", step["errors"], step["cycle"]])
+        for step in result.get("trace", {}).get("timing", []):
+            self.rows.append([case, "timing", "", "", "", result["vref_code"], step["code"],
                               "pass" if step["errors"] == 0 else "fail", step["errors"], step["cycle"]])
 
     def write_trace(self):
         with open(self.folder / "training_trace.csv", "w", newline="") as handle:
             writer = csv.writer(handle)
-            writer.writerow(["case", "kind", "phase", "pd_code", "pu_code", "vref_code", "result",
-                             "errors", "cycle"])
+            writer.writerow(["case", "kind", "phase", "pd_code", "pu_code", "vref_code", "trim_code",
+                             "result", "errors", "cycle"])
             writer.writerows(self.rows)
 
 
@@ -433,6 +481,165 @@ def zq_drift(book, folder):
             "moved": first["pd_code"] - last[0]}
 
 
+def check_timing(book, name, result, table, skew=(0,) * 8, kept=0):
+    """Timing training against the table at the trained Vref: the byte's code, each DQ's centre,
+    the flags, the swept failing pattern and the checking pass."""
+    vref_code = result["vref_code"]
+    failing = dq_failing(table, vref_code, skew)
+    byte = [any(lane[trim] for lane in failing) for trim in range(TRIM_CODES)]
+    expected = icarus.ideal_trim(byte)
+    centres = [icarus.ideal_trim(lane) for lane in failing]
+    trace = result["trace"]["timing"]
+    book.check(name, "train_done", result["train_done"] == 1 and result["train_error"] == 0
+               and result["state"] == TRAFFIC)
+    book.check(name, "timing_sweep", [step["code"] for step in trace] == list(range(TRIM_CODES)))
+    book.check(name, "failing_pattern", [step["failing"] for step in trace]
+               == [sum(failing[lane][trim] << lane for lane in range(8)) for trim in range(TRIM_CODES)])
+    book.check(name, "zones", result["zones"] == min(15, runs(byte)), "%d against %d" % (result["zones"], runs(byte)))
+    if expected is None:
+        book.check(name, "timing_error", result["timing_error"] == 1 and result["timing_done"] == 0)
+        book.check(name, "code_kept", result["trim_code"] == kept, "%d against %d" % (result["trim_code"], kept))
+    else:
+        book.check(name, "timing_done", result["timing_done"] == 1 and result["timing_error"] == 0)
+        book.check(name, "trim_code", result["trim_code"] == expected,
+                   "%d against %d" % (result["trim_code"], expected))
+    book.check(name, "dq_centres", result["centres"] == [0 if centre is None else centre for centre in centres],
+               "%s against %s" % (result["centres"], centres))
+    book.check(name, "no_window", result["no_window"] == sum((centre is None) << lane
+                                                            for lane, centre in enumerate(centres)))
+    passes = result["trace"]["timing_check"]
+    book.check(name, "timing_checking_pass", len(passes) == 1 and passes[0]["code"] == result["trim_code"]
+               and passes[0]["errors"] == 0, str(passes))
+    book.check(name, "prbs_clean", result["errcnt"] == [0] * 8, str(result["errcnt"]))
+    return expected
+
+
+def timing_case(book, folder, name, zones, setting="long", skew=(0,) * 8, kept=None):
+    """Bring-up on a diamond eye per UI; zones None is a table with no failing zone."""
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    centre = nearest_vref(EYES[setting]["centre"], vddq)
+    if zones is None:
+        table = [eye_errors(setting, vddq)[0]] * TRIM_CODES
+    else:
+        table = diamond_eye(zones, centre, EYE_HALF_HEIGHT[setting])
+    result = icarus.run_training(folder / name, zq_loop.pulldown_compare(pd_ohm, vddq),
+                                 zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), table, setting,
+                                 skew=skew, trim=kept)
+    book.trace(name, result)
+    book.check(name, "vref_code", abs(result["vref_code"] - centre) <= 1,
+               "%d against %d" % (result["vref_code"], centre))
+    expected = check_timing(book, name, result, table, skew, 0 if kept is None else kept)
+    if zones is not None and expected is not None and skew == (0,) * 8:
+        # the diamond's zones are centred on the given codes at the Vref centre
+        middle = (zones[0] + zones[1]) / 2
+        book.check(name, "mid_window", abs(result["trim_code"] - middle) <= 1,
+                   "%d against %.1f" % (result["trim_code"], middle))
+    return result
+
+
+def timing_skew(book, folder):
+    """Each DQ's own window follows its planted skew."""
+    name = "timing_dq_skew"
+    result = timing_case(book, folder, name, WRITE_ZONES, skew=DQ_SKEW)
+    centres = result["centres"]
+    book.check(name, "centres_follow_skew", [centre - centres[0] for centre in centres]
+               == [offset - DQ_SKEW[0] for offset in DQ_SKEW], str(centres))
+    return centres
+
+
+def timing_change(book, folder):
+    """A setting change retrains Vref and timing, to the other setting's codes."""
+    name = "timing_setting_change"
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    centres = {setting: nearest_vref(EYES[setting]["centre"], vddq) for setting in EYES}
+    tables = {"long": diamond_eye(WRITE_ZONES, centres["long"], EYE_HALF_HEIGHT["long"]),
+              "short": diamond_eye((80, 205), centres["short"], EYE_HALF_HEIGHT["short"])}
+    record = icarus.run_case(folder / name, "change", zq_loop.pulldown_compare(pd_ohm, vddq),
+                             zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), tables["long"], "long",
+                             short_errors=tables["short"])
+    results = record["results"]
+    result = icarus.training_result(record)
+    book.trace(name, result)
+    first_vref = results.get("first_vref_code", -1)
+    first_trim = results.get("first_trim_code", -1)
+    long_trim = icarus.ideal_trim([any(lane[trim] for lane in dq_failing(tables["long"], first_vref))
+                                   for trim in range(TRIM_CODES)]) if first_vref >= 0 else None
+    book.check(name, "first_vref_code", abs(first_vref - centres["long"]) <= 1, str(first_vref))
+    book.check(name, "first_trim_code", first_trim == long_trim and results.get("first_timing_done") == 1,
+               "%d against %s" % (first_trim, long_trim))
+    book.check(name, "change_clears_flags", results.get("cleared") == 1)
+    book.check(name, "two_vref_sweeps", [step["code"] for step in result["trace"]["vref"]] == list(range(128)) * 2)
+    timing = result["trace"]["timing"]
+    book.check(name, "two_timing_sweeps", [step["code"] for step in timing] == list(range(TRIM_CODES)) * 2)
+    book.check(name, "vref_code", abs(result["vref_code"] - centres["short"]) <= 1,
+               "%d against %d" % (result["vref_code"], centres["short"]))
+    book.check(name, "new_codes", result["vref_code"] != first_vref and result["trim_code"] != first_trim)
+    # the second sweep and its checking pass stand for the short setting
+    result["trace"]["timing"] = timing[TRIM_CODES:]
+    result["trace"]["timing_check"] = result["trace"]["timing_check"][1:]
+    check_timing(book, name, result, tables["short"])
+
+
+def timing_scan(book, folder):
+    """A whole scan read back through the register port; each point counts the DQ words with
+    errors, so a point holds words times the DQs that fail there."""
+    name = "eye_scan"
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    centre = nearest_vref(EYES["long"]["centre"], vddq)
+    table = diamond_eye(WRITE_ZONES, centre, EYE_HALF_HEIGHT["long"])
+    vref_step, trim_step, words = SCAN_STEPS
+    scan = icarus.run_scan(folder / name, zq_loop.pulldown_compare(pd_ohm, vddq),
+                           zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), table, "long",
+                           vref_step, trim_step, words, skew=SCAN_SKEW)
+    record = icarus.parse((folder / name / "scan_long.log").read_text())
+    results = record["results"]
+    grid = icarus.scan_grid(vref_step, trim_step)
+    book.check(name, "every_point_once", sorted(scan) == sorted(grid) and results.get("points") == len(grid),
+               "%d of %d" % (len(scan), len(grid)))
+    expected = {(vref, trim): words * sum(failing[trim] for failing in dq_failing(table, vref, SCAN_SKEW))
+                for vref, trim in grid}
+    wrong = [point for point in grid if scan.get(point) != expected[point]]
+    book.check(name, "counts_match_table", not wrong,
+               "%d points differ, first %s" % (len(wrong), wrong[:1] and (wrong[0], scan.get(wrong[0]), expected[wrong[0]])))
+    book.check(name, "partial_points", any(0 < count < 8 * words for count in expected.values()))
+    book.check(name, "codes_returned", results.get("vref_code") == results.get("trained_vref_code")
+               and results.get("trim_code") == results.get("trained_trim_code"))
+    book.check(name, "relocked", results.get("locked_after") == 0xFF)
+    counts = [results.get("errcnt%d" % lane) for lane in range(8)]
+    book.check(name, "prbs_clean_after", counts == [0] * 8, str(counts))
+    book.check(name, "timing_done", results.get("timing_done") == 1)
+    return len(scan)
+
+
+def timing_scan_abort(book, folder):
+    """A setting change in the middle of a scan ends it with the trained codes back, so a timing
+    training that then finds no zone keeps the trained trim code, not the scan's."""
+    name = "eye_scan_abort"
+    vddq = 1.2
+    pd_ohm = leg_table(1.0)
+    table = diamond_eye(WRITE_ZONES, nearest_vref(EYES["long"]["centre"], vddq), EYE_HALF_HEIGHT["long"])
+    flat, _ = eye_errors("short", vddq)
+    vref_step, trim_step, words = SCAN_STEPS
+    record = icarus.run_case(folder / name, "scan_abort", zq_loop.pulldown_compare(pd_ohm, vddq),
+                             zq_loop.pullup_compare(pd_ohm, pd_ohm, vddq), table, "long",
+                             short_errors=flat, options={"vref_step": vref_step, "trim_step": trim_step,
+                                                         "words": words})
+    results = record["results"]
+    trained = results.get("trained_trim_code")
+    book.check(name, "scan_moved_trim", results.get("scan_trim_code") == 5 * trim_step != trained,
+               "%s during the scan, %s trained" % (results.get("scan_trim_code"), trained))
+    book.check(name, "scan_ended", results.get("aborted") == 1 and results.get("point_after_abort") == 0)
+    book.check(name, "retrained", results["train_done"] == 1 and results["state"] == TRAFFIC
+               and results["timing_error"] == 1 and results["zones"] == 0)
+    book.check(name, "trained_code_kept", results["trim_code"] == trained,
+               "%d against %s" % (results["trim_code"], trained))
+    counts = [results.get("errcnt%d" % lane) for lane in range(8)]
+    book.check(name, "prbs_clean", counts == [0] * 8, str(counts))
+
+
 def registers(book, folder):
     name = "registers"
     errors, _ = eye_errors("long", 1.2)
@@ -557,10 +764,20 @@ def main():
     link(book, folder)
     latency = gearboxes(book, folder)
 
+    # strobe delay training and the eye scan
+    write = timing_case(book, folder, "timing_two_zones", WRITE_ZONES)
+    timing_case(book, folder, "timing_one_zone", (120, 420), kept=37)
+    timing_case(book, folder, "timing_no_zone", None, kept=200)
+    timing_change(book, folder)
+    read = timing_case(book, folder, "timing_read_launch", READ_ZONES)
+    skew_centres = timing_skew(book, folder)
+    points = timing_scan(book, folder)
+    timing_scan_abort(book, folder)
+
     book.write_trace()
     for failure in book.failures:
         print("failed %s" % failure)
-    print("cases = %d" % (len(sets) + 21))
+    print("cases = %d" % (len(sets) + 29))
     if latency:
         print("gearbox_latency_bits_min = %d" % min(latency))
         print("gearbox_latency_bits_max = %d" % max(latency))
@@ -574,6 +791,10 @@ def main():
         print("drift_open_failures = %d" % drift["failures"])
         print("drift_codes_moved = %d" % drift["moved"])
         print("drift_ramp_worst_leg_error_pct = %.2f" % drift["worst_pct"])
+    print("timing_write_trim_code = %d" % write["trim_code"])
+    print("timing_read_trim_code = %d" % read["trim_code"])
+    print("timing_skew_centre_spread = %d" % (max(skew_centres) - min(skew_centres)))
+    print("scan_points = %d" % points)
     print("checks = %d" % book.checks)
     print("failures = %d" % len(book.failures))
     print("open_zq_flagged = %d" % open_zq)

@@ -95,7 +95,7 @@ def measures(first, vdd):
     return "\n".join(lines)
 
 
-def deck(corner, folder, pu_code):
+def deck(corner, folder, pu_code, trim_code=0):
     first = SETTLE + WARMUP * PERIOD + PERIOD / 2
     stop = first + (MEASURED + 1) * PERIOD
     text = [
@@ -120,8 +120,8 @@ def deck(corner, folder, pu_code):
         strobe_source("dqs_t", "dqs_t", stop, False),
         strobe_source("dqs_c", "dqs_c", stop, True),
         "",
-        "xpath dqs_t dqs_c en vdd vdd %s ck_p ck_n vdd_strobe vddq vss strobe_path"
-        % ngspice.code_nets(pu_code, 6),
+        "xpath dqs_t dqs_c en vdd vdd %s %s ck_p ck_n vdd_strobe vddq vss strobe_path"
+        % (ngspice.code_nets(pu_code, 6), ngspice.code_nets(trim_code, 8)),
         "",
         "* eight samplers on the strobe tree",
         samplers(),
@@ -142,9 +142,9 @@ def spread(values):
     return max(values) - min(values)
 
 
-def measure(corner, folder, pu_code):
+def measure(corner, folder, pu_code, trim_code=0):
     """Strobe path figures at this corner: delays, duty and skew (ps or %), means and spreads over the periods."""
-    log, cpu = ngspice.run(deck(corner, folder, pu_code), folder, timeout=3000)
+    log, cpu = ngspice.run(deck(corner, folder, pu_code, trim_code), folder, timeout=3000)
 
     names = []
     for k in range(MEASURED):

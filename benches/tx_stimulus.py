@@ -28,10 +28,11 @@ CK800_LAG = UI / 2 + FIRST_STAGE_DELAY
 # pad edges, tx_dq at codes 38/38 into 48 ohm to vddq and 200 fF
 CLOCK_TO_PAD = 375e-12
 
-# Typical pad-to-slicer-clock delay of the strobe path through the extracted sampler, from
-# `make strobe CORNER=tt`. The strobe launches a quarter strobe period after the data, less
-# this delay; the offset is fixed at design time and not remeasured at each corner.
-STROBE_DELAY_TT = 172.8e-12
+# Typical pad-to-slicer-clock delay of the strobe path through the extracted sampler with the
+# strobe trim at code 0, from `make strobe CORNER=tt`. The write launch is a quarter strobe
+# period after the data, less this delay, so code 0 samples the eye centre at tt; it is negative
+# once the trim is in the path, and timing training moves the strobe from there.
+STROBE_DELAY_TT = 360.9e-12
 LAUNCH_OFFSET = clock_period / 4 - STROBE_DELAY_TT
 
 
@@ -69,17 +70,22 @@ def pwl_points(times_levels, initial):
     return points
 
 
-def _source(prefix, key, node, points, vdd, vss):
+# buf_4, or its output stage alone (inv_4, the same devices) from an inverted source
+DRIVERS = {"buf": ("sg13g2_buf_4", False), "inv": ("sg13g2_inv_4", True)}
+
+
+def _source(prefix, key, node, points, vdd, vss, driver="buf"):
+    cell, inverted = DRIVERS[driver]
     net = "%s_%s_pwl" % (prefix, key)
-    pairs = ["%.4fn %s" % (when * 1e9, "{vdd}" if level else "0") for when, level in points]
+    pairs = ["%.4fn %s" % (when * 1e9, "{vdd}" if level != inverted else "0") for when, level in points]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return "\n".join(["v%s_%s %s %s pwl(" % (prefix, key, net, vss)]
                      + ["+ " + row for row in rows]
                      + ["+ )",
-                        "x%s_%s %s %s %s %s sg13g2_buf_4" % (prefix, key, node, net, vdd, vss)])
+                        "x%s_%s %s %s %s %s %s" % (prefix, key, node, net, vdd, vss, cell)])
 
 
-def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS):
+def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS, driver="buf"):
     """Sources for the four 400 Mb/s inputs and the four clocks of one tx_dq.
 
     Word k (bits 4k to 4k+3 on d0 to d3) changes a quarter ck400 period before the ck400
@@ -94,8 +100,11 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
     hold word 0 for one ck400 period before it, so the pad sends that word twice.
     Returns the text and t_bit0, the time at which the pad crosses mid-swing into
     bit 0 at tt (the selecting ck800 source edge plus CLOCK_TO_PAD). Only the nets in keys
-    get sources.
+    get sources. driver "inv" buffers with the output stage of buf_4 alone (sg13g2_inv_4)
+    from an inverted source, at half the devices.
     """
+    if driver not in DRIVERS:
+        raise ValueError("driver must be buf or inv, not %r" % (driver,))
     values = _bit_list(bits)
     missing = [key for key in keys if key not in nodes]
     if missing:
@@ -129,6 +138,6 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
 
     text = ["* %s serializer drive" % prefix]
     for key in keys:
-        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss))
+        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss, driver))
     t_bit0 = launch(0) + CK800_LAG + CLOCK_TO_PAD
     return "\n".join(text) + "\n", t_bit0

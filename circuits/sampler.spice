@@ -3,7 +3,9 @@
 
 * strobe amplifiers
 * Two mirror-loaded pairs with swapped inputs, so clk_rise and clk_fall see identical paths
-* and only mismatch moves one firing edge against the other.
+* and only mismatch moves one firing edge against the other. Each mirror's output device is
+* 1.5 times its diode, so the slow rising edge of camp, which ends each clock's high phase,
+* keeps pace with the falling edge and the clocks stay near 50 % duty at every corner.
 * The tails follow a constant-gm bias, whose current rises as mobility falls, so the
 * amplifiers speed up at ss and slow down at ff against the clock drivers behind them.
 
@@ -21,15 +23,15 @@ XMS3 start bias_n vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.48p as=0.48p pd=2.9
 XMCT1 ctail_r bias_n vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=3.48p as=4.82p pd=27.48u ps=32.82u ; twelve times MB1; a 6x tail moved only 7 % over corners but took 150 ps at tt
 XMCI1 cmir_r ck_n ctail_r vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; 0.4 V CML swing steers it fully
 XMCI2 camp_r ck_p ctail_r vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; matches MCI1
-XMCM1 cmir_r cmir_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; mirror equal to the pair for a full-swing output
-XMCM2 camp_r cmir_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; matches MCM1
+XMCM1 cmir_r cmir_r vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; mirror diode, as wide as the pair
+XMCM2 camp_r cmir_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; 1.5 times MCM1; a 1:1 mirror left clk_rise high 59 % of the period at ss
 
 * fall clock amplifier
 XMCT2 ctail_f bias_n vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ad=3.48p as=4.82p pd=27.48u ps=32.82u ; as MCT1
 XMCI3 cmir_f ck_p ctail_f vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCI1
 XMCI4 camp_f ck_n ctail_f vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCI2
 XMCM3 cmir_f cmir_f vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCM1
-XMCM4 camp_f cmir_f vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.29p as=0.96p pd=2.58u ps=5.92u ; as MCM2
+XMCM4 camp_f cmir_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; as MCM2
 
 * clock drivers
 XMC1RN clk_rise camp_r vss vss sg13_lv_nmos w=3u l=0.13u ng=3 ad=0.77p as=0.77p pd=5.54u ps=5.54u ; drives slicer tail and resets

@@ -21,9 +21,17 @@ CONFIGS = ("virefbyte", "sampler")
 LANE_CORNERS = ("tt", "ss", "ff")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 ODT_SETTINGS = {5: "long", 1: "short"}
-REGISTER_ADDRESSES = {"CTRL": ("ADDR_CTRL", 0x00), "CODES": ("ADDR_CODES", 0x04),
-                      "STATUS": ("ADDR_STATUS", 0x08), "ZQCTRL": ("ADDR_ZQCTRL", 0x0C),
-                      "ERRCNT": ("ADDR_ERRCNT", 0x10), "ZQSTAT": ("ADDR_ZQSTAT", 0x30)}
+REGISTER_ADDRESSES = {"CTRL": 0x00, "CODES": 0x04, "STATUS": 0x08, "ZQCTRL": 0x0C, "ERRCNT": 0x10,
+                      "ZQSTAT": 0x30, "TRIM": 0x34, "DESKEW0": 0x38, "DESKEW1": 0x3C, "CENTRE0": 0x40,
+                      "CENTRE1": 0x44, "TIMING": 0x48, "SCAN": 0x4C, "POINT": 0x50}
+LANE_MODES = {"write": "lane", "read": "read"}
+TRIM_CODES = 256
+DESKEW_CODES = 32
+TRANSFER_COLUMNS = {
+    "strobe_trim": (["code", "rise_ps", "fall_ps", "mean_ps"], "mean_ps", TRIM_CODES),
+    "deskew": (["code", "delay_ps", "delay_rise_ps", "delay_fall_ps", "step_ps", "skew_rise_ps",
+                "skew_fall_ps", "duty_ck_out_pct", "duty_ckb_out_pct"], "delay_ps", DESKEW_CODES),
+}
 MODEL_ABOUT = re.compile(r"\((model|model estimate)\)\s*$")
 UNITS = (("_pj_per_bit", "pJ/bit"), ("_pct", "%"), ("_mv", "mV"), ("_ps", "ps"), ("_ns", "ns"),
          ("_ui", "UI"), ("_ohm", "ohm"), ("_um2", "um2"), ("_ff", "fF"), ("_pj", "pJ"),
@@ -366,6 +374,114 @@ def read_training(path):
     return record
 
 
+def timing_sweep(record, path, codes=TRIM_CODES):
+    """Errors at each trim code of the timing training in a parsed training log, and the trained code."""
+    steps = record["timing_steps"]
+    if [step["code"] for step in steps] != list(range(codes)):
+        raise DatasheetError("%s holds no timing sweep over trim codes 0 to %d" % (path, codes - 1))
+    trained = record["results"].get("trim_code")
+    if trained is None or record["results"].get("timing_error", 1):
+        raise DatasheetError("%s holds no trained trim code" % path)
+    return [step["errors"] for step in steps], trained
+
+
+def read_transfer(path, header, column, codes):
+    """A trim bench's transfer.csv: the delay in one column (ps) at codes 0, 1 and on."""
+    path = Path(path)
+    try:
+        rows = list(csv.reader(path.read_text().splitlines()))
+    except FileNotFoundError:
+        raise DatasheetError("transfer curve %s is missing" % path) from None
+    if not rows or rows[0] != header:
+        raise DatasheetError("%s: header is not %s" % (path, ",".join(header)))
+    delays = []
+    for line_number, row in enumerate(rows[1:], 2):
+        where = "%s line %d" % (path, line_number)
+        if len(row) != len(header):
+            raise DatasheetError("%s: %d fields, not %d" % (where, len(row), len(header)))
+        if row[0] != str(len(delays)):
+            raise DatasheetError("%s: code %r, %d expected" % (where, row[0], len(delays)))
+        delays.append(number(row[header.index(column)], where))
+    if len(delays) != codes:
+        raise DatasheetError("%s holds %d codes, not %d" % (path, len(delays), codes))
+    return delays
+
+
+def check_transfer(delays, printout):
+    """The curve's end codes must be those the bench printed, so a stale or shuffled file shows."""
+    for code_number in (0, len(delays) - 1):
+        printed = printout["delay_code%d_ps" % code_number]
+        if abs(printed - delays[code_number]) > 0.01:
+            raise DatasheetError("%s prints %s ps at code %d, its transfer curve %s ps"
+                                 % (printout.path, fmt(printed), code_number, fmt(delays[code_number])))
+
+
+def transfer_curves(report, bench, corners):
+    header, column, codes = TRANSFER_COLUMNS[bench]
+    curves = {}
+    for corner in corners:
+        folder = report["folder"] / "spec" / bench / corner
+        curves[corner] = read_transfer(folder / "transfer.csv", header, column, codes)
+        check_transfer(curves[corner], read_printout(folder / "command.log"))
+    return curves
+
+
+def lane_runs(lanes, launches):
+    """Setting and channel of the write and read lanes, which must agree, after checking each launch (s)."""
+    found = set()
+    for mode, printouts_of_mode in lanes.items():
+        for printout in printouts_of_mode.values():
+            if abs(printout["launch_offset_ps"] - launches[mode] * 1e12) > 0.05:
+                raise DatasheetError("%s: launch offset %s ps, %s ps expected for the %s lane"
+                                     % (printout.path, fmt(printout["launch_offset_ps"]),
+                                        fmt(round(launches[mode] * 1e13) / 10), mode))
+            found.add((lane_setting(printout), printout["channel_mm"]))
+    if len(found) != 1:
+        raise DatasheetError("the lanes ran different settings or channels")
+    return found.pop()
+
+
+def timing_rows(lane, corners, lane_source, trim_source):
+    """Strobe timing of one lane per corner: trained code, instants against the eye centre, the model's."""
+    def pair(rise, fall, form=signed):
+        return ["%s / %s" % (form(lane[corner][rise]), form(lane[corner][fall])) for corner in corners]
+
+    return [
+        ["trained trim code (of passing codes)"]
+        + ["%d (%d)" % (lane[corner]["trim_code"], lane[corner]["trim_passing_codes"]) for corner in corners]
+        + ["Icarus on the model lane"],
+        ["trim delay over code 0 at that code (ps)"] + [fmt(lane[corner]["trim_delay_ps"]) for corner in corners]
+        + [trim_source + ", the lane's trim run"],
+        ["sampling instant after the eye centre, q_rise / q_fall (ps)"]
+        + pair("sample_rise_offset_ps", "sample_fall_offset_ps") + [lane_source],
+        ["the same in the model (ps)"] + pair("model_sample_rise_offset_ps", "model_sample_fall_offset_ps")
+        + ["model"],
+        ["model's eye centre error, worst slicer (ps)"] + [signed(lane[corner]["model_centre_error_ps"])
+                                                           for corner in corners] + ["model against " + lane_source],
+        ["strobe path, DQS pad to clk_rise / clk_fall, trim at code 0 (ps)"]
+        + pair("strobe_delay_ps", "strobe_delay_fall_ps", fmt) + [lane_source + ", block runs"],
+    ]
+
+
+def scan_figures(figures, corners):
+    """Figure blocks of the committed two-dimensional scans, and a sentence for each that is missing."""
+    blocks, missing = [], []
+    for mode in LANE_MODES:
+        for corner in corners:
+            name = "scan_%s_%s.png" % (mode, corner)
+            if not (Path(figures) / name).is_file():
+                missing.append(name)
+                continue
+            blocks.append(figure_block(name, (
+                "Two-dimensional eye as byte_ctrl reads it back through ``SCAN`` and ``POINT``, %s launch, "
+                "%s: DQ words with errors at each Vref and trim point, the trained codes marked (Icarus on "
+                "the model lane, made by ``make scan CORNER=%s``).") % (mode, corner, corner)))
+    if missing:
+        blocks.append("The scan figures %s are missing from the figures folder. ``make scan CORNER=...`` makes "
+                      "both figures of its corner.\n" % ", ".join(code(name) for name in missing))
+    return blocks
+
+
 # ports and registers
 
 def compress(names):
@@ -510,17 +626,27 @@ def width(bits):
 
 
 def check_addresses(path):
+    """Every register's address against the ADDR_ localparams of byte_ctrl.
+
+    A numbered register (DESKEW1) may have its own localparam or sit 4 bytes a number above
+    the localparam of its stem (ADDR_DESKEW), as byte_ctrl decodes the pairs.
+    """
     text = Path(path).read_text()
     found = {}
     for name, value in re.findall(r"localparam\s+(?:logic\s*\[[^\]]+\]\s*)?(ADDR_\w+)\s*=\s*\d*'h([0-9a-fA-F]+)",
                                   text):
         found[name] = int(value, 16)
-    for register, (name, address) in REGISTER_ADDRESSES.items():
-        if name not in found:
-            raise DatasheetError("%s has no localparam %s for %s" % (path, name, register))
-        if found[name] != address:
+    for register, address in REGISTER_ADDRESSES.items():
+        numbered = re.fullmatch(r"(\w+?)(\d)", register)
+        if "ADDR_" + register in found:
+            decoded = found["ADDR_" + register]
+        elif numbered and "ADDR_" + numbered.group(1) in found:
+            decoded = found["ADDR_" + numbered.group(1)] + 4 * int(numbered.group(2))
+        else:
+            raise DatasheetError("%s has no localparam ADDR_%s for %s" % (path, register, register))
+        if decoded != address:
             raise DatasheetError("%s puts %s at 0x%02x, the datasheet at 0x%02x"
-                                 % (path, register, found[name], address))
+                                 % (path, register, decoded, address))
 
 
 # figures
@@ -578,6 +704,53 @@ def plot_training(path, traces, setting):
     plot.close(figure)
 
 
+def plot_transfer(path, curves, sources):
+    """curves: bench (strobe_trim, deskew) -> corner -> delay at each code (ps); sources: bench -> label."""
+    plot = pyplot()
+    figure, panels = plot.subplots(1, len(curves), figsize=(4.0 * len(curves), 3.6), dpi=100, squeeze=False)
+    styles = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+    for axes, (bench, corners) in zip(panels[0], curves.items()):
+        if not corners or any(len(delays) < 2 for delays in corners.values()):
+            raise DatasheetError("the %s transfer curve needs two codes or more at each corner" % bench)
+        for corner, delays in corners.items():
+            axes.plot(range(len(delays)), delays, linewidth=0.9, color=styles.get(corner),
+                      label="%s, %s to %s ps" % (corner, fmt(delays[0]), fmt(delays[-1])))
+        axes.set_xlabel("code")
+        axes.set_ylabel("delay (ps)")
+        axes.set_title("%s, %s (%s)" % (bench, ", ".join(corners), sources[bench]), fontsize=9)
+        axes.set_xlim(0, max(len(delays) for delays in corners.values()) - 1)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
+def plot_timing_training(path, sweeps, setting):
+    """sweeps: mode -> corner -> (errors at each trim code, trained code)."""
+    plot = pyplot()
+    figure, panels = plot.subplots(len(sweeps), 1, figsize=(6.4, 2.2 + 1.8 * len(sweeps)), dpi=100,
+                                   sharex=True, squeeze=False)
+    styles = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+    for axes, (mode, corners) in zip(panels[:, 0], sweeps.items()):
+        for corner, (errors, trained) in corners.items():
+            if not 0 <= trained < len(errors):
+                raise DatasheetError("trained trim code %d at %s is outside the sweep" % (trained, corner))
+            axes.plot(range(len(errors)), errors, linewidth=0.9, color=styles.get(corner),
+                      label="%s, trained code %d" % (corner, trained))
+            axes.axvline(trained, color=styles.get(corner), linewidth=0.8, linestyle="--")
+        axes.set_ylabel("errors counted")
+        axes.set_title("Timing training in byte_ctrl, %s launch, %s setting (Icarus, model lane)"
+                       % (mode, setting), fontsize=9)
+        axes.set_xlim(0, TRIM_CODES - 1)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8)
+    panels[-1, 0].set_xlabel("trim code")
+    figure.tight_layout()
+    figure.savefig(path)
+    plot.close(figure)
+
+
 # document
 
 def table(header, rows, widths=None):
@@ -607,6 +780,13 @@ def code(text):
     return "``%s``" % text
 
 
+def field_name(name):
+    """A register field, its lane index k left outside the literal."""
+    if name.endswith(" k"):
+        return code(name[:-2]) + " k"
+    return code(name)
+
+
 DESCRIPTION = """\
 virefbyte is one data byte of a DDR-style parallel link between two chiplets on an organic
 package: eight DQ lanes and a differential strobe (DQS) at 1.6 Gb/s per pin, built in IHP SG13G2
@@ -618,12 +798,14 @@ legs of 240 ohm each and terminates with the same pull-up legs, so one macro rea
 Each DQ is serialized from four 400 Mb/s streams by two stages of half-rate muxes and received by
 two StrongARM slicers that sample the pad directly on both edges of the 800 MHz strobe, against a
 Vref from a 7-bit rppd ladder. The strobe is received and buffered by resistor-loaded CML stages,
-so its delay follows R times C rather than MOS mobility. A launch offset chosen once at design time
-therefore holds over the corners, and no timing training is needed.
+so its delay follows R times C rather than MOS mobility. An 8-bit CML delay (strobe_trim) sits
+between the strobe receiver and the buffer, and each transmit lane has a 5-bit clock deskew.
 
 The 100 MHz controller calibrates the legs against an external 240 ohm resistor (ZQ), trains
-Vref by sweeping all 128 codes with PRBS7 traffic and centring the widest error-free window, and
-then counts PRBS7 errors on each DQ. Every wait has a time-out that ends in an error flag.
+Vref by sweeping all 128 codes with PRBS7 traffic and centring the widest error-free window, then
+trains the strobe delay by sweeping all 256 trim codes and centring the byte between two failing
+zones. It then counts PRBS7 errors on each DQ, and on demand scans the eye over Vref and trim codes.
+Every wait has a time-out that ends in an error flag.
 """
 
 KEY_FIGURES = [
@@ -635,27 +817,35 @@ KEY_FIGURES = [
     ("channels", "50 ohm fine-line organic routing, 0.24 dB/mm at 800 MHz, 5 mm and 25 mm"),
     ("driver", "five 240 ohm POD legs (48 ohm), 6-bit trim each side"),
     ("ODT", "48 ohm (long setting) or 240 ohm (short setting), pull-up to VDDQ"),
+    ("strobe timing", "8-bit strobe delay trained by the logic, 5-bit transmit deskew per lane"),
     ("logic clock", "100 MHz, APB-like register port"),
 ]
 
 REGISTERS = [
-    ("CTRL", "setting", "0", "RW", "0", "0 long, 1 short; a change sends a receiver back to Vref training"),
+    ("CTRL", "setting", "0", "RW", "0",
+     "0 long, 1 short; a change sends a receiver back to Vref and timing training"),
     ("CTRL", "odt_en", "1", "RW", "0", "ODT enable"),
     ("CTRL", "start", "2", "W", "0", "1 starts bring-up and clears STATUS and ERRCNT; reads 0"),
     ("CTRL", "prbs_en", "3", "RW", "0", "PRBS7 traffic after bring-up"),
-    ("CTRL", "role", "4", "RW", "0", "1 transmitter: sends PRBS7 and strobe after ZQ until release"),
-    ("CTRL", "partner_sending", "5", "RW", "0", "a receiver may start Vref training"),
+    ("CTRL", "role", "4", "RW", "0", "1 transmitter: no training, sends PRBS7 and strobe after ZQ until release"),
+    ("CTRL", "partner_sending", "5", "RW", "0", "a receiver may start training"),
     ("CTRL", "release", "6", "RW", "0", "a transmitter leaves its forced send state"),
     ("CODES", "pd_code", "5:0", "RW", "38",
      "live pull-down code; a write overrides it until the bring-up result or the next background step"),
     ("CODES", "pu_code", "13:8", "RW", "38", "live pull-up code, as pd_code"),
     ("CODES", "vref_code", "22:16", "RW", "106", "Vref DAC code"),
     ("STATUS", "zq_done, zq_error, train_done, train_error", "3:0", "R", "0",
-     "flags, bit 0 first; train_error also when the checking pass after training sees an error"),
+     "flags, bit 0 first; train_error also when the checking pass after Vref training sees an error"),
     ("STATUS", "timeout_phase", "6:4", "R", "0",
-     "0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training"),
+     "0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training, 5 timing training"),
     ("STATUS", "state", "10:8", "R", "0",
-     "0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train, 6 traffic, 7 halted"),
+     "0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train (Vref, then timing), "
+     "6 traffic, 7 halted"),
+    ("STATUS", "timing_done, timing_error", "12, 13", "R", "0",
+     "timing training found its window and passed its check, or it did not and trim_code holds the code "
+     "traffic runs on"),
+    ("STATUS", "scan_busy, scan_done", "14, 15", "R", "0",
+     "a scan runs; the last scan ended with every point read, until the next scan or start"),
     ("ZQCTRL", "zq_interval", "19:0", "RW", "100000",
      "clk cycles between background ZQ searches; 0 turns the background update off"),
     ("ERRCNT k", "count", "15:0", "R, a write clears and reseeds", "0",
@@ -665,6 +855,24 @@ REGISTERS = [
     ("ZQSTAT", "updates", "23:16", "R", "0", "background searches that stood, saturating; start clears it"),
     ("ZQSTAT", "failures", "31:24", "R", "0",
      "background searches with no crossing in 2048 cycles, saturating; start clears it"),
+    ("TRIM", "trim_code", "7:0", "RW", "0",
+     "strobe delay code; a write overrides it until the next timing training, and a scan restores it"),
+    ("DESKEW0", "deskew_code k", "8k+4:8k", "RW", "16",
+     "k = 0 to 3: deskew code of the partner lane of DQ k, on port bits 5k+4:5k"),
+    ("DESKEW1", "deskew_code k", "8k-28:8k-32", "RW", "16", "k = 4 to 7: as in DESKEW0"),
+    ("CENTRE0", "centre k", "8k+7:8k", "R", "0",
+     "k = 0 to 3: window centre of DQ k from the last timing training, 0 without a window"),
+    ("CENTRE1", "centre k", "8k-25:8k-32", "R", "0", "k = 4 to 7: as in CENTRE0"),
+    ("TIMING", "no_window", "7:0", "R", "0xFF", "bit k set: DQ k had fewer than two failing zones of its own"),
+    ("TIMING", "zones", "11:8", "R", "0", "failing zones of the byte in the last sweep, saturating at 15"),
+    ("TIMING", "width", "23:16", "R", "0", "codes in the byte's chosen window, 0 without one"),
+    ("SCAN", "vref_step", "6:0", "RW", "8", "Vref codes between scan points; 0 counts as 1"),
+    ("SCAN", "trim_step", "15:8", "RW", "8", "trim codes between scan points; 0 counts as 1"),
+    ("SCAN", "words", "23:16", "RW", "32", "words counted at each point; 0 counts as 1"),
+    ("SCAN", "start", "24", "W", "0", "1 starts a scan with the fields of this write; reads 0"),
+    ("POINT", "count", "15:0", "R", "0", "DQ words with one or more errors at the point, over the eight DQs"),
+    ("POINT", "trim_code, vref_code", "23:16, 30:24", "R", "0", "codes of the point"),
+    ("POINT", "valid", "31", "R, a read clears", "0", "a result waits; reading it lets the scan go on"),
 ]
 
 
@@ -698,19 +906,16 @@ def write_datasheet(build, output, figures):
         results[name] = result_rows(configs[name], reports[name], values, pending)
 
     # lane and model printouts
-    lane = printouts(reports["virefbyte"], "lane", LANE_CORNERS)
+    lanes = {mode: printouts(reports["virefbyte"], bench, LANE_CORNERS) for mode, bench in LANE_MODES.items()}
+    lane = lanes["write"]
     model = printouts(reports["virefbyte"], "model", LANE_CORNERS)
-    settings = {lane_setting(printout) for printout in lane.values()}
-    channels = {printout["channel_mm"] for printout in lane.values()}
-    if len(settings) != 1 or len(channels) != 1:
-        raise DatasheetError("the lane ran different settings or channels at its corners")
-    setting, channel_mm = settings.pop(), channels.pop()
-    lane_source = source({"figure": "lane.eye_height_mv", "about": ""}, configs["virefbyte"])[1]
-    for corner, printout in lane.items():
-        if abs(printout["launch_offset_ps"] - tx_stimulus.LAUNCH_OFFSET * 1e12) > 0.05:
-            raise DatasheetError("%s: launch offset %s ps, benches/tx_stimulus.py %.1f ps"
-                                 % (printout.path, fmt(printout["launch_offset_ps"]),
-                                    tx_stimulus.LAUNCH_OFFSET * 1e12))
+    setting, channel_mm = lane_runs(lanes, {"write": tx_stimulus.LAUNCH_OFFSET, "read": 0.0})
+    lane_sources = {mode: source({"figure": bench + ".eye_height_mv", "about": ""}, configs["virefbyte"])[1]
+                    for mode, bench in LANE_MODES.items()}
+    lane_source = lane_sources["write"]
+    curves = {bench: transfer_curves(reports["virefbyte"], bench, LANE_CORNERS) for bench in TRANSFER_COLUMNS}
+    trim_sources = {bench: source({"figure": bench + ".range_ps", "about": ""}, configs["virefbyte"])[1]
+                    for bench in TRANSFER_COLUMNS}
 
     # figures
     figures.mkdir(parents=True, exist_ok=True)
@@ -718,22 +923,34 @@ def write_datasheet(build, output, figures):
         if not (figures / made).is_file():
             raise DatasheetError("%s is missing (make %s)"
                                  % (figures / made, "figures" if made == "channel_loss.png" else "layout-figure"))
-    for corner in LANE_CORNERS:
-        eye = reports["virefbyte"]["folder"] / "spec/lane" / corner / "eye.png"
-        if not eye.is_file():
-            raise DatasheetError("lane eye %s is missing" % eye)
-        shutil.copyfile(eye, figures / ("eye_%s_%s.png" % (corner, setting)))
+    for mode, bench in LANE_MODES.items():
+        prefix = "eye" if mode == "write" else "read_eye"
+        for corner in LANE_CORNERS:
+            eye = reports["virefbyte"]["folder"] / "spec" / bench / corner / "eye.png"
+            if not eye.is_file():
+                raise DatasheetError("%s lane eye %s is missing" % (mode, eye))
+            shutil.copyfile(eye, figures / ("%s_%s_%s.png" % (prefix, corner, setting)))
+    sweeps, traces = {}, {}
+    for mode, bench in LANE_MODES.items():
+        sweeps[mode] = {}
+        for corner in LANE_CORNERS:
+            log = reports["virefbyte"]["folder"] / "spec" / bench / corner / "training" / ("training_%s.log" % setting)
+            record = read_training(log)
+            sweeps[mode][corner] = timing_sweep(record, log)
+            printed = lanes[mode][corner]
+            for name, found in (("vref_code", record["results"]["vref_code"]), ("trim_code", sweeps[mode][corner][1])):
+                if found != printed[name]:
+                    raise DatasheetError("%s prints %s %d, its training run %d"
+                                         % (printed.path, name, printed[name], found))
+            if mode == "write":
+                traces[corner] = record
     training = {corner: reports["virefbyte"]["folder"] / "spec/lane" / corner / "training" for corner in LANE_CORNERS}
     scans = {corner: read_word_errors(training[corner] / ("vref_%s.mem" % setting)) for corner in LANE_CORNERS}
-    traces = {corner: read_training(training[corner] / ("training_%s.log" % setting)) for corner in LANE_CORNERS}
-    trained = {}
-    for corner in LANE_CORNERS:
-        trained[corner] = traces[corner]["results"]["vref_code"]
-        if trained[corner] != lane[corner]["vref_code"]:
-            raise DatasheetError("lane at %s prints Vref code %d, its training run %d"
-                                 % (corner, lane[corner]["vref_code"], trained[corner]))
+    trained = {corner: traces[corner]["results"]["vref_code"] for corner in LANE_CORNERS}
     plot_vref_scan(figures / "vref_scan.png", scans, trained, setting)
     plot_training(figures / "vref_training.png", traces, setting)
+    plot_timing_training(figures / "timing_training.png", sweeps, setting)
+    plot_transfer(figures / "trim_transfer.png", curves, trim_sources)
 
     # ports and registers
     subcircuits = read_subcircuits(ROOT / "circuits")
@@ -780,33 +997,41 @@ def write_datasheet(build, output, figures):
         "The addresses below are checked against the localparams of ``rtl/byte_ctrl.sv``.\n")
     register_rows = []
     for register, field, bits, access, reset, meaning in REGISTERS:
-        base = REGISTER_ADDRESSES[register.split()[0]][1]
+        base = REGISTER_ADDRESSES[register.split()[0]]
         address = "0x%02X" % base + (" + 4k" if register.startswith("ERRCNT") else "")
-        fields = ", ".join(code(name) for name in field.split(", "))
+        fields = ", ".join(field_name(name) for name in field.split(", "))
         register_rows.append((address, register, fields, bits, access, reset, meaning))
     add(table(["Address", "Register", "Field", "Bits", "Access", "Reset", "Meaning"], register_rows,
               [9, 10, 16, 7, 9, 6, 43]))
     add("After a ZQ time-out the live codes keep their earlier values, and ``ZQSTAT`` holds the last "
         "codes tried.\n")
 
-    add(heading("Strobe launch offset", "-"))
-    add(("The strobe leaves the transmitter %s ps after the data. That is a quarter of the strobe period "
-         "(%s ps) less the typical strobe path delay of %s ps from the DQS pad to the slicer clock, "
-         "which is set in ``benches/tx_stimulus.py`` (``LAUNCH_OFFSET``, ``STROBE_DELAY_TT``). "
-         "The offset is fixed and is not retrained. The lane bench measures the strobe path at each corner "
-         "(%s):\n")
-        % (fmt(round(tx_stimulus.LAUNCH_OFFSET * 1e13) / 10), fmt(tx_stimulus.clock_period / 4 * 1e12),
-           fmt(round(tx_stimulus.STROBE_DELAY_TT * 1e13) / 10), lane_source))
+    add(heading("Strobe timing", "-"))
+    launch = round(tx_stimulus.LAUNCH_OFFSET * 1e13) / 10
+    add(("In the write direction the strobe leaves the transmitter %s ps %s the data (launch offset %s ps). "
+         "The offset is a quarter of the strobe period (%s ps) less the typical delay of the strobe path from "
+         "the DQS pad to the slicer clock with the trim at code 0 (%s ps at tt), and it is fixed at design "
+         "time in ``benches/tx_stimulus.py`` (``LAUNCH_OFFSET``, ``STROBE_DELAY_TT``). The receiver then trains "
+         "``strobe_trim``, which adds delay over its code 0, and centres the byte between two failing zones "
+         "one UI apart. In the read direction the partner launches the strobe edge-aligned with the data "
+         "(launch offset 0), as a memory device does, and the same training finds the centre.\n")
+        % (fmt(abs(launch)), "after" if launch >= 0 else "ahead of", fmt(launch),
+           fmt(tx_stimulus.clock_period / 4 * 1e12), fmt(round(tx_stimulus.STROBE_DELAY_TT * 1e13) / 10)))
+    add("Both lane benches train Vref and the trim with ``byte_ctrl`` in Icarus on the model lane and then "
+        "run the transistor lane at the trained codes. The sampling instants are the slicers' own clock "
+        "edges against the centre of the transistor eye. The model's instants come from the model lane at "
+        "the same trim code, and the centre error is the larger of the two differences.\n")
     assumed = tx_stimulus.STROBE_DELAY_TT * 1e12
-    add(table(["Figure (lane)"] + list(LANE_CORNERS), [
-        ["strobe path delay from the DQS pad to clk_rise / clk_fall (ps)"]
-        + ["%s / %s" % (fmt(lane[c]["strobe_delay_ps"]), fmt(lane[c]["strobe_delay_fall_ps"])) for c in LANE_CORNERS],
-        ["change from the assumed %s ps" % fmt(round(assumed * 10) / 10)]
-        + ["%s %%" % signed(round((lane[c]["strobe_delay_ps"] / assumed - 1) * 1000) / 10) for c in LANE_CORNERS],
-        ["sampling instant after the eye centre, q_rise / q_fall (ps)"]
-        + ["%s / %s" % (signed(lane[c]["sample_rise_offset_ps"]), signed(lane[c]["sample_fall_offset_ps"]))
-           for c in LANE_CORNERS],
-    ], [52, 16, 16, 16]))
+    write_rows = timing_rows(lane, LANE_CORNERS, lane_sources["write"], trim_sources["strobe_trim"]) + [
+        ["strobe path change from the assumed %s ps" % fmt(round(assumed * 10) / 10)]
+        + ["%s %%" % signed(round((lane[c]["strobe_delay_ps"] / assumed - 1) * 1000) / 10) for c in LANE_CORNERS]
+        + [lane_sources["write"] + ", block runs"]]
+    read_rows = timing_rows(lanes["read"], LANE_CORNERS, lane_sources["read"], trim_sources["strobe_trim"])
+    for mode, rows in (("write", write_rows), ("read", read_rows)):
+        add("%s lane (``%s`` bench, launch offset %s ps):\n"
+            % (mode.capitalize(), LANE_MODES[mode], fmt(launch if mode == "write" else 0)))
+        add(table(["Figure"] + list(LANE_CORNERS) + ["Source"], rows, [38, 14, 14, 14, 20]))
+    add("The transfer curves of ``strobe_trim`` and ``deskew`` and the training sweeps are under Figures.\n")
 
     add(heading("Results", "-"))
     add(("Every figure in this datasheet comes from %s, unless its caption names a make target. "
@@ -817,14 +1042,17 @@ def write_datasheet(build, output, figures):
          "in Icarus, or the logic's routed layout with extracted parasitics. Stretch rows gate nothing.\n")
         % " and ".join("``signoff run signoff/%s.toml`` (%s, written %s)"
                        % (name, reports[name]["verdict"], reports[name]["written"]) for name in CONFIGS))
-    bits = {int(lane[corner]["bits_simulated"]) for corner in LANE_CORNERS}
-    if len(bits) != 1:
-        raise DatasheetError("the lane simulated different bit counts at its corners")
-    add(("The lane simulates %d bits of PRBS7 at each corner and compares those after start-up. A run this "
-         "short proves no low error rate, so the timing margin at 1e-12 is a model estimate. It assumes "
-         "%s mV rms of Gaussian noise and %s ps rms of random jitter, because ngspice's devices are "
-         "silent in transient.\n")
-        % (bits.pop(), fmt(model["tt"]["noise_mv_rms"]), fmt(model["tt"]["jitter_ps_rms"])))
+    bits = {}
+    for mode in LANE_MODES:
+        found = {int(lanes[mode][corner]["bits_simulated"]) for corner in LANE_CORNERS}
+        if len(found) != 1:
+            raise DatasheetError("the %s lane simulated different bit counts at its corners" % mode)
+        bits[mode] = found.pop()
+    add(("The write lane simulates %d bits of PRBS7 at each corner and the read lane %d, and each compares "
+         "those after start-up. A run this short proves no low error rate, so the timing margin at 1e-12 is "
+         "a model estimate. It assumes %s mV rms of Gaussian noise and %s ps rms of random jitter, because "
+         "ngspice's devices are silent in transient.\n")
+        % (bits["write"], bits["read"], fmt(model["tt"]["noise_mv_rms"]), fmt(model["tt"]["jitter_ps_rms"])))
     for name in CONFIGS:
         add(heading("%s (``signoff run signoff/%s.toml``, %s)" % (name, name, reports[name]["written"]), "~"))
         add("Verdict %s, report version %s.\n" % (reports[name]["verdict"], reports[name]["version"]))
@@ -883,13 +1111,29 @@ def write_datasheet(build, output, figures):
         add(figure_block("eye_%s_%s.png" % (corner, setting),
                          "Lane eye at the slicer input at %s, %s mm channel, %s setting, both neighbours "
                          "switching (%s, ``lane`` bench)." % (corner, fmt(channel_mm), setting, lane_source)))
+    for corner in LANE_CORNERS:
+        add(figure_block("read_eye_%s_%s.png" % (corner, setting),
+                         "Read lane eye at the slicer input at %s, strobe launched edge-aligned and delayed by the "
+                         "trained trim, %s mm channel, %s setting, both neighbours switching (%s, ``read`` bench)."
+                         % (corner, fmt(channel_mm), setting, lane_sources["read"])))
+    add(figure_block("trim_transfer.png",
+                     "Delay against code of ``strobe_trim`` (left, strobe receiver output to trim output, mean of "
+                     "both edges) and of ``deskew`` (right) at %s (%s, ``strobe_trim`` bench; %s, ``deskew`` "
+                     "bench)." % (", ".join(LANE_CORNERS), trim_sources["strobe_trim"], trim_sources["deskew"])))
     add(figure_block("vref_scan.png",
                      "Vref scan on the model lane at each corner: the most bit errors in one 16-bit word "
-                     "against the Vref code. The lane hands this scan to the training run (model)."))
+                     "against the Vref code, at the trim code where Vref training runs (0 after reset). The "
+                     "lane hands this scan to the training run (model, ``lane`` bench)."))
     add(figure_block("vref_training.png",
                      "Vref training in ``byte_ctrl`` at each corner: the code that ``vref_train`` sets and the "
                      "errors it counts over all eight DQs at each code, from the lane's Icarus run on the "
                      "model lane. The last step is the centred code."))
+    add(figure_block("timing_training.png",
+                     "Timing training in ``byte_ctrl`` at each corner, write launch (top) and read launch (bottom): "
+                     "the errors counted over all eight DQs at each trim code, from the Icarus runs of the "
+                     "``lane`` and ``read`` benches on the model lane. The dashed line is the trained code."))
+    for block in scan_figures(figures, LANE_CORNERS):
+        add(block)
     add(figure_block("sampler_layout.png", "Sampler layout (``make layout-figure``)."))
 
     add(heading("Planted faults", "-"))

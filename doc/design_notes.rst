@@ -60,6 +60,33 @@ with the pad held at VDDQ/2 and adds the finger currents per code, which takes a
 Serializer
 ----------
 
+**cap_cmim with m failed the operating point.** A binary bank of MIM capacitors in ``deskew``
+called with ``m`` stopped gmin and source stepping. Strips of one width with binary lengths ran,
+but MIM banks were dropped for the next reason.
+
+**A MIM bank cannot give the deskew's range and step together.** With MIM capacitors the deskew's
+range was 152.4 ps at ss against 60.1 ps at ff (a ratio of 2.54), because the MIM's cap corner
+moves with the MOS corner. At least 60 ps at ff and steps of at most 5 ps at ss need a ratio below
+2.6 with no margin. NMOS inversion capacitors move less, because their gate oxide is thicker at ss,
+and bring the ratio to 1.68 (``make deskew``).
+
+**A switch at the top of a deskew capacitor moved the duty.** An NMOS switch between the clock node
+and a capacitor passes a rising node's charge differently from a falling one's: the duty moved
+1.9 % over the codes and the crossing skew grew to 36 ps at tt. Each capacitor is now an NMOS
+whose source and drain are driven by a local code inverter, so no plate floats, and the duty moves
+at most 0.28 %. Floating plates had also made the step at each binary carry up to 1.7 times the
+others at ss, because they took several periods to settle.
+
+**The deskew's output skew came mostly from its drive.** The ck_out/ckb_out crossing skew was 22.6 ps
+at ss, 14.6 ps of it from the bench's buf_4 drive and the mux load. A cross-coupled pair on the
+third inverters brings it to 8.2 ps, for 30 ps more delay at code 0 and about 90 uA more at ss.
+
+**One period a code read the deskew wrong.** A code change 180 ps before the next clock edge
+disturbed that edge and read a step of -6.3 ps at ss. The bench holds each code two periods and
+measures the second. A code change draws charge from a clock node, so the deskew codes must change
+only while the lane is idle.
+
+
 **The first mux missed 120 ps clock-to-q.** With a P to N ratio of 1.5 and small stages it took 131
 to 158 ps into 80 fF, because PMOS current per micron is about half of NMOS here. Ratio 2 and a
 two-stage mux (stacked select into one inverter) give 82 to 104 ps inside ``tx_dq`` at tt. A third,
@@ -133,6 +160,30 @@ lane figure in the README comes from one ``signoff run`` of the committed tree.
 
 Sampler and Vref DAC
 --------------------
+
+**clk_rise was high too long, most at ss.** Each clock's falling edge came from the slow rising
+edge of ``camp``, pulled up through a 1:1 PMOS mirror, so ``clk_rise`` was high 54.9, 59.1 and
+52.1 % of the period at tt, ss and ff (``make strobe``, sampler extracted). The slicers reset in the
+low phase, and the strobe trim moves both edges, so the duty has to stay near 50 %. The mirror
+output devices (``MCM2``, ``MCM4``) are now 1.5 times their diode, which gives 48.97, 50.40 and
+47.75 %. The firing edge loses 20 to 35 ps, because the larger mirror current has to be pulled
+down first, and the decision takes 386.1, 528.3 and 294.5 ps at tt, ss and ff against the 550 ps
+row (``signoff run signoff/sampler.toml``). The slicer memory at ss that the 59 % duty left (-3.3
+and -2.7 mV on average, up to -7.0 mV) is now 0 to +1 mV on the rise slicer and -1.5 to 0 mV on the
+fall slicer over 30 samples (``make offset CORNER=ss``), so the short reset phase was its likely
+cause. The wider mirror output came within the pSD spacing of its neighbours in the layout, which
+were moved.
+
+**An AC-coupled self-biased inverter was too slow for the converter.** This was the fourth
+converter tried for the duty (scratch decks of the strobe buffer, tree and one schematic sampler at
+tt). An inverter biased at its trip point by an rppd from its output and fed through a cmim
+coupling capacitor held the duty near 50.5 %, but took 147 to 281 ps from the strobe crossing to the
+clock, against 100 ps for the DC-coupled converter in the same deck, because the first inverter sees
+a 0.4 V swing on a slow tree edge. It also needed three to four periods before the two clocks'
+edge skew fell below 10 ps. With 55 ps left on the decision at ss, it could not fit. A weak
+cross-coupled PMOS pair between the amplifiers held the duty only to 53.4 % at ss and slowed the
+decision by 38 ps.
+
 
 **A NAND SR latch driven through its upper NMOS stuck.** Each slicer gave the same answer at
 +10 mV and -10 mV, because the NAND's input load depended on the latch state. The slicer outputs
@@ -349,7 +400,7 @@ Logic
 search walks to the weakest code in six steps and stops. ``zq_cal`` now runs a 6-bit successive
 approximation, then measures the weak-side code and the next code again, and the stronger code
 stands only if the comparator changes side between them. Otherwise the phase restarts until its
-time-out sets ``zq_error`` (``make train``, cases ``zq_open`` and ``zq_short_to_vddq``).
+time-out sets ``zq_error`` (``make logic``, cases ``zq_open`` and ``zq_short_to_vddq``).
 
 **A self-seeding checker trained a dead lane.** It seeded from an all-zero word and then predicted
 zeros. The checker now seeds only from a word whose last seven bits are not all zero and which is
@@ -366,7 +417,7 @@ ck400 period, at about 120 cells more (``tests/test_gearbox_order.py``).
 to cover a synchroniser that resolves one cycle late, put a read up to four ``clk`` cycles after
 its write. The write pointer now counts quarter words and the read side waits for a quarter word
 more than the word it takes, so a read comes at most 3.25 cycles after its write and four entries
-hold at every phase (``make train``, gearbox case, 16 line delays).
+hold at every phase (``make logic``, gearbox case, 16 line delays).
 
 **d2 and d3 changed on the edge that latched them.** The first transmit gearbox launched all four
 serializer inputs on the ck400 falling edge, which is also the edge at which the first-stage

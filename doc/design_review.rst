@@ -44,7 +44,7 @@ First review
      - With the ZQ resistor open the binary search still ends in six steps, so no time-out fires.
      - blocks ``logic_open_zq_flagged``
      - A code stands only if the comparator changes side between it and its neighbour.
-     - ``make train`` cases ``zq_open``, ``zq_short_to_vddq``, ``pullup_no_crossing`` (each ends in
+     - ``make logic`` cases ``zq_open``, ``zq_short_to_vddq``, ``pullup_no_crossing`` (each ends in
        the time-out and ``zq_error``), ``crossing_0_1`` and ``crossing_62_63`` (each finishes
        without error); the fault ``tests/faults/zq_cal_no_crossing.patch``.
    * - DR4
@@ -52,7 +52,7 @@ First review
        Vref code passes.
      - hides a dead lane
      - The checker seeds only from a non-zero state and counts a constant word as an error.
-     - ``make train`` cases ``strobe_stopped``, ``stuck_at_0``, ``stuck_at_1`` and
+     - ``make logic`` cases ``strobe_stopped``, ``stuck_at_0``, ``stuck_at_1`` and
        ``no_passing_code`` (each ends in ``train_error``) and ``short_all_codes_pass`` (trains to
        the middle without error).
    * - DR5
@@ -86,7 +86,7 @@ First review
      - After a short to long change the old Vref sits below the new low level.
      - every zero after a zero reads as one
      - Any setting change reruns Vref training.
-     - ``make train`` case ``link``: trains in short, switches to long, and passes PRBS only
+     - ``make logic`` case ``link``: trains in short, switches to long, and passes PRBS only
        after retraining.
    * - DR10
      - The lane with its block runs costs about 7.6 CPU minutes a corner.
@@ -115,7 +115,7 @@ Second review
      - ``CTRL`` gets a role bit. A transmitter skips training and sends PRBS and strobe after ZQ
        until software releases it. A receiver sweeps only after software confirms the partner is
        sending.
-     - ``make train`` case ``link``: two ``byte_ctrl`` instances, transmitter and receiver, with
+     - ``make logic`` case ``link``: two ``byte_ctrl`` instances, transmitter and receiver, with
        staggered starts and a setting change.
    * - R2.2
      - The leg impedance was only defined at VDDQ/2. In the short setting the ODT leg carries about
@@ -297,7 +297,7 @@ were read at tt and ss, beside small decks and Icarus benches outside the tree.
      - breaks the driver row after cooling
      - ``byte_ctrl`` recalibrates every ``zq_interval`` cycles (default 100,000) on the ZQ leg
        alone, and moves each live code at most one step toward the result at a word boundary.
-     - ``make train`` case ``drift``: the legs drift 8 % during traffic, the codes follow one
+     - ``make logic`` case ``drift``: the legs drift 8 % during traffic, the codes follow one
        step an update (39/40 to 36/37) and no error is counted. ``signoff sim ... zq --corner ss
        --at temp=-40`` finds pd/pu 41/43 against 44/46 at 125 C.
    * - RV9
@@ -342,7 +342,7 @@ were read at tt and ss, beside small decks and Icarus benches outside the tree.
      - the only error readout is wrong
      - A checking pass at the chosen code after the gearbox's latency, a lock only on a confirmed
        recurrence, the lock dropped after two bad words, and a reseed on an ``ERRCNT`` write.
-     - ``make train`` with a lane model of 4 cycles of latency: every bring-up reads ``ERRCNT`` as
+     - ``make logic`` with a lane model of 4 cycles of latency: every bring-up reads ``ERRCNT`` as
        training left it (0), the cases ``partner_pause`` (exactly 50 error words a lane) and
        ``reseed`` (a flipped bit in the seed word). The old checker and training in a copy read
        1,118 to 1,288 errors a lane.
@@ -352,12 +352,12 @@ were read at tt and ss, beside small decks and Icarus benches outside the tree.
      - silent wrong impedance
      - The search drives only the ZQ leg's own codes, the live codes take its result, and
        ``start`` restarts with the pull-down search.
-     - ``make train`` cases ``codes_override`` and ``restart``.
+     - ``make logic`` cases ``codes_override`` and ``restart``.
    * - LG3
      - One failing code inside the Vref window split it (22..107 with 65 failing gave 43).
      - Vref 21 codes off centre
      - A failing code with passing codes on both sides is bridged.
-     - ``make train`` cases with one failing code off and on the window's centre (64 for the
+     - ``make logic`` cases with one failing code off and on the window's centre (64 for the
        example).
    * - LG4
      - In reset both strobe lanes sent 0.

@@ -44,7 +44,7 @@ set_input_delay {*}$at_clk -max 3.0 [get_ports rst_n]
 set_input_delay {*}$at_clk -min 0.1 [get_ports rst_n]
 
 # analog controls
-set analog_controls [get_ports {pd_code[*] pu_code[*] vref_code[*] zq_pd_code[*] zq_pu_code[*] setting odt_en zq_phase zq_clk}]
+set analog_controls [get_ports {pd_code[*] pu_code[*] vref_code[*] zq_pd_code[*] zq_pu_code[*] setting odt_en zq_phase zq_clk trim_code[*] deskew_code[*]}]
 set_output_delay {*}$at_clk -max 3.0 $analog_controls
 set_output_delay {*}$at_clk -min 0.0 $analog_controls
 

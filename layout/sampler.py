@@ -436,7 +436,7 @@ def strobe_amplifiers(top):
         def at(x, width=0.0):
             return x if side > 0 else -x - width
 
-        load = [Mos(top, "pmos", 2, 0.13, 2, at(x, 1.32), S_P) for x in (0.4, 1.42)]
+        load = [Mos(top, "pmos", 2, 0.13, 2, at(0.4, 1.32), S_P), Mos(top, "pmos", 3, 0.13, 3, at(1.42, 1.83), S_P)]
         pair = [Mos(top, "nmos", 2, 0.13, 2, at(x, 1.32), S_N - 1.0) for x in (0.4, 1.42)]
         tail = [Mos(top, "nmos", 8, 0.5, 2, at(x, 2.06), S_N - 4.0) for x in (3.04, 4.8, 6.56)]
         x_mirror, x_amp = at(1.06), at(2.08)
@@ -446,7 +446,7 @@ def strobe_amplifiers(top):
             box(top, "metal1", at(x) - 0.08, S_P + 1.0, at(x) + 0.08, VDD_LOW)
         for x in (x_mirror, x_amp):
             box(top, "metal1", x - 0.08, S_N, x + 0.08, S_P)
-        box(top, "poly", at(0.74), p_level - 0.15, at(2.4), p_level + 0.15)
+        box(top, "poly", at(0.74), p_level - 0.15, at(2.91), p_level + 0.15)
         poly_contact(top, x_mirror, p_level)
 
         # ck inputs: each pad reaches both clock tracks, the via picks one
@@ -466,17 +466,21 @@ def strobe_amplifiers(top):
         box(top, "poly", at(3.38), tail_level - 0.15, at(8.28), tail_level + 0.15)
         gate(top, at(3.6), tail_level)
 
-        # amplifier output straight up to the clock driver input
+        # amplifier output straight up to the clock driver input, with the mirror's outer drain
         y = S_P + 0.5
-        riser(top, load[1].stem(1, y), y, Y_CAMP)
-        pad(top, x_amp, y)
+        drains = [index for index, x in enumerate(load[1].strips) if abs(x - x_amp) < 0.01 or abs(x - at(3.1)) < 0.01]
+        track(top, y, *[load[1].stem(index, y) for index in drains])
+        riser(top, x_amp, y, Y_CAMP)
     track(top, y_ck_p, pads[1][0], pads[-1][1])
     track(top, y_ck_n, pads[-1][0], pads[1][1])
 
     # beta multiplier mirror and start-up pull-up
-    mirror_p = Mos(top, "pmos", 4, 0.5, 2, 3.04, S_P)
+    mirror_p = Mos(top, "pmos", 4, 0.5, 2, 3.64, S_P)
     mirror_n = Mos(top, "pmos", 4, 0.5, 2, mirror_p.after(), S_P)
-    pull_up = Mos(top, "pmos", 0.3, 4, 1, -7.72, S_P)
+    pull_up = Mos(top, "pmos", 0.3, 4, 1, -8.42, S_P)
+    # the wider mirror outputs leave less than the pSD space to their neighbours, so the implants are joined
+    box(top, "psd", 3.4, S_P - 0.3, 3.5, S_P + 1.3)
+    box(top, "psd", -3.6, S_P - 0.3, -3.4, S_P + 0.6)
     for device, index in ((mirror_p, 0), (mirror_p, 2), (mirror_n, 2), (pull_up, 0)):
         device.rail(index, VDD_LOW)
     mirror_p.strap("bottom", extra=[mirror_n])

@@ -443,12 +443,13 @@ class Link:
                         - link.step_response(far[:, 1, 0], edge) + link.step_response(far[:, 1, 1], edge))
         return link.crossing(differential / differential[-1], 0.5)
 
-    def sampling_instants(self, count, launch_offset, t_bit0=START):
-        """Slicer clock edge for each bit: the strobe's launch, its line and the measured strobe path.
+    def sampling_instants(self, count, launch_offset, t_bit0=START, trim=(0.0, 0.0)):
+        """Slicer clock edge for each strobe bit: the strobe's launch, its line and the measured strobe path.
 
-        Even bits are taken by the rise slicer (clk_rise), odd bits by the fall slicer.
-        The strobe sends 1010, so its first serializer stage holds still and its edges
-        take the driver's mean clock-to-pad without the data's even/odd term.
+        Even strobe bits fire the rise slicer (clk_rise), odd ones the fall slicer. The
+        strobe sends 1010, so its first serializer stage holds still and its edges take
+        the driver's mean clock-to-pad without the data's even/odd term. trim adds the
+        strobe trim's delay over code 0 to the rise and the fall edges.
         """
         tx = self.blocks["tx"]
         strobe = self.blocks["strobe"]
@@ -457,7 +458,7 @@ class Link:
         for index in range(count):
             clock = t_bit0 + launch_offset - tx["clock_to_pad_assumed_s"] + index * UI
             start = clock + tx["clock_to_pad_s"] - self.edges["mean"]["to_pad"]
-            delay = strobe["delay_rise_s" if index % 2 == 0 else "delay_fall_s"]
+            delay = strobe["delay_rise_s" if index % 2 == 0 else "delay_fall_s"] + trim[index % 2]
             instants[index] = start + arrival + delay
         return instants
 
@@ -571,6 +572,95 @@ def vref_word_errors(blocks, data, neighbours, launch_offset, setting="long", ch
                                       launch_offset=launch_offset)
     instants = model.sampling_instants(len(data), launch_offset)
     return word_errors(time, voltage, data, instants, blocks["vref_levels_v"], blocks["slicer_offset_v"])
+
+
+# Timing training on the model
+
+TRIM_CODES = 256
+
+
+def trim_shifts(blocks):
+    """Delay of the strobe trim over code 0 at every code (s): arrays for the rise and the fall edge.
+
+    blocks["trim"] holds the measured curve (codes from 0 to 255, rising, and the delay of
+    each edge there); codes between the measured ones are interpolated.
+    """
+    curve = blocks.get("trim")
+    if curve is None:
+        raise ValueError("blocks hold no strobe trim curve")
+    codes = np.asarray(curve["codes"], dtype=float)
+    if codes.ndim != 1 or codes.size < 2 or codes[0] != 0 or codes[-1] != TRIM_CODES - 1 \
+            or np.any(np.diff(codes) <= 0):
+        raise ValueError("the trim curve must rise from code 0 to code %d" % (TRIM_CODES - 1))
+    shifts = []
+    for edge in ("rise_s", "fall_s"):
+        delay = np.asarray(_series(curve[edge], "trim " + edge, codes.size))
+        shifts.append(np.interp(np.arange(TRIM_CODES), codes, delay - delay[0]))
+    return shifts
+
+
+def eye_centre(model, time, voltage, data, arrival, skip=SKIP_BITS):
+    """Centre of bit 0's eye in the model lane (s), read at the middle of the far-end levels."""
+    opening = eyes.eye(time, voltage, data[skip:], UI, arrival + skip * UI, model.vref_fraction * model.vddq)
+    if opening.width_ui <= 0:
+        raise ValueError("the model lane's eye is closed")
+    return opening.centre - skip * UI
+
+
+def timing_word_errors(blocks, data, neighbours, launch_offset, setting="long", channel_name="long",
+                       others=None, supply=False, skip=SKIP_BITS):
+    """Most bit errors in one 16-bit word at every (trim code, Vref code): 256 lists of 128 ints.
+
+    Each strobe bit fires its slicer at the instant the trim's code gives, and the slicer
+    takes whichever data bit's eye holds that instant, as the self-seeding checkers do
+    when the trim moves the strobe by a whole bit. Words start at strobe bit `skip`; the
+    last three bits are left for the largest trim.
+    """
+    data = bitstream.bit_array(data)
+    model = Link(blocks, channel_name, setting, "bench")
+    time, voltage, arrival = model.waveform(data, neighbours, others=others, network=supply,
+                                            launch_offset=launch_offset)
+    centre = eye_centre(model, time, voltage, data, arrival, skip)
+    words = (data.size - skip - 3) // WORD_BITS
+    if words < 1:
+        raise ValueError("no whole word after the start-up bits")
+    strobe_bits = np.arange(skip, skip + words * WORD_BITS)
+    offsets = np.where(strobe_bits % 2 == 0, blocks["slicer_offset_v"]["rise"], blocks["slicer_offset_v"]["fall"])
+    levels = np.asarray(blocks["vref_levels_v"], dtype=float)
+    base = model.sampling_instants(data.size, launch_offset)[strobe_bits]
+    rise, fall = trim_shifts(blocks)
+    table = []
+    for code in range(TRIM_CODES):
+        instants = base + np.where(strobe_bits % 2 == 0, rise[code], fall[code])
+        if instants.min() < time[0] or instants.max() > time[-1]:
+            raise ValueError("a sampling instant lies outside the waveform")
+        taken = np.floor((instants - centre + UI / 2) / UI).astype(int)
+        if taken.min() < 0 or taken.max() >= data.size:
+            raise ValueError("trim code %d samples outside the bits sent" % code)
+        values = np.interp(instants, time, voltage) - offsets
+        decided = values[None, :] > levels[:, None]
+        wrong = (decided != data[taken].astype(bool)[None, :]).reshape(levels.size, words, WORD_BITS)
+        table.append([int(count) for count in wrong.sum(axis=2).max(axis=1)])
+    return table
+
+
+def trained_offsets(blocks, data, neighbours, launch_offset, trim_code, setting="long", channel_name="long",
+                    others=None, supply=False, skip=SKIP_BITS):
+    """The model lane's eye centre from its arrival, and each slicer's mean sampling offset at the code (s)."""
+    data = bitstream.bit_array(data)
+    model = Link(blocks, channel_name, setting, "bench")
+    time, voltage, arrival = model.waveform(data, neighbours, others=others, network=supply,
+                                            launch_offset=launch_offset)
+    centre = eye_centre(model, time, voltage, data, arrival, skip)
+    rise, fall = trim_shifts(blocks)
+    instants = model.sampling_instants(data.size, launch_offset, trim=(rise[trim_code], fall[trim_code]))
+    strobe_bits = np.arange(skip, data.size - 3)
+    relative = instants[strobe_bits] - centre
+    offsets = relative - np.round(relative / UI) * UI
+    result = {"eye_centre_s": centre - arrival}
+    for name, parity in (("rise", 0), ("fall", 1)):
+        result[name] = float(np.mean(offsets[strobe_bits % 2 == parity]))
+    return result
 
 
 # The byte's worst pattern for the victim

@@ -1,14 +1,16 @@
 // Bring-up and test logic of the byte slice. After a start the sequencer calibrates the ZQ leg
 // and its replica (zq_cal) and hands the codes to the live legs, then a transmitter sends PRBS7
 // and strobe until software releases it, while a receiver waits until software says its partner
-// is sending, trains Vref (vref_train) and counts PRBS7 errors per DQ. Every wait has a time-out
-// that ends in an error flag with the phase in STATUS, and a setting change sends a receiver back
-// to Vref training. While the byte sends or carries traffic, the ZQ leg is calibrated again every
-// zq_interval cycles and each live code moves at most one step toward the new result.
+// is sending, trains Vref (vref_train) and then the strobe delay (timing_train), and counts PRBS7
+// errors per DQ. Every wait has a time-out that ends in an error flag with the phase in STATUS,
+// and a setting change sends a receiver back to both trainings. While the byte sends or carries
+// traffic, the ZQ leg is calibrated again every zq_interval cycles and each live code moves at
+// most one step toward the new result.
 module byte_ctrl #(
     parameter int ZQ_TIMEOUT      = 2048,
     parameter int PARTNER_TIMEOUT = 65536,
-    parameter int TRAIN_TIMEOUT   = 16384
+    parameter int TRAIN_TIMEOUT   = 16384,
+    parameter int TIMING_TIMEOUT  = 16384
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -29,6 +31,8 @@ module byte_ctrl #(
     output logic [5:0]   pd_code,
     output logic [5:0]   pu_code,
     output logic [6:0]   vref_code,
+    output logic [7:0]   trim_code,
+    output logic [39:0]  deskew_code,
     output logic [5:0]   zq_pd_code,
     output logic [5:0]   zq_pu_code,
     output logic         setting,
@@ -50,6 +54,12 @@ module byte_ctrl #(
     localparam logic [7:0] ADDR_ZQCTRL = 8'h0C;
     localparam logic [7:0] ADDR_ERRCNT = 8'h10;
     localparam logic [7:0] ADDR_ZQSTAT = 8'h30;
+    localparam logic [7:0] ADDR_TRIM   = 8'h34;
+    localparam logic [7:0] ADDR_DESKEW = 8'h38;
+    localparam logic [7:0] ADDR_CENTRE = 8'h40;
+    localparam logic [7:0] ADDR_TIMING = 8'h48;
+    localparam logic [7:0] ADDR_SCAN   = 8'h4C;
+    localparam logic [7:0] ADDR_POINT  = 8'h50;
 
     localparam logic [19:0] INTERVAL_RESET = 20'd100000;
 
@@ -59,6 +69,7 @@ module byte_ctrl #(
     localparam logic [2:0] PHASE_ZQ_PU    = 3'd2;
     localparam logic [2:0] PHASE_PARTNER  = 3'd3;
     localparam logic [2:0] PHASE_TRAINING = 3'd4;
+    localparam logic [2:0] PHASE_TIMING   = 3'd5;
 
     localparam int TIMER_BITS = 17;
 
@@ -92,11 +103,14 @@ module byte_ctrl #(
     logic                    zq_error;
     logic                    train_done;
     logic                    train_error;
+    logic                    timing_done;
+    logic                    timing_error;
     logic [2:0]              timeout_phase;
 
     logic                    write_access;
     logic                    start;
     logic                    codes_write;
+    logic                    trim_write;
     logic [7:0]              errcnt_clear;
 
     logic                    zq_result;
@@ -121,6 +135,37 @@ module byte_ctrl #(
     logic                    train_resync;
     logic                    train_done_pulse;
     logic                    train_fail;
+    logic                    vref_trained;
+
+    logic                    timing_enable;
+    logic [7:0]              timing_code;
+    logic                    timing_resync;
+    logic                    timing_finished;
+    logic                    timing_failed;
+    logic [63:0]             centres;
+    logic [31:0]             centres_low;
+    logic [31:0]             centres_high;
+    logic [7:0]              no_window;
+    logic [3:0]              timing_zones;
+    logic [7:0]              timing_width;
+
+    logic [4:0]              deskew [8];
+
+    logic [6:0]              scan_vref_step;
+    logic [7:0]              scan_trim_step;
+    logic [7:0]              scan_words;
+    logic                    scan_start;
+    logic                    scan_allowed;
+    logic                    scan_taken;
+    logic                    scan_active;
+    logic [6:0]              scan_vref;
+    logic [7:0]              scan_trim;
+    logic                    scan_resync;
+    logic                    point_valid;
+    logic [15:0]             point_count;
+    logic [6:0]              point_vref;
+    logic [7:0]              point_trim;
+    logic                    scan_done;
 
     logic                    sending;
     logic                    checking;
@@ -135,6 +180,9 @@ module byte_ctrl #(
     assign write_access = psel && penable && pwrite;
     assign start = write_access && (paddr == ADDR_CTRL) && pwdata[2];
     assign codes_write = write_access && (paddr == ADDR_CODES);
+    assign trim_write = write_access && (paddr == ADDR_TRIM);
+    assign scan_start = write_access && (paddr == ADDR_SCAN) && pwdata[24];
+    assign scan_taken = psel && penable && !pwrite && (paddr == ADDR_POINT) && point_valid;
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_clear
         assign errcnt_clear[lane] = write_access && (paddr == ADDR_ERRCNT + 8'(4 * lane));
@@ -145,6 +193,30 @@ module byte_ctrl #(
             zq_interval <= INTERVAL_RESET;
         end else if (write_access && paddr == ADDR_ZQCTRL) begin
             zq_interval <= pwdata[19:0];
+        end
+    end
+
+    // deskew codes of the partner's transmit lanes, DQ k on bits 5k+4:5k
+    for (genvar lane = 0; lane < 8; lane++) begin : g_deskew
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n) begin
+                deskew[lane] <= 5'd16;
+            end else if (write_access && paddr == ADDR_DESKEW + 8'(4 * (lane / 4))) begin
+                deskew[lane] <= pwdata[8 * (lane % 4) +: 5];
+            end
+        end
+        assign deskew_code[5 * lane +: 5] = deskew[lane];
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            scan_vref_step <= 7'd8;
+            scan_trim_step <= 8'd8;
+            scan_words     <= 8'd32;
+        end else if (write_access && paddr == ADDR_SCAN) begin
+            scan_vref_step <= pwdata[6:0];
+            scan_trim_step <= pwdata[15:8];
+            scan_words     <= pwdata[23:16];
         end
     end
 
@@ -174,10 +246,20 @@ module byte_ctrl #(
                 ADDR_CTRL: prdata = {25'd0, ctrl_release, ctrl_partner, ctrl_transmitter,
                                      ctrl_prbs, 1'b0, ctrl_odt, ctrl_short};
                 ADDR_CODES: prdata = {9'd0, vref_code, 2'd0, pu_code, 2'd0, pd_code};
-                ADDR_STATUS: prdata = {21'd0, state, 1'b0, timeout_phase,
+                ADDR_STATUS: prdata = {16'd0, scan_done, scan_active, timing_error, timing_done,
+                                       1'b0, state, 1'b0, timeout_phase,
                                        train_error, train_done, zq_error, zq_done};
                 ADDR_ZQCTRL: prdata = {12'd0, zq_interval};
                 ADDR_ZQSTAT: prdata = {failure_count, update_count, 2'd0, zq_pu_code, 2'd0, zq_pd_code};
+                ADDR_TRIM: prdata = {24'd0, trim_code};
+                ADDR_DESKEW: prdata = {3'd0, deskew[3], 3'd0, deskew[2], 3'd0, deskew[1], 3'd0, deskew[0]};
+                ADDR_DESKEW + 8'd4: prdata = {3'd0, deskew[7], 3'd0, deskew[6], 3'd0, deskew[5],
+                                              3'd0, deskew[4]};
+                ADDR_CENTRE: prdata = centres_low;
+                ADDR_CENTRE + 8'd4: prdata = centres_high;
+                ADDR_TIMING: prdata = {8'd0, timing_width, 4'd0, timing_zones, no_window};
+                ADDR_SCAN: prdata = {8'd0, scan_words, scan_trim_step, 1'b0, scan_vref_step};
+                ADDR_POINT: prdata = {point_valid, point_vref, point_trim, point_count};
                 default: begin
                     for (int lane = 0; lane < 8; lane++) begin
                         if (paddr == ADDR_ERRCNT + 8'(4 * lane)) begin
@@ -264,8 +346,8 @@ module byte_ctrl #(
         end
     end
 
-    // Vref training
-    assign train_enable = (state == TRAIN);
+    // Vref training, then timing training
+    assign train_enable = (state == TRAIN) && !vref_trained;
 
     vref_train u_vref (
         .clk         (clk),
@@ -279,23 +361,78 @@ module byte_ctrl #(
         .fail        (train_fail)
     );
 
+    assign timing_enable = (state == TRAIN) && vref_trained;
+    assign centres_low = centres[31:0];
+    assign centres_high = centres[63:32];
+
+    timing_train u_timing (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .enable      (timing_enable),
+        .kept        (trim_code),
+        .lane_errors (lane_errors),
+        .lane_valid  (lane_valid),
+        .code        (timing_code),
+        .resync      (timing_resync),
+        .done        (timing_finished),
+        .error       (timing_failed),
+        .centres     (centres),
+        .no_window   (no_window),
+        .zones       (timing_zones),
+        .width       (timing_width)
+    );
+
+    // eye scan, only for a receiver in traffic
+    // The scan takes its steps and words from the write that starts it, because the SCAN
+    // fields load on the same edge as the start.
+    assign scan_allowed = !ctrl_transmitter && state == TRAFFIC && !start;
+
+    eye_scan u_scan (
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .allowed      (scan_allowed),
+        .start        (scan_start),
+        .vref_step    (pwdata[6:0]),
+        .trim_step    (pwdata[15:8]),
+        .words        (pwdata[23:16]),
+        .vref_live    (vref_code),
+        .trim_live    (trim_code),
+        .taken        (scan_taken),
+        .lane_errors  (lane_errors),
+        .lane_valid   (lane_valid),
+        .active       (scan_active),
+        .vref_code    (scan_vref),
+        .trim_code    (scan_trim),
+        .resync       (scan_resync),
+        .result_valid (point_valid),
+        .result_count (point_count),
+        .result_vref  (point_vref),
+        .result_trim  (point_trim),
+        .finished     (scan_done)
+    );
+
     function automatic logic [5:0] step_toward(input logic [5:0] live, input logic [5:0] target);
         if (target > live) return live + 6'd1;
         if (target < live) return live - 6'd1;
         return live;
     endfunction
 
-    // live codes: a CODES write, then the bring-up result, a background step or training
+    // live codes: a register write, then the bring-up result, a background step, the scan or
+    // training
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pd_code   <= 6'd38;
             pu_code   <= 6'd38;
             vref_code <= 7'd106;
+            trim_code <= 8'd0;
         end else begin
             if (codes_write) begin
                 pd_code   <= pwdata[5:0];
                 pu_code   <= pwdata[13:8];
                 vref_code <= pwdata[22:16];
+            end
+            if (trim_write) begin
+                trim_code <= pwdata[7:0];
             end
             if (bring_up_done) begin
                 pd_code <= zq_pd_code;
@@ -305,8 +442,15 @@ module byte_ctrl #(
                 pd_code <= step_toward(pd_code, zq_pd_code);
                 pu_code <= step_toward(pu_code, zq_pu_code);
             end
+            if (scan_active) begin
+                vref_code <= scan_vref;
+                trim_code <= scan_trim;
+            end
             if (train_enable) begin
                 vref_code <= train_code;
+            end
+            if (timing_enable) begin
+                trim_code <= timing_code;
             end
         end
     end
@@ -315,7 +459,8 @@ module byte_ctrl #(
     assign timed_out = (state == ZQ_PD && timer == TIMER_BITS'(ZQ_TIMEOUT - 1))
                     || (state == ZQ_PU && timer == TIMER_BITS'(ZQ_TIMEOUT - 1))
                     || (state == WAIT_PARTNER && timer == TIMER_BITS'(PARTNER_TIMEOUT - 1))
-                    || (state == TRAIN && timer == TIMER_BITS'(TRAIN_TIMEOUT - 1));
+                    || (state == TRAIN && !vref_trained && timer == TIMER_BITS'(TRAIN_TIMEOUT - 1))
+                    || (state == TRAIN && vref_trained && timer == TIMER_BITS'(TIMING_TIMEOUT - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -326,6 +471,9 @@ module byte_ctrl #(
             zq_error      <= 1'b0;
             train_done    <= 1'b0;
             train_error   <= 1'b0;
+            vref_trained  <= 1'b0;
+            timing_done   <= 1'b0;
+            timing_error  <= 1'b0;
             timeout_phase <= PHASE_NONE;
         end else if (start) begin
             state         <= ZQ_PD;
@@ -334,6 +482,9 @@ module byte_ctrl #(
             zq_error      <= 1'b0;
             train_done    <= 1'b0;
             train_error   <= 1'b0;
+            vref_trained  <= 1'b0;
+            timing_done   <= 1'b0;
+            timing_error  <= 1'b0;
             timeout_phase <= PHASE_NONE;
         end else begin
             timer <= timer + 1'b1;
@@ -379,6 +530,7 @@ module byte_ctrl #(
                         state         <= TRAIN;
                         timer         <= '0;
                         trained_short <= ctrl_short;
+                        vref_trained  <= 1'b0;
                     end
                 end
 
@@ -386,25 +538,37 @@ module byte_ctrl #(
                     if (ctrl_short != trained_short) begin
                         state <= WAIT_PARTNER;
                         timer <= '0;
-                    end else if (timed_out) begin
+                    end else if (timed_out && !vref_trained) begin
                         state         <= HALTED;
                         train_error   <= 1'b1;
                         timeout_phase <= PHASE_TRAINING;
+                    end else if (timed_out) begin
+                        state         <= HALTED;
+                        timing_error  <= 1'b1;
+                        timeout_phase <= PHASE_TIMING;
                     end else if (train_fail) begin
                         state       <= HALTED;
                         train_error <= 1'b1;
-                    end else if (train_done_pulse) begin
-                        state      <= TRAFFIC;
-                        train_done <= 1'b1;
+                    end else if (train_done_pulse && !vref_trained) begin
+                        vref_trained <= 1'b1;
+                        timer        <= '0;
+                    end else if (timing_finished) begin
+                        // a failed timing training keeps its code and goes on to traffic
+                        state        <= TRAFFIC;
+                        train_done   <= 1'b1;
+                        timing_done  <= !timing_failed;
+                        timing_error <= timing_failed;
                     end
                 end
 
                 TRAFFIC: begin
                     // a receiver retrains after every setting change
                     if (!ctrl_transmitter && ctrl_short != trained_short) begin
-                        state      <= WAIT_PARTNER;
-                        timer      <= '0;
-                        train_done <= 1'b0;
+                        state        <= WAIT_PARTNER;
+                        timer        <= '0;
+                        train_done   <= 1'b0;
+                        timing_done  <= 1'b0;
+                        timing_error <= 1'b0;
                     end
                 end
 
@@ -441,12 +605,13 @@ module byte_ctrl #(
     end
 
     // receive checks and error counters
-    // Traffic goes on from training's checking pass with the checkers locked, so its start
-    // clears the counts but reseeds nothing. An ERRCNT write reseeds its own checker.
+    // Traffic goes on from timing training's checking pass with the checkers locked, so its
+    // start clears the counts but reseeds nothing. An ERRCNT write reseeds its own checker. The
+    // counts stop while a scan moves the codes, and go on from its closing reseed.
     assign checking = !ctrl_transmitter && (state == TRAIN || state == TRAFFIC);
-    assign counting = !ctrl_transmitter && state == TRAFFIC && ctrl_prbs;
-    assign traffic_start = (state == TRAIN) && train_done_pulse;
-    assign lane_resync = {8{train_resync}} | errcnt_clear;
+    assign counting = !ctrl_transmitter && state == TRAFFIC && ctrl_prbs && !scan_active;
+    assign traffic_start = (state == TRAIN) && vref_trained && timing_finished;
+    assign lane_resync = {8{train_resync | timing_resync | scan_resync}} | errcnt_clear;
 
     for (genvar lane = 0; lane < 8; lane++) begin : g_count
         always_ff @(posedge clk or negedge rst_n) begin

@@ -1,6 +1,7 @@
 """Datasheet generator: result rows, the source rule, strict inputs and the parsers."""
 
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -315,3 +316,184 @@ def test_sampled_ends_in_either_order(order):
 def test_limit_of_one_takes_a_singular_unit():
     assert datasheet.limit_text({"name": "a", "min": 1, "unit": "outputs"}) == "1 output or more"
     assert datasheet.limit_text({"name": "a", "min": 50, "unit": "checks"}) == "50 checks or more"
+
+
+# strobe timing
+
+def read_lane():
+    return datasheet.read_printout(CASES / "run/spec/read/tt/command.log")
+
+
+def test_timing_rows_of_the_read_lane():
+    rows = datasheet.timing_rows({"tt": read_lane()}, ["tt"], "schematic, sampler extracted", "schematic")
+    assert rows[0] == ["trained trim code (of passing codes)", "92 (117)", "Icarus on the model lane"]
+    assert rows[1] == ["trim delay over code 0 at that code (ps)", "437.4", "schematic, the lane's trim run"]
+    assert rows[2][1:] == ["-3.2 / +1.9", "schematic, sampler extracted"]
+    assert rows[3][1:] == ["-1 / +2.5", "model"]
+    assert rows[4][1] == "-2.2"
+    assert rows[5][1] == "181.3 / 182"
+
+
+def test_timing_rows_need_every_figure(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("".join(line for line in (CASES / "run/spec/read/tt/command.log").read_text().splitlines(True)
+                            if not line.startswith("model_centre_error_ps")))
+    with pytest.raises(DatasheetError, match="prints no model_centre_error_ps"):
+        datasheet.timing_rows({"tt": datasheet.read_printout(path)}, ["tt"], "schematic", "schematic")
+
+
+def test_lanes_agree_on_setting_and_launch():
+    lanes = {"write": {"tt": datasheet.read_printout(CASES / "run/spec/lane/tt/command.log")},
+             "read": {"tt": read_lane()}}
+    assert datasheet.lane_runs(lanes, {"write": 139.7e-12, "read": 0.0}) == ("long", 25)
+    with pytest.raises(DatasheetError, match="launch offset 0 ps, 139.7 ps expected for the read lane"):
+        datasheet.lane_runs(lanes, {"write": 139.7e-12, "read": 139.7e-12})
+
+
+def test_timing_sweep_of_a_training_log():
+    path = CASES / "run/spec/lane/tt/training/training_long.log"
+    record = datasheet.read_training(path)
+    assert datasheet.timing_sweep(record, path, codes=4) == ([12, 0, 0, 7], 2)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("timing_step 3 7 04 586\n", ""), "no timing sweep"),
+    (("timing_step 1 0 00 502\ntiming_step 2", "timing_step 2 0 00 502\ntiming_step 1"), "no timing sweep"),
+    (("result timing_error 0", "result timing_error 1"), "no trained trim code"),
+    (("result trim_code 2\n", ""), "no trained trim code"),
+])
+def test_broken_timing_sweep_fails(tmp_path, change, message):
+    path = tmp_path / "training_long.log"
+    path.write_text((CASES / "run/spec/lane/tt/training/training_long.log").read_text().replace(*change))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.timing_sweep(datasheet.read_training(path), path, codes=4)
+
+
+def test_garbled_timing_step_fails(tmp_path):
+    path = tmp_path / "training_long.log"
+    path.write_text((CASES / "run/spec/lane/tt/training/training_long.log").read_text().replace(" 04 ", " 4 "))
+    with pytest.raises(DatasheetError, match="not understood"):
+        datasheet.read_training(path)
+
+
+# trim transfer curves
+
+def small_transfers(monkeypatch):
+    columns = dict(datasheet.TRANSFER_COLUMNS)
+    columns["strobe_trim"] = columns["strobe_trim"][:2] + (4,)
+    columns["deskew"] = columns["deskew"][:2] + (3,)
+    monkeypatch.setattr(datasheet, "TRANSFER_COLUMNS", columns)
+
+
+def test_transfer_curves_of_the_run(monkeypatch):
+    small_transfers(monkeypatch)
+    report = {"folder": CASES / "run"}
+    assert datasheet.transfer_curves(report, "strobe_trim", ["tt"]) == {"tt": [101.6, 106.5, 111.3, 116.2]}
+    assert datasheet.transfer_curves(report, "deskew", ["tt"]) == {"tt": [138.971, 141.39, 143.699]}
+
+
+def test_transfer_with_a_code_missing_fails(tmp_path):
+    header, column, _ = datasheet.TRANSFER_COLUMNS["strobe_trim"]
+    with pytest.raises(DatasheetError, match="holds 4 codes, not 256"):
+        datasheet.read_transfer(CASES / "run/spec/strobe_trim/tt/transfer.csv", header, column, 256)
+    path = tmp_path / "transfer.csv"
+    path.write_text("".join(line for line in (CASES / "run/spec/strobe_trim/tt/transfer.csv").read_text()
+                            .splitlines(True) if not line.startswith("2,")))
+    with pytest.raises(DatasheetError, match="code '3', 2 expected"):
+        datasheet.read_transfer(path, header, column, 4)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("code,fall_ps,rise_ps,mean_ps\n0,1,1,1\n", "header"),
+    ("code,rise_ps,fall_ps,mean_ps\n0,1,1\n", "3 fields"),
+    ("code,rise_ps,fall_ps,mean_ps\n0,1,1,x\n", "not a number"),
+])
+def test_garbled_transfer_fails(tmp_path, text, message):
+    path = tmp_path / "transfer.csv"
+    path.write_text(text)
+    header, column, _ = datasheet.TRANSFER_COLUMNS["strobe_trim"]
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_transfer(path, header, column, 1)
+
+
+def test_missing_transfer_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.read_transfer(tmp_path / "transfer.csv", ["code"], "code", 1)
+
+
+def test_transfer_must_match_its_printout(tmp_path, monkeypatch):
+    small_transfers(monkeypatch)
+    run = copy_run(tmp_path)
+    curve = run / "spec/strobe_trim/tt/transfer.csv"
+    # the rise column where the mean belongs
+    curve.write_text(curve.read_text().replace("0,101.200,102.000,101.600", "0,101.200,102.000,101.200"))
+    with pytest.raises(DatasheetError, match="101.6 ps at code 0, its transfer curve 101.2 ps"):
+        datasheet.transfer_curves({"folder": run}, "strobe_trim", ["tt"])
+    (run / "spec/deskew/tt/command.log").write_text("delay_code0_ps = 138.9705\n")
+    with pytest.raises(DatasheetError, match="prints no delay_code2_ps"):
+        datasheet.transfer_curves({"folder": run}, "deskew", ["tt"])
+
+
+# figures
+
+PNG = b"\x89PNG"
+
+
+def test_transfer_plot(tmp_path):
+    path = tmp_path / "trim_transfer.png"
+    datasheet.plot_transfer(path, {"strobe_trim": {"tt": [101.6, 106.5, 111.3]}, "deskew": {"tt": [139.0, 141.4]}},
+                            {"strobe_trim": "schematic", "deskew": "schematic"})
+    assert path.read_bytes()[:4] == PNG
+    with pytest.raises(DatasheetError, match="two codes or more"):
+        datasheet.plot_transfer(tmp_path / "bad.png", {"deskew": {"tt": [139.0]}}, {"deskew": "schematic"})
+
+
+def test_timing_training_plot(tmp_path):
+    path = tmp_path / "timing_training.png"
+    datasheet.plot_timing_training(path, {"write": {"tt": ([12, 0, 0, 7], 2)}}, "long")
+    assert path.read_bytes()[:4] == PNG
+    with pytest.raises(DatasheetError, match="trained trim code 4 at tt is outside the sweep"):
+        datasheet.plot_timing_training(tmp_path / "bad.png", {"write": {"tt": ([12, 0, 0, 7], 4)}}, "long")
+
+
+def test_scan_figures_name_the_missing_ones(tmp_path):
+    (tmp_path / "scan_read_ss.png").write_bytes(PNG)
+    blocks = datasheet.scan_figures(tmp_path, ["tt", "ss"])
+    assert len(blocks) == 2
+    assert blocks[0].startswith(".. figure:: figures/scan_read_ss.png")
+    assert "read launch, ss" in blocks[0] and "made by ``make scan CORNER=ss``" in blocks[0]
+    assert ("``scan_write_tt.png``, ``scan_write_ss.png``, ``scan_read_tt.png`` are missing" in blocks[1])
+
+
+# new registers
+
+def test_numbered_register_follows_its_stem(tmp_path):
+    path = tmp_path / "byte_ctrl.sv"
+    text, count = re.subn(r"(ADDR_CENTRE\s*=\s*8'h)40", r"\g<1>3C", (datasheet.ROOT / "rtl/byte_ctrl.sv").read_text())
+    assert count == 1
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="CENTRE0 at 0x3c, the datasheet at 0x40"):
+        datasheet.check_addresses(path)
+
+
+def test_own_localparam_of_a_numbered_register_wins(tmp_path):
+    path = tmp_path / "byte_ctrl.sv"
+    path.write_text((datasheet.ROOT / "rtl/byte_ctrl.sv").read_text()
+                    + "localparam logic [7:0] ADDR_DESKEW1 = 8'h40;\n")
+    with pytest.raises(DatasheetError, match="DESKEW1 at 0x40, the datasheet at 0x3c"):
+        datasheet.check_addresses(path)
+
+
+def test_register_without_localparam_fails(tmp_path):
+    path = tmp_path / "byte_ctrl.sv"
+    text, count = re.subn(r"ADDR_POINT\b", "ADDR_PT", (datasheet.ROOT / "rtl/byte_ctrl.sv").read_text())
+    assert count >= 1
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="no localparam ADDR_POINT"):
+        datasheet.check_addresses(path)
+
+
+def test_every_register_row_has_an_address():
+    registers = {row[0].split()[0] for row in datasheet.REGISTERS}
+    assert registers == set(datasheet.REGISTER_ADDRESSES)
+    assert datasheet.field_name("deskew_code k") == "``deskew_code`` k"

@@ -77,3 +77,35 @@ def test_mos_devices_counts_through_subcircuits(tmp_path):
                     ".end\n")
     # four in the pair (m=4 is one instance), two in the inverter, one M card
     assert ngspice.mos_devices(deck) == 7
+
+
+def test_held_strobe_path_calls_the_held_trim_with_the_same_signal_nets():
+    text = lane.held_strobe_path(130)
+    assert ".subckt strobe_trim_held " in text
+    calls = [line.split() for line in text.splitlines() if line.lower().startswith("xtrim")]
+    assert len(calls) == 1
+    _, full_cards = subckt(CIRCUITS / "strobe_path.spice", "strobe_path")
+    full = next(card for card in full_cards if card[0].lower() == "xtrim")
+    # in_p in_n, then vbn out_p out_n vdd vss; the eight code nets are gone
+    assert calls[0][1:-1] == full[1:3] + full[11:-1]
+    assert calls[0][-1] == "strobe_trim_held"
+    for card in full_cards:
+        if card[0].lower() != "xtrim":
+            assert " ".join(card) in text
+
+
+def test_held_strobe_path_fails_without_a_trim_call(monkeypatch, tmp_path):
+    source = (CIRCUITS / "strobe_path.spice").read_text()
+    missing = "\n".join(line for line in source.splitlines() if not line.lower().startswith("xtrim"))
+    (tmp_path / "strobe_path.spice").write_text(missing)
+    monkeypatch.setattr(lane, "CIRCUITS", tmp_path)
+    with pytest.raises(ValueError):
+        lane.held_strobe_path(0)
+
+
+def test_lane_modes_launch_and_compare_as_the_limits_need():
+    assert lane.MODES["write"]["launch"] == pytest.approx(tx_stimulus.LAUNCH_OFFSET)
+    assert lane.MODES["read"]["launch"] == 0.0
+    assert lane.MODES["write"]["bits"] - lane.MODES["write"]["skip"] >= 254
+    assert lane.MODES["read"]["compare"] == 127 <= lane.MODES["read"]["bits"] - lane.MODES["read"]["skip"]
+    assert lane.MODES["write"]["bits"] % 4 == 0 and lane.MODES["read"]["bits"] % 4 == 0

@@ -90,3 +90,38 @@ def test_step_toward():
     assert logic.step_toward(35, 38) == 36
     assert logic.step_toward(38, 38) == 38
     assert logic.step_toward(0, 63) == 1
+
+
+# two-dimensional eyes
+
+def test_diamond_eye_zones_and_centre():
+    table = logic.diamond_eye((65, 196), 106, 18)
+    assert len(table) == 256 and all(len(row) == 128 for row in table)
+    failing = [trim for trim in range(256) if table[trim][106] > 0]
+    # 13-code zones centred on 65 and 196 at the Vref centre, no third zone in range
+    assert failing == list(range(59, 72)) + list(range(190, 203))
+    # the eye centre passes over most of its height and closes at the tip
+    assert table[130][106 + 17] == 0 and table[130][106 - 17] == 0
+    assert table[130][106 + 18] > 0 and table[130][106 - 18] > 0
+    # errors grow away from the diamond, up to a whole word
+    assert table[65][106] < table[65][0] == 16
+    # off the Vref centre the zones widen
+    assert sum(row[100] > 0 for row in table) > len(failing)
+    with pytest.raises(ValueError):
+        logic.diamond_eye((65, 70), 106, 18)
+
+
+def test_dq_failing_follows_skew():
+    table = logic.diamond_eye((65, 196), 106, 18)
+    early, late = logic.dq_failing(table, 106, (-4, 5))
+    # a DQ that arrives later fails later up the trim
+    assert early.index(True) == 59 - 4 and late.index(True) == 59 + 5
+    # held to the ends of the trim range
+    last, = logic.dq_failing(table, 106, (200,))
+    assert last[:200] == [table[0][106] > 0] * 200
+
+
+def test_runs_counts_failing_zones():
+    assert logic.runs([False] * 256) == 0
+    assert logic.runs([True] + [False] * 254 + [True]) == 2
+    assert logic.runs([code in (3, 4, 9) for code in range(20)]) == 2

@@ -1,6 +1,6 @@
 // One byte_ctrl against the ZQ comparator model and a PRBS7 partner. The tables come from the
 // Python side of the same run (benches/icarus.py writes them from model/zq_loop.py and the
-// Vref eye window), and +case picks the run, one task below for each.
+// two-dimensional eye tables), and +case picks the run, one task below for each.
 `timescale 1ns / 1ps
 module tb_byte;
 
@@ -10,10 +10,20 @@ module tb_byte;
     localparam logic [7:0] ZQCTRL = 8'h0C;
     localparam logic [7:0] ERRCNT = 8'h10;
     localparam logic [7:0] ZQSTAT = 8'h30;
+    localparam logic [7:0] TRIM   = 8'h34;
+    localparam logic [7:0] DESKEW = 8'h38;
+    localparam logic [7:0] CENTRE = 8'h40;
+    localparam logic [7:0] TIMING = 8'h48;
+    localparam logic [7:0] SCAN   = 8'h4C;
+    localparam logic [7:0] POINT  = 8'h50;
 
     // vref_train states that book a swept code and the checking pass
     localparam int VREF_NEXT    = 3;
     localparam int VREF_CHECKED = 5;
+
+    // timing_train states that book a swept code and the checking pass
+    localparam int TIMING_NEXT    = 3;
+    localparam int TIMING_CHECKED = 5;
 
     logic         clk = 1'b0;
     logic         rst_n = 1'b0;
@@ -27,6 +37,8 @@ module tb_byte;
     logic [5:0]   pd_code;
     logic [5:0]   pu_code;
     logic [6:0]   vref_code;
+    logic [7:0]   trim_code;
+    logic [39:0]  deskew_code;
     logic [5:0]   zq_pd_code;
     logic [5:0]   zq_pu_code;
     logic         setting;
@@ -42,7 +54,7 @@ module tb_byte;
     logic         pause = 1'b0;
     logic [127:0] flip = '0;
     logic [3:0]   temperature = 4'd0;
-    logic [196:0] outputs;
+    logic [244:0] outputs;
 
     string        test_case;
     int           short_setting;
@@ -51,6 +63,10 @@ module tb_byte;
     int           interval;
     int           hold;
     int           temperatures;
+    int           initial_trim;
+    int           scan_vref_step;
+    int           scan_trim_step;
+    int           scan_words;
     longint       limit;
     longint       cycle = 0;
     logic [31:0]  value;
@@ -61,28 +77,30 @@ module tb_byte;
     always #5 clk = ~clk;
 
     byte_ctrl dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .paddr      (paddr),
-        .pwrite     (pwrite),
-        .pwdata     (pwdata),
-        .prdata     (prdata),
-        .psel       (psel),
-        .penable    (penable),
-        .pready     (pready),
-        .pd_code    (pd_code),
-        .pu_code    (pu_code),
-        .vref_code  (vref_code),
-        .zq_pd_code (zq_pd_code),
-        .zq_pu_code (zq_pu_code),
-        .setting    (setting),
-        .odt_en     (odt_en),
-        .zq_phase   (zq_phase),
-        .zq_clk     (zq_clk),
-        .zq_out     (zq_out),
-        .tx_data    (tx_data),
-        .rx_data    (rx_data),
-        .strobe_en  (strobe_en)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .paddr       (paddr),
+        .pwrite      (pwrite),
+        .pwdata      (pwdata),
+        .prdata      (prdata),
+        .psel        (psel),
+        .penable     (penable),
+        .pready      (pready),
+        .pd_code     (pd_code),
+        .pu_code     (pu_code),
+        .vref_code   (vref_code),
+        .trim_code   (trim_code),
+        .deskew_code (deskew_code),
+        .zq_pd_code  (zq_pd_code),
+        .zq_pu_code  (zq_pu_code),
+        .setting     (setting),
+        .odt_en      (odt_en),
+        .zq_phase    (zq_phase),
+        .zq_clk      (zq_clk),
+        .zq_out      (zq_out),
+        .tx_data     (tx_data),
+        .rx_data     (rx_data),
+        .strobe_en   (strobe_en)
     );
 
     apb_host host (
@@ -119,6 +137,7 @@ module tb_byte;
         .tx_data   (partner_data),
         .strobe_en (partner_strobe),
         .vref_code (vref_code),
+        .trim_code (trim_code),
         .setting   (setting),
         .stream    (2'(stream)),
         .flip      (flip),
@@ -128,8 +147,8 @@ module tb_byte;
     // cycle limit and unknown outputs
     // Icarus 13 can read $isunknown of a concatenation as 1 with every bit known, so the outputs
     // are gathered into one vector first.
-    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, zq_pd_code, zq_pu_code, setting,
-                      odt_en, zq_phase, zq_clk, tx_data, strobe_en};
+    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, trim_code, deskew_code, zq_pd_code,
+                      zq_pu_code, setting, odt_en, zq_phase, zq_clk, tx_data, strobe_en};
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
@@ -149,6 +168,13 @@ module tb_byte;
         end
         if (dut.u_vref.state == VREF_CHECKED) begin
             $display("vref_check %0d %0d %0d", dut.u_vref.code, dut.u_vref.code_errors, cycle);
+        end
+        if (dut.u_timing.state == TIMING_NEXT) begin
+            $display("timing_step %0d %0d %02h %0d", dut.u_timing.code, dut.u_timing.code_errors,
+                     dut.u_timing.dq_failed, cycle);
+        end
+        if (dut.u_timing.state == TIMING_CHECKED) begin
+            $display("timing_check %0d %0d %0d", dut.u_timing.code, dut.u_timing.code_errors, cycle);
         end
     end
 
@@ -207,6 +233,20 @@ module tb_byte;
         report("train_error", status[3]);
         report("timeout_phase", status[6:4]);
         report("state", status[10:8]);
+        report("timing_done", status[12]);
+        report("timing_error", status[13]);
+        host.read(TRIM, value);
+        report("trim_code", value[7:0]);
+        for (int half = 0; half < 2; half++) begin
+            host.read(CENTRE + 8'(4 * half), value);
+            for (int index = 0; index < 4; index++) begin
+                report($sformatf("centre%0d", 4 * half + index), value[8 * index +: 8]);
+            end
+        end
+        host.read(TIMING, value);
+        report("no_window", value[7:0]);
+        report("zones", value[11:8]);
+        report("width", value[23:16]);
         report("cycles", cycle);
     endtask
 
@@ -224,8 +264,10 @@ module tb_byte;
                       dut.g_lane[1].u_check.locked, dut.g_lane[0].u_check.locked});
     endtask
 
-    // receiver, partner already sending, PRBS counting on
+    // receiver, partner already sending, PRBS counting on; +trim sets the code kept by a failed
+    // timing training
     task automatic bring_up_receiver();
+        if (initial_trim >= 0) host.write(TRIM, 32'(initial_trim));
         host.write(CTRL, 32'h0000_0028 | 32'(short_setting) | 32'h2 | 32'h4);
         wait_status(32'h0000_000E);
     endtask
@@ -379,6 +421,93 @@ module tb_byte;
         final_report();
     endtask
 
+    // trained in one setting, then retrained in the other
+    task automatic run_change();
+        bring_up_receiver();
+        host.read(CODES, value);
+        report("first_vref_code", value[22:16]);
+        host.read(TRIM, value);
+        report("first_trim_code", value[7:0]);
+        host.read(STATUS, status);
+        report("first_timing_done", status[12]);
+        if (status[2]) begin
+            short_setting = 1 - short_setting;
+            host.write(CTRL, 32'h0000_002A | 32'(short_setting));
+            host.read(STATUS, status);
+            report("cleared", status[2] == 1'b0 && status[12] == 1'b0);
+            wait_status(32'h0000_000E);
+            repeat (136) @(posedge clk);
+            report_errcnt();
+        end
+        final_report();
+    endtask
+
+    // whole scan read back through POINT, then traffic from the trained codes
+    task automatic run_scan();
+        int points;
+
+        bring_up_receiver();
+        if (status[2]) begin
+            host.read(CODES, value);
+            report("trained_vref_code", value[22:16]);
+            host.read(TRIM, value);
+            report("trained_trim_code", value[7:0]);
+            host.write(SCAN, {7'd0, 1'b1, 8'(scan_words), 8'(scan_trim_step), 1'b0, 7'(scan_vref_step)});
+            host.read(SCAN, value);
+            report("scan_register", value);
+            points = 0;
+            forever begin
+                host.read(POINT, value);
+                if (value[31]) begin
+                    $display("scan_point %0d %0d %0d", value[30:24], value[23:16], value[15:0]);
+                    points++;
+                end else begin
+                    host.read(STATUS, status);
+                    if (status[15] || !status[14]) break;
+                end
+            end
+            report("points", points);
+            report("scan_busy", status[14]);
+            report("scan_done", status[15]);
+            host.read(POINT, value);
+            report("point_after", value);
+            repeat (136) @(posedge clk);
+            report_locked("locked_after");
+            report_errcnt();
+        end
+        final_report();
+    endtask
+
+    // a setting change after five points of a scan, with the scan waiting on the sixth
+    task automatic run_scan_abort();
+        int points;
+
+        bring_up_receiver();
+        if (status[2]) begin
+            host.read(TRIM, value);
+            report("trained_trim_code", value[7:0]);
+            host.write(SCAN, {7'd0, 1'b1, 8'(scan_words), 8'(scan_trim_step), 1'b0, 7'(scan_vref_step)});
+            points = 0;
+            while (points < 5) begin
+                host.read(POINT, value);
+                if (value[31]) points++;
+            end
+            repeat (60) @(posedge clk);
+            report("scan_trim_code", trim_code);
+            short_setting = 1 - short_setting;
+            host.write(CTRL, 32'h0000_002A | 32'(short_setting));
+            repeat (4) @(posedge clk);
+            host.read(STATUS, status);
+            report("aborted", status[15:14] == 2'd0);
+            host.read(POINT, value);
+            report("point_after_abort", value[31]);
+            wait_status(32'h0000_000E);
+            repeat (136) @(posedge clk);
+            report_errcnt();
+        end
+        final_report();
+    endtask
+
     task automatic run_regs();
         logic [31:0] codes;
 
@@ -429,6 +558,56 @@ module tb_byte;
         host.write(STATUS, 32'hFFFF_FFFF);
         host.read(STATUS, value);
         check("status_read_only", value == 32'd0);
+
+        // timing registers after reset
+        host.read(TRIM, value);
+        check("trim_reset", value == 32'd0 && trim_code == 8'd0);
+        host.read(DESKEW, value);
+        check("deskew0_reset", value == 32'h1010_1010);
+        host.read(DESKEW + 8'd4, value);
+        check("deskew1_reset", value == 32'h1010_1010);
+        check("deskew_port_reset", deskew_code == {8{5'd16}});
+        host.read(CENTRE, value);
+        check("centre0_reset", value == 32'd0);
+        host.read(CENTRE + 8'd4, value);
+        check("centre1_reset", value == 32'd0);
+        host.read(TIMING, value);
+        check("timing_reset", value == 32'h0000_00FF);
+        host.read(SCAN, value);
+        check("scan_reset", value == 32'h0020_0808);
+        host.read(POINT, value);
+        check("point_reset", value == 32'd0);
+
+        // TRIM override reaches the port, upper bits ignored
+        host.write(TRIM, 32'hFFFF_FFA7);
+        host.read(TRIM, value);
+        check("trim_readback", value == 32'h0000_00A7 && trim_code == 8'hA7);
+        check("trim_leaves_codes", vref_code == 7'd127 && pd_code == 6'd0);
+
+        // deskew fields: DQ k on port bits 5k+4:5k, 5 bits a field
+        host.write(DESKEW, 32'hFF1E_E203);
+        host.write(DESKEW + 8'd4, 32'h0B1F_0011);
+        host.read(DESKEW, value);
+        check("deskew0_readback", value == 32'h1F1E_0203);
+        host.read(DESKEW + 8'd4, value);
+        check("deskew1_readback", value == 32'h0B1F_0011);
+        check("deskew_port", deskew_code == {5'd11, 5'd31, 5'd0, 5'd17, 5'd31, 5'd30, 5'd2, 5'd3});
+
+        // read-only timing registers ignore writes; a scan can't start outside traffic
+        host.write(CENTRE, 32'hFFFF_FFFF);
+        host.write(TIMING, 32'hFFFF_FFFF);
+        host.write(POINT, 32'hFFFF_FFFF);
+        host.read(CENTRE, value);
+        check("centre_read_only", value == 32'd0);
+        host.read(TIMING, value);
+        check("timing_read_only", value == 32'h0000_00FF);
+        host.write(SCAN, 32'h0110_0402);
+        host.read(SCAN, value);
+        check("scan_readback", value == 32'h0010_0402);
+        host.read(STATUS, value);
+        check("scan_refused_idle", value[15:14] == 2'd0 && trim_code == 8'hA7 && vref_code == 7'd127);
+        host.read(POINT, value);
+        check("no_point_idle", value == 32'd0);
     endtask
 
     initial begin
@@ -440,6 +619,10 @@ module tb_byte;
         if (!$value$plusargs("interval=%d", interval)) interval = 1000;
         if (!$value$plusargs("hold=%d", hold)) hold = 2000;
         if (!$value$plusargs("temperatures=%d", temperatures)) temperatures = 1;
+        if (!$value$plusargs("trim=%d", initial_trim)) initial_trim = -1;
+        if (!$value$plusargs("vref_step=%d", scan_vref_step)) scan_vref_step = 8;
+        if (!$value$plusargs("trim_step=%d", scan_trim_step)) scan_trim_step = 8;
+        if (!$value$plusargs("words=%d", scan_words)) scan_words = 32;
         for (int index = 0; index < 8; index++) error_words[index] = 0;
 
         repeat (4) @(posedge clk);
@@ -454,6 +637,9 @@ module tb_byte;
         else if (test_case == "pause") run_pause();
         else if (test_case == "reseed") run_reseed();
         else if (test_case == "drift") run_drift();
+        else if (test_case == "change") run_change();
+        else if (test_case == "scan") run_scan();
+        else if (test_case == "scan_abort") run_scan_abort();
         else $display("error unknown case %s", test_case);
         $display("end %0d", cycle);
         $finish(0);

@@ -38,11 +38,13 @@ module tb_link;
     logic [5:0]   l_pd, r_pd, l_pu, r_pu;
     logic [5:0]   l_zq_pd, r_zq_pd, l_zq_pu, r_zq_pu;
     logic [6:0]   l_vref, r_vref;
+    logic [7:0]   l_trim, r_trim;
+    logic [39:0]  l_deskew, r_deskew;
     logic         l_setting, r_setting, l_odt, r_odt;
     logic         l_phase, r_phase, l_zq_clk, r_zq_clk, l_zq_out, r_zq_out;
     logic [127:0] l_tx, r_tx, r_rx;
     logic         l_strobe, r_strobe;
-    logic [393:0] outputs;
+    logic [489:0] outputs;
 
     always #5 clk = ~clk;
 
@@ -51,6 +53,7 @@ module tb_link;
         .paddr (l_paddr), .pwrite (l_pwrite), .pwdata (l_pwdata), .prdata (l_prdata),
         .psel (l_psel), .penable (l_penable), .pready (l_pready),
         .pd_code (l_pd), .pu_code (l_pu), .vref_code (l_vref),
+        .trim_code (l_trim), .deskew_code (l_deskew),
         .zq_pd_code (l_zq_pd), .zq_pu_code (l_zq_pu), .setting (l_setting),
         .odt_en (l_odt), .zq_phase (l_phase), .zq_clk (l_zq_clk), .zq_out (l_zq_out),
         .tx_data (l_tx), .rx_data (128'd0), .strobe_en (l_strobe)
@@ -61,6 +64,7 @@ module tb_link;
         .paddr (r_paddr), .pwrite (r_pwrite), .pwdata (r_pwdata), .prdata (r_prdata),
         .psel (r_psel), .penable (r_penable), .pready (r_pready),
         .pd_code (r_pd), .pu_code (r_pu), .vref_code (r_vref),
+        .trim_code (r_trim), .deskew_code (r_deskew),
         .zq_pd_code (r_zq_pd), .zq_pu_code (r_zq_pu), .setting (r_setting),
         .odt_en (r_odt), .zq_phase (r_phase), .zq_clk (r_zq_clk), .zq_out (r_zq_out),
         .tx_data (r_tx), .rx_data (r_rx), .strobe_en (r_strobe)
@@ -89,13 +93,14 @@ module tb_link;
     // the eye at the right end follows the right end's own ODT setting
     lane_model lane (
         .clk (clk), .tx_data (l_tx), .strobe_en (l_strobe), .vref_code (r_vref),
-        .setting (r_setting), .stream (2'd0), .flip (128'd0), .rx_data (r_rx)
+        .trim_code (r_trim), .setting (r_setting), .stream (2'd0), .flip (128'd0), .rx_data (r_rx)
     );
 
     // gathered first, because Icarus 13 can misread $isunknown of a concatenation
-    assign outputs = {l_prdata, l_pready, l_pd, l_pu, l_vref, l_zq_pd, l_zq_pu, l_setting, l_odt,
-                      l_phase, l_zq_clk, l_tx, l_strobe, r_prdata, r_pready, r_pd, r_pu, r_vref,
-                      r_zq_pd, r_zq_pu, r_setting, r_odt, r_phase, r_zq_clk, r_tx, r_strobe};
+    assign outputs = {l_prdata, l_pready, l_pd, l_pu, l_vref, l_trim, l_deskew, l_zq_pd, l_zq_pu,
+                      l_setting, l_odt, l_phase, l_zq_clk, l_tx, l_strobe, r_prdata, r_pready, r_pd,
+                      r_pu, r_vref, r_trim, r_deskew, r_zq_pd, r_zq_pu, r_setting, r_odt, r_phase,
+                      r_zq_clk, r_tx, r_strobe};
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
@@ -185,7 +190,7 @@ module tb_link;
         stale_code = r_vref;
         left_host.write(CTRL, ODT | TRANSMITTER | PRBS | RELEASE);
         right_host.write(CTRL, ODT | PRBS | PARTNER);
-        report("stale_code_errors", lane.long_errors[stale_code]);
+        report("stale_code_errors", lane.long_errors[{r_trim, stale_code}]);
         right_host.read(STATUS, status);
         report("change_clears_train_done", !status[2]);
         wait_right_training();

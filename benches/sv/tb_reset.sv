@@ -17,6 +17,8 @@ module tb_reset;
     logic [5:0]   pd_code;
     logic [5:0]   pu_code;
     logic [6:0]   vref_code;
+    logic [7:0]   trim_code;
+    logic [39:0]  deskew_code;
     logic [5:0]   zq_pd_code;
     logic [5:0]   zq_pu_code;
     logic         setting;
@@ -27,8 +29,8 @@ module tb_reset;
     logic         dqs = 1'b0;
     logic [39:0]  d;
 
-    logic [107:0] outputs;
-    logic [107:0] unknown = '0;
+    logic [155:0] outputs;
+    logic [155:0] unknown = '0;
     int           samples = 0;
     int           strobe_equal = 0;
 
@@ -38,34 +40,36 @@ module tb_reset;
     initial #0.3 forever #0.625 dqs = ~dqs;
 
     byte_logic dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .paddr     (paddr),
-        .pwrite    (pwrite),
-        .pwdata    (pwdata),
-        .prdata    (prdata),
-        .psel      (psel),
-        .penable   (penable),
-        .pready    (pready),
-        .pd_code   (pd_code),
-        .pu_code   (pu_code),
-        .vref_code  (vref_code),
-        .zq_pd_code (zq_pd_code),
-        .zq_pu_code (zq_pu_code),
-        .setting   (setting),
-        .odt_en    (odt_en),
-        .zq_phase  (zq_phase),
-        .zq_clk    (zq_clk),
-        .zq_out    (1'bx),
-        .ck400     (ck400),
-        .d         (d),
-        .dqs       (dqs),
-        .q_rise    (8'bx),
-        .q_fall    (8'bx)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .paddr       (paddr),
+        .pwrite      (pwrite),
+        .pwdata      (pwdata),
+        .prdata      (prdata),
+        .psel        (psel),
+        .penable     (penable),
+        .pready      (pready),
+        .pd_code     (pd_code),
+        .pu_code     (pu_code),
+        .vref_code   (vref_code),
+        .trim_code   (trim_code),
+        .deskew_code (deskew_code),
+        .zq_pd_code  (zq_pd_code),
+        .zq_pu_code  (zq_pu_code),
+        .setting     (setting),
+        .odt_en      (odt_en),
+        .zq_phase    (zq_phase),
+        .zq_clk      (zq_clk),
+        .zq_out      (1'bx),
+        .ck400       (ck400),
+        .d           (d),
+        .dqs         (dqs),
+        .q_rise      (8'bx),
+        .q_fall      (8'bx)
     );
 
-    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, zq_pd_code, zq_pu_code, setting,
-                      odt_en, zq_phase, zq_clk, d};
+    assign outputs = {prdata, pready, pd_code, pu_code, vref_code, trim_code, deskew_code, zq_pd_code,
+                      zq_pu_code, setting, odt_en, zq_phase, zq_clk, d};
 
     // strobe true lane on d[35:32], complement on d[39:36]
     task automatic sample();
@@ -103,7 +107,7 @@ module tb_reset;
         end
 
         // every register read, in the access phase
-        for (int address = 0; address <= 8'h30; address += 4) begin
+        for (int address = 0; address <= 8'h50; address += 4) begin
             paddr = 8'(address);
             psel = 1'b1;
             @(negedge clk);

@@ -5,23 +5,26 @@ eight DQ lanes and a differential strobe (DQS) at 1.6 Gb/s per pin, in IHP SG13G
 same macro sits at both ends. Each end drives with pseudo-open-drain legs of 240 ohm to VDDQ and
 terminates with the same pull-up legs, so one macro serves a neighbour 5 mm away (short setting,
 240 ohm ODT) and a far chiplet 25 mm away (long setting, 48 ohm ODT). The slicers sample the pad
-directly on both edges of an 800 MHz strobe, and the strobe is received and buffered by
-resistor-loaded CML stages whose delay follows R times C rather than MOS mobility, so a launch
-offset fixed at design time stays good over the corners. A 100 MHz controller (`byte_ctrl`)
+directly on both edges of an 800 MHz strobe, and the strobe is received, delayed and buffered by
+resistor-loaded CML stages whose delay follows R times C rather than MOS mobility. A trainable
+strobe delay (`strobe_trim`) puts the sampling instants at the centre of the eye at every corner,
+whether the partner launches the strobe a quarter period after the data (write) or with it (read),
+and each transmit lane trims its own clock (`deskew`). A 100 MHz controller (`byte_ctrl`)
 calibrates the legs against an external 240 ohm resistor, keeps them calibrated in the background
-while traffic runs, trains Vref and checks PRBS traffic. Each end sits on its own die rails behind
+while traffic runs, trains Vref and then the strobe delay, scans the eye on demand and checks PRBS
+traffic. Each end sits on its own die rails behind
 its bumps and the package, with 2.2 nF of on-die decap a rail (`decap`).
 
 ```
- tx_gearbox ───4 × 400 Mb/s─► ser_mux2 ×2 (400 MHz) ─► ser_mux2 (800 MHz) ─► predriver ×5 ─► drv_leg ×5 ─► pad_esd ═╗
+ tx_gearbox ───4 × 400 Mb/s─► ser_mux2 ×2 (400 MHz) ─► ser_mux2 (800 MHz, clock through deskew) ─► predriver ×5 ─► drv_leg ×5 ─► pad_esd ═╗
                                                                                                                    ║ 3 coupled lines
  ODT codes ─► predriver ×5 (d high) ─► drv_leg ×5 ──┬── pad_esd ◄═══════════════════════════════════════════════════╝
  vref_dac ──────────── vref ────────────────────────┤
                                  sampler: rise and fall StrongARM + SR latches + CML-to-CMOS clock ─► q_rise, q_fall
- DQS_t/DQS_c ═(same TX path, own lines)═► pad_esd ×2 + ODT ─► strobe_rx (CML) ─► strobe_buf (CML, 400 um) ─┘ (8 samplers)
+ DQS_t/DQS_c ═(same TX path, own lines)═► pad_esd ×2 + ODT ─► strobe_rx (CML) ─► strobe_trim (CML taps, 8 bits) ─► strobe_buf (CML, 400 um) ─┘ (8 samplers)
                                             cml_bias (replica) ─┘
  ZQ pin (240 ohm to VDDQ) ─► drv_leg pull-down, replica pull-up ─► zq_comp (StrongARM + SR latch) ─► byte_ctrl
- byte_ctrl (100 MHz): registers, bring-up sequencer, zq_cal, vref_train, 8 PRBS7 generators and checkers
+ byte_ctrl (100 MHz): registers, bring-up sequencer, zq_cal, vref_train, timing_train, eye_scan, 8 PRBS7 generators and checkers
  byte_logic: byte_ctrl, tx_gearbox (words to the ten serializers' d0 to d3 on ck400), rx_gearbox (q_rise, q_fall on dqs to words on clk)
  decap: 2.2 nF VDDQ-VSS and 2.2 nF VDD-VSS behind 0.25 ohm at each end; bumps, package planes and package decap in model/supply.py
 ```
@@ -49,9 +52,30 @@ run again just after the first, so a run reaches at most two codes into a ragged
 codes 22 to 107 passing and code 65 failing, training picks 64. Training ends with one checking
 pass of 32 words at the chosen code, 8 cycles after the code change, which covers the receive
 gearbox's latency (about 3.25 cycles) and a word. The pass must be error-free, or `train_error` is
-set. Traffic goes on from that pass with the checkers still locked, and `ERRCNT` counts from its
-first word. Any change of `setting` sends a receiver back to Vref training, because the long
-setting's low level (0.89 V) sits above a Vref trained for the short setting.
+set.
+
+The receiver then trains the strobe delay (`timing_train`). It sweeps all 256 `trim_code` values
+at the trained Vref, settling, reseeding and counting 32 words at each code as Vref training does,
+and a code fails for a DQ when that DQ counts any error there. A code fails for the byte when any
+DQ fails, and a failing zone is a run of failing codes. The byte's code goes to the centre of the
+widest passing window between two consecutive zones of the byte, the lower of the two middle codes
+when the window is even. With the byte failing at codes 59 to 71 and 190 to 202, the window is
+72 to 189 and training picks 130. A passing run that reaches code 0 or code 255 is not bounded by
+two zones and never counts. With fewer than two zones `timing_error` is set and `trim_code` returns
+to the value it had before training (0 after reset, or a `TRIM` write). Each DQ's own centre,
+found the same way from its own zones, stays in `CENTRE0` and `CENTRE1` for software, which sets
+the partner's `deskew` codes from it. A DQ whose centre sits above the byte's code receives its
+data late, so its partner lane needs less delay: its `deskew_code` goes down by the difference in
+trim codes times the trim step over the deskew step. A DQ with fewer than two zones of its own
+reads 0 and sets its bit of `no_window`. The sweep takes about 10,800 cycles.
+
+Timing training ends with one checking pass of 32 words at the final code, which must be
+error-free, or `timing_error` is set. Traffic goes on from that pass in either case with the
+checkers still locked, and `ERRCNT` counts from its first word. `train_done` is set when both
+trainings are over, so a byte whose strobe delay could not be trained carries traffic on its
+earlier code with `train_done` and `timing_error` both set. Any change of `setting` sends a
+receiver back to Vref and then timing training, because the long setting's low level (0.89 V)
+sits above a Vref trained for the short setting, and its eye moves in time as well.
 
 The PRBS7 checker takes each non-constant word with a non-zero state as a candidate seed, and
 locks only when the next word is exactly the word that seed predicts, so a flipped bit in the seed
@@ -65,8 +89,28 @@ checker k.
 `zq_comp` evaluates on the rising edge of `zq_clk` and holds its result in an SR latch through
 precharge. After every code change the logic waits 16 cycles for the ZQ node to settle, raises
 `zq_clk` for one cycle and takes `zq_out` through two flops three cycles after that edge, so one
-step takes 20 cycles. The time-outs are 2048 cycles for each ZQ phase, 65536 for the partner and
-16384 for Vref training.
+step takes 20 cycles. The time-outs are 2048 cycles for each ZQ phase, 65536 for the partner,
+16384 for Vref training and 16384 for timing training.
+
+### Eye scan
+
+While a receiver carries traffic, software can scan its eye over Vref and trim codes. A write to
+`SCAN` with `start` set takes the steps and the word count from that same write, because the
+fields load on the same edge as the start. The scan walks Vref codes 0, `vref_step`, 2 `vref_step`
+and on up to 127, and at each of them trim codes 0, `trim_step` and on up to 255. Steps of 9 and 7
+give 15 times 37, or 555, points. At every point it waits 8 cycles for the codes to settle,
+reseeds the checkers and counts, over `words` words, the DQ words that hold one or more errors,
+summed over the eight DQs. A point therefore reads 0 to 8 times `words`. We count failing words
+rather than bit errors because a checker that cannot lock at a failing point counts recurrence
+failures, not true bit errors, so only the word count means the same at every point.
+
+Each result waits in `POINT` with its `valid` bit set, and the scan goes on only when software
+has read it, so a whole scan can be read back with no memory in the block. At the end the Vref
+and trim codes from before the scan return, the checkers reseed once more after the settling
+time, and `scan_done` is set. `ERRCNT` does not count while a scan runs. A `vref_code` or
+`trim_code` written during a scan is lost when the scan restores its codes. A setting change or
+`start` ends a running scan and restores its codes for one cycle before training takes them, and
+a `start` bit outside traffic, or in a transmitter, is ignored.
 
 ### Background ZQ
 
@@ -95,6 +139,8 @@ code.
 | `paddr`, `pwrite`, `pwdata`, `psel`, `penable` | in | 8, 1, 32, 1, 1 | register port (APB-like) |
 | `prdata`, `pready` | out | 32, 1 | read data (0 when not selected), always ready |
 | `pd_code`, `pu_code`, `vref_code` | out | 6, 6, 7 | live leg codes and Vref DAC code |
+| `trim_code` | out | 8 | strobe delay code of `strobe_trim`, 0 the least delay |
+| `deskew_code` | out | 40 | `deskew` codes for the partner's transmit lanes, DQ k in bits 5k+4:5k |
 | `zq_pd_code`, `zq_pu_code` | out | 6, 6 | ZQ leg and replica codes, which only the ZQ search drives |
 | `setting`, `odt_en` | out | 1, 1 | from `CTRL` |
 | `zq_phase`, `zq_clk` | out | 1, 1 | 0 pull-down, 1 pull-up; comparator clock |
@@ -106,7 +152,7 @@ code.
 
 | Address | Register | Field | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|---|
-| 0x00 | `CTRL` | `setting` | 0 | RW | 0 | 0 long, 1 short; a change sends a receiver back to Vref training |
+| 0x00 | `CTRL` | `setting` | 0 | RW | 0 | 0 long, 1 short; a change sends a receiver back to Vref and timing training |
 | | | `odt_en` | 1 | RW | 0 | ODT enable |
 | | | `start` | 2 | W | 0 | 1 starts bring-up and clears `STATUS` and `ERRCNT`; reads 0 |
 | | | `prbs_en` | 3 | RW | 0 | PRBS traffic after bring-up |
@@ -117,14 +163,31 @@ code.
 | | | `pu_code` | 13:8 | RW | 38 | live pull-up code, as `pd_code` |
 | | | `vref_code` | 22:16 | RW | 106 | Vref DAC code |
 | 0x08 | `STATUS` | `zq_done`, `zq_error`, `train_done`, `train_error` | 0 to 3 | R | 0 | flags; `train_error` also when the checking pass sees an error |
-| | | `timeout_phase` | 6:4 | R | 0 | 0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training |
-| | | `state` | 10:8 | R | 0 | 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train, 6 traffic, 7 halted |
+| | | `timeout_phase` | 6:4 | R | 0 | 0 none, 1 ZQ pull-down, 2 ZQ pull-up, 3 partner wait, 4 Vref training, 5 timing training |
+| | | `state` | 10:8 | R | 0 | 0 idle, 1 ZQ pull-down, 2 ZQ pull-up, 3 send, 4 wait for partner, 5 train (Vref, then timing), 6 traffic, 7 halted |
+| | | `timing_done`, `timing_error` | 12, 13 | R | 0 | timing training found its window and passed its check, or it did not and `trim_code` holds the code traffic runs on |
+| | | `scan_busy`, `scan_done` | 14, 15 | R | 0 | a scan runs; the last scan ended with every point read, until the next scan or `start` |
 | 0x0C | `ZQCTRL` | `zq_interval` | 19:0 | RW | 100000 | `clk` cycles between background ZQ searches; 0 turns the background update off |
 | 0x10 + 4k | `ERRCNT`k | `count` | 15:0 | R, a write clears and reseeds | 0 | DQ k bit errors plus one per constant word, saturating |
 | 0x30 | `ZQSTAT` | `zq_pd_code` | 5:0 | R | 38 | ZQ leg code: the last result, or the code under test during a search |
 | | | `zq_pu_code` | 13:8 | R | 38 | replica pull-up code |
 | | | `updates` | 23:16 | R | 0 | background searches that stood, saturating; `start` clears it |
 | | | `failures` | 31:24 | R | 0 | background searches with no crossing in 2048 cycles, saturating; `start` clears it |
+| 0x34 | `TRIM` | `trim_code` | 7:0 | RW | 0 | strobe delay code; a write overrides it until the next timing training, and a scan restores it |
+| 0x38 | `DESKEW0` | `deskew_code`k, k = 0 to 3 | 8k+4:8k | RW | 16 | deskew code of DQ k's partner lane, on port bits 5k+4:5k |
+| 0x3C | `DESKEW1` | `deskew_code`k, k = 4 to 7 | 8k-28:8k-32 | RW | 16 | as in `DESKEW0` |
+| 0x40 | `CENTRE0` | `centre`k, k = 0 to 3 | 8k+7:8k | R | 0 | DQ k's own window centre from the last timing training, 0 without a window |
+| 0x44 | `CENTRE1` | `centre`k, k = 4 to 7 | 8k-25:8k-32 | R | 0 | as in `CENTRE0` |
+| 0x48 | `TIMING` | `no_window` | 7:0 | R | 0xFF | bit k set: DQ k had fewer than two failing zones of its own |
+| | | `zones` | 11:8 | R | 0 | failing zones of the byte in the last sweep, saturating at 15 |
+| | | `width` | 23:16 | R | 0 | codes in the byte's chosen window, 0 without one |
+| 0x4C | `SCAN` | `vref_step` | 6:0 | RW | 8 | Vref codes between scan points; 0 counts as 1 |
+| | | `trim_step` | 15:8 | RW | 8 | trim codes between scan points; 0 counts as 1 |
+| | | `words` | 23:16 | RW | 32 | words counted at each point; 0 counts as 1 |
+| | | `start` | 24 | W | 0 | 1 starts a scan with the fields of this write; reads 0 |
+| 0x50 | `POINT` | `count` | 15:0 | R | 0 | DQ words with one or more errors at the point, over the eight DQs |
+| | | `trim_code`, `vref_code` | 23:16, 30:24 | R | 0 | codes of the point |
+| | | `valid` | 31 | R, a read clears | 0 | a result waits; reading it lets the scan go on |
 
 ## Results
 
@@ -557,8 +620,28 @@ an `ERRCNT` write on every lane with one flipped bit in its seed word, and the b
 update while the legs drift 8 % (1 % steps every two intervals, then a 5 % step), with a `CODES`
 write during a running search and an open ZQ pin at the end. The codes follow one step an update
 (39/40 to 36/37 over 10 updates), the two searches on the open pin fail and move nothing, and no
-error is counted. It writes
-`training_trace.csv` (Vref code against errors, and the ZQ search steps) to its run folder.
+error is counted.
+
+The lane model reads, per setting, the bit errors of a word at every pair of trim and Vref codes
+(`timing_long.mem` and `timing_short.mem`, 256 times 128 entries at trim times 128 plus Vref), and a
+trim offset per DQ (`trim_skew.mem`) that moves that DQ's eye up the trim. The bring-up sets above
+give one Vref row that holds at every trim code, so their timing training finds no zone and ends in
+`timing_error` with the code kept, which those cases do not check. The timing cases run on synthetic
+eyes with one diamond of passing codes per UI, 13 trim codes of failing zone at the Vref centre and
+36 Vref codes high in the long setting: zones at 65 and 196 (the quarter-period launch, where the
+code must land within one code of 130.5), one zone and no zone (both keep a `TRIM` value written
+before the start), a setting change after which Vref and timing both train again to the short
+setting's codes, the edge-aligned read launch with zones at 90 and 210, and DQ skews of -4 to +5
+codes that the DQ centres must follow exactly. In each the swept failing pattern of every DQ must
+match the table, and the code, the centres, `no_window` and `zones` must equal what the rule gives.
+One case reads back a whole scan of 555 points (steps 9 and 7, 4 words a point, DQ skews of -11
+to +14 codes), in which every point must come back once with exactly 4 words times the DQs that fail
+there, after which the trained codes are back, the checkers are locked and no error is counted.
+Another changes the setting while a scan waits on its sixth point, into a short setting with no
+failing zone, and the trim code kept must then be the trained one, not the scan's. The bench writes
+`training_trace.csv` (Vref and trim codes against errors, and the ZQ search steps) to its run
+folder.
+
 The logic bench also runs the gearboxes end to end (`benches/sv/tb_gearbox.sv`, described
 below). `make reset` holds every output bit of `byte_logic` to a known value in reset, after it
 and during register reads, with `zq_out`, `q_rise` and `q_fall` unknown and both fast clocks
@@ -629,10 +712,10 @@ on either side fails it.
 
 | Top | Cells | Flops |
 |---|---|---|
-| `byte_ctrl` | 5,185 | 682 |
+| `byte_ctrl` | 8,185 | 1,152 |
 | `tx_gearbox`, ten lanes | 312 | 104 |
 | `rx_gearbox` | 2,840 | 889 |
-| `byte_logic` | 8,343 | 1,662 |
+| `byte_logic` | 11,400 | 2,132 |
 
 The cell counts are from `make cells` (Yosys `synth`, `dfflibmap` and `abc` on
 `sg13g2_stdcell_typ_1p20V_25C.lib`, flattened). The receive gearbox holds 512 flops of FIFO
