@@ -667,7 +667,8 @@ def slicer_figures(table, data, t_bit0, delay, vdd, launch=LAUNCH_OFFSET, trim_d
     for name, clock, q in (("rise", clk_rise, q_rise), ("fall", clk_fall, q_fall)):
         edges, indices, values, reads = decode(time_axis, strobe, q, vdd, name, first_strobe,
                                                SLICER_PARITY[name], len(data))
-        started = indices >= skip
+        # a trim of up to two bits lets strobe bits just before skip take the first compared bits
+        started = indices >= skip - 2
         edges, indices, values, reads = edges[started], indices[started], values[started], reads[started]
         instants = firing_instants(time_axis, clock, vdd, edges)
         taken = sampled_bits(instants, eye_centre0)

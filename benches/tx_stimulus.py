@@ -32,7 +32,7 @@ CLOCK_TO_PAD = 375e-12
 # strobe trim at code 0, from `make strobe CORNER=tt`. The write launch is a quarter strobe
 # period after the data, less this delay, so code 0 samples the eye centre at tt; it is negative
 # once the trim is in the path, and timing training moves the strobe from there.
-STROBE_DELAY_TT = 360.9e-12
+STROBE_DELAY_TT = 457.6e-12
 LAUNCH_OFFSET = clock_period / 4 - STROBE_DELAY_TT
 
 
