@@ -158,6 +158,44 @@ converter was being reworked sampled about 45 ps later than the committed design
 run takes the circuit files as they are when it starts. Those runs are not quoted anywhere; every
 lane figure in the README comes from one ``signoff run`` of the committed tree.
 
+Strobe trim
+-----------
+
+**Gate-switched tails left the trim unsettled for a nanosecond.** The first trim switched its mux
+and interpolator tails by moving their gates between vbn and vss. A PMOS pulling up to vbn has
+little overdrive, so the gates took about 1 ns to settle, and every code change took 10 to 90 fC
+from vbn, a 30 mV dip that ``cml_bias`` needed more than 4 ns to recover. Measured one period after
+each change, the steps read 24.9 to 36.1 ps and the least step -4.8 to -6.6 ps at tt, ss and ff,
+and the duty change 2.6 to 5.1 % (``make strobe_trim``). Every tail now keeps its gate on vbn, and
+a pair of NMOS switches with CMOS gate levels steers its current to one side, so the total current
+no longer moves with the code.
+
+**Large MOS gates made the stage delay follow VDD.** The first stages were timed by the
+capacitance of their next stage's 18 um by 0.45 um input pair, whose gate capacitance follows the
+common mode, which follows VDD through the replica bias: 0.22 to 0.28 ps/mV. A MIM capacitor on
+each tap now sets the delay, behind small input pairs, and the trim moves 0.10 to 0.15 ps/mV.
+
+**Mux pairs loaded the taps.** Full-size mux pairs made a selected tap's stage up to 40 % slower.
+The mux pairs are 1 um wide, so a tap's load hardly changes when its pair is selected, and the tap
+spacing varies by about 1 ps over the codes. The last tap has no following stage, so a capacitor
+stands in for one, which fixed an over-long last segment.
+
+**One interpolator pair per side switched hard at the segment ends.** With one shared pair per
+side and steered tails, the side that carried little current switched hard, and the step where
+the coarse code changes (31 to 32) was 11.6 ps at tt, with 4.6 to 6.7 ps inside a segment. Each
+binary unit group now has its own pair on each side, sized with its current: 5.8 ps at the coarse
+change and 4.8 to 6.1 ps inside a segment. The switches still dipped the shared vbn by 3 mV, which
+moved one edge by about 8 ps right after a large code change, so the stage tails and the switched
+tails sit on two copies of vbn, each behind an rppd and a MIM (about 30 ns).
+
+**The sweep read duty errors that a held code does not have.** With a 30 or 40 ps time step, the
+sweep read the ss duty change as 0.76 to 1.19 %, while codes held for three periods at a 20 ps
+step read under 0.1 ps of duty error. Crossings read from a coarse time step were the cause. The
+sweep now runs at 20 ps, and it holds a code two periods when the code moves eight or more units,
+changes a mux pair, or delays the output by more than a period: 0.374 % at ss and 283 CPU seconds.
+A code change placed on a source breakpoint stopped ngspice with a time step too small, so the
+code changes sit 0.5 ps off the source's grid.
+
 Sampler and Vref DAC
 --------------------
 
@@ -580,6 +618,16 @@ cut deck runs at 4.2 iterations a point (a 26.5 ns cut of the ff lane deck, run 
 
 Logic in the field
 ------------------
+
+**The eye scan walked the grid it had before.** ``eye_scan`` took its steps from the ``SCAN``
+fields, which load on the same clock edge as ``start``, so it walked the previous grid (8 by 8, 512
+points) instead of the one written (9 by 7, 555 points). The scan now takes its steps and word
+count from the starting write's data (``make logic``, case ``scan``).
+
+**The logic bench's cycle limit was ignored.** vvp takes the first of two equal plusargs, and the
+bench always passed its default limit first, so a longer limit for the scan cases had no effect.
+The limit is now passed once.
+
 
 **Training left the checkers locked on a stale word.** Training moved ``vref_code`` from 127 to the
 centre and reseeded the checkers in the same cycle, so they seeded from a word still in the receive
