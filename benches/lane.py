@@ -54,8 +54,6 @@ SLICER_PARITY = {"rise": 0, "fall": 1}
 # inputs. LANE_FORM=full runs every device, to check that the two forms agree.
 FORMS = ("held", "full")
 RX_TERM = {"held": "rx_term_held", "full": "rx_term"}
-# the held form drives the serializers from buf_4's output stage alone, as the code lines
-DRIVER = {"held": "inv", "full": "buf"}
 PARENTS = ["tx_dq", "rx_dq", "strobe_tree", "strobe_path"]
 PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall) "
           "v(ck_p) v(ck_n)")
@@ -438,7 +436,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
     def transmitter(name, prefix, bits, pad, start=0.0, cell="tx_dq"):
         nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         drive, t_first = tx_stimulus.serializer_drive("s" + prefix, list(bits), nodes, start=start,
-                                                      vdd=NEAR["vdd"], vss=NEAR["vss"], driver=DRIVER[form])
+                                                      vdd=NEAR["vdd"], vss=NEAR["vss"])
         return drive + ("x%s %s %s %s %s %s %s"
                         % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), NEAR["vdd"], code_nets,
                            pad, near_rails, cell)), t_first
@@ -449,8 +447,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         even, odd = first_stage_levels(bits, NEAR["vdd"], NEAR["vss"])
         drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=launch,
-                                                keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"],
-                                                driver=DRIVER[form])
+                                                keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"])
         return drive + ("x%s %s %s %s %s %s %s %s %s %s"
                         % (name, even, odd, nodes["ck800"], nodes["ck800b"], NEAR["vdd"], code_nets, pad,
                            near_rails, strobe_cell))

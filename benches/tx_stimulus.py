@@ -70,22 +70,17 @@ def pwl_points(times_levels, initial):
     return points
 
 
-# buf_4, or its output stage alone (inv_4, the same devices) from an inverted source
-DRIVERS = {"buf": ("sg13g2_buf_4", False), "inv": ("sg13g2_inv_4", True)}
-
-
-def _source(prefix, key, node, points, vdd, vss, driver="buf"):
-    cell, inverted = DRIVERS[driver]
+def _source(prefix, key, node, points, vdd, vss):
     net = "%s_%s_pwl" % (prefix, key)
-    pairs = ["%.4fn %s" % (when * 1e9, "{vdd}" if level != inverted else "0") for when, level in points]
+    pairs = ["%.4fn %s" % (when * 1e9, "{vdd}" if level else "0") for when, level in points]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return "\n".join(["v%s_%s %s %s pwl(" % (prefix, key, net, vss)]
                      + ["+ " + row for row in rows]
                      + ["+ )",
-                        "x%s_%s %s %s %s %s %s" % (prefix, key, node, net, vdd, vss, cell)])
+                        "x%s_%s %s %s %s %s sg13g2_buf_4" % (prefix, key, node, net, vdd, vss)])
 
 
-def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS, driver="buf"):
+def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS):
     """Sources for the four 400 Mb/s inputs and the four clocks of one tx_dq.
 
     Word k (bits 4k to 4k+3 on d0 to d3) changes a quarter ck400 period before the ck400
@@ -100,11 +95,8 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
     hold word 0 for one ck400 period before it, so the pad sends that word twice.
     Returns the text and t_bit0, the time at which the pad crosses mid-swing into
     bit 0 at tt (the selecting ck800 source edge plus CLOCK_TO_PAD). Only the nets in keys
-    get sources. driver "inv" buffers with the output stage of buf_4 alone (sg13g2_inv_4)
-    from an inverted source, at half the devices.
+    get sources.
     """
-    if driver not in DRIVERS:
-        raise ValueError("driver must be buf or inv, not %r" % (driver,))
     values = _bit_list(bits)
     missing = [key for key in keys if key not in nodes]
     if missing:
@@ -138,6 +130,6 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
 
     text = ["* %s serializer drive" % prefix]
     for key in keys:
-        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss, driver))
+        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss))
     t_bit0 = launch(0) + CK800_LAG + CLOCK_TO_PAD
     return "\n".join(text) + "\n", t_bit0

@@ -212,15 +212,3 @@ def test_start_before_time_zero_raises():
     with pytest.raises(ValueError):
         tx_stimulus.serializer_drive("t", BITS, NODES, start=-1e-9)
 
-
-def test_inverter_drive_inverts_every_source_and_uses_the_output_stage():
-    buffered, t_buf = tx_stimulus.serializer_drive("t", BITS, NODES)
-    inverted, t_inv = tx_stimulus.serializer_drive("t", BITS, NODES, driver="inv")
-    assert t_inv == t_buf
-    assert "sg13g2_buf_4" in buffered and "sg13g2_buf_4" not in inverted
-    assert inverted.count("sg13g2_inv_4") == buffered.count("sg13g2_buf_4")
-    flipped = inverted.replace("{vdd}", "HIGH").replace(" 0 ", " {vdd} ").replace(" 0\n", " {vdd}\n")
-    flipped = flipped.replace("HIGH", "0").replace("sg13g2_inv_4", "sg13g2_buf_4")
-    assert flipped.split() == buffered.split()
-    with pytest.raises(ValueError):
-        tx_stimulus.serializer_drive("t", BITS, NODES, driver="nand")

@@ -822,14 +822,9 @@ every crossing.
 ## Open items
 
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
-reason. The strobe converter's duty is open: `clk_rise` is high for 59 % of the period at ss
-against the plan's 50 +- 2 %, after three recorded attempts, and the strobe path moves +22.8 % at
-ss and -40 C. The slicers fire on the rising edges of two matched clocks, so the duty moves no
-sampling instant, but it shortens the slicers' reset at ss. Timing training with the read path
-(`timing_training`) and the unterminated short setting (`short_open`) are not built yet, and their
-locked files (`signoff/timing.limits.toml`, `signoff/short_open.limits.toml`) are in the tree but
-not included. The CI run meets the plan's 35 minutes of wall time but not its 180 CPU-minutes
-(`ci_budget`, see Set-up).
+reason. The unterminated short setting (`short_open`) is not built yet, and its locked file
+(`signoff/short_open.limits.toml`) is in the tree but not included. The CI run meets neither the
+plan's 35 minutes of wall time nor its 180 CPU-minutes (`ci_budget`, see Set-up).
 
 ## Release
 
@@ -864,10 +859,14 @@ make test       # the unit tests
 locked limits, and the drawn sampler on its own in `signoff/sampler.toml`. It fails if either run
 fails.
 
-Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make zq CORNER=ff`,
-`make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`, `make train`,
-`make reset`, `make tx`, `make ser_timing`, `make strobe`, `make vref`, `make legs`, `make decap`, each with `CORNER=tt|ss|ff`
-where it has corners. `make flow` runs the logic through OpenROAD, `make cells` counts its cells,
+Single benches while working: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make read CORNER=ss`,
+`make zq CORNER=ff`, `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`,
+`make logic`, `make train`, `make scan`, `make reset`, `make tx`, `make ser_timing`, `make strobe`,
+`make strobe_trim`, `make deskew`, `make vref`, `make legs`, `make decap`, each with
+`CORNER=tt|ss|ff` where it has corners. `make train` trains Vref and the strobe trim in `byte_ctrl`
+around the model lane at the corner for both launches, and `make scan` does the same and reads the
+two-dimensional eye back through the register port into `doc/figures/scan_write_CORNER.png` and
+`scan_read_CORNER.png`. `make flow` runs the logic through OpenROAD, `make cells` counts its cells,
 `make layout` writes the sampler's GDS and `make layout-figure` its picture, and `make datasheet`
 writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
@@ -887,7 +886,7 @@ machine, which shows how far CPU seconds move with the load.
 |---|---|
 | `circuits/` | one leaf subcircuit a file, the parent netlists `tx_dq` (with `tx_out`), `rx_term`, `rx_dq`, `strobe_tree`, `strobe_path`, and the lane's `rx_term_held` |
 | `rtl/` | `byte_logic`, `byte_ctrl`, the gearboxes and their modules in SystemVerilog |
-| `benches/` | command benches run by signoff (`lane`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `ser_timing`, `strobe`, `vref`, `legs`, `decap`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
+| `benches/` | command benches run by signoff (`lane`, `read`, `zq`, `zq_comp`, `offset`, `model`, `logic`, `reset`, `tx`, `ser_timing`, `strobe`, `strobe_trim`, `deskew`, `vref`, `legs`, `decap`, `train`), the sampler's `decision` deck, the block runs, the Icarus runner, the crossings and the stimulus |
 | `layout/` | the sampler's klayout.db script and its picture |
 | `benches/sv/` | Icarus testbenches of the logic and the models they play |
 | `model/` | channel, package power delivery (`supply.py`), links, peak distortion, budgets, the bit-by-bit lane, the ZQ loop, PRBS and bit compare, eye measurement |
