@@ -677,3 +677,11 @@ spent 30 CPU-minutes in detailed routing alone, against about 29 on four, so it 
 The final clean-clone run, with all five faults, took 2100 s and 196.1 CPU-minutes: the lanes 80,
 the flow 35, the offset bench about 37 and the model bench 21 CPU-minutes. The wall time meets the
 plan, and the CPU time stays open.
+
+**The inverter drive of the lane's serializers stopped the ff lane.** To make room for the held
+strobe trim, the lane drove its serializer inputs and clocks from ``sg13g2_inv_4`` (the output stage
+of ``sg13g2_buf_4``) fed by an inverted source, which took 40 devices out. The ff write lane and
+the ss read lane then stopped with a time step too small at ``vddq_near``. The likely cause is
+that the ideal sources now drove the large gates of the output stage against the noisy die rails
+with no stage between. The lanes drive from ``sg13g2_buf_4`` again, and the evaluations past 450,000 at ff stay open
+(``signoff/pending``, ``lane_evaluations``).

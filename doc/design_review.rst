@@ -382,7 +382,13 @@ Review of the plan for the next stage
      - A 220 ps trim saw only passing codes, so timing training could not find the eye's edges.
      - training centres nothing
      - A trim of at least 1100 ps in steps of at most 8 ps, centred between two failing zones.
-     - Not built yet (``signoff/pending``, ``timing_training``).
+     - ``strobe_trim`` reads 1195 to 1511 ps in steps of 5.45 to 7.59 ps at most and 3.0 to 4.3 ps
+       at least (locked rows at tt, ss and ff); ``make logic`` cases with two zones, one zone and
+       none, the read launch, a setting change and per-DQ skew; the trained rows of both lanes
+       (first clean-clone run of this tree, serializers on the inverter drive: write lane -4.6 / -4.7 ps at
+       tt and +10.9 / +9.9 ps at ss, read lane +0.1 / +0.5 ps at tt, 0 errors; the write lane at ff
+       and the read lane at ss stopped on a time step too small, see ``signoff/pending``). The model centre error misses its project row at ss
+       (``signoff/pending``).
    * - P6
      - 300 pF of on-die decap resonates at the strobe frequency with the 130 pH loop of bumps and
        package decap and rings 76 to 107 mV.
@@ -397,7 +403,11 @@ Review of the plan for the next stage
      - The trim budgets contradicted their rows.
      - trained rows out of reach
      - 8 and 5 bits, a duty change of at most 0.5 %, trained rows at 20 ps.
-     - Not built yet (``signoff/pending``, ``timing_training``).
+     - ``strobe_trim``: duty change 0.134 to 0.374 % and 0.104 to 0.147 ps/mV (project rows);
+       ``deskew``: 71.5 to 120.3 ps in steps of 2.42 to 3.96 ps (locked rows), duty change at most
+       0.28 % (project row). The model's trained instant against the transistors' is
+       +2.3 ps at tt and +8.2 ps at ss on the write lane and -0.6 ps at tt on the read lane (same
+       run) (project rows ``model_trained_centre`` and ``read_model_trained_centre``).
    * - P8
      - An open far end centres at VDDQ/2, below the receivers' input range.
      - blocks ``short_open``

@@ -191,8 +191,10 @@ code.
 
 ## Results
 
-Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the logic,
-or the model, as its row says. The sampler is drawn, and every bench that holds it simulates its
+The lane and model tables below are from the clean-clone run of the previous tree, before the
+strobe trim and the read path; the figures of the timing work are under Strobe timing and the read
+path. Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the
+logic, or the model, as its row says. The sampler is drawn, and every bench that holds it simulates its
 extracted netlist with the other blocks on their schematics; such figures are marked "sampler
 extracted". Unless a row names another command, the figures come from one
 `signoff run signoff/virefbyte.toml` of this tree, which runs every bench that a locked or project
@@ -307,11 +309,11 @@ their own PRBS7 as 48 ohm bench drivers whose far-end ODT follows the setting. T
 start-up and are not compared. At each corner the lane first runs the block benches (leg sweep,
 driver edges, pad load, slicer offset, strobe path, Vref DAC and the nominal `zq_comp` trip point),
 builds the model from them, runs `byte_ctrl` in Icarus with its ZQ loop on the comparator model and
-its Vref training on the model lane, and then runs the transistor lane at the codes the logic
-found. The strobe is launched a quarter strobe period after the data, less the typical strobe path
-delay through the extracted sampler (172.8 ps, `make strobe CORNER=tt`), which is a launch
-offset of 139.7 ps. The lane prints
-the strobe delay it measures at its own corner beside that constant, so a stale constant shows.
+its Vref and timing training on the model lane, and then runs the transistor lane at the codes the
+logic found. The strobe is launched a quarter strobe period after the data, less the typical
+strobe path delay through the extracted sampler with the trim at code 0 (457.6 ps, `make strobe
+CORNER=tt`), which is a launch offset of -145.1 ps. The lane prints the strobe delay it measures
+at its own corner beside that constant, so a stale constant shows.
 The model's bit-by-bit lane runs on the same bits, codes and Vref, and the two agreement rows
 compare its eye with the transistor eye.
 
@@ -341,8 +343,9 @@ the levels they hold. Every block the signal or the strobe passes through stays 
 |---|---|---|
 | ODT predrivers of the DQ and both DQS pads | two a pad of 62 MOS each, 372 MOS | gates of the ODT legs on sources at the levels the predrivers drive (`circuits/rx_term_held.spice`) |
 | first serializer stage of both strobe transmitters, with its clock and data buffers | 168 MOS | `even` and `odd` tied to the constant levels of the 1010 pattern, last stage driven (`tx_out`) |
-| local `pu_code` inverter pairs of the strobe transmitters and the five other DQs | 24 MOS each | sources at the levels the pairs drive (`lane.held_code_buffers`); the victim's pair stays |
-| far end's `pu_code` lines | six kit inverters | tied, because in the held form they only set the held ODT gates |
+| local `pu_code` inverter pairs of every transmitter | 24 MOS each | sources at the levels the pairs drive (`lane.held_code_buffers`) |
+| near and far `pu_code` lines | six kit inverters each | tied, because in the held form they only set the held pairs and ODT gates |
+| strobe trim's decoder, mux selects and interpolator weights | 195 MOS in the trim | the trim at its trained code, static controls tied to their levels and parallel units merged (`strobe_trim_held`, 95 MOS) |
 | ODT legs, rppd bodies, pads, last serializer stage, predrivers and legs of every transmitter | unchanged | unchanged |
 | MOS devices in the lane on ideal rails, before the power delivery | 1157 | 617 |
 | MOS devices in the lane on the power delivery (extracted sampler) | 1821 | 977 |
@@ -376,8 +379,9 @@ full form took 1264 to 1816 s here (table above), against 680 to 970 s in the tw
 the extracted sampler and 185 s with its schematic, so the extraction costs about 11 %. Because
 seconds move that much with the machine's load, the lane's cost is now held as a count, MOS device
 evaluations a bit (devices times accepted and rejected points times Newton iterations a point,
-over the bits simulated), at 450,000 at most. The lane on the power delivery reads 342,521 to
-434,740 (table above).
+over the bits simulated), at 450,000 at most. Before the strobe trim the lane on the power
+delivery read 342,521 to 434,740 with 977 devices. The held trim adds 95 devices, and holding the
+victim's `pu_code` pairs and the near `pu_code` lines takes 36 away (table in Results).
 
 ### Power delivery
 
@@ -470,6 +474,66 @@ The strobe path slows by 0.04 to 0.14 ps for every millivolt VDD falls, almost a
 sampler's converter, and the transmitter's clock to pad by 0.36 to 1.05 ps/mV, which includes the
 bench's clock and data buffers that stand for the clock drivers. The decap's leakage adds 0.006 pJ
 a bit at tt (0.014 pJ at ff) to the energy.
+
+### Strobe timing and the read path
+
+The strobe reaches the slicers through `strobe_rx`, `strobe_trim`, `strobe_buf` and the tree. The
+trim is eight CML stages with rppd loads and a MIM capacitor on each tap, which give nine taps
+150 to 190 ps apart (R times C, so the spacing moves about as the rest of the CML path does). An
+even-tap and an odd-tap mux feed an interpolator whose two sides take binary-weighted currents from
+the five fine bits, so code 32c + f delays by tap c plus f/32 of the way to tap c + 1. The fine
+weights reverse on odd c (g = f XOR c0), which keeps the code monotonic across the taps. Every tail
+keeps its gate on vbn, and NMOS switches with CMOS gate levels steer its current to one side, so
+the total current and vbn do not move with the code. The stage tails and the switched tails sit on
+two filtered copies of vbn.
+
+Each transmit lane trims its 800 MHz clock pair with `deskew`: four inverters a phase, the first
+two each loaded by a 5-bit binary bank of NMOS inversion capacitors whose source and drain are
+driven by a local code inverter, one bank on each edge's polarity so that the rise and fall changes
+cancel. A cross-coupled pair keeps `ck_out` and `ckb_out` complementary. Software sets the deskew
+codes from the receiver's `CENTRE` registers. A code change draws charge from a clock node, so the
+deskew codes must change only while the lane is idle. The lanes leave the deskew out, because the
+data and the strobe transmitters would run it at one code, which adds the same delay to both.
+
+The write launch stays as the specification defines it: the strobe leaves a quarter strobe period
+after the data, less the typical strobe path delay with the trim at code 0 (457.6 ps at tt,
+`make strobe`), which is a launch offset of -145.1 ps, so the strobe leaves before the data.
+Code 0 then samples near the eye centre at tt, the failing zones sit about half a UI and one and a
+half UI up the trim, and training centres about one UI up. The read launch is edge-aligned (offset
+0), as a memory device sends it.
+
+Each lane trains on the model, as the byte does in the field. The lane bench measures the blocks
+at its corner, the trim's delay at every eighth code and the last (interpolated between), and the
+model lane's errors per 16-bit word at every trim code and Vref code. `byte_ctrl` in Icarus trains
+ZQ, Vref and then the trim on that table, and the transistor lane runs at the codes it found, with
+the trim held at its code (`strobe_trim_held`, from `benches.strobe_trim.held_subckt`). A decision
+is compared with the bit whose eye holds its sampling instant, as the self-seeding checkers take
+it, and the sampling instant is the slicer's own clock edge against the transistor eye's centre.
+
+The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, in the second clean-clone `.ci/run` of this tree):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `strobe_trim` range, code 255 less code 0 | 1360.6 ps | 1511.5 ps | 1194.5 ps | 1100 ps or more |
+| `strobe_trim` largest / smallest step | 6.47 / 4.13 ps | 7.59 / 4.31 ps | 5.45 / 3.22 ps | 8 ps or less / 0.5 ps or more |
+| `strobe_trim` duty change, supply sensitivity | 0.235 %, 0.126 ps/mV | 0.374 %, 0.104 ps/mV | 0.134 %, 0.148 ps/mV | 0.5 % / 0.2 ps/mV or less |
+| `strobe_trim` current, delay at code 0 / 255 | 1.56 mA, 203.5 / 1564.1 ps | 1.32 mA, 219.2 / 1730.6 ps | 1.86 mA, 187.8 / 1382.3 ps | 3 mA or less |
+| `deskew` range | 90.9 ps | 120.2 ps | 71.5 ps | 60 ps or more |
+| `deskew` largest / smallest step | 3.03 / 2.87 ps | 3.96 / 3.78 ps | 2.42 / 2.22 ps | 5 ps or less / 0.3 ps or more |
+| `deskew` duty change, output crossing skew | 0.19 %, 6.5 ps | 0.28 %, 8.2 ps | 0.13 %, 4.4 ps | 1 % or less |
+| `deskew` delay at code 0, current, supply sensitivity | 191.0 ps, 554 uA, 0.30 ps/mV | 270.1 ps, 503 uA, 0.42 ps/mV | 139.0 ps, 619 uA, 0.21 ps/mV |  |
+| bench CPU time, `strobe_trim` / `deskew` | 368 / 36 s | 356 / 41 s | 304 / 41 s |  |
+
+Trained on the model lane, the write lane (first clean-clone `.ci/run` of this tree, its serializers on the inverter drive described in `doc/design_notes.rst`) sampled -4.6 / -4.7 ps from the eye centre at tt and +10.9 / +9.9 ps at ss (`q_rise` / `q_fall`), with 0 errors in 256 bits and eyes of 270.2 and 261.9 mV; the model put the same instants 2.3 and 8.2 ps earlier. The read lane at tt sampled +0.1 / +0.5 ps from the centre, with 0 errors in 127 bits, a 271.5 mV and 0.968 UI eye and the model 0.6 ps off. The write lane at ff and the read lane at ss of that run, and the write lane at ss of the second run, stopped on a time step too small (`signoff/pending`, `lane_timestep`), so the lane tables in Results are still those of the previous tree.
+
+The two-dimensional eye as `byte_ctrl` reads it back through `SCAN` and `POINT`, Vref code against trim code on the model lane at tt, ss and ff, 4 words a point (`make scan`, model; the cross marks the trained codes):
+
+![write launch, tt, model](doc/figures/scan_write_tt.png)
+![write launch, ss, model](doc/figures/scan_write_ss.png)
+![write launch, ff, model](doc/figures/scan_write_ff.png)
+![read launch, tt, model](doc/figures/scan_read_tt.png)
+![read launch, ss, model](doc/figures/scan_read_ss.png)
+![read launch, ff, model](doc/figures/scan_read_ff.png)
 
 ### Sampler layout
 
@@ -776,8 +840,8 @@ registers (7 ns, removal still checked for ck400). Each exception has its reason
 After the tree is built, `flow/post_cts.tcl` reads the SDC again, adds buffers at the ck400 root
 until its mean arrival matches that of clk, and repairs timing.
 
-Figures of `make flow` on this tree (routed layout with extracted parasitics, 5 % derate, one
-corner a session):
+Figures of the `flow` bench in the signoff run of this tree (routed layout with extracted
+parasitics, 5 % derate, one corner a session):
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Limit |
 |---|---|---|---|
@@ -871,9 +935,11 @@ two-dimensional eye back through the register port into `doc/figures/scan_write_
 writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
 test` and the lint, then `make signoff`, writes the datasheet, and prints `signoff/pending`, its
-wall time and its CPU time. On a clean clone with an empty
-HOME and 8 cores the final run took 2100 s of wall time and 196.1 CPU-minutes, ending SIGNOFF
-PASS on both configurations with 619 tests and all five faults caught. The plan allows 35 minutes
+wall time and its CPU time. On the previous tree, on a clean clone with an empty
+HOME and 8 cores, the final run took 2100 s of wall time and 196.1 CPU-minutes, ending SIGNOFF
+PASS on both configurations with 619 tests and all five faults caught. On this tree the sampler's
+configuration passes and the byte slice's fails, because lane runs at ff and ss stopped
+on a time step too small (`signoff/pending`, `lane_timestep`). The plan allows 35 minutes
 and 180 CPU-minutes, so the CPU time is open (`signoff/pending`, `ci_budget`). Of it the three
 lanes on the power delivery took 80 CPU-minutes, the OpenROAD flow 35 (886 s of wall time beside
 the lanes), the offset bench's 90 samples about 37 and the model bench 21. An earlier clean-clone
