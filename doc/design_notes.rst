@@ -678,10 +678,12 @@ The final clean-clone run, with all five faults, took 2100 s and 196.1 CPU-minut
 the flow 35, the offset bench about 37 and the model bench 21 CPU-minutes. The wall time meets the
 plan, and the CPU time stays open.
 
-**The inverter drive of the lane's serializers stopped the ff lane.** To make room for the held
-strobe trim, the lane drove its serializer inputs and clocks from ``sg13g2_inv_4`` (the output stage
-of ``sg13g2_buf_4``) fed by an inverted source, which took 40 devices out. The ff write lane and
-the ss read lane then stopped with a time step too small at ``vddq_near``. The likely cause is
-that the ideal sources now drove the large gates of the output stage against the noisy die rails
-with no stage between. The lanes drive from ``sg13g2_buf_4`` again, and the evaluations past 450,000 at ff stay open
-(``signoff/pending``, ``lane_evaluations``).
+**The write lane stops on a time step too small at ss and ff.** With the strobe trim in the path,
+the transistor write lane stopped with a time step too small at ``vddq_near`` at ff (13 and
+131 ns) and at ss (104 ns), and the read lane once at ss (56 ns), in the two clean-clone runs of
+this tree. The first run drove the lane's serializers from ``sg13g2_inv_4`` (the output stage of
+``sg13g2_buf_4``, 40 devices fewer), the second from ``sg13g2_buf_4`` again, and both stopped, so
+the drive is not the cause. The lanes at tt, and the read lane at ss in the second run, finished.
+The cause is not yet traced; the near end's changes in this tree are the held ``pu_code`` pairs of
+the victim and its tied ``pu_code`` lines, and the strobe launch 145 ps ahead of the data, which
+lines the strobe transmitters' edges up with the data's.

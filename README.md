@@ -524,7 +524,7 @@ The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, in the se
 | `deskew` delay at code 0, current, supply sensitivity | 191.0 ps, 554 uA, 0.30 ps/mV | 270.1 ps, 503 uA, 0.42 ps/mV | 139.0 ps, 619 uA, 0.21 ps/mV |  |
 | bench CPU time, `strobe_trim` / `deskew` | 368 / 36 s | 356 / 41 s | 304 / 41 s |  |
 
-Trained on the model lane, the write lane (first clean-clone `.ci/run` of this tree, its serializers on the inverter drive described in `doc/design_notes.rst`) sampled -4.6 / -4.7 ps from the eye centre at tt and +10.9 / +9.9 ps at ss (`q_rise` / `q_fall`), with 0 errors in 256 bits and eyes of 270.2 and 261.9 mV; the model put the same instants 2.3 and 8.2 ps earlier. The read lane at tt sampled +0.1 / +0.5 ps from the centre, with 0 errors in 127 bits, a 271.5 mV and 0.968 UI eye and the model 0.6 ps off. The write lane at ff and the read lane at ss of that run, and the write lane at ss of the second run, stopped on a time step too small (`signoff/pending`, `lane_timestep`), so the lane tables in Results are still those of the previous tree.
+Trained on the model lane, the write lane (first clean-clone `.ci/run` of this tree, its serializers on the inverter drive described in `doc/design_notes.rst`) sampled -4.6 / -4.7 ps from the eye centre at tt and +10.9 / +9.9 ps at ss (`q_rise` / `q_fall`), with 0 errors in 256 bits and eyes of 270.2 and 261.9 mV; the model put the same instants 2.3 and 8.2 ps earlier. The read lane at tt sampled +0.1 / +0.5 ps from the centre, with 0 errors in 127 bits, a 271.5 mV and 0.968 UI eye and the model 0.6 ps off. In the second run the read lane sampled -0.7 / -0.1 ps from the centre at tt and +11.6 / +11.3 ps at ss, with 0 errors and the model 1.4 and 4.4 ps off. The write lane at ff in both runs and at ss in the second, and the read lane at ss in the first, stopped on a time step too small (`signoff/pending`, `lane_timestep`), so the lane tables in Results are still those of the previous tree.
 
 The two-dimensional eye as `byte_ctrl` reads it back through `SCAN` and `POINT`, Vref code against trim code on the model lane at tt, ss and ff, 4 words a point (`make scan`, model; the cross marks the trained codes):
 
