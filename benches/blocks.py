@@ -9,7 +9,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import decap, energy, ngspice, legs, offset, strobe, tx, tx_stimulus, vref as vref_bench  # noqa: E402
+from benches import decap, energy, ngspice, legs, offset, strobe, strobe_trim, tx, tx_stimulus, vref as vref_bench  # noqa: E402
 from model import supply as network  # noqa: E402
 
 SETTINGS = ("long", "short")
@@ -140,7 +140,6 @@ def measure(corner, folder, setting="long", choose_codes=None, supply_currents=F
         if supply_currents or supply_sensitivity:
             first["decap"] = pool.submit(decap.measure, corner, part(folder, "decap"))
         if trim_curve:
-            from benches import strobe_trim
             first["trim"] = pool.submit(strobe_trim.measure, corner, part(folder, "trim"), TRIM_CURVE_CODES, False)
         sweep = legs.leg_sweep(corner, folder)
         codes = {"pd_code": sweep["pd_code"], "pu_code": sweep["pu_code"]}

@@ -10,7 +10,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import blocks, icarus, ngspice, plots, tx_stimulus, zq, zq_comp  # noqa: E402
+from benches import blocks, icarus, ngspice, plots, strobe_trim, tx_stimulus, zq, zq_comp  # noqa: E402
 from model import bits as bitstream, channel, eye as eyes, lane_model, supply  # noqa: E402
 
 UI = 625e-12
@@ -389,8 +389,6 @@ def held_strobe_path(trim_code):
             replaced.append(card)
             return [" ".join([plain[0]] + nets[:2] + nets[2 + TRIM_BITS:] + ["strobe_trim_held"])]
         return [card]
-
-    from benches import strobe_trim
 
     text = _copy_parents([(CIRCUITS / "strobe_path.spice").read_text()], ["strobe_path"], "_held", hold)
     if len(replaced) != 1:
