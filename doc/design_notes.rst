@@ -678,12 +678,21 @@ The final clean-clone run, with all five faults, took 2100 s and 196.1 CPU-minut
 the flow 35, the offset bench about 37 and the model bench 21 CPU-minutes. The wall time meets the
 plan, and the CPU time stays open.
 
-**The write lane stops on a time step too small at ss and ff.** With the strobe trim in the path,
-the transistor write lane stopped with a time step too small at ``vddq_near`` at ff (13 and
+**The write lane stopped on a time step too small at ss and ff.** With the strobe trim in the
+path, the transistor write lane stopped with a time step too small at ``vddq_near`` at ff (13 and
 131 ns) and at ss (104 ns), and the read lane once at ss (56 ns), in the two clean-clone runs of
-this tree. The first run drove the lane's serializers from ``sg13g2_inv_4`` (the output stage of
-``sg13g2_buf_4``, 40 devices fewer), the second from ``sg13g2_buf_4`` again, and both stopped, so
-the drive is not the cause. The lanes at tt, and the read lane at ss in the second run, finished.
-The cause is not yet traced; the near end's changes in this tree are the held ``pu_code`` pairs of
-the victim and its tied ``pu_code`` lines, and the strobe launch 145 ps ahead of the data, which
-lines the strobe transmitters' edges up with the data's.
+this tree. The serializer drive was not the cause: both ``sg13g2_inv_4`` and ``sg13g2_buf_4``
+stopped. The second run's ss and ff decks, rerun by hand, stopped at the same instants, each
+just after a source breakpoint, and in the last accepted points at ff every die net, VSS
+included, moved by the same 30 mV: the die had lost its level against node 0. In this tree every
+die net is referred to the die's own VSS (the victim's held code pairs and its tied ``pu_code``
+lines took away the last drivers referred to node 0), so the die reaches node 0 only through the
+package inductances, which are all but open at the femtosecond steps that follow a breakpoint.
+Those decks also took 8.6 (ss) and 9.1 (ff) Newton iterations a time point against 4.3 at tt.
+``.option method=gear`` and ``.option rshunt=1e9`` each stopped earlier (54 and 66 ns at ss).
+A resistor across each package inductance ties the die to the board at any step: with 10, 100
+or 1000 ohm the same decks ran past both instants (to 108 and 135 ns) at 4.2 to 4.5 iterations a
+point, and the tt deck's count did not change (38,292 against 38,362 iterations to 60 ns). The
+network takes 1 kohm (``model/supply.py``, ``INDUCTOR_SHUNT``), which adds 6 mohm in series with
+a 200 pH plane at 2 GHz; 10 ohm would add 0.6 ohm there and damp the planes' resonance, which
+the supply rows must see undamped.

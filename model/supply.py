@@ -19,6 +19,12 @@ PACKAGE_DECAP = 10e-9
 PACKAGE_DECAP_ESL = 100e-12
 PACKAGE_DECAP_ESR = 5e-3
 
+# A resistor across each package inductance. With every die net referred to the die's own VSS,
+# the die reaches node 0 only through these inductances, which are all but open at a step of a
+# few femtoseconds; without it the lane's solver lost the die's level at such steps and stopped.
+# At 2 GHz it adds 6 mohm in series with a 200 pH plane and at most 0.4 mohm with a bump group.
+INDUCTOR_SHUNT = 1e3
+
 ENDS = ("near", "far")
 SUPPLIES = ("vddq", "vdd")
 
@@ -38,6 +44,8 @@ def die_rail(end, rail):
 
 def branches():
     """Every branch of the network as (name, node, node, ohm, henry, farad); farad 0 is a short.
+
+    Each inductance has INDUCTOR_SHUNT across it.
 
     Nodes: the die rails (die_rail names), each end's VDDQ and VDD package planes, the one
     package VSS plane that the lines take as their reference (pkg_vss), the board supplies
@@ -72,12 +80,12 @@ def network_subckt(name="supply_network"):
             ".subckt %s %s pkg_vss board_vddq board_vdd" % (name, " ".join(ports))]
     for label, first, second, ohm, henry, farad in branches():
         middle = "%s_l" % label
+        end = "%s_c" % label if farad else second
         text.append("R%s %s %s %.6g" % (label, first, middle, ohm))
+        text.append("L%s %s %s %.6g" % (label, middle, end, henry))
+        text.append("Rshunt_%s %s %s %.6g" % (label, middle, end, INDUCTOR_SHUNT))
         if farad:
-            text.append("L%s %s %s_c %.6g" % (label, middle, label, henry))
-            text.append("C%s %s_c %s %.6g" % (label, label, second, farad))
-        else:
-            text.append("L%s %s %s %.6g" % (label, middle, second, henry))
+            text.append("C%s %s %s %.6g" % (label, end, second, farad))
     text.append(".ends %s" % name)
     return "\n".join(text) + "\n"
 
@@ -131,11 +139,14 @@ def node_impedance(frequencies, decap):
     # a branch through a capacitor carries nothing at DC
     blocking = np.where(omega > 0, omega, 1.0)
     for _, first, second, ohm, henry, farad in rows:
+        inductive = 1j * omega * henry
+        if henry:
+            inductive = inductive * INDUCTOR_SHUNT / (INDUCTOR_SHUNT + inductive)
         if farad:
-            impedance = ohm + 1j * omega * henry + 1 / (1j * blocking * farad)
+            impedance = ohm + inductive + 1 / (1j * blocking * farad)
             admittance = np.where(omega > 0, 1 / impedance, 0.0)
         else:
-            admittance = 1 / (ohm + 1j * omega * henry)
+            admittance = 1 / (ohm + inductive)
         a, b = index.get(first), index.get(second)
         if a is not None:
             matrix[:, a, a] += admittance

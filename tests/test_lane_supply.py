@@ -270,3 +270,24 @@ def test_held_code_buffers_replace_each_pair_by_a_source():
     assert devices(source) - devices(held) == 24
     with pytest.raises(ValueError):
         lane.held_code_buffers(PARENT, ["inner"])
+
+
+def test_each_package_inductance_has_its_shunt():
+    lines = [line.split() for line in supply.network_subckt("net").splitlines()]
+    inductors = {(words[1], words[2]) for words in lines if words[0].startswith("L")}
+    shunts = {(words[1], words[2]): float(words[3]) for words in lines if words[0].startswith("Rshunt_")}
+    assert len(inductors) == len(supply.branches()) == 16
+    assert set(shunts) == inductors
+    assert set(shunts.values()) == {supply.INDUCTOR_SHUNT}
+
+
+def test_inductor_shunt_barely_moves_the_supply_impedance(monkeypatch):
+    frequencies = [100e6, 800e6, 2e9]
+    shunted = supply.port_impedance(frequencies, DECAP)
+    monkeypatch.setattr(supply, "INDUCTOR_SHUNT", 1e12)
+    bare = supply.port_impedance(frequencies, DECAP)
+    assert numpy.max(numpy.abs(shunted - bare) / numpy.abs(bare)) < 0.02
+    # a shunt of 10 ohm would damp the planes by several per cent at the strobe frequency
+    monkeypatch.setattr(supply, "INDUCTOR_SHUNT", 10.0)
+    damped = supply.port_impedance(frequencies, DECAP)
+    assert numpy.max(numpy.abs(damped - bare) / numpy.abs(bare)) > 0.05
