@@ -196,6 +196,21 @@ changes a mux pair, or delays the output by more than a period: 0.374 % at ss an
 A code change placed on a source breakpoint stopped ngspice with a time step too small, so the
 code changes sit 0.5 ps off the source's grid.
 
+**The model trains the write lane 8.6 ps early at ss.** The model adds the trim's shift, read at
+the trim's own output, to the strobe path's delay at code 0. In the clean-clone run of this tree
+the write lane at ss (code 95) sampled +11.2 / +10.8 ps from the eye centre and the model lane
++2.6 / +3.4 ps. The same ss deck, rerun by hand with the strobe nodes written out, took 1108.7 ps
+from the far-pad strobe crossing to ``clk_rise``, 18.5 ps more than the model's 524.9 + 565.3 ps.
+The strobe bench at ss with the full trim at code 95 reads 1110.1 ps and with the lane's held trim
+1110.0 ps, so neither the held form nor the channel's edge is the cause. Stage by stage, the trim
+and ``strobe_buf`` follow the trim curve within 2 ps, while the converter in the sampler, from the
+``ck_p``/``ck_n`` crossing to ``clk_rise``, takes 198.9 ps at code 0 and 221.4 ps at code 95: the
+strobe swing at ``ck_p`` falls with the code (250, 207, 193, 168 and 155 mV at codes 0, 16, 32, 64
+and 95), because each RC stage gives the next tap a smaller swing, and a smaller swing makes the
+converter slower (208.8, 207.8 and 213.4 ps at codes 16, 32 and 64). The model lane's eye centre
+makes up the rest of the difference. The fix is to read the trim curve at the slicer clock, with a
+sampler in the sweep in place of its load capacitors; it is not built yet (``signoff/pending``).
+
 Sampler and Vref DAC
 --------------------
 
@@ -221,6 +236,17 @@ a 0.4 V swing on a slow tree edge. It also needed three to four periods before t
 edge skew fell below 10 ps. With 55 ps left on the decision at ss, it could not fit. A weak
 cross-coupled PMOS pair between the amplifiers held the duty only to 53.4 % at ss and slowed the
 decision by 38 ps.
+
+**With the strobe trim in the path, clk_rise is high 46.4 % at ff.** The strobe bench at ff with
+the trim at code 0 reads ``clk_rise`` high 46.40 % of the period while ``ck_p - ck_n`` is high
+50.0 %, so the converter, not the strobe, sets the duty; the lane at ff read the same 46.40 %. Three
+changes of the edges into the converter were tried (scratch copies of this tree, ``signoff sim
+signoff/virefbyte.toml strobe --corner ff``): the trim's interpolator loads 13 and 26 % longer,
+which raised the strobe swing at ``ck_p`` from 404 to 416 and 422 mV and the duty to 46.60 and
+46.74 %, and ``strobe_buf``'s loads 10 % longer, 436 mV and 46.50 %, as its slower edges into the
+tree took back most of what the swing gave. None reached the 47 % floor, and none was kept. Moving
+the converter's own switching point means drawing the sampler again; the row stays open
+(``signoff/pending``).
 
 
 **A NAND SR latch driven through its upper NMOS stuck.** Each slicer gave the same answer at

@@ -191,9 +191,7 @@ code.
 
 ## Results
 
-The lane and model tables below are from the clean-clone run of the previous tree, before the
-strobe trim and the read path; the figures of the timing work are under Strobe timing and the read
-path. Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the
+Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the
 logic, or the model, as its row says. The sampler is drawn, and every bench that holds it simulates its
 extracted netlist with the other blocks on their schematics; such figures are marked "sampler
 extracted". Unless a row names another command, the figures come from one
@@ -201,31 +199,34 @@ extracted". Unless a row names another command, the figures come from one
 row uses at tt, ss and ff.
 
 The lane, long channel and setting, on the package's power delivery (see Power delivery), with
-both neighbours and the five other DQs switching in the model's worst pattern, in its held form
-(schematic, sampler extracted, `lane`, from the `.ci/run` of this tree on a clean clone):
+both neighbours and the five other DQs switching in the model's worst pattern, Vref and the strobe
+trim trained by `byte_ctrl` on the model lane, in its held form (schematic, sampler extracted,
+`lane`, from the `.ci/run` of this tree on a clean clone):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
 | bits compared (bits simulated) | 256 (272) | 256 (272) | 256 (272) | 254 or more |
-| eye height at the slicer input | 273.1 mV | 264.6 mV | 277.3 mV | 160 mV or more, extracted slicers |
-| eye width at the slicer input | 0.941 UI | 0.921 UI | 0.958 UI | 0.55 UI or more, extracted slicers |
-| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 35.8 mV | 29.5 mV | 38.0 mV | 60 mV or less |
-| of which near VDDQ / near VDD / far VDDQ / far VDD | 29.5 / 35.8 / 15.6 / 4.5 mV | 27.3 / 29.5 / 14.2 / 5.1 mV | 35.1 / 38.0 / 15.9 / 5.0 mV | |
-| model lane on the same bits, codes, pattern and network: eye height, width (model) | 277.8 mV, 0.975 UI | 267.4 mV, 0.965 UI | 283.1 mV, 0.969 UI | |
-| model against transistors: eye height, width | 1.75 %, 3.63 % | 1.08 %, 4.82 % | 2.11 %, 1.23 % | 20 % or less |
-| codes from `byte_ctrl`: pd / pu, Vref (level) | 38 / 39, 107 (1.043 V) | 45 / 46, 108 (0.997 V) | 34 / 34, 107 (1.095 V) | |
-| Vref codes passing on the model lane | 38 | 37 | 36 | |
-| far-pad low / high level (DC) | 0.897 / 1.200 V | 0.854 / 1.140 V | 0.945 / 1.260 V | |
-| strobe path delay measured in the run, against 172.8 ps assumed | 172.9 ps | 194.6 ps | 159.8 ps | |
-| sampling instant after the eye centre, `q_rise` / `q_fall` | +8.7 / +9.1 ps | +19.2 / +19.4 ps | -7.0 / -6.9 ps | |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 872.0 / 870.2 ps | 767.9 / 767.1 ps | 932.2 / 932.7 ps | |
-| MOS devices, accepted (rejected) time points, Newton iterations a point | 977, 25428 (4302), 3.59 | 977, 22923 (3904), 3.55 | 977, 28278 (5374), 3.60 | |
-| MOS device evaluations a bit | 383,896 | 342,521 | 434,740 | 450,000 or less |
-| lane CPU time in ngspice, per bit simulated (side figure, moves with the load) | 1263 s, 4.64 s | 1151 s, 4.23 s | 1439 s, 5.29 s | |
+| eye height at the slicer input | 273.4 mV | 264.6 mV | 277.5 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.943 UI | 0.929 UI | 0.968 UI | 0.55 UI or more, extracted slicers |
+| trained codes from `byte_ctrl`: Vref (level), trim (delay over code 0) | 108 (1.050 V), 116 (614.6 ps) | 108 (0.997 V), 95 (565.3 ps) | 107 (1.095 V), 143 (667.1 ps) |  |
+| trim codes passing at the trained Vref, of 256 (model) | 249 | 247 | 248 |  |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | -5.3 / -5.5 ps | +11.2 / +10.8 ps | -6.6 / -6.7 ps | +-20 ps |
+| the same on the model lane, `q_rise` / `q_fall` (model) | -6.9 / -6.6 ps | +2.6 / +3.4 ps | -3.8 / -3.6 ps |  |
+| model centre error, the worse slicer | +1.6 ps | +8.6 ps | -3.1 ps | +-5 ps |
+| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 30.9 mV | 24.1 mV | 36.8 mV | 60 mV or less |
+| model lane on the same bits, codes, pattern and network: eye height, width (model) | 278.2 mV, 0.965 UI | 267.8 mV, 0.965 UI | 283.3 mV, 0.969 UI |  |
+| model against transistors: eye height, width | 1.77 %, 2.31 % | 1.20 %, 3.88 % | 2.07 %, 0.13 % | 20 % or less |
+| ZQ codes pd / pu | 38 / 39 | 45 / 46 | 34 / 34 |  |
+| strobe path delay of the block run at the corner, trim at code 0; `clk_rise` high time in the lane | 457.6 ps, 47.81 % | 524.9 ps, 49.72 % | 412.1 ps, 46.40 % | 47 to 53 % |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 793.7 / 795.5 ps | 637.4 / 639.9 ps | 880.1 / 879.5 ps |  |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 26126 (5044), 3.64 | 1038, 23588 (4085), 3.59 | 1038, 28661 (6046), 3.70 |  |
+| MOS device evaluations a bit | 433,083 | 378,927 | 490,421 | 450,000 or less |
+| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1750 s, 1399 s | 1603 s, 1246 s | 1916 s, 1557 s |  |
 
-The lane of the previous tree, on ideal rails with PRBS7 neighbours and no other DQs, read 277.4,
-265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.3, -1.1 and -6.0 mV. The
+The lane before the power delivery, on ideal rails with PRBS7 neighbours and no other DQs, read
+277.4, 265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.0, -1.1 and
+-5.8 mV. The
 model puts the eye on the network 1.7 to 2.0 mV below the eye on ideal rails in one and the same
 pattern (see Power delivery).
 
@@ -244,31 +245,31 @@ Calibration, comparators and logic:
 | slicer offset sigma, rise / fall | 6.4 / 6.6 mV | 6.4 / 6.3 mV | 7.0 / 7.0 mV | | sampler extracted (`offset`) |
 | slicer memory (threshold after a high decision less after a low one), mean and worst, rise / fall | 0.4, 1.0 / -0.1, -0.5 mV | -3.3, -6.5 / -2.7, -7.0 mV | 1.1, 2.0 / -0.4, -1.0 mV | | sampler extracted (`offset`) |
 | unsettled reads in the offset search, of 30 samples | 0 | 1 | 0 | one a slicer and run | sampler extracted (`offset`) |
-| logic bench: checks, failures, open ZQ flagged | 438, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`signoff sim signoff/virefbyte.toml logic --corner tt`) |
-| reset test on `byte_logic`: unknown output bits of those checked; samples with the strobe lanes equal | 0 of 108; 0 of 111 | | | 0 | Icarus (`signoff sim signoff/virefbyte.toml reset --corner tt`) |
+| logic bench: checks, failures, open ZQ flagged | 544, 0, 1 | | | 50 or more, 0, 1 | Icarus with the model (`signoff sim signoff/virefbyte.toml logic --corner tt`) |
+| reset test on `byte_logic`: unknown output bits of those checked; samples with the strobe lanes equal | 0 of 156; 0 of 127 | | | 0 | Icarus (`signoff sim signoff/virefbyte.toml reset --corner tt`) |
 
 The model (`model`, block runs at the corner with the sampler extracted, the rest model). Eyes
-and the crosstalk cost are read at the lane's sampling instant, 169 to 234 ps before the phase where
+and the crosstalk cost are read at the lane's sampling instant, 124 to 266 ps before the phase where
 the eye opens most. The figure at that best phase follows in parentheses.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| crosstalk cost of eye height, short channel and setting, worst aggressor pattern (best phase) | 1.44 % (0.19 %) | 1.05 % (0.21 %) | 1.77 % (0.16 %) | 30 % or less |
-| peak-distortion eye, short: quiet, worst pattern | 914.5, 901.3 mV | 872.6, 863.4 mV | 949.1, 932.3 mV | |
-| peak-distortion eye, long, worst pattern (best phase) | 283.5 mV (301.3) | 268.0 mV (282.0) | 291.7 mV (312.2) | |
-| die rail noise in the worst pattern for the eye, and in every pattern | 42.7, 47.2 mV | 33.5, 38.2 mV | 49.2, 55.1 mV | 60 mV or less |
-| model lane eye on ideal rails / on the network, worst pattern | 284.0 / 282.2 mV | 271.2 / 269.2 mV | 287.3 / 285.2 mV | plan: 30 mV apart at most |
-| voltage budget, long: eye after ISI, crosstalk, calibration error at both ends and rail noise | 274.8 mV | 260.3 mV | 281.5 mV | |
+| crosstalk cost of eye height, short channel and setting, worst aggressor pattern (best phase) | 1.44 % (0.19 %) | 0.32 % (0.21 %) | 1.45 % (0.16 %) | 30 % or less |
+| peak-distortion eye, short: quiet, worst pattern | 914.4, 901.2 mV | 880.8, 878.0 mV | 935.2, 921.6 mV | |
+| peak-distortion eye, long, worst pattern (best phase) | 283.5 mV (301.3) | 271.9 mV (282.0) | 280.8 mV (312.2) | |
+| die rail noise in the worst pattern for the eye, and in every pattern | 41.4, 46.0 mV | 32.2, 36.2 mV | 49.3, 55.2 mV | 60 mV or less |
+| model lane eye on ideal rails / on the network, worst pattern | 284.0 / 282.4 mV | 271.2 / 269.4 mV | 287.3 / 285.4 mV | plan: 30 mV apart at most |
+| voltage budget, long: eye after ISI, crosstalk, calibration error at both ends and rail noise | 275.0 mV | 264.3 mV | 271.0 mV | |
 | long eye with the near pull-down one code weak and the far ODT one code strong (DR6) | 279.0 mV, 0.963 UI | 264.8 mV, 0.956 UI | 282.4 mV, 0.972 UI | |
-| delay against VDD: strobe path, transmit clock to pad | -0.064, -0.572 ps/mV | -0.142, -1.046 ps/mV | -0.039, -0.360 ps/mV | |
-| supply-induced jitter, deterministic in the timing margin | 24.8 ps | 35.9 ps | 18.0 ps | |
-| timing margin at BER 1e-12, long (stretch) | 0.435 UI | 0.390 UI | 0.416 UI | 0.2 UI or more |
-| slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 96.9 mV | 90.6 mV | 99.8 mV | |
-| BER estimate at the sampling point with that offset, log10 | -600 | -523 | -647 | |
+| delay against VDD: strobe path, transmit clock to pad | -0.145, -0.572 ps/mV | -0.272, -1.046 ps/mV | -0.107, -0.360 ps/mV | |
+| supply-induced jitter, deterministic in the timing margin | 24.6 ps | 35.2 ps | 18.5 ps | |
+| timing margin at BER 1e-12, long (stretch) | 0.435 UI | 0.318 UI | 0.363 UI | 0.2 UI or more |
+| slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 97.5 mV | 92.1 mV | 95.3 mV | |
+| BER estimate at the sampling point with that offset, log10 | -608 | -538 | -591 | |
 | driver pad edges 20-80 %, rise / fall | 53.6 / 45.3 ps | 69.9 / 54.3 ps | 41.7 / 42.3 ps | |
 | driver pad capacitance (pad, ESD and five legs) | 844 fF | 841 fF | 858 fF | |
 | line impedance at 800 MHz | 79.1 ohm at -31.2 degrees (67.7 - j41.1 ohm) | | | |
-| energy per bit, short setting, DQ path and one eighth of the strobe path (transistors, sampler extracted, see Energy) | 5.190 pJ | 4.622 pJ | 5.844 pJ | 10 pJ or less at tt (stretch 6) |
+| energy per bit, short setting, DQ path and one eighth of the strobe path (transistors, sampler extracted, see Energy) | 5.346 pJ | 4.750 pJ | 6.032 pJ | 10 pJ or less at tt (stretch 6) |
 
 The model takes each slicer's nominal offset from a run without mismatch and its random part as
 the 35 mV bound that the offset rows hold at 3 sigma. The BER estimate and the timing margin assume
@@ -348,7 +349,8 @@ the levels they hold. Every block the signal or the strobe passes through stays 
 | strobe trim's decoder, mux selects and interpolator weights | 195 MOS in the trim | the trim at its trained code, static controls tied to their levels and parallel units merged (`strobe_trim_held`, 95 MOS) |
 | ODT legs, rppd bodies, pads, last serializer stage, predrivers and legs of every transmitter | unchanged | unchanged |
 | MOS devices in the lane on ideal rails, before the power delivery | 1157 | 617 |
-| MOS devices in the lane on the power delivery (extracted sampler) | 1821 | 977 |
+| MOS devices in the lane on the power delivery (extracted sampler), before the strobe trim | 1821 | 977 |
+| the same with the strobe trim, the victim's held code pairs and tied near `pu_code` lines | not counted | 1038 |
 
 `rx_term_held.spice` defines `rx_term` under the same name and ports, so `rx_dq` and
 `strobe_path` take it as they are, and the lane includes it in place of `rx_term.spice`. The
@@ -381,7 +383,8 @@ seconds move that much with the machine's load, the lane's cost is now held as a
 evaluations a bit (devices times accepted and rejected points times Newton iterations a point,
 over the bits simulated), at 450,000 at most. Before the strobe trim the lane on the power
 delivery read 342,521 to 434,740 with 977 devices. The held trim adds 95 devices, and holding the
-victim's `pu_code` pairs and the near `pu_code` lines takes 36 away (table in Results).
+victim's `pu_code` pairs and the near `pu_code` lines takes 36 away, which leaves 1038 and 378,927
+to 490,421 evaluations a bit, over the limit at ff (`signoff/pending`, table in Results).
 
 ### Power delivery
 
@@ -440,13 +443,13 @@ over the compared bits.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| die rail noise during the lane, worst of both ends (transistors) | 35.8 mV | 29.5 mV | 38.0 mV | 60 mV or less |
-| eye height, width on the network (transistors) | 273.1 mV, 0.941 UI | 264.6 mV, 0.921 UI | 277.3 mV, 0.958 UI | 160 mV, 0.55 UI |
+| die rail noise during the lane, worst of both ends (transistors) | 30.9 mV | 24.1 mV | 36.8 mV | 60 mV or less |
+| eye height, width on the network (transistors) | 273.4 mV, 0.943 UI | 264.6 mV, 0.929 UI | 277.5 mV, 0.968 UI | 160 mV, 0.55 UI |
 | neighbour's VDD pulse at an edge, rising / falling: charge, peak | 0.99 / 2.01 pC, 6.5 / 18.5 mA | 0.97 / 1.98 pC, 4.5 / 13.4 mA | 0.99 / 1.98 pC, 9.5 / 24.2 mA | |
-| MOS device evaluations a bit (977 MOS devices) | 383,896 | 342,521 | 434,740 | 450,000 or less |
+| MOS device evaluations a bit (1038 MOS devices) | 433,083 | 378,927 | 490,421 | 450,000 or less |
 
 All figures in this table come from the `lane` bench of the final `.ci/run`. The model reads more
-rail noise in the same pattern (42.7, 33.5 and 49.2 mV). It adds up linear current templates of
+rail noise in the same pattern (41.4, 32.2 and 49.3 mV). It adds up linear current templates of
 every transmitter and carries the other seven samplers' supply current, which the lane leaves
 out. The difference was not split further.
 
@@ -462,16 +465,16 @@ sensitivity, which times the VDD noise enters the timing margin as deterministic
 
 | Figure (`model`, model from block runs on the schematic, sampler extracted) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rail noise in the worst pattern for the eye: near VDDQ / near VDD / far VDDQ / far VDD | 40.3 / 42.7 / 15.9 / 6.9 mV | 32.0 / 33.5 / 16.0 / 6.1 mV | 46.3 / 49.2 / 15.9 / 7.4 mV | 60 mV or less |
-| rail noise in any of the 15 patterns | 47.2 mV | 38.2 mV | 55.1 mV | |
-| one transmitter's peak current at a rising edge, VDDQ / VDD | 14.7 / 6.5 mA | 11.1 / 4.5 mA | 18.5 / 9.5 mA | |
+| rail noise in the worst pattern for the eye: near VDDQ / near VDD / far VDDQ / far VDD | 39.4 / 41.4 / 15.6 / 6.1 mV | 30.8 / 32.2 / 15.6 / 5.8 mV | 45.9 / 49.3 / 15.6 / 6.9 mV | 60 mV or less |
+| rail noise in any of the 15 patterns | 46.0 mV | 36.2 mV | 55.2 mV | |
+| one transmitter's peak current at a rising edge, VDDQ / VDD | 14.7 / 6.5 mA | 11.1 / 4.5 mA | 18.5 / 9.4 mA | |
 | one transmitter's peak current at a falling edge, VDDQ / VDD | 1.1 / 17.9 mA | 0.9 / 13.0 mA | 1.1 / 23.7 mA | |
-| receive side's VDD current: sampler, strobe path | 0.83, 2.32 mA | 0.74, 1.97 mA | 0.93, 2.74 mA | |
-| eye of the model lane on ideal rails / on the network | 284.0 / 282.2 mV | 271.2 / 269.2 mV | 287.3 / 285.2 mV | plan: 30 mV apart at most |
-| supply jitter in the timing margin | 24.8 ps | 35.9 ps | 18.0 ps | |
+| receive side's VDD current: sampler, strobe path | 0.88, 3.85 mA | 0.80, 3.26 mA | 0.95, 4.56 mA | |
+| eye of the model lane on ideal rails / on the network | 284.0 / 282.4 mV | 271.2 / 269.4 mV | 287.3 / 285.4 mV | plan: 30 mV apart at most |
+| supply jitter in the timing margin | 24.6 ps | 35.2 ps | 18.5 ps | |
 
-The strobe path slows by 0.04 to 0.14 ps for every millivolt VDD falls, almost all of it in the
-sampler's converter, and the transmitter's clock to pad by 0.36 to 1.05 ps/mV, which includes the
+The strobe path slows by 0.11 to 0.27 ps for every millivolt VDD falls, most of it in the
+sampler's converter (0.09 to 0.26 ps/mV) and the rest in the strobe trim, and the transmitter's clock to pad by 0.36 to 1.05 ps/mV, which includes the
 bench's clock and data buffers that stand for the clock drivers. The decap's leakage adds 0.006 pJ
 a bit at tt (0.014 pJ at ff) to the energy.
 
@@ -510,7 +513,7 @@ the trim held at its code (`strobe_trim_held`, from `benches.strobe_trim.held_su
 is compared with the bit whose eye holds its sampling instant, as the self-seeding checkers take
 it, and the sampling instant is the slicer's own clock edge against the transistor eye's centre.
 
-The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, in the second clean-clone `.ci/run` of this tree):
+The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, from the same `.ci/run`):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -522,9 +525,32 @@ The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, in the se
 | `deskew` largest / smallest step | 3.03 / 2.87 ps | 3.96 / 3.78 ps | 2.42 / 2.22 ps | 5 ps or less / 0.3 ps or more |
 | `deskew` duty change, output crossing skew | 0.19 %, 6.5 ps | 0.28 %, 8.2 ps | 0.13 %, 4.4 ps | 1 % or less |
 | `deskew` delay at code 0, current, supply sensitivity | 191.0 ps, 554 uA, 0.30 ps/mV | 270.1 ps, 503 uA, 0.42 ps/mV | 139.0 ps, 619 uA, 0.21 ps/mV |  |
-| bench CPU time, `strobe_trim` / `deskew` | 368 / 36 s | 356 / 41 s | 304 / 41 s |  |
+| bench CPU time, `strobe_trim` / `deskew` | 271 / 28 s | 289 / 32 s | 198 / 28 s |  |
 
-Trained on the model lane, the write lane (first clean-clone `.ci/run` of this tree, its serializers on the inverter drive described in `doc/design_notes.rst`) sampled -4.6 / -4.7 ps from the eye centre at tt and +10.9 / +9.9 ps at ss (`q_rise` / `q_fall`), with 0 errors in 256 bits and eyes of 270.2 and 261.9 mV; the model put the same instants 2.3 and 8.2 ps earlier. The read lane at tt sampled +0.1 / +0.5 ps from the centre, with 0 errors in 127 bits, a 271.5 mV and 0.968 UI eye and the model 0.6 ps off. In the second run the read lane sampled -0.7 / -0.1 ps from the centre at tt and +11.6 / +11.3 ps at ss, with 0 errors and the model 1.4 and 4.4 ps off. The write lane at ff in both runs and at ss in the second, and the read lane at ss in the first, stopped on a time step too small (`signoff/pending`, `lane_timestep`), so the lane tables in Results are still those of the previous tree.
+The read lane, edge-aligned launch, long channel and setting, on the package's power delivery, trained as the write lane (schematic, sampler extracted, `read`, same run):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
+| bits compared (bits simulated) | 127 (136) | 127 (136) | 127 (136) | 127 or more |
+| eye height at the slicer input | 274.8 mV | 264.9 mV | 279.0 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.943 UI | 0.929 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
+| trained codes from `byte_ctrl`: Vref (level), trim (delay over code 0) | 108 (1.050 V), 89 (477.4 ps) | 108 (0.997 V), 71 (425.0 ps) | 108 (1.103 V), 112 (522.5 ps) |  |
+| trim codes passing at the trained Vref, of 256 (model) | 248 | 246 | 246 |  |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | -0.6 / -0.1 ps | +11.4 / +11.1 ps | -4.8 / -5.0 ps | +-20 ps |
+| the same on the model lane, `q_rise` / `q_fall` (model) | +0.7 / +1.0 ps | +7.2 / +8.0 ps | -3.3 / -3.1 ps |  |
+| model centre error, the worse slicer | -1.3 ps | +4.2 ps | -1.9 ps | +-5 ps |
+| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 29.9 mV | 24.3 mV | 36.5 mV |  |
+| model lane on the same bits, codes, pattern and network: eye height, width (model) | 278.2 mV, 0.965 UI | 267.8 mV, 0.965 UI | 283.2 mV, 0.962 UI |  |
+| model against transistors: eye height, width | 1.24 %, 2.30 % | 1.08 %, 3.90 % | 1.52 %, 0.16 % |  |
+| ZQ codes pd / pu | 38 / 39 | 45 / 46 | 34 / 34 |  |
+| strobe path delay of the block run at the corner, trim at code 0; `clk_rise` high time in the lane | 457.6 ps, 47.81 % | 524.9 ps, 49.72 % | 412.1 ps, 46.40 % |  |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 796.6 / 799.1 ps | 646.4 / 648.9 ps | 880.1 / 881.0 ps |  |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 12158 (2490), 3.61 | 1038, 10666 (2059), 3.62 | 1038, 13746 (3035), 3.59 |  |
+| MOS device evaluations a bit | 403,584 | 351,180 | 459,605 |  |
+| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1067 s, 690 s | 1025 s, 601 s | 1214 s, 783 s |  |
+
+The write lane's table is under Results. The model centre error is the model lane's sampling instant less the transistor lane's, each against its own eye centre, at the code the logic found on the model.
 
 The two-dimensional eye as `byte_ctrl` reads it back through `SCAN` and `POINT`, Vref code against trim code on the model lane at tt, ss and ff, 4 words a point (`make scan`, model; the cross marks the trained codes):
 
@@ -624,20 +650,21 @@ Energy per bit, short setting (schematic with the sampler extracted, model bench
 | DQ transmitter: serializer, clock drivers and predrivers (vdd) | 0.996 pJ | 0.901 pJ | 1.089 pJ |
 | DQ transmitter: legs and pad (vddq) | 0.586 pJ | 0.516 pJ | 0.673 pJ |
 | far pad and ODT, which carries the POD DC current (vddq) | 1.661 pJ | 1.512 pJ | 1.854 pJ |
-| sampler (vdd) | 0.575 pJ | 0.471 pJ | 0.681 pJ |
+| sampler (vdd) | 0.590 pJ | 0.485 pJ | 0.690 pJ |
 | `vref_dac` (vddq) | 0.014 pJ | 0.011 pJ | 0.017 pJ |
 | one eighth of both strobe transmitters and their far pads, vdd / vddq | 0.448 / 0.688 pJ | 0.412 / 0.623 pJ | 0.483 / 0.764 pJ |
-| one eighth of the strobe path (vdd) | 0.217 pJ | 0.173 pJ | 0.269 pJ |
+| one eighth of the strobe path (vdd) | 0.359 pJ | 0.287 pJ | 0.448 pJ |
 | decap leakage of both ends, shared by eight DQs (`decap`, vdd and vddq) | 0.006 pJ | 0.002 pJ | 0.014 pJ |
-| total (`energy_pj_per_bit`), of it vdd / vddq | 5.190 pJ, 2.238 / 2.952 | 4.622 pJ, 1.959 / 2.663 | 5.844 pJ, 2.528 / 3.316 |
+| total (`energy_pj_per_bit`), of it vdd / vddq | 5.346 pJ, 2.395 / 2.951 | 4.750 pJ, 2.087 / 2.663 | 6.032 pJ, 2.716 / 3.316 |
 | of which clock drivers, DQ / strobe share | 0.124 / 0.031 pJ | 0.108 / 0.027 pJ | 0.142 / 0.036 pJ |
 
 The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
 in the total, the last a reverse current of about 1 uA at ff that was not traced. In that run the
-whole model bench, with its supply-current runs, took 437.8, 406.7 and 404.3 CPU seconds at tt, ss
-and ff beside the lanes and the flow, and runs its block runs three at a time.
+whole model bench, with its supply-current runs, took 409.0, 398.0 and 433.1 CPU seconds at tt, ss
+and ff beside the lanes and the flow, and runs its block runs three at a time. The strobe path's
+share includes the strobe trim, which took it from 0.217 to 0.359 pJ at tt.
 
-The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at every corner. The plan
+The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at tt and ss; ff reads 6.032 pJ. The plan
 estimated 3.4 pJ. The POD DC current is close to it (1.66 against 1.48 pJ), a little above
 because the short ODT leg calibrates to 226.5 ohm at tt and the 64 counted bits hold 36 zeros.
 The rest is above the plan for three reasons. The two pads and the line carry about 2.4 pF
@@ -659,7 +686,7 @@ pull-down gate buses of ODT legs 1 to 4 in `rx_term`. These legs are disabled in
 setting, and their predriver then holds the levels that turn every finger on, about 36 ohm to
 each rail. By hand the far pad draws 14.2 to 22.1 mA from vddq and the near pull-up another
 6.9 mA in a high bit, about 26 mW, so the total should rise by about 14.6 pJ to some 19.8 pJ a
-bit. In the faults check of the final `.ci/run` the model bench at tt gives 18.964 pJ a bit
+bit. In the faults check of the final `.ci/run` the model bench at tt gives 19.120 pJ a bit
 (13.93 pJ at the far pad), against the limit of 10. The patch now follows the local code pairs
 in `rx_term`.
 
@@ -846,11 +873,13 @@ parasitics, 5 % derate, one corner a session):
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) | Limit |
 |---|---|---|---|
 | violations after detailed routing | 0 | | 0 |
-| worst setup slack | +0.036 ns | +0.340 ns | 0 or more |
-| worst hold slack | +0.091 ns | +0.046 ns | 0 or more |
+| worst setup slack | +0.009 ns | +0.359 ns | 0 or more |
+| worst hold slack | +0.084 ns | +0.008 ns | 0 or more |
 
-The block holds 11,170 cells (fill excluded) on 411,196 um2 of core at 48.1 % utilisation, and
-the run took 909 s of wall time and 2,514 CPU seconds on four threads (`make flow`). The worst
+The block holds 15,039 cells (fill excluded) on 550,503 um2 of core at 47.5 % utilisation, and the
+flow bench took 1693 s of wall time and 3,618 CPU seconds on four threads in the signoff run, beside
+the lanes. Timing training and the eye scan added about 470 flops, and detailed routing takes
+most of the time. The worst
 setup path at slow is the receive gearbox's dqs-domain reset into its write enables (recovery),
 and the worst hold path at fast is the transmit gearbox's phase flop.
 
@@ -888,7 +917,10 @@ every crossing.
 Everything not met or not built stands in `signoff/pending`, which CI prints, each with its
 reason. The unterminated short setting (`short_open`) is not built yet, and its locked file
 (`signoff/short_open.limits.toml`) is in the tree but not included. The CI run meets neither the
-plan's 35 minutes of wall time nor its 180 CPU-minutes (`ci_budget`, see Set-up).
+plan's 35 minutes of wall time nor its 180 CPU-minutes (`ci_budget`, see Set-up). On this tree
+the model's trained centre misses its project row at ss on the write lane (+8.6 ps against
++-5 ps), `clk_rise` is high 46.40 % at ff against the 47 % floor, and the write lane at ff takes
+490,421 MOS device evaluations a bit against 450,000.
 
 ## Release
 
@@ -935,16 +967,15 @@ two-dimensional eye back through the register port into `doc/figures/scan_write_
 writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`. `make crossings`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
 test` and the lint, then `make signoff`, writes the datasheet, and prints `signoff/pending`, its
-wall time and its CPU time. On the previous tree, on a clean clone with an empty
-HOME and 8 cores, the final run took 2100 s of wall time and 196.1 CPU-minutes, ending SIGNOFF
-PASS on both configurations with 619 tests and all five faults caught. On this tree the sampler's
-configuration passes and the byte slice's fails, because lane runs at ff and ss stopped
-on a time step too small (`signoff/pending`, `lane_timestep`). The plan allows 35 minutes
-and 180 CPU-minutes, so the CPU time is open (`signoff/pending`, `ci_budget`). Of it the three
-lanes on the power delivery took 80 CPU-minutes, the OpenROAD flow 35 (886 s of wall time beside
-the lanes), the offset bench's 90 samples about 37 and the model bench 21. An earlier clean-clone
-run of this work, whose energy fault did not apply, took 2133 s and 211 CPU-minutes on a busier
-machine, which shows how far CPU seconds move with the load.
+wall time and its CPU time. The last run of this tree, on a clean clone with an empty HOME and
+8 cores, took 3026 s of wall time and 304.1 CPU-minutes. Its 734 tests passed, the sampler's
+configuration ended SIGNOFF PASS, and the byte slice's SIGNOFF OPEN with 55 of 58 spec items met
+and all five faults caught; the three items not met are on `signoff/pending`. The plan allows
+35 minutes and 180 CPU-minutes, so both are open (`signoff/pending`, `ci_budget`). Of the CPU
+time the three write lanes took 88 CPU-minutes, the three read lanes 55, the OpenROAD flow 60
+(3618 CPU seconds on four threads), the offset bench's 90 samples 30, the model bench 21 and the
+strobe trim bench 13. The previous tree's final run, before the timing work, took 2100 s and
+196.1 CPU-minutes.
 
 ## Layout of the tree
 
