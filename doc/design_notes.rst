@@ -208,8 +208,18 @@ and ``strobe_buf`` follow the trim curve within 2 ps, while the converter in the
 strobe swing at ``ck_p`` falls with the code (250, 207, 193, 168 and 155 mV at codes 0, 16, 32, 64
 and 95), because each RC stage gives the next tap a smaller swing, and a smaller swing makes the
 converter slower (208.8, 207.8 and 213.4 ps at codes 16, 32 and 64). The model lane's eye centre
-makes up the rest of the difference. The fix is to read the trim curve at the slicer clock, with a
-sampler in the sweep in place of its load capacitors; it is not built yet (``signoff/pending``).
+makes up the rest of the difference.
+
+**Reading the trim curve at the slicer clocks exposed a second error.** In a scratch copy the
+sweep that gives the model its trim curve held one sampler in place of one of its eight clock
+loads, and each code's delay ran from the trim's input to the clock that its output edge fires.
+That curve matched the strobe bench within 1 ps at codes 32, 64 and 96 at ss (shifts of 209.6,
+400.0 and 590.3 ps against 203.4, 392.9 and 571.0 ps at the trim's output). With it the read lane
+at ss trained to code 67 instead of 71 and sampled -11.7 / -12.0 ps from the eye centre, while the
+model lane put the same code at -0.6 / +1.7 ps: 13.8 ps off the other way. So a second error of
+about 11 to 14 ps, in the model's eye centre or its strobe arrival against the transistor lane's,
+had cancelled most of the converter's. The two have to be mended together, so the curve read at
+the trim's output stays in the tree, and the model centre row stays open (``signoff/pending``).
 
 Sampler and Vref DAC
 --------------------
@@ -719,6 +729,11 @@ Those decks also took 8.6 (ss) and 9.1 (ff) Newton iterations a time point again
 A resistor across each package inductance ties the die to the board at any step: with 10, 100
 or 1000 ohm the same decks ran past both instants (to 108 and 135 ns) at 4.2 to 4.5 iterations a
 point, and the tt deck's count did not change (38,292 against 38,362 iterations to 60 ns). The
-network takes 1 kohm (``model/supply.py``, ``INDUCTOR_SHUNT``), which adds 6 mohm in series with
-a 200 pH plane at 2 GHz; 10 ohm would add 0.6 ohm there and damp the planes' resonance, which
+network first took 1 kohm, with which both lanes ran at every corner in two clean-clone runs. A
+write lane at ss whose model had trained the trim to code 91 instead of 95 then stopped at
+9.50 ns, again at a source breakpoint, with 1 kohm and with ``.option minbreak=1e-13``, while
+100 and 10 ohm and ``.option gmin=1e-11`` ran through (the deck rerun by hand to 11 ns). The
+network now takes 100 ohm (``model/supply.py``, ``INDUCTOR_SHUNT``), the value that ran all three
+decks that had stopped. It adds 2 mohm in series with a 200 pH plane at the rails' 350 MHz
+resonance and 10 mohm at 800 MHz; 10 ohm would add 0.6 ohm at 2 GHz and damp the planes, which
 the supply rows must see undamped.

@@ -22,8 +22,10 @@ PACKAGE_DECAP_ESR = 5e-3
 # A resistor across each package inductance. With every die net referred to the die's own VSS,
 # the die reaches node 0 only through these inductances, which are all but open at a step of a
 # few femtoseconds; without it the lane's solver lost the die's level at such steps and stopped.
-# At 2 GHz it adds 6 mohm in series with a 200 pH plane and at most 0.4 mohm with a bump group.
-INDUCTOR_SHUNT = 1e3
+# It adds 2 mohm in series with a 200 pH plane at the rails' 350 MHz resonance, 10 mohm at the
+# 800 MHz strobe, and at most 4 mohm with a bump group at 2 GHz. 1 kohm was not enough for every
+# lane deck (doc/design_notes.rst, Lane).
+INDUCTOR_SHUNT = 100.0
 
 ENDS = ("near", "far")
 SUPPLIES = ("vddq", "vdd")

@@ -403,6 +403,7 @@ does the lines.
 | package VSS plane to board ground | 200 pH and 50 mohm at each end, one plane shared by both ends |
 | package decap | 10 nF from each supply plane to the VSS plane, 100 pH ESL, 5 mohm |
 | on-die decap (`decap`) | 2.2 nF from VDDQ to VSS and 2.2 nF from VDD to VSS, each behind about 0.25 ohm |
+| across each package inductance | 100 ohm, for the solver: it ties the die to the board at femtosecond steps and adds 10 mohm to a plane at 800 MHz (see the design notes) |
 
 The `decap` block is a thin-oxide PMOS array with its gate on VSS (1 um fingers, about
 7.5 fF/um2 with its resistor), behind an rppd array of about 0.25 ohm that damps the rail against
@@ -550,7 +551,13 @@ The read lane, edge-aligned launch, long channel and setting, on the package's p
 | MOS device evaluations a bit | 403,584 | 351,180 | 459,605 |  |
 | bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1067 s, 690 s | 1025 s, 601 s | 1214 s, 783 s |  |
 
-The write lane's table is under Results. The model centre error is the model lane's sampling instant less the transistor lane's, each against its own eye centre, at the code the logic found on the model.
+The write lane's table is under Results. The model centre error is the transistor lane's sampling
+instant less the model lane's, each against its own eye centre, at the code the logic found on the
+model. It misses its 5 ps at ss on the write lane (+8.6 ps). The trace in `doc/design_notes.rst`
+(Strobe trim) finds two errors that partly cancel: the sampler's converter slows by up to 22.5 ps
+on the smaller strobe swing of the trim's later taps, which the trim curve read at the trim's
+output does not hold, and an error of 11 to 14 ps the other way in the model's eye centre or
+strobe arrival, not yet found.
 
 The two-dimensional eye as `byte_ctrl` reads it back through `SCAN` and `POINT`, Vref code against trim code on the model lane at tt, ss and ff, 4 words a point (`make scan`, model; the cross marks the trained codes):
 
