@@ -197,8 +197,8 @@ A code change placed on a source breakpoint stopped ngspice with a time step too
 code changes sit 0.5 ps off the source's grid.
 
 **The model trains the write lane 8.6 ps early at ss.** The model adds the trim's shift, read at
-the trim's own output, to the strobe path's delay at code 0. In the clean-clone run of this tree
-the write lane at ss (code 95) sampled +11.2 / +10.8 ps from the eye centre and the model lane
+the trim's own output, to the strobe path's delay at code 0. In the first clean-clone run with
+the inductor shunts (1 kohm) the write lane at ss (code 95) sampled +11.2 / +10.8 ps from the eye centre and the model lane
 +2.6 / +3.4 ps. The same ss deck, rerun by hand with the strobe nodes written out, took 1108.7 ps
 from the far-pad strobe crossing to ``clk_rise``, 18.5 ps more than the model's 524.9 + 565.3 ps.
 The strobe bench at ss with the full trim at code 95 reads 1110.1 ps and with the lane's held trim

@@ -288,8 +288,8 @@ were read at tt and ss, beside small decks and Icarus benches outside the tree.
      - The lane's ``supply_noise_mv`` and every lane row on the network at tt, ss and ff
        (locked ``supply_noise``); the model bench's eye on ideal rails beside the eye on the
        network; the ``decap`` rows; ``vref`` prints ``vddq_ripple_gain`` (0.73 at 800 MHz).
-       On the network the lane reads 0 errors, 264.6 to 277.5 mV and 0.929 to 0.968 UI, with
-       24.1 to 36.8 mV of rail noise (clean-clone ``.ci/run`` of the tree with the strobe trim); the
+       On the network the lane reads 0 errors, 264.7 to 277.5 mV and 0.928 to 0.968 UI, with
+       24.0 to 36.7 mV of rail noise (clean-clone ``.ci/run`` of the tree with the strobe trim); the
        model's eye on the network is 1.6 to 1.9 mV below its eye on ideal rails.
    * - RV8
      - ZQ ran only at bring-up, and a leg at fixed codes moves 7 to 8 % between -40 and 125 C, so
@@ -385,10 +385,10 @@ Review of the plan for the next stage
      - ``strobe_trim`` reads 1195 to 1511 ps in steps of 5.45 to 7.59 ps at most and 3.2 to 4.3 ps
        at least (locked rows at tt, ss and ff); ``make logic`` cases with two zones, one zone and
        none, the read launch, a setting change and per-DQ skew; the trained rows of both lanes in
-       the clean-clone ``.ci/run`` of this tree: the write lane samples -5.3 / -5.5, +11.2 / +10.8
-       and -6.6 / -6.7 ps from the eye centre at tt, ss and ff and the read lane -0.6 / -0.1,
-       +11.4 / +11.1 and -4.8 / -5.0 ps, all with 0 errors (locked 20 ps). The model's centre misses
-       its project row at ss on the write lane (8.6 ps, ``signoff/pending``).
+       the clean-clone ``.ci/run`` of this tree: the write lane samples -5.1 / -5.1, +10.9 / +10.5
+       and -6.5 / -6.7 ps from the eye centre at tt, ss and ff and the read lane -5.8 / -5.3,
+       +11.2 / +10.8 and -4.8 / -5.0 ps, all with 0 errors (locked 20 ps). The model's centre misses
+       its project row at ss on the write lane (8.3 ps, ``signoff/pending``).
    * - P6
      - 300 pF of on-die decap resonates at the strobe frequency with the 130 pH loop of bumps and
        package decap and rings 76 to 107 mV.
@@ -396,8 +396,8 @@ Review of the plan for the next stage
      - At least 1 nF a rail at each end with 0.2 to 0.3 ohm in series.
      - The ``decap`` rows (2.15 to 2.32 nF, 0.22 to 0.27 ohm, resonance 328 to 378 MHz with a peak
        of 0.35 to 0.36 ohm) and its planted fault, the lane's ``supply_noise_mv`` and the model's
-       ``supply_noise_mv`` (row ``model_supply_noise``). The lane reads 24.1 to 36.8 mV and the
-       model 32.2 to 49.3 mV in the worst pattern for the eye, 36.2 to 55.2 mV over every pattern
+       ``supply_noise_mv`` (row ``model_supply_noise``). The lane reads 24.0 to 36.7 mV and the
+       model 32.1 to 49.2 mV in the worst pattern for the eye, 36.1 to 55.1 mV over every pattern
        (clean-clone ``.ci/run`` of the tree with the strobe trim).
        At 1.1 nF a rail the in-phase pattern read 64.7 mV at ff, so each rail carries 2.2 nF.
    * - P7
@@ -406,8 +406,8 @@ Review of the plan for the next stage
      - 8 and 5 bits, a duty change of at most 0.5 %, trained rows at 20 ps.
      - ``strobe_trim``: duty change 0.134 to 0.374 % and 0.104 to 0.147 ps/mV (project rows);
        ``deskew``: 71.5 to 120.3 ps in steps of 2.42 to 3.96 ps (locked rows), duty change at most
-       0.28 % (project row). The model's trained instant against the transistors' is +1.6, +8.6
-       and -3.1 ps at tt, ss and ff on the write lane and -1.3, +4.2 and -1.9 ps on the read lane
+       0.28 % (project row). The model's trained instant against the transistors' is +1.8, +8.3
+       and -3.0 ps at tt, ss and ff on the write lane and -1.4, +4.1 and -1.8 ps on the read lane
        (same run; project rows ``model_trained_centre`` and ``read_model_trained_centre``, ss of the
        write lane open in ``signoff/pending``).
    * - P8

@@ -207,25 +207,25 @@ trim trained by `byte_ctrl` on the model lane, in its held form (schematic, samp
 |---|---|---|---|---|
 | PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
 | bits compared (bits simulated) | 256 (272) | 256 (272) | 256 (272) | 254 or more |
-| eye height at the slicer input | 273.4 mV | 264.6 mV | 277.5 mV | 160 mV or more, extracted slicers |
-| eye width at the slicer input | 0.943 UI | 0.929 UI | 0.968 UI | 0.55 UI or more, extracted slicers |
+| eye height at the slicer input | 273.4 mV | 264.7 mV | 277.5 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.943 UI | 0.928 UI | 0.968 UI | 0.55 UI or more, extracted slicers |
 | trained codes from `byte_ctrl`: Vref (level), trim (delay over code 0) | 108 (1.050 V), 116 (614.6 ps) | 108 (0.997 V), 95 (565.3 ps) | 107 (1.095 V), 143 (667.1 ps) |  |
 | trim codes passing at the trained Vref, of 256 (model) | 249 | 247 | 248 |  |
-| sampling instant after the eye centre, `q_rise` / `q_fall` | -5.3 / -5.5 ps | +11.2 / +10.8 ps | -6.6 / -6.7 ps | +-20 ps |
-| the same on the model lane, `q_rise` / `q_fall` (model) | -6.9 / -6.6 ps | +2.6 / +3.4 ps | -3.8 / -3.6 ps |  |
-| model centre error, the worse slicer | +1.6 ps | +8.6 ps | -3.1 ps | +-5 ps |
-| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 30.9 mV | 24.1 mV | 36.8 mV | 60 mV or less |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | -5.1 / -5.1 ps | +10.9 / +10.5 ps | -6.5 / -6.7 ps | +-20 ps |
+| the same on the model lane, `q_rise` / `q_fall` (model) | -6.9 / -6.6 ps | +2.6 / +3.4 ps | -3.8 / -3.7 ps |  |
+| model centre error, the worse slicer | +1.8 ps | +8.3 ps | -3.0 ps | +-5 ps |
+| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 30.9 mV | 24.0 mV | 36.7 mV | 60 mV or less |
 | model lane on the same bits, codes, pattern and network: eye height, width (model) | 278.2 mV, 0.965 UI | 267.8 mV, 0.965 UI | 283.3 mV, 0.969 UI |  |
-| model against transistors: eye height, width | 1.77 %, 2.31 % | 1.20 %, 3.88 % | 2.07 %, 0.13 % | 20 % or less |
+| model against transistors: eye height, width | 1.76 %, 2.32 % | 1.18 %, 3.97 % | 2.07 %, 0.17 % | 20 % or less |
 | ZQ codes pd / pu | 38 / 39 | 45 / 46 | 34 / 34 |  |
 | strobe path delay of the block run at the corner, trim at code 0; `clk_rise` high time in the lane | 457.6 ps, 47.81 % | 524.9 ps, 49.72 % | 412.1 ps, 46.40 % | 47 to 53 % |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 793.7 / 795.5 ps | 637.4 / 639.9 ps | 880.1 / 879.5 ps |  |
-| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 26126 (5044), 3.64 | 1038, 23588 (4085), 3.59 | 1038, 28661 (6046), 3.70 |  |
-| MOS device evaluations a bit | 433,083 | 378,927 | 490,421 | 450,000 or less |
-| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1750 s, 1399 s | 1603 s, 1246 s | 1916 s, 1557 s |  |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 793.5 / 796.1 ps | 636.7 / 640.5 ps | 879.6 / 879.0 ps |  |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 25907 (4890), 3.64 | 1038, 23089 (3678), 3.60 | 1038, 28480 (5868), 3.71 |  |
+| MOS device evaluations a bit | 428,167 | 368,021 | 486,078 | 450,000 or less |
+| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 2200 s, 1775 s | 1964 s, 1516 s | 2436 s, 1998 s |  |
 
 The lane before the power delivery, on ideal rails with PRBS7 neighbours and no other DQs, read
-277.4, 265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.0, -1.1 and
+277.4, 265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.0, -1.0 and
 -5.8 mV. The
 model puts the eye on the network 1.7 to 2.0 mV below the eye on ideal rails in one and the same
 pattern (see Power delivery).
@@ -257,12 +257,12 @@ the eye opens most. The figure at that best phase follows in parentheses.
 | crosstalk cost of eye height, short channel and setting, worst aggressor pattern (best phase) | 1.44 % (0.19 %) | 0.32 % (0.21 %) | 1.45 % (0.16 %) | 30 % or less |
 | peak-distortion eye, short: quiet, worst pattern | 914.4, 901.2 mV | 880.8, 878.0 mV | 935.2, 921.6 mV | |
 | peak-distortion eye, long, worst pattern (best phase) | 283.5 mV (301.3) | 271.9 mV (282.0) | 280.8 mV (312.2) | |
-| die rail noise in the worst pattern for the eye, and in every pattern | 41.4, 46.0 mV | 32.2, 36.2 mV | 49.3, 55.2 mV | 60 mV or less |
+| die rail noise in the worst pattern for the eye, and in every pattern | 41.4, 45.9 mV | 32.1, 36.1 mV | 49.2, 55.1 mV | 60 mV or less |
 | model lane eye on ideal rails / on the network, worst pattern | 284.0 / 282.4 mV | 271.2 / 269.4 mV | 287.3 / 285.4 mV | plan: 30 mV apart at most |
 | voltage budget, long: eye after ISI, crosstalk, calibration error at both ends and rail noise | 275.0 mV | 264.3 mV | 271.0 mV | |
 | long eye with the near pull-down one code weak and the far ODT one code strong (DR6) | 279.0 mV, 0.963 UI | 264.8 mV, 0.956 UI | 282.4 mV, 0.972 UI | |
 | delay against VDD: strobe path, transmit clock to pad | -0.145, -0.572 ps/mV | -0.272, -1.046 ps/mV | -0.107, -0.360 ps/mV | |
-| supply-induced jitter, deterministic in the timing margin | 24.6 ps | 35.2 ps | 18.5 ps | |
+| supply-induced jitter, deterministic in the timing margin | 24.5 ps | 35.1 ps | 18.5 ps | |
 | timing margin at BER 1e-12, long (stretch) | 0.435 UI | 0.318 UI | 0.363 UI | 0.2 UI or more |
 | slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step | 97.5 mV | 92.1 mV | 95.3 mV | |
 | BER estimate at the sampling point with that offset, log10 | -608 | -538 | -591 | |
@@ -383,8 +383,8 @@ seconds move that much with the machine's load, the lane's cost is now held as a
 evaluations a bit (devices times accepted and rejected points times Newton iterations a point,
 over the bits simulated), at 450,000 at most. Before the strobe trim the lane on the power
 delivery read 342,521 to 434,740 with 977 devices. The held trim adds 95 devices, and holding the
-victim's `pu_code` pairs and the near `pu_code` lines takes 36 away, which leaves 1038 and 378,927
-to 490,421 evaluations a bit, over the limit at ff (`signoff/pending`, table in Results).
+victim's `pu_code` pairs and the near `pu_code` lines takes 36 away, which leaves 1038 and 368,021
+to 486,078 evaluations a bit, over the limit at ff (`signoff/pending`, table in Results).
 
 ### Power delivery
 
@@ -444,13 +444,13 @@ over the compared bits.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| die rail noise during the lane, worst of both ends (transistors) | 30.9 mV | 24.1 mV | 36.8 mV | 60 mV or less |
-| eye height, width on the network (transistors) | 273.4 mV, 0.943 UI | 264.6 mV, 0.929 UI | 277.5 mV, 0.968 UI | 160 mV, 0.55 UI |
+| die rail noise during the lane, worst of both ends (transistors) | 30.9 mV | 24.0 mV | 36.7 mV | 60 mV or less |
+| eye height, width on the network (transistors) | 273.4 mV, 0.943 UI | 264.7 mV, 0.928 UI | 277.5 mV, 0.968 UI | 160 mV, 0.55 UI |
 | neighbour's VDD pulse at an edge, rising / falling: charge, peak | 0.99 / 2.01 pC, 6.5 / 18.5 mA | 0.97 / 1.98 pC, 4.5 / 13.4 mA | 0.99 / 1.98 pC, 9.5 / 24.2 mA | |
-| MOS device evaluations a bit (1038 MOS devices) | 433,083 | 378,927 | 490,421 | 450,000 or less |
+| MOS device evaluations a bit (1038 MOS devices) | 428,167 | 368,021 | 486,078 | 450,000 or less |
 
 All figures in this table come from the `lane` bench of the final `.ci/run`. The model reads more
-rail noise in the same pattern (41.4, 32.2 and 49.3 mV). It adds up linear current templates of
+rail noise in the same pattern (41.4, 32.1 and 49.2 mV). It adds up linear current templates of
 every transmitter and carries the other seven samplers' supply current, which the lane leaves
 out. The difference was not split further.
 
@@ -466,13 +466,13 @@ sensitivity, which times the VDD noise enters the timing margin as deterministic
 
 | Figure (`model`, model from block runs on the schematic, sampler extracted) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| rail noise in the worst pattern for the eye: near VDDQ / near VDD / far VDDQ / far VDD | 39.4 / 41.4 / 15.6 / 6.1 mV | 30.8 / 32.2 / 15.6 / 5.8 mV | 45.9 / 49.3 / 15.6 / 6.9 mV | 60 mV or less |
-| rail noise in any of the 15 patterns | 46.0 mV | 36.2 mV | 55.2 mV | |
+| rail noise in the worst pattern for the eye: near VDDQ / near VDD / far VDDQ / far VDD | 39.3 / 41.4 / 15.5 / 6.1 mV | 30.7 / 32.1 / 15.6 / 5.8 mV | 45.8 / 49.2 / 15.6 / 6.9 mV | 60 mV or less |
+| rail noise in any of the 15 patterns | 45.9 mV | 36.1 mV | 55.1 mV | |
 | one transmitter's peak current at a rising edge, VDDQ / VDD | 14.7 / 6.5 mA | 11.1 / 4.5 mA | 18.5 / 9.4 mA | |
 | one transmitter's peak current at a falling edge, VDDQ / VDD | 1.1 / 17.9 mA | 0.9 / 13.0 mA | 1.1 / 23.7 mA | |
 | receive side's VDD current: sampler, strobe path | 0.88, 3.85 mA | 0.80, 3.26 mA | 0.95, 4.56 mA | |
 | eye of the model lane on ideal rails / on the network | 284.0 / 282.4 mV | 271.2 / 269.4 mV | 287.3 / 285.4 mV | plan: 30 mV apart at most |
-| supply jitter in the timing margin | 24.6 ps | 35.2 ps | 18.5 ps | |
+| supply jitter in the timing margin | 24.5 ps | 35.1 ps | 18.5 ps | |
 
 The strobe path slows by 0.11 to 0.27 ps for every millivolt VDD falls, most of it in the
 sampler's converter (0.09 to 0.26 ps/mV) and the rest in the strobe trim, and the transmitter's clock to pad by 0.36 to 1.05 ps/mV, which includes the
@@ -526,7 +526,7 @@ The strobe trim and the deskew (schematic, `strobe_trim` and `deskew`, from the 
 | `deskew` largest / smallest step | 3.03 / 2.87 ps | 3.96 / 3.78 ps | 2.42 / 2.22 ps | 5 ps or less / 0.3 ps or more |
 | `deskew` duty change, output crossing skew | 0.19 %, 6.5 ps | 0.28 %, 8.2 ps | 0.13 %, 4.4 ps | 1 % or less |
 | `deskew` delay at code 0, current, supply sensitivity | 191.0 ps, 554 uA, 0.30 ps/mV | 270.1 ps, 503 uA, 0.42 ps/mV | 139.0 ps, 619 uA, 0.21 ps/mV |  |
-| bench CPU time, `strobe_trim` / `deskew` | 271 / 28 s | 289 / 32 s | 198 / 28 s |  |
+| bench CPU time, `strobe_trim` / `deskew` | 308 / 41 s | 352 / 41 s | 305 / 39 s |  |
 
 The read lane, edge-aligned launch, long channel and setting, on the package's power delivery, trained as the write lane (schematic, sampler extracted, `read`, same run):
 
@@ -534,26 +534,26 @@ The read lane, edge-aligned launch, long channel and setting, on the package's p
 |---|---|---|---|---|
 | PRBS7 errors (`q_rise` / `q_fall`) | 0 (0 / 0) | 0 (0 / 0) | 0 (0 / 0) | 0 |
 | bits compared (bits simulated) | 127 (136) | 127 (136) | 127 (136) | 127 or more |
-| eye height at the slicer input | 274.8 mV | 264.9 mV | 279.0 mV | 160 mV or more, extracted slicers |
-| eye width at the slicer input | 0.943 UI | 0.929 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
-| trained codes from `byte_ctrl`: Vref (level), trim (delay over code 0) | 108 (1.050 V), 89 (477.4 ps) | 108 (0.997 V), 71 (425.0 ps) | 108 (1.103 V), 112 (522.5 ps) |  |
-| trim codes passing at the trained Vref, of 256 (model) | 248 | 246 | 246 |  |
-| sampling instant after the eye centre, `q_rise` / `q_fall` | -0.6 / -0.1 ps | +11.4 / +11.1 ps | -4.8 / -5.0 ps | +-20 ps |
-| the same on the model lane, `q_rise` / `q_fall` (model) | +0.7 / +1.0 ps | +7.2 / +8.0 ps | -3.3 / -3.1 ps |  |
-| model centre error, the worse slicer | -1.3 ps | +4.2 ps | -1.9 ps | +-5 ps |
-| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 29.9 mV | 24.3 mV | 36.5 mV |  |
-| model lane on the same bits, codes, pattern and network: eye height, width (model) | 278.2 mV, 0.965 UI | 267.8 mV, 0.965 UI | 283.2 mV, 0.962 UI |  |
-| model against transistors: eye height, width | 1.24 %, 2.30 % | 1.08 %, 3.90 % | 1.52 %, 0.16 % |  |
+| eye height at the slicer input | 274.6 mV | 265.0 mV | 279.0 mV | 160 mV or more, extracted slicers |
+| eye width at the slicer input | 0.943 UI | 0.928 UI | 0.960 UI | 0.55 UI or more, extracted slicers |
+| trained codes from `byte_ctrl`: Vref (level), trim (delay over code 0) | 108 (1.050 V), 88 (472.3 ps) | 108 (0.997 V), 71 (425.0 ps) | 108 (1.103 V), 112 (522.5 ps) |  |
+| trim codes passing at the trained Vref, of 256 (model) | 249 | 246 | 246 |  |
+| sampling instant after the eye centre, `q_rise` / `q_fall` | -5.8 / -5.3 ps | +11.2 / +10.8 ps | -4.8 / -5.0 ps | +-20 ps |
+| the same on the model lane, `q_rise` / `q_fall` (model) | -4.4 / -4.1 ps | +7.2 / +8.0 ps | -3.4 / -3.2 ps |  |
+| model centre error, the worse slicer | -1.4 ps | +4.1 ps | -1.8 ps | +-5 ps |
+| die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end | 29.9 mV | 24.4 mV | 36.4 mV |  |
+| model lane on the same bits, codes, pattern and network: eye height, width (model) | 278.2 mV, 0.965 UI | 267.8 mV, 0.965 UI | 283.2 mV, 0.961 UI |  |
+| model against transistors: eye height, width | 1.32 %, 2.28 % | 1.08 %, 4.05 % | 1.53 %, 0.16 % |  |
 | ZQ codes pd / pu | 38 / 39 | 45 / 46 | 34 / 34 |  |
 | strobe path delay of the block run at the corner, trim at code 0; `clk_rise` high time in the lane | 457.6 ps, 47.81 % | 524.9 ps, 49.72 % | 412.1 ps, 46.40 % |  |
-| smallest time from a decision to its read, `q_rise` / `q_fall` | 796.6 / 799.1 ps | 646.4 / 648.9 ps | 880.1 / 881.0 ps |  |
-| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 12158 (2490), 3.61 | 1038, 10666 (2059), 3.62 | 1038, 13746 (3035), 3.59 |  |
-| MOS device evaluations a bit | 403,584 | 351,180 | 459,605 |  |
-| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1067 s, 690 s | 1025 s, 601 s | 1214 s, 783 s |  |
+| smallest time from a decision to its read, `q_rise` / `q_fall` | 796.5 / 800.1 ps | 645.2 / 649.3 ps | 880.3 / 880.8 ps |  |
+| MOS devices, accepted (rejected) time points, Newton iterations a point | 1038, 12026 (2420), 3.61 | 1038, 10486 (1940), 3.62 | 1038, 13657 (2964), 3.59 |  |
+| MOS device evaluations a bit | 398,462 | 343,448 | 455,064 |  |
+| bench CPU time, of which the lane's ngspice run (side figure, moves with the load) | 1266 s, 824 s | 1195 s, 746 s | 1447 s, 976 s |  |
 
 The write lane's table is under Results. The model centre error is the transistor lane's sampling
 instant less the model lane's, each against its own eye centre, at the code the logic found on the
-model. It misses its 5 ps at ss on the write lane (+8.6 ps). The trace in `doc/design_notes.rst`
+model. It misses its 5 ps at ss on the write lane (+8.3 ps). The trace in `doc/design_notes.rst`
 (Strobe trim) finds two errors that partly cancel: the sampler's converter slows by up to 22.5 ps
 on the smaller strobe swing of the trim's later taps, which the trim curve read at the trim's
 output does not hold, and an error of 11 to 14 ps the other way in the model's eye centre or
@@ -667,7 +667,7 @@ Energy per bit, short setting (schematic with the sampler extracted, model bench
 
 The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
 in the total, the last a reverse current of about 1 uA at ff that was not traced. In that run the
-whole model bench, with its supply-current runs, took 409.0, 398.0 and 433.1 CPU seconds at tt, ss
+whole model bench, with its supply-current runs, took 623.4, 612.6 and 649.9 CPU seconds at tt, ss
 and ff beside the lanes and the flow, and runs its block runs three at a time. The strobe path's
 share includes the strobe trim, which took it from 0.217 to 0.359 pJ at tt.
 
@@ -884,7 +884,7 @@ parasitics, 5 % derate, one corner a session):
 | worst hold slack | +0.084 ns | +0.008 ns | 0 or more |
 
 The block holds 15,039 cells (fill excluded) on 550,503 um2 of core at 47.5 % utilisation, and the
-flow bench took 1693 s of wall time and 3,618 CPU seconds on four threads in the signoff run, beside
+flow bench took 2167 s of wall time and 4,614 CPU seconds on four threads in the signoff run, beside
 the lanes. Timing training and the eye scan added about 470 flops, and detailed routing takes
 most of the time. The worst
 setup path at slow is the receive gearbox's dqs-domain reset into its write enables (recovery),
@@ -925,9 +925,9 @@ Everything not met or not built stands in `signoff/pending`, which CI prints, ea
 reason. The unterminated short setting (`short_open`) is not built yet, and its locked file
 (`signoff/short_open.limits.toml`) is in the tree but not included. The CI run meets neither the
 plan's 35 minutes of wall time nor its 180 CPU-minutes (`ci_budget`, see Set-up). On this tree
-the model's trained centre misses its project row at ss on the write lane (+8.6 ps against
+the model's trained centre misses its project row at ss on the write lane (+8.3 ps against
 +-5 ps), `clk_rise` is high 46.40 % at ff against the 47 % floor, and the write lane at ff takes
-490,421 MOS device evaluations a bit against 450,000.
+486,078 MOS device evaluations a bit against 450,000.
 
 ## Release
 
@@ -975,14 +975,16 @@ writes `doc/datasheet.rst` and its figures from the last runs in `build/signoff`
 runs the crossed corners outside CI. CI runs `.ci/run`, which installs what it uses, runs `make
 test` and the lint, then `make signoff`, writes the datasheet, and prints `signoff/pending`, its
 wall time and its CPU time. The last run of this tree, on a clean clone with an empty HOME and
-8 cores, took 3026 s of wall time and 304.1 CPU-minutes. Its 734 tests passed, the sampler's
+8 cores, took 3825 s of wall time and 396.8 CPU-minutes. Its 734 tests passed, the sampler's
 configuration ended SIGNOFF PASS, and the byte slice's SIGNOFF OPEN with 55 of 58 spec items met
 and all five faults caught; the three items not met are on `signoff/pending`. The plan allows
 35 minutes and 180 CPU-minutes, so both are open (`signoff/pending`, `ci_budget`). Of the CPU
-time the three write lanes took 88 CPU-minutes, the three read lanes 55, the OpenROAD flow 60
-(3618 CPU seconds on four threads), the offset bench's 90 samples 30, the model bench 21 and the
-strobe trim bench 13. The previous tree's final run, before the timing work, took 2100 s and
-196.1 CPU-minutes.
+time the three write lanes took 110 CPU-minutes, the three read lanes 65, the OpenROAD flow 77
+(4614 CPU seconds on four threads), the offset bench's 90 samples 45, the model bench 31 and the
+strobe trim bench 16. The run before it, of the same benches with 1 kohm across the package
+inductances, took 3026 s and 304.1 CPU-minutes, with the offset and model benches, which that
+change does not touch, about a third faster, so most of the difference is the machine's load.
+The previous tree's final run, before the timing work, took 2100 s and 196.1 CPU-minutes.
 
 ## Layout of the tree
 
