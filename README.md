@@ -290,19 +290,19 @@ Block benches:
 |---|---|---|---|---|---|
 | Vref DAC lowest / highest level | 0.240 / 1.193 V | 0.228 / 1.133 V | 0.252 / 1.252 V | 0.30 V or less / 1.12 V or more | schematic (`vref`) |
 | Vref DAC largest step | 7.51 mV | 7.14 mV | 7.89 mV | 10 mV or less | schematic (`vref`) |
-| strobe path, pad to slicer clock, both edges | 172.8 ps | 194.6 ps (+12.6 %) | 159.8 ps (-7.5 %) | plan: +-15 % | schematic, sampler extracted (`make strobe`) |
-| of which the sampler's converter, `ck_p`/`ck_n` crossing to `clk_rise` | 96.5 ps | 110.9 ps | 89.3 ps | | schematic, sampler extracted (`make strobe`) |
-| `clk_rise` high time | 54.9 % | 59.1 % | 52.1 % | plan: 50 +- 2 % | schematic, sampler extracted (`make strobe`) |
-| falling-edge bits: fall slicer's clock against half a period after the rise slicer's | +0.12 ps | +0.11 ps | +0.12 ps | plan: 25 ps | schematic, sampler extracted (`make strobe`) |
-| CML strobe swing, strobe path current | 399 mV, 2.33 mA | 355 mV, 1.97 mA | 430 mV, 2.74 mA | | schematic, sampler extracted (`make strobe`) |
+| strobe path, pad to slicer clock, both edges | 457.6 ps | 524.9 ps (+14.7 %) | 412.1 ps (-9.9 %) | plan: +-15 % | schematic, sampler extracted, trim at code 0 (the strobe block run of each `lane` in the final `.ci/run`) |
+| of which the sampler's converter, `ck_p`/`ck_n` crossing to `clk_rise` | 158.8 ps | 198.9 ps | 138.0 ps | | schematic, sampler extracted, trim at code 0 (the strobe block run of each `lane` in the final `.ci/run`) |
+| `clk_rise` high time | 47.81 % | 49.72 % | 46.40 % | plan: 50 +- 2 %; project row 47 to 53 % | schematic, sampler extracted, trim at code 0 (the strobe block run of each `lane` in the final `.ci/run`) |
+| falling-edge bits: fall slicer's clock against half a period after the rise slicer's | +0.20 ps | +0.02 ps | +0.16 ps | plan: 25 ps | schematic, sampler extracted, trim at code 0 (the strobe block run of each `lane` in the final `.ci/run`) |
+| CML strobe swing, strobe path current (trim included) | 342 mV, 3.85 mA | 250 mV, 3.26 mA | 404 mV, 4.56 mA | | schematic, sampler extracted, trim at code 0 (the strobe block run of each `lane` in the final `.ci/run`) |
 | leg codes pd / pu (nearest 240 ohm at VDDQ/2) | 38 / 38 | 44 / 45 | 33 / 33 | | schematic (`make legs`) |
 | pull-down leg V/I, min to max over pad levels | 233.1 to 237.8 ohm | 233.7 to 242.2 ohm | 237.7 to 241.0 ohm | 216 to 264 ohm | schematic (`make legs`) |
 | pull-up (ODT) leg V/I, min to max over pad levels | 238.3 to 245.5 ohm | 233.7 to 245.6 ohm | 235.9 to 239.9 ohm | 216 to 264 ohm | schematic (`make legs`) |
 | channel loss at 800 MHz | 0.240 dB/mm | | | 0.24 dB/mm | model (`tests/test_channel.py`) |
 
 The `strobe`, `legs`, `tx` and `ser_timing` benches carry no row, so `signoff run` does not run
-them; their figures come from `make strobe`, `make legs`, `make tx` and `make ser_timing` at each
-corner on the same circuits.
+them. The strobe rows come from the same strobe deck that each lane runs among its block runs, in
+the final `.ci/run`; the leg rows from `make legs` at each corner on the same circuits.
 
 The lane sends 272 bits of PRBS7 from 16-bit words through the serializer, the five-leg driver,
 the 25 mm coupled channel and the receive pad into the two slicers, with both neighbours switching
@@ -898,7 +898,8 @@ corners leave out. `make crossings` runs each block's shortest bench once, outsi
 ff with res and cap wcs at -40 C and 1.26 V, MOS ss with bcs at 125 C and 1.14 V). The temperature
 and supply crosses run through `signoff sim --at` on a locked corner, and the process crosses
 through a configuration that the script writes under `build/` for that run alone. The table is
-from one `make crossings` of this tree (schematic with the sampler extracted, one run without
+from one `make crossings` of the tree before the strobe trim, the sampler's 1.5x mirror and the
+inductor shunts, not rerun since (schematic with the sampler extracted, one run without
 mismatch, 1030 CPU seconds). The strobe and sampler rows come from `python3 benches/crossings.py
 --bench strobe` and `--bench offset` (683 CPU seconds), run after the process crosses were made to
 carry the drawn sampler as well.
