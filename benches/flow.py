@@ -13,8 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "flow" / "run.sh"
 CORNERS = ("slow", "fast")
-ROUTE_LOG = Path("logs/ihp-sg13g2/byte_logic/base/5_2_route.log")
+LOG_DIR = Path("logs/ihp-sg13g2/byte_logic/base")
+ROUTE_LOG = LOG_DIR / "5_2_route.log"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+TIME_LINE = re.compile(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
 
 
 class FlowError(RuntimeError):
@@ -79,6 +82,35 @@ def route_violations(text):
     return int(counts[-1].rstrip("."))
 
 
+def stage_time(text):
+    """Wall and CPU seconds from the one time line that /usr/bin/time leaves in a stage log."""
+    lines = [line for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if len(lines) != 1:
+        raise FlowError("%d time lines in a stage log, not one" % len(lines))
+    found = TIME_LINE.match(lines[0])
+    if not found:
+        raise FlowError("unparsed time line %r" % lines[0])
+    hours, minutes, seconds, user, system = found.groups()
+    wall = 3600 * int(hours or 0) + 60 * int(minutes) + float(seconds)
+    return wall, float(user) + float(system)
+
+
+def stage_times(work):
+    """{stage: (wall, cpu)} for the flow's stage logs, then the corner sessions."""
+    work = Path(work)
+    logs = sorted((work / LOG_DIR).glob("*.log"))
+    if not logs:
+        raise FlowError("no stage logs in %s" % (work / LOG_DIR))
+    logs += [work / ("timing_%s.time" % corner) for corner in CORNERS]
+    times = {}
+    for log in logs:
+        try:
+            times[log.stem] = stage_time(read_report(log))
+        except FlowError as error:
+            raise FlowError("%s: %s" % (log.name, error))
+    return times
+
+
 def worst(values):
     values = list(values)
     if not values:
@@ -140,6 +172,7 @@ def main(argv=None):
     try:
         wall, cpu = run_flow(work)
         result = figures(work)
+        times = stage_times(work)
     except FlowError as error:
         print("flow: %s" % error, file=sys.stderr)
         return 1
@@ -150,6 +183,9 @@ def main(argv=None):
     print("utilisation_pct = %.1f" % result["utilisation_pct"])
     print("flow_wall_s = %.0f" % wall)
     print("flow_cpu_s = %.0f" % cpu)
+    for stage, (_, stage_cpu) in times.items():
+        print("stage_%s_cpu_s = %.0f" % (stage, stage_cpu))
+    print("stages_cpu_s = %.0f" % sum(stage_cpu for _, stage_cpu in times.values()))
     return 0
 
 

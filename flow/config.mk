@@ -41,8 +41,17 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/pre_global_route.tcl
 
+# detailed routing steps through flow/detail_route.tcl, which repairs antennas as well
+export DETAILED_ROUTE_ARGS          = -single_step_dr -verbose 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_DETAIL_ROUTE_TCL        = $(FLOW_DIR)/detail_route.tcl
+
 # the platform's list holds decap cells, which break detailed routing here
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # the corner sessions of flow/run.sh report the final figures
 export SKIP_REPORT_METRICS = 1
+
+# The final report would analyse IR drop on both rails, which no figure of the bench uses.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -14,8 +14,10 @@ set root [[ord::get_db_block] findBTerm ck400]
 set box [$root getBBox]
 set micron [[ord::get_db_block] getDbUnitsPerMicron]
 set location [list [expr {double([$box xMin]) / $micron}] [expr {double([$box yMin]) / $micron}]]
+# The ck400 buffers leave the clk tree alone, so its mean arrival is measured once.
+set ::clk_arrival [mean_clock_arrival clk slow]
 proc ck400_lag {} {
-  expr {[mean_clock_arrival clk slow] - [mean_clock_arrival ck400 slow]}
+  expr {$::clk_arrival - [mean_clock_arrival ck400 slow]}
 }
 proc add_ck400_buffers {first count cell location} {
   for {set index $first} {$index < $first + $count} {incr index} {
@@ -36,7 +38,7 @@ if {$lag > 0.05} {
   set more [expr {min(12, int(round(($lag - $step) / $step)))}]
   if {$more > 0} { set count [add_ck400_buffers $count $more $step_cell $location] }
 }
-puts "ck400 balanced with $count $step_cell, mean arrival at slow: clk [format %.3f [mean_clock_arrival clk slow]], ck400 [format %.3f [mean_clock_arrival ck400 slow]]"
+puts "ck400 balanced with $count $step_cell, mean arrival at slow: clk [format %.3f $::clk_arrival], ck400 [format %.3f [mean_clock_arrival ck400 slow]]"
 detailed_placement
 estimate_parasitics -placement
 

@@ -107,3 +107,66 @@ def test_corners_of_different_layouts_fail(tmp_path):
     _work(tmp_path, slow_cells=7000)
     with pytest.raises(flow.FlowError):
         flow.figures(tmp_path)
+
+
+TIME_LINE = ("Elapsed time: 1:02.34[h:]min:sec. CPU time: user 59.30 sys 0.75 (96%). "
+             "Peak memory: 125936KB.")
+
+
+def test_stage_time_of_a_log():
+    text = "abc -script abc_speed.script\n%s\nLog  Elapsed/s\n" % TIME_LINE
+    wall, cpu = flow.stage_time(text)
+    assert wall == pytest.approx(62.34)
+    assert cpu == pytest.approx(60.05)
+
+
+def test_stage_time_with_hours_and_threads():
+    line = ("Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 7000.10 sys 12.00 (188%). "
+            "Peak memory: 1KB.")
+    wall, cpu = flow.stage_time(line)
+    assert wall == pytest.approx(3723.5)
+    assert cpu == pytest.approx(7012.1)
+    assert cpu > wall
+
+
+def test_missing_twice_or_garbled_time_line_fails():
+    with pytest.raises(flow.FlowError):
+        flow.stage_time("[INFO DRT-0198] Complete detail routing.\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_time(TIME_LINE + "\n" + TIME_LINE + "\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_time("Elapsed time: 1:02.34[h:]min:sec. CPU time: user ? sys 0.75 (96%).\n")
+
+
+def _stage_logs(folder):
+    logs = folder / flow.LOG_DIR
+    logs.mkdir(parents=True)
+    (logs / "1_2_yosys.log").write_text(TIME_LINE + "\n")
+    (logs / "5_2_route.log").write_text(TIME_LINE.replace("user 59.30", "user 900.00") + "\n")
+    (logs / "1_synth.json").write_text("{}\n")
+    for corner, user in (("slow", "20.00"), ("fast", "30.00")):
+        (folder / ("timing_%s.time" % corner)).write_text(
+            TIME_LINE.replace("user 59.30", "user " + user) + "\n")
+
+
+def test_stage_times_of_a_work_folder(tmp_path):
+    _stage_logs(tmp_path)
+    times = flow.stage_times(tmp_path)
+    assert list(times) == ["1_2_yosys", "5_2_route", "timing_slow", "timing_fast"]
+    assert times["1_2_yosys"][1] == pytest.approx(60.05)
+    assert times["5_2_route"][1] == pytest.approx(900.75)
+    assert times["timing_slow"][1] == pytest.approx(20.75)
+    assert times["timing_fast"][1] == pytest.approx(30.75)
+
+
+def test_stage_times_with_a_session_or_the_logs_missing_fail(tmp_path):
+    _stage_logs(tmp_path)
+    (tmp_path / "timing_fast.time").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path)
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path / "elsewhere")
+    (tmp_path / "timing_fast.time").write_text(TIME_LINE + "\n")
+    (tmp_path / flow.LOG_DIR / "5_2_route.log").write_text("routing stopped\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(tmp_path)
