@@ -8,10 +8,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import ngspice  # noqa: E402
+from benches import fingers, ngspice  # noqa: E402
 
 PERIOD = 1.25e-9
 HALF = PERIOD / 2
+
+# The offsets follow the time step: 25 ps moved them by up to 0.5 mV and 40 ps by 1.25 mV at tt,
+# so the cost of a sample is set by the cycles it simulates.
 MAX_STEP = 20e-12
 
 # strobe source, a CML stage like strobe_rx at the buffer input
@@ -44,18 +47,22 @@ ODT_OHM = 48.0
 DRIVER_OHM = 48.0
 
 # Successive approximation in mV, one move a test, halving. The coarse tests are shared; then
-# two searches run side by side, one testing just after a high decision and one just after a
-# low one, because the slicer's threshold depends on its last decision by several mV. The
+# two searches run side by side, one testing just after a high data bit and one just after a
+# low one, because the slicer's threshold depends on the bit before by several mV. The
 # offset is their mean and the memory their difference.
 COARSE_MOVES = (64.0, 32.0, 16.0)
 FINE_MOVES = (8.0, 4.0, 2.0, 1.0, 0.5, 0.25)
 WARMUP_CYCLES = 1
 
-# A unit is a prime cycle at a data level, the tested cycle, and a guard cycle. The guard's
-# rise slot holds the fall slicer's tested level, because at ss a slicer within a millivolt
-# of its threshold can still be regenerating at the next slot's edge; its fall slot is the
-# next prime.
-CYCLES_PER_UNIT = 3
+# A fine unit is two cycles, a bit cycle and a test cycle. The bit reaches the rise slicer in two
+# ways: through its own decision in the bit cycle and through its tail, which floats during reset
+# and charges from the input in the fall slot before the test. At ss the two are about equal and
+# of opposite sign. So the bit cycle's rise slot sits LEAD_MV beyond the rise slicer's level on
+# the bit's side, plus twice the coming move to cover the search's span, and its fall slot holds
+# the bit itself. The rise slot leaves the input a few mV from the fall slicer's last level, as the
+# test cycle's fall slot does for the rise slicer, rather than 160 mV. A coarse unit is a test
+# cycle alone, since the coarse search only has to land within the fine search's range.
+LEAD_MV = 4.0
 RANGE_MV = sum(COARSE_MOVES) + sum(FINE_MOVES)
 
 
@@ -114,7 +121,7 @@ def header_without_mismatch(text):
     return re.sub(r"^(\.lib\s+\S+\s+\w+?)_mismatch\b", r"\1", text, flags=re.MULTILINE | re.IGNORECASE)
 
 
-def netlist(corner, header, input_pwl):
+def netlist(corner, header, input_pwl, cells=None):
     vdd = corner.vdd
     tree = []
     for side in ("p", "n"):
@@ -134,7 +141,7 @@ def netlist(corner, header, input_pwl):
     return "\n".join([
         "* sampler offset, corner %s" % corner.name,
         '.include "%s"' % header,
-        '.include "%s"' % corner.netlist,
+        '.include "%s"' % (corner.netlist if cells is None else cells),
         "",
         "vdd_supply vdd 0 %.4f" % vdd,
         "vss_tie vss 0 0",
@@ -175,49 +182,75 @@ def netlist(corner, header, input_pwl):
     ])
 
 
-class Slots:
-    """Input level of each slicer slot, in volts; a tested slot holds a control variable's name."""
-
-    def __init__(self, vdd):
-        self.vdd = vdd
-        self.levels = {}
-
-    def prime(self, cycle, polarity):
-        level = source_level((HIGH if polarity else LOW) * self.vdd, self.vdd)
-        self.levels[(cycle, 0)] = level
-        self.levels[(cycle, 1)] = level
-
-    def test(self, cycle, track):
-        self.levels[(cycle, 0)] = "level_rise_" + track
-        self.levels[(cycle, 1)] = "level_fall_" + track
-
-    def guard(self, cycle, track, next_prime):
-        """Hold the fall slicer's tested level while it regenerates, then lead into the next prime."""
-        self.levels[(cycle, 0)] = "level_fall_" + track
-        self.levels[(cycle, 1)] = source_level((HIGH if next_prime else LOW) * self.vdd, self.vdd)
-
-    def pwl(self, first, last):
-        """PWL points from slot `first` to slot `last`, (cycle, 0 rise or 1 fall), holding the last level."""
-        keys = sorted(key for key in self.levels if first <= key <= last)
-        if not keys or keys[0] != first:
-            raise ValueError("no level for slot %r" % (first,))
-        points = []
-        previous = None
-        for cycle, slicer in keys:
-            level = self.levels[(cycle, slicer)]
-            text = "%.6f" % level if isinstance(level, float) else "$&" + level
-            if previous is None:
-                points.append("0 %s" % text)
-            else:
-                centre = slot_start(cycle, SLICERS[slicer])
-                points.append("%.5e %s" % (centre - DATA_EDGE / 2, previous))
-                points.append("%.5e %s" % (centre + DATA_EDGE / 2, text))
-            previous = text
-        points.append("1e-6 %s" % previous)
-        return " ".join(points)
-
-
 SLICERS = ("rise", "fall")
+
+
+def unit_cycles(units):
+    """Test cycle of each unit, counting the warm-up and each fine unit's bit cycle."""
+    cycles = []
+    cycle = WARMUP_CYCLES
+    for track, _, _ in units:
+        cycle += 1 if track == "c" else 2
+        cycles.append(cycle - 1)
+    return cycles
+
+
+def lead_mv(move):
+    """Distance of the bit cycle's rise slot beyond the rise slicer's level before a fine move."""
+    return 2 * move + LEAD_MV
+
+
+def slots(vdd, units):
+    """Input level of every slot in time order: (cycle, slicer index, level, setter).
+
+    A level is a source voltage or the name of a control variable; setter is the unit whose
+    read last sets that variable, None for a constant or a starting value.
+    """
+    def data(polarity):
+        return source_level((HIGH if polarity else LOW) * vdd, vdd)
+
+    levels = [(cycle, slicer, data(1), None) for cycle in range(WARMUP_CYCLES) for slicer in (0, 1)]
+    last = {"c": None}
+    for index, ((track, _, prime), cycle) in enumerate(zip(units, unit_cycles(units))):
+        setter = last.get(track, last["c"])
+        if track != "c":
+            levels += [(cycle - 1, 0, "lead_rise_" + track, setter), (cycle - 1, 1, data(prime), None)]
+        levels += [(cycle, 0, "level_rise_" + track, setter), (cycle, 1, "level_fall_" + track, setter)]
+        last[track] = index
+    return levels
+
+
+def events(vdd, units):
+    """Reads in time order: (time, unit, slicer index, kind), kind "test" or "bit".
+
+    A test read comes before the slicer's next sampling edge, which moves its output, and before
+    every edge whose level it sets. A bit read takes the rise slicer's decision in a bit cycle just
+    before it samples the test.
+    """
+    cycles = unit_cycles(units)
+    found = []
+    for index, cycle in enumerate(cycles):
+        for slicer in (0, 1):
+            time = cycle_times(cycle + 1)[slicer] - READ_BEFORE
+            for slot_cycle, slot_slicer, level, setter in slots(vdd, units):
+                if setter == index and isinstance(level, str) and level.split("_")[1] == SLICERS[slicer]:
+                    time = min(time, slot_start(slot_cycle, SLICERS[slot_slicer]) - DATA_EDGE / 2 - READ_BEFORE)
+            found.append((time, index, slicer, "test"))
+        if units[index][0] != "c":
+            found.append((cycle_times(cycle)[0] - READ_BEFORE, index, 0, "bit"))
+    return sorted(found)
+
+
+def pwl(held, edges):
+    """PWL text that holds `held`, then steps through (time, level) edges and holds the last level."""
+    def text(level):
+        return "%.6f" % level if isinstance(level, float) else "$&" + level
+
+    points = ["0 %s" % text(held)]
+    for centre, level in edges:
+        points += ["%.5e %s" % (centre - DATA_EDGE / 2, text(held)), "%.5e %s" % (centre + DATA_EDGE / 2, text(level))]
+        held = level
+    return " ".join(points + ["1e-6 %s" % text(held)])
 
 
 def printed_names(units):
@@ -226,44 +259,58 @@ def printed_names(units):
         names += ["x_%s_1" % slicer, "x_%s_0" % slicer]
         for index in range(len(units)):
             names += ["decision_%s_%d" % (slicer, index), "test_%s_%d" % (slicer, index)]
+    names += ["bit_rise_%d" % index for index, unit in enumerate(units) if unit[0] != "c"]
     return names + ["unresolved_%s" % slicer for slicer in SLICERS]
 
 
-def control(corner, units):
-    """The search as ngspice control lines: stop before each slicer's next edge, read, move, alter."""
-    vdd = corner.vdd
-    centre = CENTRE * vdd
-    slots = Slots(vdd)
-    for cycle in range(WARMUP_CYCLES):
-        slots.prime(cycle, 1 - cycle % 2)
-    cycles = []
-    for index, (track, _, prime) in enumerate(units):
-        prime_cycle = WARMUP_CYCLES + CYCLES_PER_UNIT * index
-        slots.prime(prime_cycle, prime)
-        slots.test(prime_cycle + 1, track)
-        slots.guard(prime_cycle + 2, track, units[index + 1][2] if index + 1 < len(units) else 1)
-        cycles.append(prime_cycle + 1)
+def next_moves(units):
+    """Move of each unit's track at its next fine unit, None when it has none."""
+    following = []
+    for index, (track, _, _) in enumerate(units):
+        later = [move for other, move, _ in units[index + 1:] if other == track or (track == "c" and other != "c")]
+        following.append(later[0] if later and (track != "c" or units[index + 1][0] != "c") else None)
+    return following
 
+
+def control(corner, units):
+    """The search as ngspice control lines: stop at each read, decide, move, set the next edges."""
+    vdd = corner.vdd
     gain = 1 + DRIVER_OHM / ODT_OHM
-    base = source_level(centre, vdd)
+    base = source_level(CENTRE * vdd, vdd)
+    timeline = events(vdd, units)
+    edges = [(slot_start(cycle, SLICERS[slicer]), level) for cycle, slicer, level, _ in slots(vdd, units)]
+    following = next_moves(units)
+
+    def between(start, stop):
+        return [edge for edge in edges if start < edge[0] <= stop]
+
+    def lead(track, move):
+        return "let lead_rise_%s = %.6f + %.6f * (x_rise_%s %s %.6e)" % (
+            track, base, gain, track, "+" if track == "1" else "-", lead_mv(move) * 1e-3)
+
     lines = ["let unresolved_%s = 0" % slicer for slicer in SLICERS]
     for slicer in SLICERS:
         for track in ("c", "1", "0"):
             lines += ["let x_%s_%s = 0" % (slicer, track),
                       "let level_%s_%s = %.6f" % (slicer, track, base)]
-    first_read = cycle_times(cycles[0] + 1)[0] - READ_BEFORE
-    stop = cycle_times(cycles[-1] + 1)[1] - READ_BEFORE + 2 * MAX_STEP
+    lines += ["let lead_rise_%s = %.6f" % (track, base) for track in ("1", "0")]
+    first = between(0, timeline[0][0])
     lines += [
-        "alter @vin[pwl] = [ %s ]" % slots.pwl((0, 0), (cycles[0] + 1, 0)),
-        "stop when time > %.5e" % first_read,
-        "tran %.4e %.5e 0 %.4e" % (MAX_STEP, stop, MAX_STEP),
+        "alter @vin[pwl] = [ %s ]" % pwl(edges[0][1], first[1:]),
+        "let held = %s" % first[-1][1],
+        "stop when time > %.5e" % timeline[0][0],
+        "tran %.4e %.5e 0 %.4e" % (MAX_STEP, timeline[-1][0] + 2 * MAX_STEP, MAX_STEP),
     ]
-    for index, ((track, move, _), cycle) in enumerate(zip(units, cycles)):
-        for position, slicer in enumerate(SLICERS):
-            variable = "x_%s_%s" % (slicer, track)
+    for number, (now, index, position, kind) in enumerate(timeline):
+        slicer = SLICERS[position]
+        track, move, _ = units[index]
+        variable = "x_%s_%s" % (slicer, track)
+        lines += ["* unit %d, %s slicer, %s" % (index, slicer, kind),
+                  "let q = v(q_%s)[length(time) - 1]" % slicer]
+        if kind == "bit":
+            lines += ["let bit_rise_%d = q / %.4f" % (index, vdd)]
+        else:
             lines += [
-                "* unit %d, %s slicer" % (index, slicer),
-                "let q = v(q_%s)[length(time) - 1]" % slicer,
                 "if abs(q - %.4f) < %.4f" % (vdd / 2, 0.3 * vdd),
                 "  let unresolved_%s = unresolved_%s + 1" % (slicer, slicer),
                 "end",
@@ -277,35 +324,31 @@ def control(corner, units):
                 "let %s = %s - %.6e * (2 * decision - 1)" % (variable, variable, move * 1e-3),
                 "let level_%s_%s = %.6f + %.6f * %s" % (slicer, track, base, gain, variable),
             ]
-            if track == "c" and index + 1 < len(units) and units[index + 1][0] != "c":
+            if track == "c" and following[index] is not None:
                 for fine in ("1", "0"):
                     lines += ["let x_%s_%s = %s" % (slicer, fine, variable),
                               "let level_%s_%s = %.6f + %.6f * %s" % (slicer, fine, base, gain, variable)]
-            if index == len(units) - 1 and slicer == "fall":
-                break
-            # the rise read sits in the guard's rise slot, the fall read in its fall slot
-            guard = cycle + 1
-            if position == 0:
-                next_read = cycle_times(guard)[1] - READ_BEFORE
-                window = ((guard, 0), (guard + 2, 0))
-            else:
-                next_read = cycle_times(guard + CYCLES_PER_UNIT)[0] - READ_BEFORE
-                window = ((guard, 1), (guard + 3, 0))
-            lines += [
-                "delete all",
-                "alter @vin[pwl] = [ %s ]" % slots.pwl(*window),
-                "stop when time > %.5e" % next_read,
-                "resume",
-            ]
+                    if slicer == "rise":
+                        lines += [lead(fine, following[index])]
+            elif track != "c" and slicer == "rise" and following[index] is not None:
+                lines += [lead(track, following[index])]
+        if number + 1 == len(timeline):
+            break
+        later = between(now, timeline[number + 1][0])
+        lines += ["delete all"]
+        if later:
+            lines += ["alter @vin[pwl] = [ %s ]" % pwl("held", later),
+                      "let held = %s" % later[-1][1]]
+        lines += ["stop when time > %.5e" % timeline[number + 1][0], "resume"]
     lines += ["print %s" % name for name in printed_names(units)]
     return "\n".join(lines)
 
 
-def deck(corner, folder, header=None, name="offset"):
+def deck(corner, folder, header=None, name="offset", cells=None):
     header = corner.header if header is None else header
     level = "%.6f" % source_level(HIGH * corner.vdd, corner.vdd)
     text = [
-        netlist(corner, header, "0 %s 1e-6 %s" % (level, level)),
+        netlist(corner, header, "0 %s 1e-6 %s" % (level, level), cells),
         "",
         ".control",
         control(corner, schedule()),
@@ -351,20 +394,30 @@ def read_offsets(log):
                                           % (slicer, RANGE_MV))
         result[slicer] = offset * 1e-3
         result[slicer + "_memory"] = memory * 1e-3
+    for index, (track, _, prime) in enumerate(units):
+        if track != "c" and abs(values["bit_rise_%d" % index] - prime) > 0.2:
+            raise ngspice.SimulationError("rise slicer read %.2f of VDDQ in the bit cycle of unit %d, not bit %d"
+                                          % (values["bit_rise_%d" % index], index, prime))
     return result
 
 
-def measure(corner, folder, header=None, name="offset"):
-    path = deck(corner, folder, header, name)
+def measure(corner, folder, header=None, name="offset", cells=None):
+    path = deck(corner, folder, header, name, cells)
     log, cpu = ngspice.run(path, folder, timeout=1200)
     return read_offsets(log), cpu
 
 
 def nominal_offset(corner, folder):
-    """Offset of each slicer in volts from a run without mismatch: {"rise": v, "fall": v}."""
+    """Offset of each slicer in volts from a run without mismatch: {"rise": v, "fall": v}.
+
+    Without mismatch the extracted sampler's parallel fingers are exact as one device each.
+    """
     header = Path(folder, "offset_nominal_header.spice")
     header.write_text(header_without_mismatch(Path(corner.header).read_text()))
-    offsets, _ = measure(corner, folder, header, "offset_nominal")
+    text, _, _ = fingers.merge(Path(corner.netlist).read_text(), "sampler")
+    cells = Path(folder, "offset_nominal_cells.spice")
+    cells.write_text(text)
+    offsets, _ = measure(corner, folder, header, "offset_nominal", cells)
     return {"rise": offsets["rise"], "fall": offsets["fall"]}
 
 

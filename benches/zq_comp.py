@@ -28,6 +28,8 @@ STEP_AT = 12e-9
 SECOND_EDGE = STEP_AT + SETTLE_CYCLES * CYCLE
 READ_EARLY = 0.9 * CYCLE
 READ_LATE = 2.9 * CYCLE
+# A search compare runs at most SEARCH_STEP a step; the default, a fiftieth of the run, took 7 to
+# 12 % more time points for the same decisions.
 SEARCH_STEP = 1e-9
 SETTLE_STEP = 4e-9
 
@@ -65,7 +67,7 @@ def compare(name, preset, level, vmid):
              "alter @vzq_src[pwl] = pts"]
     if preset is None:
         lines += [
-            "tran %.4e %.4e" % (SEARCH_STEP, FIRST_EDGE + READ_EARLY + SEARCH_STEP),
+            "tran %.4e %.4e 0 %.4e" % (SEARCH_STEP, FIRST_EDGE + READ_EARLY + SEARCH_STEP, SEARCH_STEP),
             "meas tran out find v(out) at=%.6e" % (FIRST_EDGE + READ_EARLY),
             "let %s_level = level" % name,
             "let %s_out = out" % name,

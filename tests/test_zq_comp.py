@@ -1,5 +1,7 @@
 """ZQ comparator bench: deck, trial reading and trip point, on made-up simulator output."""
 
+import re
+
 import pytest
 
 from benches import zq_comp
@@ -181,3 +183,12 @@ def test_deck_timing():
     assert "let level = trip + 0.001 * polarity" in deck
     assert "targ v(out) val=%.6f rise=1" % VMID in deck
     assert "targ v(out) val=%.6f fall=1" % VMID in deck
+
+
+def test_search_compares_hold_the_step():
+    deck = zq_comp.deck_text(FakeCorner())
+    steps = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck, re.MULTILINE)
+    assert len(steps) == 2 + zq_comp.STEPS
+    assert all(float(maximum) == zq_comp.SEARCH_STEP for _, _, maximum in steps)
+    assert all(float(stop) == pytest.approx(zq_comp.FIRST_EDGE + zq_comp.READ_EARLY + zq_comp.SEARCH_STEP)
+               for _, stop, _ in steps)
