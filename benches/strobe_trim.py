@@ -49,6 +49,16 @@ NOMINAL_STEP = 5e-12
 SUPPLY_DELTA = 0.05
 ANCHOR_CODES = (0, 128, 255)
 
+# The sweep runs in parts at once when it spans more than PART_PERIODS source periods. A part
+# starts WARM_CODES codes early and drops them: a fresh start reads its first two codes up to
+# 1.2 ps off, and the following ones up to 0.25 ps high, fading over about 40 codes as the
+# 30 ns filters of the tail bias settle.
+PART_PERIODS = 200
+WARM_CODES = 3
+
+# a cut net moves at a code change when its level changes by more than this
+LEVEL_STEP = 1e-3
+
 PARTS = ["cml_bias", "strobe_rx", "strobe_buf", "strobe_trim"]
 TRIM_FILE = ngspice.ROOT / "circuits" / "strobe_trim.spice"
 
@@ -89,8 +99,30 @@ def code_sources(schedule, vdd):
     return lines
 
 
-def deck(corner, folder, name, schedule, stop, vdd, step, trim="strobe_trim", trim_text=None):
-    """A run of the trim as it sits, codes changing at the schedule's times."""
+def cut_sources(schedule, nets, levels):
+    """One PWL source a cut net, at the decoder's level for each code of the schedule."""
+    lines = []
+    for index, net in enumerate(nets):
+        points = []
+        level = None
+        for when, code in schedule:
+            new = levels[code][index]
+            if level is None:
+                points.append("0 %.6f" % new)
+            elif abs(new - level) <= LEVEL_STEP:
+                new = level
+            else:
+                points.append("%.8e %.6f %.8e %.6f" % (when, level, when + CODE_RAMP, new))
+            level = new
+        lines.append("vcut_%s cut_%s 0 pwl(%s)" % (net, net, " ".join(points)))
+    return lines
+
+
+def deck(corner, folder, name, schedule, stop, vdd, step, trim="strobe_trim", trim_text=None, cut=None):
+    """A run of the trim as it sits, codes changing at the schedule's times.
+
+    With cut, a (nets, levels) pair from decoder_run, the trim runs in its cut form.
+    """
     text = [
         "* strobe trim, corner %s, %s" % (corner.name, name),
         corner.includes(),
@@ -115,10 +147,16 @@ def deck(corner, folder, name, schedule, stop, vdd, step, trim="strobe_trim", tr
         "cw_rx_p rx_p vss %g" % RX_WIRE,
         "cw_rx_n rx_n vss %g" % RX_WIRE,
     ]
+    code_nets = " ".join("code%d" % bit for bit in reversed(range(BITS)))
     if trim == "strobe_trim":
         text += code_sources(schedule, vdd)
-        text.append("xtrim rx_p rx_n %s vbn trim_p trim_n vdd_trim vss strobe_trim"
-                    % " ".join("code%d" % bit for bit in reversed(range(BITS))))
+        text.append("xtrim rx_p rx_n %s vbn trim_p trim_n vdd_trim vss strobe_trim" % code_nets)
+    elif cut is not None:
+        nets, levels = cut
+        text += code_sources(schedule, vdd)
+        text += cut_sources(schedule, nets, levels)
+        text.append("xtrim rx_p rx_n %s %s vbn trim_p trim_n vdd_trim vss %s"
+                    % (code_nets, " ".join("cut_" + net for net in nets), trim))
     else:
         text.append("xtrim rx_p rx_n vbn trim_p trim_n vdd_trim vss %s" % trim)
     text += [
@@ -128,6 +166,8 @@ def deck(corner, folder, name, schedule, stop, vdd, step, trim="strobe_trim", tr
         "cck_p ck_p vss %g" % (SAMPLERS * SAMPLER_LOAD),
         "cck_n ck_n vss %g" % (SAMPLERS * SAMPLER_LOAD),
         "",
+        "* KLU reads the same steps as the default solver at less CPU",
+        ".option klu",
         ".control",
         "tran %.4e %.5e 0 %.4e" % (step, stop, step),
         "let trim_in = v(rx_p) - v(rx_n)",
@@ -329,9 +369,45 @@ def sweep_delays(run, slots, expected):
     return numpy.array(rise), numpy.array(fall), numpy.array(current)
 
 
-def run_pair(jobs):
-    """Two runs at once, each a (function, arguments) pair; returns their results in order."""
-    results = [None, None]
+def sweep_parts(codes, anchors, anchor_offsets):
+    """The sweep's codes in parts of about equal length, each as (codes, warm), its warm codes first."""
+    _, slots = sweep_schedule(codes, anchors, anchor_offsets)
+    ends = numpy.array([slot[1] for slot in slots])
+    count = max(1, int(numpy.ceil((ends[-1] - WARMUP) / PERIOD / PART_PERIODS)))
+    # A part starts on a code one LSB above a code of the middle of a segment, so the step that
+    # the fresh start moves is an ordinary one, far from the coarse changes.
+    quiet = numpy.array([index for index, code in enumerate(codes) if code % 32 == 17])
+    bounds = [0]
+    for part in range(1, count):
+        bound = int(numpy.searchsorted(ends, ends[0] + (ends[-1] - ends[0]) * part / count))
+        if len(quiet):
+            bound = int(quiet[numpy.argmin(numpy.abs(quiet - bound))])
+        bounds.append(bound)
+    bounds.append(len(codes))
+    parts = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        warm = min(WARM_CODES, start)
+        parts.append((list(codes[start - warm:stop]), warm))
+    return parts
+
+
+def sweep_run(corner, folder, name, codes, warm, anchors, anchor_offsets, anchor_delay, levels):
+    """One part of the sweep in the cut form; rise, fall and current of its codes after the warm ones."""
+    schedule, slots = sweep_schedule(codes, anchors, anchor_offsets)
+    stop = slots[-1][1] + CODE_RAMP
+    cut_text, _, nets = cut_subckts()
+    path = deck(corner, folder, name, schedule, stop, corner.vdd, SWEEP_STEP, "strobe_trim_cut", cut_text,
+                (nets, levels))
+    ngspice.run(path, folder)
+    expected = numpy.interp(codes, anchors, anchor_delay)
+    run = read_run(Path(folder, name + ".txt"))
+    rise, fall, current = sweep_delays(run, slots, expected)
+    return rise[warm:], fall[warm:], current[warm:], path, len(run["time"])
+
+
+def run_together(jobs):
+    """Runs at once, each a (function, arguments) pair; returns their results in order."""
+    results = [None] * len(jobs)
     errors = []
 
     def work(slot, function, arguments):
@@ -362,11 +438,18 @@ def measure(corner, folder, codes=None, supply=True):
     codes = list(range(CODES)) if codes is None else sorted(set(codes))
     anchors = list(ANCHOR_CODES)
 
+    # Runs at the same time go in folders of their own, because each writes the .spiceinit
+    # that the other's ngspice may be reading.
+    def own(name):
+        path = folder / name
+        path.mkdir(exist_ok=True)
+        return path
+
     # anchors, and the supply sensitivity when asked
     if supply:
-        (low, _), (high, _) = run_pair([
-            (static_run, (corner, folder, "supply_low", anchors, corner.vdd - SUPPLY_DELTA)),
-            (static_run, (corner, folder, "supply_high", anchors, corner.vdd + SUPPLY_DELTA)),
+        (low, _), (high, _) = run_together([
+            (static_run, (corner, own("supply_low"), "supply_low", anchors, corner.vdd - SUPPLY_DELTA)),
+            (static_run, (corner, own("supply_high"), "supply_high", anchors, corner.vdd + SUPPLY_DELTA)),
         ])
         low_rise, low_fall, low_offsets = static_delays(low, anchors)
         high_rise, high_fall, high_offsets = static_delays(high, anchors)
@@ -379,18 +462,26 @@ def measure(corner, folder, codes=None, supply=True):
         anchor_delay = (nominal_rise + nominal_fall) / 2
         sensitivity = None
 
-    # sweep
-    schedule, slots = sweep_schedule(codes, anchors, offsets)
-    stop = slots[-1][1] + CODE_RAMP
-    path = deck(corner, folder, "sweep", schedule, stop, corner.vdd, SWEEP_STEP)
-    ngspice.run(path, folder)
-    expected = numpy.interp(codes, anchors, anchor_delay)
-    rise, fall, current = sweep_delays(read_run(folder / "sweep.txt"), slots, expected)
+    # The sweep runs in the cut form, whose inner decoder gates, still between code changes,
+    # give way to sources at the levels of a DC sweep of the decoder. At a coarse change the mux
+    # then switches up to 190 ps sooner than through those gates, which moves one edge of the
+    # new code by up to 0.55 ps at ss: its output left the taps while the mux switched.
+    _, levels = decoder_run(corner, folder, codes, corner.vdd)
+    parts = sweep_parts(codes, anchors, offsets)
+    runs = run_together([
+        (sweep_run, (corner, own("sweep%d" % (index + 1)), "sweep%d" % (index + 1), part, warm, anchors, offsets,
+                     anchor_delay, levels))
+        for index, (part, warm) in enumerate(parts)])
+    rise, fall, current = (numpy.concatenate([run[column] for run in runs]) for column in range(3))
+    if len(rise) != len(codes):
+        raise ngspice.SimulationError("the sweep's parts read %d codes, not %d" % (len(rise), len(codes)))
 
     result = figures(codes, rise, fall, current, sensitivity)
     result["codes_measured"] = len(codes)
+    result["sweep_parts"] = len(parts)
+    result["sweep_points"] = sum(run[4] for run in runs)
     return {"codes": numpy.array(codes), "rise": rise, "fall": fall, "mean": (rise + fall) / 2,
-            "figures": result, "deck": path}
+            "figures": result, "deck": runs[0][3]}
 
 
 def write_transfer(path, curve):
@@ -446,28 +537,33 @@ def _subckt_cards(text, name):
     raise ValueError("no complete subcircuit %s" % name)
 
 
-def held_subckt(code, text=None):
-    """The trim at one code, decoder removed, controls on their rails, parallel units merged."""
-    text = TRIM_FILE.read_text() if text is None else text
-    header, cards = _subckt_cards(text, "strobe_trim")
-    levels = decoder_levels(code)
-    ports = set(header[2:])
-
-    # Decoder devices touch a code line or a decoder net, or drive a control net from a
-    # drain or source. Signal devices see control nets only at a gate.
-    fixed = ports | set(levels) | {"vdd", "vss", "vbn"}
-    devices = [card.split() for card in cards if card.split()[0][:2].upper() == "XM"]
-    decoder_nets = set(CODE_NETS)
+def _decoder_nets(header, devices, controls):
+    """Nets of the decoder: the code lines and every net that a device ties to them, ports and controls aside."""
+    fixed = set(header[2:]) | set(controls) | {"vdd", "vss", "vbn"}
+    nets = set(CODE_NETS)
     grown = True
     while grown:
         grown = False
         for words in devices:
             terminals = words[1:5]
-            if set(terminals) & decoder_nets:
-                new = {net for net in terminals if net not in fixed} - decoder_nets
+            if set(terminals) & nets:
+                new = {net for net in terminals if net not in fixed} - nets
                 if new:
-                    decoder_nets |= new
+                    nets |= new
                     grown = True
+    return nets
+
+
+def held_subckt(code, text=None):
+    """The trim at one code, decoder removed, controls on their rails, parallel units merged."""
+    text = TRIM_FILE.read_text() if text is None else text
+    header, cards = _subckt_cards(text, "strobe_trim")
+    levels = decoder_levels(code)
+
+    # Decoder devices touch a code line or a decoder net, or drive a control net from a
+    # drain or source. Signal devices see control nets only at a gate.
+    devices = [card.split() for card in cards if card.split()[0][:2].upper() == "XM"]
+    decoder_nets = _decoder_nets(header, devices, levels)
     kept = []
     for card in cards:
         words = card.split()
@@ -505,6 +601,99 @@ def held_subckt(code, text=None):
     return "\n".join(lines) + "\n"
 
 
+def cut_subckts(text=None):
+    """The trim cut at its decoder's output stage, and its decoder alone: (cut, decoder, nets).
+
+    The cut form strobe_trim_cut keeps the signal path and the gates that drive the control
+    nets, and takes the inputs of those gates (nets) as ports after the code lines. The
+    decoder strobe_trim_decoder holds every decoder device, with the same nets as outputs.
+    """
+    text = TRIM_FILE.read_text() if text is None else text
+    header, cards = _subckt_cards(text, "strobe_trim")
+    controls = set(decoder_levels(0))
+    devices = [card.split() for card in cards if card.split()[0][:2].upper() == "XM"]
+    decoder_nets = _decoder_nets(header, devices, controls)
+    rails = {"vdd", "vss"}
+    decoder = [words for words in devices if set(words[1:5]) & decoder_nets or {words[1], words[3]} & controls]
+
+    # The output stage is every decoder device that a channel joins to a control net, so the
+    # cut passes through gates only. The steering switches kick the control nets, and sources
+    # in place of the gates that hold them moved the delay by up to 0.5 ps.
+    reach = set(controls)
+    grown = True
+    while grown:
+        grown = False
+        for words in decoder:
+            channel = {words[1], words[3]} - rails - CODE_NETS
+            if channel & reach and not channel <= reach:
+                reach |= channel
+                grown = True
+    signal, output, inner = [], [], []
+    for card in cards:
+        words = card.split()
+        if words[0][:2].upper() != "XM" or words not in decoder:
+            signal.append(card)
+        elif {words[1], words[3]} & reach:
+            output.append(card)
+        else:
+            inner.append(card)
+
+    nets = sorted({card.split()[2] for card in output} - reach - CODE_NETS - rails)
+    stray = {word for card in signal for word in card.split()[1:]} & (decoder_nets - CODE_NETS)
+    if stray:
+        raise ValueError("signal path devices on decoder nets: %s" % ", ".join(sorted(stray)))
+    outside = {net for card in output + inner for net in card.split()[1:5]} - decoder_nets - controls - rails
+    if outside:
+        raise ValueError("decoder devices on nets outside the decoder: %s" % ", ".join(sorted(outside)))
+
+    ports = header[2:]
+    split = ports.index("code0") + 1
+    cut = ".subckt strobe_trim_cut %s\n%s\n.ends strobe_trim_cut\n" % (
+        " ".join(ports[:split] + nets + ports[split:]), "\n".join(signal + output))
+    decoder = ".subckt strobe_trim_decoder %s %s vdd vss\n%s\n.ends strobe_trim_decoder\n" % (
+        " ".join(port for port in ports if port in CODE_NETS), " ".join(nets), "\n".join(output + inner))
+    return cut, decoder, nets
+
+
+def decoder_run(corner, folder, codes, vdd, name="decoder"):
+    """The cut nets' levels (V) at each code, from a DC sweep of the decoder: (nets, {code: levels})."""
+    codes = list(codes)
+    _, decoder, nets = cut_subckts()
+    points = ", ".join("%d, %d" % (index, code) for index, code in enumerate(codes + codes[-1:]))
+    text = [
+        "* strobe trim decoder, corner %s, %s" % (corner.name, name),
+        corner.includes(),
+        decoder,
+        "vdd_supply vdd 0 %.4f" % vdd,
+        "vss_tie vss 0 0",
+        "vindex index 0 0",
+        "bcode code 0 v=pwl(v(index), %s)" % points,
+    ]
+    for bit in range(BITS):
+        text.append("bcode%d code%d 0 v=%.4f*(floor((v(code)+0.5)/%d)-2*floor((v(code)+0.5)/%d))"
+                    % (bit, bit, vdd, 1 << bit, 2 << bit))
+    text += [
+        "xdecoder %s %s vdd vss strobe_trim_decoder"
+        % (" ".join("code%d" % bit for bit in reversed(range(BITS))), " ".join(nets)),
+        ".control",
+        "dc vindex 0 %d 1" % (len(codes) - 1),
+        "wrdata %s.txt v(code) %s" % (name, " ".join("v(%s)" % net for net in nets)),
+        ".endc",
+        ".end",
+    ]
+    path = Path(folder, name + ".sp")
+    path.write_text("\n".join(text) + "\n")
+    ngspice.run(path, folder)
+    table = ngspice.read_table(Path(folder, name + ".txt"), len(nets) + 1)
+    read = numpy.rint(table[1]).astype(int)
+    if len(read) != len(codes) or list(read) != codes:
+        raise ngspice.SimulationError("decoder run read codes %s, not the %d asked for" % (read[:8], len(codes)))
+    levels = numpy.array(table[2:]).T
+    if not numpy.all(numpy.isfinite(levels)):
+        raise ngspice.SimulationError("a decoder level is not a number")
+    return nets, {code: tuple(row) for code, row in zip(codes, levels)}
+
+
 def held_devices(code):
     return sum(1 for line in held_subckt(code).splitlines() if re.search(r"\bsg13_lv_[np]mos\b", line))
 
@@ -520,6 +709,8 @@ def main():
                  "current_ma", "delay_code0_ps", "delay_code255_ps"):
         print("%s = %.3f" % (name, result[name]))
     print("codes_measured = %d" % result["codes_measured"])
+    print("sweep_parts = %d" % result["sweep_parts"])
+    print("sweep_points = %d" % result["sweep_points"])
     print("mos_devices = %d" % ngspice.mos_devices(curve["deck"]))
     trim_deck = Path(folder, "trim_only.sp")
     trim_deck.write_text('.include "%s"\nxtrim %s strobe_trim\n' % (TRIM_FILE, " ".join(["n%d" % index for index in range(15)])))

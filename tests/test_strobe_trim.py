@@ -267,3 +267,143 @@ def test_held_form_matches_the_full_trim(tmp_path):
         rise, fall, _ = strobe_trim.static_delays(held, [code], expected)
         assert rise[0] == pytest.approx(full_rise[0], abs=0.3e-12)
         assert fall[0] == pytest.approx(full_fall[0], abs=0.3e-12)
+
+
+# cut form
+
+def test_cut_form_and_decoder_share_out_the_trim():
+    cut, decoder, nets = strobe_trim.cut_subckts()
+    header, cards = strobe_trim._subckt_cards(strobe_trim.TRIM_FILE.read_text(), "strobe_trim")
+    devices = {card.split()[0] for card in cards if card.startswith("XM")}
+    in_cut = {line.split()[0] for line in cut.splitlines() if line.startswith("XM")}
+    in_decoder = {line.split()[0] for line in decoder.splitlines() if line.startswith("XM")}
+    assert in_cut | in_decoder == devices
+    assert (len(in_cut), len(in_decoder), len(in_cut & in_decoder)) == (157, 100, 62)
+    assert nets == ["eb%d" % j for j in range(5)] + ["ob%d" % j for j in range(4)]
+    assert cut.splitlines()[0].split()[2:] == header[2:12] + nets + header[12:]
+    channels = {word for line in cut.splitlines() if line.startswith("XM") for word in (line.split()[1], line.split()[3])}
+    assert not channels & set(nets)
+    assert {"XMf3p", "XMgo3c", "XMge3n", "XMso0p", "XMi5n", "XMc0p"} <= in_cut & in_decoder
+    assert {"XMno0a", "XMme2c", "XMi6p"} <= in_decoder - in_cut
+    assert "vbn" not in decoder and "in_p" not in decoder
+
+
+def test_cut_form_refuses_a_decoder_gate_on_a_signal_net():
+    text = strobe_trim.TRIM_FILE.read_text().replace("XMf0n fb0 code0 vss vss", "XMf0n fb0 code0 vbn vss")
+    with pytest.raises(ValueError, match="outside the decoder"):
+        strobe_trim.cut_subckts(text)
+
+
+def test_cut_form_refuses_a_signal_device_on_a_decoder_net():
+    text = strobe_trim.TRIM_FILE.read_text().replace("Cw_evp ev_p vss 5f", "Cw_evp ev_p fb2 5f")
+    with pytest.raises(ValueError, match="signal path devices on decoder nets"):
+        strobe_trim.cut_subckts(text)
+
+
+def test_cut_sources_follow_the_schedule():
+    schedule = [(0.0, 4), (3e-9, 5), (5e-9, 6), (7e-9, 7)]
+    levels = {4: (1.2, 0.0), 5: (1.2, 1.2), 6: (0.0, 1.2), 7: (0.00002, 1.19999)}
+    first, second = strobe_trim.cut_sources(schedule, ["fb0", "ob1"], levels)
+    assert first.startswith("vcut_fb0 cut_fb0 0 pwl(0 1.200000 ")
+    assert "5.00000000e-09 1.200000 5.02000000e-09 0.000000" in first
+    assert "3.0" not in first and "7.0" not in first and "7.0" not in second
+    assert second.startswith("vcut_ob1 cut_ob1 0 pwl(0 0.000000 3.00000000e-09 0.000000 3.02000000e-09 1.200000)")
+
+
+# sweep parts
+
+def offsets(first, last):
+    return numpy.array([[first, first + 1e-12], [last, last + 1e-12]])
+
+
+def test_full_sweep_runs_in_two_parts_of_about_equal_length():
+    codes = list(range(256))
+    parts = strobe_trim.sweep_parts(codes, [0, 255], offsets(0.22e-9, 1.58e-9))
+    assert [warm for _, warm in parts] == [0, strobe_trim.WARM_CODES]
+    reported = [code for part, warm in parts for code in part[warm:]]
+    assert reported == codes
+    second, warm = parts[1]
+    assert second[:warm + 1] == list(range(second[warm] - warm, second[warm] + 1))
+    assert second[warm] % 32 == 17
+    lengths = [strobe_trim.sweep_schedule(part, [0, 255], offsets(0.22e-9, 1.58e-9))[1][-1][1] for part, _ in parts]
+    assert lengths[0] == pytest.approx(lengths[1], rel=0.15)
+
+
+def test_parts_start_in_the_middle_of_a_segment(monkeypatch):
+    monkeypatch.setattr(strobe_trim, "PART_PERIODS", 90)
+    parts = strobe_trim.sweep_parts(list(range(256)), [0, 255], offsets(0.22e-9, 1.58e-9))
+    assert len(parts) == 4
+    assert [part[warm] % 32 for part, warm in parts] == [0, 17, 17, 17]
+    assert len({part[warm] for part, warm in parts}) == 4
+
+
+def test_short_sweep_runs_in_one_part():
+    codes = list(range(0, 256, 8)) + [255]
+    assert strobe_trim.sweep_parts(codes, [0, 255], offsets(0.22e-9, 1.58e-9)) == [(codes, 0)]
+
+
+def test_run_together_keeps_the_order_and_hands_back_a_failure():
+    assert strobe_trim.run_together([(abs, (-2,)), (max, (1, 3)), (min, (4, 5))]) == [2, 3, 4]
+    with pytest.raises(ZeroDivisionError):
+        strobe_trim.run_together([(abs, (-2,)), (divmod, (1, 0))])
+
+
+def fake_decoder_table(rows):
+    def run(path, folder):
+        numpy.savetxt(Path(folder, "decoder.txt"), rows)
+        return "", 0.0
+    return run
+
+
+@pytest.mark.parametrize("spoil", ["shifted", "nan", "short"])
+def test_decoder_run_refuses_a_garbled_table(tmp_path, monkeypatch, spoil):
+    codes = [0, 1, 2]
+    columns = [numpy.arange(3.0), numpy.array(codes, dtype=float)]
+    for _ in strobe_trim.cut_subckts()[2]:
+        columns += [numpy.arange(3.0), numpy.full(3, 1.2)]
+    rows = numpy.array(columns).T
+    if spoil == "shifted":
+        rows[:, 1] += 1
+    elif spoil == "nan":
+        rows[1, 5] = math.nan
+    else:
+        rows = rows[:2]
+    monkeypatch.setattr(ngspice, "run", fake_decoder_table(rows))
+    with pytest.raises(ngspice.SimulationError):
+        strobe_trim.decoder_run(HandCorner(tmp_path), tmp_path, codes, 1.2)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not (ngspice.OSDI / "psp103.osdi").is_file(),
+                    reason="needs ngspice and the PDK")
+def test_decoder_run_reads_the_active_low_selects(tmp_path):
+    corner = HandCorner(tmp_path)
+    codes = [0, 37, 100, 255]
+    nets, levels = strobe_trim.decoder_run(corner, tmp_path, codes, corner.vdd)
+    for code in codes:
+        rule = strobe_trim.decoder_levels(code)
+        for net, level in zip(nets, levels[code]):
+            select = rule["sel_o" + net[2:]] if net.startswith("ob") else rule["sel_e" + net[2:]]
+            assert level == pytest.approx(0.0 if select == strobe_trim.HELD_HIGH else corner.vdd, abs=0.01)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not (ngspice.OSDI / "psp103.osdi").is_file(),
+                    reason="needs ngspice and the PDK")
+def test_cut_form_matches_the_full_trim(tmp_path):
+    """Codes on an odd segment, where the fine weights pass from fb through the output stage's gates."""
+    corner = HandCorner(tmp_path)
+    codes = [37, 38, 224]
+    stop = strobe_trim.WARMUP + len(codes) * strobe_trim.STATIC_SLOT
+    schedule = [(0.0, codes[0])] + [(strobe_trim.WARMUP + index * strobe_trim.STATIC_SLOT + 0.5e-12, code)
+                                    for index, code in enumerate(codes)][1:]
+    nets, levels = strobe_trim.decoder_run(corner, tmp_path, codes, corner.vdd)
+    cut_text, _, _ = strobe_trim.cut_subckts()
+    delays = []
+    for name, trim, text, cut in (("full", "strobe_trim", None, None),
+                                  ("cut", "strobe_trim_cut", cut_text, (nets, levels))):
+        path = strobe_trim.deck(corner, tmp_path, name, schedule, stop, corner.vdd, strobe_trim.SWEEP_STEP, trim, text, cut)
+        ngspice.run(path, tmp_path)
+        run = strobe_trim.read_run(tmp_path / (name + ".txt"))
+        delays.append(strobe_trim.static_delays(run, codes, [0.1e-9 + code * 5.4e-12 for code in codes])[:2])
+    (full_rise, full_fall), (rise, fall) = delays
+    assert rise == pytest.approx(full_rise, abs=0.05e-12)
+    assert fall == pytest.approx(full_fall, abs=0.05e-12)
