@@ -21,7 +21,9 @@ ODT_NETS = {"long": "vdd vdd", "short": "vdd vss"}
 def pad_load_deck(corner, codes, strong_code):
     """Pad capacitance of the bare pad, the driver in both states and the ODT, and the ODT's V/I.
 
-    Every instance has its own pad source, so one AC run per bias gives them all.
+    Every pad has its own AC source on a common bias, so one AC run per bias gives them all,
+    and one sweep of the bias gives every ODT's V/I. The ODT keeps its predrivers, whose output
+    resistance sits behind the legs' gate-drain capacitance: held gates read 1.8 fF more at tt.
     """
     vdd = corner.vdd
     instances = [
@@ -41,17 +43,17 @@ def pad_load_deck(corner, codes, strong_code):
              '.include "%s"' % (ngspice.ROOT / "circuits" / "rx_term.spice"),
              tx.supplies().strip()]
     lines += instances
-    lines += ["v%s %s_pad 0 dc %.4f ac 1" % (name, name, vdd / 2) for name in names]
+    lines.append("vbias bias 0 dc %.4f" % (vdd / 2))
+    lines += ["v%s %s_pad bias dc 0 ac 1" % (name, name) for name in names]
     lines.append(".control")
     for index, fraction in enumerate(BIAS_FRACTIONS):
-        for name in names:
-            lines.append("alter v%s dc = %.6g" % (name, fraction * vdd))
+        lines.append("alter vbias dc = %.6g" % (fraction * vdd))
         lines.append("ac lin 1 %g %g" % (AC_FREQUENCY, AC_FREQUENCY))
         for name in names:
             lines.append("let cap_%s_%d = -imag(i(v%s)) / (2 * pi * %g)" % (name, index, name, AC_FREQUENCY))
             lines.append("print cap_%s_%d" % (name, index))
+    lines.append("dc vbias 0 %.6g %.6g" % (vdd, tx.IV_STEP))
     for tag, name in odt.items():
-        lines.append("dc v%s 0 %.6g %.6g" % (name, vdd, tx.IV_STEP))
         lines.append("wrdata %s_iv.txt i(v%s)" % (name, name))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names, odt

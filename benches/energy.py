@@ -36,9 +36,9 @@ PAD_EDGE = 50e-12
 CLOCK_EDGE = 80e-12
 MAX_STEP = 40e-12
 
-# The DQ's far pad runs with its ODT predrivers. The strobe pads hold their ODT leg gates at
-# the levels those predrivers drive, which saves CPU, because the predrivers never switch.
-RX_TERM = {"dq": "rx_term", "dqs": "rx_term_held", "strobe": "rx_term_held"}
+# Every far pad holds its ODT leg gates at the levels their predrivers drive, which saves CPU,
+# because the predrivers never switch. Their VDD draw is leakage and coupled charge, about 1 fJ a bit.
+RX_TERM = {"dq": "rx_term_held", "dqs": "rx_term_held", "strobe": "rx_term_held"}
 
 
 def supply_energy(time_axis, current, volts, start, bits, unit_interval=UI):

@@ -12,7 +12,9 @@ from benches import fingers, legs, ngspice  # noqa: E402
 PERIOD = 1.25e-9
 EDGE = 80e-12
 SOURCE_OHM = 130
-SETTLE = 2.5e-9
+# The run starts from its operating point, so the first edge comes half a period after SETTLE.
+# The slow drift that WARMUP waits out follows the edges, not time.
+SETTLE = 0.0
 MEASURED = 5
 WARMUP = 3
 MAX_STEP = 10e-12
@@ -20,7 +22,9 @@ SAMPLERS = 8
 IN_LEVEL = 1.04
 VREF_LEVEL = 1.0
 
-PARENTS = ["rx_term", "strobe_tree", "strobe_path"]
+# The ODT predrivers only hold the DQS pads' leg gates, so rx_term_held stands for them. The trim
+# stays whole: held at code 0 it moved both delays by 0.36 ps at tt.
+PARENTS = ["rx_term_held", "strobe_tree", "strobe_path"]
 
 
 def strobe_source(name, node, stop, inverted):

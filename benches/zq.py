@@ -48,42 +48,57 @@ def search(folder, sweep, vddq, trip_v, polarity):
     return icarus.run_zq(folder, *comparator_tables(sweep, vddq, trip_v, polarity))
 
 
-def stage(name, code, pulldown, pad, legs_count):
-    """Predriver and drv_leg pairs on one pad, the pad's ESD, the sweep source and the code drivers."""
+def stage(name, code, pulldown, pad, legs_count, sweep="0"):
+    """Predriver and drv_leg pairs on one pad, the pad's ESD, its ammeter from the sweep node and the code drivers."""
     data = "vss" if pulldown else "vdd"
     drivers, pu, pd = legs.code_lines(name, code, pulldown)
     gates_up = " ".join("%s_pu%d" % (name, k) for k in range(legs.BITS - 1, -1, -1))
     gates_down = " ".join("%s_pd%d" % (name, k) for k in range(legs.BITS - 1, -1, -1))
     multiplier = " m=%d" % legs_count if legs_count > 1 else ""
-    return drivers + ("V%s %s 0 0\n"
+    return drivers + ("V%s %s %s 0\n"
                       "X%s_pre %s vdd %s %s %s %s vdd vss predriver%s\n"
                       "X%s_leg %s %s %s vddq vss drv_leg%s\n"
                       "X%s_esd %s %s_core vddq vss pad_esd\n"
-                      % (name, pad, name, data, pu, pd, gates_up, gates_down, multiplier,
+                      % (name, pad, sweep, name, data, pu, pd, gates_up, gates_down, multiplier,
                          name, pad, gates_up, gates_down, multiplier, name, pad, name))
 
 
+def termination(name, code, long_setting, pad, sweep="0"):
+    """rx_term on one pad in the long or short setting, its code from kit cells, and its ammeter from the sweep node."""
+    drivers, nets = ngspice.code_drivers("%s_puc" % name, code, legs.BITS)
+    return drivers + ("V%s %s %s 0\n"
+                      "X%s_term %s %s_core vdd %s %s vdd vddq vss rx_term\n"
+                      % (name, pad, sweep, name, pad, name, "vdd" if long_setting else "vss", nets))
+
+
+# name, pull-down, legs, figures; the ODT is judged on rx_term itself, in each setting
 STAGES = (
-    # name, pull-down, legs, figures
     ("dpd", True, DRIVER_LEGS, ("driver_pulldown_ohm",)),
-    ("dpu", False, DRIVER_LEGS, ("driver_pullup_ohm", "odt_long_ohm")),
-    ("odt", False, 1, ("odt_short_ohm",)),
+    ("dpu", False, DRIVER_LEGS, ("driver_pullup_ohm",)),
+)
+TERMINATIONS = (
+    ("odt_long", True, ("odt_long_ohm",)),
+    ("odt_short", False, ("odt_short_ohm",)),
 )
 
 
 def judge_deck(corner, pd_code, pu_code):
-    """DC sweeps of the pad: the five-leg driver both ways and the one-leg ODT, at the codes.
+    """One DC sweep of every pad: the five-leg driver both ways, and rx_term in both settings, at the codes.
 
-    The driver's pull-up and the long setting's ODT are the same five pull-up legs with
-    the predrivers' data high, so one sweep serves both figures.
+    The stages are independent, so each pad hangs on its own ammeter from one swept node, and a
+    sweep point evaluates the deck once for all of them.
     """
-    lines = ["* legs at the calibrated codes\n", legs.includes(corner), legs.supplies(corner.vdd)]
+    lines = ["* legs at the calibrated codes\n", legs.includes(corner),
+             '.include "%s"\n' % (ngspice.ROOT / "circuits" / "rx_term.spice"), legs.supplies(corner.vdd),
+             "VSWEEP sweep 0 0\n"]
     for name, pulldown, count, _ in STAGES:
-        lines.append(stage(name, pd_code if pulldown else pu_code, pulldown, name + "_pad", count))
+        lines.append(stage(name, pd_code if pulldown else pu_code, pulldown, name + "_pad", count, "sweep"))
+    for name, long_setting, _ in TERMINATIONS:
+        lines.append(termination(name, pu_code, long_setting, name + "_pad", "sweep"))
     lines.append(".control\n")
-    for name, _, _, _ in STAGES:
-        lines.append("dc V%s 0 %.6g %.6g\nwrdata %s.txt i(V%s)\n"
-                     % (name, corner.vdd, SWEEP_STEP, name, name))
+    lines.append("dc VSWEEP 0 %.6g %.6g\n" % (corner.vdd, SWEEP_STEP))
+    for name in [stage[0] for stage in STAGES] + [term[0] for term in TERMINATIONS]:
+        lines.append("wrdata %s.txt i(V%s)\n" % (name, name))
     lines.append(".endc\n.end\n")
     return "".join(lines)
 
@@ -118,12 +133,29 @@ def judge(corner, folder, pd_code, pu_code):
     deck.write_text(judge_deck(corner, pd_code, pu_code))
     ngspice.run(deck, folder)
     figures = {}
-    for name, pulldown, _, names in STAGES:
+    sweeps = [(name, pulldown, names) for name, pulldown, _, names in STAGES]
+    sweeps += [(name, False, names) for name, _, names in TERMINATIONS]
+    for name, pulldown, names in sweeps:
         pad, current = ngspice.read_table(folder / ("%s.txt" % name), 1)
         table = level_table(pad, current, corner.vdd, pulldown)
         for figure in names:
             figures[figure] = worst(table.values(), TARGETS[figure])
     return figures
+
+
+def open_flagged(result):
+    """1 when a calibration against an open ZQ pin ended as it must: zq_error set, zq_done clear."""
+    for name in ("zq_error", "zq_done"):
+        if result.get(name) not in (0, 1):
+            raise ValueError("the open-pin search gave %s = %r" % (name, result.get(name)))
+    return int(result["zq_error"] == 1 and result["zq_done"] == 0)
+
+
+def open_search(folder, sweep, vddq, trip_v, polarity):
+    """zq_cal in Icarus with the ZQ pin open: zq sits at 0 V, below the trip point at every code."""
+    pd_compare = zq_loop.pulldown_compare(sweep["pd_table"], vddq, trip_v, polarity, zq_ohm=math.inf)
+    _, pu_compare = comparator_tables(sweep, vddq, trip_v, polarity)
+    return icarus.run_zq(folder, pd_compare, pu_compare)
 
 
 def printable(value):
@@ -148,6 +180,8 @@ def main():
         found["figures"] = judge(corner, folder / ("legs_" + tag), found["pd_code"], found["pu_code"])
         results[tag] = found
 
+    opened = open_search(folder / "icarus_open", sweep, corner.vdd, nominal, polarity)
+
     for figure, target in TARGETS.items():
         value = worst([results[tag]["figures"][figure] for tag in SEARCHES], target)
         print("%s = %.3f" % (figure, printable(value)))
@@ -159,6 +193,8 @@ def main():
             print("%s_%s = %d" % (name, tag, found[name]))
         for figure in TARGETS:
             print("%s_%s = %.3f" % (figure, tag, printable(found["figures"][figure])))
+    print("open_zq_flagged = %d" % open_flagged(opened))
+    print("open_zq_pd_code = %d" % opened["pd_code"])
     print("sweep_pd_code = %d" % sweep["pd_code"])
     print("sweep_pu_code = %d" % sweep["pu_code"])
     print("cpu_s = %.1f" % (ngspice.cpu_seconds() - started))

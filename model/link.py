@@ -130,15 +130,29 @@ def step_response(transfer_function, edge):
     return np.cumsum(np.fft.irfft(spectrum, SAMPLES))
 
 
+# a few line sets serve every link of a bench, so their responses are kept, read-only
+_GRID_CACHE = {}
+GRID_CACHE_SIZE = 4
+
+
 def transfer_on_grid(length_mm, lines):
     """transfer() on the FFT grid up to BAND, with the roll-off applied; zero above."""
+    key = (float(length_mm), tuple(lines))
+    if key in _GRID_CACHE:
+        return _GRID_CACHE[key]
     f = frequency_grid()
     used = f < BAND
     near = np.zeros((f.size, len(lines), len(lines)), dtype=complex)
     far = np.zeros_like(near)
     near[used], far[used] = transfer(length_mm, lines, f[used])
     window = band_window(f)[:, None, None]
-    return near * window, far * window
+    result = (near * window, far * window)
+    for array in result:
+        array.flags.writeable = False
+    if len(_GRID_CACHE) >= GRID_CACHE_SIZE:
+        _GRID_CACHE.pop(next(iter(_GRID_CACHE)))
+    _GRID_CACHE[key] = result
+    return result
 
 
 def crossing(response, level, start=0):

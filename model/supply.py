@@ -391,14 +391,18 @@ def rail_voltages(injection, decap):
     size = grid_size(count)
     names, impedance = _grid_impedance(decap, size)
     index = {node: k for k, node in enumerate(names)}
-    voltages = {node: np.zeros(count) for node in names}
-    for source, wave in injection.items():
-        column = index[network_node(source)]
-        initial, steps = _steps(wave)
-        spectrum = np.fft.rfft(steps, size)
-        for node in names:
-            response = np.cumsum(np.fft.irfft(impedance[:, index[node], column] * spectrum, size))[:count]
-            voltages[node] += initial * impedance[0, index[node], column].real + response
+    # One inverse transform a node: the sources' spectra are summed through their impedances first.
+    columns = [index[network_node(source)] for source in injection]
+    initials = np.zeros(len(columns))
+    spectra = np.zeros((len(columns), size // 2 + 1), dtype=complex)
+    for position, wave in enumerate(injection.values()):
+        initials[position], steps = _steps(wave)
+        spectra[position] = np.fft.rfft(steps, size)
+    voltages = {}
+    for node in names:
+        row = impedance[:, index[node], columns]
+        response = np.cumsum(np.fft.irfft(np.einsum("fs,sf->f", row, spectra), size))[:count]
+        voltages[node] = float(np.dot(initials, row[0].real)) + response
     return voltages
 
 

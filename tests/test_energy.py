@@ -242,3 +242,12 @@ def test_receive_currents_start_at_the_strobe_and_time_its_path():
     assert numpy.allclose(numpy.array(waves["strobe_path"]["vss_far"]), 2.3e-3)
     with pytest.raises(ValueError):
         energy.receive_currents(table[:-1], first, 1.2)
+
+
+def test_every_far_pad_holds_its_odt_gates(tmp_path):
+    # the ODT predrivers never switch, so each deck includes rx_term_held in place of rx_term
+    for name, bits in (("dq", [1, 0] * 8), ("dqs", [1, 0] * 8)):
+        deck, _ = energy.tx_deck(StubCorner(), tmp_path, {"pd_code": 38, "pu_code": 37}, bits, name)
+        text = deck.read_text()
+        assert "circuits/rx_term_held.spice" in text
+        assert "circuits/rx_term.spice" not in text

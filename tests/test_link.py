@@ -75,3 +75,23 @@ def test_garbled_inputs_fail():
         link.Line(50.0, float("nan"), 50.0, 0.0)
     with pytest.raises(ValueError):
         link.step_response(numpy.zeros(link.frequency_grid().size), numpy.array([0.0, 0.5]))
+
+
+def test_grid_transfer_is_kept_per_line_set_and_read_only():
+    strong = link.Line(40.0, 1e-12, 48.0, 1e-12)
+    weak = link.Line(60.0, 1e-12, 48.0, 1e-12)
+    first = link.transfer_on_grid(channel.SHORT_MM, [strong] * 2)
+    again = link.transfer_on_grid(channel.SHORT_MM, [strong] * 2)
+    other = link.transfer_on_grid(channel.SHORT_MM, [weak] * 2)
+    longer = link.transfer_on_grid(channel.LONG_MM, [strong] * 2)
+    assert again[1] is first[1]
+    assert not numpy.allclose(other[1][1], first[1][1])
+    assert not numpy.allclose(longer[1][1], first[1][1])
+    with pytest.raises(ValueError):
+        first[1][0, 0, 0] = 0
+    # the kept responses are what a fresh computation gives
+    f = link.frequency_grid()
+    used = f < link.BAND
+    _, far = link.transfer(channel.SHORT_MM, [weak] * 2, f[used][:50])
+    assert numpy.allclose(other[1][:50], far * link.band_window(f[:50])[:, None, None])
+    assert len(link._GRID_CACHE) <= link.GRID_CACHE_SIZE

@@ -202,3 +202,41 @@ def test_vref_follows_the_ladder_at_dc_and_the_split_decap_above():
     assert abs(high) == pytest.approx(0.75, abs=1e-3)
     with pytest.raises(ValueError):
         supply.vref_transfer([1e9], 1.2)
+
+
+def test_rail_voltages_are_the_sum_of_each_sources_response():
+    # the transform of the summed spectra equals the sum of each node pair's response, by superposition
+    count = 3000
+    generator = numpy.random.default_rng(7)
+    injection = {node: numpy.cumsum(generator.normal(0, 1e-4, count)) for node in supply.TEMPLATE_NODES}
+    injection["vss_far"] = -sum(wave for node, wave in injection.items() if node != "vss_far")
+    rails = supply.rail_voltages(injection, DECAP)
+    size = supply.grid_size(count)
+    names, impedance = supply._grid_impedance(DECAP, size)
+    index = {node: k for k, node in enumerate(names)}
+    for node in names:
+        expected = numpy.zeros(count)
+        for source, wave in injection.items():
+            column = index[supply.network_node(source)]
+            initial, steps = supply._steps(wave)
+            spectrum = numpy.fft.rfft(steps, size)
+            expected += initial * impedance[0, index[node], column].real
+            expected += numpy.cumsum(numpy.fft.irfft(impedance[:, index[node], column] * spectrum, size))[:count]
+        assert numpy.allclose(rails[node], expected, rtol=1e-9, atol=1e-12)
+
+
+def test_rail_voltages_tell_the_sources_apart():
+    # 100 mA into one die's rails drops most across that die's own bumps and planes
+    count = 2000
+    drops = {}
+    for rail, ground in (("vddq_near", "vss_near"), ("vdd_far", "vss_far")):
+        injection = {node: numpy.zeros(count) for node in supply.TEMPLATE_NODES}
+        injection[rail][:] = -0.1
+        injection[ground][:] = 0.1
+        rails = supply.rail_voltages(injection, DECAP)
+        drops[rail] = {"vddq_near": float((rails["vddq_near"] - rails["vss_near"])[-1]),
+                       "vdd_far": float((rails["vdd_far"] - rails["vss_far"])[-1])}
+    assert drops["vddq_near"]["vddq_near"] == pytest.approx(-0.0085, abs=1e-6)
+    assert drops["vdd_far"]["vdd_far"] == pytest.approx(-0.009, abs=1e-6)
+    assert -0.004 < drops["vddq_near"]["vdd_far"] < 0
+    assert -0.004 < drops["vdd_far"]["vddq_near"] < 0
