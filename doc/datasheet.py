@@ -237,9 +237,12 @@ def result_rows(config, report, values, pending):
             raise DatasheetError("report %s has no result for row %s"
                                  % (report["folder"] / "report.json", name))
         worst = report["figures"].get("spec." + name)
+        bench = config["benches"].get(bench_of(spec))
         row = {"name": name, "about": spec.get("about", name), "unit": spec.get("unit", ""),
                "limit": limit_text(spec), "stretch": stretch, "bench": bench_of(spec),
-               "corners": row_corners(spec, config), "pending": pending.get("%s:spec:%s" % (config["name"], name))}
+               "corners": row_corners(spec, config), "pending": pending.get("%s:spec:%s" % (config["name"], name)),
+               "corner_list": list(spec.get("corners", config["corners"])),
+               "once": bool(bench and bench["no_corners"]), "samples": bool(spec.get("samples"))}
         row["source_kind"], row["source"] = source(spec, config)
         if worst is None:
             row.update(worst=None, where=None, per_corner=None, status="not measured")
@@ -808,6 +811,13 @@ zones. It then counts PRBS7 errors on each DQ, and on demand scans the eye over 
 Every wait has a time-out that ends in an error flag.
 """
 
+GENERATED = """\
+This datasheet is written by ``doc/datasheet.py`` (``make datasheet``) from the reports of the last
+signoff runs (``build/signoff/*/report.json`` and the benches' logs beside them), except under
+Recorded runs, which names its runs. The controller's bring-up, calibration, scan, ports and
+registers are described in `doc/controller.rst <controller.rst>`_.
+"""
+
 KEY_FIGURES = [
     ("data rate", "1.6 Gb/s per pin, eight DQ and one DQS pair"),
     ("strobe", "800 MHz differential, data sampled on both edges (half rate)"),
@@ -876,6 +886,1370 @@ REGISTERS = [
 ]
 
 
+# recorded runs: text and figures of the runs they name, not rewritten by a run
+RECORDED = """\
+Recorded runs
+-------------
+
+These sections describe the lane and the blocks as they were run, and keep the figures of the runs
+they name. They are not rewritten by each run, so the generated tables above hold the figures of
+the run this datasheet was written from. Here "this tree" and "the final ``.ci/run``" name the
+clean-clone ``.ci/run`` whose byte slice report was written at 2026-12-21 13:52 UTC (3163 s of
+wall time, 307.8 CPU-minutes) and the tree it ran. Some tables were kept from earlier clean-clone
+runs and were not refreshed with it: the slicer offset rows of the calibration table come from a run
+of 2026-12-20 before the sampler was redrawn, and the model bench's tables (crosstalk, margin,
+budget and energy) from the clean-clone run with the inductor shunts on 2026-12-21. Where such a
+figure differs from a generated table, the generated table holds the later run.
+
+Write lane and block runs
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is from a transistor-level simulation in ngspice, an Icarus run of the
+logic, or the model, as its row says. The sampler is drawn, and every bench that holds it simulates its
+extracted netlist with the other blocks on their schematics; such figures are marked "sampler
+extracted". Unless a row names another command, the figures come from one
+``signoff run signoff/virefbyte.toml`` in a clean-clone ``.ci/run``, which runs every bench that a
+locked or project row uses at tt, ss and ff.
+
+The lane, long channel and setting, on the package's power delivery (see Power delivery), with
+both neighbours and the five other DQs switching in the model's worst pattern, Vref and the strobe
+trim trained by ``byte_ctrl`` on the model lane, in its held form (schematic, sampler extracted,
+``lane``, from the ``.ci/run`` of this tree on a clean clone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 errors (``q_rise`` / ``q_fall``)
+     - 0 (0 / 0)
+     - 0 (0 / 0)
+     - 0 (0 / 0)
+     - 0
+   * - bits compared (bits simulated)
+     - 256 (272)
+     - 256 (272)
+     - 256 (272)
+     - 254 or more
+   * - eye height at the slicer input
+     - 273.2 mV
+     - 264.8 mV
+     - 277.2 mV
+     - 160 mV or more, extracted slicers
+   * - eye width at the slicer input
+     - 0.943 UI
+     - 0.920 UI
+     - 0.959 UI
+     - 0.55 UI or more, extracted slicers
+   * - trained codes from ``byte_ctrl``: Vref (level), trim (delay over code 0)
+     - 108 (1.050 V), 118 (625.6 ps)
+     - 108 (0.997 V), 97 (576.1 ps)
+     - 108 (1.103 V), 145 (677.0 ps)
+     -
+   * - trim codes passing at the trained Vref, of 256 (model)
+     - 248
+     - 249
+     - 247
+     -
+   * - sampling instant after the eye centre, ``q_rise`` / ``q_fall``
+     - -5.6 / -5.7 ps
+     - +5.9 / +5.5 ps
+     - -6.1 / -6.3 ps
+     - +-20 ps
+   * - the same on the model lane, ``q_rise`` / ``q_fall`` (model)
+     - -5.8 / -5.5 ps
+     - +0.2 / +0.9 ps
+     - -2.8 / -2.7 ps
+     -
+   * - model centre error, the worse slicer
+     - -0.2 ps
+     - +5.7 ps
+     - -3.6 ps
+     - +-5 ps
+   * - die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end
+     - 30.9 mV
+     - 24.0 mV
+     - 36.7 mV
+     - 60 mV or less
+   * - model lane on the same bits, codes, pattern and network: eye height, width (model)
+     - 278.2 mV, 0.965 UI
+     - 267.8 mV, 0.965 UI
+     - 283.2 mV, 0.961 UI
+     -
+   * - model against transistors: eye height, width
+     - 1.83 %, 2.27 %
+     - 1.12 %, 4.97 %
+     - 2.18 %, 0.29 %
+     - 20 % or less
+   * - ZQ codes pd / pu
+     - 38 / 39
+     - 45 / 46
+     - 34 / 34
+     -
+   * - strobe path delay and ``clk_rise`` high time of the block run at the corner, trim at code 0, ideal rails
+     - 447.7 ps, 49.50 %
+     - 511.6 ps, 52.26 %
+     - 403.2 ps, 47.75 %
+     - 47 to 53 %
+   * - smallest time from a decision to its read, ``q_rise`` / ``q_fall``
+     - 806.1 / 808.6 ps
+     - 653.8 / 656.8 ps
+     - 890.6 / 889.6 ps
+     -
+   * - MOS devices, accepted (rejected) time points, Newton iterations a point
+     - 955, 25923 (4875), 3.65
+     - 955, 23132 (3668), 3.60
+     - 955, 28487 (5877), 3.71
+     -
+   * - MOS device evaluations a bit
+     - 394,155
+     - 339,099
+     - 447,597
+     - 450,000 or less
+   * - bench CPU time, of which the lane's ngspice run (side figure, moves with the load)
+     - 1869 s, 1522 s
+     - 1670 s, 1308 s
+     - 2041 s, 1675 s
+     -
+
+The lane before the power delivery, on ideal rails with PRBS7 neighbours and no other DQs, read
+277.4, 265.7 and 283.3 mV and 0.949, 0.911 and 0.961 UI, so the eye moved by -4.0, -1.0 and
+-5.8 mV. The
+model puts the eye on the network 1.7 to 2.0 mV below the eye on ideal rails in one and the same
+pattern (see Power delivery).
+
+Calibration, comparators and logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source (run)
+   * - driver pull-down, five legs, worst V/I over the pad levels
+     - 45.43 ohm
+     - 44.72 ohm
+     - 46.14 ohm
+     - 43.2 to 52.8 ohm
+     - schematic (``zq``)
+   * - driver pull-up and long ODT, five legs
+     - 45.31 ohm
+     - 45.73 ohm
+     - 45.79 ohm
+     - 43.2 to 52.8 ohm
+     - schematic (``zq``)
+   * - short ODT, one leg
+     - 226.5 ohm
+     - 228.6 ohm
+     - 228.9 ohm
+     - 216 to 264 ohm
+     - schematic (``zq``)
+   * - ZQ codes pd/pu with the trip point +5 / -5 mV
+     - 38/40, 39/40
+     - 44/46, 46/46
+     - 33/34, 34/34
+     -
+     - logic on the model (``zq``)
+   * - ``zq_comp`` trip error, mean +-3 sigma of 30 samples
+     - -3.0 to +2.9 mV
+     - -3.3 to +3.2 mV
+     - -3.4 to +3.3 mV
+     - +-5 mV
+     - schematic (``zq_comp``)
+   * - ``zq_comp`` decision at 1 mV, slowest sample
+     - 2.80 ns
+     - 3.85 ns
+     - 1.96 ns
+     -
+     - schematic (``zq_comp``)
+   * - slicer offset, rise, mean +-3 sigma of 30 samples
+     - -15.4 to +22.9 mV
+     - -17.5 to +21.1 mV
+     - -17.4 to +24.8 mV
+     - +-35 mV
+     - sampler extracted (``offset``)
+   * - slicer offset, fall, mean +-3 sigma of 30 samples
+     - -18.2 to +21.4 mV
+     - -18.9 to +18.9 mV
+     - -19.5 to +22.5 mV
+     - +-35 mV
+     - sampler extracted (``offset``)
+   * - slicer offset sigma, rise / fall
+     - 6.4 / 6.6 mV
+     - 6.4 / 6.3 mV
+     - 7.0 / 7.0 mV
+     -
+     - sampler extracted (``offset``)
+   * - slicer memory (threshold after a high decision less after a low one), mean and worst, rise / fall
+     - 0.4, 1.0 / -0.1, -0.5 mV
+     - -3.3, -6.5 / -2.7, -7.0 mV
+     - 1.1, 2.0 / -0.4, -1.0 mV
+     -
+     - sampler extracted (``offset``)
+   * - unsettled reads in the offset search, of 30 samples
+     - 0
+     - 1
+     - 0
+     - one a slicer and run
+     - sampler extracted (``offset``)
+   * - logic bench: checks, failures, open ZQ flagged
+     - 544, 0, 1
+     -
+     -
+     - 50 or more, 0, 1
+     - Icarus with the model (``signoff sim signoff/virefbyte.toml logic --corner tt``)
+   * - reset test on ``byte_logic``: unknown output bits of those checked; samples with the strobe lanes equal
+     - 0 of 156; 0 of 127
+     -
+     -
+     - 0
+     - Icarus (``signoff sim signoff/virefbyte.toml reset --corner tt``)
+
+The model (``model``, block runs at the corner with the sampler extracted, the rest model). Eyes
+and the crosstalk cost are read at the lane's sampling instant, 124 to 266 ps before the phase where
+the eye opens most. The figure at that best phase follows in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - crosstalk cost of eye height, short channel and setting, worst aggressor pattern (best phase)
+     - 1.44 % (0.19 %)
+     - 0.32 % (0.21 %)
+     - 1.45 % (0.16 %)
+     - 30 % or less
+   * - peak-distortion eye, short: quiet, worst pattern
+     - 914.4, 901.2 mV
+     - 880.8, 878.0 mV
+     - 935.2, 921.6 mV
+     -
+   * - peak-distortion eye, long, worst pattern (best phase)
+     - 283.5 mV (301.3)
+     - 271.9 mV (282.0)
+     - 280.8 mV (312.2)
+     -
+   * - die rail noise in the worst pattern for the eye, and in every pattern
+     - 41.4, 45.9 mV
+     - 32.1, 36.1 mV
+     - 49.2, 55.1 mV
+     - 60 mV or less
+   * - model lane eye on ideal rails / on the network, worst pattern
+     - 284.0 / 282.4 mV
+     - 271.2 / 269.4 mV
+     - 287.3 / 285.4 mV
+     - plan: 30 mV apart at most
+   * - voltage budget, long: eye after ISI, crosstalk, calibration error at both ends and rail noise
+     - 275.0 mV
+     - 264.3 mV
+     - 271.0 mV
+     -
+   * - long eye with the near pull-down one code weak and the far ODT one code strong (DR6)
+     - 279.0 mV, 0.963 UI
+     - 264.8 mV, 0.956 UI
+     - 282.4 mV, 0.972 UI
+     -
+   * - delay against VDD: strobe path, transmit clock to pad
+     - -0.145, -0.572 ps/mV
+     - -0.272, -1.046 ps/mV
+     - -0.107, -0.360 ps/mV
+     -
+   * - supply-induced jitter, deterministic in the timing margin
+     - 24.5 ps
+     - 35.1 ps
+     - 18.5 ps
+     -
+   * - timing margin at BER 1e-12, long (stretch)
+     - 0.435 UI
+     - 0.318 UI
+     - 0.363 UI
+     - 0.2 UI or more
+   * - slicer margin: half the budget eye less the nominal offset, the 35 mV offset bound and half a Vref step
+     - 97.5 mV
+     - 92.1 mV
+     - 95.3 mV
+     -
+   * - BER estimate at the sampling point with that offset, log10
+     - -608
+     - -538
+     - -591
+     -
+   * - driver pad edges 20-80 %, rise / fall
+     - 53.6 / 45.3 ps
+     - 69.9 / 54.3 ps
+     - 41.7 / 42.3 ps
+     -
+   * - driver pad capacitance (pad, ESD and five legs)
+     - 844 fF
+     - 841 fF
+     - 858 fF
+     -
+   * - line impedance at 800 MHz
+     - 79.1 ohm at -31.2 degrees (67.7 - j41.1 ohm)
+     -
+     -
+     -
+   * - energy per bit, short setting, DQ path and one eighth of the strobe path (transistors, sampler extracted, see Energy runs)
+     - 5.346 pJ
+     - 4.750 pJ
+     - 6.032 pJ
+     - 10 pJ or less at tt (stretch 6)
+
+The model takes each slicer's nominal offset from a run without mismatch and its random part as
+the 35 mV bound that the offset rows hold at 3 sigma. The BER estimate and the timing margin assume
+2.0 mV rms of Gaussian noise (slicer noise and the far pad's kT/C) and 2.0 ps rms of random
+jitter (transmit clocks and strobe path together); neither is simulated, because ngspice's
+devices are silent in transient. The rail noise is not in those figures: it enters the voltage
+budget as the eye's drop on the network, and the timing margin as deterministic jitter, the delay
+change per millivolt of the strobe path and of the transmit clock to pad, each times the VDD
+noise of its own die. The
+timing margin is the distance from each slicer's sampling instant to the nearer 1e-12 wall of the
+bathtub, less half the driver's rise-to-fall skew and half the supply jitter; it holds no
+allowance for the slicer's aperture. A 272-bit run proves no
+low error rate, so the rate is an estimate.
+
+Block benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source (run)
+   * - Vref DAC lowest / highest level
+     - 0.240 / 1.193 V
+     - 0.228 / 1.133 V
+     - 0.252 / 1.252 V
+     - 0.30 V or less / 1.12 V or more
+     - schematic (``vref``)
+   * - Vref DAC largest step
+     - 7.51 mV
+     - 7.14 mV
+     - 7.89 mV
+     - 10 mV or less
+     - schematic (``vref``)
+   * - strobe path, pad to slicer clock, both edges
+     - 447.8 ps
+     - 511.6 ps (+14.3 %)
+     - 403.3 ps (-9.9 %)
+     - plan: +-15 %
+     - schematic, sampler extracted, trim at code 0, ideal rails (the strobe block run of each ``lane`` in the final ``.ci/run``)
+   * - of which the sampler's converter, ``ck_p``/``ck_n`` crossing to ``clk_rise``
+     - 148.6 ps
+     - 185.1 ps
+     - 128.8 ps
+     -
+     - schematic, sampler extracted, trim at code 0, ideal rails (the strobe block run of each ``lane`` in the final ``.ci/run``)
+   * - ``clk_rise`` high time
+     - 49.50 %
+     - 52.26 %
+     - 47.75 %
+     - plan: 50 +- 2 %; project row 47 to 53 %
+     - schematic, sampler extracted, trim at code 0, ideal rails (the strobe block run of each ``lane`` in the final ``.ci/run``)
+   * - falling-edge bits: fall slicer's clock against half a period after the rise slicer's
+     - +0.20 ps
+     - +0.03 ps
+     - +0.16 ps
+     - plan: 25 ps
+     - schematic, sampler extracted, trim at code 0, ideal rails (the strobe block run of each ``lane`` in the final ``.ci/run``)
+   * - CML strobe swing, strobe path current (trim included)
+     - 343 mV, 3.85 mA
+     - 251 mV, 3.26 mA
+     - 404 mV, 4.56 mA
+     -
+     - schematic, sampler extracted, trim at code 0, ideal rails (the strobe block run of each ``lane`` in the final ``.ci/run``)
+   * - leg codes pd / pu (nearest 240 ohm at VDDQ/2)
+     - 38 / 38
+     - 44 / 45
+     - 33 / 33
+     -
+     - schematic (``make legs``)
+   * - pull-down leg V/I, min to max over pad levels
+     - 233.1 to 237.8 ohm
+     - 233.7 to 242.2 ohm
+     - 237.7 to 241.0 ohm
+     - 216 to 264 ohm
+     - schematic (``make legs``)
+   * - pull-up (ODT) leg V/I, min to max over pad levels
+     - 238.3 to 245.5 ohm
+     - 233.7 to 245.6 ohm
+     - 235.9 to 239.9 ohm
+     - 216 to 264 ohm
+     - schematic (``make legs``)
+   * - channel loss at 800 MHz
+     - 0.240 dB/mm
+     -
+     -
+     - 0.24 dB/mm
+     - model (``tests/test_channel.py``)
+
+The ``strobe``, ``legs``, ``tx`` and ``ser_timing`` benches carry no row, so ``signoff run`` does not run
+them. The strobe rows come from the same strobe deck that each lane runs among its block runs, in
+the final ``.ci/run``; the leg rows from ``make legs`` at each corner on the same circuits.
+
+The lane sends 272 bits of PRBS7 from 16-bit words through the serializer, the five-leg driver,
+the 25 mm coupled channel and the receive pad into the two slicers, with both neighbours switching
+their own PRBS7 as 48 ohm bench drivers whose far-end ODT follows the setting. The first 16 bits are
+start-up and are not compared. At each corner the lane first runs the block benches (leg sweep,
+driver edges, pad load, slicer offset, strobe path, Vref DAC and the nominal ``zq_comp`` trip point),
+builds the model from them, runs ``byte_ctrl`` in Icarus with its ZQ loop on the comparator model and
+its Vref and timing training on the model lane, and then runs the transistor lane at the codes the
+logic found. The strobe is launched a quarter strobe period after the data, less the typical
+strobe path delay through the extracted sampler with the trim at code 0 (457.6 ps, ``make strobe
+CORNER=tt``), which is a launch offset of -145.1 ps. The lane prints the strobe delay it measures
+at its own corner beside that constant, so a stale constant shows.
+The model's bit-by-bit lane runs on the same bits, codes and Vref, and the two agreement rows
+compare its eye with the transistor eye.
+
+Each decision is read where the receive gearbox captures it. A slicer holds its decision for a
+whole strobe period, so the gearbox takes it on the next strobe edge of its own direction, just
+before the slicer decides again. The rise slicer fires as ``ck_p - ck_n`` rises through zero at the
+sampler's ports, and ``q_rise`` is read 75 ps (flop setup and clock skew) before the next rising
+crossing, so about 1175 ps after the firing edge. The fall slicer is read the same way on the
+falling crossings. The lane prints the smallest time from a decision crossing mid-swing to its
+read. The sampling instants
+still come from the slicers' own clocks (``clk_rise``, ``clk_fall`` inside the sampler), whose
+names the extracted netlist keeps.
+
+The channel model gives 0.240 dB/mm at 800 MHz from one stated cross-section (model,
+``tests/test_channel.py``). Holding 50 ohm, 6.5 ps/mm and the loss exact puts the DC resistance at
+3.66 ohm/mm, so the long line is 91 ohm at DC and its far-pad levels at tt are 0.89 V and 1.20 V.
+
+The channel loss and the lane eyes are under Figures.
+
+Held form
+~~~~~~~~~
+
+The lane runs in a held form, in which the parts that never switch during a run are replaced by
+the levels they hold. Every block the signal or the strobe passes through stays as drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Full form
+     - Held form
+   * - ODT predrivers of the DQ and both DQS pads
+     - two a pad of 62 MOS each, 372 MOS
+     - gates of the ODT legs on sources at the levels the predrivers drive (``circuits/rx_term_held.spice``)
+   * - first serializer stage of both strobe transmitters, with its clock and data buffers
+     - 168 MOS
+     - ``even`` and ``odd`` tied to the constant levels of the 1010 pattern, last stage driven (``tx_out``)
+   * - local ``pu_code`` inverter pairs of every transmitter
+     - 24 MOS each
+     - sources at the levels the pairs drive (``lane.held_code_buffers``)
+   * - near and far ``pu_code`` lines
+     - six kit inverters each
+     - tied, because in the held form they only set the held pairs and ODT gates
+   * - strobe trim's decoder, mux selects and interpolator weights
+     - 195 MOS in the trim
+     - the trim at its trained code, static controls tied to their levels and parallel units merged (``strobe_trim_held``, 95 MOS)
+   * - ODT legs, rppd bodies, pads, last serializer stage, predrivers and legs of every transmitter
+     - unchanged
+     - unchanged
+   * - MOS devices in the lane on ideal rails, before the power delivery
+     - 1157
+     - 617
+   * - MOS devices in the lane on the power delivery (extracted sampler), before the strobe trim
+     - 1821
+     - 977
+   * - the same with the strobe trim, the victim's held code pairs and tied near ``pu_code`` lines
+     - not counted
+     - 1038
+   * - the extracted sampler's parallel fingers
+     - 162 MOS
+     - one device a group of fingers that share every net and size, with ``m`` (``benches/fingers.py``), 79 MOS
+   * - the same with the sampler's fingers merged
+     - not counted
+     - 955
+
+``rx_term_held.spice`` defines ``rx_term`` under the same name and ports, so ``rx_dq`` and
+``strobe_path`` take it as they are, and the lane includes it in place of ``rx_term.spice``. The
+``zq``, ``strobe``, ``legs`` and block benches keep the full ``rx_term``. ``make lane FORM=full`` runs
+every device. Both forms were run on the same tree and codes from decks that the lane writes
+(schematic). At tt the two ran side by side; the other runs shared the machine with other work,
+so only the tt times compare.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, full form / held form
+     - tt
+     - ss
+     - ff
+   * - PRBS7 errors in 256 bits
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - eye height
+     - 277.27 / 277.73 mV
+     - 265.63 / 265.88 mV
+     - 279.57 / 279.78 mV
+   * - eye width
+     - 0.9490 / 0.9495 UI
+     - 0.9199 / 0.9200 UI
+     - 0.9597 / 0.9604 UI
+   * - sampling instant after the eye centre, ``q_rise``
+     - +2.81 / +2.76 ps
+     - +48.14 / +48.12 ps
+     - -26.69 / -26.87 ps
+   * - sampling instant after the eye centre, ``q_fall``
+     - +2.64 / +2.62 ps
+     - +48.07 / +48.11 ps
+     - -26.78 / -26.91 ps
+   * - smallest time from a decision to its read, ``q_rise`` / ``q_fall``
+     - 262.4 / 262.5, 262.6 / 262.3 ps
+     - 142.5 / 141.8, 143.6 / 143.9 ps
+     - 333.5 / 333.4, 333.1 / 333.2 ps
+   * - accepted (rejected) time points
+     - 25341 (3901) / 24055 (3902)
+     - 23815 (3660) / 22509 (3775)
+     - 28103 (4947) / 26920 (5034)
+   * - Newton iterations a point
+     - 4.00 / 4.06
+     - 3.96 / 4.02
+     - 4.06 / 4.10
+   * - share of the time in device evaluation
+     - 88.8 / 87.0 %
+     - 89.0 / 86.8 %
+     - 89.2 / 86.8 %
+   * - ngspice transient time
+     - 1264 / 706 s
+     - 1569 / 597 s
+     - 1816 / 975 s
+
+With the extracted sampler the held form holds 705 MOS devices, because the extraction gives
+each finger of the sampler's 80 devices its own instance (160). In the ``.ci/run`` of this tree it
+took 937 to 1160 s (3.45 to 4.26 s a bit), 931 to 1105 s and 947 to 1141 s in two later runs, and
+961 to 1221 s (3.53 to 4.49 s a bit) in the run beside the OpenROAD flow. On the same day the
+full form took 1264 to 1816 s here (table above), against 680 to 970 s in the two earlier
+``.ci/run`` runs. Run side by side with one thread each, a 40 ns cut of the tt deck took 204 s with
+the extracted sampler and 185 s with its schematic, so the extraction costs about 11 %. Because
+seconds move that much with the machine's load, the lane's cost is now held as a count, MOS device
+evaluations a bit (devices times accepted and rejected points times Newton iterations a point,
+over the bits simulated), at 450,000 at most. Before the strobe trim the lane on the power
+delivery read 342,521 to 434,740 with 977 devices. The held trim adds 95 devices, and holding the
+victim's ``pu_code`` pairs and the near ``pu_code`` lines takes 36 away, which left 1038 and 368,021
+to 486,078 evaluations a bit, over the limit at ff. Merging the extracted sampler's parallel
+fingers with ``m`` (``benches/fingers.py``) takes 83 devices away and leaves 955. The merge is exact in
+the kit's PSP wrapper: on a 40 ns cut of the ff deck the slicer clocks moved by at most 0.22 ps and
+the decisions by 0.69 ps. The lane now reads 339,099 to 447,597 evaluations a bit (table in Results).
+
+Power delivery
+~~~~~~~~~~~~~~
+
+Each end of the link sits on its own die rails (VDD, VDDQ, VSS), reached from the package through
+bumps. The two chiplets share one package, so they share its VSS plane, which is also the
+reference conductor of every line, and each end has its own VDDQ and VDD planes. The POD return
+current of a low bit therefore flows from the far end's VDDQ through the ODT, the line and the
+near end's pull-down into the near die's VSS, and back through both ends' VSS bumps and the plane.
+``model/supply.py`` holds the network and writes it as a SPICE subcircuit, as ``model/channel.py``
+does the lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item, per byte end
+     - Value
+   * - bumps
+     - 4 VDDQ, 4 VSS and 2 VDD, each 100 pH and 20 mohm with its via
+   * - package VDDQ and VDD planes to the board supply
+     - 200 pH and 50 mohm a rail
+   * - package VSS plane to board ground
+     - 200 pH and 50 mohm at each end, one plane shared by both ends
+   * - package decap
+     - 10 nF from each supply plane to the VSS plane, 100 pH ESL, 5 mohm
+   * - on-die decap (``decap``)
+     - 2.2 nF from VDDQ to VSS and 2.2 nF from VDD to VSS, each behind about 0.25 ohm
+   * - across each package inductance
+     - 100 ohm, for the solver: it ties the die to the board at femtosecond steps and adds 10 mohm to a plane at 800 MHz (see the design notes)
+
+The ``decap`` block is a thin-oxide PMOS array with its gate on VSS (1 um fingers, about
+7.5 fF/um2 with its resistor), behind an rppd array of about 0.25 ohm that damps the rail against
+the loop of bumps and package decap (about 130 pH). The PMOS leaks 5.5 to 7 times less than an
+NMOS of the same area. A rail resonates near 350 MHz with a peak of 0.36 ohm, away from the 800
+MHz strobe. Both rails take about 0.57 mm2 an end (an estimate from the drawn sizes). At 1.1 nF
+a rail, eight DQs and the strobe switching in phase rang the near die's VDD 65 mV peak to peak at
+ff in the model, so each rail carries twice the 1 nF floor. ``vref_dac`` splits its 4 pF 3:1
+between VDDQ and VSS, so a fast move of the far die's VDDQ reaches Vref at 0.73 of its size, as it
+reaches the far pad's high level. ``tx_out`` and ``rx_term`` buffer each ``pu_code`` bit with a local
+inverter pair, because the predrivers' code devices couple every finger edge into their gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``decap``, schematic)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - capacitance at 800 MHz, VDDQ-VSS and VDD-VSS each
+     - 2.240 nF
+     - 2.146 nF
+     - 2.321 nF
+     - 1 nF or more
+   * - series resistance at 800 MHz, each
+     - 0.246 ohm
+     - 0.272 ohm
+     - 0.223 ohm
+     - 0.2 to 0.3 ohm
+   * - leakage, both rails of one end
+     - 30.1 uA
+     - 11.5 uA
+     - 68.9 uA
+     -
+   * - resonance with the 130 pH loop, peak impedance
+     - 349 MHz, 0.351 ohm
+     - 378 MHz, 0.352 ohm
+     - 328 MHz, 0.355 ohm
+     -
+   * - Vref's share of a fast VDDQ move at 800 MHz (``vref``)
+     - 0.733
+     - 0.734
+     - 0.731
+     -
+   * - code lines' largest excursion past a rail (``tx``)
+     - 69.2 mV
+     - 61.7 mV
+     - 70.8 mV
+     - 100 mV or less
+
+The lane puts both ends on this network with their decap. The victim DQ and the strobe pair are on
+transistors as before. The five other DQs are one transmitter into a line of a fifth of the
+impedance with five far-end ODTs, which is exact for five lanes that send the same bits. ngspice
+passes an outer m down in place of an inner one, so this transmitter is a copy of ``tx_dq``,
+``tx_out`` and ``rx_term`` that the lane writes with every leaf's m, capacitor and resistor scaled by
+five. The two neighbours stay 48 ohm drivers, now a pull-up and a pull-down conductance between the
+near die's VDDQ and VSS with their ODT on the far die's VDDQ. Each of their edges also draws, from
+the near die's VDD, a pulse with the charge and peak that the transistor transmitter's predrivers
+draw at an edge of that direction (1.0 pC rising and 2.0 pC falling). The code lines come from
+kit inverters (``sg13g2_inv_1``) on the near die's rails. The aggressors' bits are the pattern that
+the model lane finds worst for the victim's eye, with rail noise and crosstalk together, among 15
+candidates (neighbours as PRBS7, equal to the victim or inverted, each with the five others equal,
+inverted, PRBS7 or held low or high). At every corner the worst has the neighbours and the five
+others all sending the victim's bits inverted.
+The lane prints ``supply_noise_mv``, the worst peak to peak of VDDQ-VSS and VDD-VSS at either die
+over the compared bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - die rail noise during the lane, worst of both ends (transistors)
+     - 30.9 mV
+     - 24.0 mV
+     - 36.7 mV
+     - 60 mV or less
+   * - eye height, width on the network (transistors)
+     - 273.2 mV, 0.943 UI
+     - 264.8 mV, 0.920 UI
+     - 277.2 mV, 0.959 UI
+     - 160 mV, 0.55 UI
+   * - neighbour's VDD pulse at an edge, rising / falling: charge, peak
+     - 0.99 / 2.01 pC, 6.5 / 18.5 mA
+     - 0.97 / 1.98 pC, 4.5 / 13.4 mA
+     - 0.99 / 1.98 pC, 9.5 / 24.2 mA
+     -
+   * - MOS device evaluations a bit (955 MOS devices)
+     - 394,155
+     - 339,099
+     - 447,597
+     - 450,000 or less
+
+All figures in this table come from the ``lane`` bench of the final ``.ci/run``. The model reads more
+rail noise in the same pattern (41.4, 32.1 and 49.2 mV). It adds up linear current templates of
+every transmitter and carries the other seven samplers' supply current, which the lane leaves
+out. The difference was not split further.
+
+The model bench measures one transmitter driving the 25 mm line into a far ODT, with each end and
+the line's reference on their own sources, for its supply current at a rising and a falling edge,
+its static current and its clock ripple, and one sampler with the strobe path for the receive
+side's current. It adds these up for the byte (eight DQs and the strobe pair at the near end, eight
+ODTs, eight samplers and the strobe path at the far end), feeds them into the network with the
+measured decap, and reads the die rails. The victim's slicer input then moves against Vref: the
+driver follows the near die's rails, the ODT and Vref follow the far die's VDDQ, and the lines
+return on the package VSS plane. The same runs at VDD +-50 mV give the delays' supply
+sensitivity, which times the VDD noise enters the timing margin as deterministic jitter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``model``, model from block runs on the schematic, sampler extracted)
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - rail noise in the worst pattern for the eye: near VDDQ / near VDD / far VDDQ / far VDD
+     - 39.3 / 41.4 / 15.5 / 6.1 mV
+     - 30.7 / 32.1 / 15.6 / 5.8 mV
+     - 45.8 / 49.2 / 15.6 / 6.9 mV
+     - 60 mV or less
+   * - rail noise in any of the 15 patterns
+     - 45.9 mV
+     - 36.1 mV
+     - 55.1 mV
+     -
+   * - one transmitter's peak current at a rising edge, VDDQ / VDD
+     - 14.7 / 6.5 mA
+     - 11.1 / 4.5 mA
+     - 18.5 / 9.4 mA
+     -
+   * - one transmitter's peak current at a falling edge, VDDQ / VDD
+     - 1.1 / 17.9 mA
+     - 0.9 / 13.0 mA
+     - 1.1 / 23.7 mA
+     -
+   * - receive side's VDD current: sampler, strobe path
+     - 0.88, 3.85 mA
+     - 0.80, 3.26 mA
+     - 0.95, 4.56 mA
+     -
+   * - eye of the model lane on ideal rails / on the network
+     - 284.0 / 282.4 mV
+     - 271.2 / 269.4 mV
+     - 287.3 / 285.4 mV
+     - plan: 30 mV apart at most
+   * - supply jitter in the timing margin
+     - 24.5 ps
+     - 35.1 ps
+     - 18.5 ps
+     -
+
+The strobe path slows by 0.11 to 0.27 ps for every millivolt VDD falls, most of it in the
+sampler's converter (0.09 to 0.26 ps/mV) and the rest in the strobe trim, and the transmitter's clock to pad by 0.36 to 1.05 ps/mV, which includes the
+bench's clock and data buffers that stand for the clock drivers. The decap's leakage adds 0.006 pJ
+a bit at tt (0.014 pJ at ff) to the energy.
+
+Strobe trim, deskew and the read lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The strobe reaches the slicers through ``strobe_rx``, ``strobe_trim``, ``strobe_buf`` and the tree. The
+trim is eight CML stages with rppd loads and a MIM capacitor on each tap, which give nine taps
+150 to 190 ps apart (R times C, so the spacing moves about as the rest of the CML path does). An
+even-tap and an odd-tap mux feed an interpolator whose two sides take binary-weighted currents from
+the five fine bits, so code 32c + f delays by tap c plus f/32 of the way to tap c + 1. The fine
+weights reverse on odd c (g = f XOR c0), which keeps the code monotonic across the taps. Every tail
+keeps its gate on vbn, and NMOS switches with CMOS gate levels steer its current to one side, so
+the total current and vbn do not move with the code. The stage tails and the switched tails sit on
+two filtered copies of vbn.
+
+Each transmit lane trims its 800 MHz clock pair with ``deskew``: four inverters a phase, the first
+two each loaded by a 5-bit binary bank of NMOS inversion capacitors whose source and drain are
+driven by a local code inverter, one bank on each edge's polarity so that the rise and fall changes
+cancel. A cross-coupled pair keeps ``ck_out`` and ``ckb_out`` complementary. Software sets the deskew
+codes from the receiver's ``CENTRE`` registers. A code change draws charge from a clock node, so the
+deskew codes must change only while the lane is idle. The lanes leave the deskew out, because the
+data and the strobe transmitters would run it at one code, which adds the same delay to both.
+
+The write launch stays as the specification defines it: the strobe leaves a quarter strobe period
+after the data, less the typical strobe path delay with the trim at code 0 (457.6 ps at tt,
+``make strobe``), which is a launch offset of -145.1 ps, so the strobe leaves before the data.
+Code 0 then samples near the eye centre at tt, the failing zones sit about half a UI and one and a
+half UI up the trim, and training centres about one UI up. The read launch is edge-aligned (offset
+0), as a memory device sends it.
+
+Each lane trains on the model, as the byte does in the field. The lane bench measures the blocks
+at its corner, the trim's delay at every eighth code and the last (interpolated between), and the
+model lane's errors per 16-bit word at every trim code and Vref code. ``byte_ctrl`` in Icarus trains
+ZQ, Vref and then the trim on that table, and the transistor lane runs at the codes it found, with
+the trim held at its code (``strobe_trim_held``, from ``benches.strobe_trim.held_subckt``). A decision
+is compared with the bit whose eye holds its sampling instant, as the self-seeding checkers take
+it, and the sampling instant is the slicer's own clock edge against the transistor eye's centre.
+
+The strobe trim and the deskew (schematic, ``strobe_trim`` and ``deskew``, from the same ``.ci/run``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``strobe_trim`` range, code 255 less code 0
+     - 1360.6 ps
+     - 1511.5 ps
+     - 1194.5 ps
+     - 1100 ps or more
+   * - ``strobe_trim`` largest / smallest step
+     - 6.47 / 4.13 ps
+     - 7.59 / 4.31 ps
+     - 5.45 / 3.22 ps
+     - 8 ps or less / 0.5 ps or more
+   * - ``strobe_trim`` duty change, supply sensitivity
+     - 0.235 %, 0.126 ps/mV
+     - 0.374 %, 0.104 ps/mV
+     - 0.134 %, 0.148 ps/mV
+     - 0.5 % / 0.2 ps/mV or less
+   * - ``strobe_trim`` current, delay at code 0 / 255
+     - 1.56 mA, 203.5 / 1564.1 ps
+     - 1.32 mA, 219.2 / 1730.6 ps
+     - 1.86 mA, 187.8 / 1382.3 ps
+     - 3 mA or less
+   * - ``deskew`` range
+     - 90.9 ps
+     - 120.2 ps
+     - 71.5 ps
+     - 60 ps or more
+   * - ``deskew`` largest / smallest step
+     - 3.03 / 2.87 ps
+     - 3.96 / 3.78 ps
+     - 2.42 / 2.22 ps
+     - 5 ps or less / 0.3 ps or more
+   * - ``deskew`` duty change, output crossing skew
+     - 0.19 %, 6.5 ps
+     - 0.28 %, 8.2 ps
+     - 0.13 %, 4.4 ps
+     - 1 % or less
+   * - ``deskew`` delay at code 0, current, supply sensitivity
+     - 191.0 ps, 554 uA, 0.30 ps/mV
+     - 270.1 ps, 503 uA, 0.42 ps/mV
+     - 139.0 ps, 619 uA, 0.21 ps/mV
+     -
+   * - bench CPU time, ``strobe_trim`` / ``deskew``
+     - 308 / 41 s
+     - 352 / 41 s
+     - 305 / 39 s
+     -
+
+The read lane, edge-aligned launch, long channel and setting, on the package's power delivery, trained as the write lane (schematic, sampler extracted, ``read``, same run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - PRBS7 errors (``q_rise`` / ``q_fall``)
+     - 0 (0 / 0)
+     - 0 (0 / 0)
+     - 0 (0 / 0)
+     - 0
+   * - bits compared (bits simulated)
+     - 127 (136)
+     - 127 (136)
+     - 127 (136)
+     - 127 or more
+   * - eye height at the slicer input
+     - 274.6 mV
+     - 266.0 mV
+     - 278.8 mV
+     - 160 mV or more, extracted slicers
+   * - eye width at the slicer input
+     - 0.943 UI
+     - 0.919 UI
+     - 0.960 UI
+     - 0.55 UI or more, extracted slicers
+   * - trained codes from ``byte_ctrl``: Vref (level), trim (delay over code 0)
+     - 108 (1.050 V), 90 (482.5 ps)
+     - 108 (0.997 V), 73 (435.0 ps)
+     - 108 (1.103 V), 114 (532.0 ps)
+     -
+   * - trim codes passing at the trained Vref, of 256 (model)
+     - 248
+     - 248
+     - 247
+     -
+   * - sampling instant after the eye centre, ``q_rise`` / ``q_fall``
+     - -6.5 / -6.0 ps
+     - +7.1 / +6.7 ps
+     - -4.9 / -5.1 ps
+     - +-20 ps
+   * - the same on the model lane, ``q_rise`` / ``q_fall`` (model)
+     - -4.2 / -3.9 ps
+     - +3.8 / +4.7 ps
+     - -2.7 / -2.5 ps
+     -
+   * - model centre error, the worse slicer
+     - -2.4 ps
+     - +3.3 ps
+     - -2.6 ps
+     - +-5 ps
+   * - die rail noise, worst peak to peak of VDDQ-VSS and VDD-VSS at either end
+     - 29.9 mV
+     - 24.4 mV
+     - 36.5 mV
+     -
+   * - model lane on the same bits, codes, pattern and network: eye height, width (model)
+     - 278.2 mV, 0.965 UI
+     - 267.8 mV, 0.965 UI
+     - 283.3 mV, 0.961 UI
+     -
+   * - model against transistors: eye height, width
+     - 1.32 %, 2.32 %
+     - 0.65 %, 5.09 %
+     - 1.62 %, 0.16 %
+     -
+   * - ZQ codes pd / pu
+     - 38 / 39
+     - 45 / 46
+     - 34 / 34
+     -
+   * - strobe path delay and ``clk_rise`` high time of the block run at the corner, trim at code 0, ideal rails
+     - 447.7 ps, 49.50 %
+     - 511.6 ps, 52.26 %
+     - 403.2 ps, 47.75 %
+     -
+   * - smallest time from a decision to its read, ``q_rise`` / ``q_fall``
+     - 808.5 / 812.1 ps
+     - 663.4 / 666.7 ps
+     - 891.0 / 891.5 ps
+     -
+   * - MOS devices, accepted (rejected) time points, Newton iterations a point
+     - 955, 12010 (2412), 3.62
+     - 955, 10496 (1932), 3.62
+     - 955, 13651 (2956), 3.59
+     -
+   * - MOS device evaluations a bit
+     - 366,418
+     - 315,894
+     - 418,838
+     -
+   * - bench CPU time, of which the lane's ngspice run (side figure, moves with the load)
+     - 1025 s, 695 s
+     - 1001 s, 646 s
+     - 1214 s, 858 s
+     -
+
+The write lane's table is under Write lane and block runs. The model centre error is the transistor lane's sampling
+instant less the model lane's, each against its own eye centre, at the code the logic found on the
+model. It misses its 5 ps at ss on the write lane (+5.7 ps, and +8.3 ps before the clock drivers'
+NMOS went to 1.75 um). The trace in ``doc/design_notes.rst``
+(Strobe trim) finds two errors that partly cancel: the sampler's converter slows by up to 22.5 ps
+on the smaller strobe swing of the trim's later taps, which the trim curve read at the trim's
+output does not hold, and an error of 11 to 14 ps the other way in the model's eye centre or
+strobe arrival, not yet found.
+
+The two-dimensional eye as ``byte_ctrl`` reads it back through ``SCAN`` and ``POINT``, Vref code against trim code on the model lane at tt, ss and ff, 4 words a point (``make scan``, model; the cross marks the trained codes), is under Figures.
+
+
+Sampler layout and decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sampler (both slicers, their output latches and the CML-to-CMOS strobe converter with its
+bias) is the one drawn block. ``make layout`` runs ``layout/sampler.py``, a klayout.db script that
+places the kit's ``SG13_dev`` PCells at hand-chosen coordinates and writes ``build/gds/sampler.gds``.
+One half (clock driver, slicer and output latch) is drawn once as the fall side and mirrored for
+the rise side, so ``in`` and ``vref`` reach both slicers by equal routes. The input pairs and the
+NMOS latch pairs are interdigitated, the slicers are symmetric about their own axes, the slicer
+outputs cross the latch row on Metal4, and the strobe amplifiers and bias sit below the two halves.
+A vss guard ring and tap rails hold the substrate, and NWell taps go to vdd. Every bench that lists
+the sampler, the lane at every corner included, simulates the netlist that signoff extracts from
+this GDS (capacitance only).
+
+``signoff run signoff/sampler.toml`` judges the cell alone: DRC in the kit's deck, LVS (Magic and
+netgen), extraction, and the locked clock-to-q row from the ``decision`` deck
+(``benches/decision.sp``). That deck drives ``ck_p`` and ``ck_n`` from ``strobe_buf`` and ``cml_bias`` with
+the strobe tree (``circuits/strobe_tree.spice``, shared with ``strobe_path``) and seven other
+samplers' clock load at 9.4 fF each, holds the input 10 mV above and below a vref at the long
+setting's eye centre (0.87 VDD) in the bit pattern 1100, so both slicers decide both ways every
+period, and loads each output with a kit flop's D pin and 4 fF of wire. It prints the
+worst of eight decisions, from the ``ck_p - ck_n`` crossing to the output at mid-supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source (run)
+   * - DRC errors, kit deck
+     - 0
+     -
+     -
+     - 0
+     - extracted (``signoff run signoff/sampler.toml``)
+   * - LVS
+     - 80 devices and 8 ports match
+     -
+     -
+     - match
+     - extracted (same run)
+   * - area
+     - 877.7 um2 (about 18.4 x 47.7 um)
+     -
+     -
+     -
+     - layout (same run)
+   * - wiring capacitance
+     - 117.5 fF
+     -
+     -
+     -
+     - extracted (same run)
+   * - decision, ``ck_p``/``ck_n`` crossing to ``q_rise``/``q_fall``, 10 mV
+     - 377.3 ps
+     - 515.9 ps
+     - 289.7 ps
+     - 550 ps or less
+     - extracted (same run)
+   * - the same on the schematic
+     - 360.7 ps
+     - 477.8 ps
+     - 284.6 ps
+     -
+     - schematic (``signoff sim signoff/sampler.toml decision --schematic``)
+   * - slicer outputs apart from 10 to 100 mV at 1 uV input, time constant
+     - 43 ps
+     - 67 ps
+     -
+     -
+     - extracted (``decision`` deck at 1 uV)
+
+The wiring adds 5 to 38 ps to the decision. About 8 fF sits on each slicer output (``sa_on``,
+``sa_op``), 2 fF of it between the two, and is the largest part of that. The planted layout fault
+(``tests/faults/sampler_floating_input.patch``) drops the gate contact and via of one half of each
+input device, which LVS catches (42 NMOS against 40).
+
+Short setting lane
+~~~~~~~~~~~~~~~~~~
+
+``make lane CHANNEL=short SETTING=short CORNER=tt`` runs the same lane on the 5 mm channel with one
+ODT leg (240 ohm) at the far end of the victim and of both neighbours. On transistors (schematic
+with the sampler extracted, one run of this tree, held form) it is error-free in 256 compared
+bits, with an eye of 900.2 mV and 0.948 UI at the slicer input, sampling instants 4.9 and 5.0 ps
+before the eye centre, and at least 238.2 ps from a decision to its read. The logic found codes
+38/39 and Vref code 65 (0.728 V), with 121 of 128 codes passing on the model lane, and the far pad
+swings from 0.257 to 1.200 V. The model lane on the same bits gives 908.9 mV and 0.975 UI (0.96 %
+and 2.91 % from the transistors), and 911.1 mV with the neighbours quiet, so crosstalk from both
+switching neighbours costs 0.24 % of the eye height (model). The DQs of a byte switch together, so
+the far-end crosstalk (about 18.6 mV a neighbour in the short setting, model) lands on the
+victim's edges and not at the sampling point. The run took 857 CPU seconds in ngspice (3.15 s a
+bit) beside two other runs on the machine.
+
+Energy runs
+~~~~~~~~~~~
+
+The model bench ends with four supply-charge runs on transistors at its corner, in the short
+setting (5 mm channel, one ODT leg at the far end) and at the codes of its own leg sweep. Every
+block sits on its own vdd and vddq sources, and the energy of a source is its current integrated
+over whole bits after start-up, times its voltage, divided by the bits (``benches/energy.py``,
+tests in ``tests/test_energy.py``). The ODT predrivers of the DQ's far pad are simulated, while
+the strobe pads hold their ODT leg gates as in the lane's held form, because those predrivers
+never switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Blocks
+     - Bits counted after 8 of start-up
+   * - DQ transmit
+     - ``tx_dq`` with its bench clock buffers, the 5 mm line, the far pad with its ODT (``rx_term``)
+     - 64, PRBS7 from seed 0x7F
+   * - strobe transmit
+     - the same sending 1010, far pad in held form
+     - 8
+   * - receive
+     - the DQ's sampler (extracted) and its own ``vref_dac`` at the short setting's code, the far pad waveform behind the line's 50 ohm and a CML strobe from vdd to two thirds of vdd behind strobe_buf's 420 ohm load
+     - 32
+   * - strobe path
+     - ``strobe_path`` (pads, ``cml_bias``, ``strobe_rx``, ``strobe_buf``, tree) with eight samplers' clock inputs at 9.4 fF each, its pads driven behind 50 ohm to the short setting's levels
+     - 8
+
+We count the kit buffers that drive ``ck400``, ``ck800`` and their complements, because they stand
+for the transmitters' clock drivers. The buffers on the four data inputs stand for the transmit
+gearbox, which is not part of the path, so they are printed (``energy_gearbox_drive_pj``) but not
+counted. One strobe transmitter is simulated and counted twice, since DQS_c sends the same
+pattern one bit later. In the strobe path run the ODT legs draw from the pad sources, so
+their current is counted at the far end of the strobe transmit run instead. The sampler's clock
+inputs take their charge from ``strobe_buf``, whose current is set by its tail, so the clock
+sources of the receive run leave out nothing that the strobe path run does not count. The
+kickback current into the far pad is left out.
+
+Energy per bit, short setting (schematic with the sampler extracted, model bench of the final
+``.ci/run`` on a clean clone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share
+     - tt
+     - ss
+     - ff
+   * - DQ transmitter: serializer, clock drivers and predrivers (vdd)
+     - 0.996 pJ
+     - 0.901 pJ
+     - 1.089 pJ
+   * - DQ transmitter: legs and pad (vddq)
+     - 0.586 pJ
+     - 0.516 pJ
+     - 0.673 pJ
+   * - far pad and ODT, which carries the POD DC current (vddq)
+     - 1.661 pJ
+     - 1.512 pJ
+     - 1.854 pJ
+   * - sampler (vdd)
+     - 0.590 pJ
+     - 0.485 pJ
+     - 0.690 pJ
+   * - ``vref_dac`` (vddq)
+     - 0.014 pJ
+     - 0.011 pJ
+     - 0.017 pJ
+   * - one eighth of both strobe transmitters and their far pads, vdd / vddq
+     - 0.448 / 0.688 pJ
+     - 0.412 / 0.623 pJ
+     - 0.483 / 0.764 pJ
+   * - one eighth of the strobe path (vdd)
+     - 0.359 pJ
+     - 0.287 pJ
+     - 0.448 pJ
+   * - decap leakage of both ends, shared by eight DQs (``decap``, vdd and vddq)
+     - 0.006 pJ
+     - 0.002 pJ
+     - 0.014 pJ
+   * - total (``energy_pj_per_bit``), of it vdd / vddq
+     - 5.346 pJ, 2.395 / 2.951
+     - 4.750 pJ, 2.087 / 2.663
+     - 6.032 pJ, 2.716 / 3.316
+   * - of which clock drivers, DQ / strobe share
+     - 0.124 / 0.031 pJ
+     - 0.108 / 0.027 pJ
+     - 0.142 / 0.036 pJ
+
+The far pad's vdd (ODT predrivers, enable and code ties) reads 0.000, 0.000 and -0.001 pJ and is
+in the total, the last a reverse current of about 1 uA at ff that was not traced. In that run the
+whole model bench, with its supply-current runs, took 623.4, 612.6 and 649.9 CPU seconds at tt, ss
+and ff beside the lanes and the flow, and runs its block runs three at a time. The strobe path's
+share includes the strobe trim, which took it from 0.217 to 0.359 pJ at tt.
+
+The limit is 10 pJ a bit at tt, and the stretch of 6 pJ is met at tt and ss; ff reads 6.032 pJ. The plan
+estimated 3.4 pJ. The POD DC current is close to it (1.66 against 1.48 pJ), a little above
+because the short ODT leg calibrates to 226.5 ohm at tt and the 64 counted bits hold 36 zeros.
+The rest is above the plan for three reasons. The two pads and the line carry about 2.4 pF
+rather than the 1 pF assumed (0.84 pF a pad, see the design notes), and the five predrivers
+alone were already known at 0.68 pJ against 0.35 pJ. The sampler's CML-to-CMOS converter has
+constant-gm tails that draw current all the time, which is the likely reason for 0.58 pJ against
+the 0.15 pJ planned for sampler and ladder (the sampler's current was not split further). The
+strobe transmitters switch every bit and each strobe line is low half the time, so each
+transmitter spends about 4.5 pJ a bit and the two of them add 1.14 pJ a DQ.
+
+The count of 64 bits was checked at tt against a whole PRBS7 period of 127 bits and against two
+other seeds (far pad held, same time step). The DQ transmit run gave 3.130 pJ over 127 bits and
+3.243, 3.192 and 3.122 pJ over 64 bits from seeds 0x7F, 0x4B and 0x35, so the total moves by at
+most 0.11 pJ (2 %). The receive run moved by under 2 % from 32 to 64 bits and between seeds. A
+40 ps time step gives the same figures as 10 ps within 0.2 % at 20 % less CPU.
+
+The planted circuit fault ``tests/faults/odt_leg_gates_crossed.patch`` crosses the pull-up and
+pull-down gate buses of ODT legs 1 to 4 in ``rx_term``. These legs are disabled in the short
+setting, and their predriver then holds the levels that turn every finger on, about 36 ohm to
+each rail. By hand the far pad draws 14.2 to 22.1 mA from vddq and the near pull-up another
+6.9 mA in a high bit, about 26 mW, so the total should rise by about 14.6 pJ to some 19.8 pJ a
+bit. In the faults check of the final ``.ci/run`` the model bench at tt gives 19.120 pJ a bit
+(13.93 pJ at the far pad), against the limit of 10. The patch now follows the local code pairs
+in ``rx_term``.
+
+Serializer input timing
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The flow's output delays on ``d`` come from the setup and hold of the first-stage latches in
+``ser_mux2``, found by ``make ser_timing CORNER=tt|ss|ff`` (``signoff sim signoff/virefbyte.toml
+ser_timing``, schematic, no row). The bench builds tx_dq's first stage from ``tx_dq.spice`` with the
+last-stage mux and wire estimates of ``tx_out`` as its load, drives ck400 and ck400b through
+``sg13g2_buf_4`` and the data through ``sg13g2_buf_1``, and clocks both latches once before the
+tested period. A setup case passes while the mux output (``even`` or ``odd``) carries the new bit and
+its last mid-swing crossing comes no more than 10 % later than at the gearbox's own timing (data
+changing 1.25 ns ahead). A hold case passes while the output stays within 10 % of the swing of
+the stored bit. Each figure is a 12-step bisection, about 0.4 ps for setup and 0.3 ps for hold,
+and is the worse of a 1 (``even``) and a 0 (``odd``). Times are mid-swing crossings at the mux pins,
+and a negative hold means that the data may change that long before the closing edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - setup, d0 and d1 before ck400 rising (ps)
+     - 202.9
+     - 285.3
+     - 150.2
+   * - hold, d0 and d1 after ck400 rising (ps)
+     - -109.0
+     - -155.3
+     - -82.0
+   * - setup, d2 and d3 before ck400 falling (ps)
+     - 189.8
+     - 264.3
+     - 137.9
+   * - hold, d2 and d3 after ck400 falling (ps)
+     - -93.6
+     - -133.4
+     - -69.9
+   * - clock to ``even``, rising edge, output rising (ps)
+     - 73.9
+     - 102.8
+     - 54.6
+   * - clock to ``odd``, rising edge, output falling (ps)
+     - 66.1
+     - 91.3
+     - 46.5
+   * - clock to ``even``, falling edge, output rising (ps)
+     - 86.8
+     - 121.8
+     - 64.9
+   * - clock to ``odd``, falling edge, output falling (ps)
+     - 78.9
+     - 110.1
+     - 56.6
+   * - bench CPU (s)
+     - 217
+     - 233
+     - 266
+
+In every case a 0 needs more setup and allows less hold than a 1. Each run takes 30 ngspice
+decks, two at a time.
+
+Flow constraints
+~~~~~~~~~~~~~~~~
+
+``make flow`` takes ``byte_logic`` through the kit's stock OpenROAD flow (OpenROAD-flow-scripts,
+platform ihp-sg13g2, ``flow/config.mk``) into ``build/flow``, then times the routed layout once per
+corner in its own OpenROAD session (``flow/run.sh``, ``flow/corner_timing.tcl``). The ``flow`` bench
+runs the same script in its signoff folder and prints the figures below. The flow repairs both
+corners (``CORNERS = slow fast``, ``sg13g2_stdcell_slow_1p08V_125C.lib`` and
+``sg13g2_stdcell_fast_1p32V_m40C.lib``), with a 5 % derate early and late on cells and nets in the
+SDC, a hold margin of 150 ps and a setup margin of 50 ps. The final sessions extract parasitics
+with OpenRCX from the platform's one rule set, scaled by 1.11 at slow and 0.89 at fast, read the
+SDC with the tree built, and take the worst setup and hold slack over all path groups.
+
+The constraints are in ``flow/byte_logic.sdc``. ``clk`` (10 ns) and ``ck400`` (2.5 ns) come from one
+source and are timed as synchronous, and ``dqs`` (1.25 ns) is mesochronous with them. Port budgets
+count from the mean clock arrival at the registers: 3 ns in and out for the register port and the
+analog controls, 400 ps of setup and 100 ps of hold at the serializer inputs (the first-stage
+latch needs 285 ps at ss, ``make ser_timing``), and 550 ps latest and 150 ps earliest for the slicer
+decisions. The crossings are bounded with ``set_max_delay -ignore_clock_latency`` and have no hold
+check: ``zq_out`` into its synchroniser (2 ns), the Gray pointers into theirs (one dqs period), the
+FIFO entries into the read word (2.5 ns), and the reset release into the dqs domain and the ck400
+registers (7 ns, removal still checked for ck400). Each exception has its reason beside it.
+After the tree is built, ``flow/post_cts.tcl`` reads the SDC again, adds buffers at the ck400 root
+until its mean arrival matches that of clk, and repairs timing.
+
+Figures of the ``flow`` bench in the signoff run of this tree (routed layout with extracted
+parasitics, 5 % derate, one corner a session):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+     - Limit
+   * - violations after detailed routing
+     - 0
+     -
+     - 0
+   * - worst setup slack
+     - +0.024 ns
+     - +0.360 ns
+     - 0 or more
+   * - worst hold slack
+     - +0.086 ns
+     - +0.033 ns
+     - 0 or more
+
+The block holds 15,046 cells (fill excluded) on 550,503 um2 of core at 47.5 % utilisation, and the
+flow bench took 1366 s of wall time and 2,538 CPU seconds on four threads in the signoff run, beside
+the lanes. Timing training and the eye scan added about 470 flops, and detailed routing takes
+most of the time. Global routing gets less room on Metal2 and Metal3 (0.6) than on Metal4 and
+Metal5 (0.2) (``flow/pre_global_route.tcl``), so it repairs the antennas itself and detailed routing
+runs once, where two antenna rounds had each routed the design again. The worst setup path at slow
+was the receive gearbox's dqs-domain reset into its write enables (recovery), and the worst hold
+path at fast the transmit gearbox's phase flop, in the run before the layer split; the paths of
+this run were not read.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The specification's ranges (1.2 V +-5 %, junction -40 to 125 C) allow crossings that the locked
+corners leave out. ``make crossings`` runs each block's shortest bench once, outside CI, at ss with
+-40 C, at ff with 125 C and 1.14 V, and with the passives on the other side of the transistors (MOS
+ff with res and cap wcs at -40 C and 1.26 V, MOS ss with bcs at 125 C and 1.14 V). The temperature
+and supply crosses run through ``signoff sim --at`` on a locked corner, and the process crosses
+through a configuration that the script writes under ``build/`` for that run alone. The table is
+from one ``make crossings`` of the tree before the strobe trim, the sampler's 1.5x mirror and the
+inductor shunts, not rerun since (schematic with the sampler extracted, one run without
+mismatch, 1030 CPU seconds). The strobe and sampler rows come from ``python3 benches/crossings.py
+--bench strobe`` and ``--bench offset`` (683 CPU seconds), run after the process crosses were made to
+carry the drawn sampler as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (bench)
+     - ss, -40 C
+     - ff, 125 C, 1.14 V
+     - MOS ff, passives wcs
+     - MOS ss, passives bcs
+     - tt for reference
+   * - ``vref_dac`` (``vref``): lowest, highest level, largest step
+     - 0.228, 1.133 V, 7.13 mV
+     - 0.228, 1.133 V, 7.14 mV
+     - 0.252, 1.252 V, 7.94 mV
+     - 0.228, 1.133 V, 7.14 mV
+     - 0.240, 1.192 V, 7.51 mV
+   * - legs (``legs``): codes pd/pu, V/I over the pad levels
+     - 41/42, 234.2 to 247.8 ohm
+     - 37/35, 233.1 to 243.7 ohm
+     - 39/39, 236.3 to 240.1 ohm
+     - 39/39, 225.9 to 249.2 ohm
+     - 38/38, 233.1 to 245.5 ohm
+   * - strobe path (``strobe``): delay, ``clk_rise`` high time
+     - **212.2 ps (+22.8 %)**, 55.0 %
+     - 148.9 ps (-13.9 %), **57.5 %**
+     - 185.4 ps (+7.3 %), 51.2 %
+     - 174.4 ps (+0.9 %), **60.1 %**
+     - 172.8 ps, 54.9 %
+   * - ``ser_mux2`` (``tx``): errors in 44 bits, clock to pad
+     - 0, 498 ps
+     - 0, 349 ps
+     - 0, 284 ps
+     - 0, 511 ps
+     - 0, 376 ps
+   * - ``zq_comp`` (``zq_comp``): trip error, decision time
+     - -0.08 mV, 3.67 ns
+     - -0.08 mV, 2.45 ns
+     - -0.08 mV, 1.95 ns
+     - -0.08 mV, 3.69 ns
+     - -0.08 mV, 2.75 ns
+   * - sampler (``offset``): nominal offset rise / fall
+     - 0.75 / 0.75 mV
+     - 1.50 / 1.75 mV
+     - 0.50 / -0.25 mV
+     - -1.25 / -0.75 mV
+     - 1.75 / 1.75 mV
+
+Every block works at every crossing. With its constant-gm tails the converter now holds the
+passive crosses within 7.3 %, but at ss and -40 C the strobe path is 22.8 % slower than at tt. A
+constant-gm current falls as mobility rises, which is the likely reason, but the stage delays
+were not split at that crossing. On that tree the ``clk_rise`` high time reached 57.5 and 60.1 % at the two
+hot, low-supply crossings. The crossings have not been run again since the converter's mirrors and the
+clock drivers changed. The zq_comp trip error reads one step of its search below VDDQ/2 at every crossing.
+"""
+
+
 def fault_description(patch):
     """The sentence after 'deliberate test bug ...:' in a patch's opening lines."""
     path = ROOT / patch
@@ -895,7 +2269,7 @@ def fault_description(patch):
     return match.group(1).rstrip(".")
 
 
-def write_datasheet(build, output, figures):
+def write_datasheet(build, output, figures, readme=ROOT / "README.md"):
     build, output, figures = Path(build), Path(output), Path(figures)
     pending = read_pending(ROOT / "signoff/pending")
     configs = {name: read_config(ROOT / "signoff" / (name + ".toml")) for name in CONFIGS}
@@ -962,6 +2336,7 @@ def write_datasheet(build, output, figures):
     add = text.append
     add(header_comment(configs, reports))
     add(heading("virefbyte data byte slice", "="))
+    add(GENERATED)
 
     add(heading("Design", "-"))
     add(DESCRIPTION)
@@ -1034,7 +2409,8 @@ def write_datasheet(build, output, figures):
     add("The transfer curves of ``strobe_trim`` and ``deskew`` and the training sweeps are under Figures.\n")
 
     add(heading("Results", "-"))
-    add(("Every figure in this datasheet comes from %s, unless its caption names a make target. "
+    add(("Every figure in this datasheet outside Recorded runs comes from %s, unless its caption names a "
+         "make target. "
          "The tables hold every row of both configurations with its limit. *Worst* is the figure that "
          "sign-off judged and *Corner* where it fell. Rows with samples give mean +-3 sigma of the "
          "fixed-seed mismatch samples at each corner. *Source* says what was simulated: the model, the "
@@ -1104,6 +2480,8 @@ def write_datasheet(build, output, figures):
         add("The OpenROAD flow is not part of this run. Its entry in ``signoff/pending`` reads \"%s\".\n"
             % reason)
 
+    add(RECORDED)
+
     add(heading("Figures", "-"))
     add(figure_block("channel_loss.png", "Channel loss of the 50 ohm line against frequency (model, "
                      "``make figures``)."))
@@ -1145,8 +2523,11 @@ def write_datasheet(build, output, figures):
     add("``signoff/pending`` lists every row not met and every part not built yet, with its reason:\n")
     add(table(["Item", "Reason"], [[code(key), reason] for key, reason in pending.items()], [25, 75]))
 
+    # both texts are made before either file is written, so a failure leaves both as they were
+    readme_text = readme_with_table(readme, readme_table(results, reports))
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(text))
+    Path(readme).write_text(readme_text)
     return output
 
 
@@ -1183,6 +2564,160 @@ def result_cells(row):
             corner for corner in row["per_corner"] if corner not in LANE_CORNERS))
     return [row["about"], row["limit"], worst, where, per_corner, status, row["source"],
             "%s (%s)" % (code(row["bench"]), row["corners"])]
+
+
+# README results table
+
+README_BEGIN = "<!-- results table: written by make datasheet, do not edit -->"
+README_END = "<!-- end of the results table -->"
+
+# README label of each row of both configurations, in the README's order
+README_ROWS = [
+    ("prbs_errors_tt", "PRBS7 errors, write lane, typical corner"),
+    ("prbs_errors", "PRBS7 errors, write lane"),
+    ("prbs_bits_compared", "bits compared, write lane"),
+    ("eye_height", "eye height at the slicer input, write lane"),
+    ("eye_width", "eye width at the slicer input, write lane"),
+    ("trained_sample_rise", "rise slicer's trained sampling instant after the eye centre, write lane"),
+    ("trained_sample_fall", "fall slicer's trained sampling instant after the eye centre, write lane"),
+    ("model_trained_centre", "trained instant on transistors less that on the model, write lane"),
+    ("model_eye_height_error", "model against transistors, eye height, write lane"),
+    ("model_eye_width_error", "model against transistors, eye width, write lane"),
+    ("supply_noise", "die rail noise during the write lane, peak to peak"),
+    ("lane_evaluations", "MOS device evaluations a bit, write lane"),
+    ("strobe_clock_duty", "clk_rise high time, strobe path at trim code 0"),
+    ("read_errors", "PRBS7 errors, read lane"),
+    ("read_bits_compared", "bits compared, read lane"),
+    ("read_eye_height", "eye height at the slicer input, read lane"),
+    ("read_eye_width", "eye width at the slicer input, read lane"),
+    ("read_trained_sample_rise", "rise slicer's trained sampling instant after the eye centre, read lane"),
+    ("read_trained_sample_fall", "fall slicer's trained sampling instant after the eye centre, read lane"),
+    ("read_model_trained_centre", "trained instant on transistors less that on the model, read lane"),
+    ("driver_pulldown_ohm", "driver pull-down, five legs, calibrated"),
+    ("driver_pullup_ohm", "driver pull-up, five legs, calibrated"),
+    ("odt_long_ohm", "ODT, long setting, calibrated"),
+    ("odt_short_ohm", "ODT, short setting, calibrated"),
+    ("zq_comp_trip_error", "ZQ comparator trip error, mean +-3 sigma"),
+    ("slicer_offset", "rise slicer offset, mean +-3 sigma"),
+    ("slicer_offset_fall", "fall slicer offset, mean +-3 sigma"),
+    ("clk_to_q", "sampler decision, strobe edge to q_rise and q_fall, 10 mV"),
+    ("vref_low", "Vref DAC lowest level"),
+    ("vref_high", "Vref DAC highest level"),
+    ("vref_step", "Vref DAC largest step"),
+    ("strobe_trim_range", "strobe_trim range"),
+    ("strobe_trim_step", "strobe_trim largest step"),
+    ("strobe_trim_monotonic", "strobe_trim smallest step"),
+    ("strobe_trim_duty", "strobe_trim duty change"),
+    ("strobe_trim_supply", "strobe_trim supply sensitivity"),
+    ("strobe_trim_current", "strobe_trim current"),
+    ("deskew_range", "deskew range"),
+    ("deskew_step", "deskew largest step"),
+    ("deskew_monotonic", "deskew smallest step"),
+    ("deskew_duty", "deskew duty change"),
+    ("decap_vddq", "decap, VDDQ to VSS at 800 MHz"),
+    ("decap_vdd", "decap, VDD to VSS at 800 MHz"),
+    ("decap_vddq_esr", "decap series resistance, VDDQ"),
+    ("decap_vdd_esr", "decap series resistance, VDD"),
+    ("code_line_overshoot", "code lines' excursion past a rail"),
+    ("model_supply_noise", "die rail noise in the model's worst pattern"),
+    ("xtalk_cost", "crosstalk cost of eye height, short setting"),
+    ("timing_margin_stretch", "timing margin at BER 1e-12, long setting"),
+    ("energy_short", "energy per bit, short setting"),
+    ("energy_short_stretch", "energy per bit, short setting"),
+    ("logic_failures", "failed checks, logic bench"),
+    ("logic_checks", "checks made, logic bench"),
+    ("logic_open_zq_flagged", "open ZQ resistor flagged, logic bench"),
+    ("reset_unknown_outputs", "outputs unknown after reset"),
+    ("reset_outputs_checked", "outputs checked by the reset test"),
+    ("flow_route_violations", "violations after detailed routing"),
+    ("flow_setup_slack_slow", "worst setup slack, slow corner"),
+    ("flow_hold_slack_slow", "worst hold slack, slow corner"),
+    ("flow_setup_slack_fast", "worst setup slack, fast corner"),
+    ("flow_hold_slack_fast", "worst hold slack, fast corner"),
+]
+
+
+def corner_value(row, corner):
+    """A row's figure at one corner: one value, or both 3-sigma ends of a sampled row."""
+    found = row["per_corner"].get(corner)
+    if not found:
+        raise DatasheetError("row %s has no value at %s" % (row["name"], corner))
+    unit = (" " + row["unit"]) if row["unit"] else ""
+    if row["samples"]:
+        if len(found) != 2:
+            raise DatasheetError("row %s holds %d values at %s, not the two 3-sigma ends"
+                                 % (row["name"], len(found), corner))
+        return "%s to %s%s" % (signed(min(found)), signed(max(found)), unit)
+    if len(found) != 1:
+        raise DatasheetError("row %s holds %d values at %s, not one" % (row["name"], len(found), corner))
+    return fmt(found[0]) + unit
+
+
+def readme_cells(row, run):
+    label = row["label"]
+    marks = (["stretch"] if row["stretch"] else []) + ([] if row["status"] == "met" else [row["status"]])
+    if row["pending"]:
+        marks.append("on `signoff/pending`")
+    if marks:
+        label += " (%s)" % ", ".join(marks)
+    if row["worst"] is None:
+        values = ["not measured"] * len(LANE_CORNERS)
+    elif row["once"]:
+        if len(row["per_corner"]) != 1:
+            raise DatasheetError("row %s runs once but holds values at %s"
+                                 % (row["name"], ", ".join(row["per_corner"])))
+        values = [corner_value(row, next(iter(row["per_corner"])))] + ["one run"] * (len(LANE_CORNERS) - 1)
+    else:
+        unknown = sorted(set(row["per_corner"]) - set(row["corner_list"]))
+        if unknown:
+            raise DatasheetError("row %s holds values at %s, which it does not run"
+                                 % (row["name"], ", ".join(unknown)))
+        values = [corner_value(row, corner) if corner in row["corner_list"] else "not judged"
+                  for corner in LANE_CORNERS]
+    return [label] + values + [row["limit"], row["source"], "%s, `%s`" % (run, row["bench"])]
+
+
+def readme_table(results, reports, labels=None):
+    """The README's results table in Markdown: every row of every configuration, one row a figure."""
+    labels = README_ROWS if labels is None else labels
+    rows = {}
+    for name, config_rows in results.items():
+        for row in config_rows:
+            if row["name"] in rows:
+                raise DatasheetError("row %s is in two configurations" % row["name"])
+            rows[row["name"]] = (name, row)
+    # a row without a label shows its about text, so a new row never stops the datasheet
+    known = dict(labels)
+    order = [name for name, _ in labels if name in rows] + [name for name in rows if name not in known]
+    lines = ["Written by `make datasheet` from %s." % " and ".join(
+        "`signoff run signoff/%s.toml` (%s, written %s)" % (name, reports[name]["verdict"], reports[name]["written"])
+        for name in results), "",
+        "| Figure | %s | Limit | Source | Run, bench |" % " | ".join(LANE_CORNERS),
+        "|---|%s---|---|---|" % ("---|" * len(LANE_CORNERS))]
+    for name in order:
+        config_name, row = rows[name]
+        cells = readme_cells(dict(row, label=known.get(name, row["about"])), config_name)
+        for cell in cells:
+            if not cell.strip() or "|" in cell:
+                raise DatasheetError("README cell %r of row %s is empty or holds a bar" % (cell, name))
+        lines.append("| %s |" % " | ".join(cells))
+    return "\n".join(lines) + "\n"
+
+
+def readme_with_table(path, table_text):
+    """The README's text with the table between its two markers, the rest as it is."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DatasheetError("README %s is missing" % path) from None
+    if text.count(README_BEGIN) != 1 or text.count(README_END) != 1:
+        raise DatasheetError("%s must hold each results-table marker once" % path)
+    head, rest = text.split(README_BEGIN)
+    if README_END not in rest:
+        raise DatasheetError("%s: the end marker stands before the begin marker" % path)
+    # the blank line ends the Markdown table before the end marker
+    return head + README_BEGIN + "\n" + table_text + "\n" + README_END + rest.split(README_END)[1]
 
 
 def sampler_layout_text(report):
@@ -1226,13 +2761,15 @@ def main(argv=None):
                         help="folder holding the signoff runs (default build/signoff)")
     parser.add_argument("--output", default=str(ROOT / "doc/datasheet.rst"))
     parser.add_argument("--figures", default=str(ROOT / "doc/figures"))
+    parser.add_argument("--readme", default=str(ROOT / "README.md"),
+                        help="README whose results table is written between its markers")
     arguments = parser.parse_args(argv)
     try:
-        path = write_datasheet(arguments.build, arguments.output, arguments.figures)
+        path = write_datasheet(arguments.build, arguments.output, arguments.figures, arguments.readme)
     except DatasheetError as error:
         print("datasheet: %s" % error, file=sys.stderr)
         return 1
-    print("datasheet: wrote %s" % path)
+    print("datasheet: wrote %s and the results table of %s" % (path, arguments.readme))
     return 0
 
 

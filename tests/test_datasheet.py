@@ -497,3 +497,167 @@ def test_every_register_row_has_an_address():
     registers = {row[0].split()[0] for row in datasheet.REGISTERS}
     assert registers == set(datasheet.REGISTER_ADDRESSES)
     assert datasheet.field_name("deskew_code k") == "``deskew_code`` k"
+
+
+# README results table
+
+CASE_LABELS = [("eye_height", "eye height, write lane"), ("vref_step", "Vref DAC largest step"),
+               ("xtalk_cost", "crosstalk cost"), ("timing_margin_stretch", "timing margin"),
+               ("logic_failures", "failed checks"), ("flow_route_violations", "routing violations"),
+               ("slicer_offset_fall", "fall slicer offset")]
+
+CASE_TABLE = """\
+Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, written 2026-12-21 13:52 UTC).
+
+| Figure | tt | ss | ff | Limit | Source | Run, bench |
+|---|---|---|---|---|---|---|
+| eye height, write lane | 277.4 mV | 265.7 mV | 283.3 mV | 160 mV or more | schematic, sampler extracted | virefbyte, `lane` |
+| Vref DAC largest step (not met) | 7.505 mV | 7.138 mV | 7.888 mV | 10 mV or less | schematic | virefbyte, `vref` |
+| crosstalk cost | 0.19 % | 0.21 % | 0.16 % | 30 % or less | model | virefbyte, `model` |
+| timing margin (stretch) | 0.455 UI | 0.419 UI | 0.431 UI | 0.2 UI or more | model | virefbyte, `model` |
+| failed checks | 0 checks | one run | one run | 0 checks | RTL | virefbyte, `logic` |
+| routing violations (not measured, on `signoff/pending`) | not measured | not measured | not measured | 0 | no bench yet | virefbyte, `flow` |
+| fall slicer offset | -18.16 to +21.44 mV | -18.88 to +18.9 mV | -19.48 to +22.53 mV | -35 to 35 mV | extracted | virefbyte, `offset` |
+"""
+
+PENDING = {"virefbyte:spec:flow_route_violations": "flow script not built"}
+
+
+def case_table(folder=None, labels=CASE_LABELS):
+    folder = folder or CASES / "run"
+    config = case_config()
+    report = datasheet.read_report(folder)
+    report["written"] = "2026-12-21 13:52 UTC"
+    values = datasheet.read_values(folder / "spec/values.csv", config["corners"])
+    rows = datasheet.result_rows(config, report, values, PENDING)
+    return datasheet.readme_table({"virefbyte": rows}, {"virefbyte": report}, labels)
+
+
+def edit_values(tmp_path, change):
+    run = copy_run(tmp_path)
+    path = run / "spec/values.csv"
+    path.write_text(change(path.read_text()))
+    return run
+
+
+def test_readme_table_of_a_known_run():
+    assert case_table() == CASE_TABLE
+
+
+def test_readme_table_agrees_with_the_datasheet_rows():
+    rows = case_rows(pending=PENDING)
+    lines = {line.split(" | ")[0].lstrip("| ").split(" (")[0]: line.strip("|").split(" | ")
+             for line in CASE_TABLE.splitlines()[4:]}
+    for name, label in CASE_LABELS:
+        cells = datasheet.result_cells(rows[name])
+        readme = [cell.strip() for cell in lines[label]]
+        assert readme[4:6] == [cells[1], cells[6]]
+        if rows[name]["worst"] is not None and not rows[name]["samples"]:
+            for part in cells[4].split(", "):
+                corner, value = part.split(" ")
+                unit = (" " + rows[name]["unit"]) if rows[name]["unit"] else ""
+                assert readme[1 + datasheet.LANE_CORNERS.index(corner)] == value + unit
+
+
+def test_readme_row_missing_from_the_report_fails(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["items"] = [item for item in report["checks"]["spec"]["items"]
+                                         if item["name"] != "vref_step"]
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="no result for row vref_step"):
+        case_table(run)
+
+
+def test_readme_row_without_a_label_shows_its_about_text_last():
+    lines = case_table(labels=[entry for entry in CASE_LABELS if entry[0] != "xtalk_cost"]).splitlines()
+    assert lines[-1].startswith("| crosstalk cost of eye height, short channel and setting, worst aggressor "
+                                "pattern (model) | 0.19 % | 0.21 % | 0.16 % |")
+    assert len(lines) == len(CASE_TABLE.splitlines())
+
+
+def test_readme_label_of_no_row_is_left_out():
+    assert case_table(labels=CASE_LABELS + [("eye_width", "eye width")]) == CASE_TABLE
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_readme_corner_missing_fails(tmp_path, corner):
+    run = edit_values(tmp_path, lambda text: "".join(
+        line for line in text.splitlines(True) if not line.startswith("vref_step,%s," % corner)))
+    with pytest.raises(DatasheetError, match="row vref_step has no value at %s" % corner):
+        case_table(run)
+
+
+def test_readme_sampled_row_with_one_end_fails(tmp_path):
+    run = edit_values(tmp_path, lambda text: text.replace(
+        'slicer_offset_fall,"ss, 3sigma of 30 samples",18.900535474008674,mV,schematic\n', ""))
+    with pytest.raises(DatasheetError, match="slicer_offset_fall holds 1 values at ss, not the two 3-sigma ends"):
+        case_table(run)
+
+
+def test_readme_row_with_two_values_at_a_corner_fails(tmp_path):
+    run = edit_values(tmp_path, lambda text: text + "xtalk_cost,ff,0.61,%,schematic\n")
+    with pytest.raises(DatasheetError, match="xtalk_cost holds 2 values at ff, not one"):
+        case_table(run)
+
+
+def test_readme_row_at_a_corner_it_does_not_run_fails(tmp_path):
+    run = edit_values(tmp_path, lambda text: text + "logic_failures,ss,0.0,checks,configured\n")
+    with pytest.raises(DatasheetError, match="logic_failures runs once but holds values at tt, ss"):
+        case_table(run)
+
+
+@pytest.mark.parametrize("value, message", [("7.1x", "not a number"), ("inf", "not a finite number"), ("", "not a number")])
+def test_readme_garbled_value_fails(tmp_path, value, message):
+    run = edit_values(tmp_path, lambda text: text.replace("vref_step,ss,7.138,", "vref_step,ss,%s," % value))
+    with pytest.raises(DatasheetError, match=message):
+        case_table(run)
+
+
+def test_readme_garbled_figure_fails(tmp_path):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["figures"]["spec.eye_height"] = "265.7 mV"
+    (run / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="'265.7 mV' is not a number"):
+        case_table(run)
+
+
+def test_readme_table_goes_between_the_markers(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("# top\n\n%s\nold table\n%s\n\n## Set-up\n" % (datasheet.README_BEGIN, datasheet.README_END))
+    text = datasheet.readme_with_table(path, "| a |\n")
+    assert text == "# top\n\n%s\n| a |\n\n%s\n\n## Set-up\n" % (datasheet.README_BEGIN, datasheet.README_END)
+    path.write_text(text)
+    assert datasheet.readme_with_table(path, "| a |\n") == text
+
+
+@pytest.mark.parametrize("text", [
+    "# top\nno markers\n",
+    "%s\n%s\n" % (datasheet.README_BEGIN, datasheet.README_BEGIN),
+    "%s\ntable\n" % datasheet.README_BEGIN,
+    "%s\ntable\n%s\n" % (datasheet.README_END, datasheet.README_BEGIN),
+])
+def test_readme_without_its_markers_fails(tmp_path, text):
+    path = tmp_path / "README.md"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match="marker"):
+        datasheet.readme_with_table(path, "| a |\n")
+
+
+def test_readme_of_the_tree_holds_its_markers():
+    datasheet.readme_with_table(datasheet.ROOT / "README.md", "| a |\n")
+
+
+def test_readme_labels_name_rows_of_the_tree():
+    names = {spec["name"] for config in datasheet.CONFIGS
+             for spec in datasheet.read_config(datasheet.ROOT / "signoff" / (config + ".toml"))["specs"]}
+    labelled = [name for name, _ in datasheet.README_ROWS]
+    assert len(set(labelled)) == len(labelled)
+    assert set(labelled) <= names
+
+
+@pytest.mark.parametrize("ends", [[-18.16, 21.44], [21.44, -18.16]])
+def test_readme_sampled_ends_in_either_order(ends):
+    row = {"name": "slicer_offset", "unit": "mV", "samples": True, "per_corner": {"ss": ends}}
+    assert datasheet.corner_value(row, "ss") == "-18.16 to +21.44 mV"
