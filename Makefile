@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: deps test lane read tx decap strobe_trim deskew logic scan ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings signoff figures layout layout-figure datasheet clean
+.PHONY: deps test lane read tx decap strobe_trim deskew logic scan ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings lane-accuracy signoff figures layout layout-figure datasheet clean
 
 # the pinned Python packages; pip leaves a satisfied pin alone, so this costs seconds once installed
 deps:
@@ -77,6 +77,22 @@ scan:
 read:
 	LANE_FORM=$(FORM) signoff sim $(CONFIG) read --corner $(CORNER)
 
+# The held write and read lanes at CORNER against LANE_FORM=reference (the held form before the
+# static inverters, shared clocks and options, at default tolerances), four runs side by side.
+# Outside CI: it costs about four lanes.
+ACCURACY ?= build/accuracy
+lane-accuracy: layout
+	@mkdir -p $(ACCURACY); status=0; \
+	for bench in lane read; do for form in reference held; do \
+	  ( LANE_FORM=$$form signoff sim $(CONFIG) $$bench --corner $(CORNER) --out $(ACCURACY)/$$bench-$$form-$(CORNER) \
+	    > $(ACCURACY)/$$bench-$$form-$(CORNER).out 2>&1 || echo "$$bench $$form failed, see $(ACCURACY)/$$bench-$$form-$(CORNER).out" ) & \
+	done; done; wait; \
+	for bench in lane read; do \
+	  $(PYTHON) benches/lane_accuracy.py $(ACCURACY)/$$bench-reference-$(CORNER)/spec/$$bench/$(CORNER) \
+	    $(ACCURACY)/$$bench-held-$(CORNER)/spec/$$bench/$(CORNER) > $(ACCURACY)/$$bench-$(CORNER).txt 2>&1 \
+	    || status=1; cat $(ACCURACY)/$$bench-$(CORNER).txt; \
+	done; exit $$status
+
 reset:
 	signoff sim $(CONFIG) reset --corner tt
 
@@ -120,7 +136,7 @@ layout:
 layout-figure: layout
 	$(PYTHON_EXE) layout/figure.py
 
-# doc/datasheet.rst and its figures from the runs of both configurations in SIGNOFF_BUILD
+# doc/datasheet.rst, its figures and the README's results table from the runs of both configurations in SIGNOFF_BUILD
 datasheet:
 	$(PYTHON) doc/datasheet.py --build $(SIGNOFF_BUILD)
 

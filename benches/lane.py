@@ -54,11 +54,15 @@ READ_SETUP = 75e-12
 SLICER_PARITY = {"rise": 0, "fall": 1}
 
 # In the held form, the parts that never switch in a lane run are held at their levels: the
-# ODT predrivers (rx_term_held) and the strobe transmitters' first serializer stage and data
-# inputs; the extracted sampler's parallel fingers are merged (benches/fingers.py). LANE_FORM=full
-# runs every device as extracted, to check that the two forms agree.
-FORMS = ("held", "full")
-RX_TERM = {"held": "rx_term_held", "full": "rx_term"}
+# ODT predrivers (rx_term_held), every static inverter of the transmitters and the Vref DAC, and
+# the strobe transmitters' first serializer stage and data inputs; one clock set drives the
+# transmitters, the extracted sampler's parallel fingers are merged (benches/fingers.py), and the
+# run takes HELD_OPTIONS. LANE_FORM=reference is the held form as it stood before the static
+# inverters, the shared clocks and the options, at ngspice's default tolerances, and full runs
+# every device as extracted; `make lane-accuracy` compares the held form with the reference.
+FORMS = ("held", "reference", "full")
+RX_TERM = {"held": "rx_term_held", "reference": "rx_term_held", "full": "rx_term"}
+HELD_OPTIONS = "chgtol=1e-13"
 PARENTS = ["tx_dq", "rx_dq", "strobe_tree", "strobe_path"]
 PROBES = ("v(xrx.core) v(vref) v(q_rise) v(q_fall) v(xrx.xsampler.clk_rise) v(xrx.xsampler.clk_fall) "
           "v(ck_p) v(ck_n)")
@@ -69,12 +73,13 @@ def odt_nets(legs_on, high="vdd", low="vss"):
     return {5: "%s %s" % (high, high), 1: "%s %s" % (high, low)}[legs_on]
 
 
-def includes(corner, form="full"):
-    """Models, cells and the lane's parents. The held form merges the sampler's parallel
-    fingers (benches/fingers.py), which is exact and halves the sampler's device evaluations."""
-    lines = [fingers.includes(corner, corner.directory) if form == "held" else corner.includes()]
+def includes(corner, form="full", receive_pads=True):
+    """Models, cells and the lane's parents. The held forms merge the sampler's parallel
+    fingers (benches/fingers.py), which is exact and halves the sampler's device evaluations.
+    Without receive_pads the deck defines rx_term itself."""
+    lines = [corner.includes() if form == "full" else fingers.includes(corner, corner.directory)]
     lines.append('.include "%s"\n' % ngspice.STDCELLS)
-    for parent in [RX_TERM[form]] + PARENTS:
+    for parent in ([RX_TERM[form]] if receive_pads else []) + PARENTS:
         lines.append('.include "%s"\n' % (ngspice.ROOT / "circuits" / (parent + ".spice")))
     return "".join(lines)
 
@@ -160,7 +165,23 @@ def levels(corner, folder, channel_name, setting, codes):
     return values["low_level"], values["high_level"]
 
 
-def bench_driver(name, bits, t_bit0, near, far, setting, edge=NEIGHBOUR["edge_s"]):
+def source(name, plus, minus, points, breakpoints=True, pair="%.5e %.5e"):
+    """A PWL voltage source; without breakpoints a behavioural source with the same corners.
+
+    ngspice cuts its step at every corner of a PWL source and grows it again from a tenth of the
+    gap to the next corner, which the neighbours' ramps and pulses pay for at every edge. A
+    behavioural source leaves the step to the truncation error.
+    """
+    if breakpoints:
+        return "v%s %s %s pwl(%s)" % (name, plus, minus, " ".join(pair % point for point in points))
+    # pwl() in a behavioural source goes on along its last segment, so a last corner a second
+    # later holds the final level
+    held = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    return "b%s %s %s v = pwl(time, %s)" % (name, plus, minus,
+                                            ", ".join(pair.replace(" ", ", ") % point for point in held))
+
+
+def bench_driver(name, bits, t_bit0, near, far, setting, edge=NEIGHBOUR["edge_s"], breakpoints=True):
     """A neighbour: 48 ohm POD driver with real edges, 200 fF at each pad, the setting's ODT at the far end.
 
     The driver is a pull-up and a pull-down conductance between the near die's VDDQ and VSS
@@ -173,10 +194,9 @@ def bench_driver(name, bits, t_bit0, near, far, setting, edge=NEIGHBOUR["edge_s"
         if bits[index] != bits[index - 1]:
             start = t_bit0 + index * UI - edge / 2
             points += [(start, bits[index - 1]), (start + edge, bits[index])]
-    pwl = " ".join("%.4e %d" % (when, level) for when, level in points)
     ohm = NEIGHBOUR["source_ohm"]
     return "\n".join([
-        "v%s %s_level 0 pwl(%s)" % (name, name, pwl),
+        source(name, "%s_level" % name, "0", points, breakpoints, "%.4e %d"),
         "b%s_up %s %s i = v(%s, %s) * v(%s_level) / %g" % (name, NEAR["vddq"], near, NEAR["vddq"], near, name, ohm),
         "b%s_down %s %s i = v(%s, %s) * (1 - v(%s_level)) / %g"
         % (name, near, NEAR["vss"], near, NEAR["vss"], name, ohm),
@@ -206,7 +226,7 @@ def edge_pulse(template, step, pre):
     return centre - base / 2, centre, centre + base / 2, peak
 
 
-def neighbour_supply(name, bits, t_bit0, transmitter, step, node="vdd_near"):
+def neighbour_supply(name, bits, t_bit0, transmitter, step, node="vdd_near", breakpoints=True):
     """The predriver and serializer current of a neighbour as pulses from the near VDD to VSS.
 
     The neighbours' legs are behavioural, so their gate drive would be missing from the near
@@ -226,9 +246,8 @@ def neighbour_supply(name, bits, t_bit0, transmitter, step, node="vdd_near"):
         points += [(crossing + start, 0.0), (crossing + top, peak), (crossing + end, 0.0)]
     # The triangles drive a transconductance through a 20 ps RC. A PWL current source with
     # corners straight into the die rail made the trapezoidal rule ring and stop at ff.
-    pwl = " ".join("%.5e %.5e" % point for point in points)
     text = "\n".join([
-        "v%s_vdd %s_vdd_shape 0 pwl(%s)" % (name, name, pwl),
+        source("%s_vdd" % name, "%s_vdd_shape" % name, "0", points, breakpoints),
         "r%s_vdd %s_vdd_shape %s_vdd_smooth 1k" % (name, name, name),
         "c%s_vdd %s_vdd_smooth 0 20f" % (name, name),
         "g%s_vdd %s %s %s_vdd_smooth 0 1" % (name, NEAR["vdd"], NEAR["vss"], name),
@@ -276,11 +295,13 @@ def _cards(text):
     return cards
 
 
-def _copy_parents(texts, names, suffix, body):
-    """Copies NAME+suffix of the subcircuits `names`, whose cards body(card, words) rewrites.
+def _copy_parents(texts, names, suffix, body, calls_with_m=False):
+    """Copies NAME+suffix of the subcircuits `names`, whose cards body(card, words, inside) rewrites.
 
     Calls of the other subcircuits in `names` go to their copies; body returns the cards that
-    stand for one card of a copy, and sees neither the calls nor the .subckt and .ends cards.
+    stand for one card of the copy of `inside`, and sees neither the calls nor the .subckt and
+    .ends cards. A call with m is refused unless calls_with_m, because a scaled copy could not
+    multiply through it.
     """
     lowered = {name.lower() for name in names}
     found, text, inside = set(), [], None
@@ -302,11 +323,11 @@ def _copy_parents(texts, names, suffix, body):
                 continue
             plain = [word for word in words if "=" not in word]
             if keyword[0] == "x" and plain[-1].lower() in lowered:
-                if any(word.lower().startswith("m=") for word in words):
+                if not calls_with_m and any(word.lower().startswith("m=") for word in words):
                     raise ValueError("%s calls the parent %s with m" % (inside, plain[-1]))
                 text.append(" ".join(plain[:-1] + [plain[-1] + suffix] + [w for w in words if "=" in w]))
                 continue
-            text.extend(body(card, words))
+            text.extend(body(card, words, inside))
     missing = lowered - found
     if missing:
         raise ValueError("no subcircuit %s in the netlist" % ", ".join(sorted(missing)))
@@ -326,7 +347,7 @@ def scaled_parents(texts, names, factor):
     if isinstance(factor, bool) or not isinstance(factor, int) or factor < 1:
         raise ValueError("factor must be a whole number, not %r" % (factor,))
 
-    def scale(card, words):
+    def scale(card, words, inside):
         keyword = words[0].lower()
         if keyword[0] == "x":
             multiplier = [int(word.split("=")[1]) for word in words if word.lower().startswith("m=")]
@@ -343,17 +364,10 @@ def scaled_parents(texts, names, factor):
     return _copy_parents(texts, names, "_x%d" % factor, scale)
 
 
-def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
-    """Copies NAME_held of the parents `names`, with the local pu_code inverter pairs held.
+def _code_pair_holder(buffered, code, held):
+    """A card rewriter that turns each local code inverter pair into one source (see held_code_buffers)."""
 
-    A pair's input never switches in a lane run, and its output only carries the kick that
-    the predrivers' code devices couple back, which the pair holds to about 70 mV. In the
-    aggressor transmitters each pair becomes a source at the level it drives, as rx_term_held
-    does for the ODT predrivers.
-    """
-    held = set()
-
-    def hold(card, words):
+    def hold(card, words, inside):
         plain = [word for word in words if "=" not in word]
         drain = plain[1] if words[0].lower().startswith("x") and len(plain) > 2 else ""
         if not (drain.startswith((buffered, code + "b")) and ngspice.MOS_MODEL.match(plain[-1].lower())):
@@ -365,21 +379,140 @@ def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
         return ["B%s%s %s%s vss v = v(%s%s, vss) > v(vdd, vss) / 2 ? v(vdd, vss) : 0"
                 % (buffered, bit, buffered, bit, code, bit)]
 
-    text = _copy_parents([source], names, "_held", hold)
+    return hold
+
+
+def held_code_buffers(source, names, buffered="pu_local", code="pu_code"):
+    """Copies NAME_held of the parents `names`, with the local pu_code inverter pairs held.
+
+    A pair's input never switches in a lane run, and its output only carries the kick that
+    the predrivers' code devices couple back, which the pair holds to about 70 mV. In the
+    aggressor transmitters each pair becomes a source at the level it drives, as rx_term_held
+    does for the ODT predrivers.
+    """
+    held = set()
+    text = _copy_parents([source], names, "_held", _code_pair_holder(buffered, code, held))
     if not held:
         raise ValueError("no %s inverter pair to hold" % code)
     return text
 
 
-def held_strobe_path(trim_code):
+# Static inverters of the leaf cells, by the prefix of the net each drives: the predriver's enable
+# and pull-down code inverters, and the Vref DAC's bit inverters. Their inputs are tie nets in a
+# lane run.
+STATIC_INVERTERS = {"predriver": ("enb", "pd_codeb"), "vref_dac": ("bit",)}
+
+
+def _inverter_holder(rules, pairs, levels=None):
+    """A card rewriter that holds each static inverter named in rules.
+
+    An inverter is an NMOS from its output to vss and a PMOS from its output to a high rail,
+    gates on one net. Without levels it becomes a source that drives the output to that rail
+    while the gate is below half of it and to vss above, as the inverter does with a tie net on
+    its gate. With levels (gate net to 0 or 1) only the device that is on stays, so the output
+    keeps the impedance that holds it against the kick of the devices its gates.
+    pairs collects the devices found, by cell and output net.
+    """
+
+    def hold(card, words, inside):
+        prefixes = rules.get(inside.lower(), ())
+        plain = [word for word in words if "=" not in word]
+        if not (prefixes and words[0][0].lower() == "x" and len(plain) == 6
+                and ngspice.MOS_MODEL.match(plain[-1].lower())):
+            return [card]
+        drain, gate, source = plain[1:4]
+        if not drain.lower().startswith(prefixes):
+            return [card]
+        kind = "pmos" if plain[-1].lower().endswith("pmos") else "nmos"
+        pair = pairs.setdefault((inside.lower(), drain), {})
+        if kind in pair:
+            raise ValueError("%s: %s has two %s devices" % (inside, drain, kind))
+        pair[kind] = (gate, source, card)
+        if len(pair) < 2:
+            return []
+        (gate_n, low, card_n), (gate_p, high, card_p) = pair["nmos"], pair["pmos"]
+        if gate_n != gate_p or low.lower() != "vss" or high.lower() == "vss":
+            raise ValueError("%s: %s is not an inverter between vss and a rail" % (inside, drain))
+        if levels is None:
+            return ["B%s %s %s v = v(%s, %s) > v(%s, %s) / 2 ? 0 : v(%s, %s)"
+                    % (drain, drain, low, gate_n, low, high, low, high, low)]
+        if gate_n not in levels:
+            raise ValueError("%s: no level for %s" % (inside, gate_n))
+        return [card_n if levels[gate_n] else card_p]
+
+    return hold
+
+
+def _check_inverters(pairs, cells):
+    incomplete = sorted(drain for (_, drain), pair in pairs.items() if len(pair) != 2)
+    if incomplete:
+        raise ValueError("half an inverter on %s" % ", ".join(incomplete))
+    missing = sorted(set(cells) - {cell for cell, _ in pairs})
+    if missing:
+        raise ValueError("no static inverter found in %s" % ", ".join(missing))
+
+
+def held_transmitters(transmitters, netlist, pd_code):
+    """tx_dq_held, tx_out_held and predriver_held: the transmitter with every static inverter held.
+
+    On top of the local pu_code pairs (held_code_buffers), each predriver's enable inverter and
+    pull-down code inverters keep only the device that is on at enable high and pd_code, so the
+    pd_code lines see one gate a bit and are tied. The leaf predriver is taken from the netlist
+    that signoff hands over.
+    """
+    held, pairs = set(), {}
+    pair_hold = _code_pair_holder("pu_local", "pu_code", held)
+    levels = {"en": 1}
+    levels.update({"pd_code%d" % bit: (pd_code >> bit) & 1 for bit in range(6)})
+    inverter_hold = _inverter_holder({"predriver": STATIC_INVERTERS["predriver"]}, pairs, levels)
+
+    def hold(card, words, inside):
+        cards = pair_hold(card, words, inside) if inside.lower() == "tx_out" else [card]
+        return inverter_hold(card, words, inside) if cards == [card] else cards
+
+    text = _copy_parents([transmitters, netlist], ["tx_dq", "tx_out", "predriver"], "_held", hold,
+                         calls_with_m=True)
+    if not held:
+        raise ValueError("no pu_code inverter pair to hold")
+    _check_inverters(pairs, ["predriver"])
+    return text
+
+
+def held_receiver(receiver, netlist):
+    """rx_dq_held and vref_dac_held: the DQ receiver with the Vref DAC's bit inverters held."""
+    pairs = {}
+    text = _copy_parents([receiver, netlist], ["rx_dq", "vref_dac"], "_held",
+                         _inverter_holder({"vref_dac": STATIC_INVERTERS["vref_dac"]}, pairs))
+    _check_inverters(pairs, ["vref_dac"])
+    return text
+
+
+def merged_odt_legs(text):
+    """rx_term_held for the long setting: ODT leg 0 and legs 1 to 4 as one drv_leg at m = 5.
+
+    With odt_en and odt_long both high, the held gates of legs 1 to 4 equal those of leg 0, so
+    the five legs are the same circuit between the same nets and one instance is exact.
+    """
+    lines = text.splitlines()
+    first = [index for index, line in enumerate(lines) if line.split()[:1] == ["XLEG0"]]
+    rest = [index for index, line in enumerate(lines) if line.split()[:1] == ["XLEG14"]]
+    if len(first) != 1 or len(rest) != 1 or lines[rest[0]].split()[-1] != "m=4" or "m=" in lines[first[0]]:
+        raise ValueError("rx_term_held has no leg 0 and legs 1 to 4 at m=4 to merge")
+    lines[first[0]] += " m=5"
+    return "\n".join(line for index, line in enumerate(lines)
+                     if index != rest[0] and not line.startswith("BG14_")) + "\n"
+
+
+def held_strobe_path(trim_code, merge_units=False):
     """strobe_path_held: the strobe path with its trim held at one code (strobe_trim_held).
 
     The trim's decoder only sets static tail switches, so at a fixed code the held trim
-    carries the same signal path with a fraction of the devices.
+    carries the same signal path with a fraction of the devices. merge_units merges its
+    interpolator units that are steered alike (merged_units).
     """
     replaced = []
 
-    def hold(card, words):
+    def hold(card, words, inside):
         plain = [word for word in words if "=" not in word]
         if words[0].lower().startswith("x") and plain[-1].lower() == "strobe_trim":
             nets = plain[1:-1]
@@ -392,7 +525,60 @@ def held_strobe_path(trim_code):
     text = _copy_parents([(CIRCUITS / "strobe_path.spice").read_text()], ["strobe_path"], "_held", hold)
     if len(replaced) != 1:
         raise ValueError("strobe_path calls strobe_trim %d times" % len(replaced))
-    return strobe_trim.held_subckt(trim_code) + "\n" + text
+    trim = strobe_trim.held_subckt(trim_code)
+    return (merged_units(trim) if merge_units else trim) + "\n" + text
+
+
+TRIM_UNIT = re.compile(r"XMu(\d+)(\w+)", re.IGNORECASE)
+
+
+def merged_units(text):
+    """The held trim with the interpolator units that are steered alike merged into one.
+
+    At a fixed code every unit group (XMu<k>...) steers its tail to the even or to the odd
+    pair, and groups steered alike are the same circuit between the same nets, so one copy
+    carrying the sum of their m is exact, as the sampler's merged fingers are.
+    """
+    lines, units, order = [], {}, []
+    for line in text.splitlines():
+        words = line.split()
+        match = TRIM_UNIT.fullmatch(words[0]) if words else None
+        if not match:
+            lines.append(line)
+            continue
+        unit, device = match.groups()
+        multipliers = [int(word[2:]) for word in words if word.lower().startswith("m=")] or [1]
+        nets = ["u_" + word[len("u%s_" % unit):] if word.startswith("u%s_" % unit) else word
+                for word in words[1:] if not word.lower().startswith("m=")]
+        units.setdefault(unit, []).append((device, tuple(nets), multipliers[0]))
+        if unit not in order:
+            order.append(unit)
+            lines.append(("unit", unit))
+
+    groups = {}
+    for unit in order:
+        cards = units[unit]
+        if len({multiplier for _, _, multiplier in cards}) != 1:
+            raise ValueError("trim unit %s has devices of different m" % unit)
+        signature = tuple(sorted((device, nets) for device, nets, _ in cards))
+        groups.setdefault(signature, []).append(unit)
+    if len(order) < 2:
+        raise ValueError("the held trim has %d interpolator units" % len(order))
+
+    merged = []
+    for line in lines:
+        if not isinstance(line, tuple):
+            merged.append(line)
+            continue
+        unit = line[1]
+        members = next(members for members in groups.values() if members[0] == unit or unit in members)
+        if members[0] != unit:
+            continue
+        total = sum(units[member][0][2] for member in members)
+        for device, nets, _ in units[unit]:
+            named = ["u%s_%s" % (unit, net[2:]) if net.startswith("u_") else net for net in nets]
+            merged.append("XMu%s%s %s m=%d" % (unit, device, " ".join(named), total))
+    return "\n".join(merged) + "\n"
 
 
 def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pattern, delay, form="held",
@@ -409,10 +595,15 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
     near_rails = "%s %s %s" % (NEAR["vdd"], NEAR["vddq"], NEAR["vss"])
     far_rails = "%s %s %s" % (FAR["vdd"], FAR["vddq"], FAR["vss"])
 
-    # Code lines from kit cells on the near die's rails. In the held form every transmitter
-    # holds its pu_code pairs, so the near pu_code lines reach only the held pairs' inputs and
-    # are tied, and the far end's pu_code only sets the held ODT gates, so it is tied there.
-    pd_text, pd_near = ngspice.code_drivers("pd_code_near", codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])
+    # Code lines from kit cells on the near die's rails. Every held form holds the transmitters'
+    # pu_code pairs, so the near pu_code lines reach only the held pairs' inputs and are tied,
+    # and the far end's pu_code only sets the held ODT gates, so it is tied there. The held form
+    # also holds the predrivers' pd_code inverters, which leaves the pd_code lines no load.
+    static = form == "held"
+    if static:
+        pd_text, pd_near = "", ngspice.code_nets(codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])
+    else:
+        pd_text, pd_near = ngspice.code_drivers("pd_code_near", codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])
     if form == "full":
         pu_text, pu_near = ngspice.code_drivers("pu_code_near", codes["pu_code"], 6, NEAR["vdd"], NEAR["vss"])
         odt_text, pu_far = ngspice.code_drivers("pu_code_far", codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
@@ -421,19 +612,36 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         odt_text, pu_far = "", ngspice.code_nets(codes["pu_code"], 6, FAR["vdd"], FAR["vss"])
     code_nets = "%s %s" % (pu_near, pd_near)
 
-    # transmitters, with their code pairs held in the held form
+    # In the long setting both ODT enables are high, so the held form merges the five ODT legs.
+    term_text = (CIRCUITS / (RX_TERM[form] + ".spice")).read_text()
+    merge_legs = static and legs_on == ODT_LEGS["long"]
+    if merge_legs:
+        term_text = merged_odt_legs(term_text)
+
+    # transmitters and receiver in the form's hold
     transmitters = (CIRCUITS / "tx_dq.spice").read_text()
+    receiver_text, receiver_cell = "", "rx_dq"
     if form == "full":
         aggressors, victim_cell, strobe_cell, others_cells = "", "tx_dq", "tx_out", ["tx_dq", "tx_out"]
     else:
-        aggressors = held_code_buffers(transmitters, ["tx_dq", "tx_out"])
+        if static:
+            netlist = Path(corner.netlist).read_text()
+            aggressors = held_transmitters(transmitters, netlist, codes["pd_code"])
+            receiver_text = held_receiver((CIRCUITS / "rx_dq.spice").read_text(), netlist)
+            receiver_cell = "rx_dq_held"
+        else:
+            aggressors = held_code_buffers(transmitters, ["tx_dq", "tx_out"])
         victim_cell, strobe_cell, others_cells = "tx_dq_held", "tx_out_held", ["tx_dq_held", "tx_out_held"]
     others_cell = others_cells[0] + "_x%d" % OTHERS
 
-    def transmitter(name, prefix, bits, pad, start=0.0, cell="tx_dq"):
+    # Each transmitter keeps its own clock buffers, as the leaf buffers of the byte's clock tree,
+    # with the five others' five in parallel. In the held form the 400 Mb/s inputs come straight
+    # from their sources, because the first serializer stage retimes them.
+    def transmitter(name, prefix, bits, pad, start=0.0, cell="tx_dq", lanes=1):
         nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         drive, t_first = tx_stimulus.serializer_drive("s" + prefix, list(bits), nodes, start=start,
-                                                      vdd=NEAR["vdd"], vss=NEAR["vss"])
+                                                      vdd=NEAR["vdd"], vss=NEAR["vss"], multiplier=lanes,
+                                                      direct=tx_stimulus.INPUTS if static else ())
         return drive + ("x%s %s %s %s %s %s %s"
                         % (name, " ".join(nodes[key] for key in tx_stimulus.KEYS), NEAR["vdd"], code_nets,
                            pad, near_rails, cell)), t_first
@@ -441,8 +649,8 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
     def strobe_tx(name, prefix, bits, pad):
         if form == "full":
             return transmitter(name, prefix, bits, pad, start=launch)[0]
-        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         even, odd = first_stage_levels(bits, NEAR["vdd"], NEAR["vss"])
+        nodes = {key: prefix + "_" + key for key in tx_stimulus.KEYS}
         drive, _ = tx_stimulus.serializer_drive("s" + prefix, bits, nodes, start=launch,
                                                 keys=("ck800", "ck800b"), vdd=NEAR["vdd"], vss=NEAR["vss"])
         return drive + ("x%s %s %s %s %s %s %s %s %s %s"
@@ -450,10 +658,12 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
                            near_rails, strobe_cell))
 
     dq_tx, t_bit0 = transmitter("tx_dq", "dq", data, "dq_near", cell=victim_cell)
-    others_tx, _ = transmitter("tx_others", "oth", pattern["others"], "others_near", cell=others_cell)
+    # The five other DQs' buffers are five in parallel, as their transmitter is. A single buffer
+    # set on their five clock loads delayed the others' edges against the victim's.
+    others_tx, _ = transmitter("tx_others", "oth", pattern["others"], "others_near", cell=others_cell,
+                               lanes=OTHERS)
     strobe_true = [1 - (index % 2) for index in range(len(data))]
     strobe_comp = [index % 2 for index in range(len(data))]
-
     # last strobe edge, its slicer decision and the read-out point must fit
     stop = t_bit0 + len(data) * UI + delay + launch + trim_delay + 2 * PERIOD
     left, right = pattern["neighbours"]
@@ -462,14 +672,16 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         path_text, path_cell = "", "strobe_path"
         trim_nets = ngspice.code_nets(trim_code, TRIM_BITS, FAR["vdd"], FAR["vss"])
     else:
-        path_text, path_cell = held_strobe_path(trim_code), "strobe_path_held"
+        path_text, path_cell = held_strobe_path(trim_code, merge_units=static), "strobe_path_held"
         trim_nets = ngspice.code_nets(0, TRIM_BITS, FAR["vdd"], FAR["vss"])
 
     text = [
         "* virefbyte lane on the supply network, %s channel, %s setting, corner %s"
         % (channel_name, setting, corner.name),
-        includes(corner, form),
+        includes(corner, form, receive_pads=not merge_legs),
+        term_text if merge_legs else "",
         path_text,
+        receiver_text,
         "",
         "* power delivery",
         power_delivery(),
@@ -488,32 +700,32 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
         "",
         "* the five other DQs",
         scaled_parents([transmitters, aggressors], others_cells, OTHERS).strip(),
-        scaled_parents([(CIRCUITS / (RX_TERM[form] + ".spice")).read_text()], ["rx_term"], OTHERS).strip(),
+        scaled_parents([term_text], ["rx_term"], OTHERS).strip(),
         others_tx,
         "xline_others others_near others_far pkg_vss line_others",
         "xterm_others others_far others_core %s %s %s rx_term_x%d"
         % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, far_rails, OTHERS),
         "",
         "* neighbours",
-        bench_driver("left", left, t_bit0, "left_near", "left_far", setting),
-        bench_driver("right", right, t_bit0, "right_near", "right_far", setting),
-        neighbour_supply("left", left, t_bit0, templates, step)[0] if templates else "",
-        neighbour_supply("right", right, t_bit0, templates, step)[0] if templates else "",
+        bench_driver("left", left, t_bit0, "left_near", "left_far", setting, breakpoints=not static),
+        bench_driver("right", right, t_bit0, "right_near", "right_far", setting, breakpoints=not static),
+        neighbour_supply("left", left, t_bit0, templates, step, breakpoints=not static)[0] if templates else "",
+        neighbour_supply("right", right, t_bit0, templates, step, breakpoints=not static)[0] if templates else "",
         "",
         "* channels, referred to the package VSS plane",
         "xline_dq left_near dq_near right_near left_far dq_far right_far pkg_vss line_dq",
         "xline_dqs dqs_t_near dqs_c_near dqs_t_far dqs_c_far pkg_vss line_dqs",
         "",
         "* receive",
-        "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref %s rx_dq"
+        "xrx dq_far ck_p ck_n %s %s %s q_rise q_fall vref %s %s"
         % (odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far,
-           ngspice.code_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails),
+           ngspice.code_nets(vref_code, 7, FAR["vdd"], FAR["vss"]), far_rails, receiver_cell),
         "xstrobe dqs_t_far dqs_c_far %s %s %s %s ck_p ck_n %s %s"
         % (FAR["vdd"], odt_nets(legs_on, FAR["vdd"], FAR["vss"]), pu_far, trim_nets, far_rails, path_cell),
         load_samplers(7),
         "",
         "* KLU takes about 40 % less time than the default solver on this deck, at the same steps",
-        ".option klu",
+        ".option klu%s" % (" " + HELD_OPTIONS if static else ""),
         ".control",
         "save %s %s" % (PROBES, " ".join(RAIL_PROBES)),
         "tran 20p %.4e" % stop,
@@ -657,7 +869,7 @@ def slicer_figures(table, data, t_bit0, delay, vdd, launch=LAUNCH_OFFSET, trim_d
     # whose eye holds its sampling instant, as the self-seeding checkers take it.
     strobe = ck_p - ck_n
     first_strobe = t_bit0 + launch + delay + STROBE_DELAY_TT + trim_delay
-    decided, offsets, slack = {}, {}, {}
+    decided, offsets, slack, decisions = {}, {}, {}, []
     for name, clock, q in (("rise", clk_rise, q_rise), ("fall", clk_fall, q_fall)):
         edges, indices, values, reads = decode(time_axis, strobe, q, vdd, name, first_strobe,
                                                SLICER_PARITY[name], len(data))
@@ -668,11 +880,27 @@ def slicer_figures(table, data, t_bit0, delay, vdd, launch=LAUNCH_OFFSET, trim_d
         taken = sampled_bits(instants, eye_centre0)
         keep = (taken >= skip) & (taken < last)
         decided[name] = bitstream.compare(data[taken[keep]], values[keep])
+        decisions += [(name, int(bit), int(value), float(instant), float(offset)) for bit, value, instant, offset
+                      in zip(taken[keep], values[keep], instants[keep],
+                             eyes.sampling_offsets(instants[keep], taken[keep], eye_centre0, UI))]
         offsets[name] = eyes.summary(eyes.sampling_offsets(instants[keep], taken[keep], eye_centre0, UI))
         slack[name] = read_slack(time_axis, q, vdd, edges[keep], reads[keep])
         if slack[name].size == 0:
             raise ValueError("q_%s never moved" % name)
-    return {"eye": opening, "decided": decided, "offsets": offsets, "slack": slack, "eye_centre0": eye_centre0}
+    return {"eye": opening, "decided": decided, "offsets": offsets, "slack": slack, "eye_centre0": eye_centre0,
+            "decisions": decisions}
+
+
+DECISIONS_FILE = "decisions.txt"
+
+
+def write_decisions(path, decisions):
+    """Each compared decision as slicer, bit, value, sampling instant and its offset from the eye
+    centre in ps, for make lane-accuracy."""
+    lines = ["slicer bit value instant_ps offset_ps"]
+    lines += ["%s %d %d %.4f %.4f" % (name, bit, value, instant * 1e12, offset * 1e12)
+              for name, bit, value, instant, offset in decisions]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def logic_codes(corner, folder):
@@ -715,7 +943,7 @@ def main(mode="write"):
         raise SystemExit("LANE_SETTING must be long or short, not %r" % setting)
     form = os.environ.get("LANE_FORM", "held")
     if form not in FORMS:
-        raise SystemExit("LANE_FORM must be held or full, not %r" % form)
+        raise SystemExit("LANE_FORM must be one of %s, not %r" % (", ".join(FORMS), form))
     print("channel_mm = %d" % CHANNELS[channel_name])
     print("odt_legs = %d" % ODT_LEGS[setting])
 
@@ -791,6 +1019,7 @@ def main(mode="write"):
     lane_figures = slicer_figures(table, data, t_bit0, delay, corner.vdd, launch, trim_delay, skip, run["compare"])
     noise = rail_noise(table[0], rails, t_bit0 + delay + skip * UI, t_bit0 + delay + len(data) * UI)
     opening, offsets = lane_figures["eye"], lane_figures["offsets"]
+    write_decisions(Path(folder, DECISIONS_FILE), lane_figures["decisions"])
     time_axis, slicer_in, vref_node = table[:3]
 
     # the model lane on the same bits and codes

@@ -70,17 +70,20 @@ def pwl_points(times_levels, initial):
     return points
 
 
-def _source(prefix, key, node, points, vdd, vss):
-    net = "%s_%s_pwl" % (prefix, key)
+def _source(prefix, key, node, points, vdd, vss, buffered=True, multiplier=1):
+    net = "%s_%s_pwl" % (prefix, key) if buffered else node
     pairs = ["%.4fn %s" % (when * 1e9, "{vdd}" if level else "0") for when, level in points]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
-    return "\n".join(["v%s_%s %s %s pwl(" % (prefix, key, net, vss)]
-                     + ["+ " + row for row in rows]
-                     + ["+ )",
-                        "x%s_%s %s %s %s %s sg13g2_buf_4" % (prefix, key, node, net, vdd, vss)])
+    lines = (["v%s_%s %s %s pwl(" % (prefix, key, net, vss)]
+             + ["+ " + row for row in rows]
+             + ["+ )"])
+    if buffered:
+        lines.append("x%s_%s %s %s %s %s sg13g2_buf_4%s"
+                     % (prefix, key, node, net, vdd, vss, " m=%d" % multiplier if multiplier > 1 else ""))
+    return "\n".join(lines)
 
 
-def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS):
+def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=KEYS, direct=(), multiplier=1):
     """Sources for the four 400 Mb/s inputs and the four clocks of one tx_dq.
 
     Word k (bits 4k to 4k+3 on d0 to d3) changes a quarter ck400 period before the ck400
@@ -91,7 +94,9 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
     its low phase.
 
     Each net is a PWL source at the deck's vdd parameter, buffered by sg13g2_buf_4
-    and named v or x plus prefix and key, and every edge moves by start. The inputs
+    and named v or x plus prefix and key, and every edge moves by start. The nets in direct
+    take their PWL source without a buffer, and the buffers are multiplier buf_4 in parallel,
+    for a clock net that drives that many transmitters. The inputs
     hold word 0 for one ck400 period before it, so the pad sends that word twice.
     Returns the text and t_bit0, the time at which the pad crosses mid-swing into
     bit 0 at tt (the selecting ck800 source edge plus CLOCK_TO_PAD). Only the nets in keys
@@ -128,8 +133,13 @@ def serializer_drive(prefix, bits, nodes, start=0.0, vdd="vdd", vss="vss", keys=
         changes = [(launch(word) - WORD_PERIOD / 4, lane[word]) for word in range(1, words)]
         waves[key] = pwl_points(changes, lane[0])
 
+    if isinstance(multiplier, bool) or not isinstance(multiplier, int) or multiplier < 1:
+        raise ValueError("multiplier must be a whole number, not %r" % (multiplier,))
+    unknown = [key for key in direct if key not in keys]
+    if unknown:
+        raise ValueError("direct nets %s are not driven" % ", ".join(unknown))
     text = ["* %s serializer drive" % prefix]
     for key in keys:
-        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss))
+        text.append(_source(prefix, key, nodes[key], waves[key], vdd, vss, key not in direct, multiplier))
     t_bit0 = launch(0) + CK800_LAG + CLOCK_TO_PAD
     return "\n".join(text) + "\n", t_bit0

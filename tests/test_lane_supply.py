@@ -291,3 +291,29 @@ def test_inductor_shunt_barely_moves_the_supply_impedance(monkeypatch):
     monkeypatch.setattr(supply, "INDUCTOR_SHUNT", 10.0)
     damped = supply.port_impedance(frequencies, DECAP)
     assert numpy.max(numpy.abs(damped - bare) / numpy.abs(bare)) > 0.05
+
+
+def test_neighbour_sources_without_breakpoints_keep_their_corners(tmp_path):
+    bits = [0, 1, 1, 0, 1]
+    with_breaks = lane.bench_driver("left", bits, 1e-9, "left_near", "left_far", "long")
+    without = lane.bench_driver("left", bits, 1e-9, "left_near", "left_far", "long", breakpoints=False)
+    pwl = next(line for line in with_breaks.splitlines() if line.startswith("vleft "))
+    behavioural = next(line for line in without.splitlines() if line.startswith("bleft "))
+    assert not any(line.startswith("vleft ") for line in without.splitlines())
+    corners = pwl.split("pwl(")[1].rstrip(")").split()
+    values = behavioural.split("pwl(time, ")[1].rstrip(")").split(", ")
+    assert [float(value) for value in values[:-2]] == [float(value) for value in corners]
+    # a last corner a second on holds the final level, which pwl() would otherwise extrapolate
+    assert float(values[-2]) == pytest.approx(float(corners[-2]) + 1.0)
+    assert float(values[-1]) == float(corners[-1])
+    assert behavioural.split()[1:3] == ["left_level", "0"]
+    # the same corners in ngspice: the level is 0.5 halfway through each ramp
+    deck = tmp_path / "level.sp"
+    deck.write_text("* neighbour level\n%s\nrload left_level 0 1k\n.control\ntran 1p 6n\n"
+                    "meas tran up when v(left_level)=0.5 rise=1\nmeas tran down when v(left_level)=0.5 fall=1\n"
+                    "meas tran last find v(left_level) at=5.9n\n.endc\n.end\n" % behavioural)
+    log = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    values = ngspice.printed(log.stdout, ["up", "down", "last"])
+    assert values["last"] == pytest.approx(1.0, abs=1e-9)
+    assert values["up"] == pytest.approx(1e-9 + lane.UI, abs=0.5e-12)
+    assert values["down"] == pytest.approx(1e-9 + 3 * lane.UI, abs=0.5e-12)
