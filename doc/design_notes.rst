@@ -156,7 +156,7 @@ for reset at ss is enough for the precharge.
 **Provisional lane runs picked up a sampler that was being edited.** Lanes started while the
 converter was being reworked sampled about 45 ps later than the committed design, because each
 run takes the circuit files as they are when it starts. Those runs are not quoted anywhere; every
-lane figure in the README comes from one ``signoff run`` of the committed tree.
+lane figure in the README and the datasheet comes from one ``signoff run`` of the committed tree.
 
 Strobe trim
 -----------
@@ -220,6 +220,43 @@ model lane put the same code at -0.6 / +1.7 ps: 13.8 ps off the other way. So a 
 about 11 to 14 ps, in the model's eye centre or its strobe arrival against the transistor lane's,
 had cancelled most of the converter's. The two have to be mended together, so the curve read at
 the trim's output stays in the tree, and the model centre row stays open (``signoff/pending``).
+
+**The trim bench spent 94 % of its time points in the sweep and half of each point in the decoder.**
+At tt the bench took 377 CPU seconds (schematic, ``signoff sim ... strobe_trim --corner tt``). The
+256-code sweep ran 433 ns in 27,475 time points, two thirds of them at the 20 ps step limit and
+about 6,900 just after one of its 1,897 source and code breakpoints, and the two supply runs took
+828 points each. Every point evaluated the 219 MOS of the trim, its receiver, buffer and bias, and
+100 of them are the decoder, which moves only at a code change. The sweep now runs the trim's cut
+form: the 38 inner decoder gates give way to sources at the levels of a DC sweep of the decoder,
+and the 62 gates whose channels reach a control net stay in. With KLU, which reads the same steps
+as the default solver, and the sweep in two parts at once, a sweep point evaluates 181 MOS and the
+bench takes about three quarters of its former CPU, 2 to 3.7 minutes of wall time against 6.3 to
+8.4. Every figure at tt, ss and ff moved by less than 1.5 % of its margin, and the model's curve
+by at most 0.46 ps (one edge of code 224 at ss).
+
+**Sources on the control nets moved the trim by half a picosecond.** The steering switches kick
+the control nets at every edge, and the gates that hold those nets let them move a little.
+Driving the nets from ideal sources read the trim up to 0.48 ps early and one edge 0.72 ps late,
+and a 3 kohm resistor behind each source read it up to 0.22 ps late. Sources on fb, behind the
+pass gates of the fine weights, moved the tt duty change from 0.235 to 0.211 %. The cut form
+therefore keeps every decoder gate whose channel reaches a control net, so it cuts only at gates,
+and it reads the full trim within 0.05 ps at held codes. At a coarse change the mux still switches
+up to 190 ps sooner than through the decoder, and at ss the edge of code 224 that is in flight
+then reads 0.55 ps early. Sources that copied the decoder's own edges read that code 1.4 ps off
+and were dropped.
+
+**A longer step, a smoother source or shorter holds moved the curve.** A 50 ps step limit cut the
+sweep's CPU by a third and moved delays by up to 6 ps. The DQS trapezoid written as a behavioural
+source, with no breakpoints, took 15 % fewer points and moved each code by up to 0.4 ps at random.
+One period for codes whose output comes more than a period after its source edge moved rise edges
+by up to 0.88 ps, and one period for changes of eight units moved them by up to 13 ps. The sweep
+keeps its 20 ps step, its source and its holds.
+
+**A part of the sweep that starts fresh reads high.** A sweep started at its own operating point
+reads its first code 1.2 ps off and the following ones up to 0.25 ps high, fading over about 40
+codes as the 30 ns filters of the tail bias settle. Each part after the first therefore starts
+three codes early and drops them, on a code one LSB above the middle of a segment, so the one step
+it moves is an ordinary one, away from the coarse changes where the largest and smallest steps lie.
 
 Sampler and Vref DAC
 --------------------
@@ -375,6 +412,28 @@ offset bench now takes one unsettled read of a slicer as a decision at its thres
 of mid-supply it reached, prints ``unsettled_reads``, and still fails a run with two or more for one
 slicer.
 
+**The offset bench spent three cycles on each test.** Every test took a prime cycle at a data level,
+the test cycle and a guard cycle, so a sample simulated 46 strobe cycles (3,534 time points, 12,654
+Newton iterations at tt). The step cannot be opened: at 25 ps instead of 20 ps the offsets moved by
+up to 0.5 mV, and at 40 ps by 1.25 mV (tt, sample 1). The coarse tests now run one a cycle with no
+prime, since they only have to land within the fine search's range. A fine test takes a bit cycle
+and the test cycle, so a sample simulates 28 cycles (2,288 time points, 8,179 iterations). Run side
+by side on the same samples, it took 0.71 to 0.80 of the CPU time. Over 30 fixed-seed samples at
+tt, ss and ff, the mean and 3 sigma of both slicers' offsets stayed within 0.23 mV of the
+three-cycle bench (``make offset``, extracted sampler). Single samples moved by up to 1.25 mV at tt
+and 2.5 mV at ff, with either sign.
+
+**The rise slicer remembers the last data bit in two ways.** A search that tested both slicers
+every cycle read the rise slicer after a high decision as if after a low one (6 samples at tt, 0.25
+to 0.75 mV low). The rise slicer's tail floats during reset and charges from the input, so the fall
+slot before a rise test sets where its evaluation starts. A two-cycle unit whose rise slot held the
+fall slicer's last level matched the three-cycle bench at tt (mean and 3 sigma within 0.1 mV over 30
+samples), but at ss it read the rise memory 1.07 mV higher on average and the rise 3 sigma 0.98 mV
+higher (14 samples), because at ss the rise slicer's own last decision moves its threshold about as
+far the other way. The bit cycle's rise slot now sits 4 mV plus twice the coming move beyond the rise
+slicer's level on the bit's side, so the slicer decides the bit there, and the bench fails a run in
+which it does not (``bit_rise_N``).
+
 Lane
 ----
 
@@ -434,8 +493,9 @@ with one thread each, the transient's device load time fell from 255.5 to 238.0 
 clocks' edges moved by at most 0.22 ps and the decisions by at most 0.69 ps. The operating point
 left the two SR latches in the other state, which the first decision clears at 3 ns, inside the
 start-up bits. The strobe deck with its eight samplers took 80 CPU-s against 151 s at ff, with every
-measured delay and duty equal to seven digits. The held lane form and the strobe deck take the
-merge; the offset bench does not, because each finger there draws its own mismatch sample.
+measured delay and duty equal to seven digits. The held lane form, the strobe deck and the offset
+bench's nominal run for the model take the merge. The offset bench's mismatch samples do not,
+because each finger there draws its own sample.
 
 **The short-setting lane stopped on a time printed twice.** In the held form, ngspice accepted
 two points less than a femtosecond apart next to a breakpoint at 114.86 ns, and ``wrdata``,
@@ -462,6 +522,20 @@ in about 20 ns, well inside the 16 cycles that the logic waits after a code chan
 **The trip search was not monotonic at the default tolerance.** With reltol 1e-3 the decisions
 flipped within 2 mV of the trip point, and at 1e-4 the result still moved by 0.7 mV with the time
 step. The ``zq_comp`` deck runs at reltol 3e-5, which agrees with 1e-6 to one search step.
+
+**A crossed ODT leg showed only in the energy.** The zq bench judged the ODT on a predriver and one
+leg built in the bench, not on ``rx_term``. A wiring slip inside ``rx_term`` (the legs 1 to 4
+instance with its pull-up and pull-down gate nets crossed) passed every zq row and showed only in
+the model bench's energy, which takes 5 to 9 minutes of wall time a corner. The zq bench now sweeps
+``rx_term`` itself in the long and the short setting at the calibrated code, and the crossed gates
+read under 1 ohm on ``odt_short_ohm`` at every corner. Its stages hang from one swept node through
+their own ammeters, because four DC sweeps of the whole deck had doubled the bench's CPU (``make
+zq``, schematic).
+
+**Only the logic bench tried an open ZQ pin.** It takes over 4 minutes of wall time. The zq bench
+now also runs ``zq_cal`` against an open pin (zq at 0 V at every code) and prints
+``open_zq_flagged``, which is 1 at every corner and 0 when ``zq_cal`` stops needing a crossing
+(``make zq``, schematic with the model comparator; row ``zq_open_flagged``).
 
 Model
 -----
@@ -630,6 +704,24 @@ reference ordinary timings looked like more than 10 % push-out. The bench now cl
 ck400 period before the tested one, and the delay is 73.8 to 73.9 ps whether the data comes
 1.25, 1.0 or 0.3 ns ahead (``make ser_timing``, schematic).
 
+**The flow took 44 CPU-minutes against a budget of 20.** Each stage's CPU time is now read from the
+flow's own logs (``stage_*_cpu_s`` in the bench's printout). Detailed routing takes about 70 % of
+the flow. Its stock schedule re-routes every net in three full passes of 5 to 14 CPU-minutes each
+before it repairs only where the violations lie. ``flow/detail_route.tcl`` now steps the router
+through the stock schedule without its third full pass: after 2477 and 347 violations, the repair
+steps leave 21 and then none. The flow also stops at the final report, which writes
+``6_final.odb``, so the unused GDS merge no longer runs, and the final report skips the IR-drop
+analysis. Side by side on four threads on a loaded machine the flow took 2359 CPU-s and 1147 s of
+wall time against 2626 and 1249 s, with detailed routing at 1654 against 1864 CPU-s. Setup slack
+went from 0.0244 to 0.0262 ns slow and 0.3599 to 0.3597 ns fast, hold slack from 0.0857 to 0.0849
+ns slow and 0.0329 to 0.0297 ns fast, and both routes end with no violation and pass the antenna
+check. Repairing straight after the first full pass was tried and rejected: its first repair step
+cost 836 CPU-s against 663 for the full pass it replaced, and its routes failed the antenna rule on
+one net, which cost another routing round of about 6 CPU-minutes. A 20 % margin on the antenna
+repair after global routing changed nothing and was dropped. The remaining cost is mostly the two
+full routing passes (about 11 CPU-minutes each), so the budget of 20 CPU-minutes needs less wiring
+to route, not settings.
+
 Power delivery
 --------------
 
@@ -789,3 +881,57 @@ machine with a two-run design study stopped the ff write lane at 163 of its 177 
 The guard is wall time, which moves with the load, while the lane's work is fixed in counts. It
 is now 5400 s (``LANE_TIMEOUT``), a hang guard rather than a budget, and the lane and read benches
 may take 100 minutes instead of 60.
+
+**The block runs and the model bench stayed above their lines.** The block runs that the lane, read
+and model benches start with took 22.0 million MOS evaluations at tt, the strobe deck with its eight
+samplers 5.7 million and the transmitter transient 5.4 million of it, and the model bench's energy
+runs another 8.6 million. The strobe and energy decks now take the held ODT (``rx_term_held``),
+which moves both strobe delays by 0.04 ps at tt, the strobe deck starts with its first edge half a
+period in instead of after 2.5 ns of quiet input, and the pad deck shares one bias sweep among its
+pads. That took the block runs to 19.5 million and the energy runs to 6.4 million, with every figure
+of the model bench within 0.1 ps, 0.01 mV and 0.1 % at tt, ss and ff. The held ODT gates in the pad
+deck read 1.8 fF more pad capacitance at ff, because the predrivers' output resistance sits behind
+the legs' gate-drain capacitance, so that deck keeps ``rx_term``. The strobe trim held at code 0 in
+the strobe deck moved both delays by 0.36 ps, the transmitter run at a 10 ps largest step instead of
+5 ps moved ``clock_to_pad_fall`` by 0.53 ps, and tie nets for the transmitter's codes moved the ss
+write model's sampling instant by 0.5 ps, so none of them was kept (schematic, sampler extracted).
+
+**The ZQ comparator bench cost about 4.5 CPU seconds a sample under load against the plan's 2.4.**
+Half of it is the two decision-time runs (about 550 time points each), and each of its 12 runs
+starts from an operating point of about 160 iterations. The search compares took ngspice's default
+step of a fiftieth of the run (0.22 ns). At a 1 ns cap they take 8 to 10 % fewer time points in
+all, with all 90 trip points and decision times unchanged (``make zq_comp``).
+
+**Which parts of the lane's cost could go without moving its answer.** The tt write lane deck of the
+landed tree, cut to 60 ns, took 8,788 accepted and 1,695 rejected time points and 38,122 Newton
+iterations with 955 MOS devices. Each lever was run on the same cut, one thread each, and compared
+edge by edge with it at the data crossings of the slicer input, the strobe at the sampler's ports
+and the slicer clocks (schematic, sampler extracted):
+
+* Merging what is exactly parallel: the five ODT legs of the long setting (both enables high, so
+  legs 1 to 4 take leg 0's held gates) and the trim's interpolator units that are steered alike
+  (at code 130, five of six). Both left every edge unchanged to 0.01 ps, and they take 76 devices.
+* Holding static inverters: the Vref DAC's bit inverters as sources, which left every edge
+  unchanged, and the predrivers' enable and pull-down code inverters, which moved the data edges
+  by 10 to 16 ps as sources. The pull-down code inverter holds ``pd_codeb`` against the kick of a
+  9.6 um device, and an ideal source holds it harder. Keeping only the device that is on at the
+  lane's codes moved every edge by less than 0.05 ps, and the ``pd_code`` lines are then tied.
+* The 400 Mb/s inputs straight from their sources, without buffers: no edge moved.
+* One clock buffer set for the victim and the five others (m = 6) and one for both strobe
+  transmitters (m = 2), as one source of the byte's clock would give: the strobe came 7.7 ps and
+  the victim's rising data edges 21 ps early. The clocked devices' gate load depends on the data
+  they hold, and the others and the complementary strobe hold other data than the victim, so a
+  shared net moves each transmitter's clock. A clock tree gives every lane its own leaf buffer, so
+  each transmitter keeps its own buffers. That showed a fault of the reference as well: the five
+  others' one buffer set drove five clock loads, which delayed their edges against the victim's;
+  their buffers are now five in parallel, which moved the victim's rising data edges by 3.2 ps.
+* Behavioural sources, which set no breakpoints, for the neighbours' levels and supply pulses:
+  5.5 % fewer iterations, data edges within 0.5 ps and strobe edges within 1.05 ps. For every
+  source, including the clocks: 18 % fewer iterations, but the strobe edges came 1.0 ps late on
+  average and up to 4 ps, so the clocks keep their breakpoints. ``pwl()`` in a behavioural source
+  goes on along its last segment, which blew a neighbour up after its last edge in the first full
+  read lane at ss, so each such source ends on a flat corner a second later.
+* ``trtol=10``: 10 % fewer iterations, strobe edges 0.5 ps late on average and up to 1.85 ps.
+  ``chgtol=1e-13``: 24 % fewer, data and strobe edges 0.6 ps late on average and up to 2.0 ps. Both
+  together: 30 % fewer, but strobe edges up to 4.2 ps late, and with behavioural clocks up to 11 ps.
+  The held form takes ``chgtol=1e-13`` alone.

@@ -39,7 +39,7 @@ First review
        duty cycle. ``make lane`` counts errors on ``q_rise`` and ``q_fall`` separately and prints
        both sampling instants against the eye centre. The CML stages hold +8 % and -7 %, but the
        sampler's CML-to-CMOS stage still tracks mobility, so the whole path moves +25 % at ss
-       and -15 % at ff against the +-15 % target (see the README). This target is open.
+       and -15 % at ff against the +-15 % target (see the datasheet, Recorded runs). This target is open.
    * - DR3
      - With the ZQ resistor open the binary search still ends in six steps, so no time-out fires.
      - blocks ``logic_open_zq_flagged``
@@ -167,7 +167,7 @@ waveforms were read at tt, ss and ff.
      - The neighbours' far-end ODT follows the setting (48 ohm long, 240 ohm short). ``make lane``
        takes ``CHANNEL`` and ``SETTING`` apart.
      - ``make lane CHANNEL=short SETTING=short CORNER=tt`` on transistors; its errors, eye and
-       crosstalk figures are in the README.
+       crosstalk figures are in the datasheet (Recorded runs, Short setting lane).
    * - RV2
      - The lane costs 5 to 6 CPU seconds a bit. 444 of its 1,145 MOS devices are the receive pads'
        ODT legs and their predrivers, whose gates never switch in a run.
@@ -262,7 +262,7 @@ Review of the plan for logic, model, corners, layout and flow
      - CI time and the faults check
      - Temperature and supply crosses become project rows with ``at`` on a locked corner. Process
        crosses go into their own configuration with only the failing block's short bench.
-     - ``make crossings`` once; see the README's table.
+     - ``make crossings`` once; see the datasheet's table (Recorded runs, Crossed corners).
 
 Review of the third landing
 ---------------------------
