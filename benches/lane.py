@@ -571,7 +571,7 @@ def merged_units(text):
             merged.append(line)
             continue
         unit = line[1]
-        members = next(members for members in groups.values() if members[0] == unit or unit in members)
+        members = next(members for members in groups.values() if unit in members)
         if members[0] != unit:
             continue
         total = sum(units[member][0][2] for member in members)
@@ -598,7 +598,7 @@ def lane_deck(corner, folder, channel_name, setting, codes, vref_code, data, pat
     # Code lines from kit cells on the near die's rails. Every held form holds the transmitters'
     # pu_code pairs, so the near pu_code lines reach only the held pairs' inputs and are tied,
     # and the far end's pu_code only sets the held ODT gates, so it is tied there. The held form
-    # also holds the predrivers' pd_code inverters, which leaves the pd_code lines no load.
+    # also holds the predrivers' pd_code inverters, so the pd_code lines are tied as well.
     static = form == "held"
     if static:
         pd_text, pd_near = "", ngspice.code_nets(codes["pd_code"], 6, NEAR["vdd"], NEAR["vss"])

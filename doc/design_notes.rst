@@ -221,6 +221,16 @@ about 11 to 14 ps, in the model's eye centre or its strobe arrival against the t
 had cancelled most of the converter's. The two have to be mended together, so the curve read at
 the trim's output stays in the tree, and the model centre row stays open (``signoff/pending``).
 
+**The model's trained centre came within its row once the others' buffers were fixed.** The five
+other DQs' stimulus buffers drove five clock and data loads from one buffer set, so their edges
+came late against the victim's and spread their supply current. With the buffers five in parallel
+(``benches/lane.py``), the write lane at ss, trained to code 97 as before, samples +2.8 / +3.8 ps
+from the eye centre against +5.9 / +5.5 ps, and the model's centre error is -2.6, +3.0 and -2.9 ps
+at tt, ss and ff on the write lane and -4.3, +3.8 and -2.4 ps on the read lane (held form, ``make
+lane-accuracy``, schematic with the extracted sampler). The die rail noise in the same runs rose
+from 29.9 to 43.4 mV on the tt read lane, because the five others now switch with the victim. Which
+part of the 11 to 14 ps error named above the late edges made up was not traced.
+
 **The trim bench spent 94 % of its time points in the sweep and half of each point in the decoder.**
 At tt the bench took 377 CPU seconds (schematic, ``signoff sim ... strobe_trim --corner tt``). The
 256-code sweep ran 433 ns in 27,475 time points, two thirds of them at the 20 ps step limit and
@@ -935,3 +945,76 @@ and the slicer clocks (schematic, sampler extracted):
   ``chgtol=1e-13``: 24 % fewer, data and strobe edges 0.6 ps late on average and up to 2.0 ps. Both
   together: 30 % fewer, but strobe edges up to 4.2 ps late, and with behavioural clocks up to 11 ps.
   The held form takes ``chgtol=1e-13`` alone.
+
+**The held lanes against the reference, at every corner.** ``make lane-accuracy CORNER=...`` runs
+the write and read lanes in the held form and in ``LANE_FORM=reference`` (the held form before
+this work, at ngspice's default tolerances, with the others' buffers five in parallel) and compares
+them decision by decision (``benches/lane_accuracy.py``). All six pairs decided every compared bit
+alike and stayed within the bounds: eye height within 1 mV, eye width within 0.005 UI, and each
+slicer's sampling instant against the eye centre within 1 ps on average and 3 ps at worst
+(schematic, sampler extracted, runs of this tree on a loaded machine, CPU seconds for comparison
+only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane, corner
+     - Eye height, reference / held
+     - Eye width
+     - Instant shift, rise / fall, mean (worst)
+     - Evaluations a bit, reference / held
+     - Transient CPU-s
+   * - write, tt
+     - 273.8 / 273.6 mV
+     - 0.935 / 0.936 UI
+     - -0.13 (+1.46) / -0.57 (-1.76) ps
+     - 391,322 / 225,343
+     - 1578 / 896
+   * - write, ss
+     - 264.6 / 264.2 mV
+     - 0.914 / 0.913 UI
+     - -0.31 (-1.87) / -0.13 (-1.95) ps
+     - 329,282 / 189,151
+     - 1345 / 763
+   * - write, ff
+     - 277.9 / 277.7 mV
+     - 0.954 / 0.955 UI
+     - +0.71 (+2.27) / +0.68 (+2.36) ps
+     - 444,345 / 264,527
+     - 1708 / 976
+   * - read, tt
+     - 275.0 / 274.7 mV
+     - 0.937 / 0.938 UI
+     - -0.49 (-1.71) / -0.81 (-1.85) ps
+     - 361,397 / 201,014
+     - 739 / 411
+   * - read, ss
+     - 265.2 / 265.0 mV
+     - 0.912 / 0.911 UI
+     - -0.43 (-1.82) / -0.77 (-2.06) ps
+     - 308,325 / 173,953
+     - 631 / 362
+   * - read, ff
+     - 279.8 / 279.0 mV
+     - 0.955 / 0.957 UI
+     - +0.02 (+1.59) / -0.36 (-1.22) ps
+     - 410,952 / 231,987
+     - 825 / 467
+
+The held form has 793 MOS devices against 955 and takes 30 to 36 % fewer time points and 7 %
+more Newton iterations a point. The write lane at ff stays above 250,000 evaluations a bit, so
+``lane_evaluations`` stays open (``signoff/pending``). The remaining levers all moved the
+instants past the bounds on the 60 ns cut above, except merges that would change the circuit
+(the off pull-down fingers of the ODT legs, the strobe transmitters' latches that hold constant
+data) and holding their loads as capacitors, which was not tried.
+
+**The CI came within its wall time but not its CPU.** The clean-clone ``.ci/run`` of commit 90ef9cb
+with an empty HOME took 1844 s of wall time and 192.7 CPU-minutes on 8 cores, against 3163 s and
+307.8 CPU-minutes for the tree before. The lanes went from 93.0 to 52.6 CPU-minutes and the read
+lanes from 54.0 to 30.3, the flow from 42.3 to 32.4, the offset bench from 38.2 to 21.5, and the
+faults moved off the logic and model benches took 292 s of wall time in all. The plan's 160
+CPU-minutes stay out of reach for now: the flow spends 70 % of its CPU in two full routing passes,
+the offset bench keeps its 20 ps step for its 0.25 mV resolution, and the lane, read and model
+benches each spend about 4.3 CPU-minutes a corner in their block runs, where the strobe deck, the
+transmitter transient and the supply runs keep the steps that their figures need
+(``signoff/pending``, ``ci_budget``).

@@ -433,3 +433,72 @@ Review of the plan for the next stage
      - ``energy_open`` out of reach
      - 0.7 pJ for the strobe, 0.3 pF pads and a sampler without static current.
      - Not built yet (``signoff/pending``, ``short_open``).
+
+Review of the fourth and fifth landings
+---------------------------------------
+
+The landed tree's clean-clone ``.ci/run`` was read for where its CPU went, and its README for what
+a new reader meets first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV19
+     - CI took 248 CPU-minutes and 48 minutes of wall time on 8 cores (307.8 and 53 in the
+       project's own run), 224 CPU-minutes of it in the spec phase: write lanes 78, read lanes
+       44, offset 32, flow 30, model 21. A 2-core CI machine could not finish it in 120 minutes.
+     - CI over its budget
+     - The lanes run a held form of 793 MOS devices (exact merges of parallel legs and trim
+       units, static inverters held by their on device, the neighbours without breakpoints,
+       ``chgtol=1e-13``); the offset bench tests in two cycles instead of three, the trim bench
+       sweeps a cut form of the decoder, the flow routes without the stock schedule's third full
+       pass, the block runs hold the ODT predrivers, and the two faults on the logic and model
+       benches moved to the zq bench. The others' stimulus buffers are five in parallel, which
+       was a fault of the reference.
+     - ``make lane-accuracy`` at tt, ss and ff (``doc/design_notes.rst``, CI budget): every
+       decision alike, eyes within 0.8 mV and 0.002 UI, instants within 0.81 ps on average and
+       2.36 ps at worst. Rows ``lane_evaluations`` (225,343, 189,151 and 264,527, ff open in
+       ``signoff/pending``) and ``read_evaluations`` (201,014, 173,953 and 231,987).
+       The clean-clone ``.ci/run`` of commit 90ef9cb took 1844 s and 192.7 CPU-minutes: the
+       lanes 52.6, the read lanes 30.3, the flow 32.4, offset 21.5, model 17.5 (``ci_budget``
+       open in ``signoff/pending``).
+   * - RV20
+     - The README opened with 190 lines of bring-up, scan and register detail before any result
+       and had grown to 81 kB.
+     - a reader finds neither the results nor the set-up
+     - The README opens with the byte slice, its block diagram, its results table and the two
+       set-up commands. The controller's description is in ``doc/controller.rst`` and the long
+       result sections are in the datasheet.
+     - ``make datasheet`` writes the README's results table from the same reports as the
+       datasheet (``tests/test_datasheet.py``); the README is about 21 kB.
+
+Review of the plan for the cost of proof
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P15
+     - At 220,000 evaluations a bit the lanes take about 64 CPU-minutes, and the benches without
+       a target about 160, so CI would stay near 224 CPU-minutes before the low-energy setting.
+     - CI over its budget
+     - Every long bench has a line in the plan's budget, the faults run on benches of at most 2
+       minutes, and the comparison of the lanes against the reference is a make target outside
+       CI.
+     - The README's Cost of proof table gives each bench's CPU in the clean-clone ``.ci/run`` of
+       commit 90ef9cb beside its line: 192.7 CPU-minutes against 160 and 1844 s against 35
+       minutes. The faults took 292 s of wall time, the ``strobe_trim`` fault 9.1 CPU-minutes of
+       it and the four others under a minute each. ``make lane-accuracy`` ran at tt, ss and ff
+       (``doc/design_notes.rst``, CI budget).

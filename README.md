@@ -42,47 +42,48 @@ judged at one corner reads "not judged" at the others, and a logic or flow row, 
 "one run".
 
 <!-- results table: written by make datasheet, do not edit -->
-Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, written 2026-12-21 13:52 UTC) and `signoff run signoff/sampler.toml` (PASS, written 2026-12-21 13:03 UTC).
+Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, written 2026-12-21 20:35 UTC) and `signoff run signoff/sampler.toml` (PASS, written 2026-12-21 20:07 UTC).
 
 | Figure | tt | ss | ff | Limit | Source | Run, bench |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, write lane, typical corner | 0 bits | not judged | not judged | 0 bits | schematic, sampler extracted | virefbyte, `lane` |
 | PRBS7 errors, write lane | 0 bits | 0 bits | 0 bits | 0 bits | schematic, sampler extracted | virefbyte, `lane` |
 | bits compared, write lane | 256 bits | 256 bits | 256 bits | 254 bits or more | schematic, sampler extracted | virefbyte, `lane` |
-| eye height at the slicer input, write lane | 273.2 mV | 264.8 mV | 277.2 mV | 160 mV or more | schematic, sampler extracted | virefbyte, `lane` |
-| eye width at the slicer input, write lane | 0.943 UI | 0.92 UI | 0.959 UI | 0.55 UI or more | schematic, sampler extracted | virefbyte, `lane` |
-| rise slicer's trained sampling instant after the eye centre, write lane | -5.6 ps | 5.9 ps | -6.1 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `lane` |
-| fall slicer's trained sampling instant after the eye centre, write lane | -5.7 ps | 5.5 ps | -6.3 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `lane` |
-| trained instant on transistors less that on the model, write lane (not met, on `signoff/pending`) | -0.2 ps | 5.7 ps | -3.6 ps | -5 to 5 ps | schematic, sampler extracted | virefbyte, `lane` |
-| model against transistors, eye height, write lane | 1.83 % | 1.12 % | 2.18 % | 20 % or less | schematic, sampler extracted | virefbyte, `lane` |
-| model against transistors, eye width, write lane | 2.27 % | 4.97 % | 0.29 % | 20 % or less | schematic, sampler extracted | virefbyte, `lane` |
-| die rail noise during the write lane, peak to peak | 30.9 mV | 24 mV | 36.7 mV | 60 mV or less | schematic, sampler extracted | virefbyte, `lane` |
-| MOS device evaluations a bit, write lane | 394155 evaluations | 339099 evaluations | 447597 evaluations | 450000 evaluations or less | schematic, sampler extracted | virefbyte, `lane` |
+| eye height at the slicer input, write lane | 273.6 mV | 264.2 mV | 277.7 mV | 160 mV or more | schematic, sampler extracted | virefbyte, `lane` |
+| eye width at the slicer input, write lane | 0.936 UI | 0.913 UI | 0.955 UI | 0.55 UI or more | schematic, sampler extracted | virefbyte, `lane` |
+| rise slicer's trained sampling instant after the eye centre, write lane | -7.6 ps | 2.8 ps | -5.6 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `lane` |
+| fall slicer's trained sampling instant after the eye centre, write lane | -8.1 ps | 3.8 ps | -5.7 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `lane` |
+| trained instant on transistors less that on the model, write lane | -2.6 ps | 3 ps | -2.9 ps | -5 to 5 ps | schematic, sampler extracted | virefbyte, `lane` |
+| model against transistors, eye height, write lane | 1.69 % | 1.37 % | 1.97 % | 20 % or less | schematic, sampler extracted | virefbyte, `lane` |
+| model against transistors, eye width, write lane | 3.12 % | 5.76 % | 0.69 % | 20 % or less | schematic, sampler extracted | virefbyte, `lane` |
+| die rail noise during the write lane, peak to peak | 38.7 mV | 31.7 mV | 44 mV | 60 mV or less | schematic, sampler extracted | virefbyte, `lane` |
+| MOS device evaluations a bit, write lane (not met, on `signoff/pending`) | 225343 evaluations | 189151 evaluations | 264527 evaluations | 250000 evaluations or less | schematic, sampler extracted | virefbyte, `lane` |
+| MOS device evaluations a bit, read lane | 201014 evaluations | 173953 evaluations | 231987 evaluations | 250000 evaluations or less | schematic, sampler extracted | virefbyte, `read` |
 | clk_rise high time, strobe path at trim code 0 | 49.5 % | 52.26 % | 47.75 % | 47 to 53 % | schematic, sampler extracted | virefbyte, `lane` |
 | PRBS7 errors, read lane | 0 bits | 0 bits | 0 bits | 0 bits | schematic, sampler extracted | virefbyte, `read` |
 | bits compared, read lane | 127 bits | 127 bits | 127 bits | 127 bits or more | schematic, sampler extracted | virefbyte, `read` |
-| eye height at the slicer input, read lane | 274.6 mV | 266 mV | 278.8 mV | 160 mV or more | schematic, sampler extracted | virefbyte, `read` |
-| eye width at the slicer input, read lane | 0.943 UI | 0.919 UI | 0.96 UI | 0.55 UI or more | schematic, sampler extracted | virefbyte, `read` |
-| rise slicer's trained sampling instant after the eye centre, read lane | -6.5 ps | 7.1 ps | -4.9 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `read` |
-| fall slicer's trained sampling instant after the eye centre, read lane | -6 ps | 6.7 ps | -5.1 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `read` |
-| trained instant on transistors less that on the model, read lane | -2.4 ps | 3.3 ps | -2.6 ps | -5 to 5 ps | schematic, sampler extracted | virefbyte, `read` |
-| driver pull-down, five legs, calibrated | 45.43 ohm | 44.72 ohm | 46.14 ohm | 43.2 to 52.8 ohm | schematic | virefbyte, `zq` |
+| eye height at the slicer input, read lane | 274.7 mV | 265 mV | 279 mV | 160 mV or more | schematic, sampler extracted | virefbyte, `read` |
+| eye width at the slicer input, read lane | 0.938 UI | 0.911 UI | 0.957 UI | 0.55 UI or more | schematic, sampler extracted | virefbyte, `read` |
+| rise slicer's trained sampling instant after the eye centre, read lane | -6.4 ps | 7.6 ps | -3.5 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `read` |
+| fall slicer's trained sampling instant after the eye centre, read lane | -8.3 ps | 4.9 ps | -4.9 ps | -20 to 20 ps | schematic, sampler extracted | virefbyte, `read` |
+| trained instant on transistors less that on the model, read lane | -4.3 ps | 3.8 ps | -2.4 ps | -5 to 5 ps | schematic, sampler extracted | virefbyte, `read` |
+| driver pull-down, five legs, calibrated | 45.43 ohm | 44.72 ohm | 46.15 ohm | 43.2 to 52.8 ohm | schematic | virefbyte, `zq` |
 | driver pull-up, five legs, calibrated | 45.31 ohm | 45.73 ohm | 45.79 ohm | 43.2 to 52.8 ohm | schematic | virefbyte, `zq` |
 | ODT, long setting, calibrated | 45.31 ohm | 45.73 ohm | 45.79 ohm | 43.2 to 52.8 ohm | schematic | virefbyte, `zq` |
 | ODT, short setting, calibrated | 226.5 ohm | 228.6 ohm | 228.9 ohm | 216 to 264 ohm | schematic | virefbyte, `zq` |
 | ZQ comparator trip error, mean +-3 sigma | -3.03 to +2.926 mV | -3.314 to +3.199 mV | -3.438 to +3.271 mV | -5 to 5 mV | schematic | virefbyte, `zq_comp` |
-| rise slicer offset, mean +-3 sigma | -16.21 to +17.67 mV | -15.07 to +16.6 mV | -17.78 to +18.35 mV | -35 to 35 mV | schematic, sampler extracted | virefbyte, `offset` |
-| fall slicer offset, mean +-3 sigma | -16.78 to +15.88 mV | -14.68 to +14.91 mV | -16.28 to +14.61 mV | -35 to 35 mV | schematic, sampler extracted | virefbyte, `offset` |
+| rise slicer offset, mean +-3 sigma | -16.2 to +17.65 mV | -15.11 to +16.49 mV | -17.77 to +18.28 mV | -35 to 35 mV | schematic, sampler extracted | virefbyte, `offset` |
+| fall slicer offset, mean +-3 sigma | -16.71 to +15.99 mV | -14.82 to +14.94 mV | -16.67 to +14.67 mV | -35 to 35 mV | schematic, sampler extracted | virefbyte, `offset` |
 | sampler decision, strobe edge to q_rise and q_fall, 10 mV | 377.3 ps | 515.9 ps | 289.7 ps | 550 ps or less | extracted | sampler, `decision` |
 | Vref DAC lowest level | 0.2403 V | 0.2283 V | 0.2523 V | 0.3 V or less | schematic | virefbyte, `vref` |
 | Vref DAC highest level | 1.192 V | 1.133 V | 1.252 V | 1.12 V or more | schematic | virefbyte, `vref` |
 | Vref DAC largest step | 7.505 mV | 7.138 mV | 7.888 mV | 10 mV or less | schematic | virefbyte, `vref` |
 | strobe_trim range | 1361 ps | 1511 ps | 1195 ps | 1100 ps or more | schematic | virefbyte, `strobe_trim` |
-| strobe_trim largest step | 6.468 ps | 7.59 ps | 5.451 ps | 8 ps or less | schematic | virefbyte, `strobe_trim` |
-| strobe_trim smallest step | 4.13 ps | 4.307 ps | 3.216 ps | 0.5 ps or more | schematic | virefbyte, `strobe_trim` |
+| strobe_trim largest step | 6.445 ps | 7.59 ps | 5.45 ps | 8 ps or less | schematic | virefbyte, `strobe_trim` |
+| strobe_trim smallest step | 4.11 ps | 4.293 ps | 3.22 ps | 0.5 ps or more | schematic | virefbyte, `strobe_trim` |
 | strobe_trim duty change | 0.235 % | 0.374 % | 0.134 % | 0.5 % or less | schematic | virefbyte, `strobe_trim` |
 | strobe_trim supply sensitivity | 0.126 ps/mV | 0.104 ps/mV | 0.148 ps/mV | 0.2 ps/mV or less | schematic | virefbyte, `strobe_trim` |
-| strobe_trim current | 1.558 mA | 1.317 mA | 1.863 mA | 3 mA or less | schematic | virefbyte, `strobe_trim` |
+| strobe_trim current | 1.558 mA | 1.317 mA | 1.862 mA | 3 mA or less | schematic | virefbyte, `strobe_trim` |
 | deskew range | 90.86 ps | 120.2 ps | 71.48 ps | 60 ps or more | schematic | virefbyte, `deskew` |
 | deskew largest step | 3.026 ps | 3.958 ps | 2.419 ps | 5 ps or less | schematic | virefbyte, `deskew` |
 | deskew smallest step | 2.874 ps | 3.778 ps | 2.224 ps | 0.3 ps or more | schematic | virefbyte, `deskew` |
@@ -93,20 +94,21 @@ Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, wri
 | decap series resistance, VDD | 0.246 ohm | 0.2717 ohm | 0.2227 ohm | 0.2 to 0.3 ohm | schematic | virefbyte, `decap` |
 | code lines' excursion past a rail | 69.2 mV | 61.7 mV | 70.8 mV | 100 mV or less | schematic | virefbyte, `tx` |
 | die rail noise in the model's worst pattern | 41.4 mV | 32.1 mV | 49.2 mV | 60 mV or less | model | virefbyte, `model` |
-| crosstalk cost of eye height, short setting | 1.57 % | 0.49 % | 1.29 % | 30 % or less | model | virefbyte, `model` |
+| crosstalk cost of eye height, short setting | 1.57 % | 0.49 % | 1.28 % | 30 % or less | model | virefbyte, `model` |
 | timing margin at BER 1e-12, long setting (stretch) | 0.419 UI | 0.339 UI | 0.349 UI | 0.2 UI or more | model | virefbyte, `model` |
 | energy per bit, short setting | 5.344 pJ/bit | not judged | not judged | 10 pJ/bit or less | schematic, sampler extracted | virefbyte, `model` |
-| energy per bit, short setting (stretch, not met) | 5.344 pJ/bit | 4.747 pJ/bit | 6.026 pJ/bit | 6 pJ/bit or less | schematic, sampler extracted | virefbyte, `model` |
+| energy per bit, short setting (stretch, not met) | 5.344 pJ/bit | 4.747 pJ/bit | 6.028 pJ/bit | 6 pJ/bit or less | schematic, sampler extracted | virefbyte, `model` |
 | failed checks, logic bench | 0 checks | one run | one run | 0 checks | RTL | virefbyte, `logic` |
 | checks made, logic bench | 544 checks | one run | one run | 50 checks or more | RTL | virefbyte, `logic` |
 | open ZQ resistor flagged, logic bench | 1 | one run | one run | 1 | RTL | virefbyte, `logic` |
+| open ZQ pin flagged, zq bench | 1 | not judged | not judged | 1 | schematic | virefbyte, `zq` |
 | outputs unknown after reset | 0 outputs | one run | one run | 0 outputs | RTL | virefbyte, `reset` |
 | outputs checked by the reset test | 156 outputs | one run | one run | 1 output or more | RTL | virefbyte, `reset` |
 | violations after detailed routing | 0 | one run | one run | 0 | routed layout, extracted parasitics | virefbyte, `flow` |
-| worst setup slack, slow corner | 0.0244 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
-| worst hold slack, slow corner | 0.0857 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
-| worst setup slack, fast corner | 0.3599 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
-| worst hold slack, fast corner | 0.0329 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
+| worst setup slack, slow corner | 0.0262 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
+| worst hold slack, slow corner | 0.0849 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
+| worst setup slack, fast corner | 0.3597 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
+| worst hold slack, fast corner | 0.0297 ns | one run | one run | 0 ns or more | routed layout, extracted parasitics | virefbyte, `flow` |
 
 <!-- end of the results table -->
 
@@ -151,20 +153,20 @@ around the model lane at the corner for both launches, and `make scan` does the 
 two-dimensional eye back through the register port into `doc/figures/scan_write_CORNER.png` and
 `scan_read_CORNER.png`. `make flow` runs the logic through OpenROAD, `make cells` counts its cells,
 `make lint` runs Verilator and Yosys on the logic, `make layout` writes the sampler's GDS and
-`make layout-figure` its picture. `make crossings` runs the crossed corners outside CI.
+`make layout-figure` its picture. `make crossings` runs the crossed corners outside CI, and
+`make lane-accuracy CORNER=tt` runs the held write and read lanes beside `LANE_FORM=reference` and
+compares them decision by decision (four lanes, outside CI).
 
 ## CI
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and the lint, then
 `make signoff`, writes the datasheet, and prints `signoff/pending`, its wall time and its CPU time.
-The last run of this tree, on a clean clone with an empty HOME and 8 cores, took 3163 s of wall
-time and 307.8 CPU-minutes. Its 746 tests passed, the sampler's configuration ended SIGNOFF PASS,
-and the byte slice's SIGNOFF OPEN with 57 of 58 spec items met and all five faults caught. The item
-not met is on `signoff/pending`. An earlier run of this tree, beside a design study on two of the
-cores and before the flow's layer split, took 4588 s and 375.4 CPU-minutes, and its ff write lane
-ran out of the 3000 s guard it had then. The run of the previous tree took 3825 s and 396.8
-CPU-minutes. The previous tree's final run, before the timing work, took 2100 s and 196.1
-CPU-minutes.
+The last run, on a clean clone of commit 90ef9cb with an empty HOME and 8 cores, took 1844 s of
+wall time and 192.7 CPU-minutes. Its 834 tests passed, the sampler's configuration ended SIGNOFF
+PASS, and the byte slice's SIGNOFF OPEN with 59 of 60 spec items met and all five faults caught in
+292 s. The item not met is on `signoff/pending`. The run of the tree before it took 3163 s and
+307.8 CPU-minutes (a clean clone with an empty HOME took 2861 s and 248), and the tree before the
+timing work took 2100 s and 196.1 CPU-minutes.
 
 ## Open items
 
@@ -173,39 +175,39 @@ reason:
 
 | Item | State |
 |---|---|
-| `virefbyte:spec:model_trained_centre` | the model's trained centre misses its project row at ss on the write lane (+5.7 ps against +-5 ps, +8.3 ps before the clock drivers' NMOS went to 1.75 um). Three attempts are recorded in the design notes (Strobe trim): a second error of 11 to 14 ps in the model's eye centre or strobe arrival is still to be found |
+| `virefbyte:spec:lane_evaluations` | the held write lane takes 264,527 MOS device evaluations a bit at ff against the project's 250,000 (225,343 at tt and 189,151 at ss; the read lane meets its row at every corner). Three attempts are recorded in the design notes (CI budget) |
 | `short_open` | the unterminated short setting is not built yet, and its locked file (`signoff/short_open.limits.toml`) is in the tree but not included |
-| `ci_budget` | the CI run meets neither the plan's 35 minutes of wall time nor its CPU budget (see Cost of proof) |
+| `ci_budget` | the CI run meets the plan's 35 minutes of wall time but not its 160 CPU-minutes (see Cost of proof) |
 
 ## Cost of proof
 
 The plan gives every long bench a line of CPU time. The last column holds each bench's CPU in the
-last CI run of this tree (the clean-clone `.ci/run` of 3163 s and 307.8 CPU-minutes, report written
-2026-12-21 13:52 UTC), as that run's record splits it. These are that run's figures, and a new CI
-run replaces them.
+last CI run (the clean-clone `.ci/run` of commit 90ef9cb, 1844 s and 192.7 CPU-minutes), from the
+CPU seconds that each bench prints, summed over its corners and samples. CPU seconds move with the
+machine's load, so these are that run's figures.
 
 | Bench (plan's line) | Runs | Plan, CPU-min each | Plan, total | Last CI run, CPU-min |
 |---|---|---|---|---|
-| `lane` (272 bits at 250,000 MOS evaluations a bit, and its block runs in at most 2) | tt, ss, ff | 15.6 | 47 | 93.0 (1869, 1670 and 2041 s at tt, ss and ff; 339,099 to 447,597 evaluations a bit) |
-| `read` (143 bits, the same) | tt, ss, ff | 9.2 | 28 | 54.0 (1025, 1001 and 1214 s at tt, ss and ff) |
-| `model` (block runs and the model) | tt, ss, ff | 3 | 9 | in the unsplit rest |
-| `offset` (30 samples a corner) | 90 | 0.17 | 15 | 38.2 |
-| `zq_comp` (30 samples a corner) | 90 | 0.04 | 4 | in the unsplit rest |
-| `flow` | 1 | 20 | 20 | 42.3 (2538 CPU-s on four threads) |
-| `strobe_trim` and its step bench | tt, ss, ff | 2.5 | 8 | 13.7 |
-| `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset` | | | 5 | in the unsplit rest |
-| faults (five to seven, at most 2 minutes each) | | | 10 | in the unsplit rest |
-| tests, lint, layout | | | 5 | in the unsplit rest |
-| unsplit rest: `model`, `zq_comp`, the small benches, faults, tests, lint and layout together | | | 33 | 66.6 (307.8 less the benches above) |
-| total before `short_open` | | | about 151 | 307.8 |
+| `lane` (272 bits at 250,000 MOS evaluations a bit, and its block runs in at most 2) | tt, ss, ff | 15.6 | 47 | 52.6 (1043, 907 and 1203 s at tt, ss and ff, of which the transient 784, 636 and 928 s; 225,343, 189,151 and 264,527 evaluations a bit) |
+| `read` (143 bits, the same) | tt, ss, ff | 9.2 | 28 | 30.3 (593, 557 and 669 s, of which the transient 346, 305 and 411 s; 201,014, 173,953 and 231,987 evaluations a bit) |
+| `model` (block runs and the model) | tt, ss, ff | 3 | 9 | 17.5 (349, 336 and 365 s, of which block runs 259, 260 and 273 s) |
+| `offset` (30 samples a corner) | 90 | 0.17 | 15 | 21.5 (16.2, 13.3 and 13.6 s a sample at tt, ss and ff) |
+| `zq_comp` (30 samples a corner) | 90 | 0.04 | 4 | 5.1 (3.0 to 3.6 s a sample) |
+| `flow` | 1 | 20 | 20 | 32.4 (1942 CPU-s on four threads, 1050 s of wall time) |
+| `strobe_trim` and its step bench | tt, ss, ff | 2.5 | 8 | 9.0 (192, 179 and 166 s; the step bench is not built) |
+| `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset` | | | 5 | 5.0 with `tx` 2.6, `deskew` 1.5 and `zq` 0.9 printed; `vref`, `decap`, `logic` and `reset` print no CPU and are in the rest |
+| faults (five to seven, at most 2 minutes each) | | | 10 | 10.9 (the `strobe_trim` fault 9.1, the three zq faults 1.8, the decap fault in the rest), 292 s of wall time |
+| tests, lint, layout, the sampler's configuration, `vref`, `decap`, `logic`, `reset` and the datasheet | | | 5 | 8.5 (192.7 less the benches above) |
+| total before `short_open` | | | about 151 | 192.7 |
 | `short_open` lane (143 bits, 5 mm) | tt, ss, ff | 9.2 | 28 | not built |
 | total | | | about 179 | |
 
 The plan caps CI at 160 CPU-minutes before `short_open` and 185 with it, which a 2-core machine
-finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. A lane's cost is MOS
-devices times accepted and rejected time points times Newton iterations, so the lanes are held as
-a count (the `lane_evaluations` row). CPU seconds move with the machine's load and compare only
-side by side.
+finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The wall time is met
+and the CPU time is not: the flow, the offset bench and the block runs of the lane, read and model
+benches stay above their lines (`signoff/pending`, `ci_budget`). A lane's cost is MOS devices times
+accepted and rejected time points times Newton iterations, so the lanes are held as a count (the
+`lane_evaluations` and `read_evaluations` rows).
 
 ## Release
 
