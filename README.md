@@ -196,7 +196,7 @@ machine's load, so these are that run's figures.
 | `flow` | 1 | 20 | 20 | 32.4 (1942 CPU-s on four threads, 1050 s of wall time) |
 | `strobe_trim` and its step bench | tt, ss, ff | 2.5 | 8 | 9.0 (192, 179 and 166 s; the step bench is not built) |
 | `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset` | | | 5 | 5.0 with `tx` 2.6, `deskew` 1.5 and `zq` 0.9 printed; `vref`, `decap`, `logic` and `reset` print no CPU and are in the rest |
-| faults (five to seven, at most 2 minutes each) | | | 10 | 10.9 (the `strobe_trim` fault 9.1, the three zq faults 1.8, the decap fault in the rest), 292 s of wall time |
+| faults (five to seven, at most 2 minutes each) | | | 10 | 10.9 (the `strobe_trim` fault 9.1 and about 4.8 minutes of wall time, over its line; the three zq faults 1.8 and the decap fault, each under a minute), 292 s of wall time in all |
 | tests, lint, layout, the sampler's configuration, `vref`, `decap`, `logic`, `reset` and the datasheet | | | 5 | 8.5 (192.7 less the benches above) |
 | total before `short_open` | | | about 151 | 192.7 |
 | `short_open` lane (143 bits, 5 mm) | tt, ss, ff | 9.2 | 28 | not built |
@@ -204,10 +204,10 @@ machine's load, so these are that run's figures.
 
 The plan caps CI at 160 CPU-minutes before `short_open` and 185 with it, which a 2-core machine
 finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The wall time is met
-and the CPU time is not: the flow, the offset bench and the block runs of the lane, read and model
-benches stay above their lines (`signoff/pending`, `ci_budget`). A lane's cost is MOS devices times
-accepted and rejected time points times Newton iterations, so the lanes are held as a count (the
-`lane_evaluations` and `read_evaluations` rows).
+and the CPU time is not: the flow, the offset bench, the `strobe_trim` fault and the block runs of
+the lane, read and model benches stay above their lines (`signoff/pending`, `ci_budget`). A lane's
+cost is MOS devices times accepted and rejected time points times Newton iterations, so the lanes
+are held as a count (the `lane_evaluations` and `read_evaluations` rows).
 
 ## Release
 
