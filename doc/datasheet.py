@@ -2608,6 +2608,7 @@ README_ROWS = [
     ("strobe_trim_range", "strobe_trim range"),
     ("strobe_trim_step", "strobe_trim largest step"),
     ("strobe_trim_monotonic", "strobe_trim smallest step"),
+    ("strobe_trim_decode", "strobe_trim decoder, control nets against the tap and weight rule"),
     ("strobe_trim_duty", "strobe_trim duty change"),
     ("strobe_trim_supply", "strobe_trim supply sensitivity"),
     ("strobe_trim_current", "strobe_trim current"),

@@ -268,6 +268,17 @@ codes as the 30 ns filters of the tail bias settle. Each part after the first th
 three codes early and drops them, on a code one LSB above the middle of a segment, so the one step
 it moves is an ordinary one, away from the coarse changes where the largest and smallest steps lie.
 
+**The trim's decoder was judged only through the delay.** A slip in the decoder, such as two fine
+code bits crossed at its input, showed only in the step rows of the ``strobe_trim`` bench, whose
+planted fault then took about 4.8 minutes of wall time and 9.1 CPU-minutes over three corners in
+CI. The ``trim_decode`` bench sweeps the trim's decoder alone over all 256 codes in one DC run
+(the control nets drive only gates in the signal path) and counts the control nets on the wrong
+side of VDD/2 against the tap and weight rule (row ``strobe_trim_decode``). It takes about 4
+CPU-seconds a corner, reads 0 nets with a margin of 0.57 to 0.63 V at tt, ss and ff, and reads 512
+nets at 128 codes with code3 and code4 crossed (schematic). A first deck repeated the last sweep
+value in its ``pwl()`` table, which left the code source without a slope at code 255 and failed
+source stepping there.
+
 Sampler and Vref DAC
 --------------------
 
