@@ -8,7 +8,7 @@ PYTHON ?= python3
 SIGNOFF_BUILD ?= build/signoff
 LIBERTY := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: deps test lane read tx decap strobe_trim deskew logic scan ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings lane-accuracy signoff figures layout layout-figure datasheet clean
+.PHONY: deps test lane read tx decap strobe_trim trim_decode deskew logic scan ser_timing strobe vref legs zq zq_comp offset model pda train reset lint cells flow crossings lane-accuracy signoff figures layout layout-figure datasheet clean
 
 # the pinned Python packages; pip leaves a satisfied pin alone, so this costs seconds once installed
 deps:
@@ -37,6 +37,9 @@ decap:
 
 strobe_trim:
 	signoff sim $(CONFIG) strobe_trim --corner $(CORNER)
+
+trim_decode:
+	signoff sim $(CONFIG) trim_decode --corner $(CORNER)
 
 deskew:
 	signoff sim $(CONFIG) deskew --corner $(CORNER)

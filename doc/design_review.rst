@@ -466,8 +466,9 @@ a new reader meets first.
        2.36 ps at worst. Rows ``lane_evaluations`` (225,343, 189,151 and 264,527, ff open in
        ``signoff/pending``) and ``read_evaluations`` (201,014, 173,953 and 231,987).
        The clean-clone ``.ci/run`` of commit 90ef9cb took 1844 s and 192.7 CPU-minutes: the
-       lanes 52.6, the read lanes 30.3, the flow 32.4, offset 21.5, model 17.5 (``ci_budget``
-       open in ``signoff/pending``).
+       lanes 52.6, the read lanes 30.3, the flow 32.4, offset 21.5, model 17.5. That of 24e7e08
+       took 2218 s and 263.1 CPU-minutes on the same counts, about 40 % more CPU seconds in every
+       bench (``ci_budget`` open in ``signoff/pending``).
    * - RV20
      - The README opened with 190 lines of bring-up, scan and register detail before any result
        and had grown to 81 kB.
@@ -497,8 +498,8 @@ Review of the plan for the cost of proof
      - Every long bench has a line in the plan's budget, the faults run on benches of at most 2
        minutes, and the comparison of the lanes against the reference is a make target outside
        CI.
-     - The README's Cost of proof table gives each bench's CPU in the clean-clone ``.ci/run`` of
-       commit 90ef9cb beside its line: 192.7 CPU-minutes against 160 and 1844 s against 35
-       minutes. The faults took 292 s of wall time, the ``strobe_trim`` fault 9.1 CPU-minutes of
-       it and the four others under a minute each. ``make lane-accuracy`` ran at tt, ss and ff
-       (``doc/design_notes.rst``, CI budget).
+     - The README's Cost of proof table gives each bench's CPU in the clean-clone ``.ci/run`` runs
+       of commits 90ef9cb and 24e7e08 beside its line: 192.7 and 263.1 CPU-minutes against 160,
+       1844 and 2218 s against 35 minutes. The five faults took 292 s of wall time with the
+       decoder fault on the ``strobe_trim`` bench and 45 s with it on ``trim_decode``. ``make
+       lane-accuracy`` ran at tt, ss and ff (``doc/design_notes.rst``, CI budget).

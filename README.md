@@ -42,7 +42,7 @@ judged at one corner reads "not judged" at the others, and a logic or flow row, 
 "one run".
 
 <!-- results table: written by make datasheet, do not edit -->
-Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, written 2026-12-21 20:35 UTC) and `signoff run signoff/sampler.toml` (PASS, written 2026-12-21 20:07 UTC).
+Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, written 2026-12-21 21:20 UTC) and `signoff run signoff/sampler.toml` (PASS, written 2026-12-21 20:46 UTC).
 
 | Figure | tt | ss | ff | Limit | Source | Run, bench |
 |---|---|---|---|---|---|---|
@@ -81,6 +81,7 @@ Written by `make datasheet` from `signoff run signoff/virefbyte.toml` (OPEN, wri
 | strobe_trim range | 1361 ps | 1511 ps | 1195 ps | 1100 ps or more | schematic | virefbyte, `strobe_trim` |
 | strobe_trim largest step | 6.445 ps | 7.59 ps | 5.45 ps | 8 ps or less | schematic | virefbyte, `strobe_trim` |
 | strobe_trim smallest step | 4.11 ps | 4.293 ps | 3.22 ps | 0.5 ps or more | schematic | virefbyte, `strobe_trim` |
+| strobe_trim decoder, control nets against the tap and weight rule | 0 nets | 0 nets | 0 nets | 0 nets or less | schematic | virefbyte, `trim_decode` |
 | strobe_trim duty change | 0.235 % | 0.374 % | 0.134 % | 0.5 % or less | schematic | virefbyte, `strobe_trim` |
 | strobe_trim supply sensitivity | 0.126 ps/mV | 0.104 ps/mV | 0.148 ps/mV | 0.2 ps/mV or less | schematic | virefbyte, `strobe_trim` |
 | strobe_trim current | 1.558 mA | 1.317 mA | 1.862 mA | 3 mA or less | schematic | virefbyte, `strobe_trim` |
@@ -147,7 +148,7 @@ runs in `build/signoff`.
 Single benches: `make lane CORNER=tt CHANNEL=long SETTING=long`, `make read CORNER=ss`,
 `make zq CORNER=ff`, `make zq_comp`, `make offset`, `make model`, `make pda CHANNEL=short SETTING=short`,
 `make logic`, `make train`, `make scan`, `make reset`, `make tx`, `make ser_timing`, `make strobe`,
-`make strobe_trim`, `make deskew`, `make vref`, `make legs`, `make decap`, each with
+`make strobe_trim`, `make trim_decode`, `make deskew`, `make vref`, `make legs`, `make decap`, each with
 `CORNER=tt|ss|ff` where it has corners. `make train` trains Vref and the strobe trim in `byte_ctrl`
 around the model lane at the corner for both launches, and `make scan` does the same and reads the
 two-dimensional eye back through the register port into `doc/figures/scan_write_CORNER.png` and
@@ -161,12 +162,15 @@ compares them decision by decision (four lanes, outside CI).
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and the lint, then
 `make signoff`, writes the datasheet, and prints `signoff/pending`, its wall time and its CPU time.
-The last run, on a clean clone of commit 90ef9cb with an empty HOME and 8 cores, took 1844 s of
-wall time and 192.7 CPU-minutes. Its 834 tests passed, the sampler's configuration ended SIGNOFF
-PASS, and the byte slice's SIGNOFF OPEN with 59 of 60 spec items met and all five faults caught in
-292 s. The item not met is on `signoff/pending`. The run of the tree before it took 3163 s and
-307.8 CPU-minutes (a clean clone with an empty HOME took 2861 s and 248), and the tree before the
-timing work took 2100 s and 196.1 CPU-minutes.
+The last run, on a clean clone of commit 24e7e08 with an empty HOME and 8 cores, took 2218 s of
+wall time and 263.1 CPU-minutes. Its 844 tests passed, the sampler's configuration ended SIGNOFF
+PASS, and the byte slice's SIGNOFF OPEN with 60 of 61 spec items met and all five faults caught in
+45 s. The item not met is on `signoff/pending`. The run of commit 90ef9cb, an hour earlier on the
+same machine, took 1844 s and 192.7 CPU-minutes for the same benches less `trim_decode`, with the
+`strobe_trim` fault on the trim bench. Both runs counted the same MOS evaluations in every lane,
+and every bench took about 40 % more CPU seconds in the later one (the model bench 31.7 against
+17.5 CPU-minutes on identical decks), so the machine, not the work, moved. The run of the tree
+before took 3163 s and 307.8 CPU-minutes (a clean clone with an empty HOME took 2861 s and 248).
 
 ## Open items
 
@@ -177,35 +181,36 @@ reason:
 |---|---|
 | `virefbyte:spec:lane_evaluations` | the held write lane takes 264,527 MOS device evaluations a bit at ff against the project's 250,000 (225,343 at tt and 189,151 at ss; the read lane meets its row at every corner). Three attempts are recorded in the design notes (CI budget) |
 | `short_open` | the unterminated short setting is not built yet, and its locked file (`signoff/short_open.limits.toml`) is in the tree but not included |
-| `ci_budget` | the CI run meets the plan's 35 minutes of wall time but not its 160 CPU-minutes (see Cost of proof) |
+| `ci_budget` | the CI runs meet neither the plan's 160 CPU-minutes nor, in the later run, its 35 minutes of wall time (see Cost of proof) |
 
 ## Cost of proof
 
-The plan gives every long bench a line of CPU time. The last column holds each bench's CPU in the
-last CI run (the clean-clone `.ci/run` of commit 90ef9cb, 1844 s and 192.7 CPU-minutes), from the
-CPU seconds that each bench prints, summed over its corners and samples. CPU seconds move with the
-machine's load, so these are that run's figures.
+The plan gives every long bench a line of CPU time. The last two columns hold each bench's CPU in
+the two clean-clone runs named above, from the CPU seconds that each bench prints, summed over its
+corners and samples. CPU seconds move with the machine's load, and the later run read about 40 %
+more on the same work.
 
-| Bench (plan's line) | Runs | Plan, CPU-min each | Plan, total | Last CI run, CPU-min |
-|---|---|---|---|---|
-| `lane` (272 bits at 250,000 MOS evaluations a bit, and its block runs in at most 2) | tt, ss, ff | 15.6 | 47 | 52.6 (1043, 907 and 1203 s at tt, ss and ff, of which the transient 784, 636 and 928 s; 225,343, 189,151 and 264,527 evaluations a bit) |
-| `read` (143 bits, the same) | tt, ss, ff | 9.2 | 28 | 30.3 (593, 557 and 669 s, of which the transient 346, 305 and 411 s; 201,014, 173,953 and 231,987 evaluations a bit) |
-| `model` (block runs and the model) | tt, ss, ff | 3 | 9 | 17.5 (349, 336 and 365 s, of which block runs 259, 260 and 273 s) |
-| `offset` (30 samples a corner) | 90 | 0.17 | 15 | 21.5 (16.2, 13.3 and 13.6 s a sample at tt, ss and ff) |
-| `zq_comp` (30 samples a corner) | 90 | 0.04 | 4 | 5.1 (3.0 to 3.6 s a sample) |
-| `flow` | 1 | 20 | 20 | 32.4 (1942 CPU-s on four threads, 1050 s of wall time) |
-| `strobe_trim` and its step bench | tt, ss, ff | 2.5 | 8 | 9.0 (192, 179 and 166 s; the step bench is not built) |
-| `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset` | | | 5 | 5.0 with `tx` 2.6, `deskew` 1.5 and `zq` 0.9 printed; `vref`, `decap`, `logic` and `reset` print no CPU and are in the rest |
-| faults (five to seven, at most 2 minutes each) | | | 10 | 10.9 (the `strobe_trim` fault 9.1 and about 4.8 minutes of wall time, over its line; the three zq faults 1.8 and the decap fault, each under a minute), 292 s of wall time in all |
-| tests, lint, layout, the sampler's configuration, `vref`, `decap`, `logic`, `reset` and the datasheet | | | 5 | 8.5 (192.7 less the benches above) |
-| total before `short_open` | | | about 151 | 192.7 |
-| `short_open` lane (143 bits, 5 mm) | tt, ss, ff | 9.2 | 28 | not built |
-| total | | | about 179 | |
+| Bench (plan's line) | Runs | Plan, CPU-min each | Plan, total | CI of 90ef9cb, CPU-min | CI of 24e7e08, CPU-min |
+|---|---|---|---|---|---|
+| `lane` (272 bits at 250,000 MOS evaluations a bit, and its block runs in at most 2) | tt, ss, ff | 15.6 | 47 | 52.6 (1043, 907 and 1203 s, transient 784, 636 and 928 s) | 75.7 |
+| `read` (143 bits, the same) | tt, ss, ff | 9.2 | 28 | 30.3 (593, 557 and 669 s, transient 346, 305 and 411 s) | 45.4 |
+| `model` (block runs and the model) | tt, ss, ff | 3 | 9 | 17.5 (349, 336 and 365 s, block runs 259 to 273 s) | 31.7 |
+| `offset` (30 samples a corner) | 90 | 0.17 | 15 | 21.5 (13.3 to 16.2 s a sample) | 31.6 (18.8 to 24.5 s) |
+| `zq_comp` (30 samples a corner) | 90 | 0.04 | 4 | 5.1 (3.0 to 3.6 s a sample) | 5.3 |
+| `flow` | 1 | 20 | 20 | 32.4 (1942 CPU-s on four threads, 1050 s of wall time) | 40.9 (2451 CPU-s, 1465 s) |
+| `strobe_trim` and its step bench | tt, ss, ff | 2.5 | 8 | 9.0 (the step bench is not built) | 14.3 |
+| `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset`, `trim_decode` | | | 5 | 5.0 printed (`tx` 2.6, `deskew` 1.5, `zq` 0.9) | 5.7 printed |
+| faults (five to seven, at most 2 minutes each) | | | 10 | 10.9, 292 s of wall time (the `strobe_trim` fault 9.1 and about 4.8 minutes) | 1.8, 45 s of wall time (the decoder fault on `trim_decode`) |
+| tests, lint, layout, the sampler's configuration, `vref`, `decap`, `logic`, `reset` and the datasheet | | | 5 | 8.5 | 10.8 |
+| total before `short_open` | | | about 151 | 192.7 in 1844 s | 263.1 in 2218 s |
+| `short_open` lane (143 bits, 5 mm) | tt, ss, ff | 9.2 | 28 | not built | |
+| total | | | about 179 | | |
 
 The plan caps CI at 160 CPU-minutes before `short_open` and 185 with it, which a 2-core machine
-finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The wall time is met
-and the CPU time is not: the flow, the offset bench, the `strobe_trim` fault and the block runs of
-the lane, read and model benches stay above their lines (`signoff/pending`, `ci_budget`). A lane's
+finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The wall time was met
+in the first run and not in the second, and the CPU time in neither: the flow, the offset bench and
+the block runs of the lane, read and model benches stay above their lines (`signoff/pending`,
+`ci_budget`). A lane's
 cost is MOS devices times accepted and rejected time points times Newton iterations, so the lanes
 are held as a count (the `lane_evaluations` and `read_evaluations` rows).
 
