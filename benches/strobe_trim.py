@@ -655,23 +655,32 @@ def cut_subckts(text=None):
     return cut, decoder, nets
 
 
+def code_sweep(codes, vdd):
+    """Sources that set code7 to code0 to codes[k] while the DC source vindex sits at k.
+
+    The table ends on a repeat of the last code one step on, because a pwl() table whose
+    variable repeats has no slope there and the sweep's Newton steps fail at its last code.
+    """
+    codes = list(codes)
+    points = ", ".join("%d, %d" % (index, code) for index, code in enumerate(codes + codes[-1:]))
+    lines = ["vindex index 0 0", "bcode code 0 v=pwl(v(index), %s)" % points]
+    for bit in range(BITS):
+        lines.append("bcode%d code%d 0 v=%.4f*(floor((v(code)+0.5)/%d)-2*floor((v(code)+0.5)/%d))"
+                     % (bit, bit, vdd, 1 << bit, 2 << bit))
+    return lines
+
+
 def decoder_run(corner, folder, codes, vdd, name="decoder"):
     """The cut nets' levels (V) at each code, from a DC sweep of the decoder: (nets, {code: levels})."""
     codes = list(codes)
     _, decoder, nets = cut_subckts()
-    points = ", ".join("%d, %d" % (index, code) for index, code in enumerate(codes + codes[-1:]))
     text = [
         "* strobe trim decoder, corner %s, %s" % (corner.name, name),
         corner.includes(),
         decoder,
         "vdd_supply vdd 0 %.4f" % vdd,
         "vss_tie vss 0 0",
-        "vindex index 0 0",
-        "bcode code 0 v=pwl(v(index), %s)" % points,
-    ]
-    for bit in range(BITS):
-        text.append("bcode%d code%d 0 v=%.4f*(floor((v(code)+0.5)/%d)-2*floor((v(code)+0.5)/%d))"
-                    % (bit, bit, vdd, 1 << bit, 2 << bit))
+    ] + code_sweep(codes, vdd)
     text += [
         "xdecoder %s %s vdd vss strobe_trim_decoder"
         % (" ".join("code%d" % bit for bit in reversed(range(BITS))), " ".join(nets)),

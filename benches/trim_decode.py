@@ -20,19 +20,13 @@ def deck(corner, folder):
     The control nets drive only gates in the signal path, so the decoder alone sets their levels.
     """
     _, decoder, nets = strobe_trim.cut_subckts(Path(corner.netlist).read_text())
-    points = ", ".join("%d, %d" % (index, code) for index, code in enumerate(list(range(CODES)) + [CODES - 1]))
     text = [
         "* strobe trim decode, corner %s" % corner.name,
         corner.includes(),
         decoder,
         "vdd_supply vdd 0 %.4f" % corner.vdd,
         "vss_tie vss 0 0",
-        "vindex index 0 0",
-        "bcode code 0 v=pwl(v(index), %s)" % points,
-    ]
-    for bit in range(BITS):
-        text.append("bcode%d code%d 0 v=%.4f*(floor((v(code)+0.5)/%d)-2*floor((v(code)+0.5)/%d))"
-                    % (bit, bit, corner.vdd, 1 << bit, 2 << bit))
+    ] + strobe_trim.code_sweep(range(CODES), corner.vdd)
     text += [
         "xdecoder %s %s vdd vss strobe_trim_decoder"
         % (" ".join("code%d" % bit for bit in reversed(range(BITS))), " ".join("cut_" + net for net in nets)),
