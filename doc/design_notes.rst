@@ -1019,7 +1019,7 @@ instants past the bounds on the 60 ns cut above, except merges that would change
 (the off pull-down fingers of the ODT legs, the strobe transmitters' latches that hold constant
 data) and holding their loads as capacitors, which was not tried.
 
-**The CI came within its wall time once and within its CPU never.** The clean-clone ``.ci/run``
+**The CI came within its budget in one run of three.** The clean-clone ``.ci/run``
 of commit 90ef9cb with an empty HOME took 1844 s of wall time and 192.7 CPU-minutes on 8 cores,
 against 3163 s and 307.8 CPU-minutes for the tree before. The lanes went from 93.0 to 52.6
 CPU-minutes and the read lanes from 54.0 to 30.3, the flow from 42.3 to 32.4 and the offset bench
@@ -1027,7 +1027,10 @@ from 38.2 to 21.5. The run of commit 24e7e08, which added ``trim_decode`` and mo
 fault to it (the five faults then took 45 s of wall time against 292), took 2218 s and 263.1
 CPU-minutes an hour later: every lane counted the same evaluations, and every bench read about 40 %
 more CPU seconds (the model bench 31.7 against 17.5 CPU-minutes on identical decks), so the
-machine, not the work, moved. The plan's 160 CPU-minutes stay out of reach for now: the flow
+machine, not the work, moved. The run of commit e005744, the same benches, took 1411 s and 158.8
+CPU-minutes, within both caps. With CPU seconds moving by 1.66 times on the same work, and a
+2-core machine short of CI's 120 minutes at the high end, the budget stays open, and three lines
+of the plan are still missed: the flow
 spends 70 % of its CPU in two full routing passes, the offset bench keeps its 20 ps step for its
 0.25 mV resolution, and the lane, read and model benches each spend about 4.3 CPU-minutes a corner
 (first run) in their block runs, where the strobe deck, the transmitter transient and the supply

@@ -162,15 +162,15 @@ compares them decision by decision (four lanes, outside CI).
 
 CI runs `.ci/run`, which installs what it uses, runs `make test` and the lint, then
 `make signoff`, writes the datasheet, and prints `signoff/pending`, its wall time and its CPU time.
-The last run, on a clean clone of commit 24e7e08 with an empty HOME and 8 cores, took 2218 s of
-wall time and 263.1 CPU-minutes. Its 844 tests passed, the sampler's configuration ended SIGNOFF
+The last run, on a clean clone of commit e005744 with an empty HOME and 8 cores, took 1411 s of
+wall time and 158.8 CPU-minutes. Its 844 tests passed, the sampler's configuration ended SIGNOFF
 PASS, and the byte slice's SIGNOFF OPEN with 60 of 61 spec items met and all five faults caught in
-45 s. The item not met is on `signoff/pending`. The run of commit 90ef9cb, an hour earlier on the
-same machine, took 1844 s and 192.7 CPU-minutes for the same benches less `trim_decode`, with the
-`strobe_trim` fault on the trim bench. Both runs counted the same MOS evaluations in every lane,
-and every bench took about 40 % more CPU seconds in the later one (the model bench 31.7 against
-17.5 CPU-minutes on identical decks), so the machine, not the work, moved. The run of the tree
-before took 3163 s and 307.8 CPU-minutes (a clean clone with an empty HOME took 2861 s and 248).
+44 s. The item not met is on `signoff/pending`. The same benches took 2218 s and 263.1 CPU-minutes
+in the run of commit 24e7e08 an hour before, and 1844 s and 192.7 CPU-minutes in that of 90ef9cb
+(with the `strobe_trim` fault still on the trim bench). All three runs counted the same MOS
+evaluations in every lane, so the machine, not the work, moved (the model bench took 14.1, 31.7 and
+17.5 CPU-minutes on identical decks). The run of the tree before took 3163 s and 307.8
+CPU-minutes (a clean clone with an empty HOME took 2861 s and 248).
 
 ## Open items
 
@@ -181,7 +181,7 @@ reason:
 |---|---|
 | `virefbyte:spec:lane_evaluations` | the held write lane takes 264,527 MOS device evaluations a bit at ff against the project's 250,000 (225,343 at tt and 189,151 at ss; the read lane meets its row at every corner). Three attempts are recorded in the design notes (CI budget) |
 | `short_open` | the unterminated short setting is not built yet, and its locked file (`signoff/short_open.limits.toml`) is in the tree but not included |
-| `ci_budget` | the CI runs meet neither the plan's 160 CPU-minutes nor, in the later run, its 35 minutes of wall time (see Cost of proof) |
+| `ci_budget` | one of three CI runs of the same work met the plan's 160 CPU-minutes and 35 minutes, the others did not (see CI and Cost of proof) |
 
 ## Cost of proof
 
@@ -202,13 +202,14 @@ more on the same work.
 | `zq`, `vref`, `decap`, `deskew`, `tx`, `logic`, `reset`, `trim_decode` | | | 5 | 5.0 printed (`tx` 2.6, `deskew` 1.5, `zq` 0.9) | 5.7 printed |
 | faults (five to seven, at most 2 minutes each) | | | 10 | 10.9, 292 s of wall time (the `strobe_trim` fault 9.1 and about 4.8 minutes) | 1.8, 45 s of wall time (the decoder fault on `trim_decode`) |
 | tests, lint, layout, the sampler's configuration, `vref`, `decap`, `logic`, `reset` and the datasheet | | | 5 | 8.5 | 10.8 |
-| total before `short_open` | | | about 151 | 192.7 in 1844 s | 263.1 in 2218 s |
+| total before `short_open` | | | about 151 | 192.7 in 1844 s | 263.1 in 2218 s (158.8 in 1411 s for commit e005744) |
 | `short_open` lane (143 bits, 5 mm) | tt, ss, ff | 9.2 | 28 | not built | |
 | total | | | about 179 | | |
 
 The plan caps CI at 160 CPU-minutes before `short_open` and 185 with it, which a 2-core machine
-finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The wall time was met
-in the first run and not in the second, and the CPU time in neither: the flow, the offset bench and
+finishes within CI's 120 minutes, and at 35 minutes of wall time on 8 cores. The run of e005744
+met both, the run of 90ef9cb the wall time alone and that of 24e7e08 neither, on the same work, so
+the budget stays open: the flow, the offset bench and
 the block runs of the lane, read and model benches stay above their lines (`signoff/pending`,
 `ci_budget`). A lane's
 cost is MOS devices times accepted and rejected time points times Newton iterations, so the lanes
