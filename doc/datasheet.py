@@ -2361,6 +2361,22 @@ def write_datasheet(build, output, figures, readme=ROOT / "README.md"):
     add(table(["Netlist", "Function", "Ports"],
               [(code(name), subcircuits[name][1], code(" ".join(compress(subcircuits[name][0]))))
                for name in parents], [18, 37, 45]))
+    lag = round(tx_stimulus.CK800_LAG * 1e13) / 10
+    add(("``tx_dq`` takes d0 and d1 on the rising edge of ck400 and d2 and d3 on its falling edge. Its "
+         "last stage holds ``even`` from the rising edge of ck800 and ``odd`` from the falling edge, so "
+         "the first stage's outputs must change while ck800 is low. ck800 must rise %s ps (half a UI plus "
+         "%s ps) after each ck400 edge, as in every bench, where each of the four clocks comes through an "
+         "``sg13g2_buf_4`` (``CK800_LAG`` in ``benches/tx_stimulus.py``). No other phase is characterised. "
+         "With the ck400 edges just after the rising edges of ck800, as a divide-by-two clocked by ck800 "
+         "places them, the outputs change while ck800 is high and each pair of bits leaves in reverse "
+         "order (d1 before d0, d3 before d2).\n")
+        % (fmt(lag), fmt(round(tx_stimulus.FIRST_STAGE_DELAY * 1e13) / 10)))
+    add("``en`` of ``strobe_path`` powers the strobe receiver down. Low, it pulls ``vbn`` of ``cml_bias`` "
+        "to vss, which turns off the tails of ``strobe_rx``, ``strobe_trim`` and ``strobe_buf`` and stops "
+        "the slicer clocks. ``byte_logic`` does not drive it (``strobe_en`` of ``byte_ctrl`` gates only "
+        "the strobe that the byte sends), and every bench holds it high. Its wake-up time is not "
+        "characterised, so ``en`` must be high before bring-up starts and stay high while the byte trains "
+        "or carries traffic.\n")
 
     add(heading("Logic", "~"))
     add("The top of the logic is %s (``rtl/%s``), clocked at 100 MHz.\n" % (code(top), top_path.name))

@@ -503,3 +503,23 @@ Review of the plan for the cost of proof
        1844 and 2218 s against 35 minutes. The five faults took 292 s of wall time with the
        decoder fault on the ``strobe_trim`` bench and 45 s with it on ``trim_decode``. ``make
        lane-accuracy`` ran at tt, ss and ff (``doc/design_notes.rst``, CI budget).
+
+Review of the port documents
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV21
+     - No document gave ck800's phase against ck400 at ``tx_dq`` or what ``en`` of
+       ``strobe_path`` does. A divider on ck800 reverses each bit pair, and a late ``en`` moves
+       the strobe phase.
+     - training fails
+     - Both stated beside the port tables
+     - none, documents only
