@@ -193,9 +193,8 @@ Ports
      - 1
      - 400 MHz from the source of ``clk``, rising edges on those of ``clk``. The serializers'
        ck800 must rise 412.5 ps (half a UI plus 100 ps) after each ck400 edge, as in every
-       bench, so that the first stage's outputs change while ck800 is low. With the ck400 edges
-       just after the rising edges of ck800, as a divide-by-two clocked by ck800 places them,
-       each pair of bits leaves ``tx_dq`` in reverse order (datasheet, Analog blocks).
+       bench. A divide-by-two clocked by ck800 gives a phase that reverses each pair of bits
+       (datasheet, Analog blocks).
    * - ``d``
      - out
      - 40

@@ -2362,9 +2362,9 @@ def write_datasheet(build, output, figures, readme=ROOT / "README.md"):
               [(code(name), subcircuits[name][1], code(" ".join(compress(subcircuits[name][0]))))
                for name in parents], [18, 37, 45]))
     lag = round(tx_stimulus.CK800_LAG * 1e13) / 10
-    add(("``tx_dq`` takes d0 and d1 on the rising edge of ck400 and d2 and d3 on its falling edge. Its "
-         "last stage holds ``even`` from the rising edge of ck800 and ``odd`` from the falling edge, so "
-         "the first stage's outputs must change while ck800 is low. ck800 must rise %s ps (half a UI plus "
+    add(("The last stage of ``tx_dq`` holds ``even`` from the rising edge of ck800 and ``odd`` from the "
+         "falling edge, so the first stage's outputs, which follow each ck400 edge, must change while ck800 "
+         "is low. ck800 must rise %s ps (half a UI plus "
          "%s ps) after each ck400 edge, as in every bench, where each of the four clocks comes through an "
          "``sg13g2_buf_4`` (``CK800_LAG`` in ``benches/tx_stimulus.py``). No other phase is characterised. "
          "With the ck400 edges just after the rising edges of ck800, as a divide-by-two clocked by ck800 "

@@ -517,9 +517,8 @@ Review of the port documents
      - Fix
      - Test or run
    * - RV21
-     - No document gave ck800's phase against ck400 at ``tx_dq`` or what ``en`` of
-       ``strobe_path`` does. A divider on ck800 reverses each bit pair, and a late ``en`` moves
-       the strobe phase.
+     - No document gave ck800's phase against ck400 (a divider on ck800 reverses bit pairs) or
+       what ``en`` of ``strobe_path`` does.
      - training fails
-     - Both stated beside the port tables
-     - none, documents only
+     - Datasheet, Analog blocks
+     - ``make lane`` runs this phase at tt, ss and ff. No bench switches ``en``.
